@@ -1,0 +1,26 @@
+# Alom: the two commands of the README, and the parts they are made of.
+#   make sim    set up, then the main job: the transistor loop at the typical corner (lock, spur, power)
+#   make test   set up, then the tests: the whole sign-off (signoff run) and the pending list
+SIGNOFF ?= signoff
+CONFIG  := signoff/alom.toml
+JOBS    ?= 8
+
+.PHONY: setup sim test line logic lint plots clean
+setup:
+	bash tools/setup.sh
+
+sim: setup
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt_0v70_25c
+
+test: setup
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+	@echo "---- signoff/pending: what is not met or not built yet ----"
+	@cat signoff/pending
+
+line: setup
+	$(SIGNOFF) sim $(CONFIG) line --corner tt_0v70_25c
+
+-include rtl/rtl.mk
+
+clean:
+	rm -rf build spec

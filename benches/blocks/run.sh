@@ -1,0 +1,35 @@
+#!/usr/bin/env bash
+# Runs one block deck of benches/blocks at one corner, outside signoff, for design work:
+#   benches/blocks/run.sh DECK [tt|ss|ff] [OUTDIR]
+# It writes OUTDIR/run.sp = the corner's header (kit models, temperature, vdd, rscale, cscale, cwire),
+# benches/common.sp, each cell of cells/ that the deck names, then the deck, and runs ngspice on it in OUTDIR.
+# The deck is a plain ngspice deck with a title line; it must not load models or cells itself.
+set -euo pipefail
+deck=$(realpath "$1"); corner=${2:-tt}; out=${3:-build/blocks/$(basename "${deck%.sp}")_$corner}
+root=$(cd "$(dirname "$0")/../.." && pwd)
+case $corner in
+  tt) proc=TT vdd=0.70 temp=25 rs=1.0 cs=1.0 ;;
+  ss) proc=SS vdd=0.665 temp=125 rs=1.15 cs=1.10 ;;
+  ff) proc=FF vdd=0.735 temp=-40 rs=0.85 cs=0.90 ;;
+  *) echo "corner must be tt, ss or ff" >&2; exit 2 ;;
+esac
+mkdir -p "$out"; out=$(realpath "$out")
+cat > "$out/.spiceinit" <<INIT
+set num_threads=1
+set ng_nomodcheck
+osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi
+INIT
+{
+  head -n 1 "$deck"
+  echo ".include $PDK_ROOT/asap7/models/ngspice/7nm_$proc.pm"
+  echo ".temp $temp"
+  echo ".param vdd=$vdd rscale=$rs cscale=$cs cwire=${CWIRE:-0.15f}"
+  echo ".include $root/benches/common.sp"
+  for cell in "$root"/cells/*.sp; do   # only the cells that the deck instantiates or includes
+    name=$(basename "$cell" .sp); grep -qiw -- "$name" "$deck" && echo ".include $cell"
+  done
+  tail -n +2 "$deck"
+} > "$out/run.sp"
+cd "$out" && ngspice -b run.sp > run.log 2>&1 || { tail -20 run.log >&2; exit 1; }
+grep -q "simulation(s) aborted\|Error" run.log && { grep -m5 "Error\|aborted" run.log >&2; exit 1; }
+grep -E '^[A-Za-z_][A-Za-z0-9_]* *= ' run.log || true

@@ -1,0 +1,24 @@
+#!/usr/bin/env bash
+# Alom's set-up on a fresh machine: installs what the benches, the logic and the plots use, where it is
+# missing, and stops with a message where a tool can't be had. Called by `make sim` and `make test`.
+set -euo pipefail
+missing_apt=()
+need() { command -v "$1" >/dev/null 2>&1 || missing_apt+=("$2"); }
+need ngspice ngspice
+need iverilog iverilog
+need verilator verilator
+need make make
+need python3 python3
+if [ ${#missing_apt[@]} -gt 0 ]; then
+  echo "setup: installing ${missing_apt[*]} from Debian's packages"
+  export DEBIAN_FRONTEND=noninteractive
+  apt-get update -qq
+  apt-get install -y -qq --no-install-recommends "${missing_apt[@]}"
+fi
+python3 -c 'import numpy' 2>/dev/null || python3 -m pip install --quiet numpy
+for tool in openvaf signoff; do
+  command -v "$tool" >/dev/null 2>&1 || { echo "setup: $tool is not on PATH; this machine's image provides it (see README, Tools)" >&2; exit 1; }
+done
+[ -n "${PDK_ROOT:-}" ] && [ -f "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" ] \
+  || { echo "setup: PDK_ROOT must hold asap7 with models/osdi/bsimcmg.osdi" >&2; exit 1; }
+exit 0
