@@ -23,22 +23,31 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "tb"))
 import loopdeck  # noqa: E402
 
 READ_CYCLES = 64
-# Warm-start registers (alom_regs): N = 16, gains for a first lock (design notes in docs/loop.md).
+F_OUT = 5.0e9  # N = 16
+# Warm-start registers (alom_regs): N = 16; gains for a first lock from a warm start within a third of a
+# tap (chosen with a discrete-time model of the loop, docs/loop.md).
 NSEL = 2
-KI_ACQ, KI_TRK, KP = 8, 6, 0
+KI_ACQ, KI_TRK, KP = 5, 4, 1
 LOCK_W_LOG2, LOCK_L = 4, 1
+# The cosim boot (tb/alom_cosim.sv) resets and writes the registers; the aligned restart is at edge 13.
+BOOT_CYCLES = 13
+SETTLE_CYCLES = 44  # aligned restart, 4 ignored decisions, acquisition and one lock window
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--standin", default="", help="all, or blocks that run as their ideal models")
     parser.add_argument("--dir", default="")
-    parser.add_argument("--settle-cycles", type=int, default=40,
+    parser.add_argument("--settle-cycles", type=int, default=SETTLE_CYCLES,
                         help="reference cycles after the boot before the read window")
-    parser.add_argument("--step", default="4p", help="largest time step (50 a cycle at 5 GHz)")
+    parser.add_argument("--step", default=loopdeck.STEP, help="largest time step (design work only)")
+    parser.add_argument("--read-cycles", type=int, default=READ_CYCLES, help="(design work only)")
+    parser.add_argument("--keep", action="store_true", help="keep the waveform file (design work only)")
+    parser.add_argument("--warm", default="", help="BAND,TAP: skip the tuning runs (design work only)")
     args = parser.parse_args()
     folder = pathlib.Path(args.dir or os.environ.get("SIGNOFF_DIR") or "build/loop")
     folder.mkdir(parents=True, exist_ok=True)
+    folder = folder.resolve()  # the decks run inside it: their paths to it must not be relative
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise SystemExit("run it through signoff (signoff sim signoff/alom.toml loop --corner ...), which gives "
@@ -49,46 +58,90 @@ def main():
 
     # The cells the decks see: the chosen stand-ins first (ngspice keeps a subcircuit's first definition).
     cells = folder / "cells_used.spice"
-    cells.write_text("".join(f'.include "{loopdeck.ROOT}/model/standin/{name}.sp"\n' for name in standins)
+    cells.write_text(loopdeck.ring_model(folder, standins)
+                     + "".join(f'.include "{loopdeck.ROOT}/model/standin/{name}.sp"\n' for name in standins)
                      + f'.include "{netlist}"\n')
 
-    import linetune  # the line helper's search: a few short open-loop runs of the line at this corner
-    band, tap, f_tap = linetune.find(header, str(cells), str(folder / "tune"), 5.0)
-    code = max(0, min(63, tap - 1))
+    if args.warm:
+        band, tap = map(int, args.warm.split(","))
+    else:
+        import linetune  # a few short open-loop runs of the line at this corner
+        band, tap, _ = linetune.tune(header, str(cells), str(folder / "tune"), F_OUT / 1e9)
+    # The warm-start code is read off the whole analog part running free (every load of the product, as
+    # in count mode): a secant search over the integral taps, then the two taps about 5.0 GHz,
+    # interpolated. The loop's acquisition budget is about a third of a tap, which the line bench's
+    # loads and ideal tuning sources alone do not give.
+    band, target = warm_code(folder, header, str(cells), standins, band, tap, vdd)
+    code, frac = int(target) - 1, int(round((target - int(target)) * 4096)) % 4096
     print(f"warm_band = {band}")
-    print(f"warm_tap = {tap}")
-    print(f"warm_tap_f_ghz = {f_tap:.5g}")
+    print(f"warm_tap = {target:.4f}")
 
-    import cosim  # tb/cosim.py: builds the logic for d_cosim and gives the deck's lines
-    warm = dict(BAND=band, CODE_INT=code, CODE_FRAC=2048, KI_ACQ=KI_ACQ, KI_TRK=KI_TRK, KP=KP, NSEL=NSEL,
+    import cosim  # tb/cosim.py: builds the logic (Icarus) for d_cosim and gives the deck's lines
+    warm = dict(BAND=band, CODE_INT=code, CODE_FRAC=frac, KI_ACQ=KI_ACQ, KI_TRK=KI_TRK, KP=KP, NSEL=NSEL,
                 LOCK_W_LOG2=LOCK_W_LOG2, LOCK_L=LOCK_L)
-    lines, nodes, boot_cycles = cosim.build(folder / "logic", warm, vdd)
+    cosim.build(str(folder / "logic"), warm)
+    # ngspice runs in the folder: a relative path to the compiled logic (sim_args' case is not kept)
+    lines = cosim.deck_lines(str(folder / "logic")).replace(str((folder / "logic").resolve()), "logic")
+    names = cosim.OUT_BITS
+    nodes = {name: name for name in names} | {"code": [f"code{k}" for k in range(12, 18)]}
 
-    # Warm start: the integral filter starts charged to its tap (the code plus the modulator's mean),
-    # the proportional filters to their two levels.
-    v_int = vdd * (code + 1 + 0.5 + 1) / 68
-    ics = {"xana.vint": v_int, "xana.vti": v_int, "xana.vupf": vdd * (97 + 16) / 225,
-           "xana.vdnf": vdd * (97 + 15) / 225, "xana.vup": vdd * (97 + 16) / 225, "xana.vdn": vdd * (97 + 15) / 225}
-    ics |= internal_ics(v_int, vdd)
-    cycles = boot_cycles + args.settle_cycles + READ_CYCLES
+    # Warm start: the integral filter starts charged to its mean tap (code + 1 + fraction), the
+    # proportional filters to their two levels.
+    v_int = vdd * (target + 1) / 68
+    v_up, v_dn = vdd * (97 + 16 + KP) / 225, vdd * (97 + 15 - KP) / 225
+    ics = {"xana.vint": v_int, "xana.vti": v_int, "xana.vup": v_up, "xana.vupf": v_up, "xana.vdn": v_dn,
+           "xana.vdnf": v_dn}
+    ics |= internal_ics(v_int, v_up, v_dn)
+    cycles = BOOT_CYCLES + args.settle_cycles + args.read_cycles
     tstop = f"{cycles * loopdeck.T_REF * 1e9 + 0.1:.4f}n"
-    text, saved, meters = loopdeck.deck(header, str(cells), [], (lines, nodes), ics, tstop, args.step)
+    text, saved, meters = loopdeck.deck(header, str(cells), standins, ([lines], nodes), ics, tstop, args.step)
     end = loopdeck.run(folder, text)
     if end < cycles * loopdeck.T_REF:
         raise loopdeck.Failed(f"the run stopped at {end * 1e9:.3f} ns, before {tstop}")
     wave = loopdeck.read(folder, saved, meters)
-    found = loopdeck.figures(wave, vdd, READ_CYCLES)
-    (folder / "loop.dat").unlink()  # no waveform files are kept
+    if not args.keep:
+        (folder / "loop.dat").unlink()  # no waveform files are kept
+    found = loopdeck.figures(wave, vdd, args.read_cycles)
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     print(f"loop_core_minutes = {(time.time() - started) / 60:.3g}")
 
 
-def internal_ics(v_int, vdd):
+def warm_code(folder, header, cells, standins, band, tap, vdd, most_runs=8):
+    """(band, fractional tap) at which the free line runs at F_OUT, by secant steps over the taps;
+    a target beyond a band's taps moves to the neighbouring band. Bounded by most_runs runs."""
+    found = {}
+
+    def f(b, t):
+        if (b, t) not in found:
+            if len(found) >= most_runs:
+                raise loopdeck.Failed(f"no warm-start tap within {most_runs} free runs: {found}")
+            text, tstop = loopdeck.open_loop(header, cells, standins, b, t, vdd)
+            found[(b, t)] = loopdeck.free_frequency(folder, text, tstop, f"free_b{b}_t{t}")
+            print(f"free_b{b:02d}_t{t:02d}_ghz = {found[(b, t)] / 1e9:.6g}")
+        return found[(b, t)]
+
+    t_a, t_b = tap, min(66, tap + 4)
+    for _ in range(most_runs):
+        f_a, f_b = f(band, t_a), f(band, t_b)
+        guess = t_a + (F_OUT - f_a) / (f_b - f_a) * (t_b - t_a)
+        if guess < 1 and band < 15:
+            band, t_a, t_b = band + 1, 33, 37   # a larger band code is a slower line
+            continue
+        if guess > 65 and band > 0:
+            band, t_a, t_b = band - 1, 29, 33
+            continue
+        low = int(min(64, max(1, guess)))
+        if {t_a, t_b} == {low, low + 1}:
+            return band, min(65.9, max(1.0, guess))
+        t_a, t_b = low, low + 1
+    raise loopdeck.Failed(f"no warm-start tap found: {found}")
+
+
+def internal_ics(v_int, v_up, v_dn):
     """The integral and proportional filters' own inner nets, started at their settled voltages."""
     found = {}
-    for cell, inst, volts in (("lpf_int", "xli", v_int), ("lpf_prop", "xlpu", vdd * 113 / 225),
-                              ("lpf_prop", "xlpd", vdd * 112 / 225)):
+    for cell, inst, volts in (("lpf_int", "xli", v_int), ("lpf_prop", "xlpu", v_up), ("lpf_prop", "xlpd", v_dn)):
         path = loopdeck.ROOT / "cells" / f"{cell}.sp"
         ports, nets = [], set()
         for line in path.read_text().splitlines():

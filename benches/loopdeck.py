@@ -10,6 +10,7 @@ import math
 import pathlib
 import re
 import subprocess
+import sys
 
 import numpy as np
 
@@ -19,6 +20,7 @@ T_REF = 1 / F_REF
 STANDINS = ["line", "tspc_div", "bbpd", "ref_rx", "outbuf", "rdac_int", "rdac_prop", "pmux", "bias"]
 # Each block's supply ammeter in parents/alom_analog.sp.
 METERS = ["rx", "line", "div", "pd", "ob", "bias", "dac"]
+STEP = "4p"  # the largest time step: 50 a cycle at 5 GHz (Alom architecture, loop bench)
 
 
 class Failed(Exception):
@@ -35,12 +37,25 @@ def standin_list(text):
     return names
 
 
+def ring_model(folder, standins):
+    """The line stand-in's Verilog-A ring compiled by OpenVAF in the run's folder, and the lines that load
+    it (by absolute path: ngspice resolves an OSDI file from its working folder, not the including file's)."""
+    if "line" not in standins:
+        return ""
+    osdi = pathlib.Path(folder).resolve() / "ring_phase.osdi"
+    done = subprocess.run(["openvaf", str(ROOT / "model" / "ring_phase.va"), "-o", str(osdi)],
+                          capture_output=True, text=True)
+    if done.returncode:
+        raise Failed(f"openvaf failed on model/ring_phase.va: {(done.stderr or done.stdout)[-300:]}")
+    return f".control\npre_osdi {osdi}\n.endc\n"
+
+
 def analog_instance(logic):
     """The alom_analog instance; `logic` maps the logic's signal names to deck nodes."""
     ports = ["ref", *[logic[f"band{k}"] for k in range(4)], *[logic[f"int_sel{k}"] for k in range(67)],
              *[logic[f"up_sel{k}"] for k in range(16)], *[logic[f"dn_sel{k}"] for k in range(16)],
              logic["nsel0"], logic["nsel1"], logic["rep_en"], logic["osc_en"], logic["ld"],
-             "bb", "dv", "rclk", "sel", "outp", "outn", "vdd", "0"]
+             "bb", "dv", "rclk", "sel", "outp", "outn", "vsupply", "0"]
     lines, line = [], "xana"
     for port in ports:
         if len(line) > 100:
@@ -54,22 +69,31 @@ def deck(header, netlist, standins, cosim, ics, tstop, tstep, title="Alom closed
     """The deck's text. cosim: (lines, {signal: node}) from tb/cosim.py. ics: {node: volts}."""
     lines, logic = cosim
     parts = [f"* {title}", f'.include "{header}"']
-    parts += [f'.include "{ROOT}/model/standin/{name}.sp"' for name in standins]
     parts += [f'.include "{netlist}"']
     if "line" not in standins:
         parts.append(f'.include "{ROOT}/parents/line.sp"')
     parts += [f'.include "{ROOT}/parents/alom_analog.sp"',
               "* supply and the 312.5 MHz reference through 50 ohm with 20 ps edges (Alom specification)",
-              "vsup vdd 0 {vdd}",
+              # ngspice 45 reads a node of a long instance line that is named like a parameter (vdd) as
+              # that parameter's value, and leaves the block unpowered: the supply node is vsupply.
+              "vsup vsupply 0 {vdd}",
               "vref refsrc 0 pulse(0 {vdd} 100p 20p 20p 1.58n 3.2n)",
               "rref refsrc ref 50",
               analog_instance(logic), *lines]
     if ics:
         parts.append(".ic " + " ".join(f"v({node})={volts:.6g}" for node, volts in ics.items()))
-    saved = ["outp", "outn", "rclk", "bb", "sel", logic["lock"], logic["lol"], "xana.vti", "xana.vtp",
+    # With trap the run stopped on 'timestep too small' where the held ring met a reference edge
+    # (docs/failures.md); gear integrates the loop through it at the same 4 ps step.
+    # rshunt: 1 Gohm from every node, as in the line bench: the held ring's off devices leak too little for
+    # the DC solver at some settings; it changes no figure.
+    parts.append(".option method=gear rshunt=1e9")
+    saved = ["outp", "outn", "rclk", "bb", "sel", "osc_en", logic["lock"], logic["lol"], "xana.vti", "xana.vtp",
              *logic.get("code", [])]
     meters = [f"i(v.xana.vm_{name})" for name in METERS] + ["i(vsup)"]
-    parts += [f".tran {tstep} {tstop}",
+    # uic: the supply, bias and logic start from zero with the ring held, the filters from their
+    # warm-start levels (.ic); the boot's 13 reference cycles let the rest settle. The operating point of
+    # the whole deck with the logic's bridges did not always converge.
+    parts += [f".tran {tstep} {tstop} uic",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
               "wrdata loop.dat " + " ".join(f"v({node})" for node in saved) + " " + " ".join(meters),
               "let tran_end = time[length(time) - 1]",
@@ -77,7 +101,70 @@ def deck(header, netlist, standins, cosim, ics, tstop, tstep, title="Alom closed
     return "\n".join(parts) + "\n", saved, meters
 
 
+def open_loop(header, netlist, standins, band, tap, vdd, kp=0, cycles=14):
+    """A deck of the whole analog part with the logic's outputs held by sources, replacement off
+    (rep_en = 0) and the ring released 0.3 ns in: the line runs free with every load of the product,
+    as in count mode. vti starts at its tap (the string's level); kp = 0 puts the two proportional halves
+    one tap apart. Returns the deck's text, which writes the output's rising crossings to free.dat."""
+    level = {f"band{k}": (band >> k) & 1 for k in range(4)}
+    level |= {f"int_sel{k}": int(k == tap) for k in range(67)}
+    level |= {f"up_sel{k}": int(k == kp) for k in range(16)} | {f"dn_sel{k}": int(k == kp) for k in range(16)}
+    level |= {"nsel0": 0, "nsel1": 1, "rep_en": 0, "ld": 0}
+    nodes = {name: name for name in level} | {"osc_en": "osc_en"}
+    v_int = vdd * (tap + 1) / 68
+    ics = {"xana.vint": v_int, "xana.vti": v_int}
+    tstop = 0.3e-9 + cycles * 0.25e-9
+    parts = [f"* Alom line running free in the whole analog part, band {band}, tap {tap}", f'.include "{header}"',
+             f'.include "{netlist}"']
+    if "line" not in standins:
+        parts.append(f'.include "{ROOT}/parents/line.sp"')
+    parts += [f'.include "{ROOT}/parents/alom_analog.sp"', "vsup vsupply 0 {vdd}",
+              "vref refsrc 0 pulse(0 {vdd} 100p 20p 20p 1.58n 3.2n)", "rref refsrc ref 50",
+              analog_instance(nodes)]
+    parts += [f"v_{name} {name} 0 {{{value}*vdd}}" for name, value in level.items()]
+    parts += ["v_osc_en osc_en 0 pulse(0 {vdd} 300p 20p 20p 1 2)",
+              ".ic " + " ".join(f"v({node})={volts:.6g}" for node, volts in ics.items()),
+              ".option method=gear rshunt=1e9",
+              # the closed loop's method and largest step, so that both see the same numerical ring
+              f".tran {STEP} {tstop * 1e9:.3f}n", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              "wrdata free.dat v(outp) v(outn)", "let tran_end = time[length(time) - 1]", "print tran_end",
+              ".endc", ".end"]
+    return "\n".join(parts) + "\n", tstop
+
+
+def free_frequency(folder, text, tstop, name):
+    """Run an open_loop deck; the mean frequency (Hz) over its output periods after the first 1.2 ns
+    (the ring's start and the bias)."""
+    end = run(folder, text, name)
+    if end < tstop * 0.999:
+        raise Failed(f"{name} stopped at {end * 1e9:.3f} ns")
+    data = np.loadtxt(pathlib.Path(folder) / "free.dat", skiprows=1)
+    edges = crossings(data[:, 0], data[:, 1] - data[:, 2])
+    edges = edges[edges > 1.2e-9]
+    if len(edges) < 8:
+        raise Failed(f"{name}: the line gave {len(edges)} edges after 1.2 ns; it does not run")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
 def run(folder, text, name="loop", minutes=60):
+    """Run a deck in folder; returns the time it reached. ngspice 45 with BSIM-CMG through OSDI now and
+    then stops on 'timestep too small' with a step near 1e-24 s (a collapse of its step control, seen with
+    trap and with gear at different places, docs/failures.md): such a run is run once more with the other
+    integration method, and a second failure fails the bench."""
+    try:
+        return _run_once(folder, text, name, minutes)
+    except Failed as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        other = "trap" if "method=gear" in text else "gear"
+        print(f"note: {name} stopped on a collapsed time step; run again with method={other}", file=sys.stderr)
+        text = re.sub(r"method=(gear|trap)", f"method={other}", text)
+        if f"method={other}" not in text:
+            text = text.replace("\n.tran", f"\n.option method={other}\n.tran", 1)
+        return _run_once(folder, text, name + "_" + other, minutes)
+
+
+def _run_once(folder, text, name, minutes):
     folder = pathlib.Path(folder)
     (folder / f"{name}.sp").write_text(text)
     with open(folder / f"{name}.log", "w") as log:
@@ -102,11 +189,19 @@ def read(folder, saved, meters):
     return {name: data[:, k] for k, name in enumerate(names)}
 
 
-def crossings(t, v, level=0.0, rising=True):
-    """Times where v crosses level, linearly interpolated between time points."""
-    s = v - level
-    k = np.nonzero((s[:-1] < 0) & (s[1:] >= 0) if rising else (s[:-1] > 0) & (s[1:] <= 0))[0]
-    return t[k] + (t[k + 1] - t[k]) * (-s[k]) / (s[k + 1] - s[k])
+def crossings(t, v, level=0.0, rising=True, hysteresis=0.1):
+    """Times where v crosses level, linearly interpolated between time points. A crossing counts only
+    once v has been beyond level -+ hysteresis since the last one: at 50 steps a cycle a fast edge can
+    wobble across the level between two points, which is not a second edge."""
+    s = (v - level) if rising else (level - v)
+    armed, found = False, []
+    for k in range(len(s) - 1):
+        if s[k] < -hysteresis:
+            armed = True
+        if armed and s[k] < 0 <= s[k + 1]:
+            found.append(t[k] + (t[k + 1] - t[k]) * (-s[k]) / (s[k + 1] - s[k]))
+            armed = False
+    return np.array(found)
 
 
 def tones(edges, f0):
@@ -136,7 +231,7 @@ def figures(wave, vdd, read_cycles=64, period_limit=3.5e-12):
     lock_node = [name for name in wave if name.endswith("lock")][0]
     inside = t >= t_read
     flag_up = bool(np.all(wave[lock_node][inside] > vdd / 2))
-    rises = crossings(t, wave[lock_node], vdd / 2)
+    rises = crossings(t, wave[lock_node], vdd / 2, hysteresis=0.1 * vdd)
     out = {"lock_flag_cycle": (rises[0] - wave["time"][0]) / T_REF if len(rises) else -1}
     if len(window) < 10:
         out.update(locked=0, edges_in_window=len(window))

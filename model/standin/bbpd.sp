@@ -1,0 +1,32 @@
+* bbpd (stand-in): Alom's bang-bang sampler as an ideal sampler. Ports as cells/bbpd.sp.
+*   q = 1 when dp is below vdd/2 at clk's rising crossing of vdd/2 (ring late: speed up), else 0;
+*   qb = !q; held until the next rising edge; clk-to-q about 20 ps (1 + 7 + 5 + 5 ps of logic delay and
+*   half the 5 ps output edge, plus at most one time step of the clock's adc_bridge).
+* The decision is timed in analog, so its resolution does not depend on time steps: two timers count
+* from each input's mid-swing crossing (logistic gates, odd about vdd/2, so on a straight or a
+* symmetric edge their area equals the time since the crossing), each reset while its input is low:
+*   d ta/dt = g(dp) (1 - ta) / tmax,   d tk/dt = g(clk) (1 - tk) / tmax,   tmax = 1 ns
+* Both follow one monotonic law, so once clk has risen ta > tk exactly when dp rose before clk and is
+* still high: dp was high at clk's crossing (q = 0); otherwise q = 1. The comparison ds is read by an
+* adc_bridge only after it has settled: the flip-flop's clock is the clk edge delayed 7 ps.
+* The 1 nF timer capacitors are numerical (LTE tolerance about 10 fs of time), not circuit elements;
+* the reset (200 S, 5 ps) clears a timer within the input's low phase.
+.subckt bbpd clk dp dn q qb vdd vss
+Cta ta vss 1n
+Ctk tk vss 1n
+Bta vss ta I = 0.5*(1+tanh((V(dp,vss)-0.5*V(vdd,vss))/0.02))*(1-V(ta,vss))
++ - 200*0.5*(1+tanh((0.2*V(vdd,vss)-V(dp,vss))/0.02))*V(ta,vss)
+Btk vss tk I = 0.5*(1+tanh((V(clk,vss)-0.5*V(vdd,vss))/0.02))*(1-V(tk,vss))
++ - 200*0.5*(1+tanh((0.2*V(vdd,vss)-V(clk,vss))/0.02))*V(tk,vss)
+* ds = vdd when late (clk's timer ahead of dp's)
+Bds ds vss V = V(vdd,vss)*0.5*(1+tanh((V(tk,vss)-V(ta,vss))/1e-7))
+ain [clk ds] [clk_d ds_d] pd_sb_in
+adl clk_d clkl_d pd_sb_buf
+aff ds_d clkl_d null null q_d qb_d pd_sb_dff
+aout [q_d qb_d] [q qb] pd_sb_out
+.ends bbpd
+.model pd_sb_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+.model pd_sb_buf d_buffer(rise_delay=7p fall_delay=7p input_load=1f)
+.model pd_sb_dff d_dff(clk_delay=5p set_delay=5p reset_delay=5p ic=0 rise_delay=5p fall_delay=5p
++ data_load=1f clk_load=1f set_load=1f reset_load=1f)
+.model pd_sb_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=5p t_fall=5p)

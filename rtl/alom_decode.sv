@@ -1,0 +1,32 @@
+// alom_decode: one-hot selects for the two RDACs, registered on rclk so that every select changes
+// at one edge.
+//
+// int_sel: the integral string RDAC's tap c + 1 + m (0..66), c the integer code (0..63) and m the
+// MASH output (-1..+2). up_sel, dn_sel: the proportional RDAC's taps for kp (0..15): up_sel[kp] picks
+// upper tap 16 + kp, dn_sel[kp] lower tap 15 - kp (the cell maps them).
+module alom_decode (
+  input  logic              rclk,
+  input  logic              rst_n,
+  input  logic [5:0]        c,        // integer code
+  input  logic signed [2:0] m,        // MASH output, -1..+2
+  input  logic [3:0]        kp,       // proportional gain code
+  output logic [66:0]       int_sel,
+  output logic [15:0]       up_sel,
+  output logic [15:0]       dn_sel
+);
+  logic [6:0] tap;                    // c + 1 + m, 0..66 (modulo 128 sum with m sign-extended)
+
+  assign tap = {1'b0, c} + 7'd1 + {{4{m[2]}}, m};
+
+  always_ff @(posedge rclk or negedge rst_n) begin
+    if (!rst_n) begin
+      int_sel <= 67'd1 << 33;         // mid-scale code 32, m = 0, as the filter's reset code
+      up_sel  <= 16'd1;
+      dn_sel  <= 16'd1;
+    end else begin
+      int_sel <= 67'd1 << tap;
+      up_sel  <= 16'd1 << kp;
+      dn_sel  <= 16'd1 << kp;
+    end
+  end
+endmodule

@@ -1,0 +1,91 @@
+// alom_lockdet: lock and loss-of-lock detection from the early/late balance (first cut).
+//
+// While en is high the detector cuts the accepted decisions into windows of W = 2^w_log2 (16..1024,
+// the register clamps w_log2 to 4..10) and counts the late ones. A window is good when
+//   - its late count is within W/2 +- W/8 (3W/8 .. 5W/8, both ends good),
+//   - sel was high at every reference edge of the window (sel_ok: a reference edge that finds sel low
+//     never entered the ring, the false lock of review R2), and
+//   - the integer code stayed off its rails (1..62).
+// lock rises after L (l_cnt, 1..15) consecutive good windows. A bad window drops lock. Loss of lock
+// (lol, sticky until lol_clr) is set by
+//   - a bad window while lock is high;
+//   - at any time while en: the integer code at a rail (0 or 63: checked every cycle, restarts the
+//     window), a one-sided window (all early or all late) or a sel miss. These are the faults from
+//     which the loop cannot lock (fault pulses for one cycle: the relock hook of alom_seq).
+// en low (mode off, aligned entry, ignored decisions) clears the window and lock, and keeps lol.
+module alom_lockdet (
+  input  logic       rclk,
+  input  logic       rst_n,
+  input  logic       en,         // detector running
+  input  logic       dec_en,     // an accepted decision this cycle
+  input  logic       dec_late,   // the decision: 1 late, 0 early
+  input  logic       sel_ok,     // sel was high at this decision's reference edge
+  input  logic [5:0] code_int,   // integer part of the integral code
+  input  logic [3:0] w_log2,     // window length, log2 (4..10)
+  input  logic [3:0] l_cnt,      // good windows needed for lock (1..15)
+  input  logic       lol_clr,    // register write: clear lol
+  output logic       lock,
+  output logic       lol,
+  output logic       fault       // one-cycle pulse: rail, one-sided window or sel miss
+);
+  logic [10:0] n_dec;            // decisions so far in this window, 0..W-1
+  logic [10:0] n_late;           // late decisions so far in this window
+  logic        sel_all;          // sel high at every reference edge so far in this window
+  logic [3:0]  n_good;           // consecutive good windows, saturating
+
+  logic [10:0] w_len, lo, hi, late_tot;
+  logic        last, rail, sel_tot, one_sided, good, fatal, lol_set;
+
+  assign w_len     = 11'd1 << w_log2;
+  assign lo        = 11'd3 << (w_log2 - 4'd3);            // 3W/8
+  assign hi        = 11'd5 << (w_log2 - 4'd3);            // 5W/8
+  assign late_tot  = n_late + {10'd0, dec_late};
+  assign last      = (n_dec == w_len - 11'd1);
+  assign rail      = (code_int == 6'd0) || (code_int == 6'd63);
+  assign sel_tot   = sel_all && sel_ok;
+  assign one_sided = (late_tot == 11'd0) || (late_tot == w_len);
+  assign good      = (late_tot >= lo) && (late_tot <= hi) && sel_tot;
+  assign fatal     = en && (rail || (dec_en && last && (one_sided || !sel_tot)));
+  assign lol_set   = fatal || (en && !rail && dec_en && last && !good && lock);
+
+  always_ff @(posedge rclk or negedge rst_n) begin
+    if (!rst_n) begin
+      n_dec   <= 11'd0;
+      n_late  <= 11'd0;
+      sel_all <= 1'b1;
+      n_good  <= 4'd0;
+      lock    <= 1'b0;
+      lol     <= 1'b0;
+      fault   <= 1'b0;
+    end else begin
+      fault <= fatal;
+      lol   <= lol_set || (lol && !lol_clr);
+      if (!en || rail) begin
+        n_dec   <= 11'd0;
+        n_late  <= 11'd0;
+        sel_all <= 1'b1;
+        n_good  <= 4'd0;
+        lock    <= 1'b0;
+      end else if (dec_en) begin
+        if (last) begin
+          n_dec   <= 11'd0;
+          n_late  <= 11'd0;
+          sel_all <= 1'b1;
+          if (good) begin
+            if (n_good != 4'd15)
+              n_good <= n_good + 4'd1;
+            if ({1'b0, n_good} + 5'd1 >= {1'b0, l_cnt})
+              lock <= 1'b1;
+          end else begin
+            n_good <= 4'd0;
+            lock   <= 1'b0;
+          end
+        end else begin
+          n_dec   <= n_dec + 11'd1;
+          n_late  <= late_tot;
+          sel_all <= sel_tot;
+        end
+      end
+    end
+  end
+endmodule

@@ -1,0 +1,194 @@
+#!/usr/bin/env python3
+"""Co-simulation of the loop's logic in ngspice (d_cosim with Icarus Verilog, "ivlng").
+
+    python3 tb/cosim.py BUILD [KEY=VALUE ...]          build, write BUILD/cosim.inc, print its lines
+    python3 tb/cosim.py --smoke BUILD [KEY=VALUE ...]  the same, then run tb/cosim_smoke.sp in BUILD
+
+KEY is a warm-start define of tb/alom_cosim.sv (BAND, CODE_INT, CODE_FRAC, KI_ACQ, KI_TRK, KP, NSEL,
+LOCK_W_LOG2, LOCK_L). From Python: build(folder, warm) then deck_lines(folder) gives the text to
+paste into a deck, whose nets are rclk, bb, dv, sel (inputs, analog) and band0..3, int_sel0..66,
+up_sel0..15, dn_sel0..15, nsel0..1, rep_en, osc_en, ld, pd_en, lock, lol, code0..17 (the 6.12
+integral code, code17..12 its integer), tracking, running, boot_done (outputs, 0..vdd), each with an
+optional prefix. The deck must define .param vdd.
+Input bridges switch at vdd/2 with 1 ps delay; outputs leave d_cosim 1 ps after the logic's event and
+ramp 0..vdd in 5 ps.
+"""
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+WARM_DEFAULTS = {  # the register block's reset values
+    "BAND": 8, "CODE_INT": 32, "CODE_FRAC": 0, "KI_ACQ": 10, "KI_TRK": 6, "KP": 0, "NSEL": 2,
+    "LOCK_W_LOG2": 6, "LOCK_L": 4,
+}
+
+# the output vector ov[159:0] of tb/alom_cosim.sv, LSB first (ov[159:132] are zero)
+OUT_BITS = ([f"int_sel{i}" for i in range(67)] + [f"up_sel{i}" for i in range(16)]
+            + [f"dn_sel{i}" for i in range(16)] + [f"band{i}" for i in range(4)]
+            + ["nsel0", "nsel1", "rep_en", "osc_en", "ld", "pd_en", "lock", "lol"]
+            + [f"code{i}" for i in range(18)] + ["tracking", "running", "boot_done"])
+STATUS = 18 + 3  # the last bits of OUT_BITS: code, tracking, running, boot_done
+NOUT = 160
+IN_BITS = ["rclk", "bb", "dv", "sel"]  # in[3] .. in[0]
+
+
+def build(folder, warm=None):
+    """Write folder/warm.vh and compile the wrapper and the RTL to folder/alom_cosim.vvp."""
+    values = dict(WARM_DEFAULTS)
+    for key, val in (warm or {}).items():
+        if key not in values:
+            raise KeyError(f"unknown warm-start define {key}")
+        values[key] = int(val)
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "warm.vh"), "w") as f:
+        for key, val in values.items():
+            f.write(f"`define {key} 16'd{val}\n")
+    rtl = sorted(os.path.join(ROOT, "rtl", n) for n in os.listdir(os.path.join(ROOT, "rtl"))
+                 if n.endswith(".sv"))
+    cmd = ["iverilog", "-g2012", "-s", "alom_cosim", "-I", folder, "-o",
+           os.path.join(folder, "alom_cosim.vvp"), os.path.join(ROOT, "tb", "alom_cosim.sv")] + rtl
+    res = subprocess.run(cmd, capture_output=True, text=True)
+    with open(os.path.join(folder, "cosim_build.log"), "w") as f:
+        f.write(" ".join(cmd) + "\n" + res.stdout + res.stderr)
+    if res.returncode != 0:
+        raise RuntimeError("iverilog failed:\n" + res.stderr)
+    return values
+
+
+def _wrap(line, width=100):
+    """Split a long card into ngspice continuation lines."""
+    out, cur = [], ""
+    for word in line.split(" "):
+        if cur and len(cur) + 1 + len(word) > width:
+            out.append(cur)
+            cur = "+ " + word
+        else:
+            cur = f"{cur} {word}" if cur else word
+    out.append(cur)
+    return "\n".join(out)
+
+
+def deck_lines(folder, prefix="", vdd="vdd", status=True):
+    """The .model lines and A-devices that put the logic into a deck. status=False leaves the
+    status bits (code, tracking, running, boot_done) digital: each bridge costs about 0.3 s of
+    CPU per simulated microsecond at a 4 ps step (tb/cosim_smoke.sp)."""
+    vvp = os.path.join(os.path.abspath(folder), "alom_cosim.vvp")
+    p = prefix
+    d_in = " ".join(f"{p}d_{n}" for n in IN_BITS)
+    outs = OUT_BITS + [f"pad{i}" for i in range(NOUT - len(OUT_BITS))]
+    d_out = " ".join(f"{p}d_{n}" for n in reversed(outs))           # ov[159] first
+    a_in = " ".join(f"{p}{n}" for n in IN_BITS)
+    names = OUT_BITS if status else OUT_BITS[:-STATUS]
+    bridged = " ".join(f"{p}d_{n}" for n in names)
+    a_out = " ".join(f"{p}{n}" for n in names)
+    return "\n".join([
+        f"* alom_logic through d_cosim (tb/cosim.py, {vvp})",
+        f".model {p}cosim_vvp d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=1e-12",
+        f".model {p}cosim_in adc_bridge in_low={{{vdd}/2}} in_high={{{vdd}/2}} rise_delay=1e-12 fall_delay=1e-12",
+        f".model {p}cosim_out dac_bridge out_low=0 out_high={{{vdd}}} out_undef=0 t_rise=5e-12 t_fall=5e-12",
+        _wrap(f"a{p}cosim_in [{a_in}] [{d_in}] {p}cosim_in"),
+        _wrap(f"a{p}cosim [{d_in}] [{d_out}] {p}cosim_vvp"),
+        _wrap(f"a{p}cosim_out [{bridged}] [{a_out}] {p}cosim_out"),
+        "",
+    ])
+
+
+def _ngspice(folder, deck):
+    """Run ngspice -b on deck in folder; return (log, cpu seconds)."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    res = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    log = res.stdout + res.stderr
+    with open(os.path.join(folder, os.path.splitext(deck)[0] + ".log"), "w") as f:
+        f.write(log)
+    return log, cpu, res.returncode
+
+
+def _meas(log):
+    vals = {}
+    for m in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", log, re.M):
+        vals[m.group(1).lower()] = float(m.group(2))
+    return vals
+
+
+def smoke(folder):
+    """Run tb/cosim_smoke.sp with the logic and without it; print figures, return failures."""
+    tstop_us = 0.4
+    shutil.copy(os.path.join(ROOT, "tb", "cosim_smoke.sp"), os.path.join(folder, "cosim_smoke.sp"))
+    with open(os.path.join(folder, ".spiceinit"), "w") as f:
+        f.write("set num_threads=1\nset ng_nomodcheck\n"
+                "osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n")
+    log, cpu, rc = _ngspice(folder, "cosim_smoke.sp")
+    v = _meas(log)
+    # the same sources, bridges and time step without the logic: what the co-simulation adds
+    with open(os.path.join(folder, "cosim_smoke.sp")) as f:
+        text = f.read()
+    base = []
+    for line in text.splitlines():
+        if line.lower().startswith((".include cosim.inc", ".meas")):
+            continue
+        base.append(line)
+    base.insert(-1, ".meas tran base_end find v(rclk) at=400n")
+    with open(os.path.join(folder, "cosim_base.sp"), "w") as f:
+        f.write("\n".join(base) + "\n")
+    blog, bcpu, brc = _ngspice(folder, "cosim_base.sp")
+    bv = _meas(blog)
+
+    t_ref = 3.2e-9
+    taps = {int(k[7:]): x / 0.7 for k, x in v.items() if k.startswith("on_isel") and x > 1e-12}
+    code = sum(1 << i for i in range(18) if v.get(f"code{i}_end", 0) > 0.35)
+    checks = {
+        "run reached 400 ns": rc == 0 and "t_end_ok" in v and "base_end" in bv,
+        "osc_en rose": "t_osc" in v,
+        "osc_en rose while rclk low (0 to 60 ps after its falling edge)":
+            "osc_phase" in v and 0.5 * t_ref <= v["osc_phase"] <= 0.5 * t_ref + 60e-12
+            and v.get("rclk_at_osc", 1.0) < 0.35,
+        "osc_en rose T/2 after ld fell": "osc_minus_ld" in v and abs(v["osc_minus_ld"] - 0.5 * t_ref) < 20e-12,
+        "int_sel moved (two or more taps high, 100 to 400 ns)": len(taps) >= 2,
+        "int_sel one-hot (the taps' high time adds to 300 ns)": abs(sum(taps.values()) - 300e-9) < 1e-9,
+        "lock rose on the balanced square bb": "t_lock" in v,
+        "the integer code read back fits the taps seen (c <= tap <= c + 3)":
+            all(f"code{i}_end" in v for i in range(18)) and bool(taps)
+            and (code >> 12) <= min(taps) and max(taps) <= (code >> 12) + 3,
+    }
+    fails = 0
+    for what, ok in checks.items():
+        print(f"* {'ok  ' if ok else 'FAIL'} {what}")
+        fails += 0 if ok else 1
+    for key in ("t_osc", "osc_phase", "osc_minus_ld", "t_lock"):
+        if key in v:
+            print(f"{key} = {v[key]:.6g}")
+    print(f"code_end = {code >> 12} + {code & 4095}/4096")
+    print("taps_high_ns = " + " ".join(f"{k}:{x * 1e9:.1f}" for k, x in sorted(taps.items())))
+    print(f"cpu_cosim_s_per_us = {cpu / tstop_us:.3f}")
+    print(f"cpu_base_s_per_us = {bcpu / tstop_us:.3f}")
+    print(f"cpu_added_s_per_us = {(cpu - bcpu) / tstop_us:.3f}")
+    print(f"smoke_failures = {fails}")
+    return fails
+
+
+def main(argv):
+    args = [a for a in argv if a != "--smoke"]
+    if not args:
+        print(__doc__)
+        return 2
+    folder = os.path.abspath(args[0])
+    warm = dict(a.split("=", 1) for a in args[1:])
+    build(folder, warm)
+    text = deck_lines(folder)
+    with open(os.path.join(folder, "cosim.inc"), "w") as f:
+        f.write(text)
+    if "--smoke" in argv:
+        return 1 if smoke(folder) else 0
+    print(text, end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
