@@ -31,7 +31,7 @@ KI_ACQ, KI_TRK, KP = 5, 4, 1
 LOCK_W_LOG2, LOCK_L = 4, 1
 # The cosim boot (tb/alom_cosim.sv) resets and writes the registers; the aligned restart is at edge 13.
 BOOT_CYCLES = 13
-SETTLE_CYCLES = 44  # aligned restart, 4 ignored decisions, acquisition and one lock window
+SETTLE_CYCLES = 56  # aligned restart, 4 ignored decisions, acquisition and one lock window
 
 
 def main():
@@ -72,6 +72,12 @@ def main():
     # interpolated. The loop's acquisition budget is about a third of a tap, which the line bench's
     # loads and ideal tuning sources alone do not give.
     band, target = warm_code(folder, header, str(cells), standins, band, tap, vdd)
+    if target is None:
+        # The line reaches no tap for 5.0 GHz at this corner: the circuit's miss, not the bench's. The loop
+        # can't lock, so the bench reports that and prints no spur (the row fails at this corner).
+        print("warm_found = 0")
+        print("locked = 0")
+        return
     code, frac = int(target) - 1, int(round((target - int(target)) * 4096)) % 4096
     print(f"warm_band = {band}")
     print(f"warm_tap = {target:.4f}")
@@ -115,15 +121,32 @@ def warm_code(folder, header, cells, standins, band, tap, vdd, most_runs=8):
     def f(b, t):
         if (b, t) not in found:
             if len(found) >= most_runs:
-                raise loopdeck.Failed(f"no warm-start tap within {most_runs} free runs: {found}")
+                raise StopIteration
             text, tstop = loopdeck.open_loop(header, cells, standins, b, t, vdd)
-            found[(b, t)] = loopdeck.free_frequency(folder, text, tstop, f"free_b{b}_t{t}")
+            try:
+                found[(b, t)] = loopdeck.free_frequency(folder, text, tstop, f"free_b{b}_t{t}")
+            except loopdeck.Failed as error:
+                if "does not run" not in str(error):
+                    raise
+                print(f"free_b{b:02d}_t{t:02d}_runs = 0")  # the line itself stopped: the circuit's miss
+                raise StopIteration from None
             print(f"free_b{b:02d}_t{t:02d}_ghz = {found[(b, t)] / 1e9:.6g}")
         return found[(b, t)]
 
     t_a, t_b = tap, min(66, tap + 4)
+    try:
+        return _secant(f, band, t_a, t_b, most_runs)
+    except StopIteration:
+        print(f"warm_search_runs = {len(found)}")
+        return band, None
+
+
+def _secant(f, band, t_a, t_b, most_runs):
+    """The secant steps of warm_code; StopIteration when its runs are spent."""
     for _ in range(most_runs):
         f_a, f_b = f(band, t_a), f(band, t_b)
+        if f_a == f_b:
+            raise StopIteration
         guess = t_a + (F_OUT - f_a) / (f_b - f_a) * (t_b - t_a)
         if guess < 1 and band < 15:
             band, t_a, t_b = band + 1, 33, 37   # a larger band code is a slower line
@@ -135,7 +158,7 @@ def warm_code(folder, header, cells, standins, band, tap, vdd, most_runs=8):
         if {t_a, t_b} == {low, low + 1}:
             return band, min(65.9, max(1.0, guess))
         t_a, t_b = low, low + 1
-    raise loopdeck.Failed(f"no warm-start tap found: {found}")
+    raise StopIteration
 
 
 def internal_ics(v_int, v_up, v_dn):

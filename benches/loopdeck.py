@@ -20,7 +20,8 @@ T_REF = 1 / F_REF
 STANDINS = ["line", "tspc_div", "bbpd", "ref_rx", "outbuf", "rdac_int", "rdac_prop", "pmux", "bias"]
 # Each block's supply ammeter in parents/alom_analog.sp.
 METERS = ["rx", "line", "div", "pd", "ob", "bias", "dac"]
-STEP = "4p"  # the largest time step: 50 a cycle at 5 GHz (Alom architecture, loop bench)
+STEP = "2p"  # the largest time step: 100 a cycle at 5 GHz; at 4 ps (the plan's 50 a cycle) the run stopped on
+# collapsed time steps at the ring's restart with either method (docs/failures.md)
 
 
 class Failed(Exception):
@@ -82,6 +83,16 @@ def deck(header, netlist, standins, cosim, ics, tstop, tstep, title="Alom closed
               analog_instance(logic), *lines]
     if ics:
         parts.append(".ic " + " ".join(f"v({node})={volts:.6g}" for node, volts in ics.items()))
+    # The integral filter's nodes are held at their warm-start levels by ideal switches for the first
+    # 5 ns, while the supply, the bias and the logic come up with the ring held: the power-up's coupling
+    # through the stages' vti gates would otherwise move vti by about 40 mV (docs/failures.md). This is
+    # the bench standing for a product left off long enough for its filter to settle on the code.
+    held = [node for node in ics if node in ("xana.vint", "xana.vti") or node.startswith("xana.xli.")]
+    if held:
+        parts += ["* warm-start hold of the integral filter (bench fixture)",
+                  ".model swhold sw vt=0.5 vh=0.1 ron=10 roff=1e13", "vhold hold 0 pwl(0 1 5n 1 5.01n 0)"]
+        for k, node in enumerate(held):
+            parts += [f"shold{k} {node} hsrc{k} hold 0 swhold", f"vhsrc{k} hsrc{k} 0 {ics[node]:.6g}"]
     # With trap the run stopped on 'timestep too small' where the held ring met a reference edge
     # (docs/failures.md); gear integrates the loop through it at the same 4 ps step.
     # rshunt: 1 Gohm from every node, as in the line bench: the held ring's off devices leak too little for
@@ -231,8 +242,11 @@ def figures(wave, vdd, read_cycles=64, period_limit=3.5e-12):
     lock_node = [name for name in wave if name.endswith("lock")][0]
     inside = t >= t_read
     flag_up = bool(np.all(wave[lock_node][inside] > vdd / 2))
+    lol_node = [name for name in wave if name.endswith("lol")][0]
     rises = crossings(t, wave[lock_node], vdd / 2, hysteresis=0.1 * vdd)
-    out = {"lock_flag_cycle": (rises[0] - wave["time"][0]) / T_REF if len(rises) else -1}
+    out = {"lock_flag_cycle": (rises[0] - wave["time"][0]) / T_REF if len(rises) else -1,
+           "lock_read_pct": 100 * float(np.mean(wave[lock_node][inside] > vdd / 2)),
+           "lol_end": int(wave[lol_node][-1] > vdd / 2)}
     if len(window) < 10:
         out.update(locked=0, edges_in_window=len(window))
         return out

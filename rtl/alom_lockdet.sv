@@ -6,9 +6,12 @@
 //   - sel was high at every reference edge of the window (sel_ok: a reference edge that finds sel low
 //     never entered the ring, the false lock of review R2), and
 //   - the integer code stayed off its rails (1..62).
-// lock rises after L (l_cnt, 1..15) consecutive good windows. A bad window drops lock. Loss of lock
-// (lol, sticky until lol_clr) is set by
-//   - a bad window while lock is high;
+// lock rises after L (l_cnt, 1..15) consecutive good windows. Once locked the balance has hysteresis:
+// lock holds while each window's late count stays within W/2 +- W/4 (W/4 .. 3W/4) with sel high at
+// every reference edge; a bang-bang loop's dither and slow limit cycles move a short window's count by
+// more than W/8 without any loss of lock. A window outside that drops lock. Loss of lock (lol, sticky
+// until lol_clr) is set by
+//   - a window that drops lock;
 //   - at any time while en: the integer code at a rail (0 or 63: checked every cycle, restarts the
 //     window), a one-sided window (all early or all late) or a sel miss. These are the faults from
 //     which the loop cannot lock (fault pulses for one cycle: the relock hook of alom_seq).
@@ -34,19 +37,23 @@ module alom_lockdet (
   logic [3:0]  n_good;           // consecutive good windows, saturating
 
   logic [10:0] w_len, lo, hi, late_tot;
-  logic        last, rail, sel_tot, one_sided, good, fatal, lol_set;
+  logic [10:0] keep_lo, keep_hi;
+  logic        last, rail, sel_tot, one_sided, good, keep, fatal, lol_set;
 
   assign w_len     = 11'd1 << w_log2;
   assign lo        = 11'd3 << (w_log2 - 4'd3);            // 3W/8
   assign hi        = 11'd5 << (w_log2 - 4'd3);            // 5W/8
+  assign keep_lo   = 11'd1 << (w_log2 - 4'd2);            // W/4: hold lock (hysteresis)
+  assign keep_hi   = 11'd3 << (w_log2 - 4'd2);            // 3W/4
   assign late_tot  = n_late + {10'd0, dec_late};
   assign last      = (n_dec == w_len - 11'd1);
   assign rail      = (code_int == 6'd0) || (code_int == 6'd63);
   assign sel_tot   = sel_all && sel_ok;
   assign one_sided = (late_tot == 11'd0) || (late_tot == w_len);
   assign good      = (late_tot >= lo) && (late_tot <= hi) && sel_tot;
+  assign keep      = (late_tot >= keep_lo) && (late_tot <= keep_hi) && sel_tot;
   assign fatal     = en && (rail || (dec_en && last && (one_sided || !sel_tot)));
-  assign lol_set   = fatal || (en && !rail && dec_en && last && !good && lock);
+  assign lol_set   = fatal || (en && !rail && dec_en && last && lock && !keep);
 
   always_ff @(posedge rclk or negedge rst_n) begin
     if (!rst_n) begin
@@ -71,7 +78,10 @@ module alom_lockdet (
           n_dec   <= 11'd0;
           n_late  <= 11'd0;
           sel_all <= 1'b1;
-          if (good) begin
+          if (lock && keep) begin
+            if (good && n_good != 4'd15)
+              n_good <= n_good + 4'd1;
+          end else if (!lock && good) begin
             if (n_good != 4'd15)
               n_good <= n_good + 4'd1;
             if ({1'b0, n_good} + 5'd1 >= {1'b0, l_cnt})

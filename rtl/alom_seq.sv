@@ -21,6 +21,11 @@
 // is P1, the decisions taken at P1 .. P5 are ignored and P6's is the first accepted (dec_ok is set at
 // edge k for the decision taken at edge k).
 //
+// Rules for the searches of the next issue (second review of the plan, case 1): after the counted code
+// search, refine the code to within 0.5 % of the target with the sampler's first decision after each
+// of a few aligned restarts, and only then enter continuous replacement; the model carries the sel
+// window, so that a search ending outside it shows.
+//
 // Hooks for the next issue (band search, code search, the monitor and relock): the states 8..11 are
 // reserved for them (count mode: osc_en = 1, rep_en = 0, filter held); fault from the lock detector
 // (a rail, a one-sided window or a sel miss) sets relock_pend, which a start clears and which the

@@ -16,7 +16,8 @@
 //   128:111 integral code[17:0] (6.12: 128:123 integer, 122:111 fraction)
 //   129 tracking (filter gear)   130 running (decisions accepted)
 //   131 boot_done (start written)          159:132 zero
-// Unknown values (before the first rclk edge resets the logic) leave as 0.
+// Unknown values (before the first rclk edge resets the logic) leave as 0. int_sel leaves as 0 until
+// start is written (see ov below).
 //
 // Boot, in rclk rising edges from time 0 (edge 1 is the first): rst_n is low at edges 1 and 2; the
 // bus writes, on edges 3 to 9, CODE_INT, CODE_FRAC, BAND, NSEL, GAIN (KI_ACQ, KI_TRK, KP), LOCKCFG
@@ -73,8 +74,14 @@ module alom_cosim (
     .band, .int_sel, .up_sel, .dn_sel, .nsel, .rep_en, .osc_en, .ld, .pd_en, .lock, .lol
   );
 
-  wire [159:0] ov = {28'd0, (bc >= 5'd9), u_logic.running, u_logic.tracking, u_logic.code,
-                     lol, lock, pd_en, ld, osc_en, rep_en, nsel, band, dn_sel, up_sel, int_sel};
+  // Until start is written the wrapper shows the integral RDAC no tap: its filter holds the level the
+  // deck's .ic gives it, the programmed code's settled level. It stands for a product left off long
+  // enough for the filter to settle on the code registers (alom_seq: off follows them), which the
+  // boot's few cycles are not; the reset code's tap would otherwise pull the filter for several cycles.
+  wire         started = (bc >= 5'd9);
+  wire [159:0] ov = {28'd0, started, u_logic.running, u_logic.tracking, u_logic.code,
+                     lol, lock, pd_en, ld, osc_en, rep_en, nsel, band, dn_sel, up_sel,
+                     started ? int_sel : 67'd0};
   wire [159:0] ov_clean;
 
   genvar gi;

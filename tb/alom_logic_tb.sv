@@ -463,6 +463,25 @@ module alom_logic_tb;
     check(lock_drops == 0 && !lol, "lock: holds on a balanced stream for 10 windows, lol low");
     rd(A_STATUS, d);
     check(d[0] && !d[1] && d[2] && d[3], "lock: STATUS shows lock, tracking, running");
+    // hysteresis: once locked, 5 late of 16 (within W/4 .. 3W/4, outside 3W/8 .. 5W/8) holds lock
+    pat = 3; nlate = 5; lock_drops = 0;
+    for (int i = 0; i < 16 * 4; i++) begin
+      @(posedge rclk);
+      #10 if (!lock) lock_drops++;
+    end
+    check(lock_drops == 0 && !lol, "lock: holds with 5 late of 16 (hysteresis, W/4 .. 3W/4)");
+    // 3 late of 16 (below W/4) drops lock and sets lol; 5 of 16 does not bring it back
+    nlate = 3;
+    edges(40);
+    check(!lock && lol, "lock: 3 late of 16 drops lock and sets lol");
+    nlate = 5;
+    edges(48);
+    check(!lock, "lock: 5 late of 16 does not acquire (3W/8 .. 5W/8 needed)");
+    pat = 2;
+    edges(80);
+    wr(A_STATUS, 16'h0002);
+    edges(1);
+    #10 check(lock && !lol, "lock: back on a balanced stream, lol cleared");
     // one-sided from lock: lock drops, lol sets and stays
     pat = 1;
     edges(40);

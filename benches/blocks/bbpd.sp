@@ -1,0 +1,182 @@
+* bbpd block deck: decision against dp's edge offset from clk, systematic offset, clk-to-q, power
+* clk is rclk as in the product: the reference (0..vdd, 20 ps edges, 50 ohm) through ref_rx, with
+* rp/rn loaded as the mux's b inputs and 2 fF of logic on rclk. The reference rises at tm - tck
+* and at tm = 0.9 ns (50 % points); dp/dn are the ring's feedback, complementary 5 GHz ramps
+* (tedge, 0-100 %; 30 ps: a stage delay of T/8 = 25 ps at 5 GHz) whose rising dp edge crosses vdd/2 at tm + toff. At tm - 650 ps dp is low and at
+* tm - 750 ps high, so tck picks the first decision opposite to the second: clk-to-q is read then.
+* Printed (offsets are dp's vdd/2 crossing minus clk's, in ps):
+*   bb_q_<offset>     the decision (1: q high, ring late) over -20..+20 ps
+*   bb_offset_ps      where the decision flips (10 bisections over +-15 ps: 0.03 ps), for 30 ps ring edges
+*   bb_offset_rp_ps   the same against rp's crossing (the edge the mux passes): bbpd plus ref_rx
+*   bb_offset_e20_ps, bb_offset_e45_ps   the flip for 20 ps and 45 ps ring edges
+*   bb_tcq_<ps from the flip>   clk (vdd/2) to q (vdd/2)
+*   bb_power_uw       one 3.2 ns period, dp/dn toggling at 5 GHz (the bbpd's supply only)
+*   bb_mm_offset_mean_ps, bb_mm_offset_sigma_ps   the flip over 10 mismatch seeds (12 mV sigma)
+*   bb_mm_offset_rp_mean_ps, bb_mm_offset_rp_sigma_ps   the same against rp (receiver + sampler)
+.param toff=0 tedge=30p tck=650p tm=0.9n
+vdd vdd 0 {vdd}
+vdd_pd vdd_pd 0 {vdd}
+vsrc src 0 pulse(0 {vdd} {tm-tck-10p} 20p 20p {tck/2-20p} {tck})
+rsrc src ref 50
+xrx ref rp rn rclk vdd 0 ref_rx
+cl_rp rp 0 0.3f
+cl_rn rn 0 0.3f
+cw_rp rp 0 {cwire}
+cw_rn rn 0 {cwire}
+cw_rclk rclk 0 {cwire}
+cl_rclk rclk 0 2f
+vdp dp 0 pulse(0 {vdd} {tm+toff-tedge/2-800p} {tedge} {tedge} {100p-tedge} 200p)
+vdn dn 0 pulse({vdd} 0 {tm+toff-tedge/2-800p} {tedge} {tedge} {100p-tedge} 200p)
+cw_dp dp 0 {cwire}
+cw_dn dn 0 {cwire}
+xpd rclk dp dn q qb vdd_pd 0 bbpd
+* q drives the pmux select and the logic's capture flop; qb only its own wire
+cl_q q 0 1f
+cw_qb qb 0 {cwire}
+.tran 0.2p 1.1n
+.option method=trap
+.control
+* clk's delay from the source (toff = 0 run)
+tran 0.2p 1.1n
+let vh = v(vdd)[0]/2
+meas tran tclk0 when v(rclk)=$&vh rise=2
+meas tran trp0 when v(rp)=$&vh rise=2
+let dclk = tclk0 - 0.9e-9
+let drp = trp0 - 0.9e-9
+set dclk = "$&dclk"
+set drp = "$&drp"
+* coarse sweep of the offset from clk
+foreach o -20 -10 -5 -2 -1 0 1 2 5 10 20
+  alterparam toff = {$dclk + $o*1e-12}
+  reset
+  tran 0.2p 1.1n
+  let dec = v(q)[length(time)-1] gt v(vdd)[0]/2
+  if $o < 0
+    let oo = -$o
+    echo "bb_q_m$&oo = $&dec"
+  else
+    echo "bb_q_p$o = $&dec"
+  end
+end
+* bisection of the flip point for three ring edge rates (control variables: vectors do not outlive a plot)
+foreach te 30 20 45
+  alterparam tedge = {$te*1e-12}
+  set lo = -15e-12
+  set hi = 15e-12
+  set i = 0
+  while $i < 10
+    let mid = ($lo + $hi)/2
+    set mid = "$&mid"
+    alterparam toff = {$dclk + $mid}
+    reset
+    tran 0.2p 1.1n
+    if v(q)[length(time)-1] gt v(vdd)[0]/2
+      set hi = $mid
+    else
+      set lo = $mid
+    end
+    let ii = $i + 1
+    set i = "$&ii"
+  end
+  let off = ($lo + $hi)/2
+  set off_$te = "$&off"
+end
+alterparam tedge = 30p
+let offps = $off_30*1e12
+echo "bb_offset_ps = $&offps"
+let offps = ($off_30 + $dclk - $drp)*1e12
+echo "bb_offset_rp_ps = $&offps"
+let offps = $off_20*1e12
+echo "bb_offset_e20_ps = $&offps"
+let offps = $off_45*1e12
+echo "bb_offset_e45_ps = $&offps"
+* clock to q at distances from the flip point; the first edge is made to decide the other way
+foreach d -20 -5 -1 1 5 20
+  if $d < 0
+    alterparam tck = 650p
+  else
+    alterparam tck = 750p
+  end
+  alterparam toff = {$dclk + $off_30 + $d*1e-12}
+  reset
+  tran 0.2p 1.1n
+  let vh = v(vdd)[0]/2
+  meas tran tq when v(q)=$&vh cross=1 td=0.85n
+  meas tran tc when v(rclk)=$&vh rise=2
+  let tcq = tq - tc
+  if $d < 0
+    let dd = -$d
+    echo "bb_tcq_m$&dd = $&tcq"
+  else
+    echo "bb_tcq_p$d = $&tcq"
+  end
+end
+* power at 312.5 MHz
+alterparam tck = 3.2n
+alterparam tm = 3.3n
+alterparam toff = 0
+reset
+tran 0.2p 3.35n
+meas tran iavg avg i(vdd_pd) from=0.05n to=3.25n
+let pw = -iavg*v(vdd)[0]*1e6
+echo "bb_power_uw = $&pw"
+let tend = time[length(time)-1]
+echo "bb_tran_end = $&tend"
+* mismatch: 12 mV sigma threshold offsets on every transistor (bbpd and ref_rx), seeds 1 to 10, 30 ps
+* ring edges: each seed's flip point (8 bisections over +-6 ps about the nominal one), against its own
+* clk crossing and against its own rp crossing (the receiver's and the sampler's offsets together)
+alterparam tck = 650p
+alterparam tm = 0.9n
+alterparam tedge = 30p
+alterparam vt_sigma = 12m
+set a1 = 0
+set a2 = 0
+set b1 = 0
+set b2 = 0
+foreach sd 1 2 3 4 5 6 7 8 9 10
+  setseed $sd
+  let x = $off_30 - 6e-12
+  set lo = "$&x"
+  let x = $off_30 + 6e-12
+  set hi = "$&x"
+  set i = 0
+  while $i < 8
+    let mid = ($lo + $hi)/2
+    set mid = "$&mid"
+    alterparam toff = {$dclk + $mid}
+    reset
+    tran 0.2p 1.1n
+    if v(q)[length(time)-1] gt v(vdd)[0]/2
+      set hi = $mid
+    else
+      set lo = $mid
+    end
+    let ii = $i + 1
+    set i = "$&ii"
+  end
+  let vh = v(vdd)[0]/2
+  meas tran mclk when v(rclk)=$&vh rise=2
+  meas tran mrp when v(rp)=$&vh rise=2
+  let f = ($lo + $hi)/2 + $dclk + 0.9e-9
+  let oc = (f - mclk)*1e12
+  let orp = (f - mrp)*1e12
+  let x = $a1 + oc
+  set a1 = "$&x"
+  let x = $a2 + oc^2
+  set a2 = "$&x"
+  let x = $b1 + orp
+  set b1 = "$&x"
+  let x = $b2 + orp^2
+  set b2 = "$&x"
+end
+let m = $a1/10
+let sg = sqrt(($a2 - 10*m^2)/9)
+echo "bb_mm_offset_mean_ps = $&m"
+echo "bb_mm_offset_sigma_ps = $&sg"
+let m = $b1/10
+let sg = sqrt(($b2 - 10*m^2)/9)
+echo "bb_mm_offset_rp_mean_ps = $&m"
+echo "bb_mm_offset_rp_sigma_ps = $&sg"
+quit
+.endc
+.end

@@ -1,0 +1,83 @@
+* ref_rx block deck: rclk-to-rp skew, rn against rp, delays, edges, input capacitance, power
+* Source: 0..vdd, 312.5 MHz, 20 ps edges, 50 ohm series (Alom specification). Loads: rp and rn 0.3 fF
+* each (the mux's b inputs) plus wire; rclk the real bbpd clock input plus 2 fF of logic, plus wire.
+* The receiver has its own supply (vdd_rx) so that its power is read alone.
+* Figures: rx_skew_r/f (rclk minus rp at vdd/2, rising/falling), rx_rn_skew_r/f (rn's opposite
+* edge minus rp's), rx_tpd_r/f (ref at the source's vdd/2 to rp), 20-80 % edges, rx_cin_ff (charge
+* drawn through the 50 ohm over the rising edge, over vdd), rx_power_uw (one reference period);
+* then the same rising-edge skews over 20 mismatch seeds (12 mV sigma): rx_mm_*_mean_ps, _sigma_ps.
+vdd vdd 0 {vdd}
+vdd_rx vdd_rx 0 {vdd}
+vsrc src 0 pulse(0 {vdd} 100p 20p 20p 1.58n 3.2n)
+rsrc src ref 50
+xrx ref rp rn rclk vdd_rx 0 ref_rx
+cl_rp rp 0 0.3f
+cl_rn rn 0 0.3f
+cw_rp rp 0 {cwire}
+cw_rn rn 0 {cwire}
+cw_rclk rclk 0 {cwire}
+cl_rclk rclk 0 2f
+* the sampler on rclk, with the ring's feedback parked
+vdp dp 0 0
+vdn dn 0 {vdd}
+xpd rclk dp dn q qb vdd 0 bbpd
+.tran 0.25p 3.35n
+.option method=trap
+.control
+run
+let vh = v(vdd)[0]/2
+let v2 = 0.2*v(vdd)[0]
+let v8 = 0.8*v(vdd)[0]
+meas tran rx_skew_r trig v(rp) val=$&vh rise=1 targ v(rclk) val=$&vh rise=1
+meas tran rx_skew_f trig v(rp) val=$&vh fall=1 targ v(rclk) val=$&vh fall=1
+meas tran rx_rn_skew_r trig v(rp) val=$&vh rise=1 targ v(rn) val=$&vh fall=1
+meas tran rx_rn_skew_f trig v(rp) val=$&vh fall=1 targ v(rn) val=$&vh rise=1
+meas tran rx_tpd_r trig v(src) val=$&vh rise=1 targ v(rp) val=$&vh rise=1
+meas tran rx_tpd_f trig v(src) val=$&vh fall=1 targ v(rp) val=$&vh fall=1
+meas tran rx_rise_rp trig v(rp) val=$&v2 rise=1 targ v(rp) val=$&v8 rise=1
+meas tran rx_fall_rp trig v(rp) val=$&v8 fall=1 targ v(rp) val=$&v2 fall=1
+meas tran rx_rise_rclk trig v(rclk) val=$&v2 rise=1 targ v(rclk) val=$&v8 rise=1
+meas tran rx_fall_rclk trig v(rclk) val=$&v8 fall=1 targ v(rclk) val=$&v2 fall=1
+meas tran rx_qin integ i(vsrc) from=90p to=200p
+let rx_cin_ff = -rx_qin/v(vdd)[0]*1e15
+echo "rx_cin_ff = $&rx_cin_ff"
+meas tran rx_iavg avg i(vdd_rx) from=0.05n to=3.25n
+let rx_power_uw = -rx_iavg*v(vdd)[0]*1e6
+echo "rx_power_uw = $&rx_power_uw"
+let tran_end = time[length(time)-1]
+echo "rx_tran_end = $&tran_end"
+* mismatch: 12 mV sigma threshold offsets on every transistor, seeds 1 to 20: rclk-to-rp and rn-to-rp
+* skews of the rising reference edge (the one the mux passes and the sampler uses)
+alterparam vt_sigma = 12m
+set s1 = 0
+set s2 = 0
+set r1 = 0
+set r2 = 0
+foreach sd 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+  setseed $sd
+  reset
+  tran 0.25p 0.35n
+  let vh = v(vdd)[0]/2
+  meas tran mrp when v(rp)=$&vh rise=1
+  meas tran mrc when v(rclk)=$&vh rise=1
+  meas tran mrn when v(rn)=$&vh fall=1
+  let a = $s1 + (mrc - mrp)*1e12
+  let b = $s2 + ((mrc - mrp)*1e12)^2
+  let c = $r1 + (mrn - mrp)*1e12
+  let d = $r2 + ((mrn - mrp)*1e12)^2
+  set s1 = "$&a"
+  set s2 = "$&b"
+  set r1 = "$&c"
+  set r2 = "$&d"
+end
+let m = $s1/20
+let sg = sqrt(($s2 - 20*m^2)/19)
+echo "rx_mm_skew_r_mean_ps = $&m"
+echo "rx_mm_skew_r_sigma_ps = $&sg"
+let m = $r1/20
+let sg = sqrt(($r2 - 20*m^2)/19)
+echo "rx_mm_rn_skew_r_mean_ps = $&m"
+echo "rx_mm_rn_skew_r_sigma_ps = $&sg"
+quit
+.endc
+.end

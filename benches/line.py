@@ -1,0 +1,102 @@
+#!/usr/bin/env python3
+"""Alom line bench (signoff command bench `line`; rows range_low, range_high, band_overlap).
+
+The free-running line (en = 1, sel = 0, rp/rn static, nbias from the bias cell) at the corner that
+signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), at every band, at the lowest integral tap (0)
+with vtp at the lower half's level (proportional tap 15) and at the highest (66) with vtp at the upper
+half's level (tap 16). One ngspice run for the nominal devices, then one for each mismatch seed
+(vt_sigma = 12 mV, .option seed = 1 .. 10); each run sweeps the 32 points with alter. Each run
+ends by repeating its first point, which must give the same frequency (the mismatch is drawn once).
+
+Prints `name = number` only:
+  fmin_ghz          band 15 (the slowest), tap 0, worst (highest) over the seeds and the nominal
+  fmax_ghz          band 0 (the fastest), tap 66, worst (lowest) over the seeds and the nominal
+  overlap_bNN_pct   100 * (f_hi(band NN+1) - f_lo(band NN)) / f_lo(band NN), worst over the seeds;
+                    NN is the faster band of the pair
+  overlap_min_pct   the least of those
+  f_bNN_lo_ghz, f_bNN_hi_ghz   each band's ends, nominal devices
+Writes tuning.csv (band, tap, seed, f_ghz; seed 0 = nominal) and keeps ngspice's logs in $SIGNOFF_DIR.
+Exits non-zero if a run fails, stops early, or a frequency cannot be measured.
+"""
+import csv
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import linetune as lt  # noqa: E402
+
+SEEDS = range(1, 11)
+F_FLOOR_GHZ = 1.2     # the nominal run's stop time assumes no point is slower than this
+
+
+def points(vdd, fnom=None):
+    """The 32 points; with the nominal frequencies, each point's stop time and step from its own
+    (15 % slower for mismatch), else the floor's stop time and the largest step."""
+    pts = []
+    for band in range(lt.NBANDS):
+        for tap, j in ((0, 15), (lt.NTAPS - 1, 16)):
+            if fnom:
+                f = fnom[(band, tap)]
+                pts.append((band, lt.vti_tap(tap, vdd), lt.vtp_tap(j, vdd), lt.tstop_for(0.85 * f),
+                            lt.tmax_for(f)))
+            else:
+                pts.append((band, lt.vti_tap(tap, vdd), lt.vtp_tap(j, vdd), lt.tstop_for(F_FLOOR_GHZ)))
+    return pts
+
+
+def keys():
+    return [(band, tap) for band in range(lt.NBANDS) for tap in (0, lt.NTAPS - 1)]
+
+
+def main():
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    folder = os.environ.get("SIGNOFF_DIR", os.getcwd())
+    vdd = lt.header_vdd(header)
+    res = {}   # seed -> {(band, tap): f}
+    try:
+        pts = points(vdd)
+        f = lt.run(header, netlist, folder, pts + [pts[0]], "line_nominal")
+        res[0] = dict(zip(keys(), f[:-1]))
+        for seed in SEEDS:
+            pts = points(vdd, res[0])
+            f = lt.run(header, netlist, folder, pts + [pts[0]], "line_seed%d" % seed, seed=seed)
+            if abs(f[-1] - f[0]) > 1e-4 * f[0]:
+                raise RuntimeError("seed %d: the repeated point moved (%.5f vs %.5f GHz): "
+                                   "the mismatch was not held" % (seed, f[0], f[-1]))
+            res[seed] = dict(zip(keys(), f[:-1]))
+        first = [res[s][(0, 0)] for s in SEEDS]
+        if max(first) - min(first) < 1e-6 * first[0]:
+            raise RuntimeError("every seed gave the same line: the mismatch was not applied")
+    except Exception as e:  # a failed or unmeasurable run fails the bench
+        sys.stderr.write("line bench: %s\n" % e)
+        return 1
+
+    with open(os.path.join(folder, "tuning.csv"), "w", newline="") as fh:
+        w = csv.writer(fh)
+        w.writerow(["band", "tap", "seed", "f_ghz"])
+        for seed in sorted(res):
+            for (band, tap), v in sorted(res[seed].items()):
+                w.writerow([band, tap, seed, "%.5f" % v])
+
+    top = lt.NTAPS - 1
+    seeds = sorted(res)
+    fmin = max(res[s][(lt.NBANDS - 1, 0)] for s in seeds)
+    fmax = min(res[s][(0, top)] for s in seeds)
+    print("fmin_ghz = %.4f" % fmin)
+    print("fmax_ghz = %.4f" % fmax)
+    overlaps = {}
+    for nn in range(lt.NBANDS - 1):   # pair: faster band nn, slower band nn + 1
+        overlaps[nn] = min(100.0 * (res[s][(nn + 1, top)] - res[s][(nn, 0)]) / res[s][(nn, 0)]
+                           for s in seeds)
+    print("overlap_min_pct = %.3f" % min(overlaps.values()))
+    for nn in range(lt.NBANDS - 1):
+        print("overlap_b%02d_pct = %.3f" % (nn, overlaps[nn]))
+    for band in range(lt.NBANDS):
+        print("f_b%02d_lo_ghz = %.4f" % (band, res[0][(band, 0)]))
+        print("f_b%02d_hi_ghz = %.4f" % (band, res[0][(band, top)]))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,217 @@
+"""Running the free-running Alom line in ngspice, and finding the band and tap for a frequency.
+
+Shared by benches/line.py (the line bench) and the loop bench, which calls tune().
+The decks include the corner header and the cells (signoff's $SIGNOFF_HEADER and $SIGNOFF_NETLIST)
+and parents/line.sp; they are written and run in the folder given.
+
+Levels (Alom architecture and docs/interfaces.md):
+  integral string, 68 ideal resistors over the supply: tap k (0..66) = (k + 1) / 68 * vdd
+  proportional window: tap j (0..31) = vdd * (97 + j) / 225 (15 and 16: the halves at kp = 0)
+Both strings are ideal resistors and vti, vtp are transistor gates (no DC current), so an ideal
+source at the tap voltage is exactly what the string gives.
+"""
+import os
+import subprocess
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+LINE = os.path.join(ROOT, "parents", "line.sp")
+
+NBANDS = 16
+NTAPS = 67          # integral taps 0..66
+SETTLE = 0.55e-9    # bias start-up from zero and the ring's first cycles, left out of the measurement
+CYCLES = 3.0        # periods after SETTLE at the expected frequency (3 rising edges at 0.85 x it)
+TMAX = 2.5e-12      # largest time step; a point's own is at most a 50th of its expected period
+# Loads of the blocks the line drives in the product (estimates until those cells are measured):
+# the counter's clock on k1, the output buffer's first inverter on k2, the sampler on ap/an.
+LOADS = {"k1p": "1f", "k1n": "1f", "k2p": "1f", "k2n": "1f", "ap": "0.5f", "an": "0.5f"}
+
+
+def vti_tap(k, vdd):
+    return (k + 1) / 68.0 * vdd
+
+
+def vtp_tap(j, vdd):
+    return vdd * (97 + j) / 225.0
+
+
+def header_vdd(header):
+    """vdd of the corner: $SIGNOFF_VDD, else the header's .param vdd."""
+    if os.environ.get("SIGNOFF_VDD"):
+        return float(os.environ["SIGNOFF_VDD"])
+    for line in open(header):
+        low = line.strip().lower()
+        if low.startswith(".param"):
+            for tok in low.replace(",", " ").split():
+                if tok.startswith("vdd="):
+                    return float(tok[4:])
+    raise RuntimeError("no vdd in %s" % header)
+
+
+def deck(header, netlist, vdd, points, tag, seed=None):
+    """A deck that runs the free line once for each point (band, vti, vtp, tstop[, tmax]) and
+    writes v(ap) - v(an) to tag_N.dat. seed None: nominal devices; else 12 mV mismatch with that
+    seed."""
+    lines = ["* Alom line, free-running: en = 1, sel = 0, rp/rn static, bias from the bias cell"]
+    if seed is not None:
+        # before the header: ngspice keeps the first .option seed, and the header sets one
+        lines.append(".option seed=%d" % seed)
+    lines += [".include %s" % header,
+              ".include %s" % netlist,
+              ".include %s" % LINE]
+    if seed is not None:
+        lines.append(".param vt_sigma=12m")
+    lines += [
+        # rshunt: at ff (-40 C) the off devices' leakage is too small for the DC solver (NaN in
+        # the operating point of the held ring); 1 Gohm from every node changes nothing else.
+        ".options method=trap rshunt=1e9",
+        "Vvdd vdd 0 {vdd}",
+        "Xbias nbias vdd 0 bias",
+        "Xline rp rn sel en vti vtp b0 b1 b2 b3 nbias ap an k1p k1n k2p k2n vdd 0 line",
+        "Vrp rp 0 0", "Vrn rn 0 {vdd}", "Vsel sel 0 0",
+        # en rises once the bias has started: the ring starts from a defined edge
+        "Ven en 0 pwl(0 0 0.25n 0 0.27n {vdd})",
+        # the string taps: ideal sources (see the module's note)
+        "Vvti vti 0 0", "Vvtp vtp 0 0",
+        "Vb0 b0 0 0", "Vb1 b1 0 0", "Vb2 b2 0 0", "Vb3 b3 0 0"]
+    for net in ("ap", "an", "k1p", "k1n", "k2p", "k2n"):
+        lines.append("Cw_%s %s 0 {cwire}" % (net, net))
+    for net, c in LOADS.items():
+        lines.append("Cl_%s %s 0 %s" % (net, net, c))
+    lines += [".control"]
+    for n, p in enumerate(points):
+        band, vti, vtp, tstop = p[:4]
+        tmax = p[4] if len(p) > 4 else TMAX
+        for b in range(4):
+            lines.append("alter vb%d dc=%.6f" % (b, vdd if (band >> b) & 1 else 0.0))
+        lines.append("alter vvti dc=%.6f" % vti)
+        lines.append("alter vvtp dc=%.6f" % vtp)
+        # uic: the held ring's operating point is not needed, and start-up from zero is the test
+        lines.append("tran 1p %dp 0 %.4g uic" % (round(tstop * 1e12), tmax))
+        lines.append("wrdata %s_%d.dat v(ap,an)" % (tag, n))
+        lines.append("destroy all")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def rising(t, v):
+    """Rising zero crossings of v, linearly interpolated."""
+    i = np.where((v[:-1] < 0) & (v[1:] >= 0))[0]
+    return t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+def measure(path, tstop):
+    """Frequency in GHz of the wave in path after SETTLE; raises if the run stopped early, if
+    there are fewer than 2 periods, or if the two halves of the window differ by more than 1 %."""
+    if not os.path.exists(path):
+        raise RuntimeError("%s: no data (the run failed)" % os.path.basename(path))
+    a = np.loadtxt(path, ndmin=2)
+    t, v = a[:, 0], a[:, 1]
+    if t[-1] < tstop - 0.5e-12:
+        raise RuntimeError("%s: stopped at %.4g s of %.4g s" % (os.path.basename(path), t[-1], tstop))
+    c = rising(t, v)
+    c = c[c > SETTLE]
+    if len(c) < 3:
+        raise RuntimeError("%s: %d rising edges after start-up, too few" % (os.path.basename(path), len(c)))
+    f = (len(c) - 1) / (c[-1] - c[0])
+    h = len(c) // 2
+    f1 = h / (c[h] - c[0])
+    f2 = (len(c) - 1 - h) / (c[-1] - c[h])
+    if abs(f1 - f2) > 0.01 * f:
+        raise RuntimeError("%s: not settled (%.4g vs %.4g GHz)" % (os.path.basename(path), f1 / 1e9, f2 / 1e9))
+    return f / 1e9
+
+
+def tstop_for(f_ghz):
+    """Stop time for a run whose frequency is about f_ghz (or more), whole picoseconds."""
+    return round((SETTLE + CYCLES / (f_ghz * 1e9)) * 1e12) * 1e-12
+
+
+def tmax_for(f_ghz):
+    """Largest time step for a run at about f_ghz: 50 steps a cycle, at most TMAX."""
+    return min(TMAX, 1.0 / (50 * f_ghz * 1e9))
+
+
+def run(header, netlist, folder, points, tag, seed=None, keep=False):
+    """Runs the points (band, vti, vtp, tstop) in one ngspice process in folder; returns the
+    frequencies in GHz. The ngspice output is kept in folder/tag.log."""
+    os.makedirs(folder, exist_ok=True)
+    vdd = header_vdd(header)
+    for n in range(len(points)):
+        p = os.path.join(folder, "%s_%d.dat" % (tag, n))
+        if os.path.exists(p):
+            os.remove(p)
+    with open(os.path.join(folder, tag + ".sp"), "w") as f:
+        f.write(deck(header, netlist, vdd, points, tag, seed))
+    with open(os.path.join(folder, ".spiceinit"), "w") as f:
+        f.write("set num_threads=1\nset ng_nomodcheck\n"
+                "osdi %s/asap7/models/osdi/bsimcmg.osdi\n" % os.environ.get("PDK_ROOT", "/opt/pdk"))
+    with open(os.path.join(folder, tag + ".log"), "w") as log:
+        r = subprocess.run(["ngspice", "-b", tag + ".sp"], cwd=folder, stdout=log,
+                           stderr=subprocess.STDOUT)
+    text = open(os.path.join(folder, tag + ".log"), errors="replace").read()
+    if r.returncode != 0 or "aborted" in text:
+        raise RuntimeError("%s: ngspice failed (see %s.log)" % (tag, tag))
+    out = []
+    for n, p in enumerate(points):
+        path = os.path.join(folder, "%s_%d.dat" % (tag, n))
+        out.append(measure(path, p[3]))
+        if not keep:
+            os.remove(path)
+    return out
+
+
+def tune(header, netlist, folder, target_ghz=5.0, f_guess_ghz=None):
+    """Band and integral tap for target_ghz: nominal devices, vtp at mid-window (vdd/2).
+    A binary search over the bands at mid tap (33), the neighbour nearer the target, then a
+    binary search over the taps. Returns (band, tap, f_ghz) for the tap nearest the target, and
+    sets tune.bracket = ((band, tap_below, f_below), (band, tap_above, f_above)) (one side may be
+    None when the target lies beyond the band's taps)."""
+    vdd = header_vdd(header)
+    vtp = vdd / 2
+    ts = tstop_for(0.6 * (f_guess_ghz or target_ghz))
+    cache = {}
+    count = [0]
+
+    def f(band, tap):
+        if (band, tap) not in cache:
+            count[0] += 1
+            cache[(band, tap)] = run(header, netlist, folder, [(band, vti_tap(tap, vdd), vtp, ts)],
+                                     "tune_%d" % count[0])[0]
+        return cache[(band, tap)]
+
+    # frequency falls with the band code: find the last band whose mid-tap frequency >= target
+    lo, hi = 0, NBANDS - 1
+    if f(hi, 33) >= target_ghz:
+        band = hi
+    elif f(lo, 33) < target_ghz:
+        band = lo
+    else:
+        while hi - lo > 1:
+            mid = (lo + hi) // 2
+            if f(mid, 33) >= target_ghz:
+                lo = mid
+            else:
+                hi = mid
+        band = lo if abs(f(lo, 33) - target_ghz) <= abs(f(hi, 33) - target_ghz) else hi
+    # frequency rises with the tap: bracket the target
+    if f(band, 0) >= target_ghz:
+        tune.bracket = (None, (band, 0, f(band, 0)))
+        return band, 0, f(band, 0)
+    if f(band, NTAPS - 1) < target_ghz:
+        tune.bracket = ((band, NTAPS - 1, f(band, NTAPS - 1)), None)
+        return band, NTAPS - 1, f(band, NTAPS - 1)
+    lo, hi = 0, NTAPS - 1
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if f(band, mid) >= target_ghz:
+            hi = mid
+        else:
+            lo = mid
+    tune.bracket = ((band, lo, f(band, lo)), (band, hi, f(band, hi)))
+    best = min(tune.bracket, key=lambda x: abs(x[2] - target_ghz))
+    return best
+
+
+tune.bracket = None

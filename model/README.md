@@ -134,3 +134,14 @@ tracking within a run, and the bias current.
 ## lpf_int, lpf_prop
 
 No stand-in: the cells are ideal RC already.
+
+## Rules for the fitted model of the next issue
+
+- The detector gain Kbb = sqrt(2/pi)/sigma is taken at the sigma measured at the detector with the
+  noise budget's ring and reference jitter injected into the model each reference cycle, at every
+  corner (second review of the plan, case 4); a noise-free model's sigma is only the bang-bang dither
+  and would give twice the real loop gain.
+- The model carries the counter's sel window (second review of the plan, case 1), so that a search that
+  ends outside it shows in the model's cold starts.
+- model/dloop.py is a discrete-time model of the loop from a warm start, used to choose the loop bench's
+  first-cut gains (docs/loop.md); it has no noise and no searches and stands for none of the rows.

@@ -1,0 +1,71 @@
+# Alom
+
+Alom is a ring-based multiplying DLL (MDLL) clock generator IP for the ASAP7 predictive 7 nm FinFET kit:
+a 312.5 MHz reference in, a 4.375, 4.6875 or 5.0 GHz differential clock out (N = 14, 15, 16) for a
+10 Gb/s half-rate serializer, at 0.7 V +-5 % and -40 to 125 C. A three-stage pseudo-differential ring
+runs at N times the reference; every Nth rising edge the edge-replacement mux passes the clean reference
+edge in place of the ring's own, which resets the ring's accumulated jitter. A bang-bang sampler decides
+at each reference edge whether the ring's own edge came early or late, and a digital PI filter in
+SystemVerilog tunes the ring through two delta-sigma RDACs (a 12-bit MASH 1-1 around a 6-bit string
+RDAC for the integral path, a split 5-bit RDAC steered by the decision for the proportional path). The IP
+carries its own lock and loss-of-lock flags and registers; the frequency and phase monitor comes next.
+
+This revision is the first cut: every analog block in transistors, the loop's logic in SystemVerilog,
+and the transistor loop with the real RTL locking at the typical corner. Nothing is tuned for the other
+corners yet, and the plan's behavioural model, ripple bench, monitor and logic flow are not built.
+
+## Block diagram
+
+```
+ ref (50 ohm, 20 ps) --> ref_rx --rp/rn-------------------+
+                           |  \--rclk (logic clock, bbpd clock)
+                           v                              v
+              +--> bbpd <--+ ring feedback      +---> edge_mux --> stage1 -> stage2 -> stage3 --+--> outbuf --> outp/outn
+              |     | bb (SR latch)             |     ^ sel, en    (line_stage x3: band[3:0],   |    (20 fF a side)
+              |     v                           |     |              vti, vtp, nbias)           |
+              |   pmux <-- lpf_prop <-- rdac_prop.up      tspc_div <--------- line clock -------+
+              |     |  <-- lpf_prop <-- rdac_prop.dn      |  N = 14/15/16, half-period sel, dv = line/N
+              |     +--> vtp (gain K_int/10)              v
+              |   lpf_int <-- rdac_int <-- int_sel[66:0] --+      bias (beta multiplier) -> nbias
+              |     +--> vti                                |
+              +------ bb, dv, rclk, sel ------------> alom_logic (SystemVerilog: rclk domain)
+                                                      sequencer, PI + MASH 1-1, lock/LOL, registers
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Two commands
+
+On a fresh machine of this project's kind (Debian with the EDA tools, `$PDK_ROOT/asap7`), from the
+project's root:
+
+    make sim     # set-up, then the main job: the transistor loop at tt (prints lock, spur, power)
+    make test    # set-up, then the tests: the whole sign-off and the pending list (what CI runs)
+
+Both run `tools/setup.sh` first, which installs what is missing (ngspice, Icarus Verilog, Verilator from
+Debian's packages; numpy from PyPI) and stops where a tool can't be had. `make sim` takes about 25
+minutes on one core; `make test` about an hour on 8 cores.
+
+## Tools
+
+- `signoff` (on this machine's PATH) is the project's sign-off, and a tool the project needs:
+  `signoff run signoff/alom.toml` from the project's root runs every check. Its last line is the
+  verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed
+  is on the pending list, `signoff/pending`, which `make test` prints.
+- ngspice 45 with the kit's BSIM-CMG through OSDI, Icarus Verilog (the logic in the transistor loop, by
+  ngspice's d_cosim), Verilator (the logic bench), OpenVAF (the behavioural ring), Yosys.
+
+## Files
+
+| folder | what |
+|---|---|
+| `cells/` | one leaf block a file, hand-written SPICE subcircuits with the reason for each size beside it |
+| `parents/` | `line.sp` (mux and three stages) and `alom_analog.sp` (every analog block), included by benches |
+| `rtl/` | the logic, one module a file (`alom_logic` top) |
+| `tb/` | the Verilator logic bench and the d_cosim wrapper of the logic |
+| `benches/` | the sign-off benches (`line.py`, `loop.py`, `logic.sh`) and block decks (`blocks/`) |
+| `model/` | ideal stand-ins of every block and the Verilog-A ring (the behavioural loop), and `dloop.py` |
+| `signoff/` | `alom.toml` (this implementation), `alom.limits.toml` (the locked specification), `pending` |
+| `docs/` | datasheet, `interfaces.md`, `loop.md`, `review.md`, `failures.md`, plots and their generators |

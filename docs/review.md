@@ -1,0 +1,30 @@
+# Review table
+
+One row for each finding of the design review of the plan (R1 to R9), and one for each case of the
+second review of the plan. Each names the test or run that shows the fix, and its status in this
+revision. "Logic bench" is `bash benches/logic.sh` (the `logic` bench of signoff/alom.toml); "loop
+run A" is the `loop` bench at tt_0v70_25c (`signoff sim signoff/alom.toml loop --corner tt_0v70_25c`);
+"block deck" is `benches/blocks/run.sh benches/blocks/NAME.sp tt`.
+
+## Design review of the plan
+
+| id | finding | test or run that shows the fix | status |
+|---|---|---|---|
+| R1 | The replacement window had no margin | block deck tspc_div: sel's rise and fall against the ring's edges for N = 14, 15, 16 at tt; loop run A: no output period more than 3.5 ps from the mean | RESULT_R1 |
+| R2 | Replacement re-enabled at a random counter phase | logic bench (aligned entry: ld with the ring held, osc_en on a falling rclk edge, the restart edge's decision and 4 more ignored); loop run A restarts through the aligned entry and locks | RESULT_R2 |
+| R3 | The dv count crossed domains bit by bit | not built: the monitor and the dv-domain counter come with the next issue | pending (signoff/pending: monitor) |
+| R4 | A binary band bank cannot give uniform steps | the line bench prints every adjacent pair's overlap (`overlap_bNN_pct`) and `overlap_min_pct` over 10 mismatch seeds | RESULT_R4 |
+| R5 | Band search could leave the ring outside the capture range | not built: band and code search come with the next issue; the warm start of loop run A is found by a search over the free line (benches/loop.py, warm_code) | pending (signoff/pending: search) |
+| R6 | The loop bench read spur and lock after the step, and was costed at a third of its length | loop run A is its own run (warm start, short lock window, 64 cycles read); run B (the step) comes with the model; the run's core-minutes are printed as `loop_core_minutes` | RESULT_R6 |
+| R7 | The bang-bang gain was half its true value | not built: the model and the bandwidth rows come with the next issue | pending (signoff/pending: model rows) |
+| R8 | The decision was captured on the edge that makes it; latencies left out | logic bench: bb captured on rclk's falling edge, then the rising edge; each path's latency in decisions is written in rtl/alom_logic.sv's header and used by model/dloop.py | met in the logic bench |
+| R9 | The integral poles' two rules had no common solution; the smallest proportional step was left out | block deck rdac_prop: one proportional tap is 3.1 mV at tt (kp = 0 still steps one tap); block deck rdac_int: lpf_int's poles (7.4 and 18 MHz at tt); model/dloop.py and loop run A: the loop with the real step sizes | RESULT_R9 |
+
+## Second review of the plan (cases found by reading the plan)
+
+| case | what was found | test or run | status |
+|---|---|---|---|
+| 1 | The code search can end further from the target than the replacement window accepts | the searches are not built; the rule (refine the code within 0.5 % by aligned restarts before continuous replacement) is written into rtl/alom_seq.sv's description for the search states | not built yet (signoff/pending: search) |
+| 2 | Lock can be declared although no reference edge enters the ring | alom_lockdet samples sel at every reference edge; a window with a missed sel is bad and sets lol; logic bench (sel-miss stream) | fixed |
+| 3 | osc_en released on rclk's rising edge restarts the ring at the wrong time | alom_seq raises osc_en on rclk's falling edge, while the reference is low; logic bench and the co-simulation smoke deck (osc_en 8.5 ps after rclk's falling crossing); the placed logic's output delays are not yet in the loop bench (no placed logic yet) | fixed in the logic; the delays wait for the flow (signoff/pending: flow) |
+| 4 | The bandwidth row takes its detector gain from a model without random noise | not built: the rule (inject the budget's ring and reference jitter each reference cycle, measure sigma with it) is written into model/README.md | not built yet (signoff/pending: model rows) |
