@@ -9,8 +9,9 @@
 * p and n edges match. The a and b paths are mirror images: the data input sits at the top of its
 * first-level stack, and the second-level gates use split stacks (xa over xb in parallel with xb
 * over xa), so a-to-y and b-to-y see the same devices in the same places; only mismatch separates them.
-* Minimum length throughout: the mux is a fixed part of the ring's delay, so it is kept fast
-* (about 15 ps at tt), which leaves the tuned stages a larger share of the period.
+* Minimum length on the signal path: the mux is a fixed part of the ring's delay, so it is kept fast
+* (13.5 ps rising, 14.3 ps falling at tt from 20 ps edges into stage 1), which leaves the tuned stages
+* a larger share of the period. a-to-y and b-to-y agree within 0.04 ps at tt, ss and ff (nominal).
 .subckt edge_mux ap an bp bn sel en yp yn vdd vss
 * sel inverter: static control, minimum size
 Nselp seln sel vdd vdd pmos_lvt nfin=1 l=40n delvtrand={agauss(0,vt_sigma,1)}

@@ -13,14 +13,15 @@
 * is above vti + |Vt|, so it loads the top of each swing, and with its own channel charge it loads less
 * as vti rises: the frequency rises with vti. Unlike a starving device it has no dead zone at the low
 * taps and draws no current against the tail (a PMOS injecting into the tail stalled the ring at ff
-* tap 0 and moved 28 % with mismatch). L = 150 nm spreads its turn-off over the taps: the gain stays
-* within 1.45 x its mean at every corner (10 fins at L = 20 nm: a 1.9 x peak near tap 45). The vti NMOS
-* in the tail adds the little gain left at the top taps, where the PMOS is off.
+* tap 0 and moved 28 % with mismatch). L = 150 nm spreads its turn-off over the taps: in the band
+* nearest 5 GHz the gain stays within 1.3 x its mean at every corner, in 6-tap steps (10 fins at
+* L = 20 nm: a 1.9 x peak near tap 45); it falls to about half the mean over the top ten taps.
+* The vti NMOS in the tail adds the little gain left at the top taps, where the PMOS is off.
 * vtp drives the same devices at 1/10 of the width (and 1/10 of the capacitor): one tenth of the gain.
 *
 * Band bank: a bit at 1 switches its capacitor in, so a larger code is slower. Binary weights keep the
 * code monotonic by construction; with the tuning span near 26 % at ss (the corner that uses the
-* fast bands, where a binary bank's step is largest, 12 %) adjacent bands overlap by 10 % or more.
+* fast bands, where a binary bank's step is largest, 12 %) adjacent bands overlap by 9 % or more.
 * The fixed 5.6 fF on each side sets band 0.
 * The inverters are at minimum length for speed; the tail devices, which carry its flicker, are long.
 .subckt line_stage ip in op on vti vtp b0 b1 b2 b3 nbias vdd vss

@@ -11,8 +11,10 @@ RDAC for the integral path, a split 5-bit RDAC steered by the decision for the p
 carries its own lock and loss-of-lock flags and registers; the frequency and phase monitor comes next.
 
 This revision is the first cut: every analog block in transistors, the loop's logic in SystemVerilog,
-and the transistor loop with the real RTL locking at the typical corner. Nothing is tuned for the other
-corners yet, and the plan's behavioural model, ripple bench, monitor and logic flow are not built.
+the behavioural loop (ideal stand-ins and the real RTL) locking, and the whole transistor loop with the
+real RTL running from a warm start at the typical corner. The transistor loop does not yet lock within
+the bench's window (see Results); nothing is tuned for the other corners, and the plan's fitted model,
+ripple bench, monitor and logic flow are not built.
 
 ## Block diagram
 
@@ -34,7 +36,32 @@ corners yet, and the plan's behavioural model, ripple bench, monitor and logic f
 
 ## Results
 
-RESULTS_TABLE
+Figures of the CI run of this revision (`.ci/run` on a clean clone: `signoff run signoff/alom.toml
+-j 8`); its bench logs are under `build/signoff/alom/spec/BENCH/CORNER/`. The sign-off's verdict is
+SIGNOFF OPEN: what is not met or not built stands in `signoff/pending`.
+
+| row | limit | tt | ss | ff | run | status |
+|---|---|---|---|---|---|---|
+| range_low (GHz) | <= 4.3 | 2.34 | 1.55 | 3.73 | line bench, 10 seeds at 12 mV | met |
+| range_high (GHz) | >= 5.2 | 8.23 | 5.50 | 12.22 | line bench, 10 seeds | met |
+| band_overlap (%) | >= 3 | 12.8 | 9.2 | 17.0 | line bench, 10 seeds | met |
+| transistor_lock (flag) | 1, tt | 0 | - | - | loop bench, run A | **missed**: the lock flag rose only at cycle 131 of 133, worst period 12.8 ps from the mean (pending) |
+| ref_spur (dBc) | <= -35 | not read (no lock) | bench stopped | bench stopped | loop bench | **not measured** (pending) |
+| power_analog (mW) | <= 12, tt | 0.496 | - | - | loop bench at tt (every analog block, 5.0 GHz) | met |
+| logic_bench (failures) | 0 | 0 of 233 checks | - | - | logic bench (Verilator) | met |
+| lock_time, bandwidth, peaking, random_jitter, monitor_* | | | | | model bench | not built (pending) |
+| ripple_jitter | | | | | ripple bench | not built (pending) |
+| step_agreement | | | | | loop bench, run B | not built (pending) |
+| power_logic, flow_* | | | | | logic flow | not built (pending) |
+
+Stretch rows (wire load doubled): range_high at ss is 5.08 GHz, under 5.2; the other range and overlap
+rows hold; the loop at tt does not lock (pending with the nominal row).
+
+The analog power by block at tt (loop bench, CI run): line 0.236 mW, output buffer 0.146 mW, RDACs
+0.065 mW, bias 0.030 mW, counter 0.018 mW, receiver 0.001 mW, sampler 0.001 mW. Per-band tuning at tt:
+`docs/tuning_tt.png` (generator `docs/gen/plot_tuning.py` on the CI run's line-bench `tuning.csv`). The
+plot of the transistor loop's lock waits for a lock: `docs/gen/plot_lock.py` draws it from a run of
+`benches/loop.py --keep`.
 
 ## Two commands
 
@@ -45,8 +72,9 @@ project's root:
     make test    # set-up, then the tests: the whole sign-off and the pending list (what CI runs)
 
 Both run `tools/setup.sh` first, which installs what is missing (ngspice, Icarus Verilog, Verilator from
-Debian's packages; numpy from PyPI) and stops where a tool can't be had. `make sim` takes about 25
-minutes on one core; `make test` about an hour on 8 cores.
+Debian's packages; numpy from PyPI) and stops where a tool can't be had. `make sim` takes about 45
+minutes on one core (the loop bench's 42.7 core-minutes in the CI run); `make test` about 50 minutes on
+8 cores.
 
 ## Tools
 

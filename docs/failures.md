@@ -21,6 +21,33 @@ that showed them; "block deck" means `benches/blocks/run.sh benches/blocks/NAME.
   at `reset` (values now kept in `set` variables); `$k` followed by a suffix needs `{$k}`; ngspice's
   `pz` gave up after 351 trials on this netlist, so poles come from AC responses instead.
 
+## Delay line (edge_mux, line_stage, bias) and the line bench
+
+- **'Timestep too small' at the en edge** (line decks, tt). Cause: the mux's internal nets had no
+  capacitance. Fix: {cwire} on every internal net.
+- **The held ring's operating point was NaN at ff, -40 C** (line decks). Cause: the off stacks of the
+  mux leak too little for gmin and source stepping. Fix in the line decks: `rshunt=1e9` and `uic`
+  (start from zero, which also exercises the bias start-up).
+- **PMOS instances named P... were rejected.** Cause: OSDI devices must be named N.... Fix: renamed.
+- **NMOS-only vti starving was dead below threshold** (taps 0 to 20, peak gain 2.1 x the mean); a PMOS
+  injecting into the tail fixed the shape but stalled the ring at ff tap 0 and moved 28 % with
+  mismatch. Fix: the vti element is a PMOS load switch from each output, at L = 150 nm (at 20 nm it
+  peaked at 1.9 x); the gain stays within 1.3 x its mean near 5 GHz at every corner.
+- **Starving set by nbias alone gave a span of 12 % (ss) to 45 % (ff)** and a large mismatch
+  sensitivity. Fix: an always-on tail part, with nbias's share cut to one mirror unit.
+- **The beta-multiplier bias moves 35 % rms at 12 mV** over 20 seeds, and one seed settles at 0.3 uA.
+  Mitigated by the small nbias share; still open.
+- **Every mismatch seed gave the same line.** Cause: signoff's header sets `.option seed=1` and ngspice
+  keeps the first one. Fix: the line bench writes its seed option before the header and checks that
+  the seeds differ.
+- **Bench false failures:** a rounded stop time tripped the 'stopped early' check, and a 4-edge minimum
+  failed on 3.5-period windows. Fix: stop times in whole ps; 3 edges.
+- **The mux at L = 40 nm took 25 to 35 ps**, about 40 % of the period, which diluted the tuning. Fix:
+  L = 20 nm (13.5 ps at tt).
+- **The line's tuning search at ss outran its stop time on the slowest band (about 1.5 GHz)**
+  (benches/linetune.py; the loop bench at ss_0v665_125c in the CI run stopped on it). Fix, written
+  after the CI run and not yet in this revision: a 1.2 GHz floor for the search's stop times.
+
 ## Logic and its co-simulation (rtl/, tb/)
 
 - **A 40-bit d_cosim port hung ngspice 45** (co-simulation smoke deck). Cause: the Icarus shim holds
@@ -79,3 +106,39 @@ that showed them; "block deck" means `benches/blocks/run.sh benches/blocks/NAME.
   Fixes: the logic's filter follows the code registers while off (alom_seq, `dlf_follow`); the
   co-simulation wrapper shows the RDAC no tap until start; the bench holds the integral filter's nodes
   at their warm-start levels for the first 5 ns (a fixture standing for a product left off long enough).
+
+- **The loop bench stopped at ff: the free line's operating point did not converge** (CI run, loop at
+  ff_0v735_m40c, 'Transient op failed' with gear and trap). Cause: the held ring's off devices leak too
+  little at -40 C (as in the line decks). Fix found after the CI run, not in this revision: the free
+  runs start from zero (uic) with the integral filter held at its tap until the ring's release (a
+  free run at ff, band 10, tap 30 then ran at 5.067 GHz).
+
+## Attempts at the transistor lock at tt (row transistor_lock)
+
+Each attempt is the whole transistor loop at tt_0v70_25c with the real RTL through d_cosim, warm-started
+at 5.0 GHz (N = 16), gains ki_acq 5, ki_trk 4, kp 1, lock window 16, one good window.
+
+1. **Design run before the CI run** (`python3 benches/loop.py --warm 8,23` in a scratch folder, the
+   cells as they stood at 16:00, 4 ps steps, 44 settle cycles). Warm start at band 8, tap 23.28. The
+   integral filter's vti was 24 mV above its warm-start level at the restart (the reset code's tap and
+   the power-up's coupling, fixed afterwards), the decisions stayed late for 90 cycles while the code
+   crept up, one-sided windows set lol at cycle 35 and the flag never rose. Worst output period
+   4.0 ps from the 200.000 ps mean; analog power 0.49 mW. Not locked.
+2. **The CI run of the first cut** (commit "Delay line, counter, sampler, ...", `.ci/run` on a clean
+   clone: `signoff run signoff/alom.toml -j 8`, bench loop at tt_0v70_25c, 2 ps steps, 56 settle
+   cycles, the filter-hold fixture and the wrapper's RDAC hold in place). Warm start at band 4,
+   tap 28.62 (free runs: tap 28 at 4.985 GHz, tap 29 at 5.009 GHz). The lock flag rose only at
+   reference cycle 131 of 133, lol was set, 3 % of the read window had the flag up; worst output period
+   12.8 ps from the 200.007 ps mean. Analog power 0.496 mW. Not locked. Its 42.7 core-minutes
+   (`loop_core_minutes`) are twice the plan's 20.
+
+What the runs with stand-ins show (python3 benches/loop.py --standin ..., tt, same settings but 44
+settle cycles, the cells at 17:30): all stand-ins lock at cycle 35 (worst 0.50 ps, spur -68.0 dBc);
+with the tuning path in transistors too (worst 0.46 ps, spur -76.2 dBc); once the transistor bbpd is
+in, the first good window comes at cycle 115 (bbpd), 67 (and ref_rx), 99 (and outbuf), 35 with the
+counter too but the flag does not hold through the read window (old lock detector, before its
+hysteresis). So the acquisition with the real sampler takes longer than model/dloop.py predicts for a
+warm-start error of a quarter tap; the causes to chase next are the sampler's and receiver's systematic
+offset against the mux's inputs (bbpd deck: -0.83 ps mean over seeds), the line's gain of twice the
+plan's (about 23 MHz, 15 ps of N-period, a tap near 5 GHz, so the integral LSB is coarse), and the integral path's
+delay. The read window's lock flag and period limit are not eased; the row stays pending.

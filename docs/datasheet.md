@@ -1,0 +1,57 @@
+# Alom datasheet (first cut)
+
+Ring-based multiplying DLL for ASAP7 (predictive 7 nm FinFET), 0.7 V +-5 %, -40 to 125 C. Reference
+312.5 MHz through 50 ohm with 20 ps edges; output 4.375, 4.6875 or 5.0 GHz differential (N = 14, 15, 16)
+into 20 fF a side. Pre-layout: every local net carries 0.15 fF of wire load.
+
+Every figure below names the run that made it. "CI run" is `signoff run signoff/alom.toml -j 8` from a
+clean clone of this revision (`.ci/run`); its benches' logs are under `build/signoff/alom/spec/`.
+
+## Frequency range (line bench, transistors, 10 mismatch seeds at 12 mV)
+
+| corner | lowest (GHz) | highest (GHz) | least band overlap (%) | limits |
+|---|---|---|---|---|
+| tt_0v70_25c | 2.34 | 8.23 | 12.8 | <= 4.3, >= 5.2, >= 3 |
+| ss_0v665_125c | 1.55 | 5.50 | 9.2 | |
+| ff_0v735_m40c | 3.73 | 12.22 | 17.0 | |
+| tt, wire load doubled | 2.30 | 7.61 | 11.8 | (stretch) |
+| ss, wire load doubled | 1.52 | 5.08 | 8.3 | (stretch: the highest misses 5.2) |
+| ff, wire load doubled | 3.67 | 11.34 | 15.8 | (stretch) |
+
+Run: CI run, bench `line`. Tuning curves at tt: `docs/tuning_tt.png` (generator `docs/gen/plot_tuning.py`
+on that run's `tuning.csv`). Each band spans about 30 % over the integral taps at tt (band 0: 6.45 to
+8.41 GHz), more than twice the plan's 13 %: the integral gain near 5 GHz is about 18 to 22 MHz a tap
+(plan: 10). That leaves large overlaps, and a coarse integral LSB for the loop (docs/loop.md).
+
+## Closed transistor loop at tt (loop bench, run A)
+
+| figure | value | run |
+|---|---|---|
+| warm start (band, tap) | 4, 28.62 | CI run, bench `loop` at tt: free runs of the whole analog part, tap 28 at 4.985 GHz, tap 29 at 5.009 GHz |
+| mean output period | 200.007 ps (N f_ref = 5.0 GHz) | same run |
+| lock flag | rose at reference cycle 131 of 133; lol set | same run |
+| worst output period from the mean | 12.8 ps (limit 3.5) | same run |
+| reference spur | not read: the flag was not up | same run |
+| analog power at 5.0 GHz | 0.496 mW | same run |
+| cost | 42.7 core-minutes | same run (`loop_core_minutes`) |
+
+The behavioural loop (every block an ideal stand-in, the real RTL) locks at cycle 35 with the worst
+period 0.50 ps from the mean and a spur of -68.0 dBc (`python3 benches/loop.py --standin all` at tt, a
+design run of the cells at 17:30, docs/failures.md).
+
+## Logic
+
+| figure | value | run |
+|---|---|---|
+| logic bench | 0 failures of 233 checks | CI run, bench `logic` (Verilator, `bash benches/logic.sh`) |
+| synthesised size | 1457 generic cells, 244 flip-flops | `yosys -p 'read_slang rtl/*.sv; synth -top alom_logic'` |
+
+## Registers
+
+The register map is the table at the top of `rtl/alom_regs.sv` (control, N, band, integral code,
+gains, lock window and count, status with lock and lol, clamp flags, ID 0xA701).
+
+## Not yet characterised
+
+Lock time from cold start, bandwidth and peaking, random jitter, ripple jitter, the monitor, the
+logic's power after place and route, and every closed-loop figure at ss and ff: see `signoff/pending`.
