@@ -37,8 +37,10 @@ ripple bench, monitor and logic flow are not built.
 ## Results
 
 Figures of the CI run of this revision (`.ci/run` on a clean clone: `signoff run signoff/alom.toml
--j 8`); its bench logs are under `build/signoff/alom/spec/BENCH/CORNER/`. The sign-off's verdict is
-SIGNOFF OPEN: what is not met or not built stands in `signoff/pending`.
+-j 8`, about 49 minutes); its bench logs are under `build/signoff/alom/spec/BENCH/CORNER/`. That run's
+last line was SIGNOFF FAIL, on transistor_lock alone; that row now stands in `signoff/pending` with
+everything else not met or not built, so this revision's verdict is SIGNOFF OPEN, which is not signed
+off (the sign-off was not run again after that change of the list).
 
 | row | limit | tt | ss | ff | run | status |
 |---|---|---|---|---|---|---|
