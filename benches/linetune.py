@@ -113,7 +113,8 @@ def measure(path, tstop):
     c = rising(t, v)
     c = c[c > SETTLE]
     if len(c) < 3:
-        raise RuntimeError("%s: %d rising edges after start-up, too few" % (os.path.basename(path), len(c)))
+        raise TooSlow("%s: %d rising edges after start-up, too few" % (os.path.basename(path), len(c)),
+                      (len(c) + 1) / (tstop - SETTLE) / 1e9)
     f = (len(c) - 1) / (c[-1] - c[0])
     h = len(c) // 2
     f1 = h / (c[h] - c[0])
@@ -121,6 +122,15 @@ def measure(path, tstop):
     if abs(f1 - f2) > 0.01 * f:
         raise RuntimeError("%s: not settled (%.4g vs %.4g GHz)" % (os.path.basename(path), f1 / 1e9, f2 / 1e9))
     return f / 1e9
+
+
+class TooSlow(RuntimeError):
+    """A run too slow for its stop time: fewer than 3 periods after start-up. bound_ghz is above its
+    frequency."""
+
+    def __init__(self, message, bound_ghz):
+        super().__init__(message)
+        self.bound_ghz = bound_ghz
 
 
 def tstop_for(f_ghz):
@@ -156,9 +166,11 @@ def run(header, netlist, folder, points, tag, seed=None, keep=False):
     out = []
     for n, p in enumerate(points):
         path = os.path.join(folder, "%s_%d.dat" % (tag, n))
-        out.append(measure(path, p[3]))
-        if not keep:
-            os.remove(path)
+        try:
+            out.append(measure(path, p[3]))
+        finally:
+            if not keep and os.path.exists(path):
+                os.remove(path)
     return out
 
 
@@ -177,8 +189,15 @@ def tune(header, netlist, folder, target_ghz=5.0, f_guess_ghz=None):
     def f(band, tap):
         if (band, tap) not in cache:
             count[0] += 1
-            cache[(band, tap)] = run(header, netlist, folder, [(band, vti_tap(tap, vdd), vtp, ts)],
-                                     "tune_%d" % count[0])[0]
+            try:
+                cache[(band, tap)] = run(header, netlist, folder, [(band, vti_tap(tap, vdd), vtp, ts)],
+                                         "tune_%d" % count[0])[0]
+            except TooSlow as slow:
+                # the stop time is set for 0.6 x the target: a slow band (at ss) gives too few periods,
+                # which is all the search needs to know; the bound stands for its frequency
+                if slow.bound_ghz >= target_ghz:
+                    raise
+                cache[(band, tap)] = slow.bound_ghz
         return cache[(band, tap)]
 
     # frequency falls with the band code: find the last band whose mid-tap frequency >= target

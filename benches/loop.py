@@ -27,7 +27,7 @@ F_OUT = 5.0e9  # N = 16
 # Warm-start registers (alom_regs): N = 16; gains for a first lock from a warm start within a third of a
 # tap (chosen with a discrete-time model of the loop, docs/loop.md).
 NSEL = 2
-KI_ACQ, KI_TRK, KP = 5, 4, 1
+KI_ACQ, KI_TRK, KP = 5, 4, 2
 LOCK_W_LOG2, LOCK_L = 4, 1
 # The cosim boot (tb/alom_cosim.sv) resets and writes the registers; the aligned restart is at edge 13.
 BOOT_CYCLES = 13
@@ -44,6 +44,7 @@ def main():
     parser.add_argument("--read-cycles", type=int, default=READ_CYCLES, help="(design work only)")
     parser.add_argument("--keep", action="store_true", help="keep the waveform file (design work only)")
     parser.add_argument("--warm", default="", help="BAND,TAP: skip the tuning runs (design work only)")
+    parser.add_argument("--gains", default="", help="KI_ACQ,KI_TRK,KP (design work only)")
     args = parser.parse_args()
     folder = pathlib.Path(args.dir or os.environ.get("SIGNOFF_DIR") or "build/loop")
     folder.mkdir(parents=True, exist_ok=True)
@@ -83,7 +84,8 @@ def main():
     print(f"warm_tap = {target:.4f}")
 
     import cosim  # tb/cosim.py: builds the logic (Icarus) for d_cosim and gives the deck's lines
-    warm = dict(BAND=band, CODE_INT=code, CODE_FRAC=frac, KI_ACQ=KI_ACQ, KI_TRK=KI_TRK, KP=KP, NSEL=NSEL,
+    ki_acq, ki_trk, kp = map(int, args.gains.split(",")) if args.gains else (KI_ACQ, KI_TRK, KP)
+    warm = dict(BAND=band, CODE_INT=code, CODE_FRAC=frac, KI_ACQ=ki_acq, KI_TRK=ki_trk, KP=kp, NSEL=NSEL,
                 LOCK_W_LOG2=LOCK_W_LOG2, LOCK_L=LOCK_L)
     cosim.build(str(folder / "logic"), warm)
     # ngspice runs in the folder: a relative path to the compiled logic (sim_args' case is not kept)
@@ -94,10 +96,10 @@ def main():
     # Warm start: the integral filter starts charged to its mean tap (code + 1 + fraction), the
     # proportional filters to their two levels.
     v_int = vdd * (target + 1) / 68
-    v_up, v_dn = vdd * (97 + 16 + KP) / 225, vdd * (97 + 15 - KP) / 225
+    v_up, v_dn = vdd * (97 + 16 + kp) / 225, vdd * (97 + 15 - kp) / 225
     ics = {"xana.vint": v_int, "xana.vti": v_int, "xana.vup": v_up, "xana.vupf": v_up, "xana.vdn": v_dn,
            "xana.vdnf": v_dn}
-    ics |= internal_ics(v_int, v_up, v_dn)
+    ics |= loopdeck.internal_ics(v_int, v_up, v_dn)
     cycles = BOOT_CYCLES + args.settle_cycles + args.read_cycles
     tstop = f"{cycles * loopdeck.T_REF * 1e9 + 0.1:.4f}n"
     text, saved, meters = loopdeck.deck(header, str(cells), standins, ([lines], nodes), ics, tstop, args.step)
@@ -159,25 +161,6 @@ def _secant(f, band, t_a, t_b, most_runs):
             return band, min(65.9, max(1.0, guess))
         t_a, t_b = low, low + 1
     raise StopIteration
-
-
-def internal_ics(v_int, v_up, v_dn):
-    """The integral and proportional filters' own inner nets, started at their settled voltages."""
-    found = {}
-    for cell, inst, volts in (("lpf_int", "xli", v_int), ("lpf_prop", "xlpu", v_up), ("lpf_prop", "xlpd", v_dn)):
-        path = loopdeck.ROOT / "cells" / f"{cell}.sp"
-        ports, nets = [], set()
-        for line in path.read_text().splitlines():
-            words = line.split()
-            if not words or words[0].startswith("*"):
-                continue
-            if words[0].lower() == ".subckt":
-                ports = [w.lower() for w in words[2:]]
-            elif words[0][0].lower() in "rc":
-                nets.update(w.lower() for w in words[1:3])
-        for net in sorted(nets - set(ports) - {"0", "vss"}):
-            found[f"xana.{inst}.{net}"] = volts
-    return found
 
 
 if __name__ == "__main__":

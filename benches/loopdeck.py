@@ -87,12 +87,7 @@ def deck(header, netlist, standins, cosim, ics, tstop, tstep, title="Alom closed
     # 5 ns, while the supply, the bias and the logic come up with the ring held: the power-up's coupling
     # through the stages' vti gates would otherwise move vti by about 40 mV (docs/failures.md). This is
     # the bench standing for a product left off long enough for its filter to settle on the code.
-    held = [node for node in ics if node in ("xana.vint", "xana.vti") or node.startswith("xana.xli.")]
-    if held:
-        parts += ["* warm-start hold of the integral filter (bench fixture)",
-                  ".model swhold sw vt=0.5 vh=0.1 ron=10 roff=1e13", "vhold hold 0 pwl(0 1 5n 1 5.01n 0)"]
-        for k, node in enumerate(held):
-            parts += [f"shold{k} {node} hsrc{k} hold 0 swhold", f"vhsrc{k} hsrc{k} 0 {ics[node]:.6g}"]
+    parts += hold_lines(ics, 5e-9)
     # With trap the run stopped on 'timestep too small' where the held ring met a reference edge
     # (docs/failures.md); gear integrates the loop through it at the same 4 ps step.
     # rshunt: 1 Gohm from every node, as in the line bench: the held ring's off devices leak too little for
@@ -112,6 +107,40 @@ def deck(header, netlist, standins, cosim, ics, tstop, tstep, title="Alom closed
     return "\n".join(parts) + "\n", saved, meters
 
 
+def hold_lines(ics, until):
+    """Ideal switches that hold the integral filter's nodes of ics at their levels until `until` (s; None:
+    the whole run). A bench fixture: the product's filter has settled on its code before the ring starts."""
+    held = [node for node in ics if node in ("xana.vint", "xana.vti") or node.startswith("xana.xli.")]
+    if not held:
+        return []
+    lines = ["* warm-start hold of the integral filter (bench fixture)",
+             ".model swhold sw vt=0.5 vh=0.1 ron=10 roff=1e13",
+             "vhold hold 0 dc 1" if until is None else
+             f"vhold hold 0 pwl(0 1 {until * 1e9:.4g}n 1 {(until + 10e-12) * 1e9:.4g}n 0)"]
+    for k, node in enumerate(held):
+        lines += [f"shold{k} {node} hsrc{k} hold 0 swhold", f"vhsrc{k} hsrc{k} 0 {ics[node]:.6g}"]
+    return lines
+
+
+def internal_ics(v_int, v_up, v_dn):
+    """The integral and proportional filters' own inner nets, started at their settled voltages."""
+    found = {}
+    for cell, inst, volts in (("lpf_int", "xli", v_int), ("lpf_prop", "xlpu", v_up), ("lpf_prop", "xlpd", v_dn)):
+        path = ROOT / "cells" / f"{cell}.sp"
+        ports, nets = [], set()
+        for line in path.read_text().splitlines():
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0].lower() == ".subckt":
+                ports = [w.lower() for w in words[2:]]
+            elif words[0][0].lower() in "rc":
+                nets.update(w.lower() for w in words[1:3])
+        for net in sorted(nets - set(ports) - {"0", "vss"}):
+            found[f"xana.{inst}.{net}"] = volts
+    return found
+
+
 def open_loop(header, netlist, standins, band, tap, vdd, kp=0, cycles=14):
     """A deck of the whole analog part with the logic's outputs held by sources, replacement off
     (rep_en = 0) and the ring released 0.3 ns in: the line runs free with every load of the product,
@@ -123,7 +152,9 @@ def open_loop(header, netlist, standins, band, tap, vdd, kp=0, cycles=14):
     level |= {"nsel0": 0, "nsel1": 1, "rep_en": 0, "ld": 0}
     nodes = {name: name for name in level} | {"osc_en": "osc_en"}
     v_int = vdd * (tap + 1) / 68
-    ics = {"xana.vint": v_int, "xana.vti": v_int}
+    v_up, v_dn = vdd * (97 + 16 + kp) / 225, vdd * (97 + 15 - kp) / 225
+    ics = {"xana.vint": v_int, "xana.vti": v_int, "xana.vup": v_up, "xana.vupf": v_up, "xana.vdn": v_dn,
+           "xana.vdnf": v_dn} | internal_ics(v_int, v_up, v_dn)
     tstop = 0.3e-9 + cycles * 0.25e-9
     parts = [f"* Alom line running free in the whole analog part, band {band}, tap {tap}", f'.include "{header}"',
              f'.include "{netlist}"']
@@ -133,11 +164,18 @@ def open_loop(header, netlist, standins, band, tap, vdd, kp=0, cycles=14):
               "vref refsrc 0 pulse(0 {vdd} 100p 20p 20p 1.58n 3.2n)", "rref refsrc ref 50",
               analog_instance(nodes)]
     parts += [f"v_{name} {name} 0 {{{value}*vdd}}" for name, value in level.items()]
+    # uic, as in the closed loop: the operating point of the whole part with its ring held did not converge
+    # at ff_0v735_m40c; the supply and bias start from zero, the filters from their levels. The integral
+    # filter stays held at its tap's level for the whole run: the ring's start kicks vti up by about
+    # 3 mV, which relaxes with lpf_int's 20 ns, far longer than a free run, so a free filter read the
+    # frequency 0.2 tap too high (tt: 4.9795 GHz at tap 28 against 4.9743 GHz held and 4.974 GHz after
+    # 35 ns free, docs/failures.md); the closed loop's vti settles on the RDAC's mean level.
     parts += ["v_osc_en osc_en 0 pulse(0 {vdd} 300p 20p 20p 1 2)",
               ".ic " + " ".join(f"v({node})={volts:.6g}" for node, volts in ics.items()),
+              *hold_lines(ics, None),
               ".option method=gear rshunt=1e9",
               # the closed loop's method and largest step, so that both see the same numerical ring
-              f".tran {STEP} {tstop * 1e9:.3f}n", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              f".tran {STEP} {tstop * 1e9:.3f}n uic", ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "wrdata free.dat v(outp) v(outn)", "let tran_end = time[length(time) - 1]", "print tran_end",
               ".endc", ".end"]
     return "\n".join(parts) + "\n", tstop
@@ -157,13 +195,13 @@ def free_frequency(folder, text, tstop, name):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def run(folder, text, name="loop", minutes=60):
+def run(folder, text, name="loop"):
     """Run a deck in folder; returns the time it reached. ngspice 45 with BSIM-CMG through OSDI now and
     then stops on 'timestep too small' with a step near 1e-24 s (a collapse of its step control, seen with
     trap and with gear at different places, docs/failures.md): such a run is run once more with the other
     integration method, and a second failure fails the bench."""
     try:
-        return _run_once(folder, text, name, minutes)
+        return _run_once(folder, text, name)
     except Failed as error:
         if "timestep too small" not in str(error).lower():
             raise
@@ -172,15 +210,14 @@ def run(folder, text, name="loop", minutes=60):
         text = re.sub(r"method=(gear|trap)", f"method={other}", text)
         if f"method={other}" not in text:
             text = text.replace("\n.tran", f"\n.option method={other}\n.tran", 1)
-        return _run_once(folder, text, name + "_" + other, minutes)
+        return _run_once(folder, text, name + "_" + other)
 
 
-def _run_once(folder, text, name, minutes):
+def _run_once(folder, text, name):
     folder = pathlib.Path(folder)
     (folder / f"{name}.sp").write_text(text)
     with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                              timeout=minutes * 60)
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     out = (folder / f"{name}.log").read_text(errors="replace")
     bad = re.findall(r"(?m)^.*(?:Error|error:|simulation\(s\) aborted|Timestep too small).*$", out)
     if done.returncode or bad:

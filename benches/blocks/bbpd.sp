@@ -1,19 +1,23 @@
 * bbpd block deck: decision against dp's edge offset from clk, systematic offset, clk-to-q, power
 * clk is rclk as in the product: the reference (0..vdd, 20 ps edges, 50 ohm) through ref_rx, with
 * rp/rn loaded as the mux's b inputs and 2 fF of logic on rclk. The reference rises at tm - tck
-* and at tm = 0.9 ns (50 % points); dp/dn are the ring's feedback, complementary 5 GHz ramps
-* (tedge, 0-100 %; 30 ps: a stage delay of T/8 = 25 ps at 5 GHz) whose rising dp edge crosses vdd/2 at tm + toff. At tm - 650 ps dp is low and at
-* tm - 750 ps high, so tck picks the first decision opposite to the second: clk-to-q is read then.
-* Printed (offsets are dp's vdd/2 crossing minus clk's, in ps):
+* and at tm = 0.9 ns (50 % points). dp/dn are the ring's feedback: complementary 5 GHz ramps between
+* vlo and vdd, tedge from end to end, whose crossing (dp rising) comes at tm + toff. The ring's own
+* swing (line + bias + these blocks, free-running, tt) is 0.17 to 0.70 V with 36 ps 20-80 % edges at
+* 4 GHz, so the ramps run from 0.17 V over 50 ps; 35 and 65 ps and a rail-to-rail 30 ps ramp show
+* the sensitivity. At tm - 650 ps dp is low and at tm - 750 ps high, so tck picks the first
+* decision opposite to the second: clk-to-q is read then.
+* Printed (offsets are the dp/dn crossing minus clk's vdd/2 crossing, in ps):
 *   bb_q_<offset>     the decision (1: q high, ring late) over -20..+20 ps
-*   bb_offset_ps      where the decision flips (10 bisections over +-15 ps: 0.03 ps), for 30 ps ring edges
-*   bb_offset_rp_ps   the same against rp's crossing (the edge the mux passes): bbpd plus ref_rx
-*   bb_offset_e20_ps, bb_offset_e45_ps   the flip for 20 ps and 45 ps ring edges
+*   bb_offset_ps      where the decision flips (10 bisections over +-15 ps: 0.03 ps)
+*   bb_offset_rp_ps   the same against rp's crossing (the edge the mux passes): bbpd and ref_rx
+*   bb_offset_e35_ps, bb_offset_e65_ps, bb_offset_rail30_ps   the flip for the other ramps
+*   bb_hysteresis_ps  the flip after a q = 0 decision minus the flip after a q = 1 decision
 *   bb_tcq_<ps from the flip>   clk (vdd/2) to q (vdd/2)
 *   bb_power_uw       one 3.2 ns period, dp/dn toggling at 5 GHz (the bbpd's supply only)
 *   bb_mm_offset_mean_ps, bb_mm_offset_sigma_ps   the flip over 10 mismatch seeds (12 mV sigma)
 *   bb_mm_offset_rp_mean_ps, bb_mm_offset_rp_sigma_ps   the same against rp (receiver + sampler)
-.param toff=0 tedge=30p tck=650p tm=0.9n
+.param toff=0 tedge=50p vlo=0.17 tck=650p tm=0.9n
 vdd vdd 0 {vdd}
 vdd_pd vdd_pd 0 {vdd}
 vsrc src 0 pulse(0 {vdd} {tm-tck-10p} 20p 20p {tck/2-20p} {tck})
@@ -25,8 +29,8 @@ cw_rp rp 0 {cwire}
 cw_rn rn 0 {cwire}
 cw_rclk rclk 0 {cwire}
 cl_rclk rclk 0 2f
-vdp dp 0 pulse(0 {vdd} {tm+toff-tedge/2-800p} {tedge} {tedge} {100p-tedge} 200p)
-vdn dn 0 pulse({vdd} 0 {tm+toff-tedge/2-800p} {tedge} {tedge} {100p-tedge} 200p)
+vdp dp 0 pulse({vlo} {vdd} {tm+toff-tedge/2-800p} {tedge} {tedge} {100p-tedge} 200p)
+vdn dn 0 pulse({vdd} {vlo} {tm+toff-tedge/2-800p} {tedge} {tedge} {100p-tedge} 200p)
 cw_dp dp 0 {cwire}
 cw_dn dn 0 {cwire}
 xpd rclk dp dn q qb vdd_pd 0 bbpd
@@ -36,7 +40,7 @@ cw_qb qb 0 {cwire}
 .tran 0.2p 1.1n
 .option method=trap
 .control
-* clk's delay from the source (toff = 0 run)
+* clk's and rp's delay from the source (toff = 0 run)
 tran 0.2p 1.1n
 let vh = v(vdd)[0]/2
 meas tran tclk0 when v(rclk)=$&vh rise=2
@@ -58,9 +62,28 @@ foreach o -20 -10 -5 -2 -1 0 1 2 5 10 20
     echo "bb_q_p$o = $&dec"
   end
 end
-* bisection of the flip point for three ring edge rates (control variables: vectors do not outlive a plot)
-foreach te 30 20 45
-  alterparam tedge = {$te*1e-12}
+* bisection of the flip point for four ramps, and for the first ramp again after the other decision
+* (tck = 750 ps leaves q low before the edge; control variables: vectors do not outlive a plot)
+foreach cfg 1 2 3 4 5
+  if $cfg eq 1
+    alterparam vlo = 0.17
+    alterparam tedge = 50p
+  end
+  if $cfg eq 2
+    alterparam tedge = 35p
+  end
+  if $cfg eq 3
+    alterparam tedge = 65p
+  end
+  if $cfg eq 4
+    alterparam vlo = 0
+    alterparam tedge = 30p
+  end
+  if $cfg eq 5
+    alterparam vlo = 0.17
+    alterparam tedge = 50p
+    alterparam tck = 750p
+  end
   set lo = -15e-12
   set hi = 15e-12
   set i = 0
@@ -79,17 +102,23 @@ foreach te 30 20 45
     set i = "$&ii"
   end
   let off = ($lo + $hi)/2
-  set off_$te = "$&off"
+  set off_$cfg = "$&off"
 end
-alterparam tedge = 30p
-let offps = $off_30*1e12
+alterparam tck = 650p
+alterparam vlo = 0.17
+alterparam tedge = 50p
+let offps = $off_1*1e12
 echo "bb_offset_ps = $&offps"
-let offps = ($off_30 + $dclk - $drp)*1e12
+let offps = ($off_1 + $dclk - $drp)*1e12
 echo "bb_offset_rp_ps = $&offps"
-let offps = $off_20*1e12
-echo "bb_offset_e20_ps = $&offps"
-let offps = $off_45*1e12
-echo "bb_offset_e45_ps = $&offps"
+let offps = $off_2*1e12
+echo "bb_offset_e35_ps = $&offps"
+let offps = $off_3*1e12
+echo "bb_offset_e65_ps = $&offps"
+let offps = $off_4*1e12
+echo "bb_offset_rail30_ps = $&offps"
+let offps = ($off_5 - $off_1)*1e12
+echo "bb_hysteresis_ps = $&offps"
 * clock to q at distances from the flip point; the first edge is made to decide the other way
 foreach d -20 -5 -1 1 5 20
   if $d < 0
@@ -97,7 +126,7 @@ foreach d -20 -5 -1 1 5 20
   else
     alterparam tck = 750p
   end
-  alterparam toff = {$dclk + $off_30 + $d*1e-12}
+  alterparam toff = {$dclk + $off_1 + $d*1e-12}
   reset
   tran 0.2p 1.1n
   let vh = v(vdd)[0]/2
@@ -122,12 +151,13 @@ let pw = -iavg*v(vdd)[0]*1e6
 echo "bb_power_uw = $&pw"
 let tend = time[length(time)-1]
 echo "bb_tran_end = $&tend"
-* mismatch: 12 mV sigma threshold offsets on every transistor (bbpd and ref_rx), seeds 1 to 10, 30 ps
-* ring edges: each seed's flip point (8 bisections over +-6 ps about the nominal one), against its own
+* mismatch: 12 mV sigma threshold offsets on every transistor (bbpd and ref_rx), seeds 1 to 10, the
+* first ramp: each seed's flip point (8 bisections over +-6 ps about the nominal one), against its own
 * clk crossing and against its own rp crossing (the receiver's and the sampler's offsets together)
 alterparam tck = 650p
 alterparam tm = 0.9n
-alterparam tedge = 30p
+alterparam tedge = 50p
+alterparam vlo = 0.17
 alterparam vt_sigma = 12m
 set a1 = 0
 set a2 = 0
@@ -135,9 +165,9 @@ set b1 = 0
 set b2 = 0
 foreach sd 1 2 3 4 5 6 7 8 9 10
   setseed $sd
-  let x = $off_30 - 6e-12
+  let x = $off_1 - 6e-12
   set lo = "$&x"
-  let x = $off_30 + 6e-12
+  let x = $off_1 + 6e-12
   set hi = "$&x"
   set i = 0
   while $i < 8

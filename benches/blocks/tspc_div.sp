@@ -111,7 +111,7 @@ echo "div_tran_end = $&tend"
 alterparam tper = 200p
 alterparam tb = 50.5n
 reset
-tran 1p 54.1n 0 20p uic
+tran 1p 54.1n 0 5p uic
 let vh = v(vdd)[0]/2
 let t = 200e-12
 foreach n 14 16
@@ -123,6 +123,7 @@ foreach n 14 16
   echo "d{$n}_hold50_win_rise_m = $&x"
 end
 * ---- top clock: bisection on the frequency ----
+alterparam tb = 0.5n
 set flo = 6e9
 set fhi = 22e9
 set i = 0
@@ -140,29 +141,32 @@ while $i < 6
   tran $tmx $tstop 0 $tmx uic
   let vh = v(vdd)[0]/2
   let ok = 1
+  let nt = length(time)
+  let tt = time[1,nt-1]
   foreach n 14 15 16 17
     if $n eq 17
       let nn = 16
     else
       let nn = $n
     end
-    let sr1 = 0
-    let sf1 = 0
-    let sr2 = 0
-    let sf2 = 0
-    let dva = 0
-    let dvb = 0
-    meas tran sr1 when v(sel$n)=$&vh rise=1 td=0.35n
-    meas tran sf1 when v(sel$n)=$&vh fall=2 td=0.35n
-    meas tran sr2 when v(sel$n)=$&vh rise=2 td=0.35n
-    meas tran sf2 when v(sel$n)=$&vh fall=3 td=0.35n
-    meas tran dva when v(dv$n)=$&vh rise=1 td=0.6n
-    meas tran dvb when v(dv$n)=$&vh rise=2 td=0.6n
+*   crossings from the waveforms themselves, to the time step (a counter that fails leaves no edge,
+*   which reads as 1 s here instead of a failed measurement)
+    let ab = v(sel$n) gt vh
+    let ru = (ab[1,nt-1] - ab[0,nt-2]) gt 0.5
+    let fa = (ab[0,nt-2] - ab[1,nt-1]) gt 0.5
+    let sr1 = vecmin(tt*ru + (1 - ru) + (tt lt 0.35e-9))
+    let sf1 = vecmin(tt*fa + (1 - fa) + (tt le sr1))
+    let sr2 = vecmin(tt*ru + (1 - ru) + (tt le sf1))
+    let sf2 = vecmin(tt*fa + (1 - fa) + (tt le sr2))
+    let ab = v(dv$n) gt vh
+    let ru = (ab[1,nt-1] - ab[0,nt-2]) gt 0.5
+    let dva = vecmin(tt*ru + (1 - ru) + (tt lt 0.6e-9))
+    let dvb = vecmin(tt*ru + (1 - ru) + (tt le dva))
     let e1 = 0.5e-9 + nn*$tp
     let e2 = 0.5e-9 + 2*nn*$tp
-    let c = (sr1 lt e1) and (sf1 gt e1) and (sr2 lt e2) and (sf2 gt e2) and (sr1 gt e1 - $tp/2) and (sr2 gt e2 - $tp/2)
-    let c = c and (abs((dvb - dva)/$tp - nn) lt 0.25)
-    let ok = ok and c
+    let cnd = (sr1 lt e1) and (sf1 gt e1) and (sr2 lt e2) and (sf2 gt e2) and (sr1 gt e1 - $tp/2) and (sr2 gt e2 - $tp/2)
+    let cnd = cnd and (abs((dvb - dva)/$tp - nn) lt 0.25)
+    let ok = ok and cnd
   end
   if ok
     set flo = $f

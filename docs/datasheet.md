@@ -39,6 +39,25 @@ The behavioural loop (every block an ideal stand-in, the real RTL) locks at cycl
 period 0.50 ps from the mean and a spur of -68.0 dBc (`python3 benches/loop.py --standin all` at tt, a
 design run of the cells at 17:30, docs/failures.md).
 
+## Blocks at tt (block decks)
+
+Runs: `bash benches/blocks/run.sh benches/blocks/NAME.sp tt`, this revision's cells.
+
+| block | figure | value |
+|---|---|---|
+| bbpd (with ref_rx) | flip point from clk's crossing, ring-like ramps (0.17 V to vdd, 50 ps) | 0.13 ps (0.26 ps from the mux's rp) |
+| bbpd | flip point for 35 / 65 ps ramps, rail-to-rail 30 ps ramp | 0.22 / 0.10 / 1.66 ps |
+| bbpd | hysteresis (flip after a 0 minus after a 1) | 0.00 ps |
+| bbpd | 10 mismatch seeds at 12 mV: mean, sigma (against rp) | -0.06 ps, 0.62 ps |
+| bbpd | clk to q, 1 to 20 ps from the flip | 30 to 43 ps (budget 50) |
+| bbpd | supply power at 312.5 MHz | 0.9 uW |
+| outbuf | duty, single-ended and differential, at the ring's swing (0.15 V to vdd) | 49.8 %, 50.0 % |
+| outbuf | 20-80 % rise / fall into 20 fF; op/on skew | 9.1 / 7.8 ps; 0.4 ps |
+| outbuf | supply power at 5 GHz | 176 uW |
+| tspc_div | highest clock at which N = 14, 15, 16 count and the sel window holds | 10.5 GHz |
+| tspc_div | sel window for N = 14 to 16, from the ring's edge | opens 39.2 ps before, closes 78.2 ps after |
+| tspc_div | supply power at 5 GHz | 17.4 uW |
+
 ## Logic
 
 | figure | value | run |

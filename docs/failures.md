@@ -45,8 +45,29 @@ that showed them; "block deck" means `benches/blocks/run.sh benches/blocks/NAME.
 - **The mux at L = 40 nm took 25 to 35 ps**, about 40 % of the period, which diluted the tuning. Fix:
   L = 20 nm (13.5 ps at tt).
 - **The line's tuning search at ss outran its stop time on the slowest band (about 1.5 GHz)**
-  (benches/linetune.py; the loop bench at ss_0v665_125c in the CI run stopped on it). Fix, written
-  after the CI run and not yet in this revision: a 1.2 GHz floor for the search's stop times.
+  (benches/linetune.py; the loop bench at ss_0v665_125c in the CI run stopped on it). Fix: a run
+  with too few periods for its stop time counts as slower than the target (its bound stands for its
+  frequency), which is all the band search needs. Run: `linetune.tune` then `loop.warm_code` at
+  ss_0v665_125c in a scratch folder: band 0, tap 28 at 4.994 GHz, then warm start band 0, tap 21.78.
+
+## Sampler and output buffer (bbpd, outbuf)
+
+- **The sampler's flip point moved 3 to 12 ps with the ring's levels and edge rate, sat 0.83 ps
+  early on average, and remembered its last decision by about 1 ps** (block deck bbpd at tt, first
+  cut: an inverter in front of each input, a NAND SR latch on the comparator's outputs; the ring
+  really swings about 0.17 to 0.70 V with 36 ps edges, not rail to rail). Causes: the inverters'
+  threshold, not the ring's crossing, set the decision; the NAND latch loaded the comparator's nodes
+  through the Miller charge of whichever state it held. Fix: the pair compares dp with dn directly
+  through an RC whose delay matches the comparator's aperture, and the comparator's outputs each see
+  one inverter before a NOR latch. Block deck bbpd at tt now: flip 0.13 ps from clk (0.26 ps from the
+  mux's rp), within 0.22 ps for 35 to 65 ps ramps, 1.7 ps for a rail-to-rail 30 ps ramp, no
+  hysteresis (0.00 ps), 0.05 ps mean and 0.68 ps sigma over 10 mismatch seeds at 12 mV.
+- **The output buffer's duty was 56 % with op/on 13 ps apart** when driven at the ring's own swing
+  (0.15 to 0.70 V) instead of rail to rail. Cause: the swing's crossing sits above the first
+  inverter's threshold, so each side switched early on rising and late on falling inputs. Fix:
+  cross-coupled pairs between the two sides after the first and second stages. Block deck outbuf at
+  tt: duty 49.8 % single-ended and 50.0 % differential, skew 0.4 ps, 20-80 % edges 9.1/7.8 ps,
+  176 uW, at the ring's swing.
 
 ## Logic and its co-simulation (rtl/, tb/)
 
@@ -109,9 +130,10 @@ that showed them; "block deck" means `benches/blocks/run.sh benches/blocks/NAME.
 
 - **The loop bench stopped at ff: the free line's operating point did not converge** (CI run, loop at
   ff_0v735_m40c, 'Transient op failed' with gear and trap). Cause: the held ring's off devices leak too
-  little at -40 C (as in the line decks). Fix found after the CI run, not in this revision: the free
-  runs start from zero (uic) with the integral filter held at its tap until the ring's release (a
-  free run at ff, band 10, tap 30 then ran at 5.067 GHz).
+  little at -40 C (as in the line decks). Fix: the free runs start from zero (uic), as the closed
+  loop does, with the integral filter held at its tap until just before the ring's release
+  (benches/loopdeck.py, `hold_lines`). Run: `linetune.tune` then `loop.warm_code` at ff_0v735_m40c in a
+  scratch folder: band 10, tap 26 at 4.999 GHz, warm start band 10, tap 26.05.
 
 ## Attempts at the transistor lock at tt (row transistor_lock)
 
@@ -131,6 +153,57 @@ at 5.0 GHz (N = 16), gains ki_acq 5, ki_trk 4, kp 1, lock window 16, one good wi
    reference cycle 131 of 133, lol was set, 3 % of the read window had the flag up; worst output period
    12.8 ps from the 200.007 ps mean. Analog power 0.496 mW. Not locked. Its 42.7 core-minutes
    (`loop_core_minutes`) are twice the plan's 20.
+
+3. **The loop bench with the reworked sampler and output buffer** (`signoff sim signoff/alom.toml loop
+   --corner tt_0v70_25c`, this revision's cells before the bench's fixes below, both wire loads at
+   once, four design runs of `benches/loop.py` beside it). Warm start at band 4, tap 28.61 (0.15 fF
+   wires) and tap 38.98 (0.30 fF). Every ngspice run of the closed loop was stopped by the bench's own
+   60-minute limit on a subprocess, before its end, so no figure was read. Cause: the deck costs about
+   9.2 s of one core a nanosecond of transient here (a free run of the whole analog part: 1932 time
+   points, 3.6 Newton iterations each, in 36 s for 3.8 ns; 30 s with the first cut's buffer, 35 to
+   37 s with either sampler), so 133 cycles take over an hour with eight runs sharing the machine. Fix: the bench sets
+   no limit in seconds of its own (signoff's bench time-out stands); looser reltol, vntol and abstol
+   saved under 10 % and were not taken.
+
+4. **Eight design runs of gain settings** (`python3 benches/loop.py --keep --warm 4,28 --gains
+   KI_ACQ,KI_TRK,KP` at tt in scratch folders, all eight at once on the machine, this revision's cells,
+   2 ps steps, the bench's 56 settle and 64 read cycles; the free runs' filter was held only until the
+   ring's release). Warm start band 4, tap 28.78 in every run. Figures (lock flag's first cycle, share of
+   the read window with the flag up, worst output period from the mean over the read window):
+
+   | ki_acq, ki_trk, kp | flag from cycle | flag in read window | worst period (ps) |
+   |---|---|---|---|
+   | 5, 4, 1 | never | 0 % | 6.07 |
+   | 4, 3, 1 | never | 0 % | 7.84 |
+   | 5, 4, 2 | 99 | 53 % | 5.80 |
+   | 6, 4, 1 | never | 0 % | 5.09 |
+   | 5, 3, 1 | never | 0 % | 6.07 |
+   | 4, 4, 2 | never | 0 % | 7.41 |
+   | 5, 4, 0 | never | 0 % | 6.62 |
+   | 6, 5, 2 | 115 | 28 % | 5.65 |
+
+   Analog power 0.422 mW; 78 to 79 core-minutes each. Not locked. Two causes, read off the kept
+   waveforms (every output period, vti and the decision per reference cycle):
+   - *The warm start was 0.2 tap slow.* The decisions stayed "late" for 75 cycles while the integral
+     code crept up by one tap (ki_trk after the first reversal). The free runs that chose the code read
+     the ring while vti still relaxed from the ring's start: a free run of 40 ns at tap 28 (the same deck,
+     in a scratch folder) ran 4.9795 GHz over 1.2 to 4.2 ns and 4.974 GHz after 35 ns, with vti 3 mV high
+     at first and back on the tap after about 20 ns (lpf_int's time constant). Fix in this revision: the
+     free runs hold the integral filter at the tap's level for their whole length (4.9743 GHz at tap 28,
+     3.8 ns), so the warm start is the steady code.
+   - *The replaced edge and the one after it.* In every run and every cycle the period that ends on the
+     replaced edge is 3 to 6 ps short and the next period is 5.0 ps long (for example cycle 125 of the
+     5, 4, 1 run: 199.8, 199.7, 196.6, 205.0, 200.2, ... ps), whatever the gains, while the sampler
+     balances the ring's own edge (ap) on rclk. So the reference's edge leaves the mux earlier than the
+     ring's own would, and the ring's next edge comes late: the mux's b path (ref_rx's rp/rn, rail to rail
+     with sharp edges) does not match its a path (the ring's 0.17 to 0.70 V swing with 36 ps edges) on
+     one or both sides. The bang-bang loop cannot remove it: no period-error limit of 3.5 ps can be met
+     while the next period alone is 5 ps long. Not fixed in this revision; the fix is the receiver's
+     output (rp/rn with the ring's swing and edges, and rp/rn skew trimmed) with the mux's a-to-b delay
+     matched in a block deck, then the loop again.
+   The bench's gains are now ki_acq 5, ki_trk 4, kp 2, the only setting of these whose flag stayed up.
+
+5. **The CI run of this revision**: see the README's results table.
 
 What the runs with stand-ins show (python3 benches/loop.py --standin ..., tt, same settings but 44
 settle cycles, the cells at 17:30): all stand-ins lock at cycle 35 (worst 0.50 ps, spur -68.0 dBc);
