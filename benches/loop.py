@@ -103,7 +103,8 @@ def main():
     cycles = BOOT_CYCLES + args.settle_cycles + args.read_cycles
     tstop = f"{cycles * loopdeck.T_REF * 1e9 + 0.1:.4f}n"
     text, saved, meters = loopdeck.deck(header, str(cells), standins, ([lines], nodes), ics, tstop, args.step)
-    end = loopdeck.run(folder, text)
+    # a collapsed step is run again with the other method only within the first quarter of the run
+    end = loopdeck.run(folder, text, retry_before=0.25 * cycles * loopdeck.T_REF)
     if end < cycles * loopdeck.T_REF:
         raise loopdeck.Failed(f"the run stopped at {end * 1e9:.3f} ns, before {tstop}")
     wave = loopdeck.read(folder, saved, meters)

@@ -195,16 +195,23 @@ def free_frequency(folder, text, tstop, name):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def run(folder, text, name="loop"):
+def run(folder, text, name="loop", retry_before=None):
     """Run a deck in folder; returns the time it reached. ngspice 45 with BSIM-CMG through OSDI now and
     then stops on 'timestep too small' with a step near 1e-24 s (a collapse of its step control, seen with
     trap and with gear at different places, docs/failures.md): such a run is run once more with the other
-    integration method, and a second failure fails the bench."""
+    integration method, and a second failure fails the bench. With retry_before (s of simulated time), a
+    run that collapsed later than that is not run again but fails: a second whole closed-loop run would
+    take the bench past its share of CI's time (ff_0v735_m40c with doubled wire load collapsed at 266 ns
+    of 425 after 51 minutes)."""
     try:
         return _run_once(folder, text, name)
     except Failed as error:
         if "timestep too small" not in str(error).lower():
             raise
+        at = re.search(r"time = (\S+?),", (pathlib.Path(folder) / f"{name}.log").read_text(errors="replace"))
+        if retry_before is not None and (not at or float(at[1]) > retry_before):
+            raise Failed(f"{error}; it collapsed at {at[1] if at else 'an unread time'} s, after "
+                         f"{retry_before:.3g} s, so it is not run again") from None
         other = "trap" if "method=gear" in text else "gear"
         print(f"note: {name} stopped on a collapsed time step; run again with method={other}", file=sys.stderr)
         text = re.sub(r"method=(gear|trap)", f"method={other}", text)

@@ -2,9 +2,9 @@
 """The transistor loop's warm-start lock at tt: the ring's output periods, vti and the lock flag against
 time, from the waveform file that `benches/loop.py --keep` leaves in its folder.
 
-    python3 docs/gen/plot_lock.py FOLDER/loop.dat [OUT.png]
+    python3 docs/gen/plot_lock.py FOLDER/loop.dat [OUT.png [RUN]]
 
-Writes docs/lock_tt.png (or OUT.png), about 800 x 600 px. The waveform file itself is never committed.
+Writes docs/lock_tt.png (or OUT.png), about 800 x 600 px; RUN, a few words naming the run, goes under the title. The waveform file itself is never committed.
 """
 import os
 import sys
@@ -42,7 +42,8 @@ def main():
     axes[2].set_ylabel("flag (V)")
     axes[2].set_xlabel("time (ns)")
     axes[2].legend(loc="center right")
-    fig.suptitle("Alom transistor loop, warm start at 5.0 GHz, tt_0v70_25c (benches/loop.py)")
+    title = "Alom transistor loop, warm start at 5.0 GHz, tt_0v70_25c (benches/loop.py)"
+    fig.suptitle(title + ("\n" + sys.argv[3] if len(sys.argv) > 3 else ""))
     fig.tight_layout()
     fig.savefig(out)
     print(out)

@@ -12,9 +12,11 @@ carries its own lock and loss-of-lock flags and registers; the frequency and pha
 
 This revision is the first cut: every analog block in transistors, the loop's logic in SystemVerilog,
 the behavioural loop (ideal stand-ins and the real RTL) locking, and the whole transistor loop with the
-real RTL running from a warm start at the typical corner. The transistor loop does not yet lock within
-the bench's window (see Results); nothing is tuned for the other corners, and the plan's fitted model,
-ripple bench, monitor and logic flow are not built.
+real RTL running from a warm start at the typical corner. The transistor loop does not lock yet: it
+balances its sampler, but the reference's edge through the replacement mux does not match the ring's
+own, so the replaced period is 3 to 6 ps short and the next one 5 ps long, beyond the 3.5 ps the lock
+row allows (see Results and the design failures). Nothing is tuned for the other corners, and the plan's
+fitted model, ripple bench, monitor and logic flow are not built.
 
 ## Block diagram
 
@@ -37,19 +39,21 @@ ripple bench, monitor and logic flow are not built.
 ## Results
 
 Figures of the CI run of this revision (`.ci/run` on a clean clone: `signoff run signoff/alom.toml
--j 8`, about 49 minutes); its bench logs are under `build/signoff/alom/spec/BENCH/CORNER/`. That run's
-last line was SIGNOFF FAIL, on transistor_lock alone; that row now stands in `signoff/pending` with
-everything else not met or not built, so this revision's verdict is SIGNOFF OPEN, which is not signed
-off (the sign-off was not run again after that change of the list).
+-j 8`, started on the commit before this one, whose benches and cells are this one's but for the loop
+bench's retry rule below); its bench logs are under `build/signoff/alom/spec/BENCH/CORNER/`. The session
+ended before that run did: at its end the loop bench at ff (both wire loads) was still running after a
+collapsed time step, so that run's last line was not read. The figures below are the benches' own
+printouts. This revision's verdict is therefore not known from a run; every row not met is in
+`signoff/pending`, and only a last line of SIGNOFF PASS would be signed off.
 
 | row | limit | tt | ss | ff | run | status |
 |---|---|---|---|---|---|---|
 | range_low (GHz) | <= 4.3 | 2.34 | 1.55 | 3.73 | line bench, 10 seeds at 12 mV | met |
 | range_high (GHz) | >= 5.2 | 8.23 | 5.50 | 12.22 | line bench, 10 seeds | met |
 | band_overlap (%) | >= 3 | 12.8 | 9.2 | 17.0 | line bench, 10 seeds | met |
-| transistor_lock (flag) | 1, tt | 0 | - | - | loop bench, run A | **missed**: the lock flag rose only at cycle 131 of 133, worst period 12.8 ps from the mean (pending) |
-| ref_spur (dBc) | <= -35 | not read (no lock) | bench stopped | bench stopped | loop bench | **not measured** (pending) |
-| power_analog (mW) | <= 12, tt | 0.496 | - | - | loop bench at tt (every analog block, 5.0 GHz) | met |
+| transistor_lock (flag) | 1, tt | 0 | - | - | loop bench, run A | **missed**: flag up from cycle 35, but up for only 78 % of the read window (lol set); worst period 5.69 ps from the mean (limit 3.5): the replaced period and the next one (pending) |
+| ref_spur (dBc) | <= -35 | not read (flag not up throughout) | not read (no lock) | run not ended | loop bench | **not measured** (pending) |
+| power_analog (mW) | <= 12, tt | 0.422 | - | - | loop bench at tt (every analog block, 5.0 GHz) | met |
 | logic_bench (failures) | 0 | 0 of 233 checks | - | - | logic bench (Verilator) | met |
 | lock_time, bandwidth, peaking, random_jitter, monitor_* | | | | | model bench | not built (pending) |
 | ripple_jitter | | | | | ripple bench | not built (pending) |
@@ -59,11 +63,16 @@ off (the sign-off was not run again after that change of the list).
 Stretch rows (wire load doubled): range_high at ss is 5.08 GHz, under 5.2; the other range and overlap
 rows hold; the loop at tt does not lock (pending with the nominal row).
 
-The analog power by block at tt (loop bench, CI run): line 0.236 mW, output buffer 0.146 mW, RDACs
-0.065 mW, bias 0.030 mW, counter 0.018 mW, receiver 0.001 mW, sampler 0.001 mW. Per-band tuning at tt:
-`docs/tuning_tt.png` (generator `docs/gen/plot_tuning.py` on the CI run's line-bench `tuning.csv`). The
-plot of the transistor loop's lock waits for a lock: `docs/gen/plot_lock.py` draws it from a run of
-`benches/loop.py --keep`.
+The analog power by block at tt (loop bench, CI run): line 0.236 mW, output buffer 0.071 mW, RDACs
+0.065 mW, bias 0.030 mW, counter 0.018 mW, receiver 0.001 mW, sampler 0.001 mW. The loop at tt took
+87.2 core-minutes (`loop_core_minutes`, six loop runs sharing the machine), more than four times the
+plan's 20. At ss the loop ran (warm start band 0, tap 21.88) and did not lock: worst period 27.4 ps
+from the mean. Per-band tuning at tt:
+`docs/tuning_tt.png` (generator `docs/gen/plot_tuning.py` on the first cut's CI line-bench `tuning.csv`;
+the line's cells have not changed since). The transistor loop's warm start at tt: `docs/lock_tt.png`
+(generator `docs/gen/plot_lock.py` on the waveform file of the design run with ki_acq 5, ki_trk 4,
+kp 2 of the design failures' attempt 4, `benches/loop.py --keep`): the lock flag rises at cycle 99,
+and the two bands of points at about 196 and 205 ps are the replaced period and the one after it.
 
 ## Two commands
 
@@ -74,9 +83,9 @@ project's root:
     make test    # set-up, then the tests: the whole sign-off and the pending list (what CI runs)
 
 Both run `tools/setup.sh` first, which installs what is missing (ngspice, Icarus Verilog, Verilator from
-Debian's packages; numpy from PyPI) and stops where a tool can't be had. `make sim` takes about 45
-minutes on one core (the loop bench's 42.7 core-minutes in the CI run); `make test` about 50 minutes on
-8 cores.
+Debian's packages; numpy from PyPI) and stops where a tool can't be had. `make sim` takes about an hour
+on one core (the loop bench's 87.2 core-minutes in the CI run were spent with six loop runs sharing
+the machine); `make test` takes well over 90 minutes on 8 cores.
 
 ## Tools
 

@@ -27,13 +27,18 @@ on that run's `tuning.csv`). Each band spans about 30 % over the integral taps a
 
 | figure | value | run |
 |---|---|---|
-| warm start (band, tap) | 4, 28.62 | CI run, bench `loop` at tt: free runs of the whole analog part, tap 28 at 4.985 GHz, tap 29 at 5.009 GHz |
-| mean output period | 200.007 ps (N f_ref = 5.0 GHz) | same run |
-| lock flag | rose at reference cycle 131 of 133; lol set | same run |
-| worst output period from the mean | 12.8 ps (limit 3.5) | same run |
-| reference spur | not read: the flag was not up | same run |
-| analog power at 5.0 GHz | 0.496 mW | same run |
-| cost | 42.7 core-minutes | same run (`loop_core_minutes`) |
+| warm start (band, tap) | 4, 29.13 | CI run of this revision, bench `loop` at tt: free runs of the whole analog part with the integral filter held at the tap |
+| mean output period | 200.005 ps (N f_ref = 5.0 GHz) | same run |
+| lock flag | rose at reference cycle 35; up for 78 % of the 64 cycles read; lol set | same run |
+| worst output period from the mean | 5.69 ps (limit 3.5) | same run |
+| reference spur | not read: the flag was not up throughout | same run |
+| analog power at 5.0 GHz | 0.422 mW | same run |
+| cost | 87.2 core-minutes, six loop runs sharing the machine | same run (`loop_core_minutes`) |
+
+In every cycle the period that ends on the replaced edge is a few ps short and the next one about
+5 ps long, whatever the loop's gains (eight design runs): the reference's edge through the mux does
+not match the ring's own (Design failures, "Attempts at the transistor lock", attempt 4). At ss the
+loop bench ran and did not lock (worst period 27.4 ps from the mean, same CI run).
 
 The behavioural loop (every block an ideal stand-in, the real RTL) locks at cycle 35 with the worst
 period 0.50 ps from the mean and a spur of -68.0 dBc (`python3 benches/loop.py --standin all` at tt, a

@@ -128,6 +128,15 @@ that showed them; "block deck" means `benches/blocks/run.sh benches/blocks/NAME.
   co-simulation wrapper shows the RDAC no tap until start; the bench holds the integral filter's nodes
   at their warm-start levels for the first 5 ns (a fixture standing for a product left off long enough).
 
+- **A late collapse doubled a loop run's cost** (CI run of this revision, the loop bench at
+  ff_0v735_m40c with doubled wire load: 'timestep too small' at 266 ns of 425, after 51 minutes with
+  gear; the run again with trap would have ended after the bench's 110-minute time-out, and CI's whole
+  run past its 120 minutes). At ff with the nominal load the collapse came at 40 ns, in the boot, and
+  the run again with trap went on. Fix: the bench runs a collapsed closed loop again only when the
+  collapse came within the first quarter of the run; a later one fails the run (at ff with doubled
+  load that is a stretch row's run, which signoff notes and does not judge). The collapse itself is not
+  understood (see the next-but-one entry) and stays open with the corners.
+
 - **The loop bench stopped at ff: the free line's operating point did not converge** (CI run, loop at
   ff_0v735_m40c, 'Transient op failed' with gear and trap). Cause: the held ring's off devices leak too
   little at -40 C (as in the line decks). Fix: the free runs start from zero (uic), as the closed
@@ -195,15 +204,24 @@ at 5.0 GHz (N = 16), gains ki_acq 5, ki_trk 4, kp 1, lock window 16, one good wi
      replaced edge is 3 to 6 ps short and the next period is 5.0 ps long (for example cycle 125 of the
      5, 4, 1 run: 199.8, 199.7, 196.6, 205.0, 200.2, ... ps), whatever the gains, while the sampler
      balances the ring's own edge (ap) on rclk. So the reference's edge leaves the mux earlier than the
-     ring's own would, and the ring's next edge comes late: the mux's b path (ref_rx's rp/rn, rail to rail
-     with sharp edges) does not match its a path (the ring's 0.17 to 0.70 V swing with 36 ps edges) on
-     one or both sides. The bang-bang loop cannot remove it: no period-error limit of 3.5 ps can be met
-     while the next period alone is 5 ps long. Not fixed in this revision; the fix is the receiver's
-     output (rp/rn with the ring's swing and edges, and rp/rn skew trimmed) with the mux's a-to-b delay
-     matched in a block deck, then the loop again.
+     ring's own would, and the ring's next edge comes late: the mux's b path does not match its a path.
+     The block deck ref_rx at tt puts rp and rn within 0.5 ps of each other and of rclk, rail to rail with
+     3.7 ps (rise) and 3.1 ps (fall) 20-80 % edges, while the ring's own edges at the mux's a inputs swing
+     0.17 to 0.70 V in about 36 ps; so the skew between the sides is not the cause, the swing and the
+     edge rate are: a sharp edge crosses the mux earlier, and the nodes it leaves at the full rails start
+     the ring's next edge from further away. The bang-bang loop cannot remove it: no period limit of
+     3.5 ps can be met while the next period alone is 5 ps long. Not fixed in this revision; the fix is
+     the receiver's output stage as a replica of the ring's (rp/rn with the ring's swing and edges over
+     corners), with the mux's a-to-b delay matched in a block deck, then the loop again.
    The bench's gains are now ki_acq 5, ki_trk 4, kp 2, the only setting of these whose flag stayed up.
 
-5. **The CI run of this revision**: see the README's results table.
+5. **The CI run of this revision** (`.ci/run` on a clean clone of the commit "Sampler compares the
+   ring's crossing directly, ...", bench loop at tt_0v70_25c; ki 5, 4, kp 2; the free runs' filter held).
+   Warm start band 4, tap 29.13 (0.35 tap above the design runs' 28.78, as the 40 ns free run
+   foretold). The lock flag rose at cycle 35, as model/dloop.py predicts, but stayed up for only 78 %
+   of the 64 cycles read, and lol was set; worst output period 5.69 ps from the 200.005 ps mean.
+   Analog power 0.422 mW; 87.2 core-minutes. Not locked: the replaced edge's pattern of attempt 4 is
+   left, and that run's session ended before its last line (the loop at ff was still running).
 
 What the runs with stand-ins show (python3 benches/loop.py --standin ..., tt, same settings but 44
 settle cycles, the cells at 17:30): all stand-ins lock at cycle 35 (worst 0.50 ps, spur -68.0 dBc);

@@ -16,7 +16,7 @@ The plan warms the loop up at "the model's code". With no fitted model yet, the 
    fractional tap. That fraction becomes CODE_FRAC; the filters start charged to it (`.ic`). The free
    runs hold the integral filter at the tap's level throughout: the ring's start kicks vti by about
    3 mV, which relaxes over lpf_int's 20 ns, longer than a free run, and a free filter read the
-   frequency 0.2 tap too high (docs/failures.md, attempt 4).
+   frequency 0.2 tap too high (Design failures, "Attempts at the transistor lock", attempt 4).
 
 Step 2 exists because step 1 alone misses by many taps: at tt, band 8, tap 34 ran at 4.998 GHz in the
 line bench's deck but 5.226 GHz in the whole analog part (run: `python3 benches/loop.py` at tt, log
@@ -40,7 +40,7 @@ for warm-start errors within +-0.1 tap and line gains from 0.7 to 1.4 times that
 | 4 | 4 | 1 | 53 | 1.45 ps |
 
 The bench uses ki_acq = 5, ki_trk = 4, kp = 2 (kp = 1 at first; of eight settings run on the
-transistor loop, only kp = 2 with ki 5, 4 kept its flag up: docs/failures.md, attempt 4), a lock window
+transistor loop, only kp = 2 with ki 5, 4 kept its flag up: Design failures, "Attempts at the transistor lock", attempt 4), a lock window
 of 16 decisions and one good window. The
 lock flag comes from alom_lockdet in the RTL; `locked` additionally needs every output period in the
 64 cycles read within 3.5 ps of their mean.

@@ -11,11 +11,11 @@ run A" is the `loop` bench at tt_0v70_25c (`signoff sim signoff/alom.toml loop -
 | id | finding | test or run that shows the fix | status |
 |---|---|---|---|
 | R1 | The replacement window had no margin | block deck tspc_div: sel's rise and fall against the ring's edges for N = 14, 15, 16 at tt; loop run A: no output period more than 3.5 ps from the mean | the window's margin is not yet shown at every N: the line's k1 window runs 0.317 T before ap's rise and 0.180 T after it at tt (line decks), using about 14 ps of the counter's +-25 ps; the CI loop run's mean period is 200.007 ps, so every replaced edge passed; open (next issue) |
-| R2 | Replacement re-enabled at a random counter phase | logic bench (aligned entry: ld with the ring held, osc_en on a falling rclk edge, the restart edge's decision and 4 more ignored); loop run A restarts through the aligned entry and locks | met in the logic bench; loop run A restarts through it (CI run), but does not lock yet (signoff/pending: transistor_lock) |
+| R2 | Replacement re-enabled at a random counter phase | logic bench (aligned entry: ld with the ring held, osc_en on a falling rclk edge, the restart edge's decision and 4 more ignored); loop run A restarts through the aligned entry and locks | met in the logic bench; loop run A restarts through it (CI run; the flag rises at cycle 35 in this revision's), but does not lock yet (signoff/pending: transistor_lock) |
 | R3 | The dv count crossed domains bit by bit | not built: the monitor and the dv-domain counter come with the next issue | pending (signoff/pending: monitor) |
 | R4 | A binary band bank cannot give uniform steps | the line bench prints every adjacent pair's overlap (`overlap_bNN_pct`) and `overlap_min_pct` over 10 mismatch seeds | met: least overlap 12.8 % at tt, 9.2 % at ss, 17.0 % at ff over 10 seeds (CI run, line bench) |
 | R5 | Band search could leave the ring outside the capture range | not built: band and code search come with the next issue; the warm start of loop run A is found by a search over the free line (benches/loop.py, warm_code) | pending (signoff/pending: search) |
-| R6 | The loop bench read spur and lock after the step, and was costed at a third of its length | loop run A is its own run (warm start, short lock window, 64 cycles read); run B (the step) comes with the model; the run's core-minutes are printed as `loop_core_minutes` | run A built; it costs 42.7 core-minutes at tt (CI run), twice the plan's 20, as it runs at 2 ps steps (docs/failures.md); run B not built (signoff/pending: step_agreement) |
+| R6 | The loop bench read spur and lock after the step, and was costed at a third of its length | loop run A is its own run (warm start, short lock window, 64 cycles read); run B (the step) comes with the model; the run's core-minutes are printed as `loop_core_minutes` | run A built; it cost 42.7 core-minutes at tt in the first cut's CI run and 87.2 in this revision's (six loop runs sharing the machine), against the plan's 20, as it runs at 2 ps steps (docs/failures.md); run B not built (signoff/pending: step_agreement) |
 | R7 | The bang-bang gain was half its true value | not built: the model and the bandwidth rows come with the next issue | pending (signoff/pending: model rows) |
 | R8 | The decision was captured on the edge that makes it; latencies left out | logic bench: bb captured on rclk's falling edge, then the rising edge; each path's latency in decisions is written in rtl/alom_logic.sv's header and used by model/dloop.py | met in the logic bench |
 | R9 | The integral poles' two rules had no common solution; the smallest proportional step was left out | block deck rdac_prop: one proportional tap is 3.1 mV at tt (kp = 0 still steps one tap); block deck rdac_int: lpf_int's poles (7.4 and 18 MHz at tt); model/dloop.py and loop run A: the loop with the real step sizes | step sizes in the model of docs/loop.md; the transistor loop does not lock yet, so the stability with the real step is not shown (signoff/pending: transistor_lock) |
