@@ -41,8 +41,8 @@ fitted model, ripple bench, monitor and logic flow are not built.
 Figures of the CI run of this revision (`.ci/run` on a clean clone: `signoff run signoff/alom.toml
 -j 8`, started on the commit before this one, whose benches and cells are this one's but for the loop
 bench's retry rule below); its bench logs are under `build/signoff/alom/spec/BENCH/CORNER/`. The session
-ended before that run did: at its end the loop bench at ff (both wire loads) was still running after a
-collapsed time step, so that run's last line was not read. The figures below are the benches' own
+ended before that run did: at its end the loop bench at ff with doubled wire load was still running
+after a collapsed time step, so that run's last line was not read. The figures below are the benches' own
 printouts. This revision's verdict is therefore not known from a run; every row not met is in
 `signoff/pending`, and only a last line of SIGNOFF PASS would be signed off.
 
@@ -52,7 +52,7 @@ printouts. This revision's verdict is therefore not known from a run; every row 
 | range_high (GHz) | >= 5.2 | 8.23 | 5.50 | 12.22 | line bench, 10 seeds | met |
 | band_overlap (%) | >= 3 | 12.8 | 9.2 | 17.0 | line bench, 10 seeds | met |
 | transistor_lock (flag) | 1, tt | 0 | - | - | loop bench, run A | **missed**: flag up from cycle 35, but up for only 78 % of the read window (lol set); worst period 5.69 ps from the mean (limit 3.5): the replaced period and the next one (pending) |
-| ref_spur (dBc) | <= -35 | not read (flag not up throughout) | not read (no lock) | run not ended | loop bench | **not measured** (pending) |
+| ref_spur (dBc) | <= -35 | not read (flag not up throughout) | not read (no lock) | not read (no lock) | loop bench | **not measured** (pending) |
 | power_analog (mW) | <= 12, tt | 0.422 | - | - | loop bench at tt (every analog block, 5.0 GHz) | met |
 | logic_bench (failures) | 0 | 0 of 233 checks | - | - | logic bench (Verilator) | met |
 | lock_time, bandwidth, peaking, random_jitter, monitor_* | | | | | model bench | not built (pending) |
@@ -67,7 +67,8 @@ The analog power by block at tt (loop bench, CI run): line 0.236 mW, output buff
 0.065 mW, bias 0.030 mW, counter 0.018 mW, receiver 0.001 mW, sampler 0.001 mW. The loop at tt took
 87.2 core-minutes (`loop_core_minutes`, six loop runs sharing the machine), more than four times the
 plan's 20. At ss the loop ran (warm start band 0, tap 21.88) and did not lock: worst period 27.4 ps
-from the mean. Per-band tuning at tt:
+from the mean. At ff (band 10, tap 26.24; run again with trap after a step collapse at 40 ns) the flag
+rose only at cycle 131, worst period 5.30 ps, 0.598 mW, 93.9 core-minutes. Per-band tuning at tt:
 `docs/tuning_tt.png` (generator `docs/gen/plot_tuning.py` on the first cut's CI line-bench `tuning.csv`;
 the line's cells have not changed since). The transistor loop's warm start at tt: `docs/lock_tt.png`
 (generator `docs/gen/plot_lock.py` on the waveform file of the design run with ki_acq 5, ki_trk 4,

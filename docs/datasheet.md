@@ -38,7 +38,8 @@ on that run's `tuning.csv`). Each band spans about 30 % over the integral taps a
 In every cycle the period that ends on the replaced edge is a few ps short and the next one about
 5 ps long, whatever the loop's gains (eight design runs): the reference's edge through the mux does
 not match the ring's own (Design failures, "Attempts at the transistor lock", attempt 4). At ss the
-loop bench ran and did not lock (worst period 27.4 ps from the mean, same CI run).
+loop bench ran and did not lock (worst period 27.4 ps from the mean, same CI run); at ff the flag
+rose only at cycle 131 (worst period 5.30 ps, analog power 0.598 mW, same CI run).
 
 The behavioural loop (every block an ideal stand-in, the real RTL) locks at cycle 35 with the worst
 period 0.50 ps from the mean and a spur of -68.0 dBc (`python3 benches/loop.py --standin all` at tt, a
