@@ -61,7 +61,9 @@ printouts. This revision's verdict is therefore not known from a run; every row 
 | power_logic, flow_* | | | | | logic flow | not built (pending) |
 
 Stretch rows (wire load doubled): range_high at ss is 5.08 GHz, under 5.2; the other range and overlap
-rows hold; the loop at tt does not lock (pending with the nominal row).
+rows hold; the loop does not lock at tt (warm start tap 40.57, flag never up, worst period
+14.3 ps from the mean, 0.442 mW) or at ss (worst 31.1 ps), and at ff its run had not ended (same CI
+run; pending with the nominal rows).
 
 The analog power by block at tt (loop bench, CI run): line 0.236 mW, output buffer 0.071 mW, RDACs
 0.065 mW, bias 0.030 mW, counter 0.018 mW, receiver 0.001 mW, sampler 0.001 mW. The loop at tt took
