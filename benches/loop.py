@@ -95,11 +95,7 @@ def main():
 
     # Warm start: the integral filter starts charged to its mean tap (code + 1 + fraction), the
     # proportional filters to their two levels.
-    v_int = vdd * (target + 1) / 68
-    v_up, v_dn = vdd * (97 + 16 + kp) / 225, vdd * (97 + 15 - kp) / 225
-    ics = {"xana.vint": v_int, "xana.vti": v_int, "xana.vup": v_up, "xana.vupf": v_up, "xana.vdn": v_dn,
-           "xana.vdnf": v_dn}
-    ics |= loopdeck.internal_ics(v_int, v_up, v_dn)
+    ics = loopdeck.warm_ics(vdd, target, kp)
     cycles = BOOT_CYCLES + args.settle_cycles + args.read_cycles
     tstop = f"{cycles * loopdeck.T_REF * 1e9 + 0.1:.4f}n"
     text, saved, meters = loopdeck.deck(header, str(cells), standins, ([lines], nodes), ics, tstop, args.step)

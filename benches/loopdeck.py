@@ -122,6 +122,15 @@ def hold_lines(ics, until):
     return lines
 
 
+def warm_ics(vdd, tap, kp):
+    """Initial voltages of the filters, settled: the integral filter at (fractional) tap `tap` of the
+    string, the proportional filters at their two levels for kp (rdac_prop's window, 15 and 16 at kp = 0)."""
+    v_int = vdd * (tap + 1) / 68
+    v_up, v_dn = vdd * (97 + 16 + kp) / 225, vdd * (97 + 15 - kp) / 225
+    return {"xana.vint": v_int, "xana.vti": v_int, "xana.vup": v_up, "xana.vupf": v_up, "xana.vdn": v_dn,
+            "xana.vdnf": v_dn} | internal_ics(v_int, v_up, v_dn)
+
+
 def internal_ics(v_int, v_up, v_dn):
     """The integral and proportional filters' own inner nets, started at their settled voltages."""
     found = {}
@@ -151,10 +160,7 @@ def open_loop(header, netlist, standins, band, tap, vdd, kp=0, cycles=14):
     level |= {f"up_sel{k}": int(k == kp) for k in range(16)} | {f"dn_sel{k}": int(k == kp) for k in range(16)}
     level |= {"nsel0": 0, "nsel1": 1, "rep_en": 0, "ld": 0}
     nodes = {name: name for name in level} | {"osc_en": "osc_en"}
-    v_int = vdd * (tap + 1) / 68
-    v_up, v_dn = vdd * (97 + 16 + kp) / 225, vdd * (97 + 15 - kp) / 225
-    ics = {"xana.vint": v_int, "xana.vti": v_int, "xana.vup": v_up, "xana.vupf": v_up, "xana.vdn": v_dn,
-           "xana.vdnf": v_dn} | internal_ics(v_int, v_up, v_dn)
+    ics = warm_ics(vdd, tap, kp)
     tstop = 0.3e-9 + cycles * 0.25e-9
     parts = [f"* Alom line running free in the whole analog part, band {band}, tap {tap}", f'.include "{header}"',
              f'.include "{netlist}"']
