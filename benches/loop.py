@@ -22,16 +22,20 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "tb"))
 
 import loopdeck  # noqa: E402
 
-READ_CYCLES = 64
+READ_CYCLES = 32  # run A's read window (Alom architecture, "Benches, rows and cost")
 F_OUT = 5.0e9  # N = 16
 # Warm-start registers (alom_regs): N = 16; gains for a first lock from a warm start within a third of a
 # tap (chosen with a discrete-time model of the loop, docs/loop.md).
 NSEL = 2
 KI_ACQ, KI_TRK, KP = 5, 4, 2
 LOCK_W_LOG2, LOCK_L = 4, 1
-# The cosim boot (tb/alom_cosim.sv) resets and writes the registers; the aligned restart is at edge 13.
-BOOT_CYCLES = 13
-SETTLE_CYCLES = 56  # aligned restart, 4 ignored decisions, acquisition and one lock window
+# The cosim boot (tb/alom_cosim.sv): the registers reset to the warm-start values (parameters of
+# alom_logic), rst_n is low at edge 1, ld falls at edge 2 and the aligned restart is edge 3 (P1).
+BOOT_CYCLES = 3
+# From the restart to the read window: 5 ignored decisions, acquisition from a warm start within about
+# a tenth of a tap, and two 16-decision lock windows (the discrete-time model's flag rise from 0.1 tap
+# off: 38 cycles after P1 at the median, docs/loop.md, "Lock detector").
+SETTLE_CYCLES = 45
 
 
 def main():

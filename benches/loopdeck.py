@@ -24,6 +24,10 @@ STEP = "2p"  # the largest time step: 100 a cycle at 5 GHz; at 4 ps (the plan's 
 # collapsed time steps at the ring's restart with either method (docs/failures.md)
 
 
+# The output's load: the serializer input, 20 fF a side (Alom architecture, outbuf).
+SERIALIZER = ["cser_p outp 0 20f", "cser_n outn 0 20f"]
+
+
 class Failed(Exception):
     """A simulation failed or did not reach its stop time: the bench must exit non-zero."""
 
@@ -80,7 +84,7 @@ def deck(header, netlist, standins, cosim, ics, tstop, tstep, title="Alom closed
               "vsup vsupply 0 {vdd}",
               "vref refsrc 0 pulse(0 {vdd} 100p 20p 20p 1.58n 3.2n)",
               "rref refsrc ref 50",
-              analog_instance(logic), *lines]
+              analog_instance(logic), *SERIALIZER, *lines]
     if ics:
         parts.append(".ic " + " ".join(f"v({node})={volts:.6g}" for node, volts in ics.items()))
     # The integral filter's nodes are held at their warm-start levels by ideal switches for the first
@@ -97,7 +101,7 @@ def deck(header, netlist, standins, cosim, ics, tstop, tstep, title="Alom closed
              *logic.get("code", [])]
     meters = [f"i(v.xana.vm_{name})" for name in METERS] + ["i(vsup)"]
     # uic: the supply, bias and logic start from zero with the ring held, the filters from their
-    # warm-start levels (.ic); the boot's 13 reference cycles let the rest settle. The operating point of
+    # warm-start levels (.ic); the boot's 2 reference cycles before the restart (edge 3) let the rest settle. The operating point of
     # the whole deck with the logic's bridges did not always converge.
     parts += [f".tran {tstep} {tstop} uic",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
@@ -168,7 +172,7 @@ def open_loop(header, netlist, standins, band, tap, vdd, kp=0, cycles=14):
         parts.append(f'.include "{ROOT}/parents/line.sp"')
     parts += [f'.include "{ROOT}/parents/alom_analog.sp"', "vsup vsupply 0 {vdd}",
               "vref refsrc 0 pulse(0 {vdd} 100p 20p 20p 1.58n 3.2n)", "rref refsrc ref 50",
-              analog_instance(nodes)]
+              analog_instance(nodes), *SERIALIZER]
     parts += [f"v_{name} {name} 0 {{{value}*vdd}}" for name, value in level.items()]
     # uic, as in the closed loop: the operating point of the whole part with its ring held did not converge
     # at ff_0v735_m40c; the supply and bias start from zero, the filters from their levels. The integral

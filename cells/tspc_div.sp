@@ -22,8 +22,8 @@
 .subckt tspc_div ckp ckn n0 n1 en ld sel dv vdd vss
 
 * flop clock: ckn buffered, held low while ld = 1 (clk = ckn and not ld)
-Nck1p ckb ckn vdd vdd pmos_lvt nfin=2 l=20n delvtrand={agauss(0,vt_sigma,1)} $ 2 fins: ckn then carries about ckp's load (the sel NAND, 5 fins)
-Nck1n ckb ckn vss vss nmos_lvt nfin=2 l=20n delvtrand={agauss(0,vt_sigma,1)} $ as Nck1p
+Nck1p ckb ckn vdd vdd pmos_lvt nfin=4 l=20n delvtrand={agauss(0,vt_sigma,1)} $ 4 fins: ckn then carries ckp's load (the sel NAND, 8 fins), so stage 1's two sides stay matched
+Nck1n ckb ckn vss vss nmos_lvt nfin=4 l=20n delvtrand={agauss(0,vt_sigma,1)} $ as Nck1p
 Nck2pa ck1 ckb vdd vdd pmos_lvt nfin=6 l=20n delvtrand={agauss(0,vt_sigma,1)} $ NOR(ckb, ld): two PMOS in series, 6 fins each for a sharp edge into 16 fins of flop clock gates
 Nck2pb clk ld ck1 vdd pmos_lvt nfin=6 l=20n delvtrand={agauss(0,vt_sigma,1)} $ NOR(ckb, ld), as Nck2pa
 Nck2na clk ckb vss vss nmos_lvt nfin=3 l=20n delvtrand={agauss(0,vt_sigma,1)} $ NOR(ckb, ld) pull-down, 3 fins: as fast as the PMOS stack
@@ -148,20 +148,21 @@ Nd3pa d3 qb3 c3b vdd pmos_lvt nfin=1 l=20n delvtrand={agauss(0,vt_sigma,1)} $ pa
 Nd3nb d3 qb3 c3 vss nmos_lvt nfin=1 l=20n delvtrand={agauss(0,vt_sigma,1)} $ pass c3 while q3 = 0
 Nd3pb d3 q3 c3 vdd pmos_lvt nfin=1 l=20n delvtrand={agauss(0,vt_sigma,1)} $ pass c3 while q3 = 0
 * sel = ckp and g, g = tc and en = nor(tcb, enb): g is static over the window, so ckp meets a fast
-* NAND2 and an inverter (ckp at the NAND's output transistor). The window's margin before ap's edge
-* is T/4 less sel's rise delay, after it T/4 plus the fall delay: both gates favour the rise.
+* NAND2 and an inverter (ckp at the NAND's output transistor). The window's margin before ap's rising
+* crossing is T/4 less sel's rise delay; sel must also close before ap's next falling crossing, T/4 after
+* ckp's fall, so its margin there is T/4 less the fall delay [R10]: both edges are fast.
 Nenip enb en vdd vdd pmos_lvt nfin=1 l=20n delvtrand={agauss(0,vt_sigma,1)} $ static
 Nenin enb en vss vss nmos_lvt nfin=1 l=20n delvtrand={agauss(0,vt_sigma,1)} $ static
 Ngpa pg tcb vdd vdd pmos_lvt nfin=1 l=20n delvtrand={agauss(0,vt_sigma,1)} $ NOR2, two in series
 Ngpb g enb pg vdd pmos_lvt nfin=1 l=20n delvtrand={agauss(0,vt_sigma,1)} $ NOR2
 Ngna g tcb vss vss nmos_lvt nfin=1 l=20n delvtrand={agauss(0,vt_sigma,1)} $ NOR2
 Ngnb g enb vss vss nmos_lvt nfin=1 l=20n delvtrand={agauss(0,vt_sigma,1)} $ NOR2
-Nslpa selb ckp vdd vdd pmos_lvt nfin=1 l=20n delvtrand={agauss(0,vt_sigma,1)} $ NAND2 skewed for a fast fall of selb (sel's rise, the window's tight side): weak PMOS
+Nslpa selb ckp vdd vdd pmos_lvt nfin=4 l=20n delvtrand={agauss(0,vt_sigma,1)} $ NAND2: 4 fins, selb rises (sel falls) within a few ps of ckp's fall: the window's late side is as hard as its early one [R10]
 Nslpb selb g vdd vdd pmos_lvt nfin=1 l=20n delvtrand={agauss(0,vt_sigma,1)} $ NAND2
-Nslna selb ckp nsl vss nmos_lvt nfin=4 l=20n delvtrand={agauss(0,vt_sigma,1)} $ NAND2, 2 in series, 4 fins: sel rises about 11 ps after ckp (tt); ckp sees 5 fins, ckn 4
+Nslna selb ckp nsl vss nmos_lvt nfin=4 l=20n delvtrand={agauss(0,vt_sigma,1)} $ NAND2, 2 in series, 4 fins: sel rises about 11 ps after ckp (tt); ckp sees 8 fins, ckn 8
 Nslnb nsl g vss vss nmos_lvt nfin=4 l=20n delvtrand={agauss(0,vt_sigma,1)} $ NAND2
 Nslip sel selb vdd vdd pmos_lvt nfin=8 l=20n delvtrand={agauss(0,vt_sigma,1)} $ sel's rise into the mux select (about 2 fF): 8 fins
-Nslin sel selb vss vss nmos_lvt nfin=2 l=20n delvtrand={agauss(0,vt_sigma,1)} $ sel's fall may be slow: it only widens the window past ap's edge
+Nslin sel selb vss vss nmos_lvt nfin=8 l=20n delvtrand={agauss(0,vt_sigma,1)} $ sel's fall into the mux select, as fast as its rise: the window must close 20 ps before ap's falling crossing [R10]
 * dv = q3, its own inverter so the logic's load stays off the counter
 Ndvp dv qb3 vdd vdd pmos_lvt nfin=2 l=20n delvtrand={agauss(0,vt_sigma,1)} $ drives the logic's dv input
 Ndvn dv qb3 vss vss nmos_lvt nfin=2 l=20n delvtrand={agauss(0,vt_sigma,1)} $ as Ndvp

@@ -4,7 +4,10 @@
 // int_sel: the integral string RDAC's tap c + 1 + m (0..66), c the integer code (0..63) and m the
 // MASH output (-1..+2). up_sel, dn_sel: the proportional RDAC's taps for kp (0..15): up_sel[kp] picks
 // upper tap 16 + kp, dn_sel[kp] lower tap 15 - kp (the cell maps them).
-module alom_decode (
+module alom_decode #(
+  parameter logic [5:0] RST_C  = 6'd32,  // the code at reset (m = 0 at reset)
+  parameter logic [3:0] RST_KP = 4'd0    // kp at reset
+) (
   input  logic              rclk,
   input  logic              rst_n,
   input  logic [5:0]        c,        // integer code
@@ -20,9 +23,9 @@ module alom_decode (
 
   always_ff @(posedge rclk or negedge rst_n) begin
     if (!rst_n) begin
-      int_sel <= 67'd1 << 33;         // mid-scale code 32, m = 0, as the filter's reset code
-      up_sel  <= 16'd1;
-      dn_sel  <= 16'd1;
+      int_sel <= 67'd1 << ({1'b0, RST_C} + 7'd1);  // the filter's reset code, m = 0
+      up_sel  <= 16'd1 << RST_KP;
+      dn_sel  <= 16'd1 << RST_KP;
     end else begin
       int_sel <= 67'd1 << tap;
       up_sel  <= 16'd1 << kp;

@@ -12,7 +12,9 @@
 //
 // Priority: load (warm-start code from the registers, gear back to acquire) > hold (frozen: ignored
 // decisions, count mode, off) > dec_en (one accepted decision this cycle).
-module alom_dlf (
+module alom_dlf #(
+  parameter logic [17:0] CODE_RESET = 18'd32 << 12  // the code at reset: the warm-start registers' reset values
+) (
   input  logic        rclk,
   input  logic        rst_n,
   input  logic        load,       // load load_code and restart the gear
@@ -25,8 +27,6 @@ module alom_dlf (
   output logic [17:0] code,       // integral code, 6.12
   output logic        tracking    // 0: acquiring (ki_acq), 1: tracking (ki_trk)
 );
-  localparam logic [17:0] CODE_RESET = 18'd32 << 12;  // mid-scale until the first load
-
   logic        have_last;          // a decision was accepted since the last load
   logic        last_late;          // the last accepted decision
   logic        reversal;           // this decision differs from the last one

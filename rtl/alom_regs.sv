@@ -3,10 +3,15 @@
 // Port: rst_n, addr[3:0], wdata[15:0], we (one write per rclk rising edge with we high), rdata[15:0]
 // (combinational read of addr). Fields out of range are clamped on write and flagged in FLAGS.
 //
+// Reset values are parameters (RST_*), a synthesis-time configuration of the integrator's: the
+// defaults are the column "reset" below. alom_logic clamps them as a write would (no flag) and passes
+// them here in range. RST_MODE = 1 (warm) makes the sequencer run the aligned entry out of reset with
+// the reset values as the warm-start registers (alom_seq), with no register write.
+//
 // | addr | name      | access | bits    | field       | reset | meaning                                      |
 // |------|-----------|--------|---------|-------------|-------|----------------------------------------------|
 // | 0x0  | CTRL      | W      | 0       | start       | -     | write 1: start in the mode of bits 2:1       |
-// |      |           | R/W    | 2:1     | mode        | 0     | 0 off, 1 warm; 2, 3 (reserved) -> 0, flagged |
+// |      |           | R/W    | 2:1     | mode        | 0     | 0 off, 1 warm; 2, 3 (reserved) -> 0, flagged; reset 1: warm start out of reset |
 // | 0x1  | NSEL      | R/W    | 1:0     | nsel        | 2     | N = 14 + nsel; 3 (also 16 in the counter) -> 2, flagged |
 // | 0x2  | BAND      | R/W    | 4:0     | band        | 8     | capacitor code 0..15 (larger: slower); >15 -> 15, flagged |
 // | 0x3  | CODE_INT  | R/W    | 6:0     | code_int    | 32    | warm-start integer code 0..63; >63 -> 63, flagged |
@@ -15,7 +20,7 @@
 // |      |           | R/W    | 7:4     | ki_trk      | 6     | tracking step 2^ki_trk LSB                   |
 // |      |           | R/W    | 11:8    | kp          | 0     | proportional RDAC taps 16 + kp / 15 - kp     |
 // | 0x6  | LOCKCFG   | R/W    | 3:0     | w_log2      | 6     | lock window W = 2^w_log2, 4..10 (16..1024); clamped, flagged |
-// |      |           | R/W    | 7:4     | l_cnt       | 4     | good windows for lock, 1..15; 0 -> 1, flagged |
+// |      |           | R/W    | 7:4     | l_cnt       | 2     | good windows for lock, 1..15; 0 -> 1, flagged |
 // | 0x7  | STATUS    | R      | 0       | lock        | 0     | locked                                       |
 // |      |           | R, W1C | 1       | lol         | 0     | loss of lock, sticky; write 1 to bit 1 clears it |
 // |      |           | R      | 2       | tracking    | 0     | filter gear: 0 acquire, 1 track              |
@@ -29,7 +34,27 @@
 // | 0xA  | FLAGS     | R, W1C | 5:0     | clamp flags | 0     | 0 nsel, 1 band, 2 code_int, 3 w_log2, 4 l_cnt, 5 mode |
 // | 0xF  | ID        | R      | 15:0    | id          | A701  | Alom, logic version 1                        |
 // Other addresses read 0 and ignore writes. Unused bits read 0.
-module alom_regs (
+//
+// Lock window and count reset values [review R12], from the discrete-time loop model
+// (python3 model/dloop.py --lockdet --runs 3000, seed 1; the budget's detector noise 0.78 ps rms and
+// twice it, line gains 0.7 to 1.4 G, warm starts 0.1 and 0.3 tap off): at the reset gains (10, 6, 0)
+// a settled loop's window of 32 falls outside W/4 .. 3W/4 at 1.1e-2 a window, one of 64 never in
+// 252 900 windows (< 1e-5 a window): w_log2 = 6. With W = 64 the flag never dropped in the 16 windows
+// after it rose from any of 12 000 warm starts at L = 1, 2 or 4; l_cnt = 2 keeps one window's margin
+// for what the model leaves out (MASH dither, the searches' end state) at 64 cycles (0.2 us) of lock
+// time, inside the architecture's 4 x 64. The good (3W/8 .. 5W/8) and keep (W/4 .. 3W/4) bands stay.
+module alom_regs #(
+  parameter logic [1:0]  RST_MODE      = 2'd0,
+  parameter logic [1:0]  RST_NSEL      = 2'd2,
+  parameter logic [3:0]  RST_BAND      = 4'd8,
+  parameter logic [5:0]  RST_CODE_INT  = 6'd32,
+  parameter logic [11:0] RST_CODE_FRAC = 12'd0,
+  parameter logic [3:0]  RST_KI_ACQ    = 4'd10,
+  parameter logic [3:0]  RST_KI_TRK    = 4'd6,
+  parameter logic [3:0]  RST_KP        = 4'd0,
+  parameter logic [3:0]  RST_W_LOG2    = 4'd6,
+  parameter logic [3:0]  RST_L_CNT     = 4'd2
+) (
   input  logic        rclk,
   input  logic        rst_n,
   input  logic [3:0]  addr,
@@ -77,16 +102,16 @@ module alom_regs (
   always_ff @(posedge rclk or negedge rst_n) begin
     if (!rst_n) begin
       start     <= 1'b0;
-      mode      <= 2'd0;
-      nsel      <= 2'd2;
-      band      <= 4'd8;
-      code_int  <= 6'd32;
-      code_frac <= 12'd0;
-      ki_acq    <= 4'd10;
-      ki_trk    <= 4'd6;
-      kp        <= 4'd0;
-      w_log2    <= 4'd6;
-      l_cnt     <= 4'd4;
+      mode      <= RST_MODE;
+      nsel      <= RST_NSEL;
+      band      <= RST_BAND;
+      code_int  <= RST_CODE_INT;
+      code_frac <= RST_CODE_FRAC;
+      ki_acq    <= RST_KI_ACQ;
+      ki_trk    <= RST_KI_TRK;
+      kp        <= RST_KP;
+      w_log2    <= RST_W_LOG2;
+      l_cnt     <= RST_L_CNT;
       lol_clr   <= 1'b0;
       flags     <= 6'd0;
     end else begin

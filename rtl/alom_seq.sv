@@ -6,8 +6,9 @@
 // A register write of start with mode warm runs the aligned entry into replacement (review R2):
 //   S_LOAD  one cycle: the ring is held (osc_en falls on the next falling rclk edge), the filter loads
 //           the warm-start code, the top latches band and N; rep_en and pd_en rise.
-//   S_HOLD  HOLD_CYCLES cycles: ld = 1, the counter loads its terminal state (sel high) while the
-//           ring is held.
+//   S_HOLD  HOLD_CYCLES (1) cycle: ld = 1, the counter loads its terminal state (sel high) while the
+//           ring is held (tspc_div: ld pulls every flop's qb low statically and stops the flops' clock;
+//           a reference period is many times what that takes).
 //   S_REL   ld falls on this rising edge and osc_en rises on the falling edge half a period later,
 //           while the reference is low; the next reference rising edge (the restart edge) restarts
 //           the ring through the mux's b input.
@@ -16,6 +17,13 @@
 //   S_RUN   decisions accepted: the filter acquires with ki_acq until the decisions first reverse,
 //           then tracks with ki_trk (alom_dlf's gear); lock detection runs.
 // A start with mode off goes back to S_OFF. A start with mode warm from any state reruns the entry.
+//
+// Warm start out of reset (WARM_AT_RESET = 1: alom_logic's RST_MODE = 1, the control register's reset
+// value mode warm): reset is S_LOAD's result, so the sequencer resets into S_HOLD with ld, rep_en and
+// pd_en high and the ring held, the filter at the reset code (the warm-start registers' reset values),
+// band and N at theirs. The first rising edge after rst_n rises ends S_HOLD: P0 is that edge, the
+// restart edge P1 the next, P6 the first accepted decision. With rst_n low at the first edge only,
+// P0 is edge 2, P1 edge 3 and P6 edge 8 from time 0 (tb/alom_cosim.sv).
 //
 // Edge by edge, with P0 the rising edge on which ld falls: osc_en rises at P0 + T/2, the restart edge
 // is P1, the decisions taken at P1 .. P5 are ignored and P6's is the first accepted (dec_ok is set at
@@ -30,7 +38,9 @@
 // reserved for them (count mode: osc_en = 1, rep_en = 0, filter held); fault from the lock detector
 // (a rail, a one-sided window or a sel miss) sets relock_pend, which a start clears and which the
 // relock sequence will act on.
-module alom_seq (
+module alom_seq #(
+  parameter bit WARM_AT_RESET = 1'b0   // 1: reset into S_HOLD, the aligned entry of a warm start
+) (
   input  logic       rclk,
   input  logic       rst_n,
   input  logic       start,        // register write of start (one-cycle pulse)
@@ -56,7 +66,7 @@ module alom_seq (
   localparam logic [3:0] S_IGN  = 4'd4;
   localparam logic [3:0] S_RUN  = 4'd5;
 
-  localparam logic [2:0] HOLD_CYCLES   = 3'd2;  // ld high for 2 rclk cycles with the ring held
+  localparam logic [2:0] HOLD_CYCLES   = 3'd1;  // ld high for 1 rclk cycle with the ring held
   localparam logic [2:0] IGN_DECISIONS = 3'd4;  // decisions ignored after the restart edge's own
 
   logic [3:0] st_n;
@@ -101,11 +111,11 @@ module alom_seq (
 
   always_ff @(posedge rclk or negedge rst_n) begin
     if (!rst_n) begin
-      state       <= S_OFF;
+      state       <= WARM_AT_RESET ? S_HOLD : S_OFF;
       cnt         <= 3'd0;
-      ld          <= 1'b0;
-      rep_en      <= 1'b0;
-      pd_en       <= 1'b0;
+      ld          <= WARM_AT_RESET;
+      rep_en      <= WARM_AT_RESET;
+      pd_en       <= WARM_AT_RESET;
       osc_req     <= 1'b0;
       dec_ok      <= 1'b0;
       relock_pend <= 1'b0;

@@ -9,7 +9,11 @@
 // sizes, saturation, hold, gear); at the top: every cycle's selects one-hot and int_sel at the
 // registered c + 1 + m; the aligned entry (ld, osc_en on a falling edge, ignored decisions, first
 // accepted decision); bb captured on the falling edge [R8]; lock and lol on balanced, one-sided,
-// sel-miss, rail and balance-limit decision streams; mode off.
+// sel-miss, rail and balance-limit decision streams, and the one-sided check's arming [R12]: not in
+// acquisition nor while tracking unwinds the overshoot, armed once settled or locked; mode off; a
+// second instance with parameterised reset values and a warm start out of reset [R13]: its register
+// reads, outputs from the first edge, ld falling at edge 2 (P0), the restart edge 3 (P1) and the
+// first accepted decision at edge 8 (P6), from time 0.
 `timescale 1ps/1ps
 module alom_logic_tb;
   localparam time T = 64'd3200;  // rclk period, ps (312.5 MHz)
@@ -196,10 +200,67 @@ module alom_logic_tb;
   // Wait (bounded) for ld to fall after a start; returns the time of P0, the rising edge it fell on.
   task automatic wait_entry(output time p0);
     int i;
-    for (i = 0; i < 20 && !ld; i++) @(posedge rclk);
-    for (i = 0; i < 20 && ld; i++) @(posedge rclk);
+    for (i = 0; i < 20 && !ld; i++) begin
+      @(posedge rclk);
+      #1;
+    end
+    for (i = 0; i < 20 && ld; i++) begin
+      @(posedge rclk);
+      #1;
+    end
     #1 p0 = ld_fall_t;
   endtask
+
+  // ---------------------------------------------------------------- warm start out of reset [R13]
+  // A second top with parameterised reset values and RST_MODE = 1, reset as tb/alom_cosim.sv resets it:
+  // rst_n low at the first rising edge only, no register writes. It sees the same bb and sel.
+  localparam int W_BAND = 5, W_CODE_INT = 20, W_CODE_FRAC = 2048, W_KI_ACQ = 8, W_KI_TRK = 2, W_KP = 3,
+                 W_NSEL = 1, W_W_LOG2 = 4, W_L_CNT = 2;
+  logic        rst_w = 1'b0;
+  logic [3:0]  addr_w = 4'd0;
+  wire  [15:0] rdata_w;
+  wire  [3:0]  band_w;
+  wire  [66:0] int_sel_w;
+  wire  [15:0] up_sel_w, dn_sel_w;
+  wire  [1:0]  nsel_w;
+  wire         rep_en_w, osc_en_w, ld_w, pd_en_w, lock_w, lol_w;
+  alom_logic #(
+    .RST_MODE (1), .RST_NSEL (W_NSEL), .RST_BAND (W_BAND), .RST_CODE_INT (W_CODE_INT),
+    .RST_CODE_FRAC (W_CODE_FRAC), .RST_KI_ACQ (W_KI_ACQ), .RST_KI_TRK (W_KI_TRK), .RST_KP (W_KP),
+    .RST_W_LOG2 (W_W_LOG2), .RST_L_CNT (W_L_CNT)
+  ) dut_w (
+    .rclk, .rst_n (rst_w), .bb, .dv, .sel, .addr (addr_w), .wdata (16'd0), .we (1'b0), .rdata (rdata_w),
+    .band (band_w), .int_sel (int_sel_w), .up_sel (up_sel_w), .dn_sel (dn_sel_w), .nsel (nsel_w),
+    .rep_en (rep_en_w), .osc_en (osc_en_w), .ld (ld_w), .pd_en (pd_en_w), .lock (lock_w), .lol (lol_w)
+  );
+  always @(posedge rclk) rst_w <= 1'b1;
+
+  // edge k (from time 0, the first is 1) is at (k - 1/2) T
+  function automatic time edge_t(input int k);
+    return T * k - T / 2;
+  endfunction
+
+  time  w_ld_fall_t = 0, w_osc_rise_t = 0, w_decok_t = 0, w_code_t = 0;
+  logic w_osc_rise_rclk = 1'b1;
+  logic [17:0] w_code_first = 18'd0;
+  bit   w_at_edge1 = 1'b0;
+  always @(negedge ld_w) if (w_ld_fall_t == 0) w_ld_fall_t = $time;
+  always @(posedge osc_en_w) if (w_osc_rise_t == 0) begin
+    w_osc_rise_t = $time;
+    w_osc_rise_rclk = rclk;
+  end
+  always @(posedge dut_w.dec_ok) if (w_decok_t == 0) w_decok_t = $time;
+  always @(dut_w.code) if (w_code_t == 0 && $time > edge_t(1)) begin
+    w_code_t = $time;
+    w_code_first = dut_w.code;
+  end
+  initial begin                               // the outputs just after the reset edge
+    #(T / 2 + 10);                            // edge 1 is at T/2
+    w_at_edge1 = ld_w && !osc_en_w && rep_en_w && pd_en_w && !lock_w && !lol_w &&
+                 band_w == 4'(W_BAND) && nsel_w == 2'(W_NSEL) && int_sel_w == 67'd1 << (W_CODE_INT + 1) &&
+                 up_sel_w == 16'd1 << W_KP && dn_sel_w == 16'd1 << W_KP &&
+                 dut_w.code == {6'(W_CODE_INT), 12'(W_CODE_FRAC)};
+  end
 
   // ---------------------------------------------------------------- unit instances
   logic [11:0]       u_frac = 12'd0;
@@ -242,7 +303,7 @@ module alom_logic_tb;
     rd_check(A_CODE_INT, 16'h0020, "CODE_INT reset");
     rd_check(A_CODE_FRAC, 16'h0000, "CODE_FRAC reset");
     rd_check(A_GAIN, 16'h006A, "GAIN reset");
-    rd_check(A_LOCKCFG, 16'h0046, "LOCKCFG reset");
+    rd_check(A_LOCKCFG, 16'h0026, "LOCKCFG reset");
     rd_check(A_STATUS, 16'hA080, "STATUS reset");
     rd_check(A_SEQ, 16'h0000, "SEQ reset");
     rd_check(A_FLAGS, 16'h0000, "FLAGS reset");
@@ -408,12 +469,15 @@ module alom_logic_tb;
     bit  steps_ok;
     pat = 1; glitch = 1'b1;
     warm_start(5, 20, 2048, 8, 2, 3, 1, 4, 2);
-    for (int i = 0; i < 20 && !ld; i++) @(posedge rclk);
-    #1 check(ld && !osc_en && rep_en && pd_en, "entry: ld high with the ring held, rep_en and pd_en on");
+    for (int i = 0; i < 20 && !ld; i++) begin
+      @(posedge rclk);
+      #1;                                     // ld (one period) is updated at this edge
+    end
+    check(ld && !osc_en && rep_en && pd_en, "entry: ld high with the ring held, rep_en and pd_en on");
     check(dut.code == {6'd20, 12'd2048}, "entry: warm-start code loaded");
     check(band == 4'd5 && nsel == 2'd1, "entry: band and nsel from the registers");
     wait_entry(p0);
-    check(p0 - ld_rise_t == 2 * T, $sformatf("entry: ld high for %0t ps, expected 2 periods", p0 - ld_rise_t));
+    check(p0 - ld_rise_t == T, $sformatf("entry: ld high for %0t ps, expected 1 period", p0 - ld_rise_t));
     check(((p0 - T / 2) % T) == 0, "entry: ld falls on a rising rclk edge");
     edges(2);
     check(osc_rise_t - p0 == T / 2, $sformatf("entry: osc_en rose %0t ps after ld fell, expected T/2", osc_rise_t - p0));
@@ -505,14 +569,38 @@ module alom_logic_tb;
     rd(A_SEQ, d);
     check(d[4], "sel miss: the relock hook saw the fault");
 
-    // one-sided from the start: lol after the first window, never lock
+    // one-sided from the start (acquisition, the gear never shifts): no lol, no fault, no lock [R12]
     pat = 1;
     warm_start(5, 20, 0, 8, 2, 0, 2, 4, 1);
     wait_entry(p0);
     check(!lol, "one-sided: lol clear at the start");
-    after_edge(p0, 25);
-    check(lol && !lock && lol_rise_t == p0 + 23 * T,
-          $sformatf("one-sided: lol at P0 + %0d T, expected P0 + 23 T", (lol_rise_t - p0) / T));
+    after_edge(p0, 6 + 16 * 8 + 2);
+    rd(A_SEQ, d);
+    check(!lol && !lock && !dut.tracking && !d[4],
+          $sformatf("one-sided in acquisition: 8 all-late windows set no lol and no fault (lol %0b lock %0b tracking %0b fault seen %0b)",
+                    lol, lock, dut.tracking, d[4]));
+    // the gear shifts, then one-sided windows while tracking unwinds the overshoot: still no lol
+    pat = 1;
+    warm_start(5, 20, 0, 8, 2, 0, 2, 4, 3);
+    wait_entry(p0);
+    after_edge(p0, 10);                       // decisions P6 .. P10 late
+    pat = 0;                                  // P11 on early: the reversal at P11 shifts the gear
+    after_edge(p0, 6 + 16 * 5 + 2);
+    check(dut.tracking && !lol && !lock,
+          $sformatf("one-sided while tracking, before a good window: no lol (tracking %0b lol %0b lock %0b)",
+                    dut.tracking, lol, lock));
+    // settled (tracking and one good window), not yet locked (L = 3): an all-late window sets lol
+    pat = 2;
+    warm_start(5, 20, 0, 8, 2, 0, 2, 4, 3);
+    wait_entry(p0);
+    after_edge(p0, 21);                       // decisions P6 .. P21 balanced: the first window good
+    pat = 1;                                  // P22 .. P37 all late
+    after_edge(p0, 40);
+    check(lol && !lock && lol_rise_t == p0 + 39 * T,
+          $sformatf("one-sided once settled, before lock: lol at P0 + %0d T, expected P0 + 39 T (lock %0b)",
+                    (lol_rise_t - p0) / T, lock));
+    rd(A_SEQ, d);
+    check(d[4], "one-sided once settled: the relock hook saw the fault");
     // sel missing every 8th edge from the start: never lock
     pat = 2; sel_miss_every = 8;
     warm_start(5, 20, 0, 8, 2, 0, 2, 4, 1);
@@ -572,6 +660,39 @@ module alom_logic_tb;
     check(lol && !lock, "rail: code at 63 sets lol");
   endtask
 
+  task automatic test_warm_reset();
+    logic [15:0] d;
+    int k_restart;
+    check(w_at_edge1, "warm reset: after edge 1 ld, rep_en, pd_en high, ring held, band, N, int_sel, kp selects and code at the reset values");
+    check(w_ld_fall_t == edge_t(2), $sformatf("warm reset: ld fell at %0t ps, expected edge 2 (P0) at %0t ps", w_ld_fall_t, edge_t(2)));
+    check(w_osc_rise_t == edge_t(2) + T / 2 && w_osc_rise_rclk == 1'b0,
+          $sformatf("warm reset: osc_en rose at %0t ps, expected T/2 after edge 2, rclk low", w_osc_rise_t));
+    k_restart = int'((w_osc_rise_t + T / 2 + T / 2) / T);   // the first rising edge after osc_en rose
+    check(w_osc_rise_t > 0 && k_restart == 3, $sformatf("warm reset: the restart edge (P1) is edge %0d, expected 3", k_restart));
+    check(w_decok_t == edge_t(8), $sformatf("warm reset: the first accepted decision is taken at edge %0d, expected 8 (P6)",
+                                            int'((w_decok_t + T / 2) / T)));
+    // the decision at edge 8 (early, pat 0 at the time) moves the code at edge 10; those at 3..7 were ignored
+    check(w_code_t == edge_t(10) && w_code_first == {6'(W_CODE_INT), 12'(W_CODE_FRAC)} - (18'd1 << W_KI_ACQ),
+          $sformatf("warm reset: the code first moved at edge %0d by one early step 2^ki_acq, expected edge 10",
+                    int'((w_code_t + T / 2) / T)));
+    @(negedge rclk) addr_w = A_CTRL;      #10 d = rdata_w;
+    check(d == 16'h0002, $sformatf("warm reset: CTRL reads mode warm (0x%h)", d));
+    @(negedge rclk) addr_w = A_NSEL;      #10 d = rdata_w;
+    check(d == 16'(W_NSEL), "warm reset: NSEL reset value");
+    @(negedge rclk) addr_w = A_BAND;      #10 d = rdata_w;
+    check(d == 16'(W_BAND), "warm reset: BAND reset value");
+    @(negedge rclk) addr_w = A_CODE_INT;  #10 d = rdata_w;
+    check(d == 16'(W_CODE_INT), "warm reset: CODE_INT reset value");
+    @(negedge rclk) addr_w = A_CODE_FRAC; #10 d = rdata_w;
+    check(d == 16'(W_CODE_FRAC), "warm reset: CODE_FRAC reset value");
+    @(negedge rclk) addr_w = A_GAIN;      #10 d = rdata_w;
+    check(d == 16'(W_KI_ACQ | (W_KI_TRK << 4) | (W_KP << 8)), $sformatf("warm reset: GAIN reset value (0x%h)", d));
+    @(negedge rclk) addr_w = A_LOCKCFG;   #10 d = rdata_w;
+    check(d == 16'(W_W_LOG2 | (W_L_CNT << 4)), $sformatf("warm reset: LOCKCFG reset value (0x%h)", d));
+    @(negedge rclk) addr_w = A_FLAGS;     #10 d = rdata_w;
+    check(d == 16'h0000, "warm reset: no clamp flags");
+  endtask
+
   task automatic test_off();
     logic [17:0] c;
     wr(A_CTRL, 16'h0001);                     // start, mode off
@@ -589,6 +710,7 @@ module alom_logic_tb;
     edges(4);
     @(negedge rclk) rst_n = 1'b1;
     test_regs();
+    test_warm_reset();
     test_mash();
     test_decode();
     test_dlf();

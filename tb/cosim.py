@@ -3,12 +3,15 @@
 
     python3 tb/cosim.py BUILD [KEY=VALUE ...]          build, write BUILD/cosim.inc, print its lines
     python3 tb/cosim.py --smoke BUILD [KEY=VALUE ...]  the same, then run tb/cosim_smoke.sp in BUILD
+                                                       (no KEY=VALUE: SMOKE_WARM, the deck's own values)
 
 KEY is a warm-start define of tb/alom_cosim.sv (BAND, CODE_INT, CODE_FRAC, KI_ACQ, KI_TRK, KP, NSEL,
-LOCK_W_LOG2, LOCK_L). From Python: build(folder, warm) then deck_lines(folder) gives the text to
+LOCK_W_LOG2, LOCK_L): the logic's register reset values, with the control register's mode warm, so
+that the aligned entry runs out of reset (restart edge P1 at reference edge 3, first accepted decision
+at edge 8; tb/alom_cosim.sv). From Python: build(folder, warm) then deck_lines(folder) gives the text to
 paste into a deck, whose nets are rclk, bb, dv, sel (inputs, analog) and band0..3, int_sel0..66,
 up_sel0..15, dn_sel0..15, nsel0..1, rep_en, osc_en, ld, pd_en, lock, lol, code0..17 (the 6.12
-integral code, code17..12 its integer), tracking, running, boot_done (outputs, 0..vdd), each with an
+integral code, code17..12 its integer), tracking, running, boot_done (out of reset; outputs, 0..vdd), each with an
 optional prefix. The deck must define .param vdd.
 Input bridges switch at vdd/2 with 1 ps delay; outputs leave d_cosim 1 ps after the logic's event and
 ramp 0..vdd in 5 ps.
@@ -24,8 +27,13 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 WARM_DEFAULTS = {  # the register block's reset values
     "BAND": 8, "CODE_INT": 32, "CODE_FRAC": 0, "KI_ACQ": 10, "KI_TRK": 6, "KP": 0, "NSEL": 2,
-    "LOCK_W_LOG2": 6, "LOCK_L": 4,
+    "LOCK_W_LOG2": 6, "LOCK_L": 2,
 }
+
+# --smoke with no KEY=VALUE: the values tb/cosim_smoke.sp is written for (its taps 12 to 31 about code 20,
+# a lock window short enough to lock within its 400 ns); rtl/rtl.mk's cosim-smoke passes the same
+SMOKE_WARM = {"BAND": 5, "CODE_INT": 20, "CODE_FRAC": 1000, "KI_ACQ": 8, "KI_TRK": 4, "KP": 2, "NSEL": 2,
+              "LOCK_W_LOG2": 4, "LOCK_L": 2}
 
 # the output vector ov[159:0] of tb/alom_cosim.sv, LSB first (ov[159:132] are zero)
 OUT_BITS = ([f"int_sel{i}" for i in range(67)] + [f"up_sel{i}" for i in range(16)]
@@ -180,6 +188,8 @@ def main(argv):
         return 2
     folder = os.path.abspath(args[0])
     warm = dict(a.split("=", 1) for a in args[1:])
+    if "--smoke" in argv and not warm:
+        warm = dict(SMOKE_WARM)
     build(folder, warm)
     text = deck_lines(folder)
     with open(os.path.join(folder, "cosim.inc"), "w") as f:

@@ -1,0 +1,123 @@
+"""Measures of the edge bench (benches/edge.py), on sampled waveforms: crossings, the ring's period, each
+replaced cycle's edges, and the replaced-edge offset at the sampler's balance. Tested on signals with
+known answers in tests/test_edgemeas.py."""
+import numpy as np
+
+
+class Unreadable(Exception):
+    """A figure cannot be read from the waveforms: the bench must fail, not print a guess."""
+
+
+def crossings(t, v, level=0.0, rising=True, hysteresis=0.05):
+    """Times at which v crosses level in the given direction, linearly interpolated between samples.
+    A crossing counts only once v has been beyond level -+ hysteresis since the last one."""
+    s = (np.asarray(v) - level) if rising else (level - np.asarray(v))
+    armed, found = False, []
+    for k in range(len(s) - 1):
+        if s[k] < -hysteresis:
+            armed = True
+        if armed and s[k] < 0 <= s[k + 1]:
+            found.append(t[k] + (t[k + 1] - t[k]) * (-s[k]) / (s[k + 1] - s[k]))
+            armed = False
+    return np.array(found)
+
+
+def free_period(t, v, after):
+    """The mean period (s) of v's rising zero crossings after `after`, by a straight-line fit of the
+    crossing times against their count."""
+    edges = crossings(t, v)
+    edges = edges[edges > after]
+    if len(edges) < 4:
+        raise Unreadable(f"{len(edges)} rising crossings after {after:.3g} s: too few for a period")
+    return float(np.polyfit(np.arange(len(edges)), edges, 1)[0])
+
+
+def _nearest(times, t, within):
+    if len(times) == 0:
+        raise Unreadable(f"no crossing within {within:.3g} s of {t:.6g} s")
+    k = int(np.argmin(np.abs(times - t)))
+    if abs(times[k] - t) > within:
+        raise Unreadable(f"no crossing within {within:.3g} s of {t:.6g} s")
+    return float(times[k])
+
+
+def cycles(w, ref_edges, vdd, guard=600e-12):
+    """One record a replaced cycle. w: {time, ap, an, rclk, sel, bb, outp, outn}; ref_edges: the
+    reference's rising edges that end the cycles. For each:
+      tau       the ring's own edge (ap - an rising crossing nearest the edge) minus rclk's crossing
+      q         the sampler's decision, read 0.4 ns after rclk (1: the ring was late)
+      rise_m    the ring's own edge minus sel's last rise before it
+      fall_m    ap - an's next falling crossing minus sel's fall after its rise
+      rep_err   the output period that ends at the first output rising crossing 20 ps or more after
+                the reference edge, minus the mean ordinary period
+      next_err  the output period after it, minus the mean ordinary period
+    Ordinary periods are those with no end within `guard` after any reference edge."""
+    t = w["time"]
+    x = w["ap"] - w["an"]
+    ring_up, ring_down = crossings(t, x), crossings(t, x, rising=False)
+    clk = crossings(t, w["rclk"], vdd / 2, hysteresis=0.1 * vdd)
+    sel_up = crossings(t, w["sel"], vdd / 2, hysteresis=0.1 * vdd)
+    sel_down = crossings(t, w["sel"], vdd / 2, rising=False, hysteresis=0.1 * vdd)
+    out = crossings(t, w["outp"] - w["outn"])
+    if len(out) < 8:
+        raise Unreadable(f"the output has {len(out)} rising crossings")
+    periods = np.diff(out)
+    ends = out[1:]
+    near = np.zeros(len(ends), bool)
+    for e in ref_edges:
+        near |= (ends >= e) & (ends <= e + guard)
+    near |= ends <= ref_edges[0]  # the ring's start
+    ordinary = periods[~near]
+    if len(ordinary) < 4:
+        raise Unreadable("fewer than 4 ordinary output periods")
+    p0 = float(np.mean(ordinary))
+    found = []
+    for e in ref_edges:
+        t_clk = _nearest(clk, e, 50e-12)
+        t_x = _nearest(ring_up, t_clk, 100e-12)
+        rises = sel_up[sel_up < t_x]
+        if len(rises) == 0:
+            raise Unreadable(f"sel never rose before the ring's edge at {t_x:.6g} s")
+        t_sr = float(rises[-1])
+        falls_sel = sel_down[sel_down > t_sr]
+        falls_ring = ring_down[ring_down > t_x + 20e-12]
+        if len(falls_sel) == 0 or len(falls_ring) == 0:
+            raise Unreadable(f"no fall of sel or of the ring after {t_x:.6g} s")
+        k_q = np.searchsorted(t, t_clk + 0.4e-9)
+        if k_q >= len(t):
+            raise Unreadable(f"the run ends before the decision at {t_clk:.6g} s is read")
+        after = np.nonzero(out >= e + 20e-12)[0]
+        if len(after) == 0 or after[0] == 0 or after[0] + 1 >= len(out):
+            raise Unreadable(f"no output periods about the reference edge at {e:.6g} s")
+        j = after[0]
+        found.append(dict(tau=t_x - t_clk, q=int(w["bb"][k_q] > vdd / 2), rise_m=t_x - t_sr,
+                          fall_m=float(falls_ring[0] - falls_sel[0]),
+                          rep_err=float(out[j] - out[j - 1] - p0), next_err=float(out[j + 1] - out[j] - p0)))
+    return found
+
+
+def balance(records):
+    """The replaced-edge offset at the sampler's balance, from swept cycles (records of cycles()).
+    The balance is the crossing (tau) at which the decisions turn from early (q = 0) to late (q = 1):
+    midway between the two records about the turn, the threshold that misorders the fewest records.
+    The replaced and next period errors are fitted as straight lines in tau and read there (ps)."""
+    recs = sorted(records, key=lambda r: r["tau"])
+    taus = np.array([r["tau"] for r in recs])
+    qs = np.array([r["q"] for r in recs])
+    if qs.min() == qs.max():
+        raise Unreadable(f"every swept cycle decided {'late' if qs[0] else 'early'}: the sweep misses the balance")
+    best = None
+    for i in range(len(recs) - 1):  # threshold between i and i + 1
+        wrong = int(np.sum(qs[: i + 1] == 1) + np.sum(qs[i + 1:] == 0))
+        if best is None or wrong < best[0]:
+            best = (wrong, i)
+    wrong, i = best
+    tau0 = 0.5 * (taus[i] + taus[i + 1])
+    rep = np.polyfit(taus, [r["rep_err"] for r in recs], 1)
+    nxt = np.polyfit(taus, [r["next_err"] for r in recs], 1)
+    offset, next_err = float(np.polyval(rep, tau0)), float(np.polyval(nxt, tau0))
+    return {"edge_offset_ps": offset * 1e12, "next_err_ps": next_err * 1e12,
+            "edge_offset_abs_ps": abs(offset) * 1e12, "next_err_abs_ps": abs(next_err) * 1e12,
+            "balance_ps": tau0 * 1e12,
+            "balance_step_ps": (taus[i + 1] - taus[i]) * 1e12, "slope": float(rep[0]),
+            "misordered_decisions": wrong}

@@ -233,3 +233,48 @@ warm-start error of a quarter tap; the causes to chase next are the sampler's an
 offset against the mux's inputs (bbpd deck: -0.83 ps mean over seeds), the line's gain of twice the
 plan's (about 23 MHz, 15 ps of N-period, a tap near 5 GHz, so the integral LSB is coarse), and the integral path's
 delay. The read window's lock flag and period limit are not eased; the row stays pending.
+
+## Repairs from the review of the first landing (R10 to R13)
+
+Runs named here: "edge run" is `signoff sim signoff/alom.toml edge --corner CORNER --at cwire=0.15f`
+(benches/edge.py) on the cells as they stood at that attempt, in a scratch copy of the tree.
+
+- **The loop decks left out the serializer's load** (the loop bench's deck and its free runs: outp and
+  outn drove nothing, so the buffer's supply meter read 0.071 mW in the loop against 0.176 mW in its
+  block deck, and the free runs' frequency missed the product's load on stage 2 through the buffer).
+  Cause: the 20 fF a side of the specification sat only in the buffer's block deck. Fix: the loop deck,
+  its free runs and the edge bench carry 20 fF on each output (benches/loopdeck.py, `SERIALIZER`).
+- **The edge bench's first sweep jumped the reference's offset from cycle to cycle** (edge runs at tt,
+  ss, ff on the cells with the R10 fix: the ring's own edge moved 1.2 ps against rclk for each 1 ps
+  step of the reference, and the first cycle after the restart moved the next one's edge by 4 ps).
+  Cause: the ring remembers how long its stages waited for the last replaced edge (the tuning loads
+  keep charging while a stage's output waits), so the cycles are not independent. Fix: the reference's
+  offset is ramped 1 ps a cycle, so that each cycle's neighbour differs by one step, and the cycle after
+  the restart is left out. The same first run read the decisions 1 ns after the last edge, after the
+  run's end; they are read 0.4 ns after rclk.
+- **The sampler compared against the mux's switching level: wrong way** (attempt 1 at the replaced-edge
+  offset, below). Comparing ap with the self-biased level of a replica of the mux's first a-side gate
+  moved the sampler's balance about 6 ps later, so the replaced period grew shorter. Cause: the ring's
+  edge takes effect through the mux late, not when ap crosses the first gate's threshold (the p side
+  switches early, the n side late, and stage 1's keepers follow the later). Not kept.
+- **An edge run stopped on 'timestep too small' at the restart** (ff_0v735_m40c, rp/rn from 3-fin
+  drivers, gear, 1.007 ns, "trouble with node ref"). Cause: ngspice's step control where the reference's
+  edge restarts the held ring (the loop deck's old collapse). Fix in the bench: such a run is run once
+  more with trap, a second failure fails it.
+
+### Attempts at the replaced-edge offset (project row edge_offset, within 1.5 ps) [R11]
+
+Each attempt is an edge run at tt, ss and ff; the figure is `edge_offset_ps` (the replaced output
+period's error at the sampler's balance; negative: the reference's edge leaves the mux early).
+
+1. **The cells of the first landing with sel's fall made fast (R10)**: -4.01 (tt), -3.08 (ss),
+   -3.37 ps (ff) (the first sweep for ss and ff, the ramp for tt). With the sampler reading ap against a
+   replica of the mux's first gate (a cell `pd_ref`, tried and removed): the balance left the sweep on
+   the late side at all three corners (every swept cycle early up to +0.7, +1.4, +0.2 ps), about
+   6 ps the wrong way.
+2. **rp/rn from 3-fin inverters** (4 fins before): -3.01 (tt), -2.03 ps (ss); ff collapsed (above).
+3. **rp/rn from 2-fin inverters**: -0.80 (tt), -0.13 (ss), -1.29 ps (ff); next period -0.59, -1.02,
+   -0.68 ps. Met at every corner. With 1-fin inverters the balance left the sweep on the early side at
+   tt (about +4 ps). Cause of the offset: the ring's edge reaches the mux's a inputs slow (36 ps) and off
+   the first gates' thresholds and crosses the a path about 4 ps slower than the receiver's sharp edge
+   crosses the b path; slowing rp/rn's edges adds the same kind of input-slope delay to the b path.

@@ -49,3 +49,76 @@ With a warm-start error of 0.3 tap no setting both locks within 60 cycles and ke
 3.5 ps: the integral path's delay (4 cycles of logic and lpf_int's poles at 7.4 and 18 MHz) times any
 integral step large enough to acquire sets a limit cycle of several ps. That, and the line's gain of
 twice the plan's 10 MHz a tap, are the next issue's loop design.
+
+## Boot of the co-simulation [review R13]
+
+The register block's reset values are parameters of `alom_logic` (RST_MODE, RST_NSEL, RST_BAND,
+RST_CODE_INT, RST_CODE_FRAC, RST_KI_ACQ, RST_KI_TRK, RST_KP, RST_W_LOG2, RST_L_CNT; defaults: the
+register map's reset column), a synthesis-time configuration. RST_MODE = 1 gives the control register
+a reset mode of warm: the sequencer resets into the aligned entry's hold (ring held, ld high, the
+filter at the reset code, band and N latched) and no register write is needed. ld stays high one
+reference period (HOLD_CYCLES 1: the counter's load pulls every flop's qb low statically and stops its
+clock, a small fraction of a period). The d_cosim wrapper (tb/alom_cosim.sv) instantiates the logic with
+warm.vh's values and only drives rst_n, low at the first rising edge:
+
+| reference edge from time 0 | event |
+|---|---|
+| 1 | reset: ring held, ld, rep_en, pd_en high, warm-start code, band, N and tap driven |
+| 2 (P0) | ld falls; osc_en rises half a period later, rclk low |
+| 3 (P1) | restart edge: the ring restarts through the mux |
+| 3 to 7 (P1 .. P5) | decisions ignored |
+| 8 (P6) | first accepted decision |
+
+The first landing's boot restarted at edge 14 after 7 register writes. The smoke deck
+(`python3 tb/cosim.py --smoke build/cosim_smoke`) shows osc_en rising at 5.81 ns with edge 1 at 1 ns
+(edge 2 + T/2), against 41.0 ns before.
+
+## Lock detector [review R12]
+
+A one-sided window (all early or all late) sets the sticky lol only once the loop has settled -- the
+filter's gear has shifted and a good window has ended since -- or is locked. Acquisition is one-sided
+by nature, and so is the start of tracking while the smaller step unwinds the acquisition's overshoot,
+so arming at the gear shift alone still sets lol from healthy warm starts (column lol_trk below). The
+rail and sel-miss checks stay armed while the loop runs.
+
+The model: `model/dloop.py` (the loop above) with the detector's random timing error of the jitter
+budget (ring after realignment 0.6 ps, reference path 0.4 ps, MASH, RDAC and bias 0.3 ps: 0.78 ps rms,
+white), and twice it for margin, over line gains 0.7, 1.0 and 1.4 times G, with alom_lockdet's windows,
+bands, count and arming. Run: `python3 model/dloop.py --lockdet --runs 3000` (seed 1, about 30 s).
+
+Settled loop, windows outside W/4 .. 3W/4 (a false drop when locked), after 2000 cycles, 300 runs of
+20 000 cycles at each line gain:
+
+| gains (ki_acq, ki_trk, kp) | sigma | W 16 | W 32 | W 64 |
+|---|---|---|---|---|
+| 10, 6, 0 (reset) | 0.78 ps | 2.4e-1 | 1.1e-2 | 0 of 252 900 (< 1e-5) |
+| 10, 6, 0 (reset) | 1.56 ps | 7.7e-2 | 4.1e-3 | 0 of 252 900 |
+| 5, 4, 2 (loop bench) | 0.78 ps | 1.2e-5 | 0 of 505 800 (< 6e-6) | 0 |
+| 5, 4, 2 (loop bench) | 1.56 ps | 6.7e-4 | 9.9e-6 | 0 |
+
+Register defaults: w_log2 = 6 (W = 64, the shortest window under 1e-3 a window at the reset gains)
+and l_cnt = 2; the good and keep bands stay. At W = 64 the flag never dropped in the 16 windows after it
+rose from 3000 warm starts at each of 0.1 and 0.3 tap and each noise, at L = 1, 2 or 4; L = 2 keeps one
+window's margin for what the model leaves out (MASH dither, the searches' end state) for 64 cycles of
+lock time. At the reset gains the flag rises (cycles from P1, p50/p90/p99) at 262/262/326 (0.1 tap)
+and 262/326/390 (0.3 tap), budget noise, L = 2.
+
+Loop bench (gains 5, 4, 2): the flag's rise in cycles from the restart edge P1, and the share of runs
+whose flag, once up, stays up for the 32 cycles after it rose (3000 runs a row; budget noise unless
+shown):
+
+| W | L | rise p50/p90/p99, 0.1 tap | rise p50/p90/p99, 0.3 tap | held 32, 0.1 / 0.3 | held 32 at 1.56 ps | lol_trk / lol, 0.3 tap |
+|---|---|---|---|---|---|---|
+| 16 | 1 | 38/54/70 | 70/70/102 | 0.979 / 0.999 | 0.959 / 0.954 | 0.014 / 0.001 |
+| 16 | 2 | 70/86/102 | 86/102/134 | 0.999 / 1.000 | 0.988 / 0.986 | 0.013 / 0 |
+| 16 | 3 | 86/102/134 | 102/118/150 | 0.999 / 1.000 | 0.996 / 0.996 | 0.013 / 0 |
+| 32 | 1 | 70/70/102 | 70/102/134 | 1.000 / 1.000 | 0.999 / 0.998 | 0 / 0 |
+| 32 | 2 | 102/102/134 | 102/134/166 | 1.000 / 1.000 | 1.000 / 1.000 | 0 / 0 |
+
+The bench's present W 16, L 1 fails the 0.99 at 0.1 tap (a flag raised in the transient drops).
+The shortest setting above 0.99 at the budget's noise is W 16, L 2 (LOCK_W_LOG2 4, LOCK_L 2);
+recommended is W 32, L 1 (LOCK_W_LOG2 5, LOCK_L 1): the same p99 rise (102 and 134 cycles after P1)
+and it still holds at twice the noise (0.998), where W 16, L 2 does not (0.986). With P1 at reference
+edge 3 the read window should open no earlier than edge 3 + 134 for warm starts within 0.3 tap (edge
+3 + 102 within 0.1 tap); the flag can rise only two cycles after a window's last decision (P1 + 38,
+70, 102, 134, ... at W 32).

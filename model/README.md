@@ -145,3 +145,10 @@ No stand-in: the cells are ideal RC already.
   ends outside it shows in the model's cold starts.
 - model/dloop.py is a discrete-time model of the loop from a warm start, used to choose the loop bench's
   first-cut gains (docs/loop.md); it has no noise and no searches and stands for none of the rows.
+
+## The discrete-time loop: `dloop.py`
+
+Not a stand-in: one step a reference cycle of the bang-bang loop from a warm start (logic latency,
+lpf_int's poles, the proportional path, alom_dlf's gear), for the loop bench's first-cut gains
+(`python3 model/dloop.py`) and, with the jitter budget's detector noise over seeded runs, for the lock
+detector's window, count and arming (`python3 model/dloop.py --lockdet --runs 3000`; docs/loop.md).
