@@ -108,6 +108,7 @@ def main():
     if end < cycles * loopdeck.T_REF:
         raise loopdeck.Failed(f"the run stopped at {end * 1e9:.3f} ns, before {tstop}")
     wave = loopdeck.read(folder, saved, meters)
+    loopdeck.write_trace(folder, wave, vdd)  # periods and flags for the lock plot (docs/gen/plot_lock.py)
     if not args.keep:
         (folder / "loop.dat").unlink()  # no waveform files are kept
     found = loopdeck.figures(wave, vdd, args.read_cycles)

@@ -254,6 +254,26 @@ def read(folder, saved, meters):
     return {name: data[:, k] for k, name in enumerate(names)}
 
 
+def write_trace(folder, wave, vdd):
+    """Two small tables beside the run, for the lock plot: periods.csv (each output period: the time of its
+    end in ns, its length in ps) and cycles.csv (at each rclk rising edge: time in ns, vti in mV, lock, lol).
+    Figures read off the run, not waveforms."""
+    t = wave["time"]
+    edges = crossings(t, wave["outp"] - wave["outn"])
+    with open(pathlib.Path(folder) / "periods.csv", "w") as f:
+        f.write("t_ns,period_ps\n")
+        for end, length in zip(edges[1:], np.diff(edges)):
+            f.write(f"{end * 1e9:.4f},{length * 1e12:.4f}\n")
+    lock = [name for name in wave if name.endswith("lock")][0]
+    lol = [name for name in wave if name.endswith("lol")][0]
+    with open(pathlib.Path(folder) / "cycles.csv", "w") as f:
+        f.write("t_ns,vti_mv,lock,lol\n")
+        for edge in crossings(t, wave["rclk"], vdd / 2, hysteresis=0.1 * vdd):
+            k = min(np.searchsorted(t, edge), len(t) - 1)
+            f.write(f"{edge * 1e9:.4f},{wave['xana.vti'][k] * 1e3:.3f},{int(wave[lock][k] > vdd / 2)},"
+                    f"{int(wave[lol][k] > vdd / 2)}\n")
+
+
 def crossings(t, v, level=0.0, rising=True, hysteresis=0.1):
     """Times where v crosses level, linearly interpolated between time points. A crossing counts only
     once v has been beyond level -+ hysteresis since the last one: at 50 steps a cycle a fast edge can

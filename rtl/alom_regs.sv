@@ -1,39 +1,62 @@
 // alom_regs: the register block (rclk domain).
 //
 // Port: rst_n, addr[3:0], wdata[15:0], we (one write per rclk rising edge with we high), rdata[15:0]
-// (combinational read of addr). Fields out of range are clamped on write and flagged in FLAGS.
+// (combinational read of addr). Fields out of range are clamped on write and flagged in FLAGS (sticky,
+// write 1 to clear); events of the loop (dead line, monitor error, imbalance, search limit, relock)
+// are sticky in EVENTS.
 //
 // Reset values are parameters (RST_*), a synthesis-time configuration of the integrator's: the
 // defaults are the column "reset" below. alom_logic clamps them as a write would (no flag) and passes
 // them here in range. RST_MODE = 1 (warm) makes the sequencer run the aligned entry out of reset with
-// the reset values as the warm-start registers (alom_seq), with no register write.
+// the reset values as the warm-start registers, RST_MODE = 2 (cold) the cold start (alom_seq), with no
+// register write.
 //
-// | addr | name      | access | bits    | field       | reset | meaning                                      |
-// |------|-----------|--------|---------|-------------|-------|----------------------------------------------|
-// | 0x0  | CTRL      | W      | 0       | start       | -     | write 1: start in the mode of bits 2:1       |
-// |      |           | R/W    | 2:1     | mode        | 0     | 0 off, 1 warm; 2, 3 (reserved) -> 0, flagged; reset 1: warm start out of reset |
-// | 0x1  | NSEL      | R/W    | 1:0     | nsel        | 2     | N = 14 + nsel; 3 (also 16 in the counter) -> 2, flagged |
-// | 0x2  | BAND      | R/W    | 4:0     | band        | 8     | capacitor code 0..15 (larger: slower); >15 -> 15, flagged |
-// | 0x3  | CODE_INT  | R/W    | 6:0     | code_int    | 32    | warm-start integer code 0..63; >63 -> 63, flagged |
-// | 0x4  | CODE_FRAC | R/W    | 11:0    | code_frac   | 0     | warm-start fraction, /4096                   |
-// | 0x5  | GAIN      | R/W    | 3:0     | ki_acq      | 10    | acquisition step 2^ki_acq LSB of the 6.12 code |
-// |      |           | R/W    | 7:4     | ki_trk      | 6     | tracking step 2^ki_trk LSB                   |
-// |      |           | R/W    | 11:8    | kp          | 0     | proportional RDAC taps 16 + kp / 15 - kp     |
-// | 0x6  | LOCKCFG   | R/W    | 3:0     | w_log2      | 6     | lock window W = 2^w_log2, 4..10 (16..1024); clamped, flagged |
-// |      |           | R/W    | 7:4     | l_cnt       | 2     | good windows for lock, 1..15; 0 -> 1, flagged |
-// | 0x7  | STATUS    | R      | 0       | lock        | 0     | locked                                       |
-// |      |           | R, W1C | 1       | lol         | 0     | loss of lock, sticky; write 1 to bit 1 clears it |
-// |      |           | R      | 2       | tracking    | 0     | filter gear: 0 acquire, 1 track              |
-// |      |           | R      | 3       | running     | 0     | decisions accepted (sequencer in run)        |
-// |      |           | R      | 7:4     | band        | 8     | band driven now                              |
-// |      |           | R      | 13:8    | code        | 32    | integer code now                             |
-// |      |           | R      | 15:14   | nsel        | 2     | nsel driven now                              |
-// | 0x8  | CODE_NOW  | R      | 11:0    | frac        | 0     | fraction of the integral code now            |
-// | 0x9  | SEQ       | R      | 3:0     | state       | 0     | sequencer state (alom_seq)                   |
-// |      |           | R      | 4       | relock_pend | 0     | a lock-detector fault since the last start   |
-// | 0xA  | FLAGS     | R, W1C | 5:0     | clamp flags | 0     | 0 nsel, 1 band, 2 code_int, 3 w_log2, 4 l_cnt, 5 mode |
-// | 0xF  | ID        | R      | 15:0    | id          | A701  | Alom, logic version 1                        |
-// Other addresses read 0 and ignore writes. Unused bits read 0.
+// Register map (16 registers of 16 bits; unused bits read 0 and ignore writes; W: write only, reads 0;
+// W1C: write 1 to clear):
+//
+// | addr | name      | access | bits  | field       | reset | meaning                                                    |
+// |------|-----------|--------|-------|-------------|-------|------------------------------------------------------------|
+// | 0x0  | CTRL      | W      | 0     | start       | -     | 1: start over in the mode of bits 2:1                      |
+// |      |           | R/W    | 2:1   | mode        | 0     | 0 off, 1 warm start, 2 cold start (searches); 3 -> 0, flagged |
+// |      |           | W      | 3     | measure     | -     | 1: a monitor reading (in acquire/track only); a write with measure and no start keeps mode |
+// | 0x1  | NSEL      | R/W    | 1:0   | nsel        | 2     | N = 14 + nsel; 3 -> 2, flagged; a change while not off starts over (aligned entry) |
+// | 0x2  | BAND      | R/W    | 4:0   | band        | 8     | warm-start band 0..15 (larger: slower); >15 -> 15, flagged |
+// | 0x3  | CODE_INT  | R/W    | 6:0   | code_int    | 32    | warm-start integer code 0..63; >63 -> 63, flagged          |
+// | 0x4  | CODE_FRAC | R/W    | 11:0  | code_frac   | 0     | warm-start fraction, /4096                                 |
+// | 0x5  | GAIN      | R/W    | 3:0   | ki_acq      | 10    | acquisition step 2^ki_acq LSB of the 6.12 code             |
+// |      |           | R/W    | 7:4   | ki_trk      | 6     | tracking step 2^ki_trk LSB                                 |
+// |      |           | R/W    | 11:8  | kp          | 0     | proportional RDAC taps 16 + kp / 15 - kp                   |
+// | 0x6  | LOCKCFG   | R/W    | 3:0   | w_log2      | 6     | lock window W = 2^w_log2, 4..10 (16..1024); clamped, flagged |
+// |      |           | R/W    | 7:4   | l_cnt       | 2     | good windows for lock, 1..15; 0 -> 1, flagged              |
+// | 0x7  | STATUS    | R      | 0     | lock        | 0     | locked                                                     |
+// |      |           | R, W1C | 1     | lol         | 0     | loss of lock, sticky; write 1 to bit 1 clears it           |
+// |      |           | R      | 2     | tracking    | 0     | filter gear: 0 acquire, 1 track                            |
+// |      |           | R      | 3     | running     | 0     | decisions accepted (acquire or track)                      |
+// |      |           | R      | 7:4   | band        | 8     | band driven now                                            |
+// |      |           | R      | 13:8  | code        | 32    | integer code now                                           |
+// |      |           | R      | 15:14 | nsel        | 2     | nsel driven now                                            |
+// | 0x8  | CODE_NOW  | R      | 11:0  | frac        | 0     | fraction of the integral code now                          |
+// | 0x9  | SEQ       | R      | 3:0   | state       | 0     | sequencer state: 0 off, 1 load, 2 hold (ld), 3 release, 4 ignore, 5 run, 6 settle, 7 probe, 8 stop, 9 count, 10 probe wait |
+// |      |           | R      | 4     | relock_pend | 0     | a lock-detector fault since the last start                 |
+// |      |           | R      | 6:5   | phase       | 0     | search: 0 idle, 1 band, 2 code, 3 refinement               |
+// |      |           | R      | 7     | cold        | 0     | the loop was started cold (band and code from the search)  |
+// | 0xA  | FLAGS     | R, W1C | 8:0   | clamp flags | 0     | a write was clamped: 0 nsel, 1 band, 2 code_int, 3 w_log2, 4 l_cnt, 5 mode, 6 g_band, 7 g_code, 8 ref_n |
+// | 0xB  | SRCH      | R/W    | 4:0   | g_band      | 9     | band count gate, 8 g_band reference cycles (72); 0 -> 1, flagged |
+// |      |           | R/W    | 9:5   | g_code      | 12    | code count gate, 8 g_code reference cycles (96); 0 -> 1, flagged |
+// |      |           | R/W    | 12:10 | settle      | 2     | wait after a band or code change, 8 settle reference cycles (16) |
+// |      |           | R/W    | 15:13 | ref_n       | 4     | refinement restarts 0..5 (first step 2^(ref_n-2) codes); 6, 7 -> 5, flagged |
+// | 0xC  | MON       | R      | 11:0  | count       | 0     | the last monitor reading: dv edges in 1024 reference cycles (1024 at lock; 0 when dead) |
+// |      |           | R      | 12    | dead        | 0     | the last reading had no acknowledge within 16 cycles       |
+// |      |           | R      | 13    | err         | 0     | the last reading was 9 or more off 1024 (0.88 %), or dead  |
+// |      |           | R      | 15    | valid       | 0     | a reading has completed since reset                        |
+// | 0xD  | TALLY     | R      | 10:0  | late        | 0     | late decisions in the last in-lock window of 1024          |
+// |      |           | R      | 15    | valid       | 0     | a window has completed since reset                         |
+// | 0xE  | EVENTS    | R, W1C | 0     | dead        | 0     | a count had no acknowledge (dead line)                     |
+// |      |           | R, W1C | 1     | mon_err     | 0     | a monitor reading was 9 or more off 1024, or dead          |
+// |      |           | R, W1C | 2     | imbalance   | 0     | an in-lock window's late count was more than 64 off 512    |
+// |      |           | R, W1C | 3     | limit       | 0     | the code search ended on a limit (code clamped to 1..62)   |
+// |      |           | R, W1C | 4     | relock      | 0     | a fault restarted a cold-started loop                      |
+// | 0xF  | ID        | R      | 15:0  | id          | A702  | Alom, logic version 2                                      |
 //
 // Lock window and count reset values [review R12], from the discrete-time loop model
 // (python3 model/dloop.py --lockdet --runs 3000, seed 1; the budget's detector noise 0.78 ps rms and
@@ -53,14 +76,16 @@ module alom_regs #(
   parameter logic [3:0]  RST_KI_TRK    = 4'd6,
   parameter logic [3:0]  RST_KP        = 4'd0,
   parameter logic [3:0]  RST_W_LOG2    = 4'd6,
-  parameter logic [3:0]  RST_L_CNT     = 4'd2
+  parameter logic [3:0]  RST_L_CNT     = 4'd2,
+  parameter logic [4:0]  RST_G_BAND    = 5'd9,
+  parameter logic [4:0]  RST_G_CODE    = 5'd12,
+  parameter logic [2:0]  RST_SETTLE    = 3'd2,
+  parameter logic [2:0]  RST_REF_N     = 3'd4
 ) (
   input  logic        rclk,
   input  logic        rst_n,
   input  logic [3:0]  addr,
-  /* verilator lint_off UNUSEDSIGNAL */
-  input  logic [15:0] wdata,      // bits 15:12 are written by no field
-  /* verilator lint_on UNUSEDSIGNAL */
+  input  logic [15:0] wdata,
   input  logic        we,
   output logic [15:0] rdata,
   // status from the logic
@@ -70,11 +95,26 @@ module alom_regs #(
   input  logic        running,
   input  logic        relock_pend,
   input  logic [3:0]  seq_state,
+  input  logic        cold,
+  input  logic [1:0]  srch_phase,
   input  logic [17:0] code_now,
   input  logic [3:0]  band_now,
   input  logic [1:0]  nsel_now,
+  input  logic [11:0] mon_val,
+  input  logic        mon_dead,
+  input  logic        mon_err,
+  input  logic        mon_valid,
+  input  logic [10:0] tally,
+  input  logic        tally_valid,
+  input  logic        ev_dead,     // event pulses
+  input  logic        ev_err,
+  input  logic        ev_imb,
+  input  logic        ev_limit,
+  input  logic        ev_relock,
   // fields to the logic
   output logic        start,      // one-cycle pulse
+  output logic        measure,    // one-cycle pulse
+  output logic        nsel_chg,   // one-cycle pulse: a write changed nsel
   output logic [1:0]  mode,
   output logic [1:0]  nsel,
   output logic [3:0]  band,
@@ -85,23 +125,33 @@ module alom_regs #(
   output logic [3:0]  kp,
   output logic [3:0]  w_log2,
   output logic [3:0]  l_cnt,
+  output logic [4:0]  g_band,     // band count gate / 8 (1..31)
+  output logic [4:0]  g_code,     // code count gate / 8 (1..31)
+  output logic [2:0]  settle,     // settle / 8 (0..7)
+  output logic [2:0]  ref_n,      // refinement restarts (0..5)
   output logic        lol_clr     // one-cycle pulse
 );
   localparam logic [3:0] A_CTRL = 4'h0, A_NSEL = 4'h1, A_BAND = 4'h2, A_CODE_INT = 4'h3,
                          A_CODE_FRAC = 4'h4, A_GAIN = 4'h5, A_LOCKCFG = 4'h6, A_STATUS = 4'h7,
-                         A_CODE_NOW = 4'h8, A_SEQ = 4'h9, A_FLAGS = 4'hA, A_ID = 4'hF;
-  localparam logic [15:0] ID = 16'hA701;
+                         A_CODE_NOW = 4'h8, A_SEQ = 4'h9, A_FLAGS = 4'hA, A_SRCH = 4'hB,
+                         A_MON = 4'hC, A_TALLY = 4'hD, A_EVENTS = 4'hE, A_ID = 4'hF;
+  localparam logic [15:0] ID = 16'hA702;
 
-  logic [5:0]  flags;
+  logic [8:0]  flags;
+  logic [4:0]  events;
   logic [5:0]  code_int_now;
   logic [11:0] code_frac_now;
+  logic [1:0]  nsel_w;            // the value a write to NSEL leaves
 
   assign code_int_now  = code_now[17:12];
   assign code_frac_now = code_now[11:0];
+  assign nsel_w        = (wdata[1:0] == 2'd3) ? 2'd2 : wdata[1:0];
 
   always_ff @(posedge rclk or negedge rst_n) begin
     if (!rst_n) begin
       start     <= 1'b0;
+      measure   <= 1'b0;
+      nsel_chg  <= 1'b0;
       mode      <= RST_MODE;
       nsel      <= RST_NSEL;
       band      <= RST_BAND;
@@ -112,29 +162,38 @@ module alom_regs #(
       kp        <= RST_KP;
       w_log2    <= RST_W_LOG2;
       l_cnt     <= RST_L_CNT;
+      g_band    <= RST_G_BAND;
+      g_code    <= RST_G_CODE;
+      settle    <= RST_SETTLE;
+      ref_n     <= RST_REF_N;
       lol_clr   <= 1'b0;
-      flags     <= 6'd0;
+      flags     <= 9'd0;
+      events    <= 5'd0;
     end else begin
-      start   <= 1'b0;
-      lol_clr <= 1'b0;
+      start    <= 1'b0;
+      measure  <= 1'b0;
+      nsel_chg <= 1'b0;
+      lol_clr  <= 1'b0;
+      events   <= events | {ev_relock, ev_limit, ev_imb, ev_err, ev_dead};
       if (we) begin
         case (addr)
           A_CTRL: begin
-            start <= wdata[0];
-            if (wdata[2:1] > 2'd1) begin
-              mode     <= 2'd0;
-              flags[5] <= 1'b1;
-            end else begin
-              mode <= wdata[2:1];
+            start   <= wdata[0];
+            measure <= wdata[3];
+            if (wdata[0] || !wdata[3]) begin          // measure alone keeps mode
+              if (wdata[2:1] > 2'd2) begin
+                mode     <= 2'd0;
+                flags[5] <= 1'b1;
+              end else begin
+                mode <= wdata[2:1];
+              end
             end
           end
           A_NSEL: begin
-            if (wdata[1:0] == 2'd3) begin
-              nsel     <= 2'd2;
+            nsel     <= nsel_w;
+            nsel_chg <= (nsel_w != nsel);
+            if (wdata[1:0] == 2'd3)
               flags[0] <= 1'b1;
-            end else begin
-              nsel <= wdata[1:0];
-            end
           end
           A_BAND: begin
             if (wdata[4]) begin
@@ -176,7 +235,29 @@ module alom_regs #(
             end
           end
           A_STATUS: lol_clr <= wdata[1];
-          A_FLAGS:  flags   <= flags & ~wdata[5:0];
+          A_FLAGS:  flags   <= flags & ~wdata[8:0];
+          A_SRCH: begin
+            if (wdata[4:0] == 5'd0) begin
+              g_band   <= 5'd1;
+              flags[6] <= 1'b1;
+            end else begin
+              g_band <= wdata[4:0];
+            end
+            if (wdata[9:5] == 5'd0) begin
+              g_code   <= 5'd1;
+              flags[7] <= 1'b1;
+            end else begin
+              g_code <= wdata[9:5];
+            end
+            settle <= wdata[12:10];
+            if (wdata[15:13] > 3'd5) begin
+              ref_n    <= 3'd5;
+              flags[8] <= 1'b1;
+            end else begin
+              ref_n <= wdata[15:13];
+            end
+          end
+          A_EVENTS: events <= (events & ~wdata[4:0]) | {ev_relock, ev_limit, ev_imb, ev_err, ev_dead};
           default: ;
         endcase
       end
@@ -194,8 +275,12 @@ module alom_regs #(
       A_LOCKCFG:   rdata = {8'd0, l_cnt, w_log2};
       A_STATUS:    rdata = {nsel_now, code_int_now, band_now, running, tracking, lol, lock};
       A_CODE_NOW:  rdata = {4'd0, code_frac_now};
-      A_SEQ:       rdata = {11'd0, relock_pend, seq_state};
-      A_FLAGS:     rdata = {10'd0, flags};
+      A_SEQ:       rdata = {8'd0, cold, srch_phase, relock_pend, seq_state};
+      A_FLAGS:     rdata = {7'd0, flags};
+      A_SRCH:      rdata = {ref_n, settle, g_code, g_band};
+      A_MON:       rdata = {mon_valid, 1'b0, mon_err, mon_dead, mon_val};
+      A_TALLY:     rdata = {tally_valid, 4'd0, tally};
+      A_EVENTS:    rdata = {11'd0, events};
       A_ID:        rdata = ID;
       default:     rdata = 16'd0;
     endcase

@@ -14,13 +14,34 @@
 // second instance with parameterised reset values and a warm start out of reset [R13]: its register
 // reads, outputs from the first edge, ld falling at edge 2 (P0), the restart edge 3 (P1) and the
 // first accepted decision at edge 8 (P6), from time 0.
+//
+// The searches, the monitor and the sequencer in full, against a behavioural line in the bench: the
+// line's frequency is a function of band and code (F0 / (1 + ALPHA band) (1 + KC (code - 32)), scaled
+// by line_s for a corner), dv its N-th division while the ring runs, and the sampler's decision the
+// sign of the line's period error (late when slower than N f_ref; held while pd_en is low). Checks:
+// cold starts with the target at the slowest and at the fastest band (started from the other end) and
+// between bands, at N = 14, 15, 16: the band against the best band within the count's resolution, the
+// code search within +-1.5 %, the refinement by aligned restarts (each restart's decision is the one
+// taken at P2, the step halves) within 0.5 %, count mode's outputs, lock; the dv counter alone with
+// dv asynchronous to rclk, swept over phase and frequency (every count equal to the bench's own count
+// of the dv edges that found the gate high, within 1 of the ideal; the 1023/1024 boundary of [R3]),
+// its timeout on a dead line (at most 16 cycles) and recovery; the monitor reading in lock (1024 +- 1,
+// replacement paused, the filter and the lock detector paused, back through the aligned entry), its
+// 1 % flag on both sides and not at lock, a dead line; the in-lock tally and its imbalance flag; relock
+// of a cold-started loop from a rail and from a one-sided window; a change of N (cold and warm) and a
+// restart from off through the aligned entry (every ld pulse of the bench: ring held, one period,
+// osc_en T/2 after it falls, first accepted decision at P6); the new clamp flags and events.
 `timescale 1ps/1ps
 module alom_logic_tb;
   localparam time T = 64'd3200;  // rclk period, ps (312.5 MHz)
 
   localparam logic [3:0] A_CTRL = 4'h0, A_NSEL = 4'h1, A_BAND = 4'h2, A_CODE_INT = 4'h3,
                          A_CODE_FRAC = 4'h4, A_GAIN = 4'h5, A_LOCKCFG = 4'h6, A_STATUS = 4'h7,
-                         A_CODE_NOW = 4'h8, A_SEQ = 4'h9, A_FLAGS = 4'hA, A_ID = 4'hF;
+                         A_CODE_NOW = 4'h8, A_SEQ = 4'h9, A_FLAGS = 4'hA, A_SRCH = 4'hB,
+                         A_MON = 4'hC, A_TALLY = 4'hD, A_EVENTS = 4'hE, A_ID = 4'hF;
+  localparam logic [3:0] S_OFF = 4'd0, S_LOAD = 4'd1, S_HOLD = 4'd2, S_REL = 4'd3, S_IGN = 4'd4,
+                         S_RUN = 4'd5, S_SETL = 4'd6, S_PROBE = 4'd7, S_STOP = 4'd8, S_CNT = 4'd9,
+                         S_PWAIT = 4'd10;
 
   // ---------------------------------------------------------------- top and its stimulus
   logic        rclk = 1'b0, rst_n = 1'b0, bb = 1'b0, dv = 1'b0, sel = 1'b1, we = 1'b0;
@@ -49,7 +70,8 @@ module alom_logic_tb;
   endtask
 
   // ---------------------------------------------------------------- decision stream
-  // pat: 0 all early, 1 all late, 2 alternate, 3 nlate late of every 16 (periodic), 4 LFSR
+  // pat: 0 all early, 1 all late, 2 alternate, 3 nlate late of every 16 (periodic), 4 LFSR,
+  // 5 the behavioural line (late when slower than N f_ref; held while pd_en is low)
   int   pat    = 0;
   int   nlate  = 8;
   bit   glitch = 1'b0;     // invert bb after each falling edge (capture must be on the falling edge)
@@ -64,14 +86,17 @@ module alom_logic_tb;
       1: return 1'b1;
       2: return k[0];
       3: return (k % 16) < nlate;
+      5: return line_late();
       default: return lfsr[0];
     endcase
   endfunction
 
+  bit dec_hist[64];                           // the decision taken at edge k, at k % 64
   always @(posedge rclk) begin
     kedge++;
     lfsr = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
-    #50 bb = decide(kedge);                   // the sampler resolves about 50 ps after the edge
+    #50 if (pat != 5 || pd_en) bb = decide(kedge);   // the sampler resolves about 50 ps after the edge
+    dec_hist[kedge % 64] = bb;
   end
 
   always @(negedge rclk) begin
@@ -85,6 +110,105 @@ module alom_logic_tb;
       sel = 1'b0;
     else
       sel = 1'b1;
+  end
+
+  // ---------------------------------------------------------------- behavioural line
+  // f = line_s F0 (1 + KC (code - 32)) / (1 + ALPHA band), GHz: a capacitor bank whose load grows
+  // linearly with the band code (steps of 8.3 % at the fast end, 3.8 % at the slow end, 3.2 to 7.2 GHz
+  // at line_s = 1), and an integral gain of about 10 MHz a code at 5 GHz (the plan's K_int).
+  localparam real F0 = 7.2, ALPHA = 1.25 / 15.0, KC = 0.0021;
+  real line_s = 1.0;
+
+  function automatic real f_line(input int b, input real c);
+    return line_s * F0 * (1.0 + KC * (c - 32.0)) / (1.0 + ALPHA * real'(b));
+  endfunction
+  function automatic real f_tgt(input int ns);
+    return (14.0 + real'(ns)) * 0.3125;
+  endfunction
+  function automatic real code_r(input logic [17:0] c);
+    return real'(c) / 4096.0;
+  endfunction
+  function automatic real line_err(input int b, input logic [17:0] c, input int ns);
+    return f_line(b, code_r(c)) / f_tgt(ns) - 1.0;
+  endfunction
+  function automatic bit line_late();
+    return line_err(int'(band), dut.code, int'(nsel)) < 0.0;
+  endfunction
+  function automatic real absr(input real x);
+    return (x < 0.0) ? -x : x;
+  endfunction
+
+  // dv of the top: 0 none (dv low), 1 the line (N / f while the ring runs), 2 a fixed period dv_per
+  // while the ring runs, 3 dead (no edges)
+  int  dv_src = 0;
+  real dv_per = 3200.0;
+  real dv_t   = 0.0;
+  function automatic real dv_period();
+    if (!osc_en) return 0.0;
+    case (dv_src)
+      1: return 1000.0 * (14.0 + real'(nsel)) / f_line(int'(band), code_r(dut.code));
+      2: return dv_per;
+      default: return 0.0;
+    endcase
+  endfunction
+  initial begin
+    real    p;
+    longint d;
+    forever begin
+      p = dv_period();
+      if (p <= 0.0) begin
+        #20;
+        dv_t = real'($time);
+      end else begin
+        dv_t = dv_t + p;
+        d = longint'(dv_t) - longint'($time);
+        if (d < 1) begin
+          d = 1;
+          dv_t = real'($time) + 1.0;
+        end
+        #(d);
+        dv = 1'b1;
+        #(longint'(p / 2.0));
+        dv = 1'b0;
+      end
+    end
+  end
+
+  // ---------------------------------------------------------------- the dv counter alone
+  // A second alom_monitor with its own dv (dv_u), for the handover at many phases and frequencies.
+  logic        dv_u = 1'b0, u2_sgo = 1'b0, u2_mgo = 1'b0;
+  logic [10:0] u2_len = 11'd72;
+  wire         u2_done, u2_dead, u2_gate, u2_mdead, u2_merr, u2_evdead, u2_everr;
+  wire  [11:0] u2_val, u2_mval;
+  alom_monitor u_mon2 (
+    .rclk, .rst_n, .dv (dv_u), .s_go (u2_sgo), .s_len (u2_len), .m_go (u2_mgo),
+    .busy (), .gate (u2_gate), .done (u2_done), .done_mon (), .val (u2_val), .dead (u2_dead),
+    .mon_val (u2_mval), .mon_dead (u2_mdead), .mon_err (u2_merr), .mon_valid (),
+    .ev_dead (u2_evdead), .ev_err (u2_everr),
+    .lock (1'b0), .dec_en (1'b0), .dec_late (1'b0), .tally (), .tally_valid (), .ev_imb ()
+  );
+  bit  dvu_on = 1'b0;
+  real dvu_per = 3200.0, dvu_t = 0.0;
+  int  ref2 = 0;                              // the bench's count: dv_u edges that found the gate high
+  always @(posedge dv_u) if (u2_gate) ref2++;
+  initial begin
+    longint d;
+    forever begin
+      if (!dvu_on) begin
+        #20;
+      end else begin
+        dvu_t = dvu_t + dvu_per;
+        d = longint'(dvu_t) - longint'($time);
+        if (d < 1) begin
+          d = 1;
+          dvu_t = real'($time) + 1.0;
+        end
+        #(d);
+        dv_u = 1'b1;
+        #(longint'(dvu_per / 2.0));
+        dv_u = 1'b0;
+      end
+    end
   end
 
   // ---------------------------------------------------------------- event records
@@ -107,6 +231,33 @@ module alom_logic_tb;
     osc_fall_rclk = rclk;
     osc_falls++;
     if (($time % T) != 0) osc_bad_edge++;
+  end
+
+  // ---------------------------------------------------------------- every aligned entry
+  // Each ld pulse of the top: the ring held when ld rises, ld one period, osc_en rising T/2 after ld
+  // falls (rclk low); a first accepted decision only at P0 + 6 T (P6).
+  int  n_entries = 0, bad_entry = 0, n_decok = 0, bad_decok = 0;
+  time p0_last = 0;
+  bit  entry_pend = 1'b0;
+  always @(posedge ld) if (osc_en) bad_entry++;
+  int  k_p0 = 0;                              // kedge at the last ld fall (P0)
+  always @(negedge ld) begin
+    k_p0 = kedge;
+    n_entries++;
+    if ($time - ld_rise_t != T) bad_entry++;
+    p0_last = $time;
+    entry_pend = 1'b1;
+  end
+  always @(negedge rclk) begin
+    #10;
+    if (entry_pend && $time - 10 == p0_last + T / 2) begin
+      entry_pend = 1'b0;
+      if (!osc_en || osc_rise_t != p0_last + T / 2) bad_entry++;
+    end
+  end
+  always @(posedge dut.dec_ok) begin
+    n_decok++;
+    if ($time != p0_last + 6 * T) bad_decok++;
   end
 
   // code changes of the integral filter after a load
@@ -296,7 +447,7 @@ module alom_logic_tb;
   // ---------------------------------------------------------------- tests
   task automatic test_regs();
     logic [15:0] d;
-    rd_check(A_ID, 16'hA701, "ID");
+    rd_check(A_ID, 16'hA702, "ID");
     rd_check(A_CTRL, 16'h0000, "CTRL reset");
     rd_check(A_NSEL, 16'h0002, "NSEL reset");
     rd_check(A_BAND, 16'h0008, "BAND reset");
@@ -307,7 +458,7 @@ module alom_logic_tb;
     rd_check(A_STATUS, 16'hA080, "STATUS reset");
     rd_check(A_SEQ, 16'h0000, "SEQ reset");
     rd_check(A_FLAGS, 16'h0000, "FLAGS reset");
-    rd_check(4'hB, 16'h0000, "unmapped address");
+    rd_check(A_SRCH, 16'h8989, "SRCH reset (address 0xB, unmapped before the searches)");
     check(!osc_en && !rep_en && !ld && !pd_en && !lock && !lol, "outputs off after reset");
 
     wr(A_NSEL, 16'h0000); rd_check(A_NSEL, 16'h0000, "NSEL 0");
@@ -334,7 +485,7 @@ module alom_logic_tb;
     edges(3);
     rd_check(A_SEQ, 16'h0000, "no start without the start bit");
     check(!osc_en && !rep_en && !ld, "still off without start");
-    wr(A_ID, 16'h1234); rd_check(A_ID, 16'hA701, "ID read-only");
+    wr(A_ID, 16'h1234); rd_check(A_ID, 16'hA702, "ID read-only");
     // the band and N fields reach the outputs only at a start
     check(band == 4'd8 && nsel == 2'd2, "band and nsel held until a start");
   endtask
@@ -705,6 +856,512 @@ module alom_logic_tb;
     check(dut.code == c, "off: the filter is held");
   endtask
 
+  // ---------------------------------------------------------------- cold start out of reset
+  // A third top with RST_MODE = 2, reset as dut_w: the cold start begins at the first edge after reset.
+  logic        rst_c = 1'b0;
+  logic [3:0]  addr_c = A_CTRL;
+  wire  [15:0] rdata_c;
+  alom_logic #(.RST_MODE (2)) dut_c (
+    .rclk, .rst_n (rst_c), .bb, .dv, .sel, .addr (addr_c), .wdata (16'd0), .we (1'b0), .rdata (rdata_c),
+    .band (), .int_sel (), .up_sel (), .dn_sel (), .nsel (), .rep_en (), .osc_en (), .ld (), .pd_en (),
+    .lock (), .lol ()
+  );
+  always @(posedge rclk) rst_c <= 1'b1;
+  logic [3:0] c_st2 = 4'hF, c_st3 = 4'hF;
+  logic [1:0] c_ph3 = 2'd0;
+  logic       c_rep3 = 1'b1, c_osc4 = 1'b0;
+  initial begin
+    #(edge_t(2) + 10) c_st2 = dut_c.u_seq.state;
+    #(T) begin
+      c_st3  = dut_c.u_seq.state;
+      c_ph3  = dut_c.u_srch.phase;
+      c_rep3 = dut_c.rep_en || dut_c.pd_en || dut_c.ld;
+    end
+    #(T / 2) c_osc4 = dut_c.osc_en;
+  end
+
+  task automatic test_cold_reset();
+    check(c_st2 == S_STOP && c_st3 == S_CNT && c_ph3 == 2'd1 && !c_rep3 && c_osc4,
+          $sformatf("cold reset: count mode and the band search from the first edge after reset (state %0d, %0d, phase %0d, rep/pd/ld %0b, osc_en %0b)",
+                    c_st2, c_st3, c_ph3, c_rep3, c_osc4));
+    @(negedge rclk) addr_c = A_CTRL;
+    #10 check(rdata_c == 16'h0004, $sformatf("cold reset: CTRL reads mode cold (0x%h)", rdata_c));
+  endtask
+
+  // ---------------------------------------------------------------- new register fields
+  task automatic test_regs2();
+    logic [15:0] d;
+    rd_check(A_SRCH, 16'h8989, "SRCH reset (g_band 9, g_code 12, settle 2, ref_n 4)");
+    rd_check(A_MON, 16'h0000, "MON reset");
+    rd_check(A_TALLY, 16'h0000, "TALLY reset");
+    rd_check(A_EVENTS, 16'h0000, "EVENTS reset");
+    wr(A_SRCH, 16'h0000); rd_check(A_SRCH, 16'h0021, "SRCH 0: gates 0 -> 1, settle 0, ref_n 0");
+    rd_check(A_FLAGS, 16'h00C0, "flags g_band, g_code");
+    wr(A_SRCH, 16'hFFFF); rd_check(A_SRCH, 16'hBFFF, "SRCH all ones: ref_n 7 -> 5");
+    rd_check(A_FLAGS, 16'h01C0, "flag ref_n");
+    wr(A_FLAGS, 16'h0040); rd_check(A_FLAGS, 16'h0180, "FLAGS W1C of bit 6");
+    wr(A_FLAGS, 16'h01FF); rd_check(A_FLAGS, 16'h0000, "FLAGS W1C of the new flags");
+    wr(A_SRCH, 16'h8989); rd_check(A_SRCH, 16'h8989, "SRCH back to its reset value");
+    wr(A_CTRL, 16'h0004); rd_check(A_CTRL, 16'h0004, "CTRL mode cold without start");
+    rd_check(A_FLAGS, 16'h0000, "mode cold is no clamp");
+    wr(A_CTRL, 16'h0008); rd_check(A_CTRL, 16'h0004, "CTRL measure alone keeps mode");
+    edges(3);
+    rd(A_SEQ, d);
+    check((d & 16'hFFEF) == 16'h0000, $sformatf("measure while off is ignored, no start without the start bit (SEQ 0x%h)", d));
+    rd_check(A_MON, 16'h0000, "no reading while off");
+    wr(A_CTRL, 16'h0000);
+    wr(A_NSEL, 16'h0001);
+    edges(2);
+    rd(A_SEQ, d);
+    check((d & 16'hFFEF) == 16'h0000, $sformatf("a change of N while off starts nothing (SEQ 0x%h)", d));
+    wr(A_NSEL, 16'h0002);
+  endtask
+
+  // ---------------------------------------------------------------- the dv counter alone [R3]
+  task automatic set_dvu(input real per, input int ph);
+    dvu_on = 1'b0;
+    #(longint'(2.0 * dvu_per) + 100);         // the generator idles
+    @(negedge rclk);                          // the next rising edge is T/2 away
+    dvu_per = per;
+    dvu_t   = real'($time) + real'(T / 2) + real'(ph) - per;
+    dvu_on  = (per > 0.0);
+  endtask
+
+  // one count: returns the value, dead, the bench's count and the edges from the gate's fall to done
+  task automatic u2_go(input bit mon, input int len, output int v, output bit dd, output int rc,
+                       output int wc);
+    int i;
+    @(negedge rclk);
+    ref2   = 0;
+    u2_len = 11'(len);
+    if (mon) u2_mgo = 1'b1;
+    else     u2_sgo = 1'b1;
+    @(negedge rclk);
+    u2_sgo = 1'b0;
+    u2_mgo = 1'b0;
+    for (i = 0; i < 1100 && !u2_gate; i++) begin
+      @(posedge rclk);
+      #1;
+    end
+    for (i = 0; i < 1100 && u2_gate; i++) begin
+      @(posedge rclk);
+      #1;
+    end
+    wc = 0;
+    while (!u2_done && wc < 40) begin
+      @(posedge rclk);
+      #1;
+      wc++;
+    end
+    v  = int'(u2_val);
+    dd = u2_dead;
+    rc = ref2;
+  endtask
+
+  task automatic test_mon_unit();
+    real pers[8] = '{2300.0, 2950.5, 3199.7, 3200.0, 3200.3, 3333.3, 3725.9, 4480.1};
+    int  v, rc, wc, bad, badx, n, wmax;
+    bit  dd, ev;
+    real x, per;
+    // search counts of 72 cycles: 22 phases at each of 8 periods
+    foreach (pers[a]) begin
+      bad = 0; badx = 0; n = 0; wmax = 0;
+      for (int ph = 0; ph < 3200; ph += 150) begin
+        set_dvu(pers[a], ph);
+        u2_go(1'b0, 72, v, dd, rc, wc);
+        x = 72.0 * 3200.0 / pers[a];
+        if (v != rc || dd) bad++;
+        if (absr(real'(v) - x) > 1.0) badx++;
+        if (wc > wmax) wmax = wc;
+        n++;
+      end
+      check(bad == 0 && badx == 0 && wmax <= 16,
+            $sformatf("dv counter: period %.1f ps, %0d phases: %0d counts not the bench's count, %0d more than 1 off %.3f, handover within %0d cycles",
+                      pers[a], n, bad, badx, x, wmax));
+    end
+    // monitor readings at the 1023/1024 boundary (11 bits flip): 12 phases
+    per = 3200.0 * 1024.0 / 1023.5;
+    bad = 0; n = 0;
+    for (int ph = 0; ph < 3200; ph += 267) begin
+      set_dvu(per, ph);
+      u2_go(1'b1, 0, v, dd, rc, wc);
+      if (v != rc || dd || !(v == 1023 || v == 1024) || u2_merr || int'(u2_mval) != v) bad++;
+      n++;
+    end
+    check(bad == 0, $sformatf("dv counter: 1023.5 expected, %0d readings at %0d phases: %0d not 1023 or 1024, or not the bench's count, or flagged",
+                              n, n, bad));
+    // at lock, 1024 +- 1, no flag: 6 phases
+    bad = 0;
+    for (int ph = 0; ph < 3200; ph += 533) begin
+      set_dvu(3200.0, ph);
+      u2_go(1'b1, 0, v, dd, rc, wc);
+      if (v != rc || dd || v < 1023 || v > 1025 || u2_merr) bad++;
+    end
+    check(bad == 0, $sformatf("monitor: at lock, 6 phases: %0d readings not 1024 +- 1 or flagged", bad));
+    // 1 % slow and fast: flagged; 0.5 %: not
+    begin
+      real fr[4] = '{0.99, 1.01, 0.995, 1.005};
+      bit  fl[4] = '{1'b1, 1'b1, 1'b0, 1'b0};
+      foreach (fr[j]) begin
+        bad = 0;
+        for (int ph = 100; ph < 3200; ph += 1000) begin
+          set_dvu(3200.0 / fr[j], ph);
+          u2_go(1'b1, 0, v, dd, rc, wc);
+          if (v != rc || u2_merr != fl[j]) bad++;
+        end
+        check(bad == 0, $sformatf("monitor: line at %.3f of N f_ref (count %0d), 4 phases: %0d readings with the flag not %0b",
+                                  fr[j], v, bad, fl[j]));
+      end
+    end
+    // dead line: no dv edge; done with dead 16 cycles after the gate fell, read as 0
+    set_dvu(0.0, 0);
+    u2_go(1'b1, 0, v, dd, rc, wc);
+    ev = u2_evdead;
+    check(dd && wc == 16 && v == 0 && u2_mdead && u2_merr && ev,
+          $sformatf("dead line: dead %0b after %0d cycles (16), value %0d, monitor dead %0b err %0b, event %0b",
+                    dd, wc, v, u2_mdead, u2_merr, ev));
+    // the line back: the next reading is right
+    set_dvu(3200.0, 500);
+    u2_go(1'b1, 0, v, dd, rc, wc);
+    check(!dd && v == rc && v >= 1023 && v <= 1025 && !u2_merr,
+          $sformatf("dead line: the next reading after the line returns is %0d (dead %0b)", v, dd));
+    // a slow line (a third of the reference) is counted, not dead
+    set_dvu(9600.0, 1234);
+    u2_go(1'b0, 72, v, dd, rc, wc);
+    check(!dd && v == rc && (v == 24 || v == 23 || v == 25) && wc <= 16,
+          $sformatf("dv counter: a line at a third of the reference counts %0d in 72 cycles, handover in %0d cycles", v, wc));
+    set_dvu(0.0, 0);
+  endtask
+
+  // ---------------------------------------------------------------- monitor reading in lock
+  // A measure write in S_RUN; returns when the sequencer is back in S_RUN.
+  int mr_gate, mr_bad_out, mr_cyc;
+  bit mr_code_held, mr_lock_held;
+  time mr_t0;
+  task automatic mon_read();
+    logic [17:0] c0;
+    int i;
+    bit seen_cnt, seen_stop;
+    mr_gate = 0; mr_bad_out = 0; mr_code_held = 1'b1; mr_lock_held = 1'b1;
+    seen_cnt = 1'b0; seen_stop = 1'b0;
+    c0 = dut.code;
+    mr_t0 = $time;
+    wr(A_CTRL, 16'h0008);
+    for (i = 0; i < 1400; i++) begin
+      @(negedge rclk);
+      #10;
+      if (!seen_stop && dut.seq_state == S_STOP) begin
+        seen_stop = 1'b1;
+        c0 = dut.code;
+      end
+      if (dut.u_mon.gate) mr_gate++;
+      if (dut.seq_state == S_CNT) begin
+        if (seen_cnt && !(osc_en && !rep_en && !pd_en && !ld && !dut.acc_r)) mr_bad_out++;
+        seen_cnt = 1'b1;
+      end
+      if (seen_stop && dut.code != c0) mr_code_held = 1'b0;
+      if (!lock) mr_lock_held = 1'b0;
+      if (seen_cnt && dut.seq_state == S_RUN) break;
+    end
+    mr_cyc = i;
+  endtask
+
+  task automatic test_mon_top();
+    time p0;
+    logic [15:0] d;
+    real fr[5] = '{1.0, 0.99, 1.01, 0.995, 1.005};
+    bit  fl[5] = '{1'b0, 1'b1, 1'b1, 1'b0, 1'b0};
+    pat = 2; dv_src = 2; dv_per = 3200.0;
+    warm_start(5, 20, 0, 8, 2, 0, 2, 4, 2);
+    wait_entry(p0);
+    after_edge(p0, 41);
+    check(lock, "monitor: locked before the readings");
+    foreach (fr[j]) begin
+      wr(A_EVENTS, 16'h001F);
+      dv_per = 3200.0 / fr[j];
+      mon_read();
+      rd(A_MON, d);
+      if (j == 0) begin
+        check(mr_gate == 1024, $sformatf("monitor: the gate is %0d reference cycles, expected 1024", mr_gate));
+        check(mr_bad_out == 0, $sformatf("monitor: count mode (ring free, replacement paused, sampler stopped, no ld, no decision) broken in %0d cycles",
+                                         mr_bad_out));
+        check(mr_code_held, "monitor: the filter is held through the reading");
+        check(mr_lock_held && !lol, "monitor: lock paused, not dropped, through the reading; no lol");
+        check(p0_last > mr_t0 && dut.seq_state == S_RUN,
+              "monitor: back to replacement through the aligned entry");
+        check(mr_cyc < 1024 + 30, $sformatf("monitor: the reading took %0d cycles", mr_cyc));
+      end
+      check(d[15] && d[13] == fl[j] && !d[12],
+            $sformatf("monitor: line at %.3f of N f_ref reads %0d, flag %0b (expected %0b)", fr[j], d[11:0], d[13], fl[j]));
+      rd(A_EVENTS, d);
+      check(d[1] == fl[j] && !d[0], $sformatf("monitor: line at %.3f: EVENTS mon_err %0b, dead %0b", fr[j], d[1], d[0]));
+    end
+    // a dead line
+    wr(A_EVENTS, 16'h001F);
+    dv_src = 3;
+    mon_read();
+    rd(A_MON, d);
+    check(d[15] && d[13] && d[12] && d[11:0] == 12'd0, $sformatf("monitor: dead line reads 0x%h (dead, err)", d));
+    rd(A_EVENTS, d);
+    check(d[0] && d[1], "monitor: dead line in EVENTS");
+    check(dut.seq_state == S_RUN && mr_cyc < 1024 + 40, "monitor: back to replacement after a dead reading");
+    wr(A_EVENTS, 16'h001F);
+    rd_check(A_EVENTS, 16'h0000, "EVENTS W1C");
+    dv_src = 0;
+  endtask
+
+  // ---------------------------------------------------------------- in-lock tally
+  task automatic test_tally();
+    time p0;
+    logic [15:0] d;
+    int nl[5] = '{8, 7, 6, 9, 10};
+    bit fl[5] = '{1'b0, 1'b0, 1'b1, 1'b0, 1'b1};
+    int drops;
+    pat = 2;
+    warm_start(5, 30, 0, 4, 0, 0, 2, 4, 2);
+    wait_entry(p0);
+    after_edge(p0, 41);
+    check(lock, "tally: locked");
+    foreach (nl[j]) begin
+      pat = 3; nlate = nl[j];
+      wr(A_EVENTS, 16'h001F);
+      drops = 0;
+      for (int i = 0; i < 2 * 1024 + 8; i++) begin
+        @(posedge rclk);
+        #10 if (!lock) drops++;
+      end
+      rd(A_TALLY, d);
+      check(d[15] && int'(d[10:0]) == nl[j] * 64 && drops == 0,
+            $sformatf("tally: %0d late of 16 reads %0d late of 1024 (expected %0d), lock drops %0d", nl[j], d[10:0], nl[j] * 64, drops));
+      rd(A_EVENTS, d);
+      check(d[2] == fl[j], $sformatf("tally: %0d late of 16: imbalance flag %0b, expected %0b", nl[j], d[2], fl[j]));
+    end
+  endtask
+
+  // ---------------------------------------------------------------- cold start
+  // trig 0: a start write with mode cold; 1: a write of NSEL (ns) that changes N.
+  // from_band >= 0: first a warm start at that band, so that the search starts from it; -1: from off.
+  real cr_err2, cr_err3, cr_errb, cr_errbest;
+  int  cr_band, cr_gb, cr_gc, cr_glen_b, cr_glen_c, cr_probes, cr_bad_probe, cr_bad_step, cr_bad_cnt;
+  int  cr_cyc, cr_extra;
+  bit  cr_locked, cr_osc_from_off_ok, cr_nsel_ok;
+  time cr_t_lock;
+  task automatic cold_run(input real s, input int ns, input int from_band, input int trig, input int max_cyc);
+    logic [1:0]  ph, ph_prev;
+    bit          g_prev, st_cnt_prev, probe_prev, searched, searched_extra;
+    int          glen;
+    logic [17:0] pc_before;
+    int          step_exp;
+    time         t0;
+    line_s = s; dv_src = 1; pat = 5;
+    if (trig == 0) begin
+      wr(A_CTRL, 16'h0001);                   // off
+      wr(A_NSEL, 16'(ns));
+      wr(A_LOCKCFG, 16'h0026);                // reset values: W 64, L 2
+      wr(A_GAIN, 16'h006A);
+      if (from_band >= 0) begin               // the band outputs at from_band
+        wr(A_BAND, 16'(from_band));
+        wr(A_CTRL, 16'h0003);
+        edges(4);
+        check(band == 4'(from_band), $sformatf("cold start: the search starts from band %0d", from_band));
+      end
+    end
+    wr(A_EVENTS, 16'h001F);
+    wr(A_STATUS, 16'h0002);
+    cr_gb = 0; cr_gc = 0; cr_glen_b = 0; cr_glen_c = 0; cr_probes = 0; cr_bad_probe = 0;
+    cr_bad_step = 0; cr_bad_cnt = 0; cr_band = -1; cr_err2 = 9.0; cr_err3 = 9.0; cr_locked = 1'b0;
+    cr_osc_from_off_ok = 1'b1; cr_nsel_ok = 1'b1;
+    cr_extra = 0;
+    ph_prev = 2'd0; g_prev = 1'b0; glen = 0; st_cnt_prev = 1'b0; probe_prev = 1'b0; step_exp = 1 << 14;
+    pc_before = 18'd0;
+    searched = 1'b0;
+    searched_extra = 1'b0;
+    t0 = $time;
+    if (trig == 0) wr(A_CTRL, 16'h0005);
+    else           wr(A_NSEL, 16'(ns));
+    for (cr_cyc = 0; cr_cyc < max_cyc; cr_cyc++) begin
+      @(negedge rclk);
+      #10;
+      ph = dut.u_srch.phase;
+      if (ph != 2'd0) searched = 1'b1;
+      if (dut.u_srch.b_extra && !searched_extra) begin
+        cr_extra = 1;
+        searched_extra = 1'b1;
+      end
+      if (ph_prev == 2'd1 && ph == 2'd2) cr_band = int'(dut.u_srch.band);
+      if (ph_prev == 2'd2 && ph != 2'd2) cr_err2 = line_err(cr_band, dut.u_srch.code, ns);
+      if (ph_prev != 2'd0 && ph == 2'd0) cr_err3 = line_err(int'(dut.u_srch.band), dut.u_srch.code, ns);
+      // count gates
+      if (dut.u_mon.gate) glen++;
+      if (g_prev && !dut.u_mon.gate) begin
+        if (ph == 2'd1) begin
+          cr_gb++;
+          if (cr_glen_b == 0) cr_glen_b = glen;
+          else if (cr_glen_b != glen) cr_glen_b = -1;
+        end else begin
+          cr_gc++;
+          if (cr_glen_c == 0) cr_glen_c = glen;
+          else if (cr_glen_c != glen) cr_glen_c = -1;
+        end
+        if (int'(nsel) != ns) cr_nsel_ok = 1'b0;
+      end
+      if (!dut.u_mon.gate) glen = 0;
+      g_prev = dut.u_mon.gate;
+      // count mode
+      if (dut.seq_state == S_CNT) begin
+        if (st_cnt_prev && !(osc_en && !rep_en && !pd_en && !ld && !dut.acc_r)) cr_bad_cnt++;
+        st_cnt_prev = 1'b1;
+      end else begin
+        st_cnt_prev = 1'b0;
+      end
+      // refinement restarts: the decision of P2, registered at P3
+      if (probe_prev) begin
+        int d_now, d_exp;
+        d_now = int'(dut.u_srch.code) - int'(pc_before);
+        d_exp = dut.bb_r ? step_exp : -step_exp;
+        if (d_now != d_exp && !(dut.u_srch.code == 18'd4096 || dut.u_srch.code == 18'h3EFFF)) cr_bad_step++;
+        step_exp = step_exp / 2;
+      end
+      probe_prev = 1'b0;
+      if (dut.u_seq.probe_done) begin
+        cr_probes++;
+        probe_prev = 1'b1;
+        pc_before = dut.u_srch.code;
+        if (dut.bb_r != (line_err(int'(band), dut.code, ns) < 0.0) || dut.bb_r != dec_hist[(k_p0 + 2) % 64] ||
+            $time < p0_last + 3 * T || $time > p0_last + 4 * T)
+          cr_bad_probe++;
+      end
+      ph_prev = ph;
+      if (lock && searched) begin
+        cr_locked = 1'b1;
+        cr_t_lock = $time - t0;
+        break;
+      end
+    end
+    // the best band at mid code
+    cr_errbest = 9.0;
+    for (int b = 0; b < 16; b++) if (absr(line_err(b, 18'd32 << 12, ns)) < cr_errbest) cr_errbest = absr(line_err(b, 18'd32 << 12, ns));
+    cr_errb = (cr_band >= 0) ? absr(line_err(cr_band, 18'd32 << 12, ns)) : 9.0;
+  endtask
+
+  task automatic cold_checks(input string name, input bit count_checks);
+    logic [15:0] d;
+    $display("%s: band %0d (best %.2f %%, found %.2f %% off at mid code; %0d band counts), code search %.3f %%, refined %.3f %%, lock %.2f us",
+             name, cr_band, 100.0 * cr_errbest, 100.0 * cr_errb, cr_gb, 100.0 * cr_err2, 100.0 * cr_err3,
+             real'(cr_t_lock) / 1.0e6);
+    check(cr_band >= 0 && cr_errb <= cr_errbest + 2.0 / 72.0,
+          $sformatf("%s: band %0d, %.2f %% off at mid code; the best band is %.2f %% off (within 2 counts of 72 allowed)",
+                    name, cr_band, 100.0 * cr_errb, 100.0 * cr_errbest));
+    check(absr(cr_err2) <= 0.015, $sformatf("%s: the code search ends %.3f %% off (within 1.5 %%)", name, 100.0 * cr_err2));
+    check(absr(cr_err3) <= 0.005, $sformatf("%s: the refinement ends %.3f %% off (within 0.5 %%)", name, 100.0 * cr_err3));
+    if (count_checks) begin
+      check(cr_gb == 4 + cr_extra && cr_glen_b == 72 && cr_gc == 6 && cr_glen_c == 96 && cr_nsel_ok,
+            $sformatf("%s: %0d band counts of 72 cycles and 6 code counts of 96 at the new N (%0d of %0d, %0d of %0d, N ok %0b)",
+                      name, 4 + cr_extra, cr_gb, cr_glen_b, cr_gc, cr_glen_c, cr_nsel_ok));
+      check(cr_probes == 4 && cr_bad_probe == 0 && cr_bad_step == 0,
+            $sformatf("%s: 4 aligned restarts, each read by its P2 decision (%0d, %0d bad), steps 4, 2, 1, 1/2 code (%0d bad)",
+                      name, cr_probes, cr_bad_probe, cr_bad_step));
+      check(cr_bad_cnt == 0, $sformatf("%s: count mode: ring free, replacement paused, sampler stopped, no decision (%0d bad cycles)",
+                                       name, cr_bad_cnt));
+    end
+    check(cr_locked && cr_t_lock <= 64'd6000000,
+          $sformatf("%s: locked %.2f us after the start (6 us)", name, real'(cr_t_lock) / 1.0e6));
+    rd(A_EVENTS, d);
+    check(d[4:0] == 5'd0, $sformatf("%s: no event (0x%h)", name, d));
+  endtask
+
+  task automatic test_cold();
+    logic [15:0] d;
+    // target at the slowest band, the search from the fastest; N = 16
+    cold_run(1.55, 2, 0, 0, 3000);
+    cold_checks("cold start, target at band 15, from band 0", 1'b1);
+    check(cr_band == 15, $sformatf("cold start: slowest band found (%0d)", cr_band));
+    rd(A_SEQ, d);
+    check(d[7] && d[6:5] == 2'd0 && d[3:0] == S_RUN, $sformatf("cold start: SEQ shows cold, search idle, run (0x%h)", d));
+    // target at the fastest band, the search from the slowest
+    cold_run(0.70, 2, 15, 0, 3000);
+    cold_checks("cold start, target at band 0, from band 15", 1'b1);
+    check(cr_band == 0, $sformatf("cold start: fastest band found (%0d)", cr_band));
+    // between bands, N = 14 and N = 15, from off
+    // the target 0.5 % under band 1, band 0 7.8 % over it: the binary search ends on band 0 and the
+    // neighbour's count takes band 1
+    cold_run(0.7486, 2, -1, 0, 3000);
+    cold_checks("cold start from off, target just under band 1", 1'b1);
+    check(cr_band == 1, $sformatf("cold start: the nearer neighbour, band 1, taken over band 0 (%0d)", cr_band));
+    cold_run(1.0, 0, -1, 0, 3000);
+    cold_checks("cold start from off, N = 14", 1'b1);
+    cold_run(1.13, 1, -1, 0, 3000);
+    cold_checks("cold start from off, N = 15", 1'b1);
+    cold_run(0.93, 2, -1, 0, 3000);
+    cold_checks("cold start from off, N = 16, corner 0.93", 1'b1);
+    // change of N in a cold-started loop: a new search at the new N
+    cold_run(0.93, 0, -1, 1, 3000);
+    cold_checks("change of N to 14 (cold)", 1'b1);
+  endtask
+
+  // ---------------------------------------------------------------- relock
+  task automatic test_relock();
+    logic [15:0] d;
+    int i;
+    bit seen_search;
+    // a rail: the line out of reach (too slow at band 0, code 62); the loop rides to the top rail,
+    // the fault starts the search over, and once the line is back in reach it locks
+    cold_run(0.50, 2, -1, 0, 2500);
+    rd(A_EVENTS, d);
+    check(d[3] && d[4] && lol && !lock, $sformatf("relock, rail: the code search's limit and a relock (EVENTS 0x%h, lol %0b)", d, lol));
+    seen_search = 1'b0;
+    for (i = 0; i < 3000 && !seen_search; i++) begin
+      @(negedge rclk);
+      if (dut.u_srch.phase == 2'd1) seen_search = 1'b1;
+    end
+    check(seen_search && dut.cold, "relock, rail: the band search runs again");
+    wr(A_STATUS, 16'h0002);
+    line_s = 1.0;                            // the corner back in reach
+    for (i = 0; i < 6000 && !lock; i++) @(negedge rclk);
+    #10 check(lock && absr(line_err(int'(band), dut.code, 2)) < 0.005,
+              $sformatf("relock, rail: locked again %0d cycles later, %.3f %% off", i, 100.0 * line_err(int'(band), dut.code, 2)));
+    // a one-sided window in lock: all late
+    wr(A_EVENTS, 16'h001F);
+    wr(A_STATUS, 16'h0002);
+    pat = 1;
+    for (i = 0; i < 400 && !dut.relock; i++) @(negedge rclk);
+    check(dut.relock && lol, $sformatf("relock, one-sided window: relock %0d cycles after an all-late stream began, lol %0b", i, lol));
+    pat = 5;
+    for (i = 0; i < 6000 && !lock; i++) @(negedge rclk);
+    rd(A_EVENTS, d);
+    check(lock && d[4] && !d[3], $sformatf("relock, one-sided window: locked again %0d cycles later (EVENTS 0x%h)", i, d));
+  endtask
+
+  // ---------------------------------------------------------------- change of N, warm
+  task automatic test_nchange_warm();
+    time p0;
+    bit  ok_at_ld;
+    int  i;
+    pat = 2; dv_src = 0;
+    warm_start(5, 20, 0, 8, 2, 0, 2, 4, 2);
+    wait_entry(p0);
+    after_edge(p0, 41);
+    check(lock && nsel == 2'd2, "change of N (warm): locked at N = 16");
+    wr(A_BAND, 16'd6);
+    wr(A_CODE_INT, 16'd25);
+    edges(3);
+    check(band == 4'd5 && nsel == 2'd2, "change of N (warm): band and code writes alone change nothing");
+    wr(A_NSEL, 16'd1);
+    ok_at_ld = 1'b0;
+    for (i = 0; i < 10 && !ld; i++) begin
+      @(posedge rclk);
+      #1;
+    end
+    ok_at_ld = ld && !osc_en && nsel == 2'd1 && band == 4'd6 && dut.code == {6'd25, 12'd0};
+    check(ok_at_ld, "change of N (warm): the ring held, ld, N 15, band and code from the registers");
+    wait_entry(p0);
+    after_edge(p0, 41);
+    check(lock && nsel == 2'd1 && p0 > 0, "change of N (warm): locked again at N = 15 after the aligned entry");
+    wr(A_NSEL, 16'd1);
+    edges(3);
+    check(dut.seq_state == S_RUN, "change of N (warm): a write of the same N starts nothing");
+  endtask
+
   initial begin
     $display("alom_logic_tb: start");
     edges(4);
@@ -719,6 +1376,19 @@ module alom_logic_tb;
     test_balance();
     test_rails();
     test_off();
+    test_regs2();
+    test_cold_reset();
+    test_mon_unit();
+    test_mon_top();
+    test_tally();
+    test_nchange_warm();
+    test_cold();
+    test_relock();
+    check(n_entries > 40 && bad_entry == 0,
+          $sformatf("every aligned entry: ring held when ld rose, ld one period, osc_en T/2 after it fell (%0d bad of %0d)",
+                    bad_entry, n_entries));
+    check(n_decok > 20 && bad_decok == 0,
+          $sformatf("every entry into run: first accepted decision at P6 (%0d bad of %0d)", bad_decok, n_decok));
     check(n_sel_cyc > 1000 && bad_onehot == 0,
           $sformatf("top: selects one-hot in every cycle (%0d bad of %0d)", bad_onehot, n_sel_cyc));
     check(bad_tap == 0, $sformatf("top: int_sel at the registered c + 1 + m (%0d bad of %0d)", bad_tap, n_sel_cyc));

@@ -278,3 +278,32 @@ period's error at the sampler's balance; negative: the reference's edge leaves t
    tt (about +4 ps). Cause of the offset: the ring's edge reaches the mux's a inputs slow (36 ps) and off
    the first gates' thresholds and crosses the a path about 4 ps slower than the receiver's sharp edge
    crosses the b path; slowing rp/rn's edges adds the same kind of input-slope delay to the b path.
+
+### Attempts at the loop bench's cost (within 35 core-minutes a run) [R13]
+
+The cost is set by the largest time step (about 11 s of one core a nanosecond at 2 ps, 6.7 at 4 ps) and
+the cycles run. Cycles: the boot is now 3 reference cycles (registers at reset, restart at edge 3, against
+13), the read window 32 cycles (against 64), so run A is 80 cycles against 133.
+
+1. **A largest step of 4 ps**: the deck stops on 'timestep too small' (step about 5e-24 s). The shortest
+   deck that shows it is ref_rx and bbpd alone, no bridges, RDACs or filters, 1.1 ns with two clock
+   edges at tt: 32 of 41 runs stop with trap and 28 of 41 with gear as dp/dn are shifted over 25 ps
+   (0 of 41 at 2 ps; at 3 ps 0 of 41 at tt, 1 of 41 with gear at ff). It stops 2.8 ps after the
+   reference's ramp ends, on rclk's rise, with dn held at a DC level as well: the clock edge, not the
+   decision. Deleting both of the StrongARM's precharge pairs removes it (either alone does not); at the
+   stop the precharged nodes sit 28 to 36 mV above vdd, pushed by the clock's feedthrough as the
+   precharge devices turn off. A 3.2 ps step fails and every retry down to 5e-24 s fails too, with
+   itl4 = 200 as well. Cause not found; on a diagnostic copy of the kit's model, igcmod = 0 (no gate
+   tunnelling) cut the stops to 6 and 9 of 41. In the loop deck (tt, warm start 4, 29) 4 ps stopped at
+   12.86 ns (gear, then trap at the same place), and 3 ps at 22.47 ns: 3 ps is no longer safe either.
+2. **Step-control options** (each on the short deck, then the loop deck): chgtol = 1e-16 cured the short
+   deck (0 of 15) and passed 12.86 ns in the loop, but at about 18 s/ns, dearer than 2 ps; with
+   xtrtol = 7 it stopped at 38.6 ns (12.4 s/ns); chgtol = 1e-15 with xtrtol = 7 stopped at 9.65 ns.
+   itl4, rshunt, gmin, vntol, abstol, itl3 did nothing; xmu = 0.3, trtol = 1, reltol = 1e-4 and 0.1 or
+   1 fF on ref cut the stops without removing them; precharge sources at vdd + 10 uV or through 1 ohm
+   did nothing.
+3. **Fewer cycles at 2 ps**: the boot of 3 cycles and the read window of 32 leave 45 settle cycles for
+   the warm start's acquisition and two 16-decision lock windows; run A is then about 256 ns, about
+   46 core-minutes, with the warm start's free runs about 50 (the run's own figure is printed as
+   `loop_core_minutes`). Over the 35 of the plan; pending (signoff/pending: loop_cost) until the
+   collapse at 4 ps is understood.
