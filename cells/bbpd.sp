@@ -42,6 +42,19 @@ Npo_l sl clk vdd vdd pmos_lvt nfin=1 l=20n delvtrand={agauss(0,vt_sigma,1)} $ pr
 Npo_r sr clk vdd vdd pmos_lvt nfin=1 l=20n delvtrand={agauss(0,vt_sigma,1)} $ precharge, as Npo_l
 Npx_l xl clk vdd vdd pmos_lvt nfin=1 l=20n delvtrand={agauss(0,vt_sigma,1)} $ precharge of the inner node: no memory of the last decision
 Npx_r xr clk vdd vdd pmos_lvt nfin=1 l=20n delvtrand={agauss(0,vt_sigma,1)} $ precharge of the inner node, as Npx_l
+* constant load on the ring: the input pair's gates load dp/dn (the ring's ap/an through the RC) more
+* while clk is high (xl, xr held low by the regeneration tails: the pair's channels inverted) than while
+* it is low (xl, xr precharged, the tail floating: the pair off). That stepped the ring's period by
+* about 0.45 ps between the reference's two halves (edge bench at tt: +0.30 ps a period while rclk is
+* high, -0.14 while low; flat with the clock held low), a pattern at f_ref that the spur reads. A dummy
+* pair of the same size, with source and drain on sdd (clk through two inverters), is on while the
+* real pair is off and off while it is on, so the load that dp/dn see does not follow the clock.
+Nsb_p sdb clk vdd vdd pmos_lvt nfin=1 l=20n delvtrand={agauss(0,vt_sigma,1)} $ sdd's first inverter: minimum, one fin more on rclk
+Nsb_n sdb clk vss vss nmos_lvt nfin=1 l=20n delvtrand={agauss(0,vt_sigma,1)} $ as Nsb_p
+Nsd_p sdd sdb vdd vdd pmos_lvt nfin=2 l=20n delvtrand={agauss(0,vt_sigma,1)} $ drives the dummies' channels (8 fins of source and drain)
+Nsd_n sdd sdb vss vss nmos_lvt nfin=2 l=20n delvtrand={agauss(0,vt_sigma,1)} $ as Nsd_p
+Ndm_l sdd dpf sdd vss nmos_lvt nfin=4 l=20n delvtrand={agauss(0,vt_sigma,1)} $ dummy of Nin_l: on (channel to sdd = 0) while clk is low
+Ndm_r sdd dnf sdd vss nmos_lvt nfin=4 l=20n delvtrand={agauss(0,vt_sigma,1)} $ dummy of Nin_r, as Ndm_l
 * latch: sl and sr each meet one inverter, whose input load does not depend on the latch's state (a
 * NAND latch on sl/sr loaded them by its state through the Miller charge and moved the flip point by
 * about 1 ps with the previous decision); then a NOR SR latch: srb high (ring late) sets q, slb high
@@ -74,4 +87,6 @@ Cw_slb slb vss {cwire}
 Cw_srb srb vss {cwire}
 Cw_nq nq vss {cwire}
 Cw_nqb nqb vss {cwire}
+Cw_sdb sdb vss {cwire}
+Cw_sdd sdd vss {cwire}
 .ends bbpd

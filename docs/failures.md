@@ -84,6 +84,22 @@ that showed them; "block deck" means `benches/blocks/run.sh benches/blocks/NAME.
   that the double sum of the error stays bounded (second-order shaping).
 - **The lol-clear check read one edge early** (bench only): lol_clr is a registered pulse.
 
+- **The lock detector set lol from healthy warm starts** [R12]. Cause: a one-sided window is normal
+  during acquisition and while tracking unwinds the acquisition's overshoot (the integral path's delay,
+  about 13 cycles at the acquisition step), so arming the one-sided check at the gear shift alone still
+  set lol (1.3 % of warm starts 0.3 tap off at gains 5, 4, 2; 28 to 99 % at the reset gains;
+  `python3 model/dloop.py --lockdet --runs 3000`). Fix: the check is armed once a good window has ended
+  while tracking, or once locked (rtl/alom_lockdet.sv).
+- **The band search never compared band 0 with band 1** (logic bench, cold start with the target just
+  under band 1). Cause: the neighbour comparison reused counts already taken, and when every binary trial
+  is too slow band 0 is never counted: a line 0.5 % under band 1 went to band 0, 7.8 % over, out of the
+  code's reach; the code rode to a rail and the loop relocked. Fix: a fifth count of band 0, then the
+  nearer of bands 0 and 1 (rtl/alom_search.sv).
+- **A logic-bench check depended on where a pattern switch fell in a window** ("lock: holds with 5 late
+  of 16"): it failed when new register checks ran before it and moved its timing by about 40 cycles.
+  Fix for now: the new checks run after the old ones, which keeps their timing; the lasting fix is to
+  switch that pattern on a window boundary (not done).
+
 ## Behavioural stand-ins (model/)
 
 - **ring_phase.va gave NaN at the first Newton step.** Cause: its gain divides by V(vdd), 0 V in the
@@ -278,6 +294,32 @@ period's error at the sampler's balance; negative: the reference's edge leaves t
    tt (about +4 ps). Cause of the offset: the ring's edge reaches the mux's a inputs slow (36 ps) and off
    the first gates' thresholds and crosses the a path about 4 ps slower than the receiver's sharp edge
    crosses the b path; slowing rp/rn's edges adds the same kind of input-slope delay to the b path.
+4. **rp/rn from 2-fin inverters at L = 24 nm**, with the ramp of 0.5 ps steps (the bench as it now
+   stands): -0.49 (tt), +0.62 (ss), -0.92 ps (ff); next period -0.60, -0.92, -0.65 ps. With 12 mV
+   mismatch at tt (`benches/edge.py --seed K`, K = 1 to 10, a design run outside signoff): mean -0.43 ps,
+   sigma 0.90 ps over 9 seeds; seed 6's balance fell outside the ramp (every cycle decided late), so the
+   ramp is too narrow for a mismatch run, which the nominal runs do not need. Next period: mean -0.59,
+   sigma 0.28 ps.
+5. **The same with the sampler's dummy pair** (below, the reference spur): +0.37 (tt), +1.47 (ss),
+   +0.30 ps (ff): the dummy moved the balance about 1 ps, leaving ss at the limit.
+6. **The dummy pair with rp/rn back at L = 20 nm** (the cells of this revision): -0.14 (tt), +0.52 (ss),
+   -0.19 ps (ff); next period -0.76, -1.30, -0.83 ps; sel margins at least 39.6 ps (rise) and 22.8 ps
+   (fall) over N = 14, 15, 16. Met at every corner.
+
+### The reference spur: the sampler's load followed its clock
+
+The first transistor loop to lock (design run at tt, `signoff sim signoff/alom.toml loop --corner
+tt_0v70_25c --at cwire=0.15f` on the cells of attempt 3 above with the R10 fix: locked = 1, worst period
+2.87 ps from the mean) read a reference spur of -35.49 dBc, against -41 to -46 dBc that its static
+offset alone would give. The same at ss (the cells of attempt 4): locked, worst period 1.87 ps, spur
+-36.60 dBc. Cause, read off the edge bench's kept waveforms at tt (each output period against its place
+after the replaced edge): the ring's periods were +0.30 ps long while rclk was high and -0.14 ps short
+while it was low, a step at the reference's falling edge that repeats every reference cycle, a phase
+triangle of about 1.7 ps peak to peak at f_ref (about -39 dBc). With the sampler's clock held low, or
+without the sampler, the step is gone (+0.08 and +0.06 ps): the StrongARM's input pair loads the ring's
+ap/an more while clk is high (its drains held low, channels inverted) than while it is low (precharged,
+off). Fix: a dummy pair of the same size on dp/dn whose channel is on while the real pair is off
+(cells/bbpd.sp); the step fell to +0.06 / 0.00 ps (edge bench at tt, attempt 5's cells).
 
 ### Attempts at the loop bench's cost (within 35 core-minutes a run) [R13]
 

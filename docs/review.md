@@ -28,3 +28,16 @@ run A" is the `loop` bench at tt_0v70_25c (`signoff sim signoff/alom.toml loop -
 | 2 | Lock can be declared although no reference edge enters the ring | alom_lockdet samples sel at every reference edge; a window with a missed sel is bad and sets lol; logic bench (sel-miss stream) | fixed |
 | 3 | osc_en released on rclk's rising edge restarts the ring at the wrong time | alom_seq raises osc_en on rclk's falling edge, while the reference is low; logic bench and the co-simulation smoke deck (osc_en 8.5 ps after rclk's falling crossing); the placed logic's output delays are not yet in the loop bench (no placed logic yet) | fixed in the logic; the delays wait for the flow (signoff/pending: flow) |
 | 4 | The bandwidth row takes its detector gain from a model without random noise | not built: the rule (inject the budget's ring and reference jitter each reference cycle, measure sigma with it) is written into model/README.md | not built yet (signoff/pending: model rows) |
+
+## Review of the first landing (R10 to R13)
+
+"Edge bench" is the `edge` bench of signoff/alom.toml (benches/edge.py; its rows edge_offset,
+edge_next, sel_rise_margin and sel_fall_margin are the project's own, at every corner); "CI run" is
+`.ci/run` on a clean clone of the revision named in the README's results.
+
+| id | finding | test or run that shows the fix | status |
+|---|---|---|---|
+| R10 | sel closed on the ring's next edge: the window's late side had no rule | tspc_div: sel's fall from a 4-fin NAND pull-up and an 8-fin pull-down (2 and 1 before), ckn's load matched; edge bench: both margins for N = 14, 15, 16 and the next period's error at the sampler's balance | R10FIG |
+| R11 | The replaced edge was 5 to 6 ps early at the sampler's balance | ref_rx drives rp/rn with 2-fin inverters, so the reference's edge crosses the mux's b path later by the input-slope delay that the ring's slow, off-centre edge costs the a path; the sampler's dummy input pair keeps its load on the ring from following its clock (a spur source found on the way); edge bench: the offset at the balance, the mismatch sigma as a design run (docs/failures.md, "Attempts at the replaced-edge offset") | R11FIG |
+| R12 | The lock detector set lol during acquisition; its window was about +-1 sigma | alom_lockdet arms the one-sided check once a good window has ended while tracking, or once locked; register defaults W = 64, L = 2 from `python3 model/dloop.py --lockdet --runs 3000` (no false drop in 252,900 settled windows); logic bench (acquisition one-sided: no lol; armed: lol); the loop bench's W = 16, L = 1 holds its flag over the 32 read cycles (docs/loop.md, "Lock detector") | R12FIG |
+| R13 | The loop bench cost 80 to 94 core-minutes a run; CI took 107 minutes | registers at reset (parameters of alom_logic; the co-simulation's boot is 3 cycles, restart at edge 3); 45 settle and 32 read cycles; the edge bench (about 10 core-minutes a corner) gates what the loop bench would find late; the step collapse at 4 ps is narrowed to the StrongARM's clock edge (ref_rx and bbpd alone) but not mended, so the step stays 2 ps | R13FIG |
