@@ -3,23 +3,18 @@ replaced cycle's edges, and the replaced-edge offset at the sampler's balance. T
 known answers in tests/test_edgemeas.py."""
 import numpy as np
 
+import loopdeck
+
 
 class Unreadable(Exception):
     """A figure cannot be read from the waveforms: the bench must fail, not print a guess."""
 
 
 def crossings(t, v, level=0.0, rising=True, hysteresis=0.05):
-    """Times at which v crosses level in the given direction, linearly interpolated between samples.
-    A crossing counts only once v has been beyond level -+ hysteresis since the last one."""
-    s = (np.asarray(v) - level) if rising else (level - np.asarray(v))
-    armed, found = False, []
-    for k in range(len(s) - 1):
-        if s[k] < -hysteresis:
-            armed = True
-        if armed and s[k] < 0 <= s[k + 1]:
-            found.append(t[k] + (t[k + 1] - t[k]) * (-s[k]) / (s[k + 1] - s[k]))
-            armed = False
-    return np.array(found)
+    """Times at which v crosses level in the given direction, linearly interpolated between samples; a
+    crossing counts only once v has been beyond level -+ hysteresis since the last one (the loop bench's
+    measure, benches/loopdeck.py, with a hysteresis for the edge bench's signals)."""
+    return loopdeck.crossings(t, v, level, rising, hysteresis)
 
 
 def free_period(t, v, after):

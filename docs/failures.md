@@ -239,6 +239,29 @@ at 5.0 GHz (N = 16), gains ki_acq 5, ki_trk 4, kp 1, lock window 16, one good wi
    Analog power 0.422 mW; 87.2 core-minutes. Not locked: the replaced edge's pattern of attempt 4 is
    left, and that run's session ended before its last line (the loop at ff was still running).
 
+6. **Design run after the repairs R10, R11 (rp/rn at 2 fins, before the sampler's dummy) and R12, R13**
+   (`signoff sim signoff/alom.toml loop --corner tt_0v70_25c --at cwire=0.15f`, the logic of that time
+   with the registers at reset, boot of 3 cycles, 45 settle and 32 read cycles, ki 5, 4, kp 2, W 16,
+   L 1). Warm start band 4, tap 30.05. The flag rose at cycle 40 and stayed up through the read window;
+   worst output period 2.87 ps from the 200.005 ps mean; **locked = 1**; spur -35.49 dBc (the
+   sampler's clock-following load, mended since); analog power 0.530 mW; 56.8 core-minutes. At ss (same
+   cells but rp/rn at 24 nm): locked = 1, flag at cycle 40, worst 1.87 ps, spur -36.60 dBc, 54.2
+   core-minutes.
+7. **The CI run of this revision** (`.ci/run` on a clean clone of commit 12792dd: the sampler's dummy
+   pair, the whole logic). The loop is clean at every corner, but the flag comes late: at tt it rose at
+   cycle 56, eight cycles into the read window (up for 75 % of it), worst period 1.75 ps from the
+   mean, **locked = 0**; at ss and ff it never rose in the 80 cycles run (worst periods 2.02 and 2.23 ps);
+   so no spur was read at any corner. Cause, read off the run's trace (`docs/lock_tt.png`): when the
+   ring starts, vti jumps about 8 mV (0.8 of a tap) above its warm-start level through the coupling of
+   the ring's tuning loads into lpf_int's output, and the replaced period starts 9 ps long; the integral
+   path (ki_trk 4) then walks the code back for about 150 ns, and the lock windows are one-sided until it
+   has. At ss and ff the walk was still under way at the end of the run (vti still moving 1 to 5 mV).
+   The design runs of attempt 6 reached their flag at cycle 40 because their warm code sat on the other
+   side of the kick. Not met; next: a warm start that includes the ring's start-up kick (or a product
+   mend of the kick: vti's coupling to the ring's tuning loads), then the gains. Design runs of ki 6, 5, 2
+   at tt, ss, ff and of 75 settle cycles at tt were started on this revision's cells after the CI run;
+   their figures are in the closing note of this stop, not here.
+
 What the runs with stand-ins show (python3 benches/loop.py --standin ..., tt, same settings but 44
 settle cycles, the cells at 17:30): all stand-ins lock at cycle 35 (worst 0.50 ps, spur -68.0 dBc);
 with the tuning path in transistors too (worst 0.46 ps, spur -76.2 dBc); once the transistor bbpd is
@@ -345,7 +368,7 @@ the cycles run. Cycles: the boot is now 3 reference cycles (registers at reset, 
    1 fF on ref cut the stops without removing them; precharge sources at vdd + 10 uV or through 1 ohm
    did nothing.
 3. **Fewer cycles at 2 ps**: the boot of 3 cycles and the read window of 32 leave 45 settle cycles for
-   the warm start's acquisition and two 16-decision lock windows; run A is then about 256 ns, about
-   46 core-minutes, with the warm start's free runs about 50 (the run's own figure is printed as
-   `loop_core_minutes`). Over the 35 of the plan; pending (signoff/pending: loop_cost) until the
-   collapse at 4 ps is understood.
+   the warm start's acquisition and two 16-decision lock windows; run A is then about 256 ns. The CI run
+   of this revision: 53.5, 50.1, 55.6 core-minutes at tt, ss, ff and 49.6, 45.2, 50.2 with doubled wire
+   load (`loop_core_minutes`, free runs included), and CI took 71.6 minutes in all. Over the 35 of the
+   plan; pending (signoff/pending: loop_cost) until the collapse at 4 ps is understood.

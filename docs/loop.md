@@ -122,3 +122,11 @@ and it still holds at twice the noise (0.998), where W 16, L 2 does not (0.986).
 edge 3 the read window should open no earlier than edge 3 + 134 for warm starts within 0.3 tap (edge
 3 + 102 within 0.1 tap); the flag can rise only two cycles after a window's last decision (P1 + 38,
 70, 102, 134, ... at W 32).
+
+The loop bench keeps W 16, L 1 and opens its read window at edge 48 (45 settle cycles after the boot),
+for its cost: a run of 80 cycles is already 50 to 56 core-minutes at the 2 ps step, and the plan's
+later read would double it. In the CI run of this revision the flag, once up, held at every corner
+where it rose (tt from cycle 56, ss with doubled wire load from cycle 71, tt with doubled wire load
+from cycle 23), and lol stayed clear; what made it late is not the detector's window but the start-up:
+vti's jump of about 8 mV when the ring starts, which the integral path walks out over about 150 ns
+(Design failures, "Attempts at the transistor lock", attempt 7).
