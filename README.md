@@ -50,6 +50,8 @@ bench's identical function (its figures, recomputed from a kept design run of th
 every printed digit). That run's verdict was SIGNOFF FAIL for one item: the row transistor_lock, unmet,
 was not on that commit's pending list. This revision puts it there; with it, every item that failed in
 that run is on the list (read off that run's report.json), and no row of the list is without a failure.
+The same `.ci/run` on a clean clone of that next commit (7320ab1) ended SIGNOFF OPEN in 68.3 minutes,
+with every figure equal to the first run's.
 Every row not met is in `signoff/pending`; only a last line of SIGNOFF PASS is signed off.
 
 | row | limit | tt | ss | ff | run | status |
