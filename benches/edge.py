@@ -37,8 +37,6 @@ early-to-late turn in the sweep).
 """
 import os
 import pathlib
-import re
-import subprocess
 import sys
 
 import numpy as np
@@ -46,6 +44,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import edgemeas  # noqa: E402
 import linetune  # noqa: E402
+import loopdeck  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 T_REF = 3.2e-9
@@ -120,36 +119,22 @@ def deck(header, netlist, vdd, band, tap, edges, nsel, tstop, rep_en=True, name=
 
 
 def run(folder, text, name):
-    """Run a deck; (end time, waveforms). ngspice 45 with BSIM-CMG now and then stops on 'timestep too
-    small' with a step near 1e-24 s where the ring's restart meets the reference's edge (seen at
-    ff_0v735_m40c with gear): such a run is run once more with trap, and a second failure fails."""
-    try:
-        return _run_once(folder, text, name)
-    except Failed as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-        print(f"note: {name} stopped on a collapsed time step; run again with method=trap", file=sys.stderr)
-        return _run_once(folder, text.replace("method=gear", "method=trap"), name + "_trap")
-
-
-def _run_once(folder, text, name):
+    """Run a deck through the loop bench's runner (benches/loopdeck.py: a collapsed time step is run once
+    more with the other integration method, a second failure or an early stop fails); (end time,
+    waveforms)."""
     folder = pathlib.Path(folder)
-    (folder / f"{name}.sp").write_text(text)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n"
                                        f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
-    with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    out = (folder / f"{name}.log").read_text(errors="replace")
-    bad = re.findall(r"(?m)^.*(?:Error|error:|simulation\(s\) aborted|Timestep too small).*$", out)
-    end = re.search(r"(?m)^tran_end\s*=\s*(\S+)", out)
-    if done.returncode or bad or not end:
-        raise Failed(f"ngspice failed in {folder}/{name}.log: {(bad or ['no end time'])[0][:200]}")
-    dat = folder / f"{name.removesuffix('_trap')}.dat"
+    try:
+        end = loopdeck.run(folder, text, name)
+    except loopdeck.Failed as error:
+        raise Failed(str(error)) from None
+    dat = folder / f"{name}.dat"
     data = np.loadtxt(dat, skiprows=1)
     if not os.environ.get("EDGE_KEEP"):
         dat.unlink()  # no waveform files are kept (EDGE_KEEP=1 keeps them, design work only)
     names = ["time", "ap", "an", "rclk", "sel", "bb", "outp", "outn"]
-    return float(end[1]), {n: data[:, k] for k, n in enumerate(names)}
+    return end, {n: data[:, k] for k, n in enumerate(names)}
 
 
 def main():
