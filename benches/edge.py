@@ -64,9 +64,12 @@ class Failed(Exception):
     pass
 
 
-def deck(header, netlist, vdd, band, tap, edges, nsel, tstop, rep_en=True, name="edge", seed=None):
+def deck(header, netlist, vdd, band, tap, edges, nsel, tstop, rep_en=True, name="edge", seed=None, method="gear",
+         step=STEP):
     """The deck's text. edges: the reference's rising edges (s, 50 % points); nsel: [(time, N)];
-    seed: None for nominal devices, else 12 mV threshold mismatch drawn with that seed."""
+    seed: None for nominal devices, else 12 mV threshold mismatch drawn with that seed; method and step
+    (the largest time step): the integration (the loop bench's warm start reads its ring as the closed
+    loop's run will integrate it)."""
     vti = linetune.vti_tap(tap, vdd)
     vtp = vdd * (97 + 15.5) / 225  # midway between the proportional halves at kp = 0
     # the 50 ohm reference with 20 ps edges (0-100 %), high for half a reference period
@@ -110,23 +113,23 @@ def deck(header, netlist, vdd, band, tap, edges, nsel, tstop, rep_en=True, name=
              # osc_en rises while the reference is low, and the next reference edge restarts the ring
              f"vld ld 0 pwl(0 {vdd} {(T_RESTART - 0.2e-9) * 1e9:.4f}n {vdd} {(T_RESTART - 0.18e-9) * 1e9:.4f}n 0)",
              f"vosc osc_en 0 pwl(0 0 {(T_RESTART - 0.15e-9) * 1e9:.4f}n 0 {(T_RESTART - 0.13e-9) * 1e9:.4f}n {vdd})",
-             ".option method=gear rshunt=1e9",
-             f".tran 1p {tstop * 1e9:.4f}n 0 {STEP} uic",
+             f".option method={method} rshunt=1e9",
+             f".tran 1p {tstop * 1e9:.4f}n 0 {step} uic",
              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
              f"wrdata {name}.dat v(ap) v(an) v(rclk) v(sel) v(bb) v(outp) v(outn)",
              "let tran_end = time[length(time) - 1]", "print tran_end", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def run(folder, text, name):
+def run(folder, text, name, keep_method=False):
     """Run a deck through the loop bench's runner (benches/loopdeck.py: a collapsed time step is run once
     more with the other integration method, a second failure or an early stop fails); (end time,
-    waveforms)."""
+    waveforms). keep_method: a retry keeps the method and shortens the step (loopdeck.run)."""
     folder = pathlib.Path(folder)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n"
                                        f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
     try:
-        end = loopdeck.run(folder, text, name)
+        end = loopdeck.run(folder, text, name, keep_method=keep_method)
     except loopdeck.Failed as error:
         raise Failed(str(error)) from None
     dat = folder / f"{name}.dat"

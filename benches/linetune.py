@@ -183,8 +183,11 @@ def tune(header, netlist, folder, target_ghz=5.0, f_guess_ghz=None):
     vdd = header_vdd(header)
     vtp = vdd / 2
     ts = tstop_for(0.6 * (f_guess_ghz or target_ghz))
-    cache = {}
+    cache, bounds = {}, set()
     count = [0]
+    # every frequency measured (not a bound of a slow run): {(band, tap): f_ghz}, for the loop bench's
+    # model of run B
+    tune.points = {}
 
     def f(band, tap):
         if (band, tap) not in cache:
@@ -198,6 +201,7 @@ def tune(header, netlist, folder, target_ghz=5.0, f_guess_ghz=None):
                 if slow.bound_ghz >= target_ghz:
                     raise
                 cache[(band, tap)] = slow.bound_ghz
+                bounds.add((band, tap))
         return cache[(band, tap)]
 
     # frequency falls with the band code: find the last band whose mid-tap frequency >= target
@@ -229,8 +233,10 @@ def tune(header, netlist, folder, target_ghz=5.0, f_guess_ghz=None):
         else:
             lo = mid
     tune.bracket = ((band, lo, f(band, lo)), (band, hi, f(band, hi)))
+    tune.points = {key: value for key, value in cache.items() if key not in bounds}
     best = min(tune.bracket, key=lambda x: abs(x[2] - target_ghz))
     return best
 
 
 tune.bracket = None
+tune.points = {}

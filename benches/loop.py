@@ -20,7 +20,10 @@ import time
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "tb"))
 
+import linetune  # noqa: E402
 import loopdeck  # noqa: E402
+import modelmeas as mm  # noqa: E402
+import stepmodel  # noqa: E402
 
 READ_CYCLES = 32  # run A's read window (Alom architecture, "Benches, rows and cost")
 F_OUT = 5.0e9  # N = 16
@@ -32,13 +35,23 @@ LOCK_W_LOG2, LOCK_L = 4, 1
 # The cosim boot (tb/alom_cosim.sv): the registers reset to the warm-start values (parameters of
 # alom_logic), rst_n is low at edge 1, ld falls at edge 2 and the aligned restart is edge 3 (P1).
 BOOT_CYCLES = 3
-# From the restart to the read window: 5 ignored decisions and two 16-decision lock windows, with a
-# margin. The warm start from the replaced ring (warm_replaced) lies within 0.03 tap of the tap the loop
-# settles on at tt (30.58 against 30.56) and 0.07 at ss, so the first window is good: the flag rose at
-# cycle 24 at tt and at ss in this revision's design runs. At ff the estimate is about 0.1 tap high
-# (27.37 against about 27.28, read off a design run's walk), for which the discrete-time model puts
-# the flag after the second window, near cycle 40 (docs/loop.md).
-SETTLE_CYCLES = 45
+# From the restart to the read window: 5 ignored decisions and two 16-decision lock windows (the flag
+# rises at cycle 24 after a good first window, at 40 after a good second one), with a margin of one cycle.
+# The warm start from the replaced ring (warm_replaced) lies within 0.03 tap of the tap the loop settles
+# on at tt (30.58 against 30.56) and 0.07 at ss, so the first window is good: the flag rose at cycle 24
+# at tt and ss in CI's runs. At ff the estimate was 0.42 tap high while the loop ran with trap and the
+# estimate with gear (docs/failures.md); each rung of the runner's ladder now has its own estimate.
+SETTLE_CYCLES = 38
+# Run B: from edge BOOT + settle + read on, every reference period is STEP_DT longer, a step of the
+# detector's input that the integral code takes up; its code is read for STEP_CYCLES edges, against the
+# model's (benches/stepmodel.py). The proportional path's dither leaves a dead band of about 0.8 ps that
+# the integral path does not take up (the model at tt: 2.0 ps moved the code 0.0625 tap, 3.0 ps 0.133),
+# so the step is 2.5 ps: about 0.1 tap of integral code at 16 to 18.5 ps of the ring's 16th edge a tap,
+# some 25 one-sided decisions at ki_trk 4 (16/4096 tap each), settled within the 40 cycles and more than
+# ten times the code's dither in lock (printed: step_change_over_dither).
+STEP_CYCLES = 40
+STEP_DT = 2.5e-12
+NOMINAL_CWIRE = 0.15e-15  # the specification's wire load of every local net (the stretch rows double it)
 
 
 def main():
@@ -52,6 +65,7 @@ def main():
     parser.add_argument("--keep", action="store_true", help="keep the waveform file (design work only)")
     parser.add_argument("--warm", default="", help="BAND,TAP: skip the tuning runs (design work only)")
     parser.add_argument("--gains", default="", help="KI_ACQ,KI_TRK,KP (design work only)")
+    parser.add_argument("--no-step", action="store_true", help="run A alone, no run B (design work only)")
     args = parser.parse_args()
     folder = pathlib.Path(args.dir or os.environ.get("SIGNOFF_DIR") or "build/loop")
     folder.mkdir(parents=True, exist_ok=True)
@@ -72,8 +86,7 @@ def main():
 
     if args.warm:
         band, tap = map(int, args.warm.split(","))
-    else:
-        import linetune  # a few short open-loop runs of the line at this corner
+    else:  # a few short open-loop runs of the line at this corner
         band, tap, _ = linetune.tune(header, str(cells), str(folder / "tune"), F_OUT / 1e9)
     # The warm-start code stands for the registers that a previous lock left: the tap at which the ring,
     # replaced by the reference at N = 16, puts its own 16th edge where the sampler balances (see
@@ -90,38 +103,101 @@ def main():
         print("warm_found = 0")
         print("locked = 0")
         return
-    code, frac = int(target) - 1, int(round((target - int(target)) * 4096)) % 4096
     print(f"warm_band = {band}")
     print(f"warm_tap = {target:.4f}")
 
     import cosim  # tb/cosim.py: builds the logic (Icarus) for d_cosim and gives the deck's lines
     ki_acq, ki_trk, kp = map(int, args.gains.split(",")) if args.gains else (KI_ACQ, KI_TRK, KP)
-    warm = dict(BAND=band, CODE_INT=code, CODE_FRAC=frac, KI_ACQ=ki_acq, KI_TRK=ki_trk, KP=kp, NSEL=NSEL,
-                LOCK_W_LOG2=LOCK_W_LOG2, LOCK_L=LOCK_L)
-    cosim.build(str(folder / "logic"), warm)
-    # ngspice runs in the folder: a relative path to the compiled logic (sim_args' case is not kept)
-    lines = cosim.deck_lines(str(folder / "logic")).replace(str((folder / "logic").resolve()), "logic")
-    names = cosim.OUT_BITS
-    nodes = {name: name for name in names} | {"code": [f"code{k}" for k in range(12, 18)]}
-
-    # Warm start: the integral filter starts charged to its mean tap (code + 1 + fraction), the
-    # proportional filters to their two levels.
-    ics = loopdeck.warm_ics(vdd, target, kp)
-    cycles = BOOT_CYCLES + args.settle_cycles + args.read_cycles
+    # Run B (Alom architecture, "Benches, rows and cost") follows run A in the same transient, at the
+    # nominal wire load only: with doubled wire (the stretch rows) its 40 cycles would add about 25
+    # core-minutes to each of three runs, past CI's time (signoff/pending, wire2).
+    cwire = stepmodel.header_cwire(header)
+    run_b = not standins and not args.no_step and cwire is not None and cwire <= 1.01 * NOMINAL_CWIRE
+    step_cycles = STEP_CYCLES if run_b else 0
+    cycles_a = BOOT_CYCLES + args.settle_cycles + args.read_cycles
+    k_step = cycles_a  # the reference edge that comes STEP_DT late: run A's window ends just before it
+    cycles = cycles_a + step_cycles
     tstop = f"{cycles * loopdeck.T_REF * 1e9 + 0.1:.4f}n"
-    text, saved, meters = loopdeck.deck(header, str(cells), standins, ([lines], nodes), ics, tstop, args.step)
-    # a collapsed step is run again with the other method only within the first quarter of the run
-    end = loopdeck.run(folder, text, retry_before=0.25 * cycles * loopdeck.T_REF)
+    names = cosim.OUT_BITS
+    nodes = {name: name for name in names} | {"code": [f"code{k}" for k in range(0 if run_b else 12, 18)]}
+    slopes = {("gear", float(loopdeck.STEP[:-1]) * 1e-12):
+              None if standins else tau_slope(warm_replaced.found, band, target)}
+    estimates = {("gear", float(loopdeck.STEP[:-1]) * 1e-12): (band, target)}
+    used = {}
+
+    def make(method, step):
+        """The deck for one rung of the runner's ladder (loopdeck.run): the warm start estimated with the
+        same integration (warm_replaced), the logic built with its registers."""
+        if (method, step) not in estimates:
+            b, t = estimates[list(estimates)[-1]]
+            b, t = warm_replaced(folder / "warm", header, netlist, b, None, vdd, method=method, step=step,
+                                 start=(b, t))
+            if t is None:
+                raise loopdeck.Failed(f"no warm start found with method={method}, step {step * 1e12:.3g} ps")
+            print(f"warm_tap_{method}_{step * 1e12:.3g}ps".replace(".", "p") + f" = {t:.4f}")
+            estimates[(method, step)] = (b, t)
+            slopes[(method, step)] = tau_slope(warm_replaced.found, b, t)
+        b, t = estimates[(method, step)]
+        code, frac = int(t) - 1, int(round((t - int(t)) * 4096)) % 4096
+        warm = dict(BAND=b, CODE_INT=code, CODE_FRAC=frac, KI_ACQ=ki_acq, KI_TRK=ki_trk, KP=kp, NSEL=NSEL,
+                    LOCK_W_LOG2=LOCK_W_LOG2, LOCK_L=LOCK_L)
+        cosim.build(str(folder / "logic"), warm)
+        # ngspice runs in the folder: a relative path to the compiled logic (sim_args' case is not kept)
+        lines = cosim.deck_lines(str(folder / "logic")).replace(str((folder / "logic").resolve()), "logic")
+        # Warm start: the integral filter starts charged to its mean tap (code + 1 + fraction), the
+        # proportional filters to their two levels.
+        ics = loopdeck.warm_ics(vdd, t, kp)
+        text, saved, meters = loopdeck.deck(header, str(cells), standins, ([lines], nodes), ics, tstop,
+                                            f"{step * 1e12:.3g}p", ref_step=(k_step, STEP_DT) if run_b else None)
+        text = text.replace("method=gear", f"method={method}")
+        used.update(warm=warm, target=t, saved=saved, meters=meters, tau_slope=slopes[(method, step)])
+        return text
+
+    first = make("gear", float(args.step[:-1]) * 1e-12)
+    # a collapsed step is run again only within the first quarter of the run, each time with the warm
+    # start estimated anew for the rung's method and step
+    end = loopdeck.run(folder, first, retry_before=0.25 * cycles * loopdeck.T_REF, remake=None if standins else make)
     if end < cycles * loopdeck.T_REF:
         raise loopdeck.Failed(f"the run stopped at {end * 1e9:.3f} ns, before {tstop}")
-    wave = loopdeck.read(folder, saved, meters)
-    loopdeck.write_trace(folder, wave, vdd)  # periods and flags for the lock plot (docs/gen/plot_lock.py)
+    wave = loopdeck.read(folder, used["saved"], used["meters"])
+    t_a = cycles_a * loopdeck.T_REF + 0.1e-9
+    loopdeck.write_trace(folder, {k: v[wave["time"] <= t_a] for k, v in wave.items()}, vdd)  # the lock plot's
     if not args.keep:
         (folder / "loop.dat").unlink()  # no waveform files are kept
-    found = loopdeck.figures(wave, vdd, args.read_cycles)
+    found = loopdeck.figures(wave, vdd, args.read_cycles, t_end=t_a)
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
+    if run_b:
+        points = linetune.tune.points if not args.warm else {}
+        for name, value in step_figures(folder, header, netlist, str(cells), wave, vdd, used, kp, k_step, cycles,
+                                        points).items():
+            print(f"{name} = {value:.6g}")
+    else:
+        print("step_run = 0")
     print(f"loop_core_minutes = {(time.time() - started) / 60:.3g}")
+
+
+def step_figures(folder, header, netlist, cells, wave, vdd, used, kp, k_step, cycles, points):
+    """Run B's figures: the transistors' integral code after each reference edge (wave), the model's run of
+    the same warm start and step (benches/stepmodel.py, fitted to the band's points and the replaced
+    ring's slope), their agreement (benches/modelmeas.py, step_error) and the fit's figures; the two codes
+    go to step_codes.csv beside the run."""
+    _, codes_t = loopdeck.codes_at_edges(wave, vdd)
+    fit, figs = stepmodel.fit_band(header, cells, folder / "step_fit", used["warm"]["BAND"], points,
+                                   used["target"], vdd, used["tau_slope"])
+    codes_m, cpu = stepmodel.run(folder / "step_model", header, netlist, fit, vdd, used["warm"], used["target"],
+                                 kp, (k_step, STEP_DT), cycles + 1)
+    with open(folder / "step_codes.csv", "w") as f:  # the two codes of run B, for the datasheet's plot
+        f.write("edge,model_taps,transistor_taps\n")
+        for k in range(k_step - 16, min(len(codes_t), len(codes_m))):
+            f.write(f"{k},{codes_m[k]:.6f},{codes_t[k]:.6f}\n")
+    agree = mm.step_error(codes_m, codes_t, k_step, read=STEP_CYCLES)
+    if used["tau_slope"] is not None:
+        figs["step_tau_slope_ps_per_tap"] = used["tau_slope"] * 1e12
+    figs |= {"step_dt_ps": STEP_DT * 1e12, "step_change_taps": agree["change_taps"],
+             "step_code_dither_taps": agree["dither_taps"], "step_change_over_dither": agree["change_dither"],
+             "step_model_core_seconds": cpu, "step_err_pct": agree["err_pct"]}
+    return figs
 
 
 # The sampler's balance: the ring's own edge (ap - an rising crossing) minus rclk's rising crossing at
@@ -133,13 +209,16 @@ WARM_CYCLES = 4  # replaced cycles after the restart; the last is read (each car
 # error: the restart's -21 ps is under 0.2 ps by the fourth)
 
 
-def warm_replaced(folder, header, netlist, band, tap, vdd, most_runs=6):
+def warm_replaced(folder, header, netlist, band, tap, vdd, most_runs=6, method="gear", step=None, start=None):
     """(band, fractional tap) for the warm start, from the ring replaced at N = 16: the edge bench's deck
     (benches/edge.py: ref_rx, line, tspc_div, bbpd, outbuf, bias; the tuning inputs as ideal sources, vtp
     midway between the proportional halves as the balanced loop's mean) with the aligned entry and the
     reference at exactly 16 ring periods of 5.0 GHz. In the last of WARM_CYCLES cycles it reads tau, the
     ring's own 16th edge minus rclk, and moves the tap by secant steps (taps are continuous here: the
-    RDAC's fraction comes from the MASH) until tau is within 0.5 ps of TAU_BALANCE, at most most_runs runs."""
+    RDAC's fraction comes from the MASH) until tau is within 0.5 ps of TAU_BALANCE, at most most_runs runs.
+    method and step (s; None: loopdeck.STEP): the closed loop's integration, which the estimate must share:
+    at ff the ring's 16th edge lies 7 ps later with gear than with trap at the same tap (docs/failures.md).
+    start = (band, tap): a previous estimate to begin the secant steps from (no free run)."""
     import edge
     import edgemeas
     folder = pathlib.Path(folder)
@@ -148,10 +227,15 @@ def warm_replaced(folder, header, netlist, band, tap, vdd, most_runs=6):
     tstop = edges[-1] + 0.6e-9
     found = {}
 
+    step = step or float(loopdeck.STEP[:-1]) * 1e-12
+    label = "" if (method, step) == ("gear", 2e-12) else f"{method}{step * 1e12:.3g}p_".replace(".", "p")
+    step_text = f"{step * 1e12:.3g}p"
+
     def tau(b, t):
-        name = f"warm_b{b:02d}_t{t:.3f}".replace(".", "p")
-        text = edge.deck(header, netlist, vdd, b, t, edges, [(0.0, 16)], tstop, name=name)
-        end, w = edge.run(folder, text, name)
+        name = f"warm_{label}b{b:02d}_t{t:.3f}".replace(".", "p")
+        text = edge.deck(header, netlist, vdd, b, t, edges, [(0.0, 16)], tstop, name=name, method=method,
+                         step=step_text)
+        end, w = edge.run(folder, text, name, keep_method=True)
         if end < tstop * 0.999:
             raise loopdeck.Failed(f"{name} stopped at {end * 1e9:.3f} ns")
         try:
@@ -167,14 +251,18 @@ def warm_replaced(folder, header, netlist, band, tap, vdd, most_runs=6):
     # free in this deck (replacement off) for its frequency at that tap, and the first replaced run is at
     # the tap that the usual tuning slope gives (0.45 % a tap near 5.0 GHz: 0.46, 0.47 and 0.42 % at tt,
     # ss and ff in this revision's free runs).
-    t_free = edge.T_RESTART + 3e-9
-    end, w = edge.run(folder, edge.deck(header, netlist, vdd, band, float(tap), [edge.T_RESTART], [(0.0, 16)],
-                                        t_free, rep_en=False, name="warm_free"), "warm_free")
-    if end < t_free * 0.999:
-        raise loopdeck.Failed(f"warm_free stopped at {end * 1e9:.3f} ns")
-    f_free = 1 / edgemeas.free_period(w["time"], w["ap"] - w["an"], edge.T_RESTART + 1.0e-9)
-    print(f"warm_free_ghz = {f_free / 1e9:.5g}")
-    t_a = round(min(63.0, max(1.0, tap + (F_OUT / f_free - 1) / 0.0045)), 3)
+    if start is not None:
+        band, t_a = start[0], round(start[1], 3)
+    else:
+        t_free = edge.T_RESTART + 3e-9
+        text = edge.deck(header, netlist, vdd, band, float(tap), [edge.T_RESTART], [(0.0, 16)], t_free,
+                         rep_en=False, name="warm_free", method=method, step=step_text)
+        end, w = edge.run(folder, text, "warm_free", keep_method=True)
+        if end < t_free * 0.999:
+            raise loopdeck.Failed(f"warm_free stopped at {end * 1e9:.3f} ns")
+        f_free = 1 / edgemeas.free_period(w["time"], w["ap"] - w["an"], edge.T_RESTART + 1.0e-9)
+        print(f"warm_free_ghz = {f_free / 1e9:.5g}")
+        t_a = round(min(63.0, max(1.0, tap + (F_OUT / f_free - 1) / 0.0045)), 3)
     # then secant steps, the first from the crossing's usual slope, about -16 ps a tap near 5.0 GHz at every
     # corner (tt -17.2, ss -18.5, ff -16.4 ps in this revision's design runs)
     x_a = tau(band, t_a)
@@ -201,6 +289,18 @@ def warm_replaced(folder, header, netlist, band, tap, vdd, most_runs=6):
         x_a, x_b = tau(band, t_a), tau(band, t_b)
     print(f"warm_search_runs = {len(found)}")
     return band, None
+
+
+warm_replaced.found = {}
+
+
+def tau_slope(found, band, target):
+    """d tau / d tap (s a tap) from the two readings of warm_replaced in `band` nearest `target`; None
+    when there are fewer than two."""
+    near = sorted((abs(t - target), t, x) for (b, t), x in found.items() if b == band)[:2]
+    if len(near) < 2 or near[0][1] == near[1][1]:
+        return None
+    return (near[0][2] - near[1][2]) / (near[0][1] - near[1][1])
 
 
 def warm_code(folder, header, cells, standins, band, tap, vdd, most_runs=8):

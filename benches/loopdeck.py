@@ -70,8 +70,24 @@ def analog_instance(logic):
     return "\n".join(lines + [line + " alom_analog"])
 
 
-def deck(header, netlist, standins, cosim, ics, tstop, tstep, title="Alom closed loop"):
-    """The deck's text. cosim: (lines, {signal: node}) from tb/cosim.py. ics: {node: volts}."""
+def reference(step=None):
+    """The 312.5 MHz reference source: 20 ps edges (0-100 %) from 100 ps, high for 1.58 ns of each period.
+    step = (k, dt): every period from edge k - 1 to edge k on is dt longer (run B: edge j >= k lands
+    (j - k + 1) dt late): the first k pulses, then a second pulse source in series, from edge k on with
+    the longer period. A PWL of the same edges stopped ngspice on a collapsed time step at a reference
+    edge where the pulse source runs through (ss_0v665_125c, 20.9 ns, gear and trap; docs/failures.md)."""
+    if step is None:
+        return "vref refsrc 0 pulse(0 {vdd} 100p 20p 20p 1.58n 3.2n)"
+    k_step, dt = step
+    t_k = 100e-12 + k_step * T_REF + dt
+    return "\n".join([f"vref refsrc refstep pulse(0 {{vdd}} 100p 20p 20p 1.58n 3.2n {k_step})",
+                      f"vref_step refstep 0 pulse(0 {{vdd}} {t_k * 1e9:.6f}n 20p 20p 1.58n "
+                      f"{(T_REF + dt) * 1e9:.6f}n)"])
+
+
+def deck(header, netlist, standins, cosim, ics, tstop, tstep, title="Alom closed loop", ref_step=None):
+    """The deck's text. cosim: (lines, {signal: node}) from tb/cosim.py. ics: {node: volts}. ref_step:
+    reference()'s step."""
     lines, logic = cosim
     parts = [f"* {title}", f'.include "{header}"']
     parts += [f'.include "{netlist}"']
@@ -82,7 +98,7 @@ def deck(header, netlist, standins, cosim, ics, tstop, tstep, title="Alom closed
               # ngspice 45 reads a node of a long instance line that is named like a parameter (vdd) as
               # that parameter's value, and leaves the block unpowered: the supply node is vsupply.
               "vsup vsupply 0 {vdd}",
-              "vref refsrc 0 pulse(0 {vdd} 100p 20p 20p 1.58n 3.2n)",
+              reference(ref_step),
               "rref refsrc ref 50",
               analog_instance(logic), *SERIALIZER, *lines]
     if ics:
@@ -111,10 +127,11 @@ def deck(header, netlist, standins, cosim, ics, tstop, tstep, title="Alom closed
     return "\n".join(parts) + "\n", saved, meters
 
 
-def hold_lines(ics, until):
+def hold_lines(ics, until, prefix="xana."):
     """Ideal switches that hold the integral filter's nodes of ics at their levels until `until` (s; None:
-    the whole run). A bench fixture: the product's filter has settled on its code before the ring starts."""
-    held = [node for node in ics if node in ("xana.vint", "xana.vti") or node.startswith("xana.xli.")]
+    the whole run). A bench fixture: the product's filter has settled on its code before the ring starts.
+    prefix: the filters' instance path (the model bench's deck has them at the top)."""
+    held = [node for node in ics if node in (prefix + "vint", prefix + "vti") or node.startswith(prefix + "xli.")]
     if not held:
         return []
     lines = ["* warm-start hold of the integral filter (bench fixture)",
@@ -126,16 +143,18 @@ def hold_lines(ics, until):
     return lines
 
 
-def warm_ics(vdd, tap, kp):
+def warm_ics(vdd, tap, kp, prefix="xana."):
     """Initial voltages of the filters, settled: the integral filter at (fractional) tap `tap` of the
-    string, the proportional filters at their two levels for kp (rdac_prop's window, 15 and 16 at kp = 0)."""
+    string, the proportional filters at their two levels for kp (rdac_prop's window, 15 and 16 at kp = 0).
+    prefix: the filters' instance path."""
     v_int = vdd * (tap + 1) / 68
     v_up, v_dn = vdd * (97 + 16 + kp) / 225, vdd * (97 + 15 - kp) / 225
-    return {"xana.vint": v_int, "xana.vti": v_int, "xana.vup": v_up, "xana.vupf": v_up, "xana.vdn": v_dn,
-            "xana.vdnf": v_dn} | internal_ics(v_int, v_up, v_dn)
+    return {f"{prefix}{node}": volts for node, volts in (("vint", v_int), ("vti", v_int), ("vup", v_up),
+                                                          ("vupf", v_up), ("vdn", v_dn), ("vdnf", v_dn))} \
+        | internal_ics(v_int, v_up, v_dn, prefix)
 
 
-def internal_ics(v_int, v_up, v_dn):
+def internal_ics(v_int, v_up, v_dn, prefix="xana."):
     """The integral and proportional filters' own inner nets, started at their settled voltages."""
     found = {}
     for cell, inst, volts in (("lpf_int", "xli", v_int), ("lpf_prop", "xlpu", v_up), ("lpf_prop", "xlpd", v_dn)):
@@ -150,7 +169,7 @@ def internal_ics(v_int, v_up, v_dn):
             elif words[0][0].lower() in "rc":
                 nets.update(w.lower() for w in words[1:3])
         for net in sorted(nets - set(ports) - {"0", "vss"}):
-            found[f"xana.{inst}.{net}"] = volts
+            found[f"{prefix}{inst}.{net}"] = volts
     return found
 
 
@@ -204,43 +223,71 @@ def free_frequency(folder, text, tstop, name):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def run(folder, text, name="loop", retry_before=None):
+def run(folder, text, name="loop", retry_before=None, remake=None, keep_method=False):
     """Run a deck in folder; returns the time it reached. ngspice 45 with BSIM-CMG through OSDI now and
     then stops on 'timestep too small' with a step near 1e-24 s (a collapse of its step control, seen with
     trap and with gear at different places, docs/failures.md): such a run is run once more with the other
     integration method; if that collapses too, once more with that method and a largest step 10 %
-    shorter, and a third failure fails the bench. With retry_before (s of simulated time), a
-    run that collapsed later than that is not run again but fails: a second whole closed-loop run would
-    take the bench past its share of CI's time (ff_0v735_m40c with doubled wire load collapsed at 266 ns
-    of 425 after 51 minutes)."""
-    try:
-        return _run_once(folder, text, name)
-    except Failed as error:
-        if not _early_collapse(folder, name, error, retry_before):
-            raise
-        first_error = error
-    other = "trap" if "method=gear" in text else "gear"
-    print(f"note: {name} stopped on a collapsed time step; run again with method={other}", file=sys.stderr)
-    text = re.sub(r"method=(gear|trap)", f"method={other}", text)
-    if f"method={other}" not in text:
-        text = text.replace("\n.tran", f"\n.option method={other}\n.tran", 1)
-    try:
-        return _run_once(folder, text, name + "_" + other)
-    except Failed as again:
-        if not _early_collapse(folder, name + "_" + other, again, retry_before):
-            raise
+    shorter, and a third failure fails the bench. keep_method: the method stays and the largest step is
+    10 % shorter at each retry instead (a run whose figure must come from a given method: the warm
+    start's estimate, since the ring's frequency differs between the two methods by up to 0.2 % at ff,
+    docs/failures.md). remake(method, step) gives the text of a retry (default: the same text with its
+    method and largest step replaced). With retry_before (s of simulated time), a run that collapsed
+    later than that is not run again but fails: a second whole closed-loop run would take the bench past
+    its share of CI's time (ff_0v735_m40c with doubled wire load collapsed at 266 ns of 425 after 51
+    minutes)."""
+    method = "gear" if "method=gear" in text else "trap"
+    step = tran_step(text)
+    other = method if keep_method else ("trap" if method == "gear" else "gear")
     # Both methods stopped early in the run, often at the same instant (the ring's restart at ff in
     # this revision's cells: 9.718 ns with gear and with trap at 2 ps, and with gear at 1.8 ps). The
     # collapse is ngspice's retry from a failed Newton iterate on the kit's BSIM-CMG, which has no
     # limiting (docs/failures.md, "Attempts at the loop bench's cost", 4), and any step size meets it
-    # somewhere; a last run with the second method (trap, which ran the whole ff loop twice in CI) and
-    # the largest step 10 % shorter moves every time point.
-    shorter = re.sub(r"(?m)^\.tran .*$", _shorter_step, text, count=1)
-    if shorter == text:
-        raise Failed(f"{first_error}; no .tran line with a step in ps to shorten") from None
-    print(f"note: {name} stopped again; run once more with method={other} and a largest step 10 % shorter",
-          file=sys.stderr)
-    return _run_once(folder, shorter, name + "_short")
+    # somewhere; the last run, with the second method (trap, which ran the whole ff loop twice in CI) and
+    # the largest step 10 % shorter, moves every time point.
+    second = step if not keep_method else _ps(step * 0.9)
+    ladder = [(method, step, name), (other, second, f"{name}_{other}" if not keep_method else f"{name}_s1"),
+              (other, _ps(second * 0.9), f"{name}_short")]
+    remake = remake or _same_text(text)
+    for k, (m, s, label) in enumerate(ladder):
+        if k:
+            print(f"note: {ladder[k - 1][2]} stopped on a collapsed time step; run again with method={m}, "
+                  f"largest step {s * 1e12:.3g} ps", file=sys.stderr)
+            text = remake(m, s)
+        try:
+            return _run_once(folder, text, label)
+        except Failed as error:
+            if k == len(ladder) - 1 or not _early_collapse(folder, label, error, retry_before):
+                raise
+
+
+def tran_step(text):
+    """The largest time step (s) of a deck's .tran line: its fourth value when given, else its first."""
+    words = re.search(r"(?m)^\.tran .*$", text)[0].split()
+    word = words[4] if len(words) > 4 and words[4].endswith("p") else words[1]
+    if not re.fullmatch(r"\d+(\.\d+)?p", word):
+        raise Failed(f"the .tran line's largest step is not in ps: {word}")
+    return float(word[:-1]) * 1e-12
+
+
+def _ps(seconds):
+    return float(f"{seconds * 1e12:.3g}") * 1e-12
+
+
+def _same_text(text):
+    """The default remake: text with its method and its .tran line's largest step replaced."""
+    def remake(method, step):
+        out = re.sub(r"method=(gear|trap)", f"method={method}", text)
+        if f"method={method}" not in out:
+            out = out.replace("\n.tran", f"\n.option method={method}\n.tran", 1)
+
+        def tran(match):
+            words = match[0].split()
+            k = 4 if len(words) > 4 and words[4].endswith("p") else 1
+            words[k] = f"{step * 1e12:.3g}p"
+            return " ".join(words)
+        return re.sub(r"(?m)^\.tran .*$", tran, out, count=1)
+    return remake
 
 
 def _early_collapse(folder, name, error, retry_before):
@@ -254,16 +301,6 @@ def _early_collapse(folder, name, error, retry_before):
         raise Failed(f"{error}; it collapsed at {at[1] if at else 'an unread time'} s, after "
                      f"{retry_before:.3g} s, so it is not run again") from None
     return True
-
-
-def _shorter_step(match):
-    """A .tran line with its largest step 10 % shorter: the fourth value (tmax) when given, else the first."""
-    words = match[0].split()
-    k = 4 if len(words) > 4 and words[4].endswith("p") else 1
-    if not re.fullmatch(r"\d+(\.\d+)?p", words[k]):
-        return match[0]
-    words[k] = f"{float(words[k][:-1]) * 0.9:.3g}p"
-    return " ".join(words)
 
 
 def _run_once(folder, text, name):
@@ -342,8 +379,13 @@ def tones(edges, f0):
     return found, x
 
 
-def figures(wave, vdd, read_cycles=64, period_limit=3.5e-12):
-    """Lock, spur, power and the largest other tone over the last read_cycles reference cycles."""
+def figures(wave, vdd, read_cycles=64, period_limit=3.5e-12, t_end=None):
+    """Lock, spur, power and the largest other tone over the read_cycles reference cycles before t_end (s;
+    None: the run's end)."""
+    t_all = wave["time"]
+    if t_end is not None:  # run A's window ends where run B's step begins
+        keep = t_all <= t_end
+        wave = {name: values[keep] for name, values in wave.items()}
     t = wave["time"]
     t_end = t[-1]
     t_read = t_end - read_cycles * T_REF
@@ -378,3 +420,17 @@ def figures(wave, vdd, read_cycles=64, period_limit=3.5e-12):
     out.update({f"power_{name}_mw": value for name, value in power.items()})
     out["analog_power_mw"] = sum(power.values())
     return out
+
+
+def codes_at_edges(wave, vdd, delay=1.0e-9):
+    """The integral code (6.12, in taps: code / 4096) after each rclk rising edge, read `delay` after the
+    edge from the logic's code0 .. code17 outputs; (edge times, codes), the first edge first."""
+    t = wave["time"]
+    edges = crossings(t, wave["rclk"], vdd / 2, hysteresis=0.1 * vdd)
+    codes = []
+    for edge in edges:
+        k = np.searchsorted(t, edge + delay)
+        if k >= len(t):
+            break
+        codes.append(sum(1 << i for i in range(18) if wave[f"code{i}"][k] > vdd / 2) / 4096)
+    return edges[:len(codes)], np.array(codes)

@@ -14,6 +14,9 @@
 // The one-hot selects leave as binary indices so that the deck bridges 28 bits, not 99 (each bridged
 // output costs the simulator at every step); the model's RDACs take the index (benches/model.py).
 //
+// With WARM and CODES (model.vh) the loop bench's run B: the warm start and a print of the code at every
+// edge (below); the script's HOLD, MAX_CYCLES and its stop are then set beyond the run.
+//
 // Script (rclk rising edges from reset; every event is printed as "MODEL <event> cycle=<k> t=<ps> ..."):
 //   1. the cold start runs out of reset; lock_rise when the lock flag first rises;
 //   2. HOLD cycles of lock (the in-lock flag must stay set: hold_drop if it falls);
@@ -47,7 +50,17 @@ module alom_model_cosim (
 
   always @(posedge rclk) rst_n <= 1'b1;
 
-  alom_logic #(.RST_MODE (2), .RST_NSEL (`NSEL), .RST_BAND (`BAND)) u_logic (
+  // WARM (the loop bench's run B on the model): the warm start of the transistor loop's run instead,
+  // its registers at reset as in tb/alom_cosim.sv (RST_MODE = 1, the aligned entry out of reset).
+`ifdef WARM
+  `define RESET_MODE 1
+  `define WARM_VALUES , .RST_CODE_INT (`CODE_INT), .RST_CODE_FRAC (`CODE_FRAC), .RST_KI_ACQ (`KI_ACQ), \
+    .RST_KI_TRK (`KI_TRK), .RST_KP (`KP), .RST_W_LOG2 (`LOCK_W_LOG2), .RST_L_CNT (`LOCK_L)
+`else
+  `define RESET_MODE 2
+  `define WARM_VALUES
+`endif
+  alom_logic #(.RST_MODE (`RESET_MODE), .RST_NSEL (`NSEL), .RST_BAND (`BAND) `WARM_VALUES) u_logic (
     .rclk, .rst_n, .bb, .dv, .sel, .addr, .wdata, .we, .rdata,
     .band, .int_sel, .up_sel, .dn_sel, .nsel, .rep_en, .osc_en, .ld, .pd_en, .lock, .lol
   );
@@ -154,6 +167,11 @@ module alom_model_cosim (
     disturb <= (st == S_IMB);
     done <= (st == S_DONE);
   end
+
+  // CODES: the integral code after every rclk rising edge (the loop bench's run B reads it).
+`ifdef CODES
+  always @(posedge rclk) $strobe("MODEL code cycle=%0d t=%0t code=%0d", cyc, $time, u_logic.code);
+`endif
 
   wire [31:0] ov = {3'd0, done, disturb, moff, lol, lock, ld, osc_en, rep_en, nsel, band,
                     index16(dn_sel), index16(up_sel), index67(int_sel)};

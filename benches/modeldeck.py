@@ -20,6 +20,8 @@ import subprocess
 
 import numpy as np
 
+import loopdeck
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 F_REF = 312.5e6
 T_REF = 1 / F_REF
@@ -103,24 +105,30 @@ def _pwl(name, pos, neg, points):
     return "\n".join(lines + [line + " )"])
 
 
-def noise_sources(vdd, cycles, seed, f_ring):
-    """The reference source (jittered edges) and the ring's per-cycle frequency share nz, seeded."""
+def noise_sources(vdd, cycles, seed, f_ring, noise=True, step=None):
+    """The reference source (jittered edges) and the ring's per-cycle frequency share nz, seeded.
+    noise=False: no jitter and no share (the loop bench's run B). step = (k, dt): every reference period
+    from edge k - 1 to edge k on is dt longer (edge j >= k lands (j - k + 1) dt late), the loop bench's
+    run B."""
     rng = np.random.default_rng(seed)
-    jit = rng.normal(0.0, SIGMA_REF_PS / math.sqrt(2) * 1e-12, cycles + 2)
-    share = rng.normal(0.0, SIGMA_RING_PS * 1e-12 / T_REF, cycles + 2)
+    jit = rng.normal(0.0, SIGMA_REF_PS / math.sqrt(2) * 1e-12, cycles + 2) * noise
+    share = rng.normal(0.0, SIGMA_RING_PS * 1e-12 / T_REF, cycles + 2) * noise
     ref, nz = [(0.0, 0.0)], [(0.0, 0.0)]
     for k in range(cycles + 1):
-        t = T_EDGE0 + k * T_REF + jit[k]
+        t = T_EDGE0 + k * T_REF + jit[k] + (max(0, k - step[0] + 1) * step[1] if step else 0.0)
         ref += [(t - 10e-12, 0.0), (t + 10e-12, vdd), (t + T_REF / 2 - 10e-12, vdd), (t + T_REF / 2 + 10e-12, 0.0)]
         # the share changes just after each edge: the ring's cycle from this edge to the next takes it
         nz += [(t + 20e-12, nz[-1][1]), (t + 21e-12, -share[k])]
     return _pwl("vref", "refsrc", "0", ref), _pwl("vnz", "nz", "0", nz)
 
 
-def deck(header, netlist, osdi, vvp, fit, vdd, cycles, seed, mon_shift=0.0, dist=0.0, f_ring=5e9):
+def deck(header, netlist, osdi, vvp, fit, vdd, cycles, seed, mon_shift=0.0, dist=0.0, f_ring=5e9, noise=True,
+         step=None, ics=None, hold_until=None):
     """The deck's text. mon_shift: the line's share offset during a monitor count (moff); dist: the
-    imbalance test's frequency step (share)."""
-    ref, nz = noise_sources(vdd, cycles, seed, f_ring)
+    imbalance test's frequency step (share); noise, step: noise_sources'; ics: {node: volts} started
+    there (a warm start), held by ideal switches until hold_until (s) where the node is an integral
+    filter's (loopdeck.hold_lines)."""
+    ref, nz = noise_sources(vdd, cycles, seed, f_ring, noise, step)
     tstop = T_EDGE0 + cycles * T_REF
     names = " ".join(f"d_{n}" for n in reversed(OUT_BITS[:len(OUT_BITS)]))
     pad = " ".join(f"d_pad{k}" for k in range(32 - len(OUT_BITS)))
@@ -165,6 +173,8 @@ def deck(header, netlist, osdi, vvp, fit, vdd, cycles, seed, mon_shift=0.0, dist
         "acosim_in [rclk bb dv sel] [d_rclk d_bb d_dv d_sel] cosim_in",
         f"acosim [d_rclk d_bb d_dv d_sel] [{pad} {names}] cosim_vvp",
         f"acosim_out [{' '.join('d_' + n for n in OUT_BITS)}] [{' '.join(OUT_BITS)}] cosim_out",
+        *([".ic " + " ".join(f"v({node})={volts:.6g}" for node, volts in ics.items())] if ics else []),
+        *(loopdeck.hold_lines(ics, hold_until, prefix="") if ics else []),
         ".option method=gear rshunt=1e9 interp",
         f".tran {T_REF * 1e9:.6f}n {tstop * 1e9:.4f}n 0 {STEP} uic",
         ".save v(e) v(lock) v(vti) v(vtp) v(done)",

@@ -248,3 +248,26 @@ def monitor_cases(readings, expected=1024):
     locked = [abs(c - expected) for s, c, e in readings if s == 0]
     misses = sum(1 for s, c, e in readings if (abs(s) >= 0.01) != bool(e))
     return (max(locked) if locked else None), misses
+
+
+def step_error(model, trans, k_step, pre=16, read=40, tail=8):
+    """Run B's agreement (Alom architecture, "Benches, rows and cost"). model, trans: the integral code
+    (taps) after each reference edge, the first edge first, of the model and of the transistors; k_step:
+    the first edge of the step. Each code is taken from its own mean over the pre edges before the step
+    (the two loops settle on their own codes); the transistors' total change is their mean over the
+    last tail of the read edges from the step. Returns {err_pct: the largest model-minus-transistor
+    difference over the read edges as a share of that change, change_taps, dither_taps: the rms of the
+    transistors' code over the pre edges, change_dither: change over dither}."""
+    model, trans = np.asarray(model, dtype=float), np.asarray(trans, dtype=float)
+    if k_step < pre or len(trans) < k_step + read or len(model) < k_step + read:
+        raise ValueError(f"codes for edges {k_step - pre} to {k_step + read - 1} needed: "
+                         f"{len(model)} (model), {len(trans)} (transistors)")
+    base_t, base_m = trans[k_step - pre:k_step], model[k_step - pre:k_step]
+    d_t = trans[k_step:k_step + read] - base_t.mean()
+    d_m = model[k_step:k_step + read] - base_m.mean()
+    change = float(d_t[-tail:].mean())
+    if change == 0:
+        raise ValueError("the transistors' code did not move")
+    dither = float(base_t.std())
+    return {"err_pct": float(100 * np.max(np.abs(d_m - d_t)) / abs(change)), "change_taps": change,
+            "dither_taps": dither, "change_dither": abs(change) / dither if dither > 0 else float("inf")}

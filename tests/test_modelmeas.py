@@ -162,3 +162,47 @@ class Runs(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class StepAgreement(unittest.TestCase):
+    """Run B's figure on codes of a known shape: a first-order response of the transistors' code, the
+    model's the same with a known gain or lag, both on a dither of known rms."""
+
+    @staticmethod
+    def response(n, k_step, change, tau, base, dither=0.0):
+        k = np.arange(n)
+        rise = np.where(k >= k_step, change * (1 - np.exp(-(k - k_step + 1) / tau)), 0.0)
+        return base + rise + dither * np.where(k % 2, 1.0, -1.0)
+
+    def test_equal_responses_agree(self):
+        t = self.response(100, 50, 0.1, 5.0, 30.0)
+        m = self.response(100, 50, 0.1, 5.0, 29.6)  # the model settles on its own code
+        found = mm.step_error(m, t, 50)
+        self.assertAlmostEqual(found["err_pct"], 0.0, places=9)
+        self.assertAlmostEqual(found["change_taps"], 0.1 * (1 - math.exp(-40 / 5.0)), places=4)
+
+    def test_gain_error(self):
+        t = self.response(100, 50, 0.1, 3.0, 30.0)
+        m = self.response(100, 50, 0.11, 3.0, 30.0)
+        # the largest difference is at the end: 0.01 (1 - e^-40/3) over a change of about 0.1
+        self.assertAlmostEqual(mm.step_error(m, t, 50)["err_pct"], 10.0, places=3)
+
+    def test_lag_of_one_edge(self):
+        t = self.response(100, 50, 0.1, 4.0, 30.0)
+        m = self.response(100, 51, 0.1, 4.0, 30.0)
+        # at the step's first edge the transistors have moved 0.1 (1 - e^-1/4) and the model nothing; the
+        # change is the mean of the last 8 of the 40 read edges (n = 33 .. 40 edges into the step)
+        change = np.mean([1 - math.exp(-n / 4) for n in range(33, 41)])
+        expect = 100 * (1 - math.exp(-1 / 4)) / change
+        self.assertAlmostEqual(mm.step_error(m, t, 50)["err_pct"], expect, places=6)
+
+    def test_dither_ratio(self):
+        t = self.response(100, 50, 0.1, 4.0, 30.0, dither=0.004)
+        found = mm.step_error(t, t, 50)
+        self.assertAlmostEqual(found["dither_taps"], 0.004, places=9)
+        self.assertAlmostEqual(found["change_dither"], abs(found["change_taps"]) / 0.004, places=9)
+
+    def test_too_few_codes_fail(self):
+        t = self.response(80, 50, 0.1, 4.0, 30.0)
+        with self.assertRaises(ValueError):
+            mm.step_error(t, t, 50)

@@ -1,0 +1,131 @@
+"""The model's side of the loop bench's run B (Alom architecture, "Benches, rows and cost"; specification:
+"Model and transistors agree within 20 % on the response to a phase step").
+
+The loop bench runs the transistor loop from a warm start, reads run A and then steps the reference:
+every reference period from edge k on is dt longer, a step of the detector's input that the loop must
+take up by moving its integral code (run B). Here the model, the model bench's behavioural loop
+(benches/modeldeck.py: model/ring_phase.va with the counter inside, the stand-ins of ref_rx, bbpd and
+pmux, the cells' RC filters, the real RTL through d_cosim), gets the same warm start, registers, cycles
+and step, with no injected noise (the transistor transient has none), and prints its integral code at
+every reference edge.
+
+Its ring is fitted at the corner to the loop bench's own readings of the warm band: the free-running
+line's frequencies that benches/linetune.py measured in that band (vtp at mid-window), a cubic in vti,
+and vtp's gain from two more free runs at the warm tap, as the model bench measures it (benches/model.py,
+tuning_surface); then moved in frequency to the loop's operating point, 5.0 GHz at the warm tap (the
+replaced ring's estimate of the whole analog part, benches/loop.py). Run B never leaves its band, so the fitted band stands in every band's row of the
+model's card. The RDACs' output resistances are the stand-ins' (benches/modeldeck.py)."""
+
+import pathlib
+import re
+import resource
+import subprocess
+
+import numpy as np
+
+import linetune
+import loopdeck
+import modeldeck as md
+import modelmeas as mm
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+F_OUT = 5.0e9
+T_REF = 1 / 312.5e6
+EXTRA_TAPS = (16, 33, 50)  # measured when the tuning search left fewer than four points in the band
+
+
+class Failed(Exception):
+    pass
+
+
+def fit_band(header, netlist, folder, band, points, tap, vdd, tau_slope=None):
+    """points: {(band, tap): f_ghz} of linetune.tune (vtp = vdd/2); tap: the warm start's (fractional).
+    Returns (fit, figures): fit as modeldeck.ring_card takes it, the band's cubic in every row."""
+    folder = pathlib.Path(folder)
+    mine = {t: f * 1e9 for (b, t), f in points.items() if b == band}
+    runs = []
+    if len(mine) < 4:
+        runs += [(t, linetune.vti_tap(t, vdd), vdd / 2) for t in EXTRA_TAPS if t not in mine]
+    t0 = int(round(min(66, max(0, tap))))
+    vtp_lo, vtp_hi = linetune.vtp_tap(0, vdd), linetune.vtp_tap(31, vdd)
+    runs += [(t0, linetune.vti_tap(t0, vdd), vtp_lo), (t0, linetune.vti_tap(t0, vdd), vtp_hi)]
+    ts = linetune.tstop_for(0.8 * min(mine.values(), default=4e9) / 1e9)
+    try:
+        f = linetune.run(header, netlist, str(folder), [(band, v, p, ts) for _, v, p in runs], "step_fit")
+    except (RuntimeError, linetune.TooSlow) as error:
+        raise Failed(f"the fit's free runs failed: {error}") from None
+    for (t, _, p), fr in zip(runs, f):
+        if p == vdd / 2:
+            mine[t] = fr * 1e9
+    pts = [(0, linetune.vti_tap(t, vdd), fr) for t, fr in sorted(mine.items())]
+    coef, rms = mm.fit_surface(pts, vdd, bands=1)
+    # vtp's gain as a share of vti's local slope at the warm tap (the line alone, as the model bench)
+    v0 = linetune.vti_tap(t0, vdd)
+    kvtp = float(f[-1] - f[-2]) * 1e9 / (vtp_hi - vtp_lo) / mm.slope(coef, 0, v0, vdd)
+    # The free-running line's deck has lighter loads than the whole analog part: its 5.0 GHz lies some
+    # taps above the loop's (benches/loop.py, warm_replaced). The model's ring is the fit moved in
+    # frequency so that it gives 5.0 GHz at the warm tap, the loop's measured operating point (its vtp
+    # term is zero there: the balanced loop's vtp is midway between the proportional halves, vdd/2).
+    # Its gain likewise: the line alone gives about a quarter less than the whole part with replacement
+    # (19 against 25 MHz a tap at tt), so with tau_slope (the replaced ring's 16th edge against the
+    # sampler's clock, s a tap, from warm_replaced's last two runs) the cubic's slope at the warm tap is
+    # scaled to -F_OUT tau_slope / T_REF, its shape kept; vtp's gain keeps its measured share of it.
+    v_warm = vdd * (tap + 1) / 68
+    scale = 1.0
+    if tau_slope is not None:
+        scale = -F_OUT * tau_slope / T_REF / (mm.slope(coef, 0, v_warm, vdd) * vdd / 68)
+        coef[0] = [coef[0][0]] + [c * scale for c in coef[0][1:]]
+    shift = F_OUT - mm.surface(coef, 0, v_warm, vdd)
+    coef[0][0] += shift
+    figures = {"step_fit_points": len(pts), "step_fit_shift_mhz": shift / 1e6, "step_fit_gain_scale": scale,
+               "step_fit_rms_mhz": rms[0] / 1e6, "step_fit_vtp_ratio": kvtp,
+               "step_fit_mhz_per_tap": float(mm.slope(coef, 0, v0, vdd)) * vdd / 68 / 1e6}
+    return {"coef": [coef[0]] * 16, "kvtp": kvtp}, figures
+
+
+def run(folder, header, netlist, fit, vdd, registers, target, kp, step, cycles):
+    """The model's run B. registers: the warm start's (BAND, CODE_INT, CODE_FRAC, gains, N, lock window)
+    as tb/cosim.py takes them; target: the warm tap (the filters' start); step: (k, dt) as
+    modeldeck.noise_sources takes it; cycles: reference cycles run. Returns (codes in taps after each
+    reference edge, the first edge first; cpu seconds)."""
+    folder = pathlib.Path(folder).resolve()  # ngspice runs inside it and loads the OSDI file by this path
+    folder.mkdir(parents=True, exist_ok=True)
+    osdi = folder / "ring_phase.osdi"
+    done = subprocess.run(["openvaf", str(ROOT / "model" / "ring_phase.va"), "-o", str(osdi)],
+                          capture_output=True, text=True)
+    if done.returncode:
+        raise Failed(f"openvaf failed on model/ring_phase.va: {(done.stderr or done.stdout)[-300:]}")
+    # norefvalue: no progress lines in the log (they share lines with the logic's prints)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n")
+    defines = dict(registers) | dict(WARM=1, CODES=1, MAX_CYCLES=10 * cycles, HOLD=10 * cycles, MEASURE=0,
+                                     IMB=0, WAIT=1, IMB_CYCLES=1)
+    vvp = md.build_logic(folder, defines)
+    # the filters start at the warm tap, held until after edge 2 (the loop deck's hold, 5 ns after its
+    # first edge at 0.11 ns)
+    ics = loopdeck.warm_ics(vdd, target, kp, prefix="")
+    text, _ = md.deck(header, netlist, str(osdi), vvp, fit, vdd, cycles, seed=1, noise=False, step=step,
+                      ics=ics, hold_until=md.T_EDGE0 + 4.9e-9)
+    (folder / "model.sp").write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(folder / "model.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "model.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    out = (folder / "model.log").read_text(errors="replace")
+    bad = re.findall(r"(?m)^.*(?:Error|error:|simulation\(s\) aborted|Timestep too small).*$", out)
+    if done.returncode or bad:
+        raise Failed(f"{folder}/model.log: {(bad or ['exit code %d' % done.returncode])[0][:200]}")
+    if (folder / "model.dat").exists():
+        (folder / "model.dat").unlink()  # no waveform files are kept
+    codes = {f["cycle"]: f["code"] / 4096 for name, f in mm.events(out) if name == "code"}
+    if not codes:
+        raise Failed(f"{folder}/model.log: the model printed no code")
+    last = max(codes)
+    if sorted(codes) != list(range(1, last + 1)):
+        raise Failed(f"{folder}/model.log: the code prints skip cycles")
+    return np.array([codes[k] for k in range(1, last + 1)]), (after.ru_utime - before.ru_utime) + (
+        after.ru_stime - before.ru_stime)
+
+
+def header_cwire(header):
+    """The wire load of a corner header's .param line (F)."""
+    return mm.header_params(pathlib.Path(header).read_text()).get("cwire")

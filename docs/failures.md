@@ -306,6 +306,20 @@ at 5.0 GHz (N = 16), gains ki_acq 5, ki_trk 4, kp 1, lock window 16, one good wi
    0.2 % faster at the same vti. Next: the estimate on the whole analog part with the filters driven
    (the loop deck with its logic replaced by fixed selects and replacement on), then the loop again.
 
+10. **The cause at ff: the two integration methods give two rings** (the edge deck of warm_replaced at ff,
+   band 10, tap 27.37, the ring's own 16th edge against rclk after four replaced cycles; design runs in a
+   scratch folder on this revision's cells). Gear at a 2 ps largest step: -1.45 ps; trap at 1.8 ps (the
+   rung of the runner's ladder that ran CI's ff loop): -8.35 ps; trap at 2 ps -7.52, gear at 1.8 ps
+   -2.30; at 0.5 ps trap -10.80 and gear -10.22. So at ff the estimate (gear, 2 ps) and the loop (trap,
+   1.8 ps, after gear and trap at 2 ps collapsed) integrated rings 6.9 ps of 16th edge apart, 0.42 tap at
+   16.4 ps a tap: the whole miss. At tt and ss both ran gear at 2 ps. Gear at 2 ps is also the furthest
+   from the converged ring (about -10.5 ps at 0.5 ps): 9 ps of 16th edge, 0.3 % of frequency at ff; the
+   loop locks on whatever ring it integrates, so its rows hold, but a tap read at 2 ps is that much off.
+   Fix: each rung of the runner's ladder (benches/loopdeck.py, run: method and largest step) gets its
+   own warm start, estimated with that rung's method and step from the last estimate (benches/loop.py,
+   make; at most two edge runs), and the estimate's own runs keep their method when they retry. The
+   result is in the next entry.
+
 What the runs with stand-ins show (python3 benches/loop.py --standin ..., tt, same settings but 44
 settle cycles, the cells at 17:30): all stand-ins lock at cycle 35 (worst 0.50 ps, spur -68.0 dBc);
 with the tuning path in transistors too (worst 0.46 ps, spur -76.2 dBc); once the transistor bbpd is
@@ -493,3 +507,35 @@ response. Worst over N = 14, 15, 16.
    latency, not the gain alone: lpf_int's poles (set on the MASH noise floor [R9], which the noise
    budget now puts at 0.038 ps of 0.56 ps) can rise about twice, and the integral path's five cycles
    can lose one; both change the transistor loop, whose runs did not fit this revision.
+   A finding for the next attempt (the loop bench's run B, below): the model's ring takes its gain from
+   the line alone (benches/linetune.py's deck, lighter loads than the whole analog part), about 19 MHz a
+   tap near 5.0 GHz at tt, while the replaced ring of the whole part moves its 16th edge 17.2 ps a tap
+   at the same point, which is 27 MHz a tap: the model's loop gain is about 30 % low, so the bandwidth
+   and peaking above are read on too small a gain.
+
+## Run B: the step agreement (row step_agreement; benches/loop.py, benches/stepmodel.py)
+
+Design runs named here: `python3 benches/loop.py --dir D --keep` with the environment of a signoff corner
+folder (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD), on this revision's cells; the model's runs alone
+through benches/stepmodel.py in a scratch folder.
+
+- **A phase step of the reference moves no code in an MDLL.** Every reference edge replaces the ring's,
+  so a reference whose edges all move late by a step gives one early decision and nothing after. The
+  step that the loop must take up is a step of the detector's input: from one edge on, every reference
+  period is longer by dt (the ring's 16 periods must then lengthen by dt, and the integral code moves
+  by dt over the ring's 16th edge's slope, 16 to 18.5 ps a tap). Run B steps the period.
+- **The proportional path leaves a dead band.** In the model at tt (warm start at the loop's tap, no
+  noise), a 2.0 ps step moved the integral code 0.0625 tap and a 3.0 ps step 0.133 tap: the
+  proportional path's dither covers about 0.8 ps with no integral change. So the step is 2.5 ps (about
+  0.1 tap, 25 one-sided decisions at ki_trk 4, settled within the 40 cycles read).
+- **The model's ring from the line alone sat 4 taps off the loop's operating point and 30 % low in gain**
+  (the model's run B at tt: the code walked one way for 100 cycles). The line's own deck has lighter
+  loads than the whole part (its 5.0 GHz lies about 4 taps higher, 80 MHz at the loop's tap), and its
+  slope at the loop's tap is 19 MHz a tap against 27 from the replaced ring's 16th edge (17.2 ps a
+  tap). Fix (benches/stepmodel.py): the fitted band is moved to 5.0 GHz at the warm tap and its slope
+  scaled to the replaced ring's (warm_replaced's last two runs), vtp's gain kept as its measured share.
+- **A PWL reference stopped the loop deck where a pulse source runs through** (ss_0v665_125c, gear and
+  trap both at 20.9 ns, the 7th reference edge's fall, 'timestep too small'; the same deck with the
+  pulse source ran through 26 ns; at ff a PWL run stopped at 131.3 ns). Fix: run B's reference is the
+  first k pulses of a pulse source, then a second pulse source in series with the longer period
+  (benches/loopdeck.py, reference); a 26 ns check of that deck at ss ran through.
