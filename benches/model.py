@@ -201,20 +201,13 @@ def run_case(folder, header, netlist, osdi, fit, vdd, case, seed):
     text, tstop = md.deck(header, netlist, osdi, vvp, fit, vdd, cycles, seed, mon_shift=shift or 0.0,
                           dist=IMB_STEP, f_ring=n * F_REF)
     (here / "model.sp").write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(here / "model.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "model.sp"], cwd=here, stdout=log, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    out = (here / "model.log").read_text(errors="replace")
-    bad = re.findall(r"(?m)^.*(?:Error|error:|simulation\(s\) aborted|Timestep too small).*$", out)
-    if done.returncode or bad:
-        raise Failed(f"{here}/model.log: {(bad or ['exit code %d' % done.returncode])[0][:200]}")
+    out, cpu = md.run(here)
     evs = mm.events(out)
     if not any(e == "done" or e in ("imb_fall", "imb_nofall", "lock_none", "mon_none") for e, _ in evs):
         raise Failed(f"{here}/model.log: the script did not finish (events {[e for e, _ in evs]})")
     data = np.loadtxt(here / "model.dat", skiprows=1, ndmin=2)
     (here / "model.dat").unlink()  # no waveform files are kept
-    return name, evs, data, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return name, evs, data, cpu
 
 
 def noise_budget(folder, figs):

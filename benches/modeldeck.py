@@ -16,6 +16,8 @@ input came before the reference's, + early) sampled on a grid of reference perio
 
 import math
 import pathlib
+import re
+import resource
 import subprocess
 
 import numpy as np
@@ -184,3 +186,18 @@ def deck(header, netlist, osdi, vvp, fit, vdd, cycles, seed, mon_shift=0.0, dist
         "wrdata model.dat v(e) v(lock) v(vti) v(vtp)",
         "let tran_end = time[length(time) - 1]", "print tran_end", "rusage all", ".endc", ".end"]
     return "\n".join(parts) + "\n", tstop
+
+
+def run(folder, name="model"):
+    """Run folder/name.sp with ngspice; (its log's text, cpu seconds). Raises Failed when ngspice fails,
+    prints an error or stops on a collapsed time step."""
+    folder = pathlib.Path(folder)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(folder / f"{name}.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    out = (folder / f"{name}.log").read_text(errors="replace")
+    bad = re.findall(r"(?m)^.*(?:Error|error:|simulation\(s\) aborted|Timestep too small).*$", out)
+    if done.returncode or bad:
+        raise Failed(f"{folder}/{name}.log: {(bad or ['exit code %d' % done.returncode])[0][:200]}")
+    return out, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)

@@ -17,8 +17,6 @@ replaced ring's estimate of the whole analog part, benches/loop.py). Run B never
 model's card. The RDACs' output resistances are the stand-ins' (benches/modeldeck.py)."""
 
 import pathlib
-import re
-import resource
 import subprocess
 
 import numpy as np
@@ -106,14 +104,7 @@ def run(folder, header, netlist, fit, vdd, registers, target, kp, step, cycles):
     text, _ = md.deck(header, netlist, str(osdi), vvp, fit, vdd, cycles, seed=1, noise=False, step=step,
                       ics=ics, hold_until=md.T_EDGE0 + 4.9e-9)
     (folder / "model.sp").write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(folder / "model.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "model.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    out = (folder / "model.log").read_text(errors="replace")
-    bad = re.findall(r"(?m)^.*(?:Error|error:|simulation\(s\) aborted|Timestep too small).*$", out)
-    if done.returncode or bad:
-        raise Failed(f"{folder}/model.log: {(bad or ['exit code %d' % done.returncode])[0][:200]}")
+    out, cpu = md.run(folder)
     if (folder / "model.dat").exists():
         (folder / "model.dat").unlink()  # no waveform files are kept
     codes = {f["cycle"]: f["code"] / 4096 for name, f in mm.events(out) if name == "code"}
@@ -122,8 +113,7 @@ def run(folder, header, netlist, fit, vdd, registers, target, kp, step, cycles):
     last = max(codes)
     if sorted(codes) != list(range(1, last + 1)):
         raise Failed(f"{folder}/model.log: the code prints skip cycles")
-    return np.array([codes[k] for k in range(1, last + 1)]), (after.ru_utime - before.ru_utime) + (
-        after.ru_stime - before.ru_stime)
+    return np.array([codes[k] for k in range(1, last + 1)]), cpu
 
 
 def header_cwire(header):

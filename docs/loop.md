@@ -1,6 +1,6 @@
 # The loop: first-cut settings of the transistor loop bench
 
-What the `loop` bench (benches/loop.py, run A of the plan) sets, and why. These are first-cut figures
+What the `loop` bench (benches/loop.py, runs A and B of the plan) sets, and why. These are first-cut figures
 for a lock at the typical corner; the loop's bandwidth, peaking and gains over corners are designed with
 the fitted model in the next issue.
 
@@ -24,6 +24,40 @@ the loop's tap by 0.2 tap at tt and ss and 0.3 at ff, since every replacement sh
 and the loop makes that up with a slower ring. The replaced ring lands within 0.02 tap at tt and 0.07 at
 ss, but 0.42 tap high at ff, where the flag then rises late (Design failures, "Attempts at the transistor
 lock", attempts 8 and 9). The loop's acquisition budget is about a tenth of a tap (below).
+
+The ff miss was the integration, not the circuit (attempt 10): the runner's ladder had moved the closed
+loop to trap at 1.8 ps after gear and trap collapsed at 2 ps, while the estimate ran gear at 2 ps, and
+at ff those two integrate rings whose 16th edges lie 6.9 ps (0.42 tap) apart. Each rung of the ladder
+(benches/loopdeck.py, `run`: gear at 2 ps, trap at 2 ps, trap at 1.8 ps) now gets its own warm start,
+estimated with that rung's method and step from the last estimate (at most two edge runs), and the
+estimate's own runs keep their method on a retry. With gear at both, ff's design run still walked from
+the estimate (tap 27.37) to about 27.27 before its decisions balanced (vti 306.3 to 305.6 mV over 40
+cycles): 0.1 tap that the edge deck does not show against the whole part.
+
+## Run B
+
+After run A's 32 read cycles the same transient goes on: from reference edge 73 (3 + 38 + 32) every
+reference period is 2.5 ps longer, and the integral code is read at each edge for 40 edges.
+
+- The step is a step of the period, not of the phase: an MDLL replaces the ring's edge with every
+  reference edge, so a reference that moves late once gives one early decision and nothing after. A
+  longer period must be matched by 16 longer ring periods, and the integral code takes that up: about
+  0.1 tap at 16 to 18.5 ps of the ring's 16th edge a tap, after the proportional path's dead band
+  (about 0.8 ps, read on the model).
+- The reference is a pulse source of 73 pulses and a second pulse source in series from edge 73 with the
+  longer period (a PWL of the same edges collapsed the loop deck at a reference edge; Design failures,
+  "Run B").
+- The model (benches/stepmodel.py) runs the model bench's behavioural loop (benches/modeldeck.py, the RTL
+  through d_cosim) from the same warm start, registers and cycles, with the same step and no injected
+  noise. Its ring is the warm band's cubic from the line's readings (linetune's search points and two
+  vtp points), moved to 5.0 GHz at the warm tap and scaled to the replaced ring's slope (warm_replaced's
+  last two runs), since the line alone sits about 4 taps off and 30 % low in gain.
+- `step_err_pct` is the largest model-minus-transistor difference of the code over the 40 edges, each
+  taken from its own mean over the 16 edges before the step, as a share of the transistors' change (their
+  mean over the last 8 edges) (benches/modelmeas.py, `step_error`). Beside it: the change, the code's
+  rms dither in run A's window and their ratio (the plan asks for at least ten), and the fit's figures.
+- Run B runs at the nominal wire load only: with doubled wire its 40 cycles would add about 25
+  core-minutes to each of three runs, past CI's time (signoff/pending, wire2).
 
 ## Gains
 
@@ -124,9 +158,11 @@ edge 3 the read window should open no earlier than edge 3 + 134 for warm starts 
 3 + 102 within 0.1 tap); the flag can rise only two cycles after a window's last decision (P1 + 38,
 70, 102, 134, ... at W 32).
 
-The loop bench keeps W 16, L 1 and opens its read window at edge 48 (45 settle cycles after the boot),
-for its cost: a run of 80 cycles is already 50 to 56 core-minutes at the 2 ps step, and the plan's
-later read would double it. In the CI run of this revision the flag, once up, held at every corner
+The loop bench keeps W 16, L 1 and opens its read window at edge 41 (38 settle cycles after the boot:
+the flag can rise at edge 24 or 40 after a good first or second window, and a window at 56 is past it),
+for its cost: run A's 73 cycles and run B's 40 are about 70 core-minutes at the 2 ps step, and the
+plan's later read would double run A. (Until this revision the window opened at edge 48, 45 settle
+cycles, which admitted the same flags.) In the CI run of this revision the flag, once up, held at every corner
 where it rose (tt from cycle 56, ss with doubled wire load from cycle 71, tt with doubled wire load
 from cycle 23), and lol stayed clear; what made it late is not the detector's window but the start-up:
 vti's jump of about 8 mV when the ring starts, which the integral path walks out over about 150 ns
