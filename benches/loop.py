@@ -44,13 +44,15 @@ BOOT_CYCLES = 3
 SETTLE_CYCLES = 38
 # Run B: from edge BOOT + settle + read on, every reference period is STEP_DT longer, a step of the
 # detector's input that the integral code takes up; its code is read for STEP_CYCLES edges, against the
-# model's (benches/stepmodel.py). The proportional path's dither leaves a dead band of about 0.8 ps that
+# model's (benches/stepmodel.py). The proportional path's dither leaves a dead band of up to 0.8 ps that
 # the integral path does not take up (the model at tt: 2.0 ps moved the code 0.0625 tap, 3.0 ps 0.133),
-# so the step is 2.5 ps: about 0.1 tap of integral code at 16 to 18.5 ps of the ring's 16th edge a tap,
-# some 25 one-sided decisions at ki_trk 4 (16/4096 tap each), settled within the 40 cycles and more than
-# ten times the code's dither in lock (printed: step_change_over_dither).
+# and at 2.5 ps the code at ss was still slewing at the 40th edge (0.137 tap, CI run of 834b221), which
+# compares only the slew rate, the same RTL's. So the step is 2.0 ps: 0.06 to 0.11 tap at 16 to 18.3 ps
+# of the ring's 16th edge a tap, 16 to 28 one-sided decisions at ki_trk 4 (16/4096 tap each), and more
+# than ten times the code's dither in lock (printed: step_change_over_dither). A code still slewing at
+# the end of the read is printed as step_settled = 0, with no step_err_pct.
 STEP_CYCLES = 40
-STEP_DT = 2.5e-12
+STEP_DT = 2.0e-12
 NOMINAL_CWIRE = 0.15e-15  # the specification's wire load of every local net (the stretch rows double it)
 
 
@@ -196,7 +198,9 @@ def step_figures(folder, header, netlist, cells, wave, vdd, used, kp, k_step, cy
         figs["step_tau_slope_ps_per_tap"] = used["tau_slope"] * 1e12
     figs |= {"step_dt_ps": STEP_DT * 1e12, "step_change_taps": agree["change_taps"],
              "step_code_dither_taps": agree["dither_taps"], "step_change_over_dither": agree["change_dither"],
-             "step_model_core_seconds": cpu, "step_err_pct": agree["err_pct"]}
+             "step_model_core_seconds": cpu, "step_settled": int(agree["settled"])}
+    if agree["settled"]:  # a code still slewing compares only the slew rate: no figure
+        figs["step_err_pct"] = agree["err_pct"]
     return figs
 
 
@@ -226,6 +230,7 @@ def warm_replaced(folder, header, netlist, band, tap, vdd, most_runs=6, method="
     edges = [edge.T_RESTART + k * loopdeck.T_REF for k in range(WARM_CYCLES + 1)]
     tstop = edges[-1] + 0.6e-9
     found = {}
+    warm_replaced.found = found  # {(band, tap): tau}: the run's readings, for run B's model (tau_slope)
 
     step = step or float(loopdeck.STEP[:-1]) * 1e-12
     label = "" if (method, step) == ("gear", 2e-12) else f"{method}{step * 1e12:.3g}p_".replace(".", "p")

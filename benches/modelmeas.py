@@ -257,7 +257,9 @@ def step_error(model, trans, k_step, pre=16, read=40, tail=8):
     (the two loops settle on their own codes); the transistors' total change is their mean over the
     last tail of the read edges from the step. Returns {err_pct: the largest model-minus-transistor
     difference over the read edges as a share of that change, change_taps, dither_taps: the rms of the
-    transistors' code over the pre edges, change_dither: change over dither}."""
+    transistors' code over the pre edges, change_dither: change over dither, settled: the transistors'
+    code over the last tail edges spans at most a tenth of the change (a code still slewing at the end
+    spans the slew rate times tail)}."""
     model, trans = np.asarray(model, dtype=float), np.asarray(trans, dtype=float)
     if k_step < pre or len(trans) < k_step + read or len(model) < k_step + read:
         raise ValueError(f"codes for edges {k_step - pre} to {k_step + read - 1} needed: "
@@ -270,4 +272,5 @@ def step_error(model, trans, k_step, pre=16, read=40, tail=8):
         raise ValueError("the transistors' code did not move")
     dither = float(base_t.std())
     return {"err_pct": float(100 * np.max(np.abs(d_m - d_t)) / abs(change)), "change_taps": change,
-            "dither_taps": dither, "change_dither": abs(change) / dither if dither > 0 else float("inf")}
+            "dither_taps": dither, "change_dither": abs(change) / dither if dither > 0 else float("inf"),
+            "settled": bool(np.ptp(d_t[-tail:]) <= 0.1 * abs(change))}

@@ -202,6 +202,15 @@ class StepAgreement(unittest.TestCase):
         self.assertAlmostEqual(found["dither_taps"], 0.004, places=9)
         self.assertAlmostEqual(found["change_dither"], abs(found["change_taps"]) / 0.004, places=9)
 
+    def test_settled_and_slewing(self):
+        # settled: a first-order response of 4 edges; slewing: the code still ramps 16/4096 tap an edge
+        # at the 40th edge after the step (both loops' RTL slew alike, which is no agreement)
+        t = self.response(100, 50, 0.1, 4.0, 30.0)
+        self.assertTrue(mm.step_error(t, t, 50)["settled"])
+        k = np.arange(100)
+        ramp = 30.0 - np.where(k >= 50, (k - 49) * 16 / 4096, 0.0)
+        self.assertFalse(mm.step_error(ramp, ramp, 50)["settled"])
+
     def test_too_few_codes_fail(self):
         t = self.response(80, 50, 0.1, 4.0, 30.0)
         with self.assertRaises(ValueError):

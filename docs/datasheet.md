@@ -5,7 +5,9 @@ Ring-based multiplying DLL for ASAP7 (predictive 7 nm FinFET), 0.7 V +-5 %, -40 
 into 20 fF a side. Pre-layout: every local net carries 0.15 fF of wire load.
 
 Every figure below names the run that made it. "CI run" is `signoff run signoff/alom.toml -j 8` from a
-clean clone of this revision (`.ci/run`); its benches' logs are under `build/signoff/alom/spec/`.
+clean clone of commit 834b221 (`.ci/run`), whose line, edge, model, ripple and logic figures repeat those
+of the CI run of 01b2495; its benches' logs are under `build/signoff/alom/spec/`. The later commits
+change run B's step and its model's gain (Design failures, "Run B") and the documents.
 
 ## Frequency range (line bench, transistors, 10 mismatch seeds at 12 mV)
 
@@ -45,29 +47,44 @@ on the cells before the sampler's dummy pair): replaced-edge offset mean -0.43 p
 seeds (one seed's balance outside the ramp); next period mean -0.59 ps, sigma 0.28 ps. A static offset
 dt makes a reference spur of 20 log10(f0 dt): 1.5 ps is -42.5 dBc at 5.0 GHz.
 
-## Closed transistor loop (loop bench, run A)
+## Closed transistor loop (loop bench, runs A and B)
 
 Warm start at 5.0 GHz (N = 16): the band from the line's tuning, the integral code from the ring
 replaced by the reference at fixed taps (the tap at which its own 16th edge sits at the sampler's
-balance; benches/loop.py, warm_replaced); the registers at reset (boot of 3 cycles, restart at
-reference edge 3), 45 settle and 32 read cycles, ki_acq 5, ki_trk 4, kp 2 (the bench's own register
-values for its short window; the reset gains are the model's), lock window 16, one good window.
+balance; benches/loop.py, warm_replaced), estimated again with the loop's own integration when the
+runner moves to another method or step; the registers at reset (boot of 3 cycles, restart at
+reference edge 3), 38 settle and 32 read cycles (run A), then run B: from edge 73 every reference
+period 2.5 ps longer (2.0 ps since that run), the integral code read for 40 edges against the fitted
+model's same step; ki_acq 5, ki_trk 4, kp 2 (the bench's own register values for its short window; the
+reset gains are the model's), lock window 16, one good window.
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| warm start (band, tap) | 4, 30.59 | 0, 23.62 | 10, 27.37 | CI run, bench `loop` |
-| lock flag from reference cycle | 24 | 24 | 72 (after the read window opened) | same |
-| worst output period from the mean over the read window (ps) | 1.57 | 2.03 | 1.49 | same |
-| locked (transistor_lock, tt) | 1 | 1 | 0 | same |
-| reference spur (dBc) | -42.76 | -43.75 | not read | same: read only with the flag up throughout |
-| largest other tone (dBc, at 156.25 MHz) | -44.55 | -41.66 | - | same |
-| analog power at 5.0 GHz (mW) | 0.531 | 0.405 | 0.719 | same |
-| cost (core-minutes) | 56.1 | 51.8 | 78.7 | same (`loop_core_minutes`) |
+| warm start (band, tap) | 4, 30.59 | 0, 23.62 | 10, 27.37 | CI run of 834b221, bench `loop` |
+| lock flag from reference cycle | 24 | 24 | not risen by cycle 37 | same |
+| worst output period from the mean over the read window (ps) | 1.57 | 2.03 | - | same |
+| locked (transistor_lock, tt) | 1 | 1 | - | same |
+| reference spur (dBc) | -42.68 | -43.83 | not read: the run stopped at 118.5 ns on a collapsed time step | same: read only with the flag up throughout |
+| largest other tone (dBc, at MHz) | -45.14 at 146.5 | -41.53 at 156.25 | - | same |
+| analog power at 5.0 GHz (mW) | 0.531 | 0.405 | - | same |
+| run B: code's change (tap) over its rms dither in run A | -0.122 over 0.0026 | -0.137 over 0.0020 | - | same (2.5 ps step) |
+| run B: step_err_pct (limit 20) | 15.2 | 0, both codes still slewing at the 40th edge | - | same |
+| run B at 2.0 ps, the model's gain scaled (this commit) | 20.8 (change -0.100 tap, settled) | no figure: the code still moving at the 40th edge (-0.132 tap) | as CI | design runs with the CI run's corner folders |
+| cost (core-minutes) | 79.1 | 69.3 | - | same (`loop_core_minutes`) |
 
-The start-up kick of vti (8 mV in the last revision, through the tail's vti device) is 1.2 mV for one
-cycle now (`docs/lock_tt.png`). At ff the warm estimate lies 0.42 tap above the tap the loop settles on
-(0.02 at tt, 0.07 at ss), so the decisions stay one-sided for 54 cycles and the flag comes late
-(Design failures, "Attempts at the transistor lock", attempt 9); ref_spur at ff is pending.
+With doubled wire load (run A alone): tt flag from cycle 39, spur -42.69 dBc, 0.552 mW; ss flag at cycle
+55, after the read window; ff flag from cycle 23, spur -40.58 dBc, 0.739 mW, run with trap after gear
+collapsed early, on a warm start estimated with trap (same CI run).
+
+At ff the estimate and the loop once ran on different integrations (gear against trap), whose rings lie
+0.42 tap apart there; each rung of the runner's ladder now has its own estimate (Design failures,
+"Attempts at the transistor lock", attempts 10 and 11). With both on gear, the ff loop still walks about
+0.1 tap from the estimate, and in this revision's run ngspice stopped at a reference edge at 118.5 ns.
+Run B at tt: the transistors' code took up the step in about 30 edges, the model's (its gain then the
+line's own, 20 MHz a tap against the whole part's 24 to 27: a bug since mended) 6 edges more; with the
+gain mended and a 2.0 ps step the model stops 9 edges before the transistors (Design failures,
+"Attempts at the step agreement"). ref_spur and
+step_agreement at ff are pending.
 
 ## Fitted model (model bench)
 
@@ -228,5 +245,5 @@ N and on a restart from off.
 
 ## Not yet characterised
 
-Run B (the response to a reference phase step, model against transistors), the logic's power and timing
-after place and route, bandwidth and peaking within their limits: see `signoff/pending`.
+The reference spur and run B at ff, the logic's power and timing after place and route, bandwidth and
+peaking within their limits: see `signoff/pending`.

@@ -319,6 +319,16 @@ at 5.0 GHz (N = 16), gains ki_acq 5, ki_trk 4, kp 1, lock window 16, one good wi
    own warm start, estimated with that rung's method and step from the last estimate (benches/loop.py,
    make; at most two edge runs), and the estimate's own runs keep their method when they retry. The
    result is in the next entry.
+11. **ff with the estimate and the loop on the same integration** (this revision's CI run, and a design run
+   of the same deck: gear at 2 ps for both, warm tap 27.37). The decisions stayed mostly early (one late
+   in four cycles) while vti walked from 306.3 to 305.7 mV over 36 cycles: the loop's tap lies about 0.1
+   tap under the estimate, so the first lock windows are one-sided and the flag had not risen by cycle
+   37. Then ngspice stopped on a collapsed time step at 118.5 ns (a reference edge, the StrongARM's clock
+   edge of attempt 5 in "Attempts at the loop bench's cost"), after the first quarter of the run, so the
+   run is not made again and the bench fails at ff: no spur read. (A design run with the first cut of
+   run B's reference, a PWL, stopped at 131.3 ns the same way.) Not met. Left: a tenth of a tap between
+   the edge deck and the whole part at ff, and the collapse, whose place moves with every change of the
+   deck; a run whose collapse comes late costs the corner's rows.
 
 What the runs with stand-ins show (python3 benches/loop.py --standin ..., tt, same settings but 44
 settle cycles, the cells at 17:30): all stand-ins lock at cycle 35 (worst 0.50 ps, spur -68.0 dBc);
@@ -539,3 +549,29 @@ through benches/stepmodel.py in a scratch folder.
   pulse source ran through 26 ns; at ff a PWL run stopped at 131.3 ns). Fix: run B's reference is the
   first k pulses of a pulse source, then a second pulse source in series with the longer period
   (benches/loopdeck.py, reference); a 26 ns check of that deck at ss ran through.
+
+### Attempts at the step agreement (row step_agreement, at most 20 %)
+
+1. **The model's ring from the line alone** (the model's run B at tt in a scratch folder, before the
+   fix above): its code walked one way for 100 cycles, 4 taps from its own balance; no figure.
+2. **The CI run of 834b221** (2.5 ps, the model moved to 5.0 GHz at the warm tap). tt: 15.2 % (met); the
+   transistors' code took up the step in about 30 edges (-0.122 tap, 47 times its rms dither in run A),
+   the model's slewed 6 edges more (-0.148), as its gain was still the line's own (20.4 MHz a tap):
+   warm_replaced did not keep its readings for the slope (a bug), so the scaling above never ran. ss:
+   0 %, but both codes were still slewing at the 40th edge (-0.137 tap): the two runs share the RTL, so
+   that shows only the same slew rate. ff: no figure (the loop run stopped at 118.5 ns; "Attempts at the
+   transistor lock", 11). Fix: the readings kept; a step of 2.0 ps, which both corners take up within
+   the read; and a code that still spans more than a tenth of its change over the last 8 edges prints
+   `step_settled = 0` and no figure (benches/modelmeas.py, step_error).
+3. **The step 2.0 ps and the model's gain scaled** (this commit; design runs `python3 benches/loop.py --dir
+   D --keep` with the CI run's corner folders of tt and ss: run A's figures equal CI's). tt: the
+   model's gain 24.2 MHz a tap (the replaced ring's 15.5 ps a tap), settled in 21 edges at -0.082 tap;
+   the transistors' code went on 9 edges more, to -0.100: step_err_pct 20.8 % (limit 20), settled, 38
+   times the dither. ss: the model (28.5 MHz a tap) settled at edge 96, the transistors' code was still
+   moving at the 40th edge (-0.132 tap, more than the 2.0 ps over the replaced ring's 18.3 ps a tap):
+   step_settled = 0, no figure. ff: as in the CI run (the run stops at 118.5 ns, before the step). Not
+   met. What it shows: the transistor loop takes up more code than the model, which stops early in a
+   wider dead band of its proportional path (vtp's gain is the line's share of vti's, scaled with it,
+   about 0.7 ps against 0.45 in the transistors at tt), and at ss the transistors' code needs more than
+   40 edges. Next: vtp's gain read on the whole part (the edge deck at two vtp levels), and a smaller
+   step (about 1.5 ps) that ss takes up within the read.

@@ -37,13 +37,16 @@ cycles): 0.1 tap that the edge deck does not show against the whole part.
 ## Run B
 
 After run A's 32 read cycles the same transient goes on: from reference edge 73 (3 + 38 + 32) every
-reference period is 2.5 ps longer, and the integral code is read at each edge for 40 edges.
+reference period is 2.0 ps longer (2.5 ps in the CI run of 834b221), and the integral code is read at
+each edge for 40 edges.
 
 - The step is a step of the period, not of the phase: an MDLL replaces the ring's edge with every
   reference edge, so a reference that moves late once gives one early decision and nothing after. A
   longer period must be matched by 16 longer ring periods, and the integral code takes that up: about
   0.1 tap at 16 to 18.5 ps of the ring's 16th edge a tap, after the proportional path's dead band
-  (about 0.8 ps, read on the model).
+  (about 0.8 ps on the model, 0.45 ps in the transistors at tt). A code that still moves over the last
+  8 edges by more than a tenth of its change prints `step_settled = 0` and no figure: a code still
+  slewing compares only the slew rate, which the shared RTL sets.
 - The reference is a pulse source of 73 pulses and a second pulse source in series from edge 73 with the
   longer period (a PWL of the same edges collapsed the loop deck at a reference edge; Design failures,
   "Run B").

@@ -15,7 +15,7 @@ run A" is the `loop` bench at tt_0v70_25c (`signoff sim signoff/alom.toml loop -
 | R3 | The dv count crossed domains bit by bit | alom_monitor: one dv-domain counter, frozen on the synchronised gate and handed over by a toggle handshake, a dead-line flag after 16 cycles; logic bench: 8 periods x 22 phases of dv against rclk, the 1023/1024 boundary at 12 phases, the time-out and recovery | met in the logic bench (CI run: 0 failures of 397 checks); the monitor's rows on the model are pending (signoff/pending: model rows) |
 | R4 | A binary band bank cannot give uniform steps | the line bench prints every adjacent pair's overlap (`overlap_bNN_pct`) and `overlap_min_pct` over 10 mismatch seeds | met: least overlap 12.8 % at tt, 9.2 % at ss, 17.0 % at ff over 10 seeds (CI run, line bench) |
 | R5 | Band search could leave the ring outside the capture range | alom_search: binary band search with the code at mid-scale, then the nearer neighbour (band 0 counted too), code search to +-1.5 %, refinement to 0.5 % by aligned restarts; logic bench: cold starts from the slowest and the fastest band and just under band 1, at N = 14, 15, 16, against a behavioural line | met in the logic bench; in the model bench (CI run) cold starts at N = 14, 15, 16 from band 0 and band 15 lock within 5.09 (tt), 5.62 (ss) and 5.09 us (ff), limit 6 |
-| R6 | The loop bench read spur and lock after the step, and was costed at a third of its length | loop run A is its own run (warm start, short lock window, 64 cycles read); run B (the step) comes with the model; the run's core-minutes are printed as `loop_core_minutes` | run A built (32 read cycles, `loop_core_minutes` printed); run B not built: its 40 cycles would add about 25 core-minutes to each of the six loop runs (signoff/pending: step_agreement, loop_cost) |
+| R6 | The loop bench read spur and lock after the step, and was costed at a third of its length | loop run A is its own run (warm start, short lock window, 64 cycles read); run B (the step) comes with the model; the run's core-minutes are printed as `loop_core_minutes` | run A and run B built: run A 73 cycles (32 read), run B 40 cycles of a 2.5 ps period step read against the fitted model's same step (`step_err_pct`), in one transient; `loop_core_minutes` printed: 79.1 and 69.3 at tt and ss in the CI run of 834b221; step_agreement met at tt (15.2 %), not read at ff (the run stopped at 118.5 ns; signoff/pending: step_agreement, loop_cost) |
 | R7 | The bang-bang gain was half its true value | model bench: the detector error sigma read over 128 locked cycles of the fitted behavioural loop with the budget's ring and reference jitter injected every cycle; Kbb = sqrt(2/pi)/sigma in L(z) (benches/modelmeas.py, tested on loops of known bandwidth and peaking) | built (CI run): sigma 0.9 to 1.2 ps; the bandwidth and peaking it gives are not met at the reset gains (signoff/pending: bandwidth, peaking) |
 | R8 | The decision was captured on the edge that makes it; latencies left out | logic bench: bb captured on rclk's falling edge, then the rising edge; each path's latency in decisions is written in rtl/alom_logic.sv's header and used by model/dloop.py | met in the logic bench |
 | R9 | The integral poles' two rules had no common solution; the smallest proportional step was left out | block deck rdac_prop: one proportional tap is 3.1 mV at tt (kp = 0 still steps one tap); block deck rdac_int: lpf_int's poles (7.4 and 18 MHz at tt); model/dloop.py and loop run A: the loop with the real step sizes | the loop with the real steps locks in transistors at tt and ss (CI run); on the fitted model the integral path's crossover with lpf_int's poles and five cycles of latency gives 13 to 21 dB of peaking at ki_trk 6 (signoff/pending: peaking): the poles' rule is to be revisited with the noise budget's MASH share (0.04 ps of 0.56) |
@@ -40,4 +40,4 @@ edge_next, sel_rise_margin and sel_fall_margin are the project's own, at every c
 | R10 | sel closed on the ring's next edge: the window's late side had no rule | tspc_div: sel's fall from a 4-fin NAND pull-up and an 8-fin pull-down (2 and 1 before), ckn's load matched; edge bench: both margins for N = 14, 15, 16 and the next period's error at the sampler's balance | met (CI run of this revision, edge bench): sel rises 48.1, 39.6, 54.4 ps before the ring's own rising crossing and falls 30.1, 22.8, 35.9 ps before its next falling one at tt, ss, ff (least over N = 14, 15, 16; limit 20); the next period at the balance -0.76, -1.31, -0.83 ps (limit 1.5); the cause of the review's 'next period short': the ring's memory of the replaced edge |
 | R11 | The replaced edge was 5 to 6 ps early at the sampler's balance | ref_rx drives rp/rn with 2-fin inverters, so the reference's edge crosses the mux's b path later by the input-slope delay that the ring's slow, off-centre edge costs the a path; the sampler's dummy input pair keeps its load on the ring from following its clock (a spur source found on the way); edge bench: the offset at the balance, the mismatch sigma as a design run (docs/failures.md, "Attempts at the replaced-edge offset") | met at every corner nominal (CI run, edge bench): -0.20, +0.45, -0.08 ps at tt, ss, ff (limit 1.5); its sigma over 10 mismatch seeds is a design run (0.90 ps over 9 seeds at tt, signoff/pending: edge_sigma) |
 | R12 | The lock detector set lol during acquisition; its window was about +-1 sigma | alom_lockdet arms the one-sided check once a good window has ended while tracking, or once locked; register defaults W = 64, L = 2 from `python3 model/dloop.py --lockdet --runs 3000` (no false drop in 252,900 settled windows); logic bench (acquisition one-sided: no lol; armed: lol); the loop bench's W = 16, L = 1 holds its flag over the 32 read cycles (docs/loop.md, "Lock detector") | met: logic bench 0 failures of 397 checks (CI run); the model run above; in the CI run the flag, once up at tt (cycle 56), held to the run's end, and lol stayed clear at tt, ss and ff through acquisition (lol_end 0) |
-| R13 | The loop bench cost 80 to 94 core-minutes a run; CI took 107 minutes | registers at reset (parameters of alom_logic; the co-simulation's boot is 3 cycles, restart at edge 3); 45 settle and 32 read cycles; the edge bench (about 10 core-minutes a corner) gates what the loop bench would find late; the step collapse at 4 ps is narrowed to the StrongARM's clock edge (ref_rx and bbpd alone) but not mended, so the step stays 2 ps | partly met: the boot is 3 cycles and run A 80 cycles; the loop bench cost 51.8 to 56.1 core-minutes at tt and ss in the CI run (ff more, with two collapsed starts run again), against 35; the step collapse's cause is ngspice's retry on the kit's model, which has no Newton limiting, so the cost must come from cycles; CI took 95 minutes against 75 (signoff/pending: loop_cost, ci_time) |
+| R13 | The loop bench cost 80 to 94 core-minutes a run; CI took 107 minutes | registers at reset (parameters of alom_logic; the co-simulation's boot is 3 cycles, restart at edge 3); 38 settle and 32 read cycles (45 before commit 834b221), then run B; the edge bench (about 10 core-minutes a corner) gates what the loop bench would find late; the step collapse at 4 ps is narrowed to the StrongARM's clock edge (ref_rx and bbpd alone) but not mended, so the step stays 2 ps | partly met: the boot is 3 cycles, run A 73 cycles and run B 40; the loop bench cost 79.1 and 69.3 core-minutes at tt and ss with run B and 45.5 to 54.7 with doubled wire in the CI run of 834b221, against 35; the step collapse's cause is ngspice's retry on the kit's model, which has no Newton limiting, so the cost must come from cycles; a collapse late in the run still fails the corner (ff at 118.5 ns); CI took 95 minutes against 75 (signoff/pending: loop_cost, ci_time) |
