@@ -54,6 +54,7 @@ SETTLE_CYCLES = 38
 STEP_CYCLES = 40
 STEP_DT = 2.0e-12
 NOMINAL_CWIRE = 0.15e-15  # the specification's wire load of every local net (the stretch rows double it)
+STEP_S = float(loopdeck.STEP[:-1]) * 1e-12  # the runner's first largest step (s)
 
 
 def main():
@@ -98,7 +99,8 @@ def main():
     if standins:  # the behavioural loop: the stand-ins' ring running free in the whole analog part
         band, target = warm_code(folder, header, str(cells), standins, band, tap, vdd)
     else:
-        band, target = warm_replaced(folder / "warm", header, netlist, band, tap, vdd)
+        readings = {}
+        band, target = warm_replaced(folder / "warm", header, netlist, band, tap, vdd, found=readings)
     if target is None:
         # The line reaches no tap for 5.0 GHz at this corner: the circuit's miss, not the bench's. The loop
         # can't lock, so the bench reports that and prints no spur (the row fails at this corner).
@@ -113,7 +115,7 @@ def main():
     # Run B (Alom architecture, "Benches, rows and cost") follows run A in the same transient, at the
     # nominal wire load only: with doubled wire (the stretch rows) its 40 cycles would add about 25
     # core-minutes to each of three runs, past CI's time (signoff/pending, wire2).
-    cwire = stepmodel.header_cwire(header)
+    cwire = mm.header_params(pathlib.Path(header).read_text()).get("cwire")
     run_b = not standins and not args.no_step and cwire is not None and cwire <= 1.01 * NOMINAL_CWIRE
     step_cycles = STEP_CYCLES if run_b else 0
     cycles_a = BOOT_CYCLES + args.settle_cycles + args.read_cycles
@@ -122,24 +124,23 @@ def main():
     tstop = f"{cycles * loopdeck.T_REF * 1e9 + 0.1:.4f}n"
     names = cosim.OUT_BITS
     nodes = {name: name for name in names} | {"code": [f"code{k}" for k in range(0 if run_b else 12, 18)]}
-    slopes = {("gear", float(loopdeck.STEP[:-1]) * 1e-12):
-              None if standins else tau_slope(warm_replaced.found, band, target)}
-    estimates = {("gear", float(loopdeck.STEP[:-1]) * 1e-12): (band, target)}
+    # each rung's warm start: (band, tap, d tau / d tap from its readings)
+    estimates = {("gear", STEP_S): (band, target, None if standins else tau_slope(readings, band, target))}
     used = {}
 
     def make(method, step):
         """The deck for one rung of the runner's ladder (loopdeck.run): the warm start estimated with the
         same integration (warm_replaced), the logic built with its registers."""
         if (method, step) not in estimates:
-            b, t = estimates[list(estimates)[-1]]
+            b, t, _ = estimates[list(estimates)[-1]]
+            found = {}
             b, t = warm_replaced(folder / "warm", header, netlist, b, None, vdd, method=method, step=step,
-                                 start=(b, t))
+                                 start=(b, t), found=found)
             if t is None:
                 raise loopdeck.Failed(f"no warm start found with method={method}, step {step * 1e12:.3g} ps")
             print(f"warm_tap_{method}_{step * 1e12:.3g}ps".replace(".", "p") + f" = {t:.4f}")
-            estimates[(method, step)] = (b, t)
-            slopes[(method, step)] = tau_slope(warm_replaced.found, b, t)
-        b, t = estimates[(method, step)]
+            estimates[(method, step)] = (b, t, tau_slope(found, b, t))
+        b, t, slope = estimates[(method, step)]
         code, frac = int(t) - 1, int(round((t - int(t)) * 4096)) % 4096
         warm = dict(BAND=b, CODE_INT=code, CODE_FRAC=frac, KI_ACQ=ki_acq, KI_TRK=ki_trk, KP=kp, NSEL=NSEL,
                     LOCK_W_LOG2=LOCK_W_LOG2, LOCK_L=LOCK_L)
@@ -150,9 +151,9 @@ def main():
         # proportional filters to their two levels.
         ics = loopdeck.warm_ics(vdd, t, kp)
         text, saved, meters = loopdeck.deck(header, str(cells), standins, ([lines], nodes), ics, tstop,
-                                            f"{step * 1e12:.3g}p", ref_step=(k_step, STEP_DT) if run_b else None)
-        text = text.replace("method=gear", f"method={method}")
-        used.update(warm=warm, target=t, saved=saved, meters=meters, tau_slope=slopes[(method, step)])
+                                            f"{step * 1e12:.3g}p", ref_step=(k_step, STEP_DT) if run_b else None,
+                                            method=method)
+        used.update(warm=warm, target=t, saved=saved, meters=meters, tau_slope=slope)
         return text
 
     first = make("gear", float(args.step[:-1]) * 1e-12)
@@ -213,7 +214,8 @@ WARM_CYCLES = 4  # replaced cycles after the restart; the last is read (each car
 # error: the restart's -21 ps is under 0.2 ps by the fourth)
 
 
-def warm_replaced(folder, header, netlist, band, tap, vdd, most_runs=6, method="gear", step=None, start=None):
+def warm_replaced(folder, header, netlist, band, tap, vdd, most_runs=6, method="gear", step=None, start=None,
+                  found=None):
     """(band, fractional tap) for the warm start, from the ring replaced at N = 16: the edge bench's deck
     (benches/edge.py: ref_rx, line, tspc_div, bbpd, outbuf, bias; the tuning inputs as ideal sources, vtp
     midway between the proportional halves as the balanced loop's mean) with the aligned entry and the
@@ -222,17 +224,17 @@ def warm_replaced(folder, header, netlist, band, tap, vdd, most_runs=6, method="
     RDAC's fraction comes from the MASH) until tau is within 0.5 ps of TAU_BALANCE, at most most_runs runs.
     method and step (s; None: loopdeck.STEP): the closed loop's integration, which the estimate must share:
     at ff the ring's 16th edge lies 7 ps later with gear than with trap at the same tap (docs/failures.md).
-    start = (band, tap): a previous estimate to begin the secant steps from (no free run)."""
+    start = (band, tap): a previous estimate to begin the secant steps from (no free run). found: a dict
+    that takes every reading, {(band, tap): tau} (run B's model reads the slope from it, tau_slope)."""
     import edge
     import edgemeas
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     edges = [edge.T_RESTART + k * loopdeck.T_REF for k in range(WARM_CYCLES + 1)]
     tstop = edges[-1] + 0.6e-9
-    found = {}
-    warm_replaced.found = found  # {(band, tap): tau}: the run's readings, for run B's model (tau_slope)
+    found = {} if found is None else found
 
-    step = step or float(loopdeck.STEP[:-1]) * 1e-12
+    step = step or STEP_S
     label = "" if (method, step) == ("gear", 2e-12) else f"{method}{step * 1e12:.3g}p_".replace(".", "p")
     step_text = f"{step * 1e12:.3g}p"
 
@@ -294,9 +296,6 @@ def warm_replaced(folder, header, netlist, band, tap, vdd, most_runs=6, method="
         x_a, x_b = tau(band, t_a), tau(band, t_b)
     print(f"warm_search_runs = {len(found)}")
     return band, None
-
-
-warm_replaced.found = {}
 
 
 def tau_slope(found, band, target):

@@ -85,9 +85,10 @@ def reference(step=None):
                       f"{(T_REF + dt) * 1e9:.6f}n)"])
 
 
-def deck(header, netlist, standins, cosim, ics, tstop, tstep, title="Alom closed loop", ref_step=None):
+def deck(header, netlist, standins, cosim, ics, tstop, tstep, title="Alom closed loop", ref_step=None,
+         method="gear"):
     """The deck's text. cosim: (lines, {signal: node}) from tb/cosim.py. ics: {node: volts}. ref_step:
-    reference()'s step."""
+    reference()'s step; method: the integration (a rung of run's ladder)."""
     lines, logic = cosim
     parts = [f"* {title}", f'.include "{header}"']
     parts += [f'.include "{netlist}"']
@@ -112,7 +113,7 @@ def deck(header, netlist, standins, cosim, ics, tstop, tstep, title="Alom closed
     # (docs/failures.md); gear integrates the loop through it at the same 4 ps step.
     # rshunt: 1 Gohm from every node, as in the line bench: the held ring's off devices leak too little for
     # the DC solver at some settings; it changes no figure.
-    parts.append(".option method=gear rshunt=1e9")
+    parts.append(f".option method={method} rshunt=1e9")
     saved = ["outp", "outn", "rclk", "bb", "sel", "osc_en", logic["lock"], logic["lol"], "xana.vti", "xana.vtp",
              *logic.get("code", [])]
     meters = [f"i(v.xana.vm_{name})" for name in METERS] + ["i(vsup)"]

@@ -114,8 +114,3 @@ def run(folder, header, netlist, fit, vdd, registers, target, kp, step, cycles):
     if sorted(codes) != list(range(1, last + 1)):
         raise Failed(f"{folder}/model.log: the code prints skip cycles")
     return np.array([codes[k] for k in range(1, last + 1)]), cpu
-
-
-def header_cwire(header):
-    """The wire load of a corner header's .param line (F)."""
-    return mm.header_params(pathlib.Path(header).read_text()).get("cwire")

@@ -534,7 +534,7 @@ through benches/stepmodel.py in a scratch folder.
   step that the loop must take up is a step of the detector's input: from one edge on, every reference
   period is longer by dt (the ring's 16 periods must then lengthen by dt, and the integral code moves
   by dt over the ring's 16th edge's slope, 16 to 18.5 ps a tap). Run B steps the period.
-- **The proportional path leaves a dead band.** In the model at tt (warm start at the loop's tap, no
+- **The proportional path leaves a dead band.** In the model at tt (benches/stepmodel.py alone in a scratch folder, warm start at the loop's tap, no
   noise), a 2.0 ps step moved the integral code 0.0625 tap and a 3.0 ps step 0.133 tap: the
   proportional path's dither covers about 0.8 ps with no integral change. So the step is 2.5 ps (about
   0.1 tap, 25 one-sided decisions at ki_trk 4, settled within the 40 cycles read).

@@ -30,9 +30,10 @@ loop to trap at 1.8 ps after gear and trap collapsed at 2 ps, while the estimate
 at ff those two integrate rings whose 16th edges lie 6.9 ps (0.42 tap) apart. Each rung of the ladder
 (benches/loopdeck.py, `run`: gear at 2 ps, trap at 2 ps, trap at 1.8 ps) now gets its own warm start,
 estimated with that rung's method and step from the last estimate (at most two edge runs), and the
-estimate's own runs keep their method on a retry. With gear at both, ff's design run still walked from
-the estimate (tap 27.37) to about 27.27 before its decisions balanced (vti 306.3 to 305.6 mV over 40
-cycles): 0.1 tap that the edge deck does not show against the whole part.
+estimate's own runs keep their method on a retry. With gear at both, ff's loop (the CI run of 834b221
+at ff, until it stopped at 118.5 ns) still walked down from the estimate (tap 27.37) toward about 27.27,
+its decisions mostly early (vti 306.3 to 305.7 mV over 36 cycles): about 0.1 tap that the edge deck does
+not show against the whole part.
 
 ## Run B
 
@@ -44,9 +45,11 @@ each edge for 40 edges.
   reference edge, so a reference that moves late once gives one early decision and nothing after. A
   longer period must be matched by 16 longer ring periods, and the integral code takes that up: about
   0.1 tap at 16 to 18.5 ps of the ring's 16th edge a tap, after the proportional path's dead band
-  (about 0.8 ps on the model, 0.45 ps in the transistors at tt). A code that still moves over the last
-  8 edges by more than a tenth of its change prints `step_settled = 0` and no figure: a code still
-  slewing compares only the slew rate, which the shared RTL sets.
+  (about 0.8 ps on the model: its run B alone at tt, a design run before the gain's scaling; 0.45 ps
+  in the transistors at tt: the loop bench's design run of 232ee72, Design failures, "Attempts at the
+  step agreement", 3). A code that still moves over the last 8 edges by more than a tenth of its change
+  prints `step_settled = 0` and no figure: a code still slewing compares only the slew rate, which the
+  shared RTL sets.
 - The reference is a pulse source of 73 pulses and a second pulse source in series from edge 73 with the
   longer period (a PWL of the same edges collapsed the loop deck at a reference edge; Design failures,
   "Run B").
