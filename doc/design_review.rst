@@ -1,0 +1,229 @@
+Design review
+=============
+
+Each finding below is a failing case that a review worked through the plan or the design, with its
+severity, the fix (or the reason for none) and the test or run that covers it. Severity is *high* for
+a case that fails a binding row or the lock, *medium* for one that costs a row's margin or CI's time,
+and *low* for one that costs neither. "CI run" is ``.ci/run`` on a clean clone of the revision that the
+README's results name; "logic bench", "edge bench", "line bench", "model bench" and "loop bench" are the
+benches of ``signoff/alom.toml``. A finding stands as *open* until its fix has landed and the named run
+shows it.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - sel one line period wide must open and close on the ring's falling edges; 10 to 45 ps of
+       clock-to-sel delay stretches every replaced cycle by as much (spur -26 to -13 dBc).
+     - high
+     - sel is half a period wide about the Nth rising edge (+-T/4); the counter's spread may use
+       +-25 ps.
+     - edge bench: sel's rise and fall margins at N = 14, 15, 16 at every corner (rows sel_rise_margin,
+       sel_fall_margin); loop bench: no output period more than 3.5 ps from the mean.
+   * - R2
+     - Replacement re-enabled with the counter at a random phase locks the reference to edge k != N.
+     - high
+     - Every entry into replacement holds the ring, loads the counter's terminal state and restarts
+       the ring from the next reference edge; the first decisions after it are ignored.
+     - logic bench (aligned entry); loop bench (the restart through the aligned entry, then lock).
+   * - R3
+     - The dv count crossed into the reference domain bit by bit while counting (1023 to 1024 reads
+       0 or 2047).
+     - high
+     - The dv-domain counter freezes on the synchronised gate and hands its value over by a toggle
+       handshake; a dead line is flagged after 16 cycles.
+     - logic bench: dv asynchronous to rclk at many phases, the 1023/1024 boundary, the time-out.
+   * - R4
+     - A binary band bank cannot give uniform 5.6 % steps; the fastest pair overlaps 0.7 %.
+     - high
+     - The integral span covers the largest step, 3 % and a mismatch margin.
+     - line bench: every adjacent pair's overlap over 10 mismatch seeds (row band_overlap).
+   * - R5
+     - Band search can end outside the MDLL's capture range (4 to 6 % off).
+     - high
+     - Integral code at mid-scale for every band count, the neighbour compared, a counted code
+       search to +-1.5 %, refinement by aligned restarts.
+     - logic bench (cold starts from both band extremes); model bench: cold starts at N = 14, 15, 16
+       from band 0 and band 15 at every corner (row lock_time).
+   * - R6
+     - The loop bench read spur and lock after the phase step and was costed at a third of its length.
+     - high
+     - Run A as wired (lock, spur, power) and run B (the step) in one transient, each short.
+     - loop bench: run A's figures, then run B's ``step_err_pct``; ``run_a_core_minutes`` and
+       ``loop_core_minutes`` printed.
+   * - R7
+     - The bang-bang gain was taken as 0.40/sigma instead of sqrt(2/pi)/sigma.
+     - high
+     - Kbb = sqrt(2/pi)/sigma in L(z), sigma read on the model.
+     - model bench (sigma and Kbb printed at each N); ``tests/test_modelmeas.py``.
+   * - R8
+     - The decision was captured on the rclk edge that makes it; latencies were left out of L(z).
+     - high
+     - bb is captured on rclk's falling edge; each path's latency enters L(z) and the model.
+     - logic bench (the decision's path to int_sel, edge by edge); model bench.
+   * - R9
+     - lpf_int's noise rule and phase-margin rule had no common solution; kp = 0 still steps a tap.
+     - medium
+     - Superseded by R16: phase margin comes from the integral path's latency and lpf_int's poles.
+     - model bench (rows bandwidth, peaking); ripple bench; noise budget.
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - The code search can end further from the target than the replacement window accepts.
+     - high
+     - Refinement of the code by aligned restarts before continuous replacement.
+     - logic bench (refinement within 0.5 %); model bench cold starts.
+   * - 2
+     - Lock can be declared although no reference edge enters the ring.
+     - high
+     - The lock detector samples sel at every reference edge; a missed sel is a bad window and lol.
+     - logic bench (sel-miss stream).
+   * - 3
+     - osc_en released on rclk's rising edge restarts the ring at the wrong time.
+     - medium
+     - osc_en rises on rclk's falling edge; the placed logic's output delays wait for the flow.
+     - logic bench; co-simulation smoke deck. The flow is not built (pending: flow).
+   * - 4
+     - The bandwidth row takes its detector gain from a model without random noise.
+     - high
+     - The model injects ring and reference jitter every cycle with fixed seeds (R17 sets its size).
+     - model bench.
+
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R10
+     - sel fell slowly and closed after ap's falling crossing at ss: the next period ran 27 ps long.
+     - high
+     - sel's fall as fast as its rise (4-fin and 8-fin devices); at least 20 ps of margin on both
+       sides at every corner and N.
+     - edge bench (rows sel_rise_margin, sel_fall_margin, edge_next).
+   * - R11
+     - The replaced edge was 5 to 6 ps early at the sampler's balance: the ring's swing sits off the
+       mux's thresholds.
+     - high
+     - rp/rn from 2-fin inverters, so the reference's edge pays the same input-slope delay; the
+       sampler's dummy input pair. Removal by construction is R19's.
+     - edge bench (row edge_offset, within 1.5 ps).
+   * - R12
+     - The lock detector set lol during its own acquisition; a 16-decision window is about +-1 sigma.
+     - high
+     - The one-sided check armed once settled; window and count chosen on the model for a false drop
+       below 1e-3 a window.
+     - logic bench; ``python3 model/dloop.py --lockdet`` at the loop's own sigma (R17).
+   * - R13
+     - The loop bench cost 80 to 94 core-minutes a run; CI took 107 of its 120 minutes.
+     - medium
+     - Registers at reset (boot of 3 cycles), short settle and read, the edge bench ahead of it.
+     - loop bench (``run_a_core_minutes``, ``loop_core_minutes``); CI's time in the README.
+
+Review of the lock at tt and ss
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R14
+     - The model's ring is not the loop's: the line bench and the fit load it with capacitor estimates,
+       and the replacement's memory (a reference edge 1 ps late moves the next ring edge about 0.2 ps)
+       is missing; the model's gain reads 19 against 27 MHz a tap.
+     - high
+     - The line bench, the fit and the warm start load the ring with the cells it drives; the memory
+       is measured on the edge deck and enters the model and L(z) as a pole.
+     - line bench (range rows on the loaded ring); edge bench (``memory``); model bench (the model's
+       gain a tap beside the replaced ring's).
+   * - R15
+     - Three operating points: the transistor loop, the bandwidth rows and the noise budget ran at
+       different gains and windows.
+     - high
+     - One set of register reset values for every run that judges a row; a bench may shorten only
+       the lock window, and prints that it did.
+     - model bench, noise budget and loop bench read alom_logic's reset values.
+   * - R16
+     - With integral latency 5 and lpf_int's poles at 7.5 and 18 MHz no power-of-two gain meets
+       bandwidth and peaking.
+     - high
+     - Integral latency 3; lpf_int's poles doubled; an integral gain of a 3-bit mantissa times 2^e,
+       the mantissa set after the code search from the line's gain a tap (loop-gain calibration).
+     - model bench (rows bandwidth, peaking at every corner and N); logic bench (latency,
+       calibration); docs/loop.md's design table.
+   * - R17
+     - The bandwidth was linearised at the plan's jitter (0.67 ps), not the loop's own (about 1.45 ps).
+     - high
+     - The model injects the noise budget's N-period ring error and the reference path's error at
+       the shipped gains; the window statistics are redone at that sigma.
+     - model bench (sigma and Kbb at each N); ``python3 model/dloop.py --lockdet``.
+   * - R18
+     - At ff the warm start lands 0.1 tap off (another integration) and the gear leaves acquisition at
+       the first reversal, which the proportional dither gives at once.
+     - high
+     - The gear shifts on the first balanced window; the warm tap is estimated on the loop deck
+       itself; the read window opens at the flag's rise.
+     - logic bench (the gear); loop bench at every corner (row transistor_lock_corners).
+   * - R19
+     - The spur budget is spent before mismatch (offset sigma 0.90 ps: -33.6 dBc at 3 sigma), and the
+       edge bench does not stand at the loop's operating point.
+     - high
+     - Open. The edge bench at the loop's tap with the real tuning path and 12 mV seeds in CI; the
+       mux's a-side thresholds at the ring's crossing; a larger StrongARM input pair.
+     - Not yet covered (pending: edge_sigma).
+   * - R20
+     - The monitor's 1 % flag has 0.24 counts of margin; the free ring at the locked code runs 0.1 %
+       slow.
+     - medium
+     - Open. The flag centred on the locked reading, shown on the model with R14's memory.
+     - Not yet covered (pending: monitor_margin).
+   * - R21
+     - The calibration never gives up, the refinement reads the decision two cycles after a restart,
+       and the reset is untested for unknowns.
+     - high
+     - Open. A retry count and a calibration-failed status; the refinement reads after the ignored
+       decisions; reset synchronisers in each clock domain; an Icarus reset test.
+     - Not yet covered (pending: calibration_fail, reset_test).
+   * - R22
+     - The transistor loop shows holding but no settling: run A starts at the estimate itself.
+     - medium
+     - Run A presets the integral code 0.15 tap off the estimate, early at one corner and late at
+       another.
+     - loop bench (the lock plot, docs/lock_tt.png).
+   * - R23
+     - A tone at f_ref/2 (-41.5 dBc at ss) stands above the reference spur.
+     - medium
+     - Open as a row. One operating point (the reset kp); the largest other tone printed beside the
+       spur.
+     - loop bench (``other_tone_dbc``); the row is not yet in the sign-off (pending: other_tone).
