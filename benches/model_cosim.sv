@@ -2,6 +2,8 @@
 // (benches/model.py). Test-only. The logic is the real RTL with its register reset values, except the
 // control register's reset mode, cold (RST_MODE = 2: the cold start, searches included, runs out of
 // reset), and N and the reset band from model.vh (compiled from the run folder: iverilog -I FOLDER).
+// Every gain is alom_logic's own default [review R15]; a define KI_MAN holds that mantissa with the
+// calibration overridden (0 holds the code).
 //
 // Input vector (A-device input list in[3] .. in[0]): rclk, bb, dv, sel.
 // Output vector o0[31:0] (A-device output list o0[31] .. o0[0]):
@@ -14,11 +16,13 @@
 // The one-hot selects leave as binary indices so that the deck bridges 28 bits, not 99 (each bridged
 // output costs the simulator at every step); the model's RDACs take the index (benches/model.py).
 //
-// With WARM and CODES (model.vh) the loop bench's run B: the warm start and a print of the code at every
-// edge (below); the script's HOLD, MAX_CYCLES and its stop are then set beyond the run.
+// With WARM and CODES (model.vh) the loop bench's run B: the warm start (CODE_INT, CODE_FRAC and, where
+// defined, the lock window LOCK_W_LOG2, LOCK_L) and a print of the code at every edge (below); the
+// script's HOLD, MAX_CYCLES and its stop are then set beyond the run. Other defines are ignored.
 //
 // Script (rclk rising edges from reset; every event is printed as "MODEL <event> cycle=<k> t=<ps> ..."):
-//   1. the cold start runs out of reset; lock_rise when the lock flag first rises;
+//   1. the cold start runs out of reset; lock_rise when the lock flag first rises (with the mantissa in
+//      use and the loop-gain reading's count difference, alom_regs' CALRD);
 //   2. HOLD cycles of lock (the in-lock flag must stay set: hold_drop if it falls);
 //   3. with MEASURE, a monitor reading (CTRL write of measure alone): moff is high while its count runs,
 //      MON is printed when the reading is in (count, err, dead, valid), then the loop returns through
@@ -39,7 +43,7 @@ module alom_model_cosim (
 
   reg         rst_n = 1'b0;
   reg         we = 1'b0;
-  reg  [3:0]  addr = 4'hC;          // MON, read while no write is under way
+  reg  [4:0]  addr = 5'h0C;         // MON, read while no write is under way
   reg  [15:0] wdata = 16'd0;
   wire [15:0] rdata;
   wire [3:0]  band;
@@ -52,15 +56,23 @@ module alom_model_cosim (
 
   // WARM (the loop bench's run B on the model): the warm start of the transistor loop's run instead,
   // its registers at reset as in tb/alom_cosim.sv (RST_MODE = 1, the aligned entry out of reset).
+  alom_logic #(
 `ifdef WARM
-  `define RESET_MODE 1
-  `define WARM_VALUES , .RST_CODE_INT (`CODE_INT), .RST_CODE_FRAC (`CODE_FRAC), .RST_KI_ACQ (`KI_ACQ), \
-    .RST_KI_TRK (`KI_TRK), .RST_KP (`KP), .RST_W_LOG2 (`LOCK_W_LOG2), .RST_L_CNT (`LOCK_L)
-`else
-  `define RESET_MODE 2
-  `define WARM_VALUES
+    .RST_MODE (1), .RST_CODE_INT (`CODE_INT), .RST_CODE_FRAC (`CODE_FRAC),
+`ifdef LOCK_W_LOG2
+    .RST_W_LOG2 (`LOCK_W_LOG2),
 `endif
-  alom_logic #(.RST_MODE (`RESET_MODE), .RST_NSEL (`NSEL), .RST_BAND (`BAND) `WARM_VALUES) u_logic (
+`ifdef LOCK_L
+    .RST_L_CNT (`LOCK_L),
+`endif
+`else
+    .RST_MODE (2),
+`endif
+`ifdef KI_MAN
+    .RST_KI_MAN (`KI_MAN), .RST_CAL_OVR (1),
+`endif
+    .RST_NSEL (`NSEL), .RST_BAND (`BAND)
+  ) u_logic (
     .rclk, .rst_n, .bb, .dv, .sel, .addr, .wdata, .we, .rdata,
     .band, .int_sel, .up_sel, .dn_sel, .nsel, .rep_en, .osc_en, .ld, .pd_en, .lock, .lol
   );
@@ -98,12 +110,12 @@ module alom_model_cosim (
     cyc    <= cyc + 1;
     lock_d <= lock;
     we     <= 1'b0;
-    addr   <= 4'hC;
+    addr   <= 5'h0C;
     case (st)
       S_WAIT: begin
         if (lock === 1'b1 && lock_d !== 1'b1) begin
-          $display("MODEL lock_rise cycle=%0d t=%0t band=%0d code=%0d", cyc, $time, band,
-                   u_logic.code[17:12]);
+          $display("MODEL lock_rise cycle=%0d t=%0t band=%0d code=%0d ki_man=%0d dcnt=%0d", cyc, $time, band,
+                   u_logic.code[17:12], u_logic.ki_man, u_logic.cal_dcnt);
           st <= S_HOLD;
           n  <= 0;
         end else if (cyc >= `MAX_CYCLES) begin
@@ -118,7 +130,7 @@ module alom_model_cosim (
           $display("MODEL hold_end cycle=%0d t=%0t lock=%0d lol=%0d", cyc, $time, lock, lol);
           if (`MEASURE) begin
             we    <= 1'b1;
-            addr  <= 4'h0;
+            addr  <= 5'h00;
             wdata <= 16'h0008;                // CTRL: measure alone (mode kept)
             st    <= S_MEAS;
           end else if (`IMB) begin

@@ -1,5 +1,6 @@
 // alom_decode: one-hot selects for the two RDACs, registered on rclk so that every select changes
-// at one edge.
+// at one edge. c and m are one sample: the code's integer part and the MASH's combinational output
+// for the code's fraction, both as they stand before the edge.
 //
 // int_sel: the integral string RDAC's tap c + 1 + m (0..66), c the integer code (0..63) and m the
 // MASH output (-1..+2). up_sel, dn_sel: the proportional RDAC's taps for kp (0..15): up_sel[kp] picks

@@ -2,13 +2,15 @@
 //
 // An 18-bit accumulator holds the integral code as 6.12 bits: code[17:12] is the integer part c
 // (0..63, the string RDAC's coarse tap), code[11:0] the fraction that the MASH 1-1 dithers. Each
-// accepted decision adds 2^ki LSB when the ring is late (speed up: a higher tap raises vti and the
-// frequency) and subtracts 2^ki when it is early; the code saturates at 0 and at 63 + 4095/4096.
+// accepted decision adds ki_man x 2^e LSB when the ring is late (speed up: a higher tap raises vti and
+// the frequency) and subtracts it when early, with e = ki_acq while acquiring and ki_trk while
+// tracking; the code saturates at 0 and at 63 + 4095/4096. ki_man = 0 holds the code.
 //
-// Gear for acquisition: after a load the filter acquires with ki_acq until an accepted decision
-// differs from the one before it (the decisions first reverse sign); that decision and all later ones
-// step by ki_trk (tracking) until the next load. The proportional path is analog (bb steers the
-// pmux) and has no state here.
+// Gear [review R18]: after a load the filter acquires with ki_acq until a gear window of GEAR_W
+// accepted decisions (counted from the load) is balanced, its late count within the lock detector's
+// good band, 3W/8 .. 5W/8; the decisions after it step by ki_trk (tracking) until the next load. The
+// first reversal does not shift the gear: the proportional path's dither gives one at once. The
+// proportional path is analog (bb steers the pmux) and has no state here.
 //
 // Priority: load (warm-start code from the registers, gear back to acquire) > hold (frozen: ignored
 // decisions, count mode, off) > dec_en (one accepted decision this cycle).
@@ -22,43 +24,53 @@ module alom_dlf #(
   input  logic        hold,       // freeze the code and the gear
   input  logic        dec_en,     // an accepted decision this cycle
   input  logic        dec_late,   // 1: ring late (code up), 0: early (code down)
-  input  logic [3:0]  ki_acq,     // acquisition gain: step 2^ki_acq LSB
-  input  logic [3:0]  ki_trk,     // tracking gain: step 2^ki_trk LSB
+  input  logic [2:0]  ki_man,     // gain mantissa, 0..7
+  input  logic [3:0]  ki_acq,     // acquisition exponent: step ki_man x 2^ki_acq LSB
+  input  logic [3:0]  ki_trk,     // tracking exponent: step ki_man x 2^ki_trk LSB
   output logic [17:0] code,       // integral code, 6.12
   output logic        tracking    // 0: acquiring (ki_acq), 1: tracking (ki_trk)
 );
-  logic        have_last;          // a decision was accepted since the last load
-  logic        last_late;          // the last accepted decision
-  logic        reversal;           // this decision differs from the last one
-  logic [3:0]  ki;                 // gain for this decision
+  // 16 decisions, the lock detector's shortest window: the approach reads one-sided and the
+  // proportional dither about the target balanced, so the gear shifts within 16 decisions (51 ns)
+  // of the approach's end
+  localparam int unsigned GEAR_W = 16;
+  localparam logic [4:0]  GEAR_LO = 5'(3 * GEAR_W / 8), GEAR_HI = 5'(5 * GEAR_W / 8);
+
+  logic [3:0]  g_n;                // decisions so far in this gear window
+  logic [4:0]  g_late;             // late decisions so far in this gear window
+  logic [4:0]  g_tot;
+  logic        g_last, balanced;
   logic [17:0] step;
   logic [18:0] up_sum;             // 19 bits: overflow on top
 
-  assign reversal = have_last && (dec_late != last_late);
-  assign ki       = (tracking || reversal) ? ki_trk : ki_acq;
-  assign step     = 18'd1 << ki;
+  assign step     = {15'd0, ki_man} << (tracking ? ki_trk : ki_acq);
   assign up_sum   = {1'b0, code} + {1'b0, step};
+  assign g_tot    = g_late + {4'd0, dec_late};
+  assign g_last   = (g_n == 4'(GEAR_W - 1));
+  assign balanced = (g_tot >= GEAR_LO) && (g_tot <= GEAR_HI);
 
   always_ff @(posedge rclk or negedge rst_n) begin
     if (!rst_n) begin
-      code      <= CODE_RESET;
-      tracking  <= 1'b0;
-      have_last <= 1'b0;
-      last_late <= 1'b0;
+      code     <= CODE_RESET;
+      tracking <= 1'b0;
+      g_n      <= 4'd0;
+      g_late   <= 5'd0;
     end else if (load) begin
-      code      <= load_code;
-      tracking  <= 1'b0;
-      have_last <= 1'b0;
-      last_late <= 1'b0;
+      code     <= load_code;
+      tracking <= 1'b0;
+      g_n      <= 4'd0;
+      g_late   <= 5'd0;
     end else if (!hold && dec_en) begin
       if (dec_late)
         code <= up_sum[18] ? 18'h3FFFF : up_sum[17:0];   // saturate at 63 + 4095/4096
       else
         code <= (code < step) ? 18'd0 : code - step;     // saturate at 0
-      if (reversal)
-        tracking <= 1'b1;
-      have_last <= 1'b1;
-      last_late <= dec_late;
+      if (!tracking) begin
+        g_n    <= g_n + 4'd1;
+        g_late <= g_last ? 5'd0 : g_tot;
+        if (g_last && balanced)
+          tracking <= 1'b1;
+      end
     end
   end
 endmodule

@@ -3,25 +3,30 @@
 // Blocks: alom_regs (register port), alom_seq (sequencer: off, count, acquire, track, warm and cold
 // start, relock, change of N), alom_search (band search, code search, refinement by aligned
 // restarts), alom_monitor (the dv counter and its handover [R3], the monitor reading, the in-lock
-// tally), alom_dlf (integral path, 6.12 code with gear), alom_mash11 (MASH 1-1 on the fraction),
-// alom_decode (one-hot RDAC selects), alom_lockdet (lock and lol). The searches and the monitor
-// reading share the one dv counter.
+// tally), alom_dlf (integral path, 6.12 code, mantissa gain and gear), alom_mash11 (MASH 1-1 on the
+// fraction), alom_decode (one-hot RDAC selects), alom_lockdet (lock and lol). The searches and the
+// monitor reading share the one dv counter.
 //
 // Decision capture [review R8]: the StrongARM decides just after rclk's rising edge k (about 50 ps)
 // and its SR latch holds q until edge k+1. bb is captured on rclk's falling edge k + T/2 (1.6 ns to
-// resolve), then registered again on rising edge k+1. sel is sampled on rising edge k and delayed
-// one edge so that it travels beside decision k.
+// resolve); the filter takes it at rising edge k+1, the lock detector, the tally and the search's
+// probe a registered copy at k+2. sel is sampled on rising edge k and delayed one edge so that it
+// travels beside the registered decision k.
 //
 // Latency of each path, in reference cycles from the rising edge k at which the sampler decides
 // (for the loop model, L(z) = ... z^-d):
 //   proportional: analog. bb drives the pmux directly, so decision k steers vtp from about 50 ps
 //     after edge k and acts on the ring period that edge k+1 samples: d = 1.
-//   integral: capture (falling edge k, rising edge k+1), accumulate (the code moves at edge k+2),
-//     MASH (m and the aligned integer code registered at edge k+3), decode (int_sel moves at edge
-//     k+4). The RDAC and its filter then act on the periods that edges k+5 and later sample: d = 5,
-//     before the filter's own delay.
-// The sequencer's dec_ok travels the same pipeline, so the decisions it marks are the ones the
-// filter and the lock detector take.
+//   integral [review R16]: capture (falling edge k), accumulate (the code moves at edge k+1), MASH
+//     (m combinational from its state and the new fraction), decode (int_sel registered from c and m
+//     at edge k+2). The RDAC and its filter then act on the periods that edges k+3 and later sample:
+//     d = 3, before the filter's own delay.
+// dec_ok (set at edge k for decision k) and running gate the filter's decision at k+1; their
+// registered copy marks the same decision for the lock detector and the tally at k+2.
+//
+// Loop-gain calibration [review R16]: each code search's first two counts (alom_search) give the
+// line's gain a tap, and the register block sets ki_man from it (CAL, CALRD; GAIN's cal_ovr keeps the
+// written ki_man). A warm start uses GAIN's ki_man as it stands.
 //
 // Reset values [review R13]: the register block's reset values are parameters, a synthesis-time
 // configuration of the integrator's (defaults: the register map's reset column, alom_regs). They are
@@ -35,16 +40,19 @@
 // counter, its gate synchroniser; the count crosses only frozen, after a toggle handshake). For the
 // flow: the paths from the dv counter to the rclk side's capture are a bus whose value is stable for
 // at least two rclk cycles when taken (max-delay one rclk period), the synchronisers' first flops are
-// the only other crossings.
+// the only other crossings. bb_n (falling edge) reaches the code's adder in half a period (1.6 ns).
 module alom_logic #(
   parameter int unsigned RST_MODE      = 0,   // CTRL mode: 0 off, 1 warm start, 2 cold start out of reset
   parameter int unsigned RST_NSEL      = 2,   // N = 14 + nsel
   parameter int unsigned RST_BAND      = 8,
   parameter int unsigned RST_CODE_INT  = 32,
   parameter int unsigned RST_CODE_FRAC = 0,
-  parameter int unsigned RST_KI_ACQ    = 10,
-  parameter int unsigned RST_KI_TRK    = 6,
-  parameter int unsigned RST_KP        = 0,
+  parameter int unsigned RST_KI_MAN    = 5,   // integral step ki_man x 2^ki_acq, then x 2^ki_trk
+  parameter int unsigned RST_KI_ACQ    = 5,
+  parameter int unsigned RST_KI_TRK    = 3,
+  parameter int unsigned RST_KP        = 1,
+  parameter int unsigned RST_CAL_TGT   = 37,  // loop-gain calibration target, ki_man x count difference
+  parameter int unsigned RST_CAL_OVR   = 0,   // 1: the calibration leaves ki_man alone
   parameter int unsigned RST_W_LOG2    = 6,
   parameter int unsigned RST_L_CNT     = 2,
   parameter int unsigned RST_G_BAND    = 9,   // band count gate, 8 x reference cycles
@@ -57,7 +65,7 @@ module alom_logic #(
   input  logic        bb,        // sampler decision: 1 late (speed up), 0 early
   input  logic        dv,        // divided line clock: one rising edge every N line cycles
   input  logic        sel,       // counter's replacement window, sampled at rclk's rising edge
-  input  logic [3:0]  addr,
+  input  logic [4:0]  addr,
   input  logic [15:0] wdata,
   input  logic        we,
   output logic [15:0] rdata,
@@ -82,6 +90,9 @@ module alom_logic #(
   localparam logic [3:0]  R_KI_ACQ    = (RST_KI_ACQ > 15) ? 4'd15 : 4'(RST_KI_ACQ);
   localparam logic [3:0]  R_KI_TRK    = (RST_KI_TRK > 15) ? 4'd15 : 4'(RST_KI_TRK);
   localparam logic [3:0]  R_KP        = (RST_KP > 15) ? 4'd15 : 4'(RST_KP);
+  localparam logic [2:0]  R_KI_MAN    = (RST_KI_MAN > 7) ? 3'd7 : 3'(RST_KI_MAN);
+  localparam logic [9:0]  R_CAL_TGT   = (RST_CAL_TGT > 1023) ? 10'd1023 : 10'(RST_CAL_TGT);
+  localparam logic        R_CAL_OVR   = (RST_CAL_OVR != 0);
   localparam logic [3:0]  R_W_LOG2    = (RST_W_LOG2 < 4) ? 4'd4 : (RST_W_LOG2 > 10) ? 4'd10 : 4'(RST_W_LOG2);
   localparam logic [3:0]  R_L_CNT     = (RST_L_CNT < 1) ? 4'd1 : (RST_L_CNT > 15) ? 4'd15 : 4'(RST_L_CNT);
   localparam logic [4:0]  R_G_BAND    = (RST_G_BAND < 1) ? 5'd1 : (RST_G_BAND > 31) ? 5'd31 : 5'(RST_G_BAND);
@@ -95,6 +106,7 @@ module alom_logic #(
   logic [2:0]  settle, ref_n;
   logic [1:0]  mode, nsel_reg;
   logic [3:0]  band_reg, ki_acq, ki_trk, kp, w_log2, l_cnt;
+  logic [2:0]  ki_man;
   logic [5:0]  code_int_reg;
   logic [11:0] code_frac_reg;
   // sequencer
@@ -107,6 +119,8 @@ module alom_logic #(
   logic [1:0]  s_phase;
   logic [3:0]  s_band;
   logic [17:0] s_code;
+  logic        cal_go;
+  logic [7:0]  cal_dcnt;
   // dv counter, monitor, tally
   logic        c_done, c_done_mon, m_dead, m_err, m_valid, ev_dead, ev_err, ev_imb;
   logic        t_valid;
@@ -116,16 +130,16 @@ module alom_logic #(
   logic        c_busy, c_gate, c_dead;   // seen by benches only
   /* verilator lint_on UNUSEDSIGNAL */
   // decision pipeline
-  logic        bb_n, bb_r, sel_q, sel_r, acc_r;
+  logic        bb_n, bb_r, sel_q, sel_r, dec_take, acc_r;
   // filter, modulator
   logic [17:0] code;
   logic        tracking;
   logic signed [2:0] m;
-  logic [5:0]  c_d;
 
   alom_regs #(
     .RST_MODE (R_MODE), .RST_NSEL (R_NSEL), .RST_BAND (R_BAND), .RST_CODE_INT (R_CODE_INT),
     .RST_CODE_FRAC (R_CODE_FRAC), .RST_KI_ACQ (R_KI_ACQ), .RST_KI_TRK (R_KI_TRK), .RST_KP (R_KP),
+    .RST_KI_MAN (R_KI_MAN), .RST_CAL_OVR (R_CAL_OVR), .RST_CAL_TGT (R_CAL_TGT),
     .RST_W_LOG2 (R_W_LOG2), .RST_L_CNT (R_L_CNT), .RST_G_BAND (R_G_BAND), .RST_G_CODE (R_G_CODE),
     .RST_SETTLE (R_SETTLE), .RST_REF_N (R_REF_N)
   ) u_regs (
@@ -134,9 +148,9 @@ module alom_logic #(
     .code_now (code), .band_now (band), .nsel_now (nsel),
     .mon_val (m_val), .mon_dead (m_dead), .mon_err (m_err), .mon_valid (m_valid),
     .tally (t_late), .tally_valid (t_valid),
-    .ev_dead, .ev_err, .ev_imb, .ev_limit (s_limit), .ev_relock (relock),
+    .ev_dead, .ev_err, .ev_imb, .ev_limit (s_limit), .ev_relock (relock), .cal_go, .cal_dcnt,
     .start, .measure, .nsel_chg, .mode, .nsel (nsel_reg), .band (band_reg), .code_int (code_int_reg),
-    .code_frac (code_frac_reg), .ki_acq, .ki_trk, .kp, .w_log2, .l_cnt, .g_band, .g_code, .settle,
+    .code_frac (code_frac_reg), .ki_acq, .ki_trk, .kp, .ki_man, .w_log2, .l_cnt, .g_band, .g_code, .settle,
     .ref_n, .lol_clr
   );
 
@@ -153,7 +167,8 @@ module alom_logic #(
     .g_band ({g_band, 3'd0}), .g_code ({g_code, 3'd0}), .settle ({settle, 3'd0}), .ref_n,
     .cnt_go (s_cnt_go), .cnt_len (s_cnt_len), .cnt_done (c_done && !c_done_mon), .cnt_val (c_val),
     .probe_go (s_probe), .probe_done, .probe_late (bb_r),
-    .busy (s_busy), .phase (s_phase), .band (s_band), .code (s_code), .done (s_done), .limit (s_limit)
+    .busy (s_busy), .phase (s_phase), .band (s_band), .code (s_code), .done (s_done), .limit (s_limit),
+    .cal_go, .cal_dcnt
   );
 
   alom_monitor u_mon (
@@ -170,6 +185,9 @@ module alom_logic #(
     else        bb_n <= bb;
   end
 
+  // decision k, accepted by the filter at edge k+1
+  assign dec_take = dec_ok && running;
+
   always_ff @(posedge rclk or negedge rst_n) begin
     if (!rst_n) begin
       bb_r  <= 1'b0;
@@ -177,10 +195,10 @@ module alom_logic #(
       sel_r <= 1'b0;
       acc_r <= 1'b0;
     end else begin
-      bb_r  <= bb_n;     // decision k, at edge k+1
-      sel_q <= sel;      // sel at edge k
-      sel_r <= sel_q;    // beside decision k
-      acc_r <= dec_ok;   // decision k accepted
+      bb_r  <= bb_n;       // decision k, at edge k+1
+      sel_q <= sel;        // sel at edge k
+      sel_r <= sel_q;      // beside bb_r
+      acc_r <= dec_take;   // decision k was taken by the filter
     end
   end
 
@@ -206,21 +224,17 @@ module alom_logic #(
     .load      (dlf_load || dlf_follow || s_busy),   // while searching the filter follows the search
     .load_code (cold ? s_code : {code_int_reg, code_frac_reg}),
     .hold      (!running),
-    .dec_en    (acc_r),
-    .dec_late  (bb_r),
-    .ki_acq, .ki_trk,
+    .dec_en    (dec_take),
+    .dec_late  (bb_n),
+    .ki_man, .ki_acq, .ki_trk,
     .code, .tracking
   );
 
   alom_mash11 u_mash (.rclk, .rst_n, .frac (code[11:0]), .m);
 
-  // The integer code registered beside m, so that the decoder adds c and m of one sample.
-  always_ff @(posedge rclk or negedge rst_n) begin
-    if (!rst_n) c_d <= R_CODE_INT;
-    else        c_d <= code[17:12];
-  end
-
-  alom_decode #(.RST_C (R_CODE_INT), .RST_KP (R_KP)) u_dec (.rclk, .rst_n, .c (c_d), .m, .kp, .int_sel, .up_sel, .dn_sel);
+  alom_decode #(.RST_C (R_CODE_INT), .RST_KP (R_KP)) u_dec (
+    .rclk, .rst_n, .c (code[17:12]), .m, .kp, .int_sel, .up_sel, .dn_sel
+  );
 
   alom_lockdet u_lock (
     .rclk, .rst_n,

@@ -6,7 +6,8 @@
 // and y takes the values -1, 0, +1, +2. The input's LSB is forced to 1 (LSB dither): x is odd, so the
 // first accumulator's cycle is always the full 4096 and no fraction gives a short limit cycle; the mean
 // of y over any 4096 consecutive cycles is x/4096 within 1/4096 (the second stage telescopes).
-// Latency: m is registered, one rclk edge after the fraction it encodes.
+// Latency: m is combinational from the state and the fraction now; the state moves at each rclk edge,
+// the edge at which the decoder registers m (one sample).
 module alom_mash11 (
   input  logic              rclk,
   input  logic              rst_n,
@@ -23,18 +24,17 @@ module alom_mash11 (
   assign x    = {frac[11:1], 1'b1};
   assign sum1 = {1'b0, acc1} + {1'b0, x};
   assign sum2 = {1'b0, acc2} + {1'b0, sum1[11:0]};
+  assign m    = $signed({2'b00, sum1[12]}) + $signed({2'b00, sum2[12]}) - $signed({2'b00, c2_d});
 
   always_ff @(posedge rclk or negedge rst_n) begin
     if (!rst_n) begin
       acc1 <= 12'd0;
       acc2 <= 12'd0;
       c2_d <= 1'b0;
-      m    <= 3'sd0;
     end else begin
       acc1 <= sum1[11:0];
       acc2 <= sum2[11:0];
       c2_d <= sum2[12];
-      m    <= $signed({2'b00, sum1[12]}) + $signed({2'b00, sum2[12]}) - $signed({2'b00, c2_d});
     end
   end
 endmodule

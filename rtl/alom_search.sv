@@ -23,6 +23,14 @@
 //    search that kept no bit or every bit, raises limit (the line may be out of the band's reach).
 //    Within the count's quantisation, 1/g_code, and half a code of the target (about 1.1 % at the
 //    reset g_code of 96 and 0.2 to 0.5 % a code).
+//    Loop-gain reading [review R16]: the first two counts, at codes 32 and 32 +- 16 in the final band,
+//    give the line's gain a tap as their count difference over 16 codes (cal_dcnt, with cal_go). A
+//    count is G f / (N f_ref) at gate G, so the difference a code, G g_tap / (N f_ref), is proportional
+//    to the plant's N-period change a code whatever N. The pair straddles every final code from 16 to
+//    48 (32 with 48 above it, or 16 with 32). At the reset gate of 96 and 19 to 27 MHz a tap near
+//    5.0 GHz the difference reads 6 to 8 counts, each count within one of its exact value (up to 0.7
+//    count rms for the difference at random dv phases); a longer gate for the pair would cost lock
+//    time the cold start does not have.
 // 3. Refinement (phase 3): ref_n aligned restarts (alom_seq: ring held, settle, ld, restart edge
 //    P1), each read by the sampler's first decision after its restart edge (taken at P2): the line ran
 //    N cycles from the reference edge P1, so late means slower than N f_ref. Late steps the code up,
@@ -37,7 +45,7 @@
 // band 4 x (16 + 2 + 72 + about 5 for the handover) = 380 (475 with the fifth count), code 6 x 115
 // = 690, refinement 4 x (16 + 8) = 96, then the entry (about 24) and lock detection (2 windows of 64
 // after 5 ignored decisions): about 1330 cycles, 4.3 us. The logic bench's behavioural line (ideal
-// RDAC and filter, no noise) locks 4.37 to 4.90 us after the start (bash benches/logic.sh, its log).
+// RDAC and filter, no noise) locks 4.37 to 4.69 us after the start (bash benches/logic.sh, its log).
 // The reset gates and settle are first-cut figures for the model to set (register SRCH).
 module alom_search #(
   parameter int unsigned MIN_WAIT = 2            // reference cycles before a count, at least
@@ -65,7 +73,9 @@ module alom_search #(
   output logic [3:0]        band,
   output logic [17:0]       code,        // 6.12
   output logic              done,        // one-cycle pulse: band and code are final
-  output logic              limit        // one-cycle pulse: the code search ended on a limit
+  output logic              limit,       // one-cycle pulse: the code search ended on a limit
+  output logic              cal_go,      // one-cycle pulse: cal_dcnt is new
+  output logic [7:0]        cal_dcnt     // the count difference of codes 32 and 32 +- 16 (saturates)
 );
   localparam logic [1:0] PH_IDLE = 2'd0, PH_BAND = 2'd1, PH_CODE = 2'd2, PH_REF = 2'd3;
   localparam logic [17:0] CODE_MID = 18'd32 << 12;
@@ -93,6 +103,8 @@ module alom_search #(
   logic        hk, hc;         // a trial was kept, cleared, after this count
   logic [11:0] ck, cc;         // counts of the last kept and cleared trial, after this count
   logic [6:0]  c_f;            // the code search's result before its clamp
+  logic [11:0] c_first;        // the code search's first count (code 32)
+  logic [11:0] c_diff;
 
   // the nearer of the straddling pair after a SAR, by their counts: 1 takes the cleared trial
   function automatic logic take_next(input logic [11:0] k_cnt, input logic [11:0] c_cnt,
@@ -116,6 +128,7 @@ module alom_search #(
   assign ck       = keep ? cnt_val : c_keep;
   assign cc       = keep ? c_clr : cnt_val;
   assign c_f      = (hk && hc && take_next(ck, cc, target)) ? {1'b0, acc_n} + 7'd1 : {1'b0, acc_n};
+  assign c_diff   = (cnt_val > c_first) ? cnt_val - c_first : c_first - cnt_val;
 
 
   always_ff @(posedge rclk or negedge rst_n) begin
@@ -139,11 +152,15 @@ module alom_search #(
       probe_go    <= 1'b0;
       done        <= 1'b0;
       limit       <= 1'b0;
+      c_first     <= 12'd0;
+      cal_go      <= 1'b0;
+      cal_dcnt    <= 8'd0;
     end else begin
       cnt_go   <= 1'b0;
       probe_go <= 1'b0;
       done     <= 1'b0;
       limit    <= 1'b0;
+      cal_go   <= 1'b0;
       if (go) begin
         phase     <= PH_BAND;
         bit_i     <= 3'd3;
@@ -178,6 +195,12 @@ module alom_search #(
               wait_n    <= 6'd0;
               waiting   <= 1'b1;
             end else if (cnt_done) begin
+              if (phase == PH_CODE && bit_i == 3'd5)
+                c_first <= cnt_val;
+              if (phase == PH_CODE && bit_i == 3'd4) begin   // the loop-gain reading
+                cal_go   <= 1'b1;
+                cal_dcnt <= (c_diff > 12'd255) ? 8'd255 : c_diff[7:0];
+              end
               acc       <= acc_n;
               have_keep <= hk;
               have_clr  <= hc;

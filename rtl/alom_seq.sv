@@ -24,8 +24,8 @@
 //           the ring through the mux's b input.
 //   S_IGN   the decision taken at the restart edge and the IGN_DECISIONS (4) after it are ignored
 //           (filter held, lock detector paused).
-//   S_RUN   decisions accepted: the filter acquires with ki_acq until the decisions first reverse,
-//           then tracks with ki_trk (alom_dlf's gear); lock detection runs.
+//   S_RUN   decisions accepted: the filter acquires with ki_acq until a balanced window of
+//           decisions, then tracks with ki_trk (alom_dlf's gear); lock detection runs.
 // Edge by edge, with P0 the rising edge on which ld falls: osc_en rises at P0 + T/2, the restart edge
 // is P1, the decisions taken at P1 .. P5 are ignored and P6's is the first accepted (dec_ok is set at
 // edge k for the decision taken at edge k).

@@ -20,5 +20,4 @@ rtl-synth:
 	grep -E '^ +[0-9]+ +cells$$' build/rtl/yosys.log | tail -n 1
 
 cosim-smoke:
-	python3 tb/cosim.py --smoke build/cosim BAND=5 CODE_INT=20 CODE_FRAC=1000 KI_ACQ=8 KI_TRK=4 KP=2 \
-	  NSEL=2 LOCK_W_LOG2=4 LOCK_L=2
+	python3 tb/cosim.py --smoke build/cosim BAND=5 CODE_INT=20 CODE_FRAC=1000 NSEL=2 LOCK_W_LOG2=4 LOCK_L=2

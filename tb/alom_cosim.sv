@@ -1,7 +1,9 @@
 // alom_cosim: alom_logic wrapped for ngspice's d_cosim (Icarus Verilog, simulation = "ivlng").
-// Test-only. The logic is instantiated with the warm-start values of warm.vh (compiled from the build
-// folder: iverilog -I BUILD) as its register reset values and RST_MODE = 1 (warm start out of reset,
-// alom_logic); the wrapper only drives rst_n. No register is written.
+// Test-only. The logic is instantiated with RST_MODE = 1 (warm start out of reset, alom_logic) and the
+// warm start of warm.vh (compiled from the build folder: iverilog -I BUILD) as its register reset
+// values: BAND, CODE_INT, CODE_FRAC, NSEL and the lock window LOCK_W_LOG2, LOCK_L, each where defined.
+// Every gain is alom_logic's own default [review R15]; KI_MAN, where defined, holds that mantissa
+// with cal_ovr set (0 holds the code). The wrapper only drives rst_n. No register is written.
 //
 // d_cosim maps the ports in declaration order, each port's bits MSB first, and the Icarus shim
 // carries at most 32 bits a port (ngspice 45 hangs on a 40-bit port), so the one
@@ -44,7 +46,7 @@ module alom_cosim (
 
   reg         rst_n = 1'b0;           // low until edge 1 has reset the logic
   wire        we    = 1'b0;           // no register writes: the warm start is the reset state
-  wire [3:0]  addr  = 4'd0;
+  wire [4:0]  addr  = 5'd0;
   wire [15:0] wdata = 16'd0;
   wire [15:0] rdata;
 
@@ -58,9 +60,28 @@ module alom_cosim (
   always @(posedge rclk) rst_n <= 1'b1;
 
   alom_logic #(
-    .RST_MODE (1), .RST_NSEL (`NSEL), .RST_BAND (`BAND), .RST_CODE_INT (`CODE_INT),
-    .RST_CODE_FRAC (`CODE_FRAC), .RST_KI_ACQ (`KI_ACQ), .RST_KI_TRK (`KI_TRK), .RST_KP (`KP),
-    .RST_W_LOG2 (`LOCK_W_LOG2), .RST_L_CNT (`LOCK_L)
+    .RST_MODE (1)
+`ifdef NSEL
+    , .RST_NSEL (`NSEL)
+`endif
+`ifdef BAND
+    , .RST_BAND (`BAND)
+`endif
+`ifdef CODE_INT
+    , .RST_CODE_INT (`CODE_INT)
+`endif
+`ifdef CODE_FRAC
+    , .RST_CODE_FRAC (`CODE_FRAC)
+`endif
+`ifdef LOCK_W_LOG2
+    , .RST_W_LOG2 (`LOCK_W_LOG2)
+`endif
+`ifdef LOCK_L
+    , .RST_L_CNT (`LOCK_L)
+`endif
+`ifdef KI_MAN
+    , .RST_KI_MAN (`KI_MAN), .RST_CAL_OVR (1)
+`endif
   ) u_logic (
     .rclk, .rst_n, .bb, .dv, .sel, .addr, .wdata, .we, .rdata,
     .band, .int_sel, .up_sel, .dn_sel, .nsel, .rep_en, .osc_en, .ld, .pd_en, .lock, .lol

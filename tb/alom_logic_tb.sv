@@ -5,10 +5,12 @@
 // finishes with exit code 0 whatever N is (the sign-off judges the figure).
 //
 // Checks: registers (write, read back, clamp and flag, W1C); MASH 1-1 (mean over 4096 cycles, range
-// -1..+2, no short cycle); decoder (one-hot, tap = c + 1 + m, kp selects); integral filter (step
-// sizes, saturation, hold, gear); at the top: every cycle's selects one-hot and int_sel at the
-// registered c + 1 + m; the aligned entry (ld, osc_en on a falling edge, ignored decisions, first
-// accepted decision); bb captured on the falling edge [R8]; lock and lol on balanced, one-sided,
+// -1..+2, no short cycle); decoder (one-hot, tap = c + 1 + m, kp selects); integral filter (steps
+// ki_man x 2^e for every mantissa and exponent, saturation, hold, the gear's shift on the first
+// balanced window of 16 and not on a reversal [R18]); at the top: every cycle's selects one-hot and
+// int_sel at c + 1 + m of the code and the MASH output before the edge; the latency [R16] (decision
+// P6 in the code at P7 and in int_sel at P8); the aligned entry (ld, osc_en on a falling edge, ignored
+// decisions, first accepted decision); bb captured on the falling edge [R8]; lock and lol on balanced, one-sided,
 // sel-miss, rail and balance-limit decision streams, and the one-sided check's arming [R12]: not in
 // acquisition nor while tracking unwinds the overshoot, armed once settled or locked; mode off; a
 // second instance with parameterised reset values and a warm start out of reset [R13]: its register
@@ -16,7 +18,7 @@
 // first accepted decision at edge 8 (P6), from time 0.
 //
 // The searches, the monitor and the sequencer in full, against a behavioural line in the bench: the
-// line's frequency is a function of band and code (F0 / (1 + ALPHA band) (1 + KC (code - 32)), scaled
+// line's frequency is a function of band and code (F0 / (1 + ALPHA band) (1 + kc (code - 32)), scaled
 // by line_s for a corner), dv its N-th division while the ring runs, and the sampler's decision the
 // sign of the line's period error (late when slower than N f_ref; held while pd_en is low). Checks:
 // cold starts with the target at the slowest and at the fastest band (started from the other end) and
@@ -28,24 +30,29 @@
 // its timeout on a dead line (at most 16 cycles) and recovery; the monitor reading in lock (1024 +- 1,
 // replacement paused, the filter and the lock detector paused, back through the aligned entry), its
 // 1 % flag on both sides and not at lock, a dead line; the in-lock tally and its imbalance flag; relock
-// of a cold-started loop from a rail and from a one-sided window; a change of N (cold and warm) and a
+// of a cold-started loop from a rail and from a one-sided window; the loop-gain calibration [R16] (the
+// choice at every count difference, and cold starts at three known gains a code: the count difference
+// within 2 of its exact value, the mantissa expected, the tracking steps at it, cal_ovr keeping the
+// written ki_man); a change of N (cold and warm) and a
 // restart from off through the aligned entry (every ld pulse of the bench: ring held, one period,
 // osc_en T/2 after it falls, first accepted decision at P6); the new clamp flags and events.
 `timescale 1ps/1ps
 module alom_logic_tb;
   localparam time T = 64'd3200;  // rclk period, ps (312.5 MHz)
 
-  localparam logic [3:0] A_CTRL = 4'h0, A_NSEL = 4'h1, A_BAND = 4'h2, A_CODE_INT = 4'h3,
-                         A_CODE_FRAC = 4'h4, A_GAIN = 4'h5, A_LOCKCFG = 4'h6, A_STATUS = 4'h7,
-                         A_CODE_NOW = 4'h8, A_SEQ = 4'h9, A_FLAGS = 4'hA, A_SRCH = 4'hB,
-                         A_MON = 4'hC, A_TALLY = 4'hD, A_EVENTS = 4'hE, A_ID = 4'hF;
+  localparam logic [4:0] A_CTRL = 5'h00, A_NSEL = 5'h01, A_BAND = 5'h02, A_CODE_INT = 5'h03,
+                         A_CODE_FRAC = 5'h04, A_GAIN = 5'h05, A_LOCKCFG = 5'h06, A_STATUS = 5'h07,
+                         A_CODE_NOW = 5'h08, A_SEQ = 5'h09, A_FLAGS = 5'h0A, A_SRCH = 5'h0B,
+                         A_MON = 5'h0C, A_TALLY = 5'h0D, A_EVENTS = 5'h0E, A_ID = 5'h0F,
+                         A_CAL = 5'h10, A_CALRD = 5'h11;
+  localparam logic [15:0] GAIN_RST = 16'h5135;   // ki_acq 5, ki_trk 3, kp 1, ki_man 5, cal_ovr 0
   localparam logic [3:0] S_OFF = 4'd0, S_LOAD = 4'd1, S_HOLD = 4'd2, S_REL = 4'd3, S_IGN = 4'd4,
                          S_RUN = 4'd5, S_SETL = 4'd6, S_PROBE = 4'd7, S_STOP = 4'd8, S_CNT = 4'd9,
                          S_PWAIT = 4'd10;
 
   // ---------------------------------------------------------------- top and its stimulus
   logic        rclk = 1'b0, rst_n = 1'b0, bb = 1'b0, dv = 1'b0, sel = 1'b1, we = 1'b0;
-  logic [3:0]  addr = 4'd0;
+  logic [4:0]  addr = 5'd0;
   logic [15:0] wdata = 16'd0;
   wire  [15:0] rdata;
   wire  [3:0]  band;
@@ -113,14 +120,15 @@ module alom_logic_tb;
   end
 
   // ---------------------------------------------------------------- behavioural line
-  // f = line_s F0 (1 + KC (code - 32)) / (1 + ALPHA band), GHz: a capacitor bank whose load grows
+  // f = line_s F0 (1 + kc (code - 32)) / (1 + ALPHA band), GHz: a capacitor bank whose load grows
   // linearly with the band code (steps of 8.3 % at the fast end, 3.8 % at the slow end, 3.2 to 7.2 GHz
   // at line_s = 1), and an integral gain of about 10 MHz a code at 5 GHz (the plan's K_int).
-  localparam real F0 = 7.2, ALPHA = 1.25 / 15.0, KC = 0.0021;
+  localparam real F0 = 7.2, ALPHA = 1.25 / 15.0, KC0 = 0.0021;
   real line_s = 1.0;
+  real kc = KC0;                              // the calibration's cases change the gain a code
 
   function automatic real f_line(input int b, input real c);
-    return line_s * F0 * (1.0 + KC * (c - 32.0)) / (1.0 + ALPHA * real'(b));
+    return line_s * F0 * (1.0 + kc * (c - 32.0)) / (1.0 + ALPHA * real'(b));
   endfunction
   function automatic real f_tgt(input int ns);
     return (14.0 + real'(ns)) * 0.3125;
@@ -280,7 +288,7 @@ module alom_logic_tb;
   endfunction
 
   always @(negedge rclk) begin                // registered values, stable mid-cycle
-    exp_tap = int'(dut.c_d) + 1 + int'(dut.m);
+    exp_tap = int'(dut.code[17:12]) + 1 + int'(dut.m);
     exp_kp  = dut.kp;
   end
   always @(posedge rclk) begin
@@ -294,23 +302,29 @@ module alom_logic_tb;
   end
 
   // ---------------------------------------------------------------- register access
-  task automatic wr(input logic [3:0] a, input logic [15:0] d);
+  task automatic wr(input logic [4:0] a, input logic [15:0] d);
     @(negedge rclk);
     addr = a; wdata = d; we = 1'b1;
     @(negedge rclk);
     we = 1'b0;
   endtask
 
-  task automatic rd(input logic [3:0] a, output logic [15:0] d);
+  task automatic rd(input logic [4:0] a, output logic [15:0] d);
     @(negedge rclk);
     addr = a;
     #10 d = rdata;
   endtask
 
-  task automatic rd_check(input logic [3:0] a, input logic [15:0] exp, input string what);
+  task automatic rd_check(input logic [4:0] a, input logic [15:0] exp, input string what);
     logic [15:0] d;
     rd(a, d);
     check(d === exp, $sformatf("%s: read 0x%h at 0x%h, expected 0x%h", what, d, a, exp));
+  endtask
+
+  task automatic at_time(input time t);
+    /* verilator lint_off ZERODLY */
+    if (t > $time) #(t - $time);
+    /* verilator lint_on ZERODLY */
   endtask
 
   task automatic edges(input int n);
@@ -327,14 +341,15 @@ module alom_logic_tb;
   endtask
 
   // Stop the loop (mode off), program the warm-start registers, clear lol and write start (mode
-  // warm); returns at the start write.
+  // warm); returns at the start write. The mantissa is wman (1: steps of 2^ki_acq and 2^ki_trk).
+  int wman = 1;
   task automatic warm_start(input int b, input int ci, input int cf, input int kia, input int kit,
                             input int kpv, input int ns, input int wl, input int lc);
     wr(A_CTRL, 16'h0001);
     wr(A_BAND, 16'(b));
     wr(A_CODE_INT, 16'(ci));
     wr(A_CODE_FRAC, 16'(cf));
-    wr(A_GAIN, 16'(kia | (kit << 4) | (kpv << 8)));
+    wr(A_GAIN, 16'(kia | (kit << 4) | (kpv << 8) | (wman << 12)));
     wr(A_NSEL, 16'(ns));
     wr(A_LOCKCFG, 16'(wl | (lc << 4)));
     wr(A_STATUS, 16'h0002);                   // clear lol
@@ -366,9 +381,10 @@ module alom_logic_tb;
   // A second top with parameterised reset values and RST_MODE = 1, reset as tb/alom_cosim.sv resets it:
   // rst_n low at the first rising edge only, no register writes. It sees the same bb and sel.
   localparam int W_BAND = 5, W_CODE_INT = 20, W_CODE_FRAC = 2048, W_KI_ACQ = 8, W_KI_TRK = 2, W_KP = 3,
+                 W_KI_MAN = 3,
                  W_NSEL = 1, W_W_LOG2 = 4, W_L_CNT = 2;
   logic        rst_w = 1'b0;
-  logic [3:0]  addr_w = 4'd0;
+  logic [4:0]  addr_w = 5'd0;
   wire  [15:0] rdata_w;
   wire  [3:0]  band_w;
   wire  [66:0] int_sel_w;
@@ -378,6 +394,7 @@ module alom_logic_tb;
   alom_logic #(
     .RST_MODE (1), .RST_NSEL (W_NSEL), .RST_BAND (W_BAND), .RST_CODE_INT (W_CODE_INT),
     .RST_CODE_FRAC (W_CODE_FRAC), .RST_KI_ACQ (W_KI_ACQ), .RST_KI_TRK (W_KI_TRK), .RST_KP (W_KP),
+    .RST_KI_MAN (W_KI_MAN),
     .RST_W_LOG2 (W_W_LOG2), .RST_L_CNT (W_L_CNT)
   ) dut_w (
     .rclk, .rst_n (rst_w), .bb, .dv, .sel, .addr (addr_w), .wdata (16'd0), .we (1'b0), .rdata (rdata_w),
@@ -414,6 +431,24 @@ module alom_logic_tb;
   end
 
   // ---------------------------------------------------------------- unit instances
+  // a register block alone, for the calibration's choice at every count difference
+  logic        r_we = 1'b0, r_go = 1'b0;
+  logic [4:0]  r_addr = A_CALRD;
+  logic [15:0] r_wdata = 16'd0;
+  logic [7:0]  r_dcnt = 8'd0;
+  wire  [15:0] r_rdata;
+  wire  [2:0]  r_man;
+  alom_regs u_regs2 (
+    .rclk, .rst_n, .addr (r_addr), .wdata (r_wdata), .we (r_we), .rdata (r_rdata),
+    .lock (1'b0), .lol (1'b0), .tracking (1'b0), .running (1'b0), .relock_pend (1'b0), .seq_state (4'd0),
+    .cold (1'b0), .srch_phase (2'd0), .code_now (18'd0), .band_now (4'd0), .nsel_now (2'd0),
+    .mon_val (12'd0), .mon_dead (1'b0), .mon_err (1'b0), .mon_valid (1'b0), .tally (11'd0),
+    .tally_valid (1'b0), .ev_dead (1'b0), .ev_err (1'b0), .ev_imb (1'b0), .ev_limit (1'b0),
+    .ev_relock (1'b0), .cal_go (r_go), .cal_dcnt (r_dcnt),
+    .start (), .measure (), .nsel_chg (), .mode (), .nsel (), .band (), .code_int (), .code_frac (),
+    .ki_acq (), .ki_trk (), .kp (), .ki_man (r_man), .w_log2 (), .l_cnt (), .g_band (), .g_code (),
+    .settle (), .ref_n (), .lol_clr ()
+  );
   logic [11:0]       u_frac = 12'd0;
   logic signed [2:0] u_m;
   alom_mash11 u_mash (.rclk, .rst_n, .frac (u_frac), .m (u_m));
@@ -421,10 +456,11 @@ module alom_logic_tb;
   logic        d_load = 1'b0, d_hold = 1'b0, d_en = 1'b0, d_late = 1'b0;
   logic [17:0] d_lcode = 18'd0;
   logic [3:0]  d_kia = 4'd0, d_kit = 4'd0;
+  logic [2:0]  d_man = 3'd1;
   wire  [17:0] d_code;
   wire         d_trk;
   alom_dlf u_dlf (.rclk, .rst_n, .load (d_load), .load_code (d_lcode), .hold (d_hold),
-                  .dec_en (d_en), .dec_late (d_late), .ki_acq (d_kia), .ki_trk (d_kit),
+                  .dec_en (d_en), .dec_late (d_late), .ki_man (d_man), .ki_acq (d_kia), .ki_trk (d_kit),
                   .code (d_code), .tracking (d_trk));
 
   logic [5:0]        x_c = 6'd0;
@@ -447,13 +483,15 @@ module alom_logic_tb;
   // ---------------------------------------------------------------- tests
   task automatic test_regs();
     logic [15:0] d;
-    rd_check(A_ID, 16'hA702, "ID");
+    rd_check(A_ID, 16'hA703, "ID");
     rd_check(A_CTRL, 16'h0000, "CTRL reset");
     rd_check(A_NSEL, 16'h0002, "NSEL reset");
     rd_check(A_BAND, 16'h0008, "BAND reset");
     rd_check(A_CODE_INT, 16'h0020, "CODE_INT reset");
     rd_check(A_CODE_FRAC, 16'h0000, "CODE_FRAC reset");
-    rd_check(A_GAIN, 16'h006A, "GAIN reset");
+    rd_check(A_GAIN, GAIN_RST, "GAIN reset");
+    rd_check(A_CAL, 16'd37, "CAL reset (target 37)");
+    rd_check(A_CALRD, 16'h0000, "CALRD reset");
     rd_check(A_LOCKCFG, 16'h0026, "LOCKCFG reset");
     rd_check(A_STATUS, 16'hA080, "STATUS reset");
     rd_check(A_SEQ, 16'h0000, "SEQ reset");
@@ -485,7 +523,12 @@ module alom_logic_tb;
     edges(3);
     rd_check(A_SEQ, 16'h0000, "no start without the start bit");
     check(!osc_en && !rep_en && !ld, "still off without start");
-    wr(A_ID, 16'h1234); rd_check(A_ID, 16'hA702, "ID read-only");
+    wr(A_ID, 16'h1234); rd_check(A_ID, 16'hA703, "ID read-only");
+    wr(A_GAIN, 16'hDFED); rd_check(A_GAIN, 16'hDFED, "GAIN with ki_man 5, cal_ovr");
+    wr(A_CAL, 16'hFFFF); rd_check(A_CAL, 16'h03FF, "CAL target 10 bits");
+    wr(A_CALRD, 16'hFFFF); rd_check(A_CALRD, 16'h0000, "CALRD read-only");
+    wr(5'h12, 16'hFFFF); rd_check(5'h12, 16'h0000, "address 0x12 unmapped");
+    wr(A_CAL, 16'd37);
     // the band and N fields reach the outputs only at a start
     check(band == 4'd8 && nsel == 2'd2, "band and nsel held until a start");
   endtask
@@ -560,7 +603,11 @@ module alom_logic_tb;
   endtask
 
   task automatic test_dlf();
-    logic [17:0] mid = 18'd32 << 12, c0;
+    logic [17:0] mid = 18'd32 << 12, c0, st, up_x, dn_x;
+    int bad_up = 0, bad_dn = 0, n_late;
+    int wl[4] = '{16, 5, 11, 10};
+    bit trk_w[4];
+    d_man = 3'd1;
     // load, hold, no decision
     dlf_cycle(1, 18'h2A5A5, 0, 0, 0);
     check(d_code == 18'h2A5A5 && !d_trk, "dlf: load");
@@ -568,18 +615,25 @@ module alom_logic_tb;
     check(d_code == 18'h2A5A5, "dlf: hold freezes the code");
     dlf_cycle(0, 0, 0, 0, 1);
     check(d_code == 18'h2A5A5, "dlf: no decision, no step");
-    // step sizes: ki_acq = ki_trk = ki
-    for (int ki = 0; ki < 16; ki++) begin
-      d_kia = 4'(ki); d_kit = 4'(ki);
-      dlf_cycle(1, mid, 0, 0, 0);
-      dlf_cycle(0, 0, 0, 1, 1);
-      check(d_code == mid + (18'd1 << ki), $sformatf("dlf: late step 2^%0d", ki));
-      dlf_cycle(0, 0, 0, 1, 0);
-      dlf_cycle(0, 0, 0, 1, 0);
-      check(d_code == mid - (18'd1 << ki), $sformatf("dlf: early step 2^%0d", ki));
+    // step sizes: ki_man x 2^e for every mantissa (0 holds) and exponent, saturating
+    for (int man = 0; man < 8; man++) begin
+      for (int e = 0; e < 16; e++) begin
+        d_man = 3'(man); d_kia = 4'(e); d_kit = 4'(e);
+        st = 18'(man) << e;
+        up_x = (int'(mid) + int'(st) > 18'h3FFFF) ? 18'h3FFFF : mid + st;
+        dn_x = (st > mid) ? 18'd0 : mid - st;
+        dlf_cycle(1, mid, 0, 0, 0);
+        dlf_cycle(0, 0, 0, 1, 1);
+        if (d_code != up_x) bad_up++;
+        dlf_cycle(1, mid, 0, 0, 0);
+        dlf_cycle(0, 0, 0, 1, 0);
+        if (d_code != dn_x) bad_dn++;
+      end
     end
+    check(bad_up == 0 && bad_dn == 0,
+          $sformatf("dlf: steps ki_man x 2^e, 8 mantissas x 16 exponents: %0d late, %0d early steps wrong", bad_up, bad_dn));
     // saturation
-    d_kia = 4'd4; d_kit = 4'd4;
+    d_man = 3'd1; d_kia = 4'd4; d_kit = 4'd4;
     dlf_cycle(1, 18'h3FFFD, 0, 0, 0);
     dlf_cycle(0, 0, 0, 1, 1);
     check(d_code == 18'h3FFFF, "dlf: saturates at 63 + 4095/4096");
@@ -590,12 +644,12 @@ module alom_logic_tb;
     check(d_code == 18'd0, "dlf: saturates at 0");
     dlf_cycle(0, 0, 0, 1, 0);
     check(d_code == 18'd0, "dlf: stays at 0");
-    d_kia = 4'd15; d_kit = 4'd15;
+    d_man = 3'd7; d_kia = 4'd15; d_kit = 4'd15;
     dlf_cycle(1, 18'h3C000, 0, 0, 0);
     dlf_cycle(0, 0, 0, 1, 1);
     check(d_code == 18'h3FFFF, "dlf: largest step saturates");
-    // gear: acquire with 2^9 until the first reversal, which and after which steps are 2^3
-    d_kia = 4'd9; d_kit = 4'd3;
+    // gear [R18]: acquire with 2^9 through a reversal; the first window of 16 with 6..10 late shifts it
+    d_man = 3'd1; d_kia = 4'd9; d_kit = 4'd3;
     c0 = mid;
     dlf_cycle(1, c0, 0, 0, 0);
     dlf_cycle(0, 0, 0, 1, 1); dlf_cycle(0, 0, 0, 1, 1); dlf_cycle(0, 0, 0, 1, 1);
@@ -603,19 +657,37 @@ module alom_logic_tb;
     dlf_cycle(0, 0, 1, 1, 0);
     check(d_code == c0 + 18'd1536 && !d_trk, "dlf gear: hold keeps the gear");
     dlf_cycle(0, 0, 0, 1, 0);
-    check(d_code == c0 + 18'd1528 && d_trk, "dlf gear: the reversal steps 2^3 and shifts to track");
+    check(d_code == c0 + 18'd1024 && !d_trk, "dlf gear: a reversal steps 2^9 and keeps acquiring");
+    for (int i = 0; i < 11; i++) dlf_cycle(0, 0, 0, 1, i[0]);   // 5 late more: 8 of 15
+    check(d_code == c0 + 18'd512 && !d_trk, "dlf gear: no shift inside the window");
+    dlf_cycle(0, 0, 0, 1, 1);                                    // the 16th, 9 late: balanced
+    check(d_code == c0 + 18'd1024 && d_trk, "dlf gear: the balanced window's last decision steps 2^9, then the gear shifts");
+    dlf_cycle(0, 0, 0, 1, 0);
     dlf_cycle(0, 0, 0, 1, 0);
     dlf_cycle(0, 0, 0, 1, 1);
-    check(d_code == c0 + 18'd1528 && d_trk, "dlf gear: tracking steps 2^3 both ways");
+    check(d_code == c0 + 18'd1016 && d_trk, "dlf gear: tracking steps 2^3 both ways");
     dlf_cycle(1, c0, 0, 0, 0);
     check(!d_trk, "dlf gear: a load restarts acquisition");
     dlf_cycle(0, 0, 0, 1, 0);
     check(d_code == c0 - 18'd512, "dlf gear: acquisition step after a load");
+    // windows of 16 late (one-sided), 5, 11 (outside 6..10), then 10 (the band's edge): the shift only after the fourth
+    dlf_cycle(1, c0, 0, 0, 0);
+    foreach (wl[j]) begin
+      for (int i = 0; i < 16; i++) dlf_cycle(0, 0, 0, 1, i < wl[j]);
+      trk_w[j] = d_trk;
+    end
+    check(!trk_w[0] && !trk_w[1] && !trk_w[2] && trk_w[3],
+          $sformatf("dlf gear: windows of 16, 5, 11, 10 late of 16 shift after the fourth only (%0b %0b %0b %0b)",
+                    trk_w[0], trk_w[1], trk_w[2], trk_w[3]));
+    dlf_cycle(1, c0, 0, 0, 0);
+    for (int i = 0; i < 16; i++) dlf_cycle(0, 0, 0, 1, i < 6);
+    n_late = 6;
+    check(d_trk, $sformatf("dlf gear: a first window of %0d late of 16 shifts (the band's lower edge)", n_late));
   endtask
 
   // aligned entry: ld, osc_en on a falling edge, the ignored decisions, the gear, and [R8]
   task automatic test_entry();
-    time p0;
+    time p0, t_trk;
     int  n_up;
     bit  steps_ok;
     pat = 1; glitch = 1'b1;
@@ -635,27 +707,64 @@ module alom_logic_tb;
     check(osc_rise_rclk == 1'b0, "entry: rclk low when osc_en rose (a falling edge)");
     check(up_sel == 16'd1 << 3 && dn_sel == 16'd1 << 3, "entry: kp selects");
     edges(12);
-    // code_v[0] is the code at the start; the first accepted decision (edge P6) moves it at P8
+    // code_v[0] is the code at the start; the first accepted decision (edge P6) moves it at P7
     check(code_v.size() >= 3, "entry: the code moved");
     if (code_v.size() >= 3) begin
       check(code_v[0] == {6'd20, 12'd2048}, "entry: the code at the start is the warm-start code");
-      check(code_t[1] == p0 + 8 * T, $sformatf("entry: first step at P0 + %0d T, expected P0 + 8 T (decisions at P1..P5 ignored)",
+      check(code_t[1] == p0 + 7 * T, $sformatf("entry: first step at P0 + %0d T, expected P0 + 7 T (decisions at P1..P5 ignored)",
                                                  (code_t[1] - p0) / T));
       check(code_v[1] == code_v[0] + 18'd256, "entry: first step 2^ki_acq up (bb captured on the falling edge)");
       check(code_t[2] == code_t[1] + T && code_v[2] == code_v[1] + 18'd256, "entry: acquisition steps every decision");
     end
-    // reversal: the first early decision steps by 2^ki_trk
+    // gear [R18]: P6..P17 late, P18..P21 early (12 of 16: a reversal, no balance), then alternating:
+    // the window P22..P37 is balanced and the gear shifts as the filter takes P37, at P38
+    after_edge(p0, 17);
     pat = 0;
-    edges(10);
+    after_edge(p0, 21);
+    pat = 2;
+    t_trk = 0;
+    for (int i = 0; i < 40 && t_trk == 0; i++) begin
+      @(posedge rclk);
+      #1 if (dut.tracking) t_trk = $time - 1;
+    end
     n_up = -1;
     for (int i = 1; i < code_v.size() && n_up < 0; i++) if (code_v[i] < code_v[i - 1]) n_up = i;
     steps_ok = n_up > 2;
-    for (int i = 1; i < n_up; i++) if (code_v[i] != code_v[i - 1] + 18'd256) steps_ok = 1'b0;
-    check(steps_ok, "entry: every late decision stepped 2^8 in acquisition");
-    check(n_up > 0 && n_up + 1 < code_v.size() && code_v[n_up] == code_v[n_up - 1] - 18'd4 &&
-          code_v[n_up + 1] == code_v[n_up] - 18'd4 && dut.tracking,
-          "entry: the first reversal and after step 2^ki_trk (gear shift)");
+    for (int i = 1; i < code_v.size(); i++)
+      if (code_t[i] <= p0 + 38 * T && code_v[i] != code_v[i - 1] + 18'd256 && code_v[i] != code_v[i - 1] - 18'd256)
+        steps_ok = 1'b0;
+    check(steps_ok && code_t[n_up] == p0 + 19 * T, $sformatf("entry: every decision to P37 stepped 2^8, the first reversal (P18, at P0 + %0d T) among them",
+                                                             (code_t[n_up] - p0) / T));
+    check(t_trk == p0 + 38 * T, $sformatf("entry: the gear shifted at P0 + %0d T, expected P0 + 38 T (the first balanced window, not the reversal)",
+                                          (t_trk - p0) / T));
+    edges(4);
+    steps_ok = 1'b1;
+    for (int i = 1; i < code_v.size(); i++)
+      if (code_t[i] > p0 + 38 * T && code_v[i] != code_v[i - 1] + 18'd4 && code_v[i] != code_v[i - 1] - 18'd4)
+        steps_ok = 1'b0;
+    check(steps_ok && dut.tracking, "entry: after the shift every step is 2^ki_trk");
     glitch = 1'b0;
+  endtask
+
+  // latency [R16]: the decision taken at P6 moves the code at P7 and int_sel at P8 (tap c + 1 + m of the
+  // code and the MASH output just before P8), so the ring acts on the periods P9 samples: d = 3
+  task automatic test_latency();
+    time p0;
+    int  c0 = 20, ci7, ci8, m7, m8, tap7, tap8;
+    pat = 1;
+    warm_start(5, c0, 0, 12, 12, 0, 2, 4, 2);     // steps of one code
+    wait_entry(p0);
+    at_time(p0 + 6 * T + T / 2 + 10);
+    ci7 = int'(dut.code[17:12]); m7 = int'(dut.m);
+    at_time(p0 + 7 * T + 10);
+    tap7 = tap_of(int_sel);
+    at_time(p0 + 7 * T + T / 2 + 10);
+    ci8 = int'(dut.code[17:12]); m8 = int'(dut.m);
+    at_time(p0 + 8 * T + 10);
+    tap8 = tap_of(int_sel);
+    check(ci7 == c0 && tap7 == c0 + 1 + m7 && ci8 == c0 + 1 && tap8 == c0 + 2 + m8,
+          $sformatf("latency: decision P6 in the code at P7 (%0d, %0d before), in int_sel at P8 (taps %0d, %0d; m %0d, %0d)",
+                    ci8, ci7, tap7, tap8, m7, m8));
   endtask
 
   task automatic test_lock();
@@ -730,13 +839,14 @@ module alom_logic_tb;
     check(!lol && !lock && !dut.tracking && !d[4],
           $sformatf("one-sided in acquisition: 8 all-late windows set no lol and no fault (lol %0b lock %0b tracking %0b fault seen %0b)",
                     lol, lock, dut.tracking, d[4]));
-    // the gear shifts, then one-sided windows while tracking unwinds the overshoot: still no lol
-    pat = 1;
-    warm_start(5, 20, 0, 8, 2, 0, 2, 4, 3);
+    // the gear shifts on a balanced gear window of 16 (P6 .. P21), then one-sided windows while tracking
+    // unwinds the overshoot: with a lock window of 32 (P6 .. P37: 24 late, not good) still no lol
+    pat = 2;
+    warm_start(5, 20, 0, 8, 2, 0, 2, 5, 3);
     wait_entry(p0);
-    after_edge(p0, 10);                       // decisions P6 .. P10 late
-    pat = 0;                                  // P11 on early: the reversal at P11 shifts the gear
-    after_edge(p0, 6 + 16 * 5 + 2);
+    after_edge(p0, 21);
+    pat = 1;                                  // P22 on late
+    after_edge(p0, 6 + 32 * 4 + 2);
     check(dut.tracking && !lol && !lock,
           $sformatf("one-sided while tracking, before a good window: no lol (tracking %0b lol %0b lock %0b)",
                     dut.tracking, lol, lock));
@@ -822,9 +932,9 @@ module alom_logic_tb;
     check(w_osc_rise_t > 0 && k_restart == 3, $sformatf("warm reset: the restart edge (P1) is edge %0d, expected 3", k_restart));
     check(w_decok_t == edge_t(8), $sformatf("warm reset: the first accepted decision is taken at edge %0d, expected 8 (P6)",
                                             int'((w_decok_t + T / 2) / T)));
-    // the decision at edge 8 (early, pat 0 at the time) moves the code at edge 10; those at 3..7 were ignored
-    check(w_code_t == edge_t(10) && w_code_first == {6'(W_CODE_INT), 12'(W_CODE_FRAC)} - (18'd1 << W_KI_ACQ),
-          $sformatf("warm reset: the code first moved at edge %0d by one early step 2^ki_acq, expected edge 10",
+    // the decision at edge 8 (early, pat 0 at the time) moves the code at edge 9; those at 3..7 were ignored
+    check(w_code_t == edge_t(9) && w_code_first == {6'(W_CODE_INT), 12'(W_CODE_FRAC)} - (18'(W_KI_MAN) << W_KI_ACQ),
+          $sformatf("warm reset: the code first moved at edge %0d by one early step ki_man x 2^ki_acq, expected edge 9",
                     int'((w_code_t + T / 2) / T)));
     @(negedge rclk) addr_w = A_CTRL;      #10 d = rdata_w;
     check(d == 16'h0002, $sformatf("warm reset: CTRL reads mode warm (0x%h)", d));
@@ -837,7 +947,7 @@ module alom_logic_tb;
     @(negedge rclk) addr_w = A_CODE_FRAC; #10 d = rdata_w;
     check(d == 16'(W_CODE_FRAC), "warm reset: CODE_FRAC reset value");
     @(negedge rclk) addr_w = A_GAIN;      #10 d = rdata_w;
-    check(d == 16'(W_KI_ACQ | (W_KI_TRK << 4) | (W_KP << 8)), $sformatf("warm reset: GAIN reset value (0x%h)", d));
+    check(d == 16'(W_KI_ACQ | (W_KI_TRK << 4) | (W_KP << 8) | (W_KI_MAN << 12)), $sformatf("warm reset: GAIN reset value (0x%h)", d));
     @(negedge rclk) addr_w = A_LOCKCFG;   #10 d = rdata_w;
     check(d == 16'(W_W_LOG2 | (W_L_CNT << 4)), $sformatf("warm reset: LOCKCFG reset value (0x%h)", d));
     @(negedge rclk) addr_w = A_FLAGS;     #10 d = rdata_w;
@@ -859,7 +969,7 @@ module alom_logic_tb;
   // ---------------------------------------------------------------- cold start out of reset
   // A third top with RST_MODE = 2, reset as dut_w: the cold start begins at the first edge after reset.
   logic        rst_c = 1'b0;
-  logic [3:0]  addr_c = A_CTRL;
+  logic [4:0]  addr_c = A_CTRL;
   wire  [15:0] rdata_c;
   alom_logic #(.RST_MODE (2)) dut_c (
     .rclk, .rst_n (rst_c), .bb, .dv, .sel, .addr (addr_c), .wdata (16'd0), .we (1'b0), .rdata (rdata_c),
@@ -1141,6 +1251,7 @@ module alom_logic_tb;
   // ---------------------------------------------------------------- cold start
   // trig 0: a start write with mode cold; 1: a write of NSEL (ns) that changes N.
   // from_band >= 0: first a warm start at that band, so that the search starts from it; -1: from off.
+  logic [15:0] cr_gain = GAIN_RST;            // GAIN written before a cold start
   real cr_err2, cr_err3, cr_errb, cr_errbest;
   int  cr_band, cr_gb, cr_gc, cr_glen_b, cr_glen_c, cr_probes, cr_bad_probe, cr_bad_step, cr_bad_cnt;
   int  cr_cyc, cr_extra;
@@ -1158,7 +1269,7 @@ module alom_logic_tb;
       wr(A_CTRL, 16'h0001);                   // off
       wr(A_NSEL, 16'(ns));
       wr(A_LOCKCFG, 16'h0026);                // reset values: W 64, L 2
-      wr(A_GAIN, 16'h006A);
+      wr(A_GAIN, cr_gain);
       if (from_band >= 0) begin               // the band outputs at from_band
         wr(A_BAND, 16'(from_band));
         wr(A_CTRL, 16'h0003);
@@ -1299,6 +1410,115 @@ module alom_logic_tb;
     cold_checks("change of N to 14 (cold)", 1'b1);
   endtask
 
+  // ---------------------------------------------------------------- loop-gain calibration [R16]
+  // A cold start at a known gain a code (kc) and code gate: the count difference of codes 32 and
+  // 32 +- 16 within 2 of its exact value, the mantissa the nearest to the target for that count and
+  // for the exact gain, ki_man set (or kept, with cal_ovr), and the loop's tracking steps at it.
+  function automatic int man_for(input real dd, input int t);
+    real e, e_min;
+    int  m_min;
+    m_min = 0;
+    e_min = 1.0e9;
+    for (int k = 1; k < 8; k++) begin
+      e = absr(real'(k) * dd - real'(t));
+      if (dd > 0.0 && e < e_min - 1.0e-9) begin
+        e_min = e;
+        m_min = k;
+      end
+    end
+    return m_min;
+  endfunction
+
+  task automatic cal_case(input real kc_v, input int gate8, input int man_e, input bit ovr, input int man_w);
+    logic [15:0] d, g;
+    real dx;
+    int  tgt, n_st, bad_st, man_use;
+    logic [17:0] c_prev;
+    kc = kc_v;
+    tgt = int'(real'(man_e) * real'(gate8 * 8) * 16.0 * kc_v);
+    wr(A_SRCH, 16'h8809 | 16'(gate8 << 5));
+    wr(A_CAL, 16'(tgt));
+    cr_gain = GAIN_RST & 16'h0FFF | 16'(man_w << 12) | (ovr ? 16'h8000 : 16'h0000);
+    cold_run(1.0, 2, -1, 0, 6000);
+    rd(A_CALRD, d);
+    rd(A_GAIN, g);
+    dx = real'(gate8 * 8) * (f_line(cr_band, 48.0) - f_line(cr_band, 32.0)) / f_tgt(2);
+    man_use = ovr ? man_w : man_e;
+    // the tracking steps: ki_man x 2^ki_trk
+    n_st = 0; bad_st = 0;
+    c_prev = dut.code;
+    for (int i = 0; i < 200; i++) begin
+      @(negedge rclk);
+      if (dut.tracking && dut.code != c_prev) begin
+        n_st++;
+        if (dut.code != c_prev + (18'(man_use) << 3) && dut.code != c_prev - (18'(man_use) << 3)) bad_st++;
+      end
+      c_prev = dut.code;
+    end
+    $display("calibration, %.1f MHz a code at 5 GHz, gate %0d, band %0d: count difference %0d (exact %.2f), mantissa %0d for target %0d, GAIN's ki_man %0d, lock %.2f us",
+             kc_v * 5000.0, gate8 * 8, cr_band, d[7:0], dx, d[10:8], tgt, g[14:12], real'(cr_t_lock) / 1.0e6);
+    check(d[15] && absr(real'(d[7:0]) - dx) < 2.0 && int'(d[10:8]) == man_for(real'(d[7:0]), tgt) &&
+          man_for(dx, tgt) == man_e && int'(d[10:8]) == man_e,
+          $sformatf("calibration, %.1f MHz a code at 5 GHz, gate %0d: count difference %0d (exact %.2f), mantissa %0d for target %0d (expected %0d)",
+                    kc_v * 5000.0, gate8 * 8, d[7:0], dx, d[10:8], tgt, man_e));
+    check(int'(g[14:12]) == man_use && g[15] == ovr,
+          $sformatf("calibration, %.1f MHz a code: GAIN's ki_man %0d (expected %0d, cal_ovr %0b)", kc_v * 5000.0, g[14:12], man_use, ovr));
+    check(cr_locked && n_st > 20 && bad_st == 0,
+          $sformatf("calibration, %.1f MHz a code: locked %0b, %0d of %0d tracking steps not ki_man %0d x 2^3",
+                    kc_v * 5000.0, cr_locked, bad_st, n_st, man_use));
+  endtask
+
+  // the choice alone: every count difference 0..255 at targets 35, 100 and 1023, ties to the smaller,
+  // 0 chooses nothing; with cal_ovr the choice shows in CALRD and ki_man stays
+  task automatic test_cal_choice();
+    int tg[3] = '{35, 100, 1023};
+    int bad = 0, bad_ovr = 0, m_x, m_prev;
+    foreach (tg[j]) begin
+      @(negedge rclk);
+      r_addr = A_CAL; r_wdata = 16'(tg[j]); r_we = 1'b1;
+      @(negedge rclk);
+      r_we = 1'b0; r_addr = A_CALRD;
+      for (int dd = 0; dd < 256; dd++) begin
+        m_prev = int'(r_man);
+        @(negedge rclk);
+        r_dcnt = 8'(dd); r_go = 1'b1;
+        @(negedge rclk);
+        r_go = 1'b0;
+        repeat (8) @(negedge rclk);
+        #10;
+        m_x = man_for(real'(dd), tg[j]);
+        if (int'(r_rdata[10:8]) != m_x || r_rdata[7:0] != 8'(dd) || !r_rdata[15] ||
+            int'(r_man) != ((dd == 0) ? m_prev : m_x)) bad++;
+      end
+    end
+    @(negedge rclk);
+    r_addr = A_GAIN; r_wdata = 16'hA037; r_we = 1'b1;          // ki_man 2, cal_ovr
+    @(negedge rclk);
+    r_we = 1'b0; r_addr = A_CALRD;
+    for (int dd = 1; dd < 40; dd++) begin
+      @(negedge rclk);
+      r_dcnt = 8'(dd); r_go = 1'b1;
+      @(negedge rclk);
+      r_go = 1'b0;
+      repeat (8) @(negedge rclk);
+      #10 if (r_man != 3'd2 || int'(r_rdata[10:8]) != man_for(real'(dd), 1023)) bad_ovr++;
+    end
+    check(bad == 0, $sformatf("calibration's choice: %0d of 768 count differences not the nearest mantissa", bad));
+    check(bad_ovr == 0, $sformatf("calibration's choice with cal_ovr: ki_man left alone (%0d bad of 39)", bad_ovr));
+  endtask
+
+  task automatic test_cal();
+    test_cal_choice();
+    cal_case(0.0100, 12, 3, 1'b0, 5);         // 50 MHz a code, gate 96: about 15 counts
+    cal_case(0.0160, 12, 5, 1'b0, 1);         // about 25 counts
+    cal_case(0.0075, 31, 7, 1'b0, 1);         // gate 248: about 30 counts
+    cal_case(0.0160, 12, 5, 1'b1, 2);         // cal_ovr: ki_man stays 2, CALRD shows the choice
+    kc = KC0;
+    cr_gain = GAIN_RST;
+    wr(A_SRCH, 16'h8989);
+    wr(A_CAL, 16'd37);
+  endtask
+
   // ---------------------------------------------------------------- relock
   task automatic test_relock();
     logic [15:0] d;
@@ -1372,6 +1592,7 @@ module alom_logic_tb;
     test_decode();
     test_dlf();
     test_entry();
+    test_latency();
     test_lock();
     test_balance();
     test_rails();
@@ -1383,6 +1604,7 @@ module alom_logic_tb;
     test_tally();
     test_nchange_warm();
     test_cold();
+    test_cal();
     test_relock();
     check(n_entries > 40 && bad_entry == 0,
           $sformatf("every aligned entry: ring held when ld rose, ld one period, osc_en T/2 after it fell (%0d bad of %0d)",

@@ -5,14 +5,15 @@
     python3 tb/cosim.py --smoke BUILD [KEY=VALUE ...]  the same, then run tb/cosim_smoke.sp in BUILD
                                                        (no KEY=VALUE: SMOKE_WARM, the deck's own values)
 
-KEY is a warm-start define of tb/alom_cosim.sv (BAND, CODE_INT, CODE_FRAC, KI_ACQ, KI_TRK, KP, NSEL,
-LOCK_W_LOG2, LOCK_L): the logic's register reset values, with the control register's mode warm, so
-that the aligned entry runs out of reset (restart edge P1 at reference edge 3, first accepted decision
-at edge 8; tb/alom_cosim.sv). From Python: build(folder, warm) then deck_lines(folder) gives the text to
-paste into a deck, whose nets are rclk, bb, dv, sel (inputs, analog) and band0..3, int_sel0..66,
-up_sel0..15, dn_sel0..15, nsel0..1, rep_en, osc_en, ld, pd_en, lock, lol, code0..17 (the 6.12
-integral code, code17..12 its integer), tracking, running, boot_done (out of reset; outputs, 0..vdd), each with an
-optional prefix. The deck must define .param vdd.
+KEY is a warm-start define of tb/alom_cosim.sv (BAND, CODE_INT, CODE_FRAC, NSEL, LOCK_W_LOG2, LOCK_L):
+the logic's register reset values, with the control register's mode warm, so that the aligned entry
+runs out of reset (restart edge P1 at reference edge 3, first accepted decision at edge 8;
+tb/alom_cosim.sv). A key left out keeps alom_logic's own default, and every gain is that default;
+KI_MAN alone may hold the mantissa (0 holds the code), with the calibration overridden. From Python:
+build(folder, warm) then deck_lines(folder) gives the text to paste into a deck, whose nets are rclk,
+bb, dv, sel (inputs, analog) and band0..3, int_sel0..66, up_sel0..15, dn_sel0..15, nsel0..1, rep_en,
+osc_en, ld, pd_en, lock, lol, code0..17 (the 6.12 integral code, code17..12 its integer), tracking,
+running, boot_done (out of reset; outputs, 0..vdd), each with an optional prefix. The deck must define .param vdd.
 Input bridges switch at vdd/2 with 1 ps delay; outputs leave d_cosim 1 ps after the logic's event and
 ramp 0..vdd in 5 ps.
 """
@@ -25,15 +26,31 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-WARM_DEFAULTS = {  # the register block's reset values
-    "BAND": 8, "CODE_INT": 32, "CODE_FRAC": 0, "KI_ACQ": 10, "KI_TRK": 6, "KP": 0, "NSEL": 2,
-    "LOCK_W_LOG2": 6, "LOCK_L": 2,
-}
+WARM_KEYS = ("BAND", "CODE_INT", "CODE_FRAC", "NSEL", "LOCK_W_LOG2", "LOCK_L", "KI_MAN")
+
+# alom_logic's parameter defaults under the wrapper's define names, read from the RTL (build takes only
+# WARM_KEYS; the gains are here to be printed, not set)
+DEFINE_OF = {"BAND": "RST_BAND", "CODE_INT": "RST_CODE_INT", "CODE_FRAC": "RST_CODE_FRAC", "NSEL": "RST_NSEL",
+             "LOCK_W_LOG2": "RST_W_LOG2", "LOCK_L": "RST_L_CNT", "KI_MAN": "RST_KI_MAN", "KI_ACQ": "RST_KI_ACQ",
+             "KI_TRK": "RST_KI_TRK", "KP": "RST_KP", "CAL_TGT": "RST_CAL_TGT"}
+
+
+def reset_values():
+    """alom_logic's parameter defaults (rtl/alom_logic.sv), by define name."""
+    with open(os.path.join(ROOT, "rtl", "alom_logic.sv")) as f:
+        text = f.read()
+    found = {m[1]: int(m[2]) for m in re.finditer(r"parameter int unsigned (RST_\w+)\s*=\s*(\d+)", text)}
+    missing = [p for p in DEFINE_OF.values() if p not in found]
+    if missing:
+        raise RuntimeError(f"rtl/alom_logic.sv has no default for {', '.join(missing)}")
+    return {key: found[p] for key, p in DEFINE_OF.items()}
+
+
+WARM_DEFAULTS = reset_values()
 
 # --smoke with no KEY=VALUE: the values tb/cosim_smoke.sp is written for (its taps 12 to 31 about code 20,
 # a lock window short enough to lock within its 400 ns); rtl/rtl.mk's cosim-smoke passes the same
-SMOKE_WARM = {"BAND": 5, "CODE_INT": 20, "CODE_FRAC": 1000, "KI_ACQ": 8, "KI_TRK": 4, "KP": 2, "NSEL": 2,
-              "LOCK_W_LOG2": 4, "LOCK_L": 2}
+SMOKE_WARM = {"BAND": 5, "CODE_INT": 20, "CODE_FRAC": 1000, "NSEL": 2, "LOCK_W_LOG2": 4, "LOCK_L": 2}
 
 # the output vector ov[159:0] of tb/alom_cosim.sv, LSB first (ov[159:132] are zero)
 OUT_BITS = ([f"int_sel{i}" for i in range(67)] + [f"up_sel{i}" for i in range(16)]
@@ -47,10 +64,11 @@ IN_BITS = ["rclk", "bb", "dv", "sel"]  # in[3] .. in[0]
 
 def build(folder, warm=None):
     """Write folder/warm.vh and compile the wrapper and the RTL to folder/alom_cosim.vvp."""
-    values = dict(WARM_DEFAULTS)
+    values = {}
     for key, val in (warm or {}).items():
-        if key not in values:
-            raise KeyError(f"unknown warm-start define {key}")
+        if key not in WARM_KEYS:
+            raise KeyError(f"unknown warm-start define {key} (gains are alom_logic's defaults; "
+                           f"defines: {', '.join(WARM_KEYS)})")
         values[key] = int(val)
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "warm.vh"), "w") as f:

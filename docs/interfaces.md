@@ -50,5 +50,6 @@ every cell keeps. Each block's own file says how it meets them.
 Outputs to the analog: `band[3:0]`, `int_sel[66:0]`, `up_sel[15:0]`, `dn_sel[15:0]`, `nsel[1:0]`,
 `rep_en` (the counter's `en`), `osc_en` (the mux's `en`), `ld`, `pd_en`. Inputs: `bb` (the bbpd's `q`),
 `dv`, `rclk`, and `sel` (sampled at rclk's rising edge for the lock detector: a reference edge that finds
-`sel` low never entered the ring). Register port in the rclk domain: `rst_n`, `addr[3:0]`,
-`wdata[15:0]`, `we`, `rdata[15:0]`; flags `lock`, `lol`.
+`sel` low never entered the ring). Register port in the rclk domain: `rst_n`, `addr[4:0]` (five bits
+from logic version 3: the calibration's registers CAL and CALRD sit at 0x10 and 0x11), `wdata[15:0]`,
+`we`, `rdata[15:0]`; flags `lock`, `lol`.
