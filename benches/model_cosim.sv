@@ -1,35 +1,3 @@
-// alom_model_cosim: alom_logic wrapped for ngspice's d_cosim (Icarus Verilog, "ivlng") in the model bench
-// (benches/model.py). Test-only. The logic is the real RTL with its register reset values, except the
-// control register's reset mode, cold (RST_MODE = 2: the cold start, searches included, runs out of
-// reset), and N and the reset band from model.vh (compiled from the run folder: iverilog -I FOLDER).
-// Every gain is alom_logic's own default [review R15]; a define KI_MAN holds that mantissa with the
-// calibration overridden (0 holds the code).
-//
-// Input vector (A-device input list in[3] .. in[0]): rclk, bb, dv, sel.
-// Output vector o0[31:0] (A-device output list o0[31] .. o0[0]):
-//   6:0   tap: the index of int_sel's one high bit (0 when none), the integral RDAC's tap c + 1 + m
-//   10:7  up: the index of up_sel's high bit      14:11  dn: the index of dn_sel's high bit
-//   18:15 band   20:19 nsel   21 rep_en   22 osc_en   23 ld   24 lock   25 lol
-//   26 moff: a monitor reading's count runs with the line to be offset (the deck adds MON_SHIFT to f)
-//   27 disturb: the imbalance test's disturbance is on (the deck adds its frequency step to f)
-//   28 done: the script is over (the deck stops)          31:29 zero
-// The one-hot selects leave as binary indices so that the deck bridges 28 bits, not 99 (each bridged
-// output costs the simulator at every step); the model's RDACs take the index (benches/model.py).
-//
-// With WARM and CODES (model.vh) the loop bench's run B: the warm start (CODE_INT, CODE_FRAC and, where
-// defined, the lock window LOCK_W_LOG2, LOCK_L) and a print of the code at every edge (below); the
-// script's HOLD, MAX_CYCLES and its stop are then set beyond the run. Other defines are ignored.
-//
-// Script (rclk rising edges from reset; every event is printed as "MODEL <event> cycle=<k> t=<ps> ..."):
-//   1. the cold start runs out of reset; lock_rise when the lock flag first rises (with the mantissa in
-//      use and the loop-gain reading's count difference, alom_regs' CALRD);
-//   2. HOLD cycles of lock (the in-lock flag must stay set: hold_drop if it falls);
-//   3. with MEASURE, a monitor reading (CTRL write of measure alone): moff is high while its count runs,
-//      MON is printed when the reading is in (count, err, dead, valid), then the loop returns through
-//      the aligned entry (lock carried over the reading);
-//   4. with IMB, WAIT cycles later the in-lock flag is read (lock_before), disturb rises, and imb_fall is
-//      printed when lock falls (the imbalance cleared it), or imb_nofall after IMB_CYCLES cycles;
-//   5. done. A lock that never rises ends the script at MAX_CYCLES (lock_none).
 `timescale 1ps/1ps
 `include "model.vh"
 module alom_model_cosim (
@@ -41,7 +9,8 @@ module alom_model_cosim (
   wire dv   = in[1];
   wire sel  = in[0];
 
-  reg         rst_n = 1'b0;
+  reg         rst_n = 1'b1;
+  reg         started = 1'b0;
   reg         we = 1'b0;
   reg  [4:0]  addr = 5'h0C;         // MON, read while no write is under way
   reg  [15:0] wdata = 16'd0;
@@ -52,10 +21,14 @@ module alom_model_cosim (
   wire [1:0]  nsel;
   wire        rep_en, osc_en, ld, pd_en, lock, lol;
 
-  always @(posedge rclk) rst_n <= 1'b1;
+  // reset as tb/alom_cosim.sv: a pulse before the first edge, the outputs 0 until edge 1
+  initial begin
+    #1 rst_n = 1'b0;
+    #1 rst_n = 1'b1;
+  end
+  always @(posedge rclk) started <= 1'b1;
 
-  // WARM (the loop bench's run B on the model): the warm start of the transistor loop's run instead,
-  // its registers at reset as in tb/alom_cosim.sv (RST_MODE = 1, the aligned entry out of reset).
+  // WARM: the loop bench's run B, its warm start out of reset as in tb/alom_cosim.sv
   alom_logic #(
 `ifdef WARM
     .RST_MODE (1), .RST_CODE_INT (`CODE_INT), .RST_CODE_FRAC (`CODE_FRAC),
@@ -105,10 +78,16 @@ module alom_model_cosim (
   reg     done = 1'b0;
   reg     lock_d = 1'b0;
   reg     valid_d = 1'b0;
+  reg     fail_d = 1'b0;
+  integer mon_dev, mon_tol;
 
   always @(posedge rclk) begin
     cyc    <= cyc + 1;
     lock_d <= lock;
+    fail_d <= u_logic.cal_fail;
+    if (u_logic.cal_fail === 1'b1 && fail_d !== 1'b1)   // strobed: lol rises at this edge
+      $strobe("MODEL cal_fail cycle=%0d t=%0t tries=%0d band=%0d code=%0d lock=%0d lol=%0d", cyc, $time,
+               u_logic.tries, band, u_logic.code[17:12], lock, lol);
     we     <= 1'b0;
     addr   <= 5'h0C;
     case (st)
@@ -118,6 +97,8 @@ module alom_model_cosim (
                    u_logic.code[17:12], u_logic.ki_man, u_logic.cal_dcnt);
           st <= S_HOLD;
           n  <= 0;
+        end else if (u_logic.cal_fail === 1'b1) begin
+          st <= S_DONE;
         end else if (cyc >= `MAX_CYCLES) begin
           $display("MODEL lock_none cycle=%0d t=%0t", cyc, $time);
           st <= S_DONE;
@@ -146,6 +127,12 @@ module alom_model_cosim (
         if (rdata[15] === 1'b1 && valid_d !== 1'b1) begin
           $display("MODEL mon cycle=%0d t=%0t count=%0d err=%0d dead=%0d valid=%0d lock=%0d", cyc, $time,
                    rdata[11:0], rdata[13], rdata[12], rdata[15], lock);
+          // margin: counts the reading may move towards the flag's edge and keep its flag
+          mon_tol = u_logic.u_mon.MON_TOL;
+          mon_dev = (rdata[11:0] > u_logic.mon_ref) ? rdata[11:0] - u_logic.mon_ref : u_logic.mon_ref - rdata[11:0];
+          $display("MODEL mon_margin cycle=%0d t=%0t count=%0d centre=%0d tol=%0d dev=%0d err=%0d margin=%0d", cyc,
+                   $time, rdata[11:0], u_logic.mon_ref, mon_tol, mon_dev, rdata[13],
+                   rdata[13] ? mon_dev - mon_tol : mon_tol - 1 - mon_dev);
           st <= `IMB ? S_BACK : S_DONE;
           n  <= 0;
         end else if (n > 1400) begin
@@ -180,7 +167,7 @@ module alom_model_cosim (
     done <= (st == S_DONE);
   end
 
-  // CODES: the integral code after every rclk rising edge (the loop bench's run B reads it).
+  // CODES: the integral code after every rising edge, for run B
 `ifdef CODES
   always @(posedge rclk) $strobe("MODEL code cycle=%0d t=%0t code=%0d", cyc, $time, u_logic.code);
 `endif
@@ -190,7 +177,7 @@ module alom_model_cosim (
   genvar gi;
   generate
     for (gi = 0; gi < 32; gi = gi + 1) begin : g_clean
-      assign o0[gi] = (ov[gi] === 1'b1);
+      assign o0[gi] = started && (ov[gi] === 1'b1);
     end
   endgenerate
 endmodule

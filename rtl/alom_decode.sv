@@ -1,10 +1,3 @@
-// alom_decode: one-hot selects for the two RDACs, registered on rclk so that every select changes
-// at one edge. c and m are one sample: the code's integer part and the MASH's combinational output
-// for the code's fraction, both as they stand before the edge.
-//
-// int_sel: the integral string RDAC's tap c + 1 + m (0..66), c the integer code (0..63) and m the
-// MASH output (-1..+2). up_sel, dn_sel: the proportional RDAC's taps for kp (0..15): up_sel[kp] picks
-// upper tap 16 + kp, dn_sel[kp] lower tap 15 - kp (the cell maps them).
 module alom_decode #(
   parameter logic [5:0] RST_C  = 6'd32,  // the code at reset (m = 0 at reset)
   parameter logic [3:0] RST_KP = 4'd0    // kp at reset

@@ -1,19 +1,3 @@
-// alom_dlf: the integral path of the loop filter.
-//
-// An 18-bit accumulator holds the integral code as 6.12 bits: code[17:12] is the integer part c
-// (0..63, the string RDAC's coarse tap), code[11:0] the fraction that the MASH 1-1 dithers. Each
-// accepted decision adds ki_man x 2^e LSB when the ring is late (speed up: a higher tap raises vti and
-// the frequency) and subtracts it when early, with e = ki_acq while acquiring and ki_trk while
-// tracking; the code saturates at 0 and at 63 + 4095/4096. ki_man = 0 holds the code.
-//
-// Gear [review R18]: after a load the filter acquires with ki_acq until a gear window of GEAR_W
-// accepted decisions (counted from the load) is balanced, its late count within the lock detector's
-// good band, 3W/8 .. 5W/8; the decisions after it step by ki_trk (tracking) until the next load. The
-// first reversal does not shift the gear: the proportional path's dither gives one at once. The
-// proportional path is analog (bb steers the pmux) and has no state here.
-//
-// Priority: load (warm-start code from the registers, gear back to acquire) > hold (frozen: ignored
-// decisions, count mode, off) > dec_en (one accepted decision this cycle).
 module alom_dlf #(
   parameter logic [17:0] CODE_RESET = 18'd32 << 12  // the code at reset: the warm-start registers' reset values
 ) (
@@ -30,9 +14,8 @@ module alom_dlf #(
   output logic [17:0] code,       // integral code, 6.12
   output logic        tracking    // 0: acquiring (ki_acq), 1: tracking (ki_trk)
 );
-  // 16 decisions, the lock detector's shortest window: the approach reads one-sided and the
-  // proportional dither about the target balanced, so the gear shifts within 16 decisions (51 ns)
-  // of the approach's end
+  // the gear leaves ki_acq on the first balanced window of 16 decisions, not on the first reversal,
+  // which the proportional dither gives at once.
   localparam int unsigned GEAR_W = 16;
   localparam logic [4:0]  GEAR_LO = 5'(3 * GEAR_W / 8), GEAR_HI = 5'(5 * GEAR_W / 8);
 

@@ -1,13 +1,3 @@
-// alom_mash11: 12-bit MASH 1-1 delta-sigma modulator on the fraction of the integral code.
-//
-// Two 12-bit accumulators in cascade, clocked by rclk. The first adds the input x, the second adds
-// the first's new sum (its quantisation residue), so with c1, c2 their carries
-//     y[n] = c1[n] + c2[n] - c2[n-1] = x/4096 - (1 - z^-1)^2 e2     (e2: second residue / 4096)
-// and y takes the values -1, 0, +1, +2. The input's LSB is forced to 1 (LSB dither): x is odd, so the
-// first accumulator's cycle is always the full 4096 and no fraction gives a short limit cycle; the mean
-// of y over any 4096 consecutive cycles is x/4096 within 1/4096 (the second stage telescopes).
-// Latency: m is combinational from the state and the fraction now; the state moves at each rclk edge,
-// the edge at which the decoder registers m (one sample).
 module alom_mash11 (
   input  logic              rclk,
   input  logic              rst_n,
@@ -16,7 +6,9 @@ module alom_mash11 (
   /* verilator lint_on UNUSEDSIGNAL */
   output logic signed [2:0] m      // modulator output, -1..+2
 );
-  logic [11:0] x;                  // dithered input: LSB forced to 1
+  // the input's lsb is forced to 1, so the first accumulator always runs its full 4096-cycle period
+  // and no fraction leaves a short limit cycle.
+  logic [11:0] x;
   logic [11:0] acc1, acc2;         // accumulator states
   logic [12:0] sum1, sum2;         // 13 bits: carry out on top
   logic        c2_d;               // second carry, one cycle late

@@ -1,42 +1,9 @@
-// alom_monitor: the dv counter (its own clock domain), its handover to the rclk domain, the monitor's
-// frequency reading and the in-lock early/late tally.
-//
-// One counter, two users: the searches' counts (alom_search: s_go, s_len) and the monitor reading
-// (alom_seq: m_go, MON_LEN reference cycles). Both run in count mode (ring free, replacement paused,
-// sampler stopped), so dv is the free line divided by N.
-//
-// The count [review R3]. The rclk side raises a gate for len reference cycles, PRE_CYCLES after the
-// request (the ring restarts on the falling edge after count mode begins). The dv side
-//   - synchronises the gate through two flops (g1, g2) and keeps one more (g3) to see its edges;
-//   - at the dv edge that sees the synchronised gate rise sets the count to 1, and adds 1 at every dv
-//     edge while it stays high: the count is the number of dv edges at which the gate was high, the
-//     floor or the ceiling of the gate's length over dv's period;
-//   - freezes the count when the synchronised gate falls and toggles req one dv edge later (the count
-//     is then one dv period old). req is the acknowledge of the gate's fall and the handover.
-// The rclk side synchronises req through two flops and, once it differs from the last value seen
-// (ack), takes the frozen count, bit for bit stable. No bit of a running count ever crosses. It waits
-// at most TIMEOUT (16) reference cycles after the gate falls: with no acknowledge by then the line is
-// dead (dv slower than about a quarter of the reference; the acknowledge takes at most three dv and
-// three rclk periods): done with dead set, count read as 0. The count is cleared only at the next
-// gate's rise, which the rclk side raises only after it has taken the count (or given up), so the
-// handshake needs no second acknowledge. While no count waits, ack follows req, so that an
-// acknowledge that comes after a timeout is dropped.
-//
-// Monitor reading. The expected count is MON_LEN (1024): at lock the line runs at N f_ref and dv, one
-// rising edge every N line cycles, at f_ref. A reading reads 1024 +- 1 at lock (the count's own
-// quantisation). A line 1 % off reads 1024 +- 10.24, +- 1 of quantisation: at least 9.24 off. The
-// reading is flagged (err) when it is MON_TOL (9) or more off 1024 -- 0.88 %: a 1 % error is always
-// flagged and a locked line (at most 2 off) never is. A dead line is flagged dead and err.
-//
-// In-lock tally. While lock is high, the accepted decisions are cut into windows of TALLY_W (1024);
-// each complete window's late count is kept (tally) and flagged (imb) when the late count is more than
-// TALLY_TOL (64) off TALLY_W/2, an early/late imbalance of more than 1/8 of the window: a balanced
-// loop's late count over 1024 independent decisions has a sigma of 16 (an imbalance of 32), a
-// bang-bang loop's decisions are anticorrelated and vary less, so 64 is at least 4 sigma. A window
-// that lock leaves is dropped.
 module alom_monitor #(
-  parameter int unsigned MON_LEN    = 1024,  // monitor reading: gate length, and the expected count
-  parameter int unsigned MON_TOL    = 9,     // monitor reading: flag at this many counts off MON_LEN
+  parameter int unsigned MON_LEN    = 1024,  // monitor reading: gate length, reference cycles
+  // the flag is taken about mon_ref, the locked line's own reading (1023 at reset: the free ring at the
+  // locked code runs about 0.1 % slow), not about 1024. Then a 1 % error reads 9 or more off and a
+  // locked line at most 2, so 6 leaves 3 counts each side; about 1024 the margin was 0.24.
+  parameter int unsigned MON_TOL    = 6,
   parameter int unsigned TIMEOUT    = 16,    // reference cycles to wait for the acknowledge
   parameter int unsigned PRE_CYCLES = 2,     // reference cycles from a request to the gate's rise
   parameter int unsigned TALLY_W    = 1024,  // tally window, decisions
@@ -45,6 +12,8 @@ module alom_monitor #(
   input  logic        rclk,
   input  logic        rst_n,
   input  logic        dv,           // the divided line: the counter's clock
+  input  logic        rst_dv_n,     // reset released on dv
+  input  logic [11:0] mon_ref,      // the reading's centre
   // count requests (one-cycle pulses, while no count runs)
   input  logic        s_go,         // a search count of s_len reference cycles
   input  logic [10:0] s_len,
@@ -57,7 +26,7 @@ module alom_monitor #(
   output logic        dead,         // the count that is done timed out (dead line); held
   output logic [11:0] mon_val,      // the last monitor reading (0 when dead)
   output logic        mon_dead,     // the last monitor reading timed out
-  output logic        mon_err,      // the last monitor reading was MON_TOL or more off MON_LEN, or dead
+  output logic        mon_err,      // the last monitor reading was MON_TOL or more off mon_ref, or dead
   output logic        mon_valid,    // a monitor reading has completed since reset
   output logic        ev_dead,      // one-cycle pulse with done when dead
   output logic        ev_err,       // one-cycle pulse with a monitor reading's done when err
@@ -71,13 +40,13 @@ module alom_monitor #(
 );
   localparam logic [1:0] R_IDLE = 2'd0, R_PRE = 2'd1, R_GATE = 2'd2, R_WAIT = 2'd3;
 
-  // ---------------------------------------------------------------- dv domain
+  // dv domain
   logic        g1, g2, g3;           // gate synchroniser, and its last value
   logic [11:0] cnt_dv;               // the count, frozen while the synchronised gate is low
   logic        req;                  // toggles one dv edge after the synchronised gate falls
 
-  always_ff @(posedge dv or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge dv or negedge rst_dv_n) begin
+    if (!rst_dv_n) begin
       g1     <= 1'b0;
       g2     <= 1'b0;
       g3     <= 1'b0;
@@ -96,7 +65,7 @@ module alom_monitor #(
     end
   end
 
-  // ---------------------------------------------------------------- rclk domain
+  // rclk domain
   logic [1:0]  rst_st;
   logic        r1, r2, ack;          // req synchroniser, last req value taken
   logic [10:0] len, tcnt;            // gate length; cycles in this phase
@@ -105,7 +74,8 @@ module alom_monitor #(
 
   assign busy = (rst_st != R_IDLE);
   assign err_now = (r2 != ack) &&
-                   ((cnt_dv >= 12'(MON_LEN + MON_TOL)) || (cnt_dv + 12'(MON_TOL) <= 12'(MON_LEN)));
+                   ({1'b0, cnt_dv} >= {1'b0, mon_ref} + 13'(MON_TOL) ||
+                    {1'b0, cnt_dv} + 13'(MON_TOL) <= {1'b0, mon_ref});
 
   always_ff @(posedge rclk or negedge rst_n) begin
     if (!rst_n) begin
@@ -198,7 +168,7 @@ module alom_monitor #(
     end
   end
 
-  // ---------------------------------------------------------------- in-lock tally
+  // in-lock tally
   logic [10:0] n_dec, n_late, late_tot;
   logic        t_last;
 

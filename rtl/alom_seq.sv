@@ -1,67 +1,3 @@
-// alom_seq: the start-up sequencer.
-//
-// Modes (architecture, "Modes"): off, count (band and code search, monitor reading), acquire and track
-// (S_RUN: alom_dlf's gear), warm start. A register write of start runs the mode written with it:
-//   off   S_OFF: the ring held (osc_en = 0), rep_en = ld = pd_en = 0; the filter follows the code
-//         registers (the RDAC and its filter settle on the programmed code before a warm start).
-//   warm  the aligned entry with the warm-start registers (band, code, N), then acquire and track.
-//   cold  count mode and the searches (alom_search: band, code, refinement by aligned restarts), then
-//         the aligned entry with the code found, then acquire and track.
-// A start in any state abandons what runs and starts over.
-//
-// Aligned entry into replacement [review R2], used by every entry (warm start, the end of the
-// searches, each refinement restart, the end of a monitor reading, relock, a change of N):
-//   S_LOAD  one cycle: the ring is held (osc_en falls on the next falling rclk edge); a warm start or
-//           the searches' end loads the code into the filter (gear back to acquire) and the top
-//           latches band and N. rep_en and pd_en rise (from count mode, one cycle later: the ring is
-//           held first).
-//   S_SETL  after a code change by the searches only: settle reference cycles (register SRCH) with the
-//           ring held, for the integral RDAC's filter.
-//   S_HOLD  HOLD_CYCLES (1) cycle: ld = 1, the counter loads its terminal state (sel high) while the
-//           ring is held (tspc_div: ld pulls every flop's qb low statically and stops the flops' clock).
-//   S_REL   ld falls on this rising edge (P0) and osc_en rises on the falling edge half a period later,
-//           while the reference is low; the next reference rising edge, the restart edge P1, restarts
-//           the ring through the mux's b input.
-//   S_IGN   the decision taken at the restart edge and the IGN_DECISIONS (4) after it are ignored
-//           (filter held, lock detector paused).
-//   S_RUN   decisions accepted: the filter acquires with ki_acq until a balanced window of
-//           decisions, then tracks with ki_trk (alom_dlf's gear); lock detection runs.
-// Edge by edge, with P0 the rising edge on which ld falls: osc_en rises at P0 + T/2, the restart edge
-// is P1, the decisions taken at P1 .. P5 are ignored and P6's is the first accepted (dec_ok is set at
-// edge k for the decision taken at edge k).
-//
-// Refinement restart (second review of the plan, case 1): S_LOAD, S_SETL, S_HOLD, S_REL as above, then
-// S_PROBE: the decision taken at P2, the first after the restart edge (the line ran N cycles from P1),
-// is registered at P3 and handed to the search (probe_done, one cycle); then S_PWAIT, the ring held,
-// until the search asks for the next restart or is done.
-//
-// Count mode (S_CNT): osc_en = 1 (the ring runs free), rep_en = 0 (sel low, replacement paused),
-// pd_en = 0 (the sampler stops and holds its decision, so vtp sits on one half), ld = 0, filter held.
-// It is entered through S_STOP, one cycle with the ring held (osc_en falls on a falling edge), so
-// that the ring restarts free on the falling edge after S_CNT begins and no replacement is paused
-// while the ring runs.
-//
-// Monitor reading: a write of measure in S_RUN pauses replacement for one count of 1024 reference
-// cycles (alom_monitor), the filter held, then returns through the aligned entry without reloading
-// the code (S_LOAD, S_HOLD, S_REL, S_IGN, S_RUN). The lock detector is paused, not cleared, from
-// the measure to S_RUN (det_en stays high and no decision is accepted), so lock and the in-lock tally
-// carry over a reading. A measure outside S_RUN is ignored.
-//
-// Relock: a lock-detector fault (a code at a rail, an armed one-sided window, a sel miss) in a loop
-// started cold starts the cold start over (band search first; relock pulse). A loop started warm keeps
-// its code and raises lol; the fault sets relock_pend, which a start clears, and the host decides
-// (a warm start is itself the fast relock).
-// A change of N (nsel_chg, a write of NSEL that changes it) while not off starts over in the mode the
-// loop was started in: cold, a new search at the new N; warm, the warm start with the registers' band,
-// code and the new N. Both end through the aligned entry.
-//
-// Out of reset: WARM_AT_RESET = 1 (alom_logic's RST_MODE = 1, the control register's reset mode warm):
-// reset is S_LOAD's result, so the sequencer resets into S_HOLD with ld, rep_en and pd_en high and the
-// ring held, the filter at the reset code (the warm-start registers' reset values), band and N at
-// theirs. The first rising edge after rst_n rises ends S_HOLD: P0 is that edge, the restart edge P1 the
-// next, P6 the first accepted decision. With rst_n low at the first edge only, P0 is edge 2, P1 edge 3
-// and P6 edge 8 from time 0 (tb/alom_cosim.sv). COLD_AT_RESET = 1 (RST_MODE = 2): reset into S_OFF,
-// and the first rising edge after rst_n rises starts the cold start, as a start write would.
 module alom_seq #(
   parameter bit WARM_AT_RESET = 1'b0,  // 1: reset into S_HOLD, the aligned entry of a warm start
   parameter bit COLD_AT_RESET = 1'b0   // 1: a cold start at the first edge after reset
@@ -74,6 +10,10 @@ module alom_seq #(
   input  logic       nsel_chg,     // register write that changed NSEL (one-cycle pulse)
   input  logic [5:0] settle,       // reference cycles of S_SETL (0: none)
   input  logic       fault,        // lock detector fault pulse
+  input  logic       lock,
+  input  logic [3:0] w_log2,       // lock window, for the wait for lock
+  input  logic [2:0] retry_max,    // cold attempts before giving up (1..7)
+  input  logic       srch_limit,   // the code search ended on a limit (pulse)
   input  logic       srch_probe,   // the search asks for a refinement restart (pulse)
   input  logic       srch_done,    // the search is done (pulse)
   input  logic       mon_done,     // the monitor reading's count is done (pulse)
@@ -93,6 +33,9 @@ module alom_seq #(
   output logic       mon_go,       // start the monitor reading's count (pulse)
   output logic       probe_done,   // the refinement restart's first decision is in (one cycle)
   output logic       relock,       // a fault restarted a cold-started loop (pulse)
+  output logic       cal_fail,     // the cold attempts ran out: ring held until a start
+  output logic       ev_fail,      // cal_fail rose (pulse)
+  output logic [2:0] tries,        // cold attempts since the start or the last lock
   output logic [3:0] state
 );
   localparam logic [1:0] MODE_WARM = 2'd1, MODE_COLD = 2'd2;  // any other mode is off
@@ -108,10 +51,13 @@ module alom_seq #(
   localparam logic [3:0] S_STOP  = 4'd8;
   localparam logic [3:0] S_CNT   = 4'd9;
   localparam logic [3:0] S_PWAIT = 4'd10;
+  localparam logic [3:0] S_FAIL  = 4'd11;
 
   localparam logic [5:0] HOLD_CYCLES   = 6'd1;  // ld high for 1 rclk cycle with the ring held
   localparam logic [5:0] IGN_DECISIONS = 6'd4;  // decisions ignored after the restart edge's own
-  localparam logic [5:0] PROBE_READ    = 6'd2;  // P2's decision is registered at P3 (S_PROBE's cnt 2)
+  // the probe reads the first decision that S_IGN would accept (P6's, registered at P7): the earlier
+  // ones still carry the restart's own error
+  localparam logic [5:0] PROBE_READ    = IGN_DECISIONS + 6'd2;
 
   // what the entry under way leads to
   localparam logic [1:0] K_RUN = 2'd0, K_PROBE = 2'd1;
@@ -126,12 +72,19 @@ module alom_seq #(
   logic       mon, mon_n;                       // a monitor reading from S_RUN is under way
   logic       cold_n;
   logic       restart, go_cold, go_warm, relock_now, rep_n;
+  logic       retry, give_up, wait_over, fresh;
+  logic [15:0] wait_cnt;                        // cycles in S_RUN without lock
 
+  // a cold attempt fails on a fault, a search limit or no lock within 32 windows
+  assign wait_over  = (wait_cnt == (16'd1 << (w_log2 + 4'd5)) - 16'd1);
   assign relock_now = fault && cold && det_en;
-  assign restart    = start || boot_go || relock_now || (nsel_chg && state != S_OFF);
-  // the mode of a restart: a start's own; out of reset or a relock, cold; a change of N, the loop's
-  assign go_cold = restart && (start ? (mode == MODE_COLD) : (boot_go || relock_now || cold));
-  assign go_warm = restart && (start ? (mode == MODE_WARM) : !(boot_go || relock_now || cold));
+  assign retry      = cold && !cal_fail && (relock_now || srch_limit || (running && !lock && wait_over));
+  assign fresh      = start || boot_go || (nsel_chg && state != S_OFF);
+  assign give_up    = retry && !fresh && (tries >= retry_max);
+  assign restart    = fresh || (retry && !give_up);
+  // the mode of a restart: a start's own; out of reset or a retry, cold; a change of N, the loop's
+  assign go_cold = restart && (start ? (mode == MODE_COLD) : (boot_go || retry || cold));
+  assign go_warm = restart && (start ? (mode == MODE_WARM) : !(boot_go || retry || cold));
 
   always_comb begin
     st_n       = state;
@@ -157,6 +110,10 @@ module alom_seq #(
         st_n   = S_OFF;
         cold_n = 1'b0;
       end
+    end else if (give_up) begin
+      st_n  = S_FAIL;
+      cnt_n = 6'd0;
+      mon_n = 1'b0;
     end else begin
       case (state)
         S_LOAD: begin
@@ -223,6 +180,7 @@ module alom_seq #(
             ent_setl_n = 1'b1;
           end
         end
+        S_OFF, S_FAIL: ;
         default: st_n = S_OFF;
       endcase
     end
@@ -232,7 +190,7 @@ module alom_seq #(
   // mode (they rise once the ring is held)
   always_comb begin
     case (st_n)
-      S_OFF, S_CNT: rep_n = 1'b0;
+      S_OFF, S_CNT, S_FAIL: rep_n = 1'b0;
       S_STOP:       rep_n = rep_en;
       S_LOAD:       rep_n = (state == S_CNT) ? rep_en : 1'b1;
       default:      rep_n = 1'b1;
@@ -259,6 +217,10 @@ module alom_seq #(
       srch_stop   <= 1'b0;
       mon_go      <= 1'b0;
       relock      <= 1'b0;
+      cal_fail    <= 1'b0;
+      ev_fail     <= 1'b0;
+      tries       <= 3'd0;
+      wait_cnt    <= 16'd0;
     end else begin
       state       <= st_n;
       cnt         <= cnt_n;
@@ -276,9 +238,21 @@ module alom_seq #(
       dec_ok      <= (state == S_RUN);
       relock_pend <= !start && (relock_pend || fault);
       srch_go     <= go_cold;
-      srch_stop   <= restart && !go_cold;
+      srch_stop   <= (restart && !go_cold) || give_up;
       mon_go      <= mon_n && (state == S_STOP) && !restart;
-      relock      <= relock_now;
+      relock      <= relock_now && !give_up;
+      cal_fail    <= give_up || (cal_fail && !restart);
+      ev_fail     <= give_up;
+      if (fresh)
+        tries <= go_cold ? 3'd1 : 3'd0;
+      else if (go_cold)
+        tries <= tries + 3'd1;
+      else if (lock)
+        tries <= 3'd0;
+      if (running && !lock && !wait_over)
+        wait_cnt <= wait_cnt + 16'd1;
+      else
+        wait_cnt <= 16'd0;
     end
   end
 
@@ -291,7 +265,7 @@ module alom_seq #(
   end
 
   assign dlf_load   = (state == S_LOAD) && ent_load;
-  // While off the filter follows the code registers, so the RDAC and its filter settle on the
+  // while off the filter follows the code registers, so the RDAC and its filter settle on the
   // programmed code before a warm start restarts the ring.
   assign dlf_follow = (state == S_OFF);
   assign running    = (state == S_RUN);

@@ -1,41 +1,3 @@
-// alom_logic_tb: self-checking bench of the loop's logic (Verilator --binary --timing).
-//
-// Deterministic: decision streams are patterns or a fixed-seed LFSR. Every check counts; a failed
-// check prints a FAIL line. The last two lines are "failures = N" and "checks = M"; the bench
-// finishes with exit code 0 whatever N is (the sign-off judges the figure).
-//
-// Checks: registers (write, read back, clamp and flag, W1C); MASH 1-1 (mean over 4096 cycles, range
-// -1..+2, no short cycle); decoder (one-hot, tap = c + 1 + m, kp selects); integral filter (steps
-// ki_man x 2^e for every mantissa and exponent, saturation, hold, the gear's shift on the first
-// balanced window of 16 and not on a reversal [R18]); at the top: every cycle's selects one-hot and
-// int_sel at c + 1 + m of the code and the MASH output before the edge; the latency [R16] (decision
-// P6 in the code at P7 and in int_sel at P8); the aligned entry (ld, osc_en on a falling edge, ignored
-// decisions, first accepted decision); bb captured on the falling edge [R8]; lock and lol on balanced, one-sided,
-// sel-miss, rail and balance-limit decision streams, and the one-sided check's arming [R12]: not in
-// acquisition nor while tracking unwinds the overshoot, armed once settled or locked; mode off; a
-// second instance with parameterised reset values and a warm start out of reset [R13]: its register
-// reads, outputs from the first edge, ld falling at edge 2 (P0), the restart edge 3 (P1) and the
-// first accepted decision at edge 8 (P6), from time 0.
-//
-// The searches, the monitor and the sequencer in full, against a behavioural line in the bench: the
-// line's frequency is a function of band and code (F0 / (1 + ALPHA band) (1 + kc (code - 32)), scaled
-// by line_s for a corner), dv its N-th division while the ring runs, and the sampler's decision the
-// sign of the line's period error (late when slower than N f_ref; held while pd_en is low). Checks:
-// cold starts with the target at the slowest and at the fastest band (started from the other end) and
-// between bands, at N = 14, 15, 16: the band against the best band within the count's resolution, the
-// code search within +-1.5 %, the refinement by aligned restarts (each restart's decision is the one
-// taken at P2, the step halves) within 0.5 %, count mode's outputs, lock; the dv counter alone with
-// dv asynchronous to rclk, swept over phase and frequency (every count equal to the bench's own count
-// of the dv edges that found the gate high, within 1 of the ideal; the 1023/1024 boundary of [R3]),
-// its timeout on a dead line (at most 16 cycles) and recovery; the monitor reading in lock (1024 +- 1,
-// replacement paused, the filter and the lock detector paused, back through the aligned entry), its
-// 1 % flag on both sides and not at lock, a dead line; the in-lock tally and its imbalance flag; relock
-// of a cold-started loop from a rail and from a one-sided window; the loop-gain calibration [R16] (the
-// choice at every count difference, and cold starts at three known gains a code: the count difference
-// within 2 of its exact value, the mantissa expected, the tracking steps at it, cal_ovr keeping the
-// written ki_man); a change of N (cold and warm) and a
-// restart from off through the aligned entry (every ld pulse of the bench: ring held, one period,
-// osc_en T/2 after it falls, first accepted decision at P6); the new clamp flags and events.
 `timescale 1ps/1ps
 module alom_logic_tb;
   localparam time T = 64'd3200;  // rclk period, ps (312.5 MHz)
@@ -44,13 +6,14 @@ module alom_logic_tb;
                          A_CODE_FRAC = 5'h04, A_GAIN = 5'h05, A_LOCKCFG = 5'h06, A_STATUS = 5'h07,
                          A_CODE_NOW = 5'h08, A_SEQ = 5'h09, A_FLAGS = 5'h0A, A_SRCH = 5'h0B,
                          A_MON = 5'h0C, A_TALLY = 5'h0D, A_EVENTS = 5'h0E, A_ID = 5'h0F,
-                         A_CAL = 5'h10, A_CALRD = 5'h11;
-  localparam logic [15:0] GAIN_RST = 16'h5135;   // ki_acq 5, ki_trk 3, kp 1, ki_man 5, cal_ovr 0
+                         A_CAL = 5'h10, A_CALRD = 5'h11, A_MONREF = 5'h12;
+  localparam logic [15:0] CAL_RST = 16'h0C27;    // target 39, 3 tries
+  localparam logic [15:0] GAIN_RST = 16'h6135;   // ki_acq 5, ki_trk 3, kp 1, ki_man 6, cal_ovr 0
   localparam logic [3:0] S_OFF = 4'd0, S_LOAD = 4'd1, S_HOLD = 4'd2, S_REL = 4'd3, S_IGN = 4'd4,
                          S_RUN = 4'd5, S_SETL = 4'd6, S_PROBE = 4'd7, S_STOP = 4'd8, S_CNT = 4'd9,
-                         S_PWAIT = 4'd10;
+                         S_PWAIT = 4'd10, S_FAIL = 4'd11;
 
-  // ---------------------------------------------------------------- top and its stimulus
+  // top and its stimulus
   logic        rclk = 1'b0, rst_n = 1'b0, bb = 1'b0, dv = 1'b0, sel = 1'b1, we = 1'b0;
   logic [4:0]  addr = 5'd0;
   logic [15:0] wdata = 16'd0;
@@ -76,7 +39,7 @@ module alom_logic_tb;
     end
   endtask
 
-  // ---------------------------------------------------------------- decision stream
+  // decision stream
   // pat: 0 all early, 1 all late, 2 alternate, 3 nlate late of every 16 (periodic), 4 LFSR,
   // 5 the behavioural line (late when slower than N f_ref; held while pd_en is low)
   int   pat    = 0;
@@ -119,10 +82,10 @@ module alom_logic_tb;
       sel = 1'b1;
   end
 
-  // ---------------------------------------------------------------- behavioural line
+  // behavioural line
   // f = line_s F0 (1 + kc (code - 32)) / (1 + ALPHA band), GHz: a capacitor bank whose load grows
   // linearly with the band code (steps of 8.3 % at the fast end, 3.8 % at the slow end, 3.2 to 7.2 GHz
-  // at line_s = 1), and an integral gain of about 10 MHz a code at 5 GHz (the plan's K_int).
+  // at line_s = 1), and an integral gain of about 10 MHz a code at 5 GHz.
   localparam real F0 = 7.2, ALPHA = 1.25 / 15.0, KC0 = 0.0021;
   real line_s = 1.0;
   real kc = KC0;                              // the calibration's cases change the gain a code
@@ -182,14 +145,15 @@ module alom_logic_tb;
     end
   end
 
-  // ---------------------------------------------------------------- the dv counter alone
-  // A second alom_monitor with its own dv (dv_u), for the handover at many phases and frequencies.
+  // the dv counter alone
+  // a second alom_monitor with its own dv (dv_u), for the handover at many phases and frequencies.
   logic        dv_u = 1'b0, u2_sgo = 1'b0, u2_mgo = 1'b0;
   logic [10:0] u2_len = 11'd72;
+  logic [11:0] u2_ref = 12'd1023;
   wire         u2_done, u2_dead, u2_gate, u2_mdead, u2_merr, u2_evdead, u2_everr;
   wire  [11:0] u2_val, u2_mval;
   alom_monitor u_mon2 (
-    .rclk, .rst_n, .dv (dv_u), .s_go (u2_sgo), .s_len (u2_len), .m_go (u2_mgo),
+    .rclk, .rst_n, .dv (dv_u), .rst_dv_n (rst_n), .mon_ref (u2_ref), .s_go (u2_sgo), .s_len (u2_len), .m_go (u2_mgo),
     .busy (), .gate (u2_gate), .done (u2_done), .done_mon (), .val (u2_val), .dead (u2_dead),
     .mon_val (u2_mval), .mon_dead (u2_mdead), .mon_err (u2_merr), .mon_valid (),
     .ev_dead (u2_evdead), .ev_err (u2_everr),
@@ -219,7 +183,7 @@ module alom_logic_tb;
     end
   end
 
-  // ---------------------------------------------------------------- event records
+  // event records
   time ld_rise_t = 0, ld_fall_t = 0, osc_rise_t = 0, osc_fall_t = 0, lock_rise_t = 0, lol_rise_t = 0;
   logic osc_rise_rclk = 1'b1, osc_fall_rclk = 1'b1;
   int   osc_rises = 0, osc_falls = 0, osc_bad_edge = 0;
@@ -241,8 +205,8 @@ module alom_logic_tb;
     if (($time % T) != 0) osc_bad_edge++;
   end
 
-  // ---------------------------------------------------------------- every aligned entry
-  // Each ld pulse of the top: the ring held when ld rises, ld one period, osc_en rising T/2 after ld
+  // every aligned entry
+  // each ld pulse of the top: the ring held when ld rises, ld one period, osc_en rising T/2 after ld
   // falls (rclk low); a first accepted decision only at P0 + 6 T (P6).
   int  n_entries = 0, bad_entry = 0, n_decok = 0, bad_decok = 0;
   time p0_last = 0;
@@ -277,7 +241,7 @@ module alom_logic_tb;
     code_v.push_back(dut.code);
   end
 
-  // ---------------------------------------------------------------- every-cycle select checks
+  // every-cycle select checks
   int   n_sel_cyc = 0, bad_onehot = 0, bad_tap = 0, bad_kp = 0;
   int   exp_tap = 33;
   logic [3:0] exp_kp = 4'd0;
@@ -301,7 +265,7 @@ module alom_logic_tb;
     end
   end
 
-  // ---------------------------------------------------------------- register access
+  // register access
   task automatic wr(input logic [4:0] a, input logic [15:0] d);
     @(negedge rclk);
     addr = a; wdata = d; we = 1'b1;
@@ -340,7 +304,7 @@ module alom_logic_tb;
     /* verilator lint_on ZERODLY */
   endtask
 
-  // Stop the loop (mode off), program the warm-start registers, clear lol and write start (mode
+  // stop the loop (mode off), program the warm-start registers, clear lol and write start (mode
   // warm); returns at the start write. The mantissa is wman (1: steps of 2^ki_acq and 2^ki_trk).
   int wman = 1;
   task automatic warm_start(input int b, input int ci, input int cf, input int kia, input int kit,
@@ -363,7 +327,7 @@ module alom_logic_tb;
     wr(A_CTRL, 16'h0003);                     // start, mode warm
   endtask
 
-  // Wait (bounded) for ld to fall after a start; returns the time of P0, the rising edge it fell on.
+  // wait (bounded) for ld to fall after a start; returns the time of P0, the rising edge it fell on.
   task automatic wait_entry(output time p0);
     int i;
     for (i = 0; i < 20 && !ld; i++) begin
@@ -377,13 +341,12 @@ module alom_logic_tb;
     #1 p0 = ld_fall_t;
   endtask
 
-  // ---------------------------------------------------------------- warm start out of reset [R13]
-  // A second top with parameterised reset values and RST_MODE = 1, reset as tb/alom_cosim.sv resets it:
-  // rst_n low at the first rising edge only, no register writes. It sees the same bb and sel.
+  // warm start out of reset
+  // a second top, RST_MODE 1, reset as tb/alom_cosim.sv resets it
   localparam int W_BAND = 5, W_CODE_INT = 20, W_CODE_FRAC = 2048, W_KI_ACQ = 8, W_KI_TRK = 2, W_KP = 3,
                  W_KI_MAN = 3,
                  W_NSEL = 1, W_W_LOG2 = 4, W_L_CNT = 2;
-  logic        rst_w = 1'b0;
+  logic        rst_w = 1'b1;
   logic [4:0]  addr_w = 5'd0;
   wire  [15:0] rdata_w;
   wire  [3:0]  band_w;
@@ -401,7 +364,10 @@ module alom_logic_tb;
     .band (band_w), .int_sel (int_sel_w), .up_sel (up_sel_w), .dn_sel (dn_sel_w), .nsel (nsel_w),
     .rep_en (rep_en_w), .osc_en (osc_en_w), .ld (ld_w), .pd_en (pd_en_w), .lock (lock_w), .lol (lol_w)
   );
-  always @(posedge rclk) rst_w <= 1'b1;
+  initial begin
+    #1 rst_w = 1'b0;
+    #1 rst_w = 1'b1;
+  end
 
   // edge k (from time 0, the first is 1) is at (k - 1/2) T
   function automatic time edge_t(input int k);
@@ -430,7 +396,7 @@ module alom_logic_tb;
                  dut_w.code == {6'(W_CODE_INT), 12'(W_CODE_FRAC)};
   end
 
-  // ---------------------------------------------------------------- unit instances
+  // unit instances
   // a register block alone, for the calibration's choice at every count difference
   logic        r_we = 1'b0, r_go = 1'b0;
   logic [4:0]  r_addr = A_CALRD;
@@ -444,10 +410,10 @@ module alom_logic_tb;
     .cold (1'b0), .srch_phase (2'd0), .code_now (18'd0), .band_now (4'd0), .nsel_now (2'd0),
     .mon_val (12'd0), .mon_dead (1'b0), .mon_err (1'b0), .mon_valid (1'b0), .tally (11'd0),
     .tally_valid (1'b0), .ev_dead (1'b0), .ev_err (1'b0), .ev_imb (1'b0), .ev_limit (1'b0),
-    .ev_relock (1'b0), .cal_go (r_go), .cal_dcnt (r_dcnt),
+    .ev_relock (1'b0), .ev_fail (1'b0), .cal_fail (1'b0), .tries_now (3'd0), .cal_go (r_go), .cal_dcnt (r_dcnt),
     .start (), .measure (), .nsel_chg (), .mode (), .nsel (), .band (), .code_int (), .code_frac (),
     .ki_acq (), .ki_trk (), .kp (), .ki_man (r_man), .w_log2 (), .l_cnt (), .g_band (), .g_code (),
-    .settle (), .ref_n (), .lol_clr ()
+    .settle (), .ref_n (), .retry_max (), .mon_ref (), .lol_clr ()
   );
   logic [11:0]       u_frac = 12'd0;
   logic signed [2:0] u_m;
@@ -480,19 +446,20 @@ module alom_logic_tb;
     d_load = 1'b0; d_en = 1'b0;
   endtask
 
-  // ---------------------------------------------------------------- tests
+  // tests
   task automatic test_regs();
     logic [15:0] d;
-    rd_check(A_ID, 16'hA703, "ID");
+    rd_check(A_ID, 16'hA704, "ID");
     rd_check(A_CTRL, 16'h0000, "CTRL reset");
     rd_check(A_NSEL, 16'h0002, "NSEL reset");
     rd_check(A_BAND, 16'h0008, "BAND reset");
     rd_check(A_CODE_INT, 16'h0020, "CODE_INT reset");
     rd_check(A_CODE_FRAC, 16'h0000, "CODE_FRAC reset");
     rd_check(A_GAIN, GAIN_RST, "GAIN reset");
-    rd_check(A_CAL, 16'd37, "CAL reset (target 37)");
+    rd_check(A_CAL, CAL_RST, "CAL reset (target 39, 3 tries)");
+    rd_check(A_MONREF, 16'd1023, "MONREF reset (1023)");
     rd_check(A_CALRD, 16'h0000, "CALRD reset");
-    rd_check(A_LOCKCFG, 16'h0026, "LOCKCFG reset");
+    rd_check(A_LOCKCFG, 16'h0016, "LOCKCFG reset (W 64, L 1)");
     rd_check(A_STATUS, 16'hA080, "STATUS reset");
     rd_check(A_SEQ, 16'h0000, "SEQ reset");
     rd_check(A_FLAGS, 16'h0000, "FLAGS reset");
@@ -523,12 +490,17 @@ module alom_logic_tb;
     edges(3);
     rd_check(A_SEQ, 16'h0000, "no start without the start bit");
     check(!osc_en && !rep_en && !ld, "still off without start");
-    wr(A_ID, 16'h1234); rd_check(A_ID, 16'hA703, "ID read-only");
+    wr(A_ID, 16'h1234); rd_check(A_ID, 16'hA704, "ID read-only");
     wr(A_GAIN, 16'hDFED); rd_check(A_GAIN, 16'hDFED, "GAIN with ki_man 5, cal_ovr");
-    wr(A_CAL, 16'hFFFF); rd_check(A_CAL, 16'h03FF, "CAL target 10 bits");
+    wr(A_CAL, 16'hFFFF); rd_check(A_CAL, 16'h1FFF, "CAL target 10 bits, 7 tries");
+    wr(A_CAL, 16'h0025); rd_check(A_CAL, 16'h0425, "CAL 0 tries -> 1");
+    rd_check(A_FLAGS, 16'h0200, "flag tries");
+    wr(A_FLAGS, 16'h0200); rd_check(A_FLAGS, 16'h0000, "FLAGS W1C of the tries flag");
     wr(A_CALRD, 16'hFFFF); rd_check(A_CALRD, 16'h0000, "CALRD read-only");
-    wr(5'h12, 16'hFFFF); rd_check(5'h12, 16'h0000, "address 0x12 unmapped");
-    wr(A_CAL, 16'd37);
+    wr(A_MONREF, 16'hFABC); rd_check(A_MONREF, 16'h0ABC, "MONREF 12 bits");
+    wr(5'h13, 16'hFFFF); rd_check(5'h13, 16'h0000, "address 0x13 unmapped");
+    wr(A_CAL, CAL_RST);
+    wr(A_MONREF, 16'd1023);
     // the band and N fields reach the outputs only at a start
     check(band == 4'd8 && nsel == 2'd2, "band and nsel held until a start");
   endtask
@@ -648,7 +620,7 @@ module alom_logic_tb;
     dlf_cycle(1, 18'h3C000, 0, 0, 0);
     dlf_cycle(0, 0, 0, 1, 1);
     check(d_code == 18'h3FFFF, "dlf: largest step saturates");
-    // gear [R18]: acquire with 2^9 through a reversal; the first window of 16 with 6..10 late shifts it
+    // gear: acquire with 2^9 through a reversal; the first window of 16 with 6..10 late shifts it
     d_man = 3'd1; d_kia = 4'd9; d_kit = 4'd3;
     c0 = mid;
     dlf_cycle(1, c0, 0, 0, 0);
@@ -685,7 +657,7 @@ module alom_logic_tb;
     check(d_trk, $sformatf("dlf gear: a first window of %0d late of 16 shifts (the band's lower edge)", n_late));
   endtask
 
-  // aligned entry: ld, osc_en on a falling edge, the ignored decisions, the gear, and [R8]
+  // aligned entry: ld, osc_en on a falling edge, the ignored decisions, the gear, the capture
   task automatic test_entry();
     time p0, t_trk;
     int  n_up;
@@ -716,7 +688,7 @@ module alom_logic_tb;
       check(code_v[1] == code_v[0] + 18'd256, "entry: first step 2^ki_acq up (bb captured on the falling edge)");
       check(code_t[2] == code_t[1] + T && code_v[2] == code_v[1] + 18'd256, "entry: acquisition steps every decision");
     end
-    // gear [R18]: P6..P17 late, P18..P21 early (12 of 16: a reversal, no balance), then alternating:
+    // gear: P6..P17 late, P18..P21 early (12 of 16: a reversal, no balance), then alternating:
     // the window P22..P37 is balanced and the gear shifts as the filter takes P37, at P38
     after_edge(p0, 17);
     pat = 0;
@@ -746,7 +718,7 @@ module alom_logic_tb;
     glitch = 1'b0;
   endtask
 
-  // latency [R16]: the decision taken at P6 moves the code at P7 and int_sel at P8 (tap c + 1 + m of the
+  // latency: the decision taken at P6 moves the code at P7 and int_sel at P8 (tap c + 1 + m of the
   // code and the MASH output just before P8), so the ring acts on the periods P9 samples: d = 3
   task automatic test_latency();
     time p0;
@@ -829,7 +801,7 @@ module alom_logic_tb;
     rd(A_SEQ, d);
     check(d[4], "sel miss: the relock hook saw the fault");
 
-    // one-sided from the start (acquisition, the gear never shifts): no lol, no fault, no lock [R12]
+    // one-sided from the start (acquisition, the gear never shifts): no lol, no fault, no lock
     pat = 1;
     warm_start(5, 20, 0, 8, 2, 0, 2, 4, 1);
     wait_entry(p0);
@@ -966,9 +938,9 @@ module alom_logic_tb;
     check(dut.code == c, "off: the filter is held");
   endtask
 
-  // ---------------------------------------------------------------- cold start out of reset
-  // A third top with RST_MODE = 2, reset as dut_w: the cold start begins at the first edge after reset.
-  logic        rst_c = 1'b0;
+  // cold start out of reset
+  // a third top with RST_MODE = 2, reset as dut_w: the cold start begins at the first edge after reset.
+  logic        rst_c = 1'b1;
   logic [4:0]  addr_c = A_CTRL;
   wire  [15:0] rdata_c;
   alom_logic #(.RST_MODE (2)) dut_c (
@@ -976,7 +948,10 @@ module alom_logic_tb;
     .band (), .int_sel (), .up_sel (), .dn_sel (), .nsel (), .rep_en (), .osc_en (), .ld (), .pd_en (),
     .lock (), .lol ()
   );
-  always @(posedge rclk) rst_c <= 1'b1;
+  initial begin
+    #1 rst_c = 1'b0;
+    #1 rst_c = 1'b1;
+  end
   logic [3:0] c_st2 = 4'hF, c_st3 = 4'hF;
   logic [1:0] c_ph3 = 2'd0;
   logic       c_rep3 = 1'b1, c_osc4 = 1'b0;
@@ -998,7 +973,7 @@ module alom_logic_tb;
     #10 check(rdata_c == 16'h0004, $sformatf("cold reset: CTRL reads mode cold (0x%h)", rdata_c));
   endtask
 
-  // ---------------------------------------------------------------- new register fields
+  // new register fields
   task automatic test_regs2();
     logic [15:0] d;
     rd_check(A_SRCH, 16'h8989, "SRCH reset (g_band 9, g_code 12, settle 2, ref_n 4)");
@@ -1027,7 +1002,7 @@ module alom_logic_tb;
     wr(A_NSEL, 16'h0002);
   endtask
 
-  // ---------------------------------------------------------------- the dv counter alone [R3]
+  // the dv counter alone
   task automatic set_dvu(input real per, input int ph);
     dvu_on = 1'b0;
     #(longint'(2.0 * dvu_per) + 100);         // the generator idles
@@ -1108,21 +1083,38 @@ module alom_logic_tb;
       if (v != rc || dd || v < 1023 || v > 1025 || u2_merr) bad++;
     end
     check(bad == 0, $sformatf("monitor: at lock, 6 phases: %0d readings not 1024 +- 1 or flagged", bad));
-    // 1 % slow and fast: flagged; 0.5 %: not
+    // 1 % slow and fast flagged, 0.3 % not; the free ring at lock 0, 0.1 and 0.2 % slow; centre 1023,
+    // flag at 6 off: a flagged reading at least 9 off, an unflagged one at most 2
     begin
-      real fr[4] = '{0.99, 1.01, 0.995, 1.005};
-      bit  fl[4] = '{1'b1, 1'b1, 1'b0, 1'b0};
+      real fr[10] = '{0.99, 1.01, 0.997, 1.003, 0.999, 0.998, 0.999 * 0.99, 0.999 * 1.01, 0.998 * 0.99, 0.998 * 1.01};
+      bit  fl[10] = '{1'b1, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b1, 1'b1, 1'b1};
+      bit  mg[10] = '{1'b1, 1'b1, 1'b0, 1'b0, 1'b1, 1'b1, 1'b1, 1'b1, 1'b1, 1'b1};
+      int  dev, marg, marg_min;
       foreach (fr[j]) begin
         bad = 0;
-        for (int ph = 100; ph < 3200; ph += 1000) begin
+        marg_min = 99;
+        for (int ph = 100; ph < 3200; ph += 500) begin
           set_dvu(3200.0 / fr[j], ph);
           u2_go(1'b1, 0, v, dd, rc, wc);
+          dev = (v > 1023) ? v - 1023 : 1023 - v;
+          marg = fl[j] ? dev - 6 : 5 - dev;
+          if (marg < marg_min) marg_min = marg;
           if (v != rc || u2_merr != fl[j]) bad++;
         end
-        check(bad == 0, $sformatf("monitor: line at %.3f of N f_ref (count %0d), 4 phases: %0d readings with the flag not %0b",
-                                  fr[j], v, bad, fl[j]));
+        check(bad == 0 && (!mg[j] || marg_min >= 3),
+              $sformatf("monitor: line at %.4f of N f_ref (count %0d), 7 phases: %0d readings with the flag not %0b, margin %0d counts",
+                        fr[j], v, bad, fl[j], marg_min));
       end
     end
+    // another centre moves the flag with it
+    u2_ref = 12'd1013;
+    set_dvu(3200.0 / 0.99, 700);
+    u2_go(1'b1, 0, v, dd, rc, wc);
+    check(!u2_merr, $sformatf("monitor: centre 1013, line at 0.99 reads %0d, not flagged", v));
+    set_dvu(3200.0, 700);
+    u2_go(1'b1, 0, v, dd, rc, wc);
+    check(u2_merr, $sformatf("monitor: centre 1013, line at 1.00 reads %0d, flagged", v));
+    u2_ref = 12'd1023;
     // dead line: no dv edge; done with dead 16 cycles after the gate fell, read as 0
     set_dvu(0.0, 0);
     u2_go(1'b1, 0, v, dd, rc, wc);
@@ -1143,8 +1135,8 @@ module alom_logic_tb;
     set_dvu(0.0, 0);
   endtask
 
-  // ---------------------------------------------------------------- monitor reading in lock
-  // A measure write in S_RUN; returns when the sequencer is back in S_RUN.
+  // monitor reading in lock
+  // a measure write in S_RUN; returns when the sequencer is back in S_RUN.
   int mr_gate, mr_bad_out, mr_cyc;
   bit mr_code_held, mr_lock_held;
   time mr_t0;
@@ -1179,15 +1171,15 @@ module alom_logic_tb;
   task automatic test_mon_top();
     time p0;
     logic [15:0] d;
-    real fr[5] = '{1.0, 0.99, 1.01, 0.995, 1.005};
-    bit  fl[5] = '{1'b0, 1'b1, 1'b1, 1'b0, 1'b0};
+    real fr[6] = '{1.0, 0.99, 1.01, 0.997, 1.003, 0.999};
+    bit  fl[6] = '{1'b0, 1'b1, 1'b1, 1'b0, 1'b0, 1'b0};
     pat = 2; dv_src = 2; dv_per = 3200.0;
     warm_start(5, 20, 0, 8, 2, 0, 2, 4, 2);
     wait_entry(p0);
     after_edge(p0, 41);
     check(lock, "monitor: locked before the readings");
     foreach (fr[j]) begin
-      wr(A_EVENTS, 16'h001F);
+      wr(A_EVENTS, 16'h003F);
       dv_per = 3200.0 / fr[j];
       mon_read();
       rd(A_MON, d);
@@ -1206,8 +1198,29 @@ module alom_logic_tb;
       rd(A_EVENTS, d);
       check(d[1] == fl[j] && !d[0], $sformatf("monitor: line at %.3f: EVENTS mon_err %0b, dead %0b", fr[j], d[1], d[0]));
     end
+    // a reference reading in lock written to MONREF: the free ring 0.15 % slow
+    dv_per = 3200.0 / 0.9985;
+    mon_read();
+    rd(A_MON, d);
+    wr(A_MONREF, {4'd0, d[11:0]});
+    begin
+      real fq[3] = '{0.9985, 0.9985 * 1.01, 0.9985 * 0.99};
+      bit  fm[3] = '{1'b0, 1'b1, 1'b1};
+      logic [15:0] r;
+      foreach (fq[j]) begin
+        dv_per = 3200.0 / fq[j];
+        mon_read();
+        rd(A_MON, r);
+        check(r[13] == fm[j] && (fm[j] ? (r[11:0] >= d[11:0] + 9 || r[11:0] + 9 <= d[11:0])
+                                       : (r[11:0] <= d[11:0] + 2 && r[11:0] + 2 >= d[11:0])),
+              $sformatf("monitor: centre %0d from a reading in lock, line at %.4f reads %0d, flag %0b (expected %0b, 3 counts of margin)",
+                        d[11:0], fq[j], r[11:0], r[13], fm[j]));
+      end
+    end
+    wr(A_MONREF, 16'd1023);
+    dv_per = 3200.0;
     // a dead line
-    wr(A_EVENTS, 16'h001F);
+    wr(A_EVENTS, 16'h003F);
     dv_src = 3;
     mon_read();
     rd(A_MON, d);
@@ -1215,12 +1228,12 @@ module alom_logic_tb;
     rd(A_EVENTS, d);
     check(d[0] && d[1], "monitor: dead line in EVENTS");
     check(dut.seq_state == S_RUN && mr_cyc < 1024 + 40, "monitor: back to replacement after a dead reading");
-    wr(A_EVENTS, 16'h001F);
+    wr(A_EVENTS, 16'h003F);
     rd_check(A_EVENTS, 16'h0000, "EVENTS W1C");
     dv_src = 0;
   endtask
 
-  // ---------------------------------------------------------------- in-lock tally
+  // in-lock tally
   task automatic test_tally();
     time p0;
     logic [15:0] d;
@@ -1234,7 +1247,7 @@ module alom_logic_tb;
     check(lock, "tally: locked");
     foreach (nl[j]) begin
       pat = 3; nlate = nl[j];
-      wr(A_EVENTS, 16'h001F);
+      wr(A_EVENTS, 16'h003F);
       drops = 0;
       for (int i = 0; i < 2 * 1024 + 8; i++) begin
         @(posedge rclk);
@@ -1248,7 +1261,7 @@ module alom_logic_tb;
     end
   endtask
 
-  // ---------------------------------------------------------------- cold start
+  // cold start
   // trig 0: a start write with mode cold; 1: a write of NSEL (ns) that changes N.
   // from_band >= 0: first a warm start at that band, so that the search starts from it; -1: from off.
   logic [15:0] cr_gain = GAIN_RST;            // GAIN written before a cold start
@@ -1268,7 +1281,7 @@ module alom_logic_tb;
     if (trig == 0) begin
       wr(A_CTRL, 16'h0001);                   // off
       wr(A_NSEL, 16'(ns));
-      wr(A_LOCKCFG, 16'h0026);                // reset values: W 64, L 2
+      wr(A_LOCKCFG, 16'h0016);                // reset values: W 64, L 1
       wr(A_GAIN, cr_gain);
       if (from_band >= 0) begin               // the band outputs at from_band
         wr(A_BAND, 16'(from_band));
@@ -1277,7 +1290,7 @@ module alom_logic_tb;
         check(band == 4'(from_band), $sformatf("cold start: the search starts from band %0d", from_band));
       end
     end
-    wr(A_EVENTS, 16'h001F);
+    wr(A_EVENTS, 16'h003F);
     wr(A_STATUS, 16'h0002);
     cr_gb = 0; cr_gc = 0; cr_glen_b = 0; cr_glen_c = 0; cr_probes = 0; cr_bad_probe = 0;
     cr_bad_step = 0; cr_bad_cnt = 0; cr_band = -1; cr_err2 = 9.0; cr_err3 = 9.0; cr_locked = 1'b0;
@@ -1288,6 +1301,7 @@ module alom_logic_tb;
     searched = 1'b0;
     searched_extra = 1'b0;
     t0 = $time;
+    cf_t0 = t0;
     if (trig == 0) wr(A_CTRL, 16'h0005);
     else           wr(A_NSEL, 16'(ns));
     for (cr_cyc = 0; cr_cyc < max_cyc; cr_cyc++) begin
@@ -1325,7 +1339,7 @@ module alom_logic_tb;
       end else begin
         st_cnt_prev = 1'b0;
       end
-      // refinement restarts: the decision of P2, registered at P3
+      // refinement restarts: the decision of P6, registered at P7
       if (probe_prev) begin
         int d_now, d_exp;
         d_now = int'(dut.u_srch.code) - int'(pc_before);
@@ -1338,8 +1352,8 @@ module alom_logic_tb;
         cr_probes++;
         probe_prev = 1'b1;
         pc_before = dut.u_srch.code;
-        if (dut.bb_r != (line_err(int'(band), dut.code, ns) < 0.0) || dut.bb_r != dec_hist[(k_p0 + 2) % 64] ||
-            $time < p0_last + 3 * T || $time > p0_last + 4 * T)
+        if (dut.bb_r != (line_err(int'(band), dut.code, ns) < 0.0) || dut.bb_r != dec_hist[(k_p0 + 6) % 64] ||
+            $time < p0_last + 7 * T || $time > p0_last + 8 * T)
           cr_bad_probe++;
       end
       ph_prev = ph;
@@ -1370,7 +1384,7 @@ module alom_logic_tb;
             $sformatf("%s: %0d band counts of 72 cycles and 6 code counts of 96 at the new N (%0d of %0d, %0d of %0d, N ok %0b)",
                       name, 4 + cr_extra, cr_gb, cr_glen_b, cr_gc, cr_glen_c, cr_nsel_ok));
       check(cr_probes == 4 && cr_bad_probe == 0 && cr_bad_step == 0,
-            $sformatf("%s: 4 aligned restarts, each read by its P2 decision (%0d, %0d bad), steps 4, 2, 1, 1/2 code (%0d bad)",
+            $sformatf("%s: 4 aligned restarts, each read by its P6 decision (%0d, %0d bad), steps 4, 2, 1, 1/2 code (%0d bad)",
                       name, cr_probes, cr_bad_probe, cr_bad_step));
       check(cr_bad_cnt == 0, $sformatf("%s: count mode: ring free, replacement paused, sampler stopped, no decision (%0d bad cycles)",
                                        name, cr_bad_cnt));
@@ -1410,8 +1424,8 @@ module alom_logic_tb;
     cold_checks("change of N to 14 (cold)", 1'b1);
   endtask
 
-  // ---------------------------------------------------------------- loop-gain calibration [R16]
-  // A cold start at a known gain a code (kc) and code gate: the count difference of codes 32 and
+  // loop-gain calibration
+  // a cold start at a known gain a code (kc) and code gate: the count difference of codes 32 and
   // 32 +- 16 within 2 of its exact value, the mantissa the nearest to the target for that count and
   // for the exact gain, ki_man set (or kept, with cal_ovr), and the loop's tracking steps at it.
   function automatic int man_for(input real dd, input int t);
@@ -1437,7 +1451,7 @@ module alom_logic_tb;
     kc = kc_v;
     tgt = int'(real'(man_e) * real'(gate8 * 8) * 16.0 * kc_v);
     wr(A_SRCH, 16'h8809 | 16'(gate8 << 5));
-    wr(A_CAL, 16'(tgt));
+    wr(A_CAL, CAL_RST & 16'hFC00 | 16'(tgt));
     cr_gain = GAIN_RST & 16'h0FFF | 16'(man_w << 12) | (ovr ? 16'h8000 : 16'h0000);
     cold_run(1.0, 2, -1, 0, 6000);
     rd(A_CALRD, d);
@@ -1516,32 +1530,102 @@ module alom_logic_tb;
     kc = KC0;
     cr_gain = GAIN_RST;
     wr(A_SRCH, 16'h8989);
-    wr(A_CAL, 16'd37);
+    wr(A_CAL, CAL_RST);
   endtask
 
-  // ---------------------------------------------------------------- relock
+  // relock, and a calibration that cannot succeed
+  // runs until cal_fail (or max_cyc): the cycles to it, the band searches begun, the limits seen.
+  int cf_cyc, cf_searches, cf_limits;
+  time cf_t0;                                 // the start write, or the line's change
+  task automatic wait_fail(input int max_cyc);
+    logic [1:0] ph_prev;
+    ph_prev = dut.u_srch.phase;
+    cf_searches = (ph_prev != 2'd0) ? 1 : 0;   // an attempt under way counts
+    cf_limits = 0;
+    for (cf_cyc = 0; cf_cyc < max_cyc && !dut.cal_fail; cf_cyc++) begin
+      @(negedge rclk);
+      if (dut.u_srch.phase == 2'd1 && ph_prev != 2'd1) cf_searches++;
+      if (dut.s_limit) cf_limits++;
+      ph_prev = dut.u_srch.phase;
+    end
+  endtask
+
+  // the state left by a failed calibration, held for a while, and a start that clears it
+  int cf_slow = -1, cf_fast = -1;             // cycles from the start to cal_fail, printed as figures
+  task automatic fail_checks(input string name, input int searches_exp, input int limits_exp);
+    logic [15:0] d;
+    bit held;
+    $display("%s: cal_fail %0d cycles (%.2f us) after the start, %0d searches, %0d limits",
+             name, int'(($time - cf_t0) / T), real'($time - cf_t0) / 1.0e6, cf_searches, cf_limits);
+    check(dut.cal_fail && cf_searches == searches_exp && cf_limits == limits_exp,
+          $sformatf("%s: cal_fail after %0d searches (%0d) and %0d limits (%0d)", name, cf_searches, searches_exp,
+                    cf_limits, limits_exp));
+    held = 1'b1;
+    for (int i = 0; i < 300; i++) begin
+      @(negedge rclk);
+      #10 if (!(dut.seq_state == S_FAIL && dut.u_srch.phase == 2'd0 && !osc_en && !rep_en && !ld && !pd_en &&
+                !lock && lol && !dut.running)) held = 1'b0;
+    end
+    check(held, $sformatf("%s: ring held, replacement, sampler and search stopped, lock low, lol high for 300 cycles", name));
+    rd(A_SEQ, d);
+    check(d[8] && d[11:9] == 3'd3 && d[3:0] == S_FAIL, $sformatf("%s: SEQ shows cal_fail, 3 tries, state fail (0x%h)", name, d));
+    rd(A_EVENTS, d);
+    check(d[5], $sformatf("%s: EVENTS cal_fail (0x%h)", name, d));
+    wr(A_STATUS, 16'h0002);
+    edges(2);
+    check(lol, $sformatf("%s: lol stays high while the calibration has failed", name));
+  endtask
+
   task automatic test_relock();
     logic [15:0] d;
     int i;
-    bit seen_search;
-    // a rail: the line out of reach (too slow at band 0, code 62); the loop rides to the top rail,
-    // the fault starts the search over, and once the line is back in reach it locks
-    cold_run(0.50, 2, -1, 0, 2500);
-    rd(A_EVENTS, d);
-    check(d[3] && d[4] && lol && !lock, $sformatf("relock, rail: the code search's limit and a relock (EVENTS 0x%h, lol %0b)", d, lol));
-    seen_search = 1'b0;
-    for (i = 0; i < 3000 && !seen_search; i++) begin
-      @(negedge rclk);
-      if (dut.u_srch.phase == 2'd1) seen_search = 1'b1;
-    end
-    check(seen_search && dut.cold, "relock, rail: the band search runs again");
+    // too slow at every band (band 0, code 62): each attempt's code search ends on its limit
+    cold_run(0.50, 2, -1, 0, 300);
+    wait_fail(20000);
+    cf_slow = int'(($time - cf_t0) / T);
+    fail_checks("calibration fails, line too slow at every band", 3, 3);
+    // a start clears it and starts over; with the line in reach it locks
+    line_s = 1.0;
+    wr(A_CTRL, 16'h0005);
+    edges(2);
+    check(!dut.cal_fail, "calibration fails: a start clears cal_fail");
+    for (i = 0; i < 3000 && !lock; i++) @(negedge rclk);
+    rd(A_SEQ, d);
+    #10 check(lock && d[11:9] == 3'd0 && absr(line_err(int'(band), dut.code, 2)) < 0.005,
+              $sformatf("calibration fails: locked again %0d cycles after the start, %.3f %% off, tries %0d", i,
+                        100.0 * line_err(int'(band), dut.code, 2), d[11:9]));
+    // too fast at every band (band 15, code 1)
     wr(A_STATUS, 16'h0002);
-    line_s = 1.0;                            // the corner back in reach
-    for (i = 0; i < 6000 && !lock; i++) @(negedge rclk);
-    #10 check(lock && absr(line_err(int'(band), dut.code, 2)) < 0.005,
-              $sformatf("relock, rail: locked again %0d cycles later, %.3f %% off", i, 100.0 * line_err(int'(band), dut.code, 2)));
-    // a one-sided window in lock: all late
-    wr(A_EVENTS, 16'h001F);
+    cold_run(2.0, 2, -1, 0, 300);
+    wait_fail(20000);
+    cf_fast = int'(($time - cf_t0) / T);
+    fail_checks("calibration fails, line too fast at every band", 3, 3);
+    // lock never comes: the code held (ki_man 0, cal_ovr) and a quarter of the decisions late
+    line_s = 1.0;
+    cr_gain = GAIN_RST & 16'h0FFF | 16'h8000;
+    cold_run(1.0, 2, -1, 0, 300);
+    pat = 3; nlate = 4;
+    wait_fail(20000);
+    fail_checks("calibration fails, no lock within 32 windows", 3, 0);
+    cr_gain = GAIN_RST;
+    // relock from a rail in lock, the line then out of reach: the relock and two more attempts
+    wr(A_STATUS, 16'h0002);
+    cold_run(1.0, 2, -1, 0, 3000);
+    check(lock, "relock, rail: locked");
+    wr(A_EVENTS, 16'h003F);
+    wr(A_STATUS, 16'h0002);
+    line_s = 0.50;
+    cf_t0 = $time;
+    wait_fail(20000);
+    rd(A_EVENTS, d);
+    check(d[4] && d[3], $sformatf("relock, rail: a relock and the search's limit (EVENTS 0x%h)", d));
+    fail_checks("relock, rail, the line out of reach", 3, 3);
+    // a one-sided window in lock: all late; the relock locks again
+    line_s = 1.0;
+    wr(A_GAIN, GAIN_RST);
+    cold_run(1.0, 2, -1, 0, 3000);
+    check(lock, "relock, one-sided window: locked");
+    wr(A_EVENTS, 16'h003F);
     wr(A_STATUS, 16'h0002);
     pat = 1;
     for (i = 0; i < 400 && !dut.relock; i++) @(negedge rclk);
@@ -1549,10 +1633,10 @@ module alom_logic_tb;
     pat = 5;
     for (i = 0; i < 6000 && !lock; i++) @(negedge rclk);
     rd(A_EVENTS, d);
-    check(lock && d[4] && !d[3], $sformatf("relock, one-sided window: locked again %0d cycles later (EVENTS 0x%h)", i, d));
+    check(lock && d[4] && !d[3] && !d[5], $sformatf("relock, one-sided window: locked again %0d cycles later (EVENTS 0x%h)", i, d));
   endtask
 
-  // ---------------------------------------------------------------- change of N, warm
+  // change of N, warm
   task automatic test_nchange_warm();
     time p0;
     bit  ok_at_ld;
@@ -1586,6 +1670,7 @@ module alom_logic_tb;
     $display("alom_logic_tb: start");
     edges(4);
     @(negedge rclk) rst_n = 1'b1;
+    edges(2);                                 // the synchroniser's release
     test_regs();
     test_warm_reset();
     test_mash();
@@ -1618,6 +1703,8 @@ module alom_logic_tb;
     check(osc_bad_edge == 0 && osc_rises > 0,
           $sformatf("top: osc_en changed only on falling rclk edges (%0d of %0d changes off)",
                     osc_bad_edge, osc_rises + osc_falls));
+    $display("cal_fail_slow_cycles = %0d", cf_slow);
+    $display("cal_fail_fast_cycles = %0d", cf_fast);
     $display("failures = %0d", failures);
     $display("checks = %0d", checks);
     $finish;

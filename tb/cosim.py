@@ -1,22 +1,5 @@
 #!/usr/bin/env python3
-"""Co-simulation of the loop's logic in ngspice (d_cosim with Icarus Verilog, "ivlng").
-
-    python3 tb/cosim.py BUILD [KEY=VALUE ...]          build, write BUILD/cosim.inc, print its lines
-    python3 tb/cosim.py --smoke BUILD [KEY=VALUE ...]  the same, then run tb/cosim_smoke.sp in BUILD
-                                                       (no KEY=VALUE: SMOKE_WARM, the deck's own values)
-
-KEY is a warm-start define of tb/alom_cosim.sv (BAND, CODE_INT, CODE_FRAC, NSEL, LOCK_W_LOG2, LOCK_L):
-the logic's register reset values, with the control register's mode warm, so that the aligned entry
-runs out of reset (restart edge P1 at reference edge 3, first accepted decision at edge 8;
-tb/alom_cosim.sv). A key left out keeps alom_logic's own default, and every gain is that default;
-KI_MAN alone may hold the mantissa (0 holds the code), with the calibration overridden. From Python:
-build(folder, warm) then deck_lines(folder) gives the text to paste into a deck, whose nets are rclk,
-bb, dv, sel (inputs, analog) and band0..3, int_sel0..66, up_sel0..15, dn_sel0..15, nsel0..1, rep_en,
-osc_en, ld, pd_en, lock, lol, code0..17 (the 6.12 integral code, code17..12 its integer), tracking,
-running, boot_done (out of reset; outputs, 0..vdd), each with an optional prefix. The deck must define .param vdd.
-Input bridges switch at vdd/2 with 1 ps delay; outputs leave d_cosim 1 ps after the logic's event and
-ramp 0..vdd in 5 ps.
-"""
+"""Co-simulation of alom_logic in ngspice (d_cosim with Icarus Verilog, "ivlng")."""
 import os
 import re
 import resource
@@ -176,6 +159,7 @@ def smoke(folder):
             "osc_phase" in v and 0.5 * t_ref <= v["osc_phase"] <= 0.5 * t_ref + 60e-12
             and v.get("rclk_at_osc", 1.0) < 0.35,
         "osc_en rose T/2 after ld fell": "osc_minus_ld" in v and abs(v["osc_minus_ld"] - 0.5 * t_ref) < 20e-12,
+        "ld fell at rclk's second rising edge (P0)": "t_ld_fall" in v and abs(v["t_ld_fall"] - (1e-9 + t_ref)) < 40e-12,
         "int_sel moved (two or more taps high, 100 to 400 ns)": len(taps) >= 2,
         "int_sel one-hot (the taps' high time adds to 300 ns)": abs(sum(taps.values()) - 300e-9) < 1e-9,
         "lock rose on the balanced square bb": "t_lock" in v,
@@ -187,7 +171,7 @@ def smoke(folder):
     for what, ok in checks.items():
         print(f"* {'ok  ' if ok else 'FAIL'} {what}")
         fails += 0 if ok else 1
-    for key in ("t_osc", "osc_phase", "osc_minus_ld", "t_lock"):
+    for key in ("t_ld_fall", "t_osc", "osc_phase", "osc_minus_ld", "t_lock"):
         if key in v:
             print(f"{key} = {v[key]:.6g}")
     print(f"code_end = {code >> 12} + {code & 4095}/4096")
@@ -202,7 +186,7 @@ def smoke(folder):
 def main(argv):
     args = [a for a in argv if a != "--smoke"]
     if not args:
-        print(__doc__)
+        print("usage: python3 tb/cosim.py [--smoke] BUILD [KEY=VALUE ...]")
         return 2
     folder = os.path.abspath(args[0])
     warm = dict(a.split("=", 1) for a in args[1:])

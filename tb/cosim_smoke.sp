@@ -1,8 +1,5 @@
 Alom logic co-simulation smoke test (d_cosim, Icarus)
-* Ideal sources around the real RTL: rclk at 312.5 MHz, bb a square wave of four reference periods
-* that changes 50 ps after rclk's rising edge (as the sampler's latch does), sel always high.
-* Run by python3 tb/cosim.py --smoke BUILD, which writes cosim.inc (the logic and its bridges) into
-* BUILD and runs this deck there. The boot writes warm.vh's registers, then the aligned entry runs.
+* bb changes 50 ps after rclk rises, as the sampler's latch does
 .param vdd=0.7
 .param tref=3.2n
 vvdd vdd 0 {vdd}

@@ -1,5 +1,4 @@
-// A quiet $finish for the Verilator logic bench (built with -DVL_USER_FINISH): the default one
-// prints a line after the bench's figures, which must stay its last lines.
+// a quiet $finish: verilator's own prints a line after the bench's figures, which must stay last
 #include "verilated.h"
 
 void vl_finish(const char* filename, int linenum, const char* hier) VL_MT_UNSAFE {
