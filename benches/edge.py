@@ -31,12 +31,22 @@ Printed (`name = number`):
   sel_rise_margin_ps  least over N and cycles of ap's rising crossing minus sel's rise [R1, R10]
   sel_fall_margin_ps  least over N and cycles of ap's next falling crossing minus sel's fall [R10]
   nNN_sel_rise_margin_ps, nNN_sel_fall_margin_ps   the same for N = 14, 15, 16
+  memory              the replacement's memory over the sweep's N = 16 cycles (edgemeas.memory): the
+                      share of the ring's own error that the next cycle keeps (a plant pole at z = m)
+  memory_resid_ps     the rms about that fit
   ring_ghz, edge_band, edge_tap   the fixed control's frequency and setting
+  edge_core_minutes   the CPU time of the bench and its ngspice runs
+With --op-seeds K (design runs, operating_point): the replaced edge at the loop's integral tap with the
+real tuning path: op_tap_estimate, op_tap, op_edge_offset_ps, op_next_err_ps, op_balance_ps (nominal),
+op_sNN_edge_offset_ps, op_sNN_balance_ps (seeds 1 .. K), op_offset_mean_ps, op_offset_sigma_ps and
+op_spur_estimate_dbc = 20 log10(f0 (|op_edge_offset| + 3 sigma)).
 Exits non-zero if a run fails or stops early, or a figure cannot be read (a decision missing, no
 early-to-late turn in the sweep).
 """
 import os
 import pathlib
+import re
+import resource
 import sys
 
 import numpy as np
@@ -60,16 +70,27 @@ T_RESTART = 1.0e-9     # the first reference edge: restarts the held ring
 STEP = "2p"            # largest time step: crossings are interpolated between points
 
 
+# replaced_ring: the reference period's offset from N T cycle by cycle after the restart (ps): one cycle to
+# let the restart's -21 ps decay, then steps that move the ring's own edge by a few ps either way
+MEMORY_PLAN_PS = [0.0, 0.0, 2.0, -2.0, -2.0, 2.0, 0.0]
+GAIN_DTAP = 0.5        # replaced_ring's two taps, this far apart about the tap asked for
+OP_SWEEP_PS = [0.5 * k for k in range(-8, 9)]  # the operating point's ramp, a seed's: -4 to +4 ps
+OP_PARALLEL = 2        # the operating point's seed runs at a time
+STEER_G = 10e-3        # tuning_lines: the filters held onto their levels by this conductance, ...
+STEER_FADE = 0.12e-9   # ... falling by e every STEER_FADE once the ring has run a nanosecond
+
+
 class Failed(Exception):
     pass
 
 
 def deck(header, netlist, vdd, band, tap, edges, nsel, tstop, rep_en=True, name="edge", seed=None, method="gear",
-         step=STEP):
+         step=STEP, tuning=False):
     """The deck's text. edges: the reference's rising edges (s, 50 % points); nsel: [(time, N)];
     seed: None for nominal devices, else 12 mV threshold mismatch drawn with that seed; method and step
     (the largest time step): the integration (the loop bench's warm start reads its ring as the closed
-    loop's run will integrate it)."""
+    loop's run will integrate it). tuning: vti and vtp from the real tuning path (tuning_lines) with
+    integral tap `tap` (whole) and kp = 0 held, instead of ideal sources."""
     vti = linetune.vti_tap(tap, vdd)
     vtp = vdd * (97 + 15.5) / 225  # midway between the proportional halves at kp = 0
     # the 50 ohm reference with 20 ps edges (0-100 %), high for half a reference period
@@ -105,7 +126,7 @@ def deck(header, netlist, vdd, band, tap, edges, nsel, tstop, rep_en=True, name=
                                                  "k2p", "k2n", "bbn")],
              "cser_p outp 0 20f", "cser_n outn 0 20f",  # the serializer input, 20 fF a side
              "cl_bb bb 0 1f", "cl_dv dv 0 1f", "cl_sel sel 0 0.5f",  # the logic's inputs and pmux's select
-             f"vvti vti 0 {vti:.6f}", f"vvtp vtp 0 {vtp:.6f}",
+             *(tuning_lines(vdd, tap, netlist) if tuning else [f"vvti vti 0 {vti:.6f}", f"vvtp vtp 0 {vtp:.6f}"]),
              *[f"vb{k} b{k} 0 {vdd if (band >> k) & 1 else 0}" for k in range(4)],
              f"vn0 n0 0 pwl({steps(0)})", f"vn1 n1 0 pwl({steps(1)})",
              f"vrep rep_en 0 {vdd if rep_en else 0}",
@@ -119,6 +140,60 @@ def deck(header, netlist, vdd, band, tap, edges, nsel, tstop, rep_en=True, name=
              f"wrdata {name}.dat v(ap) v(an) v(rclk) v(sel) v(bb) v(outp) v(outn)",
              "let tran_end = time[length(time) - 1]", "print tran_end", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def tuning_lines(vdd, tap, netlist):
+    """The tuning path of parents/alom_analog.sp with the logic's selects held: rdac_int at integral tap
+    `tap` (one-hot), lpf_int, rdac_prop at kp = 0 (taps 16 and 15), two lpf_prop, pmux steered by the
+    sampler's bb; each filter started at its settled level. The RDACs' supply is its own net: ngspice reads
+    a long instance line's node named like a parameter (vdd) as the parameter."""
+    if tap != int(tap) or not 0 <= tap <= 66:
+        raise Failed(f"the held integral tap must be whole, 0 to 66: {tap}")
+    tap = int(tap)
+    sel = " ".join("s_on" if k == tap else "s_off" for k in range(67))
+    ups = " ".join("s_on" if k == 0 else "s_off" for k in range(16))
+    v_int = linetune.vti_tap(tap, vdd)
+    v_up, v_dn = linetune.vtp_tap(16, vdd), linetune.vtp_tap(15, vdd)
+    ics = {"vint": v_int, "vti": v_int, "vup": v_up, "vupf": v_up, "vdn": v_dn, "vdnf": v_dn, "vtp": v_dn}
+    for inst, cell, volts in (("xli", "lpf_int", v_int), ("xlpu", "lpf_prop", v_up), ("xlpd", "lpf_prop", v_dn)):
+        ics |= {f"{inst}.{net}": volts for net in filter_nets(netlist, cell)}
+    # the line's tuning-load nets near the top of the ring's swing, where they settle: from 0 V they draw
+    # their charge from lpf_int for tens of nanoseconds (the ripple bench's finding)
+    import ripple
+    try:
+        ics |= ripple.load_ics(netlist, vdd)
+    except ripple.Failed as error:
+        raise Failed(str(error)) from None
+    # the filters' nodes steered onto their levels until the restarted ring has settled, then let go over
+    # STEER_FADE: the running line's gates (their charge moves with the ring's swing) would otherwise kick
+    # vti by tens of mV, which lpf_int takes tens of ns to restore
+    t0, t1 = T_RESTART + 1.0e-9, T_RESTART + 2.4e-9
+    fade = [(0.0, STEER_G), (t0, STEER_G)] + [(t0 + j * 0.05e-9, STEER_G * np.exp(-j * 0.05e-9 / STEER_FADE))
+                                            for j in range(1, int(round((t1 - t0) / 0.05e-9)))] + [(t1, 0.0)]
+    lines = ["vdac vd_dac 0 {vdd}", f"vs_on s_on 0 {vdd}", "vs_off s_off 0 0",
+             f"xri {sel} vint vd_dac 0 rdac_int", "xli vint vti 0 lpf_int",
+             f"xrp {ups} {ups} vup vdn vd_dac 0 rdac_prop",
+             "xlpu vup vupf 0 lpf_prop", "xlpd vdn vdnf 0 lpf_prop", "xpm vupf vdnf bb vtp vd_dac 0 pmux",
+             *[f"cw_{n} {n} 0 {{cwire}}" for n in ("vint", "vup", "vdn", "vupf", "vdnf")],
+             "vgsteer gsteer 0 pwl(" + " ".join(f"{t * 1e9:.4f}n {g:.6g}" for t, g in fade) + ")"]
+    for j, (node, volts) in enumerate((n, v) for n, v in ics.items() if n != "vtp" and not n.startswith("xline.")):
+        lines.append(f"bsteer{j} {node} 0 i = (v({node}) - {volts:.6f}) * v(gsteer)")
+    return lines + [".ic " + " ".join(f"v({n})={v:.6f}" for n, v in ics.items())]
+
+
+def filter_nets(netlist, cell):
+    """A filter cell's inner nets (those of its resistors and capacitors that are not ports)."""
+    text = pathlib.Path(netlist).read_text()
+    body = re.search(rf"(?ims)^\.subckt\s+{cell}\s+([^\n]*)\n(.*?)^\.ends", text)
+    if not body:
+        raise Failed(f"no {cell} in {netlist}")
+    ports = {p.lower() for p in body[1].split()}
+    nets = set()
+    for line in body[2].splitlines():
+        words = line.split()
+        if words and words[0][0].lower() in "rc":
+            nets.update(w.lower() for w in words[1:3])
+    return sorted(nets - ports - {"0", "vss"})
 
 
 def run(folder, text, name, keep_method=False):
@@ -140,11 +215,132 @@ def run(folder, text, name, keep_method=False):
     return end, {n: data[:, k] for k, n in enumerate(names)}
 
 
+def replaced_ring(header, netlist, vdd, band, tap, folder, n=16, method="gear", step=STEP):
+    """The ring replaced by the reference at N = n, on this deck, at a band and (fractional) tap: the
+    replacement's memory m and the replaced ring's gain a tap. A free run at the tap gives the period T;
+    then at tap -+ GAIN_DTAP / 2, the aligned entry and MEMORY_PLAN_PS's reference periods n T + e_k;
+    edgemeas.memory on the cycles after the first gives m and the ring's run D0 from a replaced edge to
+    its own nth edge at each tap; edgemeas.replaced_gain their difference. Returns {memory (the two
+    taps' mean), memory_lo, memory_hi, memory_resid_ps, tau_slope_s_per_tap (the settled slope of the own
+    edge against rclk, s a tap), run_slope_s_per_tap (D0's, s a tap), mhz_per_tap (n / D0 over the tap, a
+    cycle's own: the memory left out), mhz_per_tap_settled (through the memory), ring_ghz (free), band,
+    tap}. Raises Failed or edgemeas.Unreadable."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    label = f"b{band:02d}_t{tap:.3f}".replace(".", "p")
+    t_free = T_RESTART + 3e-9
+    name = f"ring_free_{label}"
+    end, w = run(folder, deck(header, netlist, vdd, band, tap, [T_RESTART], [(0.0, n)], t_free, rep_en=False,
+                              name=name, method=method, step=step), name, keep_method=True)
+    if end < t_free * 0.999:
+        raise Failed(f"{name} stopped at {end * 1e9:.3f} ns")
+    period = edgemeas.free_period(w["time"], w["ap"] - w["an"], T_RESTART + 1.0e-9)
+    edges = [T_RESTART]
+    for e in MEMORY_PLAN_PS:
+        edges.append(edges[-1] + n * period + e * 1e-12)
+    tstop = edges[-1] + 0.6e-9
+    found = {}
+    for side, t in (("lo", tap - GAIN_DTAP / 2), ("hi", tap + GAIN_DTAP / 2)):
+        name = f"ring_{side}_{label}"
+        end, w = run(folder, deck(header, netlist, vdd, band, t, edges, [(0.0, n)], tstop, name=name,
+                                  method=method, step=step), name, keep_method=True)
+        if end < tstop * 0.999:
+            raise Failed(f"{name} stopped at {end * 1e9:.3f} ns")
+        found[side] = edgemeas.memory(edgemeas.cycles(w, edges[1:], vdd)[1:])
+    m = 0.5 * (found["lo"]["memory"] + found["hi"]["memory"])
+    gain = edgemeas.replaced_gain(found["lo"]["run_s"], found["hi"]["run_s"], GAIN_DTAP, m, n)
+    return {"memory": m, "memory_lo": found["lo"]["memory"], "memory_hi": found["hi"]["memory"],
+            "memory_resid_ps": 1e12 * max(found["lo"]["resid_s"], found["hi"]["resid_s"]),
+            **gain, "ring_ghz": 1e-9 / period, "band": band, "tap": tap}
+
+
+def swept(folder, header, netlist, vdd, band, tap, ramp, seed=None, tuning=False, tag="sweep"):
+    """A free run for the ring's period T, then the aligned entry and a ramp at N = 16: cycle k's reference
+    period 16 T + ramp[k] (ps), after a lead cycle at ramp[0]. The cycles' records (edgemeas.cycles, each
+    with its e_ps), the first (the restart's) left out, and T."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    t_free = T_RESTART + 3e-9
+    end, w = run(folder, deck(header, netlist, vdd, band, tap, [T_RESTART], [(0.0, 16)], t_free, rep_en=False,
+                              name=f"{tag}_free", seed=seed, tuning=tuning), f"{tag}_free")
+    if end < t_free * 0.999:
+        raise Failed(f"{tag}_free stopped at {end * 1e9:.3f} ns")
+    period = edgemeas.free_period(w["time"], w["ap"] - w["an"], T_RESTART + 1.0e-9)
+    plan = [ramp[0]] + list(ramp)
+    edges = [T_RESTART]
+    for e in plan:
+        edges.append(edges[-1] + 16 * period + e * 1e-12)
+    tstop = edges[-1] + 0.6e-9
+    end, w = run(folder, deck(header, netlist, vdd, band, tap, edges, [(0.0, 16)], tstop, name=tag, seed=seed,
+                              tuning=tuning), tag)
+    if end < tstop * 0.999:
+        raise Failed(f"{tag} stopped at {end * 1e9:.3f} ns")
+    cycles = edgemeas.cycles(w, edges[1:], vdd)
+    for c, e in zip(cycles, plan):
+        c["e_ps"] = e
+    return cycles[1:], period
+
+
+def operating_point(header, netlist, vdd, folder, band, tap, balance_s, kept, seeds):
+    """The replaced edge where the loop works [R19]: the integral tap at which the replaced ring's own 16th
+    edge sits at the sampler's balance with the reference at 3.2 ns (from the sweep's balance, its ring's
+    run and memory, and the free line's gain a tap about the tuned tap), held whole; the real tuning path
+    (tuning_lines); a ramp (OP_SWEEP_PS, moved once by its span when a seed's balance lies outside it) with
+    nominal devices and each 12 mV seed. Prints the nominal offset, the seeds' offsets, their sigma and the
+    spur estimate 20 log10(f0 (|offset| + 3 sigma))."""
+    import concurrent.futures
+    bracket = linetune.tune.bracket
+    if not bracket or None in bracket:
+        raise Failed("no tuning slope about the tuned tap (the target lies beyond the band's taps)")
+    (_, t_lo, f_lo), (_, t_hi, f_hi) = bracket
+    f_mid = 0.5 * (f_lo + f_hi) * 1e9
+    run_slope = -16 * (f_hi - f_lo) * 1e9 / (t_hi - t_lo) / f_mid ** 2
+    estimate = tap + (T_REF + (1 - kept["memory"]) * balance_s - kept["run_s"]) / run_slope
+    op_tap = int(round(estimate))
+    print(f"op_tap_estimate = {estimate:.4g}")
+    print(f"op_tap = {op_tap}")
+    if not 0 <= op_tap <= 66:
+        raise Failed(f"the operating point's tap {estimate:.3f} lies outside band {band}'s taps")
+
+    def one(seed):
+        tag = "op_nominal" if seed is None else f"op_seed{seed}"
+        ramp = list(OP_SWEEP_PS)
+        for attempt in range(2):
+            recs, _ = swept(folder / tag, header, netlist, vdd, band, op_tap, ramp, seed=seed, tuning=True,
+                            tag=f"{tag}_{attempt}")
+            qs = {r["q"] for r in recs}
+            if len(qs) == 2:
+                return edgemeas.balance(recs)
+            # every decision alike: a shorter reference period puts the ring's own edge later (q = 1, late)
+            span = ramp[-1] - ramp[0]
+            ramp = [e + (span if qs == {1} else -span) for e in ramp]
+        raise Failed(f"{tag}: the balance lies outside two ramps")
+
+    with concurrent.futures.ThreadPoolExecutor(OP_PARALLEL) as pool:
+        found = dict(zip([None] + list(seeds), pool.map(one, [None] + list(seeds))))
+    nominal = found.pop(None)
+    print(f"op_edge_offset_ps = {nominal['edge_offset_ps']:.4g}")
+    print(f"op_next_err_ps = {nominal['next_err_ps']:.4g}")
+    print(f"op_balance_ps = {nominal['balance_ps']:.4g}")
+    for seed, got in found.items():
+        print(f"op_s{seed:02d}_edge_offset_ps = {got['edge_offset_ps']:.4g}")
+        print(f"op_s{seed:02d}_balance_ps = {got['balance_ps']:.4g}")
+    if found:
+        spread = edgemeas.offset_spread([g["edge_offset_ps"] * 1e-12 for g in found.values()],
+                                        nominal["edge_offset_ps"] * 1e-12)
+        print(f"op_offset_mean_ps = {spread['mean_s'] * 1e12:.4g}")
+        print(f"op_offset_sigma_ps = {spread['sigma_s'] * 1e12:.4g}")
+        print(f"op_spur_estimate_dbc = {spread['spur_dbc']:.4g}")
+
+
 def main():
     import argparse
     parser = argparse.ArgumentParser(description="Alom edge bench")
     parser.add_argument("--seed", type=int, default=None,
                         help="12 mV mismatch drawn with this seed (design runs for the offset's sigma)")
+    parser.add_argument("--op-seeds", type=int, default=0,
+                        help="the loop's operating point with the real tuning path: nominal and seeds 1 .. K "
+                             "(design runs: about 4.5 core-minutes a seed)")
     args = parser.parse_args()
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
@@ -188,12 +384,25 @@ def main():
     found = edgemeas.balance([c for c in cycles[1:] if c["n"] == 16])
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
+    # the replacement's memory over the sweep's consecutive N = 16 cycles (the first, the restart's, left out)
+    last = max(k for k, c in enumerate(cycles) if c["n"] == 16)
+    kept = edgemeas.memory(cycles[1:last + 1])
+    print(f"memory = {kept['memory']:.4g}")
+    print(f"memory_resid_ps = {kept['resid_s'] * 1e12:.4g}")
     for n in (14, 15, 16):
         mine = [c for c in cycles[1:] if c["n"] == n]
         print(f"n{n}_sel_rise_margin_ps = {min(c['rise_m'] for c in mine) * 1e12:.4g}")
         print(f"n{n}_sel_fall_margin_ps = {min(c['fall_m'] for c in mine) * 1e12:.4g}")
     print(f"sel_rise_margin_ps = {min(c['rise_m'] for c in cycles[1:]) * 1e12:.4g}")
     print(f"sel_fall_margin_ps = {min(c['fall_m'] for c in cycles[1:]) * 1e12:.4g}")
+    if args.op_seeds:
+        operating_point(header, netlist, vdd, folder, band, tap, found["balance_ps"] * 1e-12, kept,
+                        range(1, args.op_seeds + 1))
+
+
+def core_minutes():
+    own, kids = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime) / 60
 
 
 if __name__ == "__main__":
@@ -201,4 +410,6 @@ if __name__ == "__main__":
         main()
     except (Failed, edgemeas.Unreadable, RuntimeError) as error:
         print(f"edge bench: {error}", file=sys.stderr)
+        print(f"edge_core_minutes = {core_minutes():.3g}")
         sys.exit(1)
+    print(f"edge_core_minutes = {core_minutes():.3g}")

@@ -40,6 +40,7 @@ def cycles(w, ref_edges, vdd, guard=600e-12):
     """One record a replaced cycle. w: {time, ap, an, rclk, sel, bb, outp, outn}; ref_edges: the
     reference's rising edges that end the cycles. For each:
       tau       the ring's own edge (ap - an rising crossing nearest the edge) minus rclk's crossing
+      t_clk     rclk's crossing
       q         the sampler's decision, read 0.4 ns after rclk (1: the ring was late)
       rise_m    the ring's own edge minus sel's last rise before it
       fall_m    ap - an's next falling crossing minus sel's fall after its rise
@@ -85,7 +86,7 @@ def cycles(w, ref_edges, vdd, guard=600e-12):
         if len(after) == 0 or after[0] == 0 or after[0] + 1 >= len(out):
             raise Unreadable(f"no output periods about the reference edge at {e:.6g} s")
         j = after[0]
-        found.append(dict(tau=t_x - t_clk, q=int(w["bb"][k_q] > vdd / 2), rise_m=t_x - t_sr,
+        found.append(dict(tau=t_x - t_clk, t_clk=t_clk, q=int(w["bb"][k_q] > vdd / 2), rise_m=t_x - t_sr,
                           fall_m=float(falls_ring[0] - falls_sel[0]),
                           rep_err=float(out[j] - out[j - 1] - p0), next_err=float(out[j + 1] - out[j] - p0)))
     return found
@@ -116,3 +117,52 @@ def balance(records):
             "balance_ps": tau0 * 1e12,
             "balance_step_ps": (taus[i + 1] - taus[i]) * 1e12, "slope": float(rep[0]),
             "misordered_decisions": wrong}
+
+
+def memory(records, least_spread=0.5e-12):
+    """The replacement's memory from consecutive replaced cycles at one N (records of cycles(), in order).
+    The ring runs from a replaced edge to its own next Nth edge in D_k = tau_(k+1) + (t_clk_(k+1) - t_clk_k);
+    a straight-line fit D_k = D0 + m tau_k gives m, the share of the ring's own error tau_k that the
+    replacement keeps (tau_(k+1) = m tau_k + D0 - P_k: a plant pole at z = m).
+    {memory, run_s (D0), resid_s (rms about the line), pairs}."""
+    if len(records) < 4:
+        raise Unreadable(f"{len(records)} replaced cycles: too few for the memory (4 or more)")
+    tau = np.array([r["tau"] for r in records], float)
+    clk = np.array([r["t_clk"] for r in records], float)
+    if not np.all(np.isfinite(tau)) or not np.all(np.isfinite(clk)) or np.any(np.diff(clk) <= 0):
+        raise Unreadable("the cycles' times are not finite and in order")
+    run = tau[1:] + np.diff(clk)
+    x = tau[:-1]
+    if np.ptp(x) < least_spread:
+        raise Unreadable(f"the ring's own edge moved {np.ptp(x) * 1e12:.3g} ps over the cycles: too little for the memory")
+    slope, d0 = np.polyfit(x, run, 1)
+    resid = run - (d0 + slope * x)
+    return {"memory": float(slope), "run_s": float(d0), "resid_s": float(np.sqrt(np.mean(resid ** 2))),
+            "pairs": len(x)}
+
+
+def replaced_gain(run_lo, run_hi, dtap, m, n):
+    """The replaced ring's gain a tap from its run D0 (memory()'s run_s) at two taps dtap apart (the higher
+    second): d D0 / d tap (s a tap, the ring's own Nth edge a cycle), the settled slope of tau over the tap,
+    (d D0 / d tap) / (1 - m) (s a tap; what a run at a fixed reference period reads), and the ring's
+    frequency over its N periods, f = N / D0, as MHz a tap: a cycle's own (mhz_per_tap) and settled
+    through the memory (mhz_per_tap_settled, 1 / (1 - m) times it)."""
+    if not (dtap > 0 and run_lo > 0 and run_hi > 0 and -1 < m < 1 and n >= 1):
+        raise Unreadable(f"replaced_gain: runs {run_lo:.4g}, {run_hi:.4g} s over {dtap} tap, m {m}, N {n}")
+    slope = (run_hi - run_lo) / dtap
+    mid = 0.5 * (run_lo + run_hi)
+    return {"run_slope_s_per_tap": slope, "tau_slope_s_per_tap": slope / (1 - m),
+            "mhz_per_tap": -n / mid ** 2 * slope / 1e6, "mhz_per_tap_settled": -n / mid ** 2 * slope / (1 - m) / 1e6}
+
+
+def offset_spread(offsets, nominal, f0=5.0e9):
+    """The replaced-edge offset over mismatch seeds (s): their mean and sigma (n - 1), and the reference
+    spur that the nominal offset plus 3 sigma makes, 20 log10(f0 (|nominal| + 3 sigma)) dBc."""
+    x = np.asarray(offsets, float)
+    if len(x) < 2 or not np.all(np.isfinite(x)) or not np.isfinite(nominal):
+        raise Unreadable(f"offset_spread: {len(x)} offsets, nominal {nominal}")
+    sigma = float(np.std(x, ddof=1))
+    worst = abs(nominal) + 3 * sigma
+    if worst <= 0:
+        raise Unreadable("offset_spread: no offset and no spread")
+    return {"mean_s": float(np.mean(x)), "sigma_s": sigma, "spur_dbc": 20 * np.log10(f0 * worst)}

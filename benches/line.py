@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
 """Alom line bench (signoff command bench `line`; rows range_low, range_high, band_overlap).
 
-The free-running line (en = 1, sel = 0, rp/rn static, nbias from the bias cell) at the corner that
-signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), at every band, at the lowest integral tap (0)
+The free-running line in count mode, loaded by the blocks it drives (benches/linetune.py: the reference
+receiver, counter, sampler and output buffer into 20 fF a side; nbias from the bias cell) at the corner
+that signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), at every band, at the lowest integral tap (0)
 with vtp at the lower half's level (proportional tap 15) and at the highest (66) with vtp at the upper
-half's level (tap 16). One ngspice run for the nominal devices, then one for each mismatch seed
-(vt_sigma = 12 mV, .option seed = 1 .. 10); each run sweeps the 32 points with alter. Each run
-ends by repeating its first point, which must give the same frequency (the mismatch is drawn once).
+half's level (tap 16). One ngspice run for the nominal devices (a second for its points too slow for
+the first's stop time), then one for each mismatch seed (vt_sigma = 12 mV, .option seed = 1 .. 10),
+PARALLEL at a time; each run sweeps the 32 points with alter. Each run ends by repeating its first
+point, which must give the same frequency (the mismatch is drawn once).
 
 Prints `name = number` only:
   fmin_ghz          band 15 (the slowest), tap 0, worst (highest) over the seeds and the nominal
@@ -15,21 +17,26 @@ Prints `name = number` only:
                     NN is the faster band of the pair
   overlap_min_pct   the least of those
   f_bNN_lo_ghz, f_bNN_hi_ghz   each band's ends, nominal devices
+  line_core_minutes the CPU time of the bench and its ngspice runs
 Writes tuning.csv (band, tap, seed, f_ghz; seed 0 = nominal) and keeps ngspice's logs in $SIGNOFF_DIR.
 Exits non-zero if a run fails, stops early, or a frequency cannot be measured.
 """
+import concurrent.futures
 import csv
 import os
+import resource
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import linetune as lt  # noqa: E402
 
 SEEDS = range(1, 11)
-F_FLOOR_GHZ = 1.2     # the nominal run's stop time assumes no point is slower than this
+F_FIRST_GHZ = 3.0     # the nominal run's stop time: points slower than about 2 GHz run again ...
+F_FLOOR_GHZ = 1.2     # ... with a stop time for this, which no point may be slower than
+PARALLEL = 2          # seed runs at a time
 
 
-def points(vdd, fnom=None):
+def points(vdd, fnom=None, floor=F_FIRST_GHZ):
     """The 32 points; with the nominal frequencies, each point's stop time and step from its own
     (15 % slower for mismatch), else the floor's stop time and the largest step."""
     pts = []
@@ -40,7 +47,7 @@ def points(vdd, fnom=None):
                 pts.append((band, lt.vti_tap(tap, vdd), lt.vtp_tap(j, vdd), lt.tstop_for(0.85 * f),
                             lt.tmax_for(f)))
             else:
-                pts.append((band, lt.vti_tap(tap, vdd), lt.vtp_tap(j, vdd), lt.tstop_for(F_FLOOR_GHZ)))
+                pts.append((band, lt.vti_tap(tap, vdd), lt.vtp_tap(j, vdd), lt.tstop_for(floor)))
     return pts
 
 
@@ -55,21 +62,33 @@ def main():
     vdd = lt.header_vdd(header)
     res = {}   # seed -> {(band, tap): f}
     try:
-        pts = points(vdd)
-        f = lt.run(header, netlist, folder, pts + [pts[0]], "line_nominal")
+        pts, slow = points(vdd), []
+        f = lt.run(header, netlist, folder, pts + [pts[0]], "line_nominal", slow=slow)
+        if slow:
+            again = [points(vdd, floor=F_FLOOR_GHZ)[n % len(pts)] for n in slow]
+            for n, g in zip(slow, lt.run(header, netlist, folder, again, "line_nominal_slow")):
+                f[n] = g
+        if abs(f[-1] - f[0]) > 1e-4 * f[0]:
+            raise RuntimeError("nominal: the repeated point moved (%.5f vs %.5f GHz)" % (f[0], f[-1]))
         res[0] = dict(zip(keys(), f[:-1]))
-        for seed in SEEDS:
+
+        def seeded(seed):
             pts = points(vdd, res[0])
             f = lt.run(header, netlist, folder, pts + [pts[0]], "line_seed%d" % seed, seed=seed)
             if abs(f[-1] - f[0]) > 1e-4 * f[0]:
                 raise RuntimeError("seed %d: the repeated point moved (%.5f vs %.5f GHz): "
                                    "the mismatch was not held" % (seed, f[0], f[-1]))
-            res[seed] = dict(zip(keys(), f[:-1]))
+            return dict(zip(keys(), f[:-1]))
+
+        with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
+            for seed, found in zip(SEEDS, pool.map(seeded, SEEDS)):
+                res[seed] = found
         first = [res[s][(0, 0)] for s in SEEDS]
         if max(first) - min(first) < 1e-6 * first[0]:
             raise RuntimeError("every seed gave the same line: the mismatch was not applied")
     except Exception as e:  # a failed or unmeasurable run fails the bench
         sys.stderr.write("line bench: %s\n" % e)
+        print("line_core_minutes = %.3g" % core_minutes())
         return 1
 
     with open(os.path.join(folder, "tuning.csv"), "w", newline="") as fh:
@@ -95,7 +114,13 @@ def main():
     for band in range(lt.NBANDS):
         print("f_b%02d_lo_ghz = %.4f" % (band, res[0][(band, 0)]))
         print("f_b%02d_hi_ghz = %.4f" % (band, res[0][(band, top)]))
+    print("line_core_minutes = %.3g" % core_minutes())
     return 0
+
+
+def core_minutes():
+    own, kids = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime) / 60
 
 
 if __name__ == "__main__":

@@ -1,6 +1,8 @@
-"""Running the free-running Alom line in ngspice, and finding the band and tap for a frequency.
+"""Running the free-running Alom line in ngspice, loaded by the blocks it drives, and finding the band
+and tap for a frequency.
 
-Shared by benches/line.py (the line bench) and the loop bench, which calls tune().
+Shared by benches/line.py (the line bench), the model bench's tuning surface, the ripple bench and the
+loop bench, which calls tune().
 The decks include the corner header and the cells (signoff's $SIGNOFF_HEADER and $SIGNOFF_NETLIST)
 and parents/line.sp; they are written and run in the folder given.
 
@@ -23,9 +25,10 @@ NTAPS = 67          # integral taps 0..66
 SETTLE = 0.55e-9    # bias start-up from zero and the ring's first cycles, left out of the measurement
 CYCLES = 3.0        # periods after SETTLE at the expected frequency (3 rising edges at 0.85 x it)
 TMAX = 2.5e-12      # largest time step; a point's own is at most a 50th of its expected period
-# Loads of the blocks the line drives in the product (estimates until those cells are measured):
-# the counter's clock on k1, the output buffer's first inverter on k2, the sampler on ap/an.
-LOADS = {"k1p": "1f", "k1n": "1f", "k2p": "1f", "k2n": "1f", "ap": "0.5f", "an": "0.5f"}
+T_REF = 3.2e-9
+REF_RISE = 0.1e-9   # the reference's first rising edge (50 % point): the sampler decides once before en rises
+# the parent's own nets that these decks hold (parents/alom_analog.sp's wire load)
+WIRED = ("rp", "rn", "nbias", "ap", "an", "k1p", "k1n", "k2p", "k2n", "bbn")
 
 
 def vti_tap(k, vdd):
@@ -49,11 +52,34 @@ def header_vdd(header):
     raise RuntimeError("no vdd in %s" % header)
 
 
+def loads(vdd, supply="vdd", reference=True):
+    """The blocks that the line drives in the product, wired as in parents/alom_analog.sp, in count mode
+    (ring free, replacement paused): ref_rx on the mux's b inputs and the sampler's clock, tspc_div
+    clocked by k1p/k1n counting at N = 16 with its en (rep_en) low, bbpd on ap/an, outbuf on k2p/k2n into
+    the serializer's 20 fF a side; the wire load of the parent's nets. reference: the 312.5 MHz reference
+    through 50 ohm with 20 ps edges, rising first at REF_RISE; else held low (rclk low, rp/rn static)."""
+    if reference:
+        lo, hi = REF_RISE - 10e-12, T_REF / 2 - 20e-12
+        ref = "Vref refsrc 0 pulse(0 %g %.4gp 20p 20p %.4gp %.4gp)" % (vdd, lo * 1e12, hi * 1e12, T_REF * 1e12)
+    else:
+        ref = "Vref refsrc 0 0"
+    lines = [ref, "Rref refsrc ref 50",
+             "Xrx ref rp rn rclk %s 0 ref_rx" % supply,
+             "Xdiv k1p k1n n0 n1 rep_en ld sel dv %s 0 tspc_div" % supply,
+             "Xpd rclk ap an bb bbn %s 0 bbpd" % supply,
+             "Xob k2p k2n outp outn %s 0 outbuf" % supply,
+             "Cser_p outp 0 20f", "Cser_n outn 0 20f",  # the serializer input
+             # N = 14 + {n1,n0} = 16, the counter's en low (sel low), ld low
+             "Vn0 n0 0 0", "Vn1 n1 0 %g" % vdd, "Vrep rep_en 0 0", "Vld ld 0 0"]
+    lines += ["Cw_%s %s 0 {cwire}" % (net, net) for net in WIRED]
+    return lines
+
+
 def deck(header, netlist, vdd, points, tag, seed=None):
-    """A deck that runs the free line once for each point (band, vti, vtp, tstop[, tmax]) and
-    writes v(ap) - v(an) to tag_N.dat. seed None: nominal devices; else 12 mV mismatch with that
+    """A deck that runs the loaded free line (loads()) once for each point (band, vti, vtp, tstop[, tmax])
+    and writes v(ap) - v(an) to tag_N.dat. seed None: nominal devices; else 12 mV mismatch with that
     seed."""
-    lines = ["* Alom line, free-running: en = 1, sel = 0, rp/rn static, bias from the bias cell"]
+    lines = ["* Alom line, free-running in count mode: en = 1, sel from the counter (low), the blocks it drives"]
     if seed is not None:
         # before the header: ngspice keeps the first .option seed, and the header sets one
         lines.append(".option seed=%d" % seed)
@@ -69,16 +95,12 @@ def deck(header, netlist, vdd, points, tag, seed=None):
         "Vvdd vdd 0 {vdd}",
         "Xbias nbias vdd 0 bias",
         "Xline rp rn sel en vti vtp b0 b1 b2 b3 nbias ap an k1p k1n k2p k2n vdd 0 line",
-        "Vrp rp 0 0", "Vrn rn 0 {vdd}", "Vsel sel 0 0",
         # en rises once the bias has started: the ring starts from a defined edge
         "Ven en 0 pwl(0 0 0.25n 0 0.27n {vdd})",
         # the string taps: ideal sources (see the module's note)
         "Vvti vti 0 0", "Vvtp vtp 0 0",
         "Vb0 b0 0 0", "Vb1 b1 0 0", "Vb2 b2 0 0", "Vb3 b3 0 0"]
-    for net in ("ap", "an", "k1p", "k1n", "k2p", "k2n"):
-        lines.append("Cw_%s %s 0 {cwire}" % (net, net))
-    for net, c in LOADS.items():
-        lines.append("Cl_%s %s 0 %s" % (net, net, c))
+    lines += loads(vdd)
     lines += [".control"]
     for n, p in enumerate(points):
         band, vti, vtp, tstop = p[:4]
@@ -143,9 +165,10 @@ def tmax_for(f_ghz):
     return min(TMAX, 1.0 / (50 * f_ghz * 1e9))
 
 
-def run(header, netlist, folder, points, tag, seed=None, keep=False):
+def run(header, netlist, folder, points, tag, seed=None, keep=False, slow=None):
     """Runs the points (band, vti, vtp, tstop) in one ngspice process in folder; returns the
-    frequencies in GHz. The ngspice output is kept in folder/tag.log."""
+    frequencies in GHz. The ngspice output is kept in folder/tag.log. slow: a list that takes the
+    indices of the points too slow for their stop time (their frequency None); else those raise."""
     os.makedirs(folder, exist_ok=True)
     vdd = header_vdd(header)
     for n in range(len(points)):
@@ -154,9 +177,13 @@ def run(header, netlist, folder, points, tag, seed=None, keep=False):
             os.remove(p)
     with open(os.path.join(folder, tag + ".sp"), "w") as f:
         f.write(deck(header, netlist, vdd, points, tag, seed))
-    with open(os.path.join(folder, ".spiceinit"), "w") as f:
-        f.write("set num_threads=1\nset ng_nomodcheck\n"
-                "osdi %s/asap7/models/osdi/bsimcmg.osdi\n" % os.environ.get("PDK_ROOT", "/opt/pdk"))
+    init = ("set num_threads=1\nset ng_nomodcheck\n"
+            "osdi %s/asap7/models/osdi/bsimcmg.osdi\n" % os.environ.get("PDK_ROOT", "/opt/pdk"))
+    path = os.path.join(folder, ".spiceinit")
+    # written only when it differs: runs in parallel in one folder must not see it truncated
+    if not os.path.exists(path) or open(path).read() != init:
+        with open(path, "w") as f:
+            f.write(init)
     with open(os.path.join(folder, tag + ".log"), "w") as log:
         r = subprocess.run(["ngspice", "-b", tag + ".sp"], cwd=folder, stdout=log,
                            stderr=subprocess.STDOUT)
@@ -168,6 +195,11 @@ def run(header, netlist, folder, points, tag, seed=None, keep=False):
         path = os.path.join(folder, "%s_%d.dat" % (tag, n))
         try:
             out.append(measure(path, p[3]))
+        except TooSlow:
+            if slow is None:
+                raise
+            slow.append(n)
+            out.append(None)
         finally:
             if not keep and os.path.exists(path):
                 os.remove(path)

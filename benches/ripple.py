@@ -29,7 +29,7 @@ sequences at every 64th fraction gave rms within 3 % of each other and the large
 Method: quasi-static, checked by a direct run. The statistics need hundreds of reference cycles, which
 the line at the 1 ps step its periods need (about 3 s of one core a simulated nanosecond, 7 with the
 RDAC beside it) cannot afford in CI; the RDAC and filter alone run such a window at large steps. So:
-  1. band and tap for 5.0 GHz (benches/linetune.py, the line bench's decks and loads);
+  1. band and tap for 5.0 GHz (benches/linetune.py, the line bench's decks, loaded by the cells);
   2. the select sequences from the RTL (Icarus: alom_mash11 and alom_decode in a wrapper written to the
      run folder), SETTLE_CYCLES + READ_CYCLES reference cycles per fraction; one-hot checked each cycle;
   3. the step run: the transistor line with vti stepped from tap c + 1 to c + 2 (1 ps largest step):
@@ -101,11 +101,11 @@ T_REF = 1 / 312.5e6
 N = 16
 F_OUT_GHZ = 5.0
 FRACTIONS = (64, 2048, 4032)   # the fraction register's values (the docstring says why)
-SETTLE_CYCLES = 40             # the filter from its mean level into its ripple: 128 ns, six of its 20 ns
+SETTLE_CYCLES = 40             # the filter from its mean level into its ripple: 128 ns, nine of its 13.5 ns (ss)
 READ_CYCLES = 384              # the read window, 6 x 64; the design sweep's rms moved +-20 % over 256-cycle windows
 T0 = 0.1e-9                    # the long runs' first reference edge
 SEL_EDGE = 5e-12               # select edges, as the logic's bridges in the loop bench
-LONG_TMAX = "400p"             # the long runs' largest step: vti is smooth (its poles near 10 MHz)
+LONG_TMAX = "400p"             # the long runs' largest step: vti is smooth (poles 15 and 36 MHz at tt, 4.4 ns)
 LINE_STEP = "1p"               # the line's largest step: 1.4 fs of numerical noise on 15 periods at tt
 # (2.5 ps, the tuning decks' step, gave 72 fs, against a replaced-period deviation of about 130 fs rms)
 STEP_AT = 2.0e-9               # the step run: vti steps over 0.2 ns from here
@@ -121,8 +121,8 @@ CHECK_RATIO = 0.15             # the check's margin: direct rms within 15 % of t
 CHECK_DIFF_PS = 0.02           # ... and no period more than 20 fs apart (the replaced ones: 0.1 to 0.5 ps)
 
 SEQ_SV = """`timescale 1ps/1ps
-// The ripple bench's wrapper: the logic's MASH 1-1 and decoder as alom_logic wires them (the integer
-// code registered beside m), at a fixed code and fraction; one line a reference cycle after reset:
+// The ripple bench's wrapper: the logic's MASH 1-1 and decoder as alom_logic wires them, at a fixed
+// code and fraction; one line a reference cycle after reset:
 // cycle, the selected tap, the count of selects high, m.
 module ripple_seq #(parameter int C = 32, parameter int FRAC = 2048, parameter int CYCLES = 100);
   logic rclk = 1'b0, rst_n = 1'b0;
@@ -267,14 +267,15 @@ def head(header, netlist, title, line=True):
 
 
 def line_lines(band, vdd):
-    """The line as the line bench runs it: en rises at 0.25 ns, sel = 0, rp/rn static, vtp at mid-window
-    (the two proportional halves at kp = 0), nbias from the bias cell, the line bench's loads."""
+    """The line as the line bench runs it, loaded by the blocks it drives (linetune.loads), but with the
+    reference held low (rclk low, rp/rn static): this bench realigns the periods itself, and the free
+    ring's periods must follow vti alone. en rises at 0.25 ns, vtp at mid-window (the two proportional
+    halves at kp = 0), nbias from the bias cell."""
     lines = ["xbias nbias vsupply 0 bias",
              "xline rp rn sel en vti vtp b0 b1 b2 b3 nbias ap an k1p k1n k2p k2n vsupply 0 line",
-             "vrp rp 0 0", "vrn rn 0 {vdd}", "vsel sel 0 0", "ven en 0 pwl(0 0 0.25n 0 0.27n {vdd})",
+             "ven en 0 pwl(0 0 0.25n 0 0.27n {vdd})",
              f"vvtp vtp 0 {vdd / 2:.6f}", *[f"vb{k} b{k} 0 {vdd if (band >> k) & 1 else 0}" for k in range(4)]]
-    lines += [f"cw_{net} {net} 0 {{cwire}}" for net in ("ap", "an", "k1p", "k1n", "k2p", "k2n", "nbias")]
-    lines += [f"cl_{net} {net} 0 {c}" for net, c in linetune.LOADS.items()]
+    lines += linetune.loads(vdd, supply="vsupply", reference=False)
     # rshunt: the held ring's off devices leak too little for the solver at ff (the line decks' fix)
     return lines + [".option method=trap rshunt=1e9"]
 

@@ -99,10 +99,104 @@ class ReplacedEdge(unittest.TestCase):
         self.assertAlmostEqual(found["slope"], -1.0, places=3)
         self.assertEqual(found["misordered_decisions"], 0)
 
+    def test_clock_times(self):
+        recs = edgemeas.cycles(self.w, self.refs, 0.7)
+        for rec, ref in zip(recs, self.refs):
+            self.assertAlmostEqual(rec["t_clk"] / PS, ref / PS, places=2)
+
     def test_no_turn_is_unreadable(self):
         recs = [dict(tau=k * PS, q=1, rep_err=0.0, next_err=0.0) for k in range(5)]
         with self.assertRaises(edgemeas.Unreadable):
             edgemeas.balance(recs)
+
+
+def kept_cycles(m, d0, offsets_ps, tau0, t_ref=3.2e-9):
+    """Records of replaced cycles whose ring keeps m of its own error: tau_(k+1) = m tau_k + d0 - P_k, with
+    the reference periods P_k = t_ref + offsets."""
+    recs, tau, clk = [], tau0, 1e-9
+    for e in offsets_ps:
+        recs.append(dict(tau=tau, t_clk=clk))
+        period = t_ref + e * PS
+        tau, clk = m * tau + d0 - period, clk + period
+    recs.append(dict(tau=tau, t_clk=clk))
+    return recs
+
+
+class Memory(unittest.TestCase):
+    PLAN = [0.0, 2.0, -2.0, -2.0, 2.0, 0.0]
+
+    def test_known_memory(self):
+        found = edgemeas.memory(kept_cycles(0.2, 3.2e-9 - 0.5 * PS, self.PLAN, -4 * PS))
+        self.assertAlmostEqual(found["memory"], 0.2, places=6)
+        self.assertAlmostEqual((found["run_s"] - 3.2e-9) / PS, -0.5, places=4)
+        self.assertLess(found["resid_s"], 1e-3 * PS)
+        self.assertEqual(found["pairs"], 6)
+
+    def test_sign(self):
+        found = edgemeas.memory(kept_cycles(-0.3, 3.2e-9, self.PLAN, 3 * PS))
+        self.assertAlmostEqual(found["memory"], -0.3, places=6)
+
+    def test_no_memory(self):
+        found = edgemeas.memory(kept_cycles(0.0, 3.2e-9 + 1 * PS, self.PLAN, -4 * PS))
+        self.assertAlmostEqual(found["memory"], 0.0, places=6)
+        self.assertAlmostEqual((found["run_s"] - 3.2e-9) / PS, 1.0, places=4)
+
+    def test_unreadable(self):
+        good = kept_cycles(0.2, 3.2e-9, self.PLAN, -4 * PS)
+        with self.assertRaises(edgemeas.Unreadable):
+            edgemeas.memory(good[:3])  # too few
+        with self.assertRaises(edgemeas.Unreadable):
+            edgemeas.memory(kept_cycles(0.2, 3.2e-9, [0.0] * 6, 0.0))  # the edge never moves
+        with self.assertRaises(edgemeas.Unreadable):
+            edgemeas.memory(good[::-1])  # out of order
+        bad = [dict(r) for r in good]
+        bad[2]["tau"] = float("nan")
+        with self.assertRaises(edgemeas.Unreadable):
+            edgemeas.memory(bad)
+        with self.assertRaises(KeyError):
+            edgemeas.memory([{"tau": r["tau"]} for r in good])
+
+
+class ReplacedGain(unittest.TestCase):
+    def test_known_gain(self):
+        d0 = 3.2e-9
+        found = edgemeas.replaced_gain(d0 + 4 * PS, d0 - 4 * PS, 0.5, 0.2, 16)
+        self.assertAlmostEqual(found["run_slope_s_per_tap"] / PS, -16.0, places=6)
+        self.assertAlmostEqual(found["tau_slope_s_per_tap"] / PS, -20.0, places=6)
+        self.assertAlmostEqual(found["mhz_per_tap"], 16 / d0 ** 2 * 16 * PS / 1e6, places=6)
+        self.assertAlmostEqual(found["mhz_per_tap"], 25.0, delta=0.1)
+        self.assertAlmostEqual(found["mhz_per_tap_settled"], 25.0 / 0.8, delta=0.1)
+
+    def test_swapped_taps_flip_the_sign(self):
+        found = edgemeas.replaced_gain(3.2e-9 - 4 * PS, 3.2e-9 + 4 * PS, 0.5, 0.2, 16)
+        self.assertLess(found["mhz_per_tap"], 0)
+
+    def test_garbled(self):
+        for args in ((3.2e-9, 3.19e-9, 0.0, 0.2, 16), (float("nan"), 3.19e-9, 0.5, 0.2, 16),
+                     (3.2e-9, 3.19e-9, 0.5, 1.0, 16), (0.0, 3.19e-9, 0.5, 0.2, 16)):
+            with self.assertRaises(edgemeas.Unreadable):
+                edgemeas.replaced_gain(*args)
+
+
+class OffsetSpread(unittest.TestCase):
+    def test_known_spread(self):
+        offsets = np.array([-1.0, 1.0, -1.0, 1.0]) * PS + 0.2 * PS
+        found = edgemeas.offset_spread(offsets, -0.5 * PS)
+        self.assertAlmostEqual(found["mean_s"] / PS, 0.2, places=9)
+        self.assertAlmostEqual(found["sigma_s"] / PS, np.sqrt(4 / 3), places=9)
+        self.assertAlmostEqual(found["spur_dbc"], 20 * np.log10(5e9 * (0.5 + 3 * np.sqrt(4 / 3)) * PS), places=9)
+
+    def test_budget_figures(self):
+        # the plan's: 3.5 ps is -35 dBc at 5 GHz, 1.5 ps -42.5 dBc
+        self.assertAlmostEqual(edgemeas.offset_spread([0.0, 0.0], 3.5 * PS)["spur_dbc"], -35.1, delta=0.05)
+        self.assertAlmostEqual(edgemeas.offset_spread([0.5 * PS, -0.5 * PS], 0.0)["spur_dbc"],
+                               20 * np.log10(5e9 * 3 * np.sqrt(0.5) * PS), places=9)
+
+    def test_garbled(self):
+        for offsets, nominal in (([1 * PS], 0.0), ([1 * PS, float("nan")], 0.0), ([1 * PS, 2 * PS], float("nan")),
+                                 ([0.0, 0.0], 0.0)):
+            with self.assertRaises(edgemeas.Unreadable):
+                edgemeas.offset_spread(offsets, nominal)
 
 
 if __name__ == "__main__":

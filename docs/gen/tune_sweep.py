@@ -6,10 +6,10 @@ every integral tap (vtp at mid-window), nominal devices, for the datasheet's tun
 
 HEADER and CELLS are a corner's header and cells as signoff hands them to a bench (the header.spice
 and cells.spice of a run folder of `signoff sim ... line --corner CORNER`). It runs the line bench's
-decks (benches/linetune.py: the line with the bias cell, ideal string levels at vti and vtp), one
-ngspice process a band, and writes FOLDER/tuning_all.csv (band, tap, f_ghz). --every K takes every
-K-th tap and tap 66 (default 1: every tap). A design run for a plot, not a sign-off bench; its CSV is
-not committed, only the plot that docs/gen/plot_tuning.py makes of it.
+decks (benches/linetune.py: the line with the bias cell, loaded by the cells it drives, ideal string
+levels at vti and vtp), one ngspice process a band, and writes FOLDER/tuning_all.csv (band, tap,
+f_ghz). --every K takes every K-th tap and tap 66 (default 1: every tap). A design run for a plot,
+not a sign-off bench; its CSV is not committed, only the plot that docs/gen/plot_tuning.py makes of it.
 """
 import argparse
 import csv
