@@ -3,19 +3,24 @@
 
 At the corner that signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_VDD, $SIGNOFF_DIR) it
  1. measures the line's tuning surface with short transistor decks (benches/linetune.py's free-running
-    line): every band at integral taps 0, 33 and 66, the bands that reach a target frequency (N f_ref,
-    N = 14, 15, 16) nearest their mid tap (two a target) at taps 16 and 50 as well, and vtp's gain at the
-    band and tap nearest 5.0 GHz;
+    line, loaded by the cells it drives): every band at integral taps 0, 33 and 66, the bands that reach a
+    target frequency (N f_ref, N = 14, 15, 16) nearest their mid tap (two a target) at taps 16 and 50 as
+    well, 4 taps either side of each target's lock point, and vtp's gain at the band and tap nearest
+    5.0 GHz;
     lpf_int's R and C are read from the cells at the corner's rscale and cscale (lpf_prop's levels are static
     and its 370 MHz pole is left out of L(z)), the RDACs' output resistances are the stand-ins'
     (model/standin/rdac_int.sp, rdac_prop.sp); the detector's static offset is not measured (see
-    model/README.md, "The fitted model");
- 2. fits the surface (a cubic in vti a band, benches/modelmeas.py) into model/ring_phase.va's parameters
+    model/README.md, "The fitted model"); on the edge deck (benches/edge.py, replaced_ring) at the band and
+    tap nearest 5.0 GHz, the replacement's memory m and the replaced ring's gain a tap [R14]; the noise
+    budget (model/noise.py) at the same point, the register reset gains and m: the detector's own error
+    sources a cycle (the ring's N-period error at each N, the reference path's) and rj_ps [R17];
+ 2. fits the surface (a polynomial in vti a band, benches/modelmeas.py) into model/ring_phase.va's parameters
     and writes the fitted stand-in (line_fit.sp) into its run folder;
  3. runs the behavioural loop in ngspice (benches/modeldeck.py: the fitted ring with the counter inside,
     the stand-ins of ref_rx, bbpd and pmux, the cells' RC filters, the real RTL through d_cosim, the
-    budget's ring and reference jitter every reference cycle, fixed seeds): a cold start (control
-    register reset mode cold: band search, code search and refinement of alom_search, then lock) at
+    budget's ring and reference errors every reference cycle, fixed seeds, the ring's memory m): a cold
+    start (control register reset mode cold: band search, code search and refinement of alom_search, then
+    lock) at
     N = 14, 15 and 16, each with the band register reset to each extreme (0 and 15) [R5]; after lock,
     HOLD reference cycles of lock (the detector's error is read there: its rms is the loop's own
     jitter), then in the band-0 runs a monitor reading with the line locked and in the band-15 runs one
@@ -23,13 +28,15 @@ At the corner that signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_VD
     frequency steps by IMB_STEP, which the loop cannot follow within a lock window, so the in-lock flag
     must fall;
  4. linearises the loop at the measured detector error: L(z) = Kbb P C(z) F(z) z^-d with
-    Kbb = sqrt(2/pi)/sigma [R7], the register reset gains (rtl/alom_logic.sv), the hardware's steps and
-    latencies (rtl/alom_logic.sv's header), lpf_int's cycle-mean response; bandwidth and peaking of
-    H = L/(1 + L), worst over N.
+    Kbb = sqrt(2/pi)/sigma [R7], the register reset gains (rtl/alom_logic.sv) with the mantissa that each
+    run's calibration chose, the hardware's steps and latencies (rtl/alom_logic.sv's header: d = 3), the
+    memory as a plant pole, lpf_int's cycle-mean response; bandwidth and peaking of H = L/(1 + L), worst
+    over N.
 Printed (`name = number`): lock_time_us (worst; the model's time from supply-on to the lock flag, plus
 the plan's bias start-up BIAS_START_US, which the stand-in bias does not model) and each case's,
 bw_mhz (the N with the least margin to the row's 3 to 8 MHz), bw_min_mhz, bw_max_mhz, peaking_db (worst),
-each N's figures and detector sigma,
+each N's figures, detector sigma and Kbb, memory, the model's and the replaced ring's gain a tap and their
+ratio, rj_ps,
 mon_count_err, mon_flag_misses, mon_inlock_misses, the fit's figures and model_core_minutes.
 Exits non-zero when a run fails, stops early or prints no event that a figure needs.
 """
@@ -56,8 +63,9 @@ F_REF = 312.5e6
 NS = (14, 15, 16)
 TAPS_ALL = (0, 33, 66)            # every band: the band search counts at mid code (tap 33)
 TAPS_NEAR = (16, 50)              # bands where a search can end: the code search and the lock point
+LOCAL = 4                         # taps either side of each target's lock point
 BIAS_START_US = 0.1               # the plan's bias start-up (architecture, "Loop": lock time budget)
-HOLD = 128                        # reference cycles of lock before the readings: the detector's error
+HOLD = 256                        # reference cycles of lock before the readings: the detector's error
 WAIT = 64                         # cycles after a monitor reading before the imbalance test
 IMB_STEP = 0.02                   # the imbalance test's frequency step: about 4 codes, 280 one-sided decisions
 IMB_CYCLES = 400                  # the in-lock flag must fall within this many cycles of the step
@@ -77,8 +85,8 @@ class Failed(Exception):
 def reset_values():
     """The register reset values the loop runs with (alom_logic's parameter defaults)."""
     text = (ROOT / "rtl" / "alom_logic.sv").read_text()
-    found = {m[1]: int(m[2]) for m in re.finditer(r"parameter int unsigned (RST_\w+)\s*=\s*(\d+)", text)}
-    for key in ("RST_KI_TRK", "RST_KP", "RST_KI_ACQ", "RST_W_LOG2", "RST_L_CNT"):
+    found = {m[1]: int(m[2]) for m in re.finditer(r"parameter\s+int\s+unsigned\s+(RST_\w+)\s*=\s*(\d+)", text)}
+    for key in ("RST_KI_MAN", "RST_KI_TRK", "RST_KP", "RST_KI_ACQ", "RST_CAL_TGT", "RST_W_LOG2", "RST_L_CNT"):
         if key not in found:
             raise Failed(f"no {key} default in rtl/alom_logic.sv")
     return found
@@ -159,6 +167,13 @@ def tuning_surface(header, netlist, folder, vdd):
     # pass 2: the bands that reach a target at four more taps; vtp's gain at the band and tap nearest 5 GHz
     lo_of = {b: min(f for bb, _, f in pts if bb == b) for b in range(16)}
     second = [(b, tap_v(t), mid) for b in near for t in TAPS_NEAR]
+    # and either side of each target's lock point, where L(z) reads the slope [R14]
+    for ft in targets:
+        reach = [(abs(v - mid), b, v) for b in range(16) for v in [mm.vti_for(coef, b, ft, vdd)] if v is not None]
+        if reach:
+            _, b, v = min(reach)
+            t0 = v / vdd * 68 - 1
+            second += [(b, tap_v(t), mid) for t in (max(0, round(t0) - LOCAL), min(66, round(t0) + LOCAL))]
     best = min(((b, mm.vti_for(coef, b, 5.0e9, vdd)) for b in near if mm.vti_for(coef, b, 5.0e9, vdd)),
                key=lambda bv: abs(bv[1] - mid), default=None)
     if best is None:
@@ -187,8 +202,9 @@ def tuning_surface(header, netlist, folder, vdd):
 
 
 # ---------------------------------------------------------------- 3. the behavioural loop
-def run_case(folder, header, netlist, osdi, fit, vdd, case, seed):
-    """One cold start; returns (events, detector error samples, cpu seconds)."""
+def run_case(folder, header, netlist, osdi, fit, vdd, case, seed, noise):
+    """One cold start; noise: (ring's N-period error, reference path's error) in s. Returns (events,
+    detector error samples, cpu seconds)."""
     n, band, shift = case
     name = f"n{n}_b{band:02d}"
     here = folder / name
@@ -199,7 +215,7 @@ def run_case(folder, header, netlist, osdi, fit, vdd, case, seed):
                                     MEASURE=int(shift is not None), IMB=1, WAIT=WAIT, IMB_CYCLES=IMB_CYCLES))
     cycles = MAX_CYCLES + HOLD + (1100 if shift is not None else 0) + WAIT + IMB_CYCLES + 20
     text, tstop = md.deck(header, netlist, osdi, vvp, fit, vdd, cycles, seed, mon_shift=shift or 0.0,
-                          dist=IMB_STEP, f_ring=n * F_REF)
+                          dist=IMB_STEP, f_ring=n * F_REF, noise=noise)
     (here / "model.sp").write_text(text)
     out, cpu = md.run(here)
     evs = mm.events(out)
@@ -210,28 +226,45 @@ def run_case(folder, header, netlist, osdi, fit, vdd, case, seed):
     return name, evs, data, cpu
 
 
-def noise_budget(folder, figs):
-    """model.rj_ps from the Python noise budget, model/noise.py (its own transistor decks at this corner), run
-    at the band and tap that this bench's fit gives for 5.0 GHz, only at the corners the row random_jitter
-    judges (SIGNOFF_CORNER starting tt). Its rj_ps and noise_core_minutes lines are printed as this
-    bench's; it must print rj_ps, else the bench fails. Without model/noise.py no rj_ps is printed."""
+def noise_budget(folder, band, tap, rst, memory):
+    """model/noise.py (its own transistor decks at this corner) at the band and tap nearest 5.0 GHz, the
+    register reset gains and the measured memory. Returns its figures; it must print rj_ps and the
+    detector's sources, else the bench fails."""
     script = ROOT / "model" / "noise.py"
-    if not script.exists():
-        print("note: model/noise.py does not exist: no rj_ps", file=sys.stderr)
-        return
-    if not os.environ.get("SIGNOFF_CORNER", "tt").startswith("tt"):
-        return
-    cmd = ["python3", str(script), "--dir", str(folder)]
-    if "n16_band" in figs:
-        cmd += ["--band", str(int(figs["n16_band"])), "--tap", f"{figs['n16_tap']:.4f}"]
+    cmd = ["python3", str(script), "--dir", str(folder), "--band", str(band), "--tap", f"{tap:.4f}",
+           "--gains", str(rst["RST_KI_MAN"]), str(rst["RST_KI_TRK"]), str(rst["RST_KP"]), "--memory", f"{memory:.4f}"]
     done = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
     (folder / "noise.log").write_text(" ".join(cmd) + "\n" + done.stdout + done.stderr)
-    found = re.findall(r"(?m)^rj_ps\s*=\s*(\S+)", done.stdout)
-    if done.returncode or not found:
-        raise Failed(f"model/noise.py failed or printed no rj_ps (see {folder}/noise.log)")
-    print(f"rj_ps = {float(found[-1]):.4g}")
-    for m in re.finditer(r"(?m)^noise_core_minutes\s*=\s*(\S+)", done.stdout):
-        print(f"noise_core_minutes = {m[1]}")
+    found = {m[1]: float(m[2]) for m in re.finditer(r"(?m)^(\w+)\s*=\s*(\S+)", done.stdout)}
+    need = ["rj_ps", "det_ref_ps"] + [f"det_ring_n{n}_ps" for n in NS]
+    if done.returncode or any(k not in found for k in need):
+        raise Failed(f"model/noise.py failed or printed no {', '.join(k for k in need if k not in found)} "
+                     f"(see {folder}/noise.log)")
+    return found
+
+
+def replaced(header, netlist, vdd, band, tap, folder):
+    """The edge deck's replaced ring at (band, tap): memory and gain a tap (benches/edge.py, replaced_ring)."""
+    import edge
+    import edgemeas
+    if not hasattr(edge, "replaced_ring"):
+        raise Failed("benches/edge.py has no replaced_ring: no memory and no replaced gain to fit the model to")
+    try:
+        return edge.replaced_ring(header, netlist, vdd, band, tap, folder)
+    except (edge.Failed, edgemeas.Unreadable) as error:
+        raise Failed(f"the replaced ring at band {band}, tap {tap:.2f}: {error}") from None
+
+
+def mantissa(coef, band, n, vdd, target, final_tap):
+    """The mantissa the logic's calibration sets on the fitted ring (alom_search, alom_regs): the count
+    difference of codes 32 and 32 -+ 16 (16 when the final code lies under 32) at the code gate, ki_man
+    1..7 with ki_man x dcnt nearest target, the smaller on a tie. Used where a run's event does not carry
+    the mantissa the logic chose."""
+    gate = 96
+    count = lambda tap: math.floor(mm.surface(coef, band, (tap + 1) / 68 * vdd, vdd) / n * gate / F_REF)  # noqa: E731
+    other = 16 if final_tap < 32 else 48
+    dcnt = abs(count(32) - count(other))
+    return mm.cal_mantissa(dcnt, target), dcnt
 
 
 def main():
@@ -260,12 +293,34 @@ def main():
                           capture_output=True, text=True)
     if done.returncode:
         raise Failed(f"openvaf failed on model/ring_phase.va: {(done.stderr or done.stdout)[-300:]}")
+    if "n16_band" not in figs:
+        raise Failed("no band reaches 5.0 GHz (N = 16) within its taps: no operating point for the edge deck")
+    band5, tap5 = int(figs["n16_band"]), float(figs["n16_tap"])
+
+    # the replaced ring on the edge deck: memory, and its gain a tap against the model's [R14]
+    rep = replaced(header, netlist, vdd, band5, tap5, folder / "replaced")
+    memory = rep["memory"]
+    fit["memory"] = memory
+    model_mhz = mm.slope(fit["coef"], band5, (tap5 + 1) / 68 * vdd, vdd) * vdd / 68 / 1e6
+    print(f"memory = {memory:.4g}")
+    print(f"memory_resid_ps = {rep['memory_resid_ps']:.4g}")
+    print(f"replaced_mhz_per_tap = {rep['mhz_per_tap']:.4g}")
+    print(f"replaced_tau_ps_per_tap = {rep['tau_slope_s_per_tap'] * 1e12:.4g}")
+    print(f"model_mhz_per_tap = {model_mhz:.4g}")
+    print(f"gain_ratio = {model_mhz / rep['mhz_per_tap']:.4g}")
     (folder / "line_fit.sp").write_text(md.line_subckt(md.ring_card(fit, vdd)))
 
-    # 3. the cold starts, two at a time
+    # the detector's own error sources from the noise budget at the same point and the reset gains [R17]
+    nb = noise_budget(folder, band5, tap5, rst, memory)
+    sources = {n: (nb[f"det_ring_n{n}_ps"] * 1e-12, nb["det_ref_ps"] * 1e-12) for n in NS}
+    for n in NS:
+        print(f"n{n}_inject_ring_ps = {sources[n][0] * 1e12:.4g}")
+    print(f"inject_ref_ps = {nb['det_ref_ps']:.4g}")
+
+    # 3. the cold starts
     results = {}
     with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
-        jobs = [pool.submit(run_case, folder, header, netlist, str(osdi), fit, vdd, case, 100 + k)
+        jobs = [pool.submit(run_case, folder, header, netlist, str(osdi), fit, vdd, case, 100 + k, sources[case[0]])
                 for k, case in enumerate(CASES)]
         for case, job in zip(CASES, jobs):
             name, evs, data, _ = job.result()
@@ -315,45 +370,65 @@ def main():
     print(f"mon_flag_misses = {misses}")
     print(f"mon_inlock_misses = {inlock_miss}")
 
-    # 4. bandwidth and peaking, linearised at the loop's own jitter
+    # 4. bandwidth and peaking, linearised at the loop's own jitter, each run's mantissa
     lpf = mm.lpf_values(cells, "lpf_int", params)
     r1 = lpf["r1"] + md.R_INT_OUT * params["rscale"]
     filt = mm.filter_response(r1, lpf["c1"], lpf["r2"], lpf["c2"])
-    ki = 2 ** rst["RST_KI_TRK"] / 4096
     kp = rst["RST_KP"]
-    bws, pks = [], []
     coef = fit["coef"]
+    by_n = {n: [] for n in NS}
     for n in NS:
-        ft = n * F_REF
-        cands = [(b, mm.vti_for(coef, b, ft, vdd)) for b in range(16)]
-        bands = {mm.first(results[c][1], "lock_rise")["band"] for c in CASES
-                 if c[0] == n and mm.first(results[c][1], "lock_rise")}
-        cands = [(b, v) for b, v in cands if v is not None and (not bands or b in bands)]
-        if not cands or not sigmas[n]:
+        if not sigmas[n]:
             print(f"note: N = {n}: no lock, so no detector error to linearise at", file=sys.stderr)
             continue
-        b, v = cands[0]
-        g = mm.slope(coef, b, v, vdd)                       # Hz/V at the lock point
-        p_int = n * g * vdd / 68 / ft ** 2                  # s of N-period a code
-        p_prop = n * fit["kvtp"] * g * (2 * kp + 1) * vdd / 450 / ft ** 2   # s a decision (half the swing)
         sigma = math.sqrt(np.mean(np.square(sigmas[n]))) * 1e-12
-        lz = mm.loop_gain(mm.kbb(sigma), p_prop, p_int, ki, filt)
-        bw, pk = mm.bandwidth(lambda f: mm.closed(lz)(mm.z_of(f)), F_REF / 2)
         print(f"n{n}_sigma_ps = {sigma * 1e12:.4g}")
-        print(f"n{n}_p_int_ps_per_code = {p_int * 1e12:.4g}")
-        print(f"n{n}_p_prop_ps = {p_prop * 1e12:.4g}")
-        print(f"n{n}_bw_mhz = {(bw or F_REF / 2) / 1e6:.4g}")
-        print(f"n{n}_peaking_db = {pk:.4g}")
-        bws.append((bw or F_REF / 2) / 1e6)
-        pks.append(pk)
+        print(f"n{n}_kbb_per_ps = {mm.kbb(sigma) * 1e-12:.4g}")
+        ft = n * F_REF
+        for case in CASES:
+            name, evs, _ = results[case]
+            rise = mm.first(evs, "lock_rise")
+            if case[0] != n or rise is None:
+                continue
+            b = rise["band"]
+            v = mm.vti_for(coef, b, ft, vdd)
+            if v is None:
+                raise Failed(f"{name}: the fit's band {b}, where the run locked, does not reach {ft / 1e9:.4g} GHz")
+            if "ki_man" in rise:
+                man, how = rise["ki_man"], f"the run's calibration, dcnt {rise.get('dcnt', '?')}"
+            else:
+                man, dcnt = mantissa(coef, b, n, vdd, rst["RST_CAL_TGT"], rise.get("code", 32))
+                how = f"fit, dcnt {dcnt}"
+            g = mm.slope(coef, b, v, vdd)                       # Hz/V at the lock point
+            p_int = n * g * vdd / 68 / ft ** 2                  # s of N-period a tap
+            p_prop = n * fit["kvtp"] * g * (2 * kp + 1) * vdd / 450 / ft ** 2   # s a decision (half the swing)
+            lz = mm.loop_gain(mm.kbb(sigma), p_prop, p_int, mm.ki_taps(man, rst["RST_KI_TRK"]), filt, memory=memory)
+            bw, pk = mm.bandwidth(lambda f: mm.closed(lz)(mm.z_of(f)), F_REF / 2)
+            bw = (bw or F_REF / 2) / 1e6
+            print(f"{name}_ki_man = {man}")
+            print(f"note: {name}: ki_man {man} ({how})", file=sys.stderr)
+            print(f"{name}_p_int_ps_per_tap = {p_int * 1e12:.4g}")
+            print(f"{name}_p_prop_ps = {p_prop * 1e12:.4g}")
+            print(f"{name}_bw_mhz = {bw:.4g}")
+            print(f"{name}_peaking_db = {pk:.4g}")
+            by_n[n].append((bw, pk))
+    bws = [bw for rows in by_n.values() for bw, _ in rows]
+    pks = [pk for rows in by_n.values() for _, pk in rows]
     if not bws:
         raise Failed("no N locked: no bandwidth or peaking")
-    # the row is two-sided (3 to 8 MHz): the worst N is the one with the least margin to either side
+    for n, rows in by_n.items():
+        if rows:
+            print(f"n{n}_bw_mhz = {min((bw for bw, _ in rows), key=lambda b: min(b - 3.0, 8.0 - b)):.4g}")
+            print(f"n{n}_peaking_db = {max(pk for _, pk in rows):.4g}")
+    # the row is two-sided (3 to 8 MHz): the worst case is the one with the least margin to either side
     print(f"bw_mhz = {min(bws, key=lambda b: min(b - 3.0, 8.0 - b)):.4g}")
     print(f"bw_min_mhz = {min(bws):.4g}")
     print(f"bw_max_mhz = {max(bws):.4g}")
     print(f"peaking_db = {max(pks):.4g}")
-    noise_budget(folder, figs)
+    for key in ("rj_ps", "rj_ring_ps", "rj_mash_ps", "sigma_e_ps", "loop_kbb_per_ps", "lpf_int_p1_mhz", "lpf_int_p2_mhz",
+                "noise_core_minutes"):
+        if key in nb:
+            print(f"{key} = {nb[key]:.4g}")
     use = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
     print(f"model_core_minutes = {sum(u.ru_utime + u.ru_stime for u in use) / 60:.3g}")
     print(f"model_wall_minutes = {(time.time() - started) / 60:.3g}")

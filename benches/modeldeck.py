@@ -5,10 +5,10 @@ logic's tap index (the one-hot selects leave benches/model_cosim.sv as binary in
 tap voltage through the stand-ins' output resistance), and the real logic (the RTL through d_cosim,
 Icarus). No BSIM-CMG device is instantiated.
 
-Noise (second review of the plan, case 4; fixed seeds): every reference cycle the ring's frequency takes a
-new random share (fx: the ring after realignment 0.6 ps and the MASH, RDAC and bias 0.3 ps of the budget,
-rss 0.67 ps of N-period), and every reference edge a random time offset (the reference path, 0.4 ps of
-detector error: 0.4/sqrt(2) ps an edge, since each cycle's error holds two edges).
+Noise (fixed seeds): every reference cycle the ring's frequency takes a new random share (fx: the noise
+budget's N-period ring error at the corner, model/noise.py's detector_sources), and every reference edge a
+random time offset (the budget's reference path and sampler as detector error, over sqrt(2) an edge, since
+each cycle's error holds two edges) [R17].
 
 The deck prints the script's events (benches/model_cosim.sv) into its log, and writes the detector's
 error at each reference cycle (node e, in ps: the time by which the ring's own Nth edge at the sampler's
@@ -29,8 +29,6 @@ F_REF = 312.5e6
 T_REF = 1 / F_REF
 T_EDGE0 = 2.2e-9        # the reference's first rising edge (50 % point): the error e is sampled on the grid of
 #                          reference periods from 0, 1.0 ns after each edge (inside the half cycle where it is held)
-SIGMA_RING_PS = math.sqrt(0.6 ** 2 + 0.3 ** 2)   # ring after realignment, MASH + RDAC + bias (budget)
-SIGMA_REF_PS = 0.4       # reference path, as detector error (budget)
 R_INT_OUT = 8.3e3        # integral string's Thevenin + switch at the centre taps, tt (model/standin/rdac_int.sp)
 R_PROP_OUT = 4.6e3       # proportional string's centre + switch (model/standin/rdac_prop.sp)
 STEP = "80p"             # largest time step: no output toggles at the ring's rate (the counter is in the ring)
@@ -59,9 +57,10 @@ def build_logic(folder, defines):
 
 
 def ring_card(fit, vdd):
-    """The .model card of the fitted ring: fit = {"coef": 16 x 4 (Hz, Hz/V, ...), "kvtp": ratio}."""
+    """The .model card of the fitted ring: fit = {"coef": 16 x 4 (Hz, Hz/V, ...), "kvtp": ratio, and "memory":
+    the share of the ring's own error that a replacement keeps (0 if absent)}."""
     # tau_rst: tc clears over rp's low half period; 50 ps (not 5) keeps that edge from setting the step
-    words = ["fitted=1", "divider=1", "tau_rst=50p", f"kvtp={fit['kvtp']:.6g}"]
+    words = ["fitted=1", "divider=1", "tau_rst=50p", f"kvtp={fit['kvtp']:.6g}", f"memory={fit.get('memory', 0.0):.6g}"]
     for k, row in enumerate(fit["coef"]):
         words += [f"c{k}_{j}={c:.9g}" for j, c in enumerate(row)]
     lines, line = [], ".model ring_fit ring_phase"
@@ -107,14 +106,15 @@ def _pwl(name, pos, neg, points):
     return "\n".join(lines + [line + " )"])
 
 
-def noise_sources(vdd, cycles, seed, f_ring, noise=True, step=None):
+def noise_sources(vdd, cycles, seed, f_ring, noise=None, step=None):
     """The reference source (jittered edges) and the ring's per-cycle frequency share nz, seeded.
-    noise=False: no jitter and no share (the loop bench's run B). step = (k, dt): every reference period
-    from edge k - 1 to edge k on is dt longer (edge j >= k lands (j - k + 1) dt late), the loop bench's
-    run B."""
+    noise: (ring's N-period error, reference path's detector error) in s, rms a cycle; None: no jitter and
+    no share (the loop bench's run B). step = (k, dt): every reference period from edge k - 1 to edge k
+    on is dt longer (edge j >= k lands (j - k + 1) dt late), the loop bench's run B."""
     rng = np.random.default_rng(seed)
-    jit = rng.normal(0.0, SIGMA_REF_PS / math.sqrt(2) * 1e-12, cycles + 2) * noise
-    share = rng.normal(0.0, SIGMA_RING_PS * 1e-12 / T_REF, cycles + 2) * noise
+    ring, ref = noise if noise else (0.0, 0.0)
+    jit = rng.normal(0.0, ref / math.sqrt(2), cycles + 2)
+    share = rng.normal(0.0, ring / T_REF, cycles + 2)
     ref, nz = [(0.0, 0.0)], [(0.0, 0.0)]
     for k in range(cycles + 1):
         t = T_EDGE0 + k * T_REF + jit[k] + (max(0, k - step[0] + 1) * step[1] if step else 0.0)
@@ -124,7 +124,7 @@ def noise_sources(vdd, cycles, seed, f_ring, noise=True, step=None):
     return _pwl("vref", "refsrc", "0", ref), _pwl("vnz", "nz", "0", nz)
 
 
-def deck(header, netlist, osdi, vvp, fit, vdd, cycles, seed, mon_shift=0.0, dist=0.0, f_ring=5e9, noise=True,
+def deck(header, netlist, osdi, vvp, fit, vdd, cycles, seed, mon_shift=0.0, dist=0.0, f_ring=5e9, noise=None,
          step=None, ics=None, hold_until=None):
     """The deck's text. mon_shift: the line's share offset during a monitor count (moff); dist: the
     imbalance test's frequency step (share); noise, step: noise_sources'; ics: {node: volts} started

@@ -1,11 +1,12 @@
 """The model bench's measures (benches/model.py), each tested on signals with known answers in
 tests/test_modelmeas.py.
 
-  fit_surface      the line's tuning surface: a cubic in vti a band, least squares (fewer points, lower degree)
+  fit_surface      the line's tuning surface: a polynomial in vti a band (degree 5 at most, rising), least squares
   lpf_values       lpf_int's and lpf_prop's R and C as the cells give them at the corner's rscale, cscale
   filter_response  lpf_int driven by the RDAC's staircase, seen by the ring: the reference-cycle average of
                    its output for a step held over each cycle (exact, from the state-space solution)
-  loop_gain        L(z) = Kbb P C(z) F(z) z^-d (Alom architecture, "Loop") with the hardware's steps
+  loop_gain        L(z) = Kbb P C(z) F(z) z^-d / (1 - m z^-1) (Alom architecture, "Loop") with the hardware's steps
+  cal_mantissa     the loop-gain calibration's mantissa from a count difference and the target
   bandwidth        -3 dB frequency and peaking of H = L/(1 + L), or of any closed-loop response
   events           the model's script events printed by benches/model_cosim.sv
   detector_sigma   the rms detector error over a window of reference cycles
@@ -24,11 +25,13 @@ T_REF = 1 / F_REF
 
 
 # ---------------------------------------------------------------- tuning surface
-def fit_surface(points, vdd, bands=16, degree=3):
-    """points: (band, vti, f_hz). Returns (coef, rms): coef[b] = [c0, c1, c2, c3] with
-    f = c0 + c1 x + c2 x^2 + c3 x^3, x = vti - vdd/2 (V); the degree is lowered to the points a band has
-    less one; rms[b] the fit's rms residual (Hz; 0 when the points only just fix it). A band with no
-    point raises ValueError."""
+def fit_surface(points, vdd, bands=16, degree=5):
+    """points: (band, vti, f_hz). Returns (coef, rms): coef[b] = [c0 .. c5] with f = sum c_j x^j,
+    x = vti - vdd/2 (V); the degree is the highest up to `degree` and the points a band has less one whose
+    curve rises over the string's taps 0 to 66 (a tuning curve that turns back would mislead the searches);
+    rms[b] the fit's rms residual (Hz; 0 when the points only just fix it). A band with no point raises
+    ValueError."""
+    grid = (np.arange(67) + 1) / 68 * vdd - vdd / 2
     coef, rms = [], []
     for b in range(bands):
         mine = [(v, f) for band, v, f in points if band == b]
@@ -36,9 +39,11 @@ def fit_surface(points, vdd, bands=16, degree=3):
             raise ValueError(f"band {b} has no measured point")
         x = np.array([v - vdd / 2 for v, _ in mine])
         f = np.array([f for _, f in mine])
-        deg = min(degree, len(x) - 1)
-        c = np.polyfit(x, f, deg)[::-1] if deg > 0 else np.array([f.mean()])
-        full = np.zeros(4)
+        for deg in range(min(degree, len(x) - 1), -1, -1):
+            c = np.polyfit(x, f, deg)[::-1] if deg > 0 else np.array([f.mean()])
+            if deg <= 1 or np.all(np.diff(np.polyval(c[::-1], grid)) > 0):
+                break
+        full = np.zeros(degree + 1)
         full[:len(c)] = c
         coef.append(full.tolist())
         res = f - np.polyval(full[::-1], x)
@@ -48,16 +53,13 @@ def fit_surface(points, vdd, bands=16, degree=3):
 
 def surface(coef, band, vti, vdd):
     """f (Hz) of the fitted surface at (band, vti)."""
-    x = vti - vdd / 2
-    c = coef[band]
-    return c[0] + x * (c[1] + x * (c[2] + x * c[3]))
+    return float(np.polyval(np.asarray(coef[band])[::-1], vti - vdd / 2))
 
 
 def slope(coef, band, vti, vdd):
     """df/dvti (Hz/V) of the fitted surface."""
-    x = vti - vdd / 2
-    c = coef[band]
-    return c[1] + x * (2 * c[2] + 3 * x * c[3])
+    c = np.asarray(coef[band])
+    return float(np.polyval((c[1:] * np.arange(1, len(c)))[::-1], vti - vdd / 2))
 
 
 def vti_for(coef, band, f_target, vdd, lo=None, hi=None):
@@ -144,26 +146,43 @@ def filter_response(r1, c1, r2, c2, t=T_REF):
     cb = cout @ v @ np.diag((ex - 1) / (lam * t)) @ vi
     db = float(cout @ v @ np.diag((ex - 1 - lam * t) / (lam ** 2 * t)) @ vi @ b)
 
+    # modal form of the discrete system: F(z) = sum_i r_i/(z - e^{lam_i T}) + db
+    resid = (cb @ v) * (vi @ bd)
+
     def f(z):
         z = np.asarray(z, dtype=complex)
-        out = np.empty(z.shape, dtype=complex)
-        for i, zz in np.ndenumerate(z):
-            out[i] = cb @ np.linalg.solve(zz * np.eye(2) - ad, bd) + db
-        return out
+        return (resid[0] / (z - ex[0]) + resid[1] / (z - ex[1]) + db).astype(complex)
 
     f.ad, f.bd, f.cb, f.db = ad, bd, cb, db
     return f
 
 
 # ---------------------------------------------------------------- the loop
-def loop_gain(kbb, p_prop, p_int, ki, filt, d_prop=1, d_int=5):
+def loop_gain(kbb, p_prop, p_int, ki, filt, d_prop=1, d_int=3, memory=0.0):
     """L(z) per reference cycle for +-1 decisions linearised at Kbb (1/s): the proportional path moves the
-    N-period by p_prop (s) a decision after d_prop cycles; the integral path adds ki codes a decision, each
-    code moving the N-period by p_int (s) through the filter's cycle means filt(z), after d_int cycles."""
+    N-period by p_prop (s) a decision after d_prop cycles; the integral path adds ki taps a decision, each
+    tap moving the N-period by p_int (s) through the filter's cycle means filt(z), after d_int cycles. The
+    replacement keeps `memory` of the ring's own error into the next cycle: a plant pole 1/(1 - m z^-1)."""
     def l(z):
         z = np.asarray(z, dtype=complex)
-        return kbb * (p_prop * z ** (-d_prop) + p_int * ki * z ** (-d_int) * filt(z) / (1 - 1 / z))
+        plant = p_prop * z ** (-d_prop) + p_int * ki * z ** (-d_int) * filt(z) / (1 - 1 / z)
+        return kbb * plant / (1 - memory / z)
     return l
+
+
+def ki_taps(man, exp):
+    """The integral step a decision in taps: the mantissa times 2^exp LSB of the 6.12 code."""
+    if not 0 <= man <= 7 or exp < 0:
+        raise ValueError(f"no integral gain {man} x 2^{exp}")
+    return man * 2.0 ** exp / 4096
+
+
+def cal_mantissa(dcnt, target):
+    """The loop-gain calibration's mantissa (alom_regs): the ki_man in 1..7 with ki_man x dcnt nearest the
+    target, the smaller on a tie."""
+    if dcnt < 0 or target < 0:
+        raise ValueError(f"no mantissa for dcnt {dcnt}, target {target}")
+    return min(range(1, 8), key=lambda k: (abs(k * dcnt - target), k))
 
 
 def closed(l):

@@ -10,7 +10,7 @@ and step, with no injected noise (the transistor transient has none), and prints
 every reference edge.
 
 Its ring is fitted at the corner to the loop bench's own readings of the warm band: the free-running
-line's frequencies that benches/linetune.py measured in that band (vtp at mid-window), a cubic in vti,
+line's frequencies that benches/linetune.py measured in that band (vtp at mid-window), a polynomial in vti,
 and vtp's gain from two more free runs at the warm tap, as the model bench measures it (benches/model.py,
 tuning_surface); then moved in frequency to the loop's operating point, 5.0 GHz at the warm tap (the
 replaced ring's estimate of the whole analog part, benches/loop.py). Run B never leaves its band, so the fitted band stands in every band's row of the
@@ -36,9 +36,11 @@ class Failed(Exception):
     pass
 
 
-def fit_band(header, netlist, folder, band, points, tap, vdd, tau_slope=None):
-    """points: {(band, tap): f_ghz} of linetune.tune (vtp = vdd/2); tap: the warm start's (fractional).
-    Returns (fit, figures): fit as modeldeck.ring_card takes it, the band's cubic in every row."""
+def fit_band(header, netlist, folder, band, points, tap, vdd, tau_slope=None, memory=None):
+    """points: {(band, tap): f_ghz} of linetune.tune (vtp = vdd/2); tap: the warm start's (fractional);
+    tau_slope: the replaced ring's settled slope (s a tap); memory: the replacement's memory (benches/edge.py,
+    replaced_ring), carried by the model's ring, whose own gain is then tau_slope (1 - memory).
+    Returns (fit, figures): fit as modeldeck.ring_card takes it, the band's polynomial in every row."""
     folder = pathlib.Path(folder)
     mine = {t: f * 1e9 for (b, t), f in points.items() if b == band}
     runs = []
@@ -66,19 +68,20 @@ def fit_band(header, netlist, folder, band, points, tap, vdd, tau_slope=None):
     # term is zero there: the balanced loop's vtp is midway between the proportional halves, vdd/2).
     # Its gain likewise: the line alone gives about a quarter less than the whole part with replacement
     # (19 against 25 MHz a tap at tt), so with tau_slope (the replaced ring's 16th edge against the
-    # sampler's clock, s a tap, from warm_replaced's last two runs) the cubic's slope at the warm tap is
+    # sampler's clock, s a tap, from warm_replaced's last two runs) the polynomial's slope at the warm tap is
     # scaled to -F_OUT tau_slope / T_REF, its shape kept; vtp's gain keeps its measured share of it.
     v_warm = vdd * (tap + 1) / 68
     scale = 1.0
     if tau_slope is not None:
-        scale = -F_OUT * tau_slope / T_REF / (mm.slope(coef, 0, v_warm, vdd) * vdd / 68)
+        own = tau_slope * (1 - memory) if memory is not None else tau_slope
+        scale = -F_OUT * own / T_REF / (mm.slope(coef, 0, v_warm, vdd) * vdd / 68)
         coef[0] = [coef[0][0]] + [c * scale for c in coef[0][1:]]
     shift = F_OUT - mm.surface(coef, 0, v_warm, vdd)
     coef[0][0] += shift
     figures = {"step_fit_points": len(pts), "step_fit_shift_mhz": shift / 1e6, "step_fit_gain_scale": scale,
                "step_fit_rms_mhz": rms[0] / 1e6, "step_fit_vtp_ratio": kvtp,
                "step_fit_mhz_per_tap": float(mm.slope(coef, 0, v0, vdd)) * vdd / 68 / 1e6}
-    return {"coef": [coef[0]] * 16, "kvtp": kvtp}, figures
+    return {"coef": [coef[0]] * 16, "kvtp": kvtp, "memory": memory or 0.0}, figures
 
 
 def run(folder, header, netlist, fit, vdd, registers, target, kp, step, cycles):
@@ -101,7 +104,7 @@ def run(folder, header, netlist, fit, vdd, registers, target, kp, step, cycles):
     # the filters start at the warm tap, held until after edge 2 (the loop deck's hold, 5 ns after its
     # first edge at 0.11 ns)
     ics = loopdeck.warm_ics(vdd, target, kp, prefix="")
-    text, _ = md.deck(header, netlist, str(osdi), vvp, fit, vdd, cycles, seed=1, noise=False, step=step,
+    text, _ = md.deck(header, netlist, str(osdi), vvp, fit, vdd, cycles, seed=1, noise=None, step=step,
                       ics=ics, hold_until=md.T_EDGE0 + 4.9e-9)
     (folder / "model.sp").write_text(text)
     out, cpu = md.run(folder)

@@ -1,114 +1,87 @@
-"""A discrete-time model of Alom's bang-bang loop from a warm start, one step a reference cycle, used to
-choose the first-cut gains of the loop bench (docs/loop.md). It is not the plan's model (the Verilog-A
-ring in ngspice, next issue): it has no noise, no MASH and no band or code search.
+"""A discrete-time model of Alom's bang-bang loop, one step a reference cycle: acquisition, gear and lock
+detector (docs/loop.md). It has no band or code search and no MASH; the fitted model (benches/model.py)
+stands for the rows.
 
-    e[k]     = -G (v[k] - v0) - Gp (2 kp + 1)/2 s[k]        timing error of the ring's Nth edge (ps, + late)
-    b[k]     = sign(e[k])                                     the sampler's decision
-    s[k+1]   = b[k]                                           proportional path: the pmux, latency 1
-    c[k+1]   = c[k] + b[k] 2^ki / 4096                        integral code in taps, accepted decisions only
-    u[k]     = c[k - D]                                       logic latency D (capture, accumulate, MASH, decode)
-    v[k+1]   = second-order RC of u (poles p1, p2)            lpf_int with the RDAC's output resistance
-ki is ki_acq until the decisions first reverse, then ki_trk (alom_dlf's gear). The lock detector is
-alom_lockdet's: windows of W accepted decisions, good when 3W/8 <= late <= 5W/8; lock after one window.
+    own[k]   = m own[k-1] - G (v[k-1] - v0) - Gp (2 kp + 1)/2 b[k-1] + n_ring[k]   ring's own Nth edge (ps, + late)
+    e[k]     = own[k] + n_ref[k]                              the sampler's error
+    b[k]     = sign(e[k])                                     decision; the proportional path acts at k + 1
+    c[k+1]   = c[k] + b[k] ki_man 2^ki / 4096                 integral code in taps, accepted decisions only
+    v[k]     = mean over cycle k of lpf_int driven by c[k-1]  int_sel registered at k + 1: d = 3
+ki is ki_acq until a gear window of GEAR_W accepted decisions is balanced (its late count within
+3W/8 .. 5W/8), then ki_trk (alom_dlf). m is the replacement's memory. The lock detector is alom_lockdet's.
 
-    python3 model/dloop.py [--g 14.4] [--gp 0.43] [--offset 0.1]
-prints, for each gain set, the worst lock cycle and the worst |e| over the 64 cycles after lock, over
-warm-start errors within +-offset taps and line gains from 0.7 G to 1.4 G.
+    python3 model/dloop.py [--g 14.5] [--gp 0.21] [--memory 0.2]
+the acquisition from warm-start errors (taps) at the register reset gains and others: the flag's rise.
 
     python3 model/dloop.py --lockdet [--runs 3000] [--seed 1]
-the lock detector's study (review R12, docs/loop.md "Lock detector"): the same loop with the jitter
-budget's detector noise over many seeded runs, alom_lockdet's windows, bands, count and arming: false
-drops a window of the settled loop, the flag's rise and hold from warm starts."""
+the lock detector's study (review R12, docs/loop.md "Lock detector"): false drops a window of the
+settled loop and the flag's rise, with the detector's error of the noise budget."""
 
 import argparse
-import itertools
 import math
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import noise  # noqa: E402
 
 T_REF = 3.2e-9
+GEAR_W = 16
+POLES = (14.9e6, 36.2e6)       # lpf_int at tt with the RDAC's centre-tap resistance (cells/lpf_int.sp)
+# the detector's own sources at tt (model/noise.py: the ring's N-period error, the reference path's)
+SIGMA_RING = 1.39
+SIGMA_REF = 0.15
 
 
-def run(offset, ki_acq, ki_trk, kp, g=14.4, gp=0.43, taus=(21.5e-9, 8.8e-9), cycles=200, latency=4, ignored=5):
-    """The error sequence e[k] (ps) for a warm start `offset` taps from the tap that gives 5.0 GHz."""
-    code = -offset
-    v1 = v2 = code
-    pipe = [code] * latency
-    prop, last, geared, errors = 0, None, True, []
-    a1, a2 = (math.exp(-T_REF / tau) for tau in taus)
-    for k in range(cycles):
-        e = -g * v2 - gp * (2 * kp + 1) / 2 * prop
-        b = 1 if e > 0 else -1
-        errors.append(e)
-        prop = b
-        if k >= ignored:
-            if geared and last is not None and b != last:
-                geared = False
-            last = b
-            code += b * 2 ** (ki_acq if geared else ki_trk) / 4096
-        pipe.append(code)
-        u = pipe.pop(0)
-        v1 = u + (v1 - u) * a1
-        v2 = v1 + (v2 - v1) * a2
-    return errors
+def reset_gains():
+    """The register reset gains (alom_logic's parameter defaults): ki_man, ki_acq, ki_trk, kp."""
+    import re
+    text = (pathlib.Path(__file__).resolve().parent.parent / "rtl" / "alom_logic.sv").read_text()
+    found = {m[1]: int(m[2]) for m in re.finditer(r"parameter\s+int\s+unsigned\s+RST_(\w+)\s*=\s*(\d+)", text)}
+    return {k.lower(): found[k] for k in ("KI_MAN", "KI_ACQ", "KI_TRK", "KP")}
 
 
-def lock_cycle(errors, window=16, ignored=5):
-    k = ignored
-    while k + window <= len(errors):
-        late = sum(e > 0 for e in errors[k:k + window])
-        if 3 * window / 8 <= late <= 5 * window / 8:
-            return k + window
-        k += window
-    return None
-
-
-# ---------------------------------------------------------------- lock detector study [review R12]
-# The same loop, vectorised over many seeded runs, with the detector's random timing error of the
-# jitter budget (Alom architecture, "Budgets"): the ring after realignment 0.6 ps, the reference path
-# 0.4 ps, MASH + RDAC + bias 0.3 ps, white from cycle to cycle (the realignment resets the ring's phase
-# every cycle), rss 0.78 ps. The bang-bang dither is the loop's own and the buffer is outside it.
-#
-#    e[k] = -G (v[k] - v0) - Gp (2 kp + 1)/2 s[k] + n[k],   n[k] ~ N(0, sigma)
-#
-# and alom_lockdet as the RTL has it: windows of W accepted decisions from the first (P6), good when
-# 3W/8 <= late <= 5W/8, lock after L consecutive good windows, held while each window stays within
-# W/4 .. 3W/4 (a window outside drops lock: a false drop when the loop is locked); a one-sided window
-# sets lol only once armed (the filter's gear has shifted, or locked). Decision k is taken at reference
-# edge P1 + k; the flag moves two edges after a window's last decision (capture, then the detector).
-
-SIGMA_BUDGET = math.sqrt(0.6 ** 2 + 0.4 ** 2 + 0.3 ** 2)
-
-
-def simulate(offsets, gscale, ki_acq, ki_trk, kp, cycles, sigma=SIGMA_BUDGET, seed=1, g=14.4, gp=0.43,
-             taus=(21.5e-9, 8.8e-9), latency=4, ignored=5):
-    """Decisions (late: True) and the gear (tracking before each decision) of len(offsets) runs."""
-    import numpy as np
+def simulate(offsets, gscale, ki_man, ki_acq, ki_trk, kp, cycles, sigma=(SIGMA_RING, SIGMA_REF), seed=1,
+             g=14.5, gp=0.21, memory=0.2, poles=POLES, ignored=5):
+    """Decisions (late: True) and the gear (tracking before each decision) of len(offsets) runs from
+    warm-start errors `offsets` (taps; + the code low, the ring late), line gains g x gscale (ps a tap)."""
     rng = np.random.default_rng(seed)
     n = len(offsets)
     offsets, gscale = np.asarray(offsets, float), np.asarray(gscale, float)
+    a, bvec, cvec, dm = noise.mean_two_pole(2 * math.pi * poles[0], 2 * math.pi * poles[1], T_REF)
     code = -offsets.copy()
-    v1, v2 = code.copy(), code.copy()
-    pipe = [code.copy() for _ in range(latency)]
-    prop = np.zeros(n)
-    last = np.zeros(n)                      # last accepted decision, 0: none yet
+    x = np.outer(np.linalg.solve(np.eye(2) - a, bvec), code)      # the filter settled at the start code
+    pipe = [code.copy(), code.copy()]                              # decision k: code at k + 1, int_sel at k + 2
+    held = code.copy()
+    own = np.zeros(n)
+    b = np.zeros(n)
     tracking = np.zeros(n, bool)
-    a1, a2 = (math.exp(-T_REF / tau) for tau in taus)
+    g_n = np.zeros(n, int)
+    g_late = np.zeros(n, int)
     late = np.zeros((cycles, n), bool)
     gear = np.zeros((cycles, n), bool)
-    step_acq, step_trk = 2.0 ** ki_acq / 4096, 2.0 ** ki_trk / 4096
+    step_acq, step_trk = ki_man * 2.0 ** ki_acq / 4096, ki_man * 2.0 ** ki_trk / 4096
+    lo, hi = 3 * GEAR_W // 8, 5 * GEAR_W // 8
     for k in range(cycles):
-        e = -g * gscale * v2 - gp * gscale * (2 * kp + 1) / 2 * prop + sigma * rng.standard_normal(n)
+        v = cvec @ x + dm * held                                   # the filter's mean over cycle k
+        x = a @ x + np.outer(bvec, held)
+        own = memory * own - g * gscale * v - gp * gscale * (2 * kp + 1) / 2 * b + sigma[0] * rng.standard_normal(n)
+        e = own + sigma[1] * rng.standard_normal(n)
         b = np.where(e > 0, 1.0, -1.0)
         late[k] = b > 0
         gear[k] = tracking
-        prop = b
         if k >= ignored:
-            tracking = tracking | ((last != 0) & (b != last))
-            last = b
             code = code + b * np.where(tracking, step_trk, step_acq)
-        pipe.append(code)
-        u = pipe.pop(0)
-        v1 = u + (v1 - u) * a1
-        v2 = v1 + (v2 - v1) * a2
+            g_late = g_late + (b > 0)
+            g_n = g_n + 1
+            full = g_n == GEAR_W
+            tracking = tracking | (full & (g_late >= lo) & (g_late <= hi))
+            g_n = np.where(full, 0, g_n)
+            g_late = np.where(full, 0, g_late)
+        pipe.append(code.copy())
+        held = pipe.pop(0)
     return late, gear
 
 
@@ -117,7 +90,6 @@ def lockdet(late, gear, w, l_cnt, ignored=5, armed_by="settled"):
     "tracking" (the gear has shifted), "settled" (the gear has shifted and a good window has ended since)
     or "lock". Returns, per window i, the flag's edge ends[i] (cycles from P1) and per run the lock
     state after it (up[i]), whether it dropped lock (drop[i]), set lol (lol[i]), and the late counts."""
-    import numpy as np
     cycles, n = late.shape
     nwin = (cycles - ignored) // w
     counts = late[ignored:ignored + nwin * w].reshape(nwin, w, n).sum(axis=1)
@@ -147,38 +119,38 @@ def lockdet(late, gear, w, l_cnt, ignored=5, armed_by="settled"):
 
 def flag_at(ends, up, t):
     """The lock flag of every run during cycle t (from P1)."""
-    import numpy as np
     i = np.searchsorted(ends, t, side="right") - 1
     return up[i] if i >= 0 else np.zeros(up.shape[1], bool)
 
 
 def rise_cycle(ends, up):
     """The cycle (from P1) at which the flag first rose, per run; -1 for never."""
-    import numpy as np
     first = up.argmax(axis=0)
     return np.where(up.any(axis=0), ends[first], -1)
 
-def study_lockdet(runs, seed):
-    """The lock detector's figures [review R12]: false drops a window of the settled loop, lock held after
-    it rises, and the loop bench's flag; gains (ki_acq, ki_trk, kp), the register reset values and the
-    loop bench's; line gains 0.7, 1.0, 1.4 times G; the budget's detector noise and twice it."""
-    import numpy as np
-    sets = {"reset 10,6,0": (10, 6, 0), "bench 5,4,2": (5, 4, 2)}
-    scales = (0.7, 1.0, 1.4)
+def study_lockdet(runs, seed, memory=0.2):
+    """The lock detector's figures [review R12] at the register reset gains (and kp 0 beside them): false
+    drops a window of the settled loop, and the flag's rise, hold and lol from warm starts; loop gains
+    0.7, 1.0 and 1.3 times the design's (the calibration's spread); the budget's detector error and 1.5 x
+    its ring part."""
+    r = reset_gains()
+    sets = {f"reset {r['ki_man']},{r['ki_acq']},{r['ki_trk']},{r['kp']}": (r["ki_man"], r["ki_acq"], r["ki_trk"], r["kp"]),
+            f"kp0 {r['ki_man']},{r['ki_acq']},{r['ki_trk']},0": (r["ki_man"], r["ki_acq"], r["ki_trk"], 0)}
+    scales = (0.7, 1.0, 1.3)
+    sigmas = ((SIGMA_RING, SIGMA_REF), (1.5 * SIGMA_RING, SIGMA_REF))
     rng = np.random.default_rng(seed)
-
     print(f"# settled loop: windows outside W/4 .. 3W/4 (a false drop when locked), after 2000 cycles; "
-          f"{runs // 10} runs x 20000 cycles at each line gain; sigma in ps")
-    print("gains         sigma      W  windows  outside  rate     one-sided  good_share")
+          f"{runs // 10} runs x 20000 cycles at each loop gain; memory {memory}; sigma (ring, ref) in ps")
+    print("gains             ring   W  windows  outside  rate     one-sided  good_share")
     for name, gains in sets.items():
-        for sigma in (SIGMA_BUDGET, 2 * SIGMA_BUDGET):
+        for sigma in sigmas:
             late = []
             for scale in scales:
                 n = runs // 10
-                off = rng.uniform(-0.1, 0.1, n)
-                lt, _ = simulate(off, np.full(n, scale), *gains, 20000, sigma=sigma, seed=int(rng.integers(1 << 30)))
+                lt, _ = simulate(rng.uniform(-0.1, 0.1, n), np.full(n, scale), *gains, 20000, sigma=sigma,
+                                 seed=int(rng.integers(1 << 30)), memory=memory)
                 late.append(lt[2000:])
-            for w in (16, 32, 64, 128):
+            for w in (16, 32, 64):
                 tot = out = ones = good = 0
                 for lt in late:
                     c = lt[:(lt.shape[0] // w) * w].reshape(-1, w, lt.shape[1]).sum(axis=1)
@@ -187,81 +159,72 @@ def study_lockdet(runs, seed):
                     ones += int(((c == 0) | (c == w)).sum())
                     good += int(((c >= 3 * w // 8) & (c <= 5 * w // 8)).sum())
                 rate = f"{out / tot:.1e}" if out else f"<{3 / tot:.0e}"
-                print(f"{name:12s}  {sigma:5.2f}  {w:5d}  {tot:7d}  {out:7d}  {rate:7s}  {ones:9d}  {good / tot:.3f}")
+                print(f"{name:16s}  {sigma[0]:4.2f}  {w:3d}  {tot:7d}  {out:7d}  {rate:7s}  {ones:9d}  {good / tot:.3f}")
 
-    print(f"\n# from a warm start +-offset taps off (both signs, the three line gains), budget sigma "
-          f"{SIGMA_BUDGET:.2f} ps unless shown; {runs} runs each. rise: the cycle from P1 at which the flag "
-          "first rose (p50/p90/p99); locked: share risen by the run's end; held: share of those with no drop "
-          "in the `hold` cycles after the rise (16 windows at the reset gains, 32 cycles, the loop bench's read, "
-          "at its gains); read: share of those up at cycle p99 that stay up to p99 + 32; lol_trk, lol: "
-          "share with lol set, one-sided check armed at the gear shift (tracking) and once settled (RTL)")
-    print("gains         offset  sigma    W   L  locked  rise_p50 p90 p99  hold  held    read    lol_trk lol")
-    cases = [("reset 10,6,0", 64, l, off, sg) for sg in (SIGMA_BUDGET, 2 * SIGMA_BUDGET) for off in (0.1, 0.3)
-             for l in (1, 2, 4)]
-    cases += [("bench 5,4,2", w, l, off, sg) for sg in (SIGMA_BUDGET, 2 * SIGMA_BUDGET) for off in (0.1, 0.3)
-              for w, l in ((16, 1), (16, 2), (16, 3), (32, 1), (32, 2), (64, 1), (64, 4))]
+    print(f"\n# from a warm start +-offset taps off (both signs, the three loop gains), {runs} runs each. rise: "
+          "the cycle from P1 at which the flag first rose (p50/p90/p99); locked: share risen by the run's end; "
+          "held: share of those with no drop in the 16 windows after the rise; lol: share with lol set")
+    print("gains             offset  ring   W   L  locked  rise_p50 p90 p99  held    lol")
+    cases = [(name, w, l, off, sg) for name in sets for sg in sigmas for off in (0.1, 0.5)
+             for w, l in ((16, 2), (32, 1), (32, 2), (64, 1), (64, 2))]
     cache = {}
     for name, w, l, off, sigma in cases:
         key = (name, off, sigma)
         if key not in cache:
-            cyc = 64 * 26 if name.startswith("reset") else 700
             sign = np.where(np.arange(runs) % 2 == 0, 1.0, -1.0)
             scale = np.array(scales)[np.arange(runs) // 2 % 3]
-            cache[key] = simulate(off * sign, scale, *sets[name], cyc, sigma=sigma, seed=seed + 17)
+            cache[key] = simulate(off * sign, scale, *sets[name], 64 * 30, sigma=sigma, seed=seed + 17, memory=memory)
         late, gear = cache[key]
         ends, up, drop, lol, _ = lockdet(late, gear, w, l, armed_by="settled")
-        _, _, _, lol_trk, _ = lockdet(late, gear, w, l, armed_by="tracking")
         rise = rise_cycle(ends, up)
         ok = rise >= 0
         p = np.percentile(rise[ok], (50, 90, 99)).astype(int) if ok.any() else (-1, -1, -1)
-        hold = 16 * w if name.startswith("reset") else 32
         held = np.ones(late.shape[1], bool)
         for i, e in enumerate(ends):
-            held &= ~(drop[i] & (e > rise) & (e <= rise + hold))
-        r0 = int(p[2])
-        at_r0 = flag_at(ends, up, r0)
-        read = at_r0.copy()
-        for t in range(r0, r0 + 32):
-            read &= flag_at(ends, up, t)
-        print(f"{name:12s}  {off:5.1f}  {sigma:5.2f}  {w:4d}  {l:2d}  {ok.mean():6.4f}  {p[0]:8d} {p[1]:3d} {p[2]:3d}  "
-              f"{hold:4d}  {held[ok].mean() if ok.any() else 0:6.4f}  {read.sum() / max(at_r0.sum(), 1):6.4f}  {lol_trk.any(axis=0).mean():7.4f} "
-              f"{lol.any(axis=0).mean():6.4f}")
+            held &= ~(drop[i] & (e > rise) & (e <= rise + 16 * w))
+        print(f"{name:16s}  {off:5.1f}  {sigma[0]:4.2f}  {w:3d}  {l:2d}  {ok.mean():6.4f}  {p[0]:8d} {p[1]:3d} {p[2]:4d}  "
+              f"{held[ok].mean() if ok.any() else 0:6.4f}  {lol.any(axis=0).mean():6.4f}")
+
+
+def study_acquire(runs, seed, memory=0.2):
+    """The flag's rise, hold and lol from warm-start errors up to a tap (the code search's end) at each
+    ki_acq and lock window, the budget's detector error."""
+    r = reset_gains()
+    print(f"# acquisition: ki_man {r['ki_man']}, ki_trk {r['ki_trk']}, kp {r['kp']}, memory {memory}; {runs} runs a "
+          "row (both signs, loop gains 0.7, 1.0, 1.3); rise p50/p90/p99 and the worst (cycles from P1), held: "
+          "no drop in the 16 windows after the rise, lol: share with lol set")
+    print("ki_acq  offset   W   L  locked  p50  p90  p99  worst  held    lol")
+    sign = np.where(np.arange(runs) % 2 == 0, 1.0, -1.0)
+    scale = np.array((0.7, 1.0, 1.3))[np.arange(runs) // 2 % 3]
+    for ki_acq in (4, 5, 6, 7):
+        for off in (0.1, 0.5, 1.0):
+            late, gear = simulate(off * sign, scale, r["ki_man"], ki_acq, r["ki_trk"], r["kp"], 64 * 26,
+                                  seed=seed, memory=memory)
+            for w, l_cnt in ((32, 2), (64, 1), (64, 2)):
+                ends, up, drop, lol, _ = lockdet(late, gear, w, l_cnt)
+                rise = rise_cycle(ends, up)
+                ok = rise >= 0
+                p = np.percentile(rise[ok], (50, 90, 99)).astype(int) if ok.any() else (-1, -1, -1)
+                held = np.ones(late.shape[1], bool)
+                for i, e in enumerate(ends):
+                    held &= ~(drop[i] & (e > rise) & (e <= rise + 16 * w))
+                print(f"{ki_acq:6d}  {off:6.1f}  {w:3d} {l_cnt:2d}  {ok.mean():6.4f}  {p[0]:4d} {p[1]:4d} {p[2]:4d}  "
+                      f"{rise.max() if ok.all() else -1:5d}  {held[ok].mean() if ok.any() else 0:6.4f}  "
+                      f"{lol.any(axis=0).mean():6.4f}")
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--g", type=float, default=14.4, help="ps of N-period change a tap (tt, 5 GHz)")
-    parser.add_argument("--gp", type=float, default=0.43, help="ps a proportional tap")
-    parser.add_argument("--offset", type=float, default=0.1, help="warm-start error, taps")
-    parser.add_argument("--show", type=int, default=10)
     parser.add_argument("--lockdet", action="store_true", help="the lock detector's study (review R12)")
-    parser.add_argument("--runs", type=int, default=3000, help="seeded runs a case (--lockdet)")
-    parser.add_argument("--seed", type=int, default=1, help="(--lockdet)")
+    parser.add_argument("--acquire", action="store_true", help="acquisition over ki_acq and lock windows")
+    parser.add_argument("--runs", type=int, default=3000, help="seeded runs a case")
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--memory", type=float, default=0.2, help="the replacement's memory")
     args = parser.parse_args()
     if args.lockdet:
-        study_lockdet(args.runs, args.seed)
-        return
-    rows = []
-    for gains in itertools.product(range(1, 9), range(0, 7), range(0, 5)):
-        if gains[1] > gains[0]:
-            continue
-        worst_lock, worst_error = 0, 0.0
-        steps = 9
-        for i, scale in itertools.product(range(steps), (0.7, 1.0, 1.4)):
-            offset = -args.offset + 2 * args.offset * i / (steps - 1)
-            errors = run(offset, *gains, g=args.g * scale, gp=args.gp * scale)
-            locked = lock_cycle(errors)
-            if locked is None:
-                worst_lock = None
-                break
-            worst_lock = max(worst_lock, locked)
-            worst_error = max(worst_error, max(abs(e) for e in errors[locked:locked + 64]))
-        if worst_lock is not None:
-            rows.append((worst_lock > 60, worst_error, worst_lock, gains))
-    rows.sort()
-    print("ki_acq ki_trk kp  worst_lock_cycle  worst_error_ps")
-    for _, error, locked, gains in rows[:args.show]:
-        print(f"{gains[0]:6d} {gains[1]:6d} {gains[2]:2d}  {locked:16d}  {error:14.2f}")
+        study_lockdet(args.runs, args.seed, args.memory)
+    if args.acquire:
+        study_acquire(args.runs, args.seed, memory=args.memory)
 
 
 if __name__ == "__main__":

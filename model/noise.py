@@ -52,19 +52,21 @@ called two-sided. What each deck is, and the equations:
 5. MASH 1-1 (alom_mash11, LSB dither): y = x + (1 - z^-1)^2 e2, e2 uniform over one tap:
    S_m(f) = (1/12)/f_ref |1 - z^-1|^4 taps^2/Hz, two-sided. The tap moves vti by vdd/68 through the
    RDAC's output resistance and lpf_int: F(s) = 1/((1 + s/p1)(1 + s/p2)), poles fitted to the cell's
-   .ac at the operating tap, held over each reference period (ZOH): F(z).
+   .ac at the operating tap, held over each reference period and read as the output's mean over it: F(z).
 
 6. The MDLL. Output edge n = kN + p (p = 0 .. N-1; edge kN is the one the mux passes), U[k] the
    line's N-period change from the control over cycle k, tau the ring's period noise:
 
-       x[kN+p] = r[k] + sum_{q=1..p} tau[kN+q] + (p/N) U[k] + o[kN+p]
-       e[k+1]  = r[k] - c[k+1] + sum_{q=1..N} tau[kN+q] + U[k] + n_d[k+1]          (+: the ring is late)
+       x[kN+p] = r[k] + m y[k] + sum_{q=1..p} tau[kN+q] + (p/N) U[k] + o[kN+p]
+       y[k+1]  = r[k] + m y[k] + sum_{q=1..N} tau[kN+q] + U[k] - r[k+1]     the ring's own Nth edge against rp
+       e[k+1]  = y[k+1] + r[k+1] - c[k+1] + n_d[k+1]                         (+: the ring is late)
        b[k]    = sign(e[k]) = K_bb e[k] + w[k],   K_bb = E[b e]/E[e^2] (Bussgang; sqrt(2/pi)/sigma_e)
        U[k]    = -A(z) b[k] - G F(z) m[k],   A(z) = K_p + G beta z^(1-D) F(z)/(1 - z^-1)
-       L(z)    = z^-1 K_bb A(z),   H = L/(1 + L)
+       L(z)    = z^-1 K_bb A(z)/(1 - m z^-1),   H = L/(1 + L)
 
    G = N K_vti vdd/68 (per tap), K_p = N K_vtp vdd/225 (2 kp + 1)/2 (pmux's two halves), beta =
-   2^ki/4096, D = 4 (model/dloop.py's order of capture, accumulator, MASH and decode). The ring's
+   ki_man 2^ki/4096, D = 3 (rtl/alom_logic.sv: the decision accumulated at the next edge, int_sel
+   registered once), m the replacement's memory (a restart keeps m of the ring's own error). The ring's
    phase error is reset at every Nth edge (realignment: the ring's noise is high-passed, the
    reference's and the detector's low-passed by the loop): Ye, Jansson and Galton, "A multiple-
    crystal interface PLL with VCO realignment to reduce phase noise", IEEE JSSC 37(12), 2002;
@@ -78,13 +80,14 @@ called two-sided. What each deck is, and the equations:
 
        S_x(f) = |Phi(f)|^2 S_s(f),   Phi(f) = (1/N) sum_p exp(-j 2 pi f p/f_out) alpha_p(z)
 
-       r:      alpha_p = 1 - (p/N) H          c: (p/N) z H          n_d: -(p/N) z H
-       w:      alpha_p = -(p/N) A/(1 + L)
-       slow period offset (per period, flicker, vti, vtp, nbias): alpha_p = p/(1 + L)
-       MASH (taps):  alpha_p = (p/N) G F(z)/(1 + L)
+       with K = m/((z - m)(1 + L)), the memory's carry of a unit N-period change into the next cycle:
+       r:      alpha_p = (1 - m)(1 - (p/N) H + K)     c: m H + (p/N)(z - m) H     n_d: -(c's)
+       w:      alpha_p = -A ((p/N)/(1 + L) + K)
+       slow period offset (per period, flicker, vti, vtp, nbias): alpha_p = p/(1 + L) + N K
+       MASH (taps):  alpha_p = G F(z) ((p/N)/(1 + L) + K)
        white period noise (variance sigma^2 each period), each q = 1..N on its own:
-               S_x = sigma^2/f_ref sum_q |Phi_q|^2,  Phi_q = (1/N) sum_{p>=q} e^(-j2pi f p/f_out) - H P1,
-               P1 = (1/N) sum_p (p/N) e^(-j 2 pi f p/f_out)
+               S_x = sigma^2/f_ref sum_q |Phi_q|^2,  Phi_q = (1/N) sum_{p>=q} e^(-j2pi f p/f_out) - H P1 + K P0,
+               P0 = (1/N) sum_p e^(-j 2 pi f p/f_out),  P1 = (1/N) sum_p (p/N) e^(-j 2 pi f p/f_out)
        buffer: S_x += sigma_o^2/f_out + c_o^2/(2 f)
 
    Phase noise L(f) = (2 pi f_out)^2 S_x(f) (dBc/Hz); rms jitter over [f1, f2] = sqrt(2 int S_x df).
@@ -100,8 +103,8 @@ loads' nets; a kick at stage 2's band net x2p moved the ring by 10 to 15 % of a 
 run of this module's first version).
 
     budget(header, netlist, folder, vdd, band=4, tap=30.57, ...) -> dict of figures and curves
-    python3 model/noise.py [--band B --tap T] [--ki 4 --kp 2] [--dir FOLDER]    ($SIGNOFF_* set)
-    python3 model/noise.py --measured FOLDER/noise/measured.json [--ki K --kp P]  (the loop only)
+    python3 model/noise.py [--band B --tap T] [--gains MAN KI KP] [--memory M] [--dir FOLDER]  ($SIGNOFF_* set)
+    python3 model/noise.py --measured FOLDER/noise/measured.json [--gains MAN KI KP] [--memory M]  (the loop only)
 print `name = number` lines (rj_ps, each source's rj_*_ps, noise_core_minutes and what they rest on),
 kept with phase_noise.csv and phase_noise_sim.csv in FOLDER/noise (docs/gen/plot_noise.py plots them).
 """
@@ -126,9 +129,7 @@ N_DEFAULT = 16               # 5.0 GHz
 F_REF = 312.5e6
 BAND_DEFAULT = 4             # tt: the loop bench's warm start for 5.0 GHz (CI run, loop/tt_0v70_25c)
 TAP_DEFAULT = 30.57
-KI_TRK = 4                   # the loop bench's tracking gain (ki_acq 5, ki_trk 4, kp 2)
-KP = 2
-LATENCY = 4                  # integral path: capture, accumulate, MASH, decode (model/dloop.py)
+LATENCY = 3                  # integral path: decision, accumulate, int_sel (rtl/alom_logic.sv)
 F_TARGET = 5.0e9
 BAND_LOW, BAND_HIGH = 1e4, 1e8   # the specification's integration band
 
@@ -487,12 +488,23 @@ def zoh_two_pole(p1, p2, t):
     return a, b, c
 
 
+def mean_two_pole(p1, p2, t):
+    """(A, B, C, D) of F(s) = p1 p2/((s + p1)(s + p2)) driven by an input held over steps of t, read as the
+    output's mean over each step: zoh_two_pole's states, C_i g_i and D = sum C_i (1 - g_i)/p_i with
+    g_i = (1 - exp(-p_i t))/(p_i t)."""
+    a, b, c = zoh_two_pole(p1, p2, t)
+    p = np.array([p1, p2 if abs(p2 - p1) >= 1e-6 * p2 else p1 * (1 + 1e-6)])
+    g = (1 - np.exp(-p * t)) / (p * t)
+    return a, b, c * g, float(np.sum(c * (1 - g) / p))
+
+
 def fz(ss, z):
-    """F(z) = C (zI - A)^-1 B of a discrete state space, at the complex points z."""
-    a, b, c = ss
+    """F(z) = C (zI - A)^-1 B (+ D) of a discrete state space, at the complex points z."""
+    a, b, c = ss[:3]
+    d = ss[3] if len(ss) > 3 else 0.0
     out = np.empty(len(z), complex)
     for i, zi in enumerate(z):
-        out[i] = c @ np.linalg.solve(zi * np.eye(len(b)) - a, b)
+        out[i] = c @ np.linalg.solve(zi * np.eye(len(b)) - a, b) + d
     return out
 
 
@@ -528,10 +540,11 @@ class Loop(NamedTuple):
     f_ref: float
     g: float          # s of N-period change a tap of the integral string
     kp: float         # s of N-period change a decision (pmux between the halves)
-    beta: float       # taps a decision (2^ki / 4096)
+    beta: float       # taps a decision (ki_man 2^ki / 4096)
     latency: int      # D
-    filt: tuple       # lpf_int (A, B, C), ZOH at f_ref
+    filt: tuple       # lpf_int (A, B, C, D): the cycle mean of a held input
     kbb: float        # 1/s
+    memory: float = 0.0   # share of the ring's own error that a replacement keeps
 
 
 def loop_terms(loop, f):
@@ -539,7 +552,7 @@ def loop_terms(loop, f):
     z = np.exp(2j * np.pi * np.asarray(f, float) / loop.f_ref)
     fzv = fz(loop.filt, z)
     a = loop.kp + loop.g * loop.beta * z ** (1 - loop.latency) * fzv / (1 - 1 / z)
-    l_ = a * loop.kbb / z
+    l_ = a * loop.kbb / z / (1 - loop.memory / z)
     return z, a, l_, l_ / (1 + l_), fzv
 
 
@@ -563,10 +576,14 @@ def output_psd(loop, f, src):
     p0, p1, q = phase_weights(loop, f)
     n, fr = loop.n, loop.f_ref
     fo = n * fr
-    slow_phi = n * p1 / (1 + l_)                 # alpha_p = p/(1 + L) for a per-period offset
+    mem = loop.memory
+    # a unit change of the ring's N-period in cycle k reaches every edge of cycle k + 1 through the
+    # replacement's memory: x_p += m e, e = W/((z - m)(1 + L)) for a unit W
+    kept = mem * p0 / ((z - mem) * (1 + l_))
+    slow_phi = n * p1 / (1 + l_) + n * kept      # alpha_p = p/(1 + L) for a per-period offset, m = 0
     out = {}
     # ring: white (each period on its own) and slow (flicker)
-    phi_q = q - (h * p1)[:, None]
+    phi_q = q - (h * p1)[:, None] + kept[:, None]
     white = lambda var: var / fr * np.sum(np.abs(phi_q) ** 2, axis=1)
     out["ring"] = white(src["ring_white"]) + np.abs(slow_phi) ** 2 * src["ring_fl"] / (2 * f)
     out["bias"] = white(src["nb_white"]) + np.abs(slow_phi) ** 2 * src["nb_fl"] / (2 * f)
@@ -574,15 +591,16 @@ def output_psd(loop, f, src):
     out["prop"] = white(src["vtp_white"]) + np.abs(slow_phi) ** 2 * src["vtp_slow"](f) / 2
     # MASH: taps, through G F(z)
     sm = (1 / 12) / fr * np.abs(1 - 1 / z) ** 4
-    out["mash"] = np.abs(loop.g * fzv * p1 / (1 + l_)) ** 2 * sm
+    out["mash"] = np.abs(loop.g * fzv * (p1 / (1 + l_) + kept)) ** 2 * sm
     # reference path: r and c with their white covariance and flicker matrix
-    pr, pc = p0 - h * p1, z * h * p1
+    pr = (1 - mem) * (p0 - h * p1 + kept)
+    pc = mem * h * p0 + (z - mem) * h * p1
     cov, fl = src["ref_cov"], src["ref_fl"]
     srr, scc, src_ = cov[0, 0] / fr + fl[0, 0] / (2 * f), cov[1, 1] / fr + fl[1, 1] / (2 * f), \
         cov[0, 1] / fr + fl[0, 1] / (2 * f)
     out["ref"] = np.abs(pr) ** 2 * srr + np.abs(pc) ** 2 * scc + 2 * np.real(pr * np.conj(pc)) * src_
-    out["detector"] = np.abs(z * h * p1) ** 2 * src["det_var"] / fr
-    out["dither"] = np.abs(a / (1 + l_) * p1) ** 2 * src["w_psd"](f)
+    out["detector"] = np.abs(pc) ** 2 * src["det_var"] / fr
+    out["dither"] = np.abs(a * (p1 / (1 + l_) + kept)) ** 2 * src["w_psd"](f)
     out["buffer"] = np.full(len(f), src["buf_white"] / fo) + src["buf_fl"] / (2 * f)
     return out
 
@@ -614,23 +632,26 @@ def simulate(loop, src, cycles=SIM_CYCLES, seed=SEED, frac=None, linear_kbb=None
     buf = rng.standard_normal((k_all, n)) * math.sqrt(src["buf_white"])
     if src["buf_fl"] > 0:
         buf += colored_noise(lambda f: src["buf_fl"] / (2 * f), k_all, fr, rng)[:, None]
-    # the loop (model/dloop.py's order)
-    a_f, b_f, c_f = loop.filt
+    # the loop: decision k, code at k + 1, int_sel and the filter's input over cycle k + 2, the ring's
+    # N-period that edge k + 3 samples
+    a_f, b_f, c_f, d_f = loop.filt
     a00, a01, a10, a11 = (float(v) for v in a_f.ravel())
     b0, b1 = float(b_f[0]), float(b_f[1])
     c0, c1 = float(c_f[0]), float(c_f[1])
+    mem = loop.memory
     step = int(round(loop.beta * 4096))
     frac0 = int(round(4096 * (frac if frac is not None else 0.57))) % 4096
     code = frac0                         # 1/4096 taps, about the operating tap's integer part
     tap0 = code / 4096                   # the mean tap the filter settles on
-    pipe = [code] * loop.latency
+    pipe = [code] * (loop.latency - 1)
     acc1 = acc2 = c2d = 0
     x1 = x2 = 0.0                        # filter state about tap0 (the DC gain is 1: C (I-A)^-1 B = 1)
     kp, g = loop.kp, loop.g
     e_arr = np.zeros(k_all)
     b_arr = np.zeros(k_all)
     u_arr = np.zeros(k_all)
-    prev = 0.0                           # r[k-1] + W[k-1] + U[k-1]
+    o_arr = np.zeros(k_all)
+    prev = 0.0                           # the ring's own Nth edge: r[k-1] + m o[k-1] + W[k-1] + U[k-1]
     rl, wl, cl, ndl = r.tolist(), wsum.tolist(), c.tolist(), nd.tolist()
     for k in range(k_all):
         e = prev - cl[k] + ndl[k]
@@ -655,13 +676,16 @@ def simulate(loop, src, cycles=SIM_CYCLES, seed=SEED, frac=None, linear_kbb=None
             code += loop.beta * b * 4096
             pipe.append(code)
             tap = pipe.pop(0) / 4096 - tap0
+        v = c0 * x1 + c1 * x2 + d_f * tap
         x1, x2 = a00 * x1 + a01 * x2 + b0 * tap, a10 * x1 + a11 * x2 + b1 * tap
-        v = c0 * x1 + c1 * x2
         uk = -kp * b - g * v
         u_arr[k] = uk
-        prev = rl[k] + wl[k] + uk
+        own = prev - rl[k]                   # the ring's own error against rp, of which the restart keeps m
+        o_arr[k] = own
+        prev = rl[k] + mem * own + wl[k] + uk
     settle = 2000
-    x = (r[:, None] + partial + (np.arange(n)[None, :] / n) * u_arr[:, None] + buf)[settle:].ravel()
+    x = (r[:, None] + mem * o_arr[:, None] + partial + (np.arange(n)[None, :] / n) * u_arr[:, None]
+         + buf)[settle:].ravel()
     return dict(e=e_arr[settle:], b=b_arr[settle:], u=u_arr[settle:], x=x)
 
 
@@ -813,7 +837,7 @@ def fill_static(points, statics):
 
 
 # ================================================================ the budget
-def budget(header, netlist, folder, vdd, band=BAND_DEFAULT, tap=TAP_DEFAULT, n=N_DEFAULT, ki=KI_TRK, kp=KP,
+def budget(header, netlist, folder, vdd, gains, band=BAND_DEFAULT, tap=TAP_DEFAULT, n=N_DEFAULT, memory=0.0,
            latency=LATENCY, tune=True, cycles=SIM_CYCLES, seed=SEED):
     """The noise budget at one corner. Returns a dict: figures (name -> number) and curves
     (f, {source: two-sided S_x}), and writes phase_noise.csv and phase_noise_sim.csv in folder."""
@@ -942,7 +966,7 @@ def budget(header, netlist, folder, vdd, band=BAND_DEFAULT, tap=TAP_DEFAULT, n=N
     buf = read_driven(folder, "buf", buf_meta)
     ref_pts = fill_static(ref["points"], {"vdd": vdd})
     buf_pts = fill_static(buf["points"], {"vdd": vdd})
-    dcdecks = dc_noise_decks(header, subs, vdd, tap, kp, els, ring_pts)
+    dcdecks = dc_noise_decks(header, subs, vdd, tap, gains[2], els, ring_pts)
     run_decks(folder, {"rep_ref": replica_deck(header, ref_meta["els"], ref_pts, [], "ref"),
                        "rep_buf": replica_deck(header, buf_meta["els"], buf_pts, [], "buf"), **dcdecks})
     ref_sw, ref_af, _ = read_replica(folder, "ref", ref_meta["els"], len(ref_pts), [])
@@ -977,7 +1001,7 @@ def budget(header, netlist, folder, vdd, band=BAND_DEFAULT, tap=TAP_DEFAULT, n=N
                     p1=dc["p1"], p2=dc["p2"], ref_cov=cov, ref_fl=flm, det_var=det_var,
                     buf_white=float(bcov[0, 0]), buf_fl=float(bfl[0, 0]))
     save_measured(measured, folder / "measured.json")
-    out = propagate(measured, folder, ki=ki, kp=kp, latency=latency, cycles=cycles, seed=seed)
+    out = propagate(measured, folder, gains, memory=memory, latency=latency, cycles=cycles, seed=seed)
     out["figures"] = fig | out["figures"]
     child = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (child.ru_utime + child.ru_stime - child0.ru_utime - child0.ru_stime) + time.process_time() - cpu0
@@ -1001,10 +1025,28 @@ def load_measured(path):
     return {k: np.array(v) if isinstance(v, list) else v for k, v in m.items()}
 
 
-def propagate(m, folder, ki=KI_TRK, kp=KP, latency=LATENCY, cycles=SIM_CYCLES, seed=SEED):
-    """The measured sources (budget()'s `measured`) through the MDLL: K_bb and the dither from the
-    time-domain loop, each source's output spectrum, the integrated jitter; writes phase_noise.csv and
-    phase_noise_sim.csv in folder. Returns figures, f, curves (two-sided S_x by source), sim (f, S)."""
+def detector_sources(src, n, n_at, f_low):
+    """The detector's own error sources a reference cycle, open loop, for a loop at N = n_at (the sources
+    measured at N = n): the ring's N-period error, its white period noise (N periods) and its slow part
+    above f_low (below it the loop follows), and the reference path's (rp and rclk, white, and the
+    sampler's kT/C). Returns (sigma_ring, sigma_ref) in s. The white part scales with N, the slow part's
+    per-period offset with N^2."""
+    white = src["ring_white"] + src["nb_white"] + src["vti_white"] + src["vtp_white"]
+    f = np.logspace(math.log10(f_low), math.log10(F_REF / 2), 400)
+    slow2 = (src["ring_fl"] + src["nb_fl"]) / (2 * f) + (src["vti_slow"](f) + src["vtp_slow"](f)) / 2
+    slow = 2 * float(np.trapezoid(slow2, f))
+    ring = math.sqrt(n_at * white + n_at ** 2 * slow)
+    ref = math.sqrt(src["ref_cov"][0, 0] + src["ref_cov"][1, 1] + src["det_var"])
+    return ring, ref
+
+
+def propagate(m, folder, gains, memory=0.0, latency=LATENCY, cycles=SIM_CYCLES, seed=SEED):
+    """The measured sources (budget()'s `measured`) through the MDLL at gains (ki_man, ki, kp: the
+    tracking step ki_man 2^ki LSB, the pmux's halves 2 kp + 1 taps apart): K_bb and the dither from the
+    time-domain loop, each source's output spectrum, the integrated jitter, and the detector's own
+    sources (detector_sources); writes phase_noise.csv and phase_noise_sim.csv in folder. Returns
+    figures, f, curves (two-sided S_x by source), sim (f, S)."""
+    ki_man, ki, kp = gains
     folder = pathlib.Path(folder)
     n, vdd, f0 = m["n"], m["vdd"], m["f0"]
     fig = {}
@@ -1025,8 +1067,8 @@ def propagate(m, folder, ki=KI_TRK, kp=KP, latency=LATENCY, cycles=SIM_CYCLES, s
                buf_fl=m["buf_fl"])
     g = n * m["k_vti"] * vdd / 68
     kpv = n * m["k_vtp"] * vdd / 225 * (2 * kp + 1) / 2
-    filt = zoh_two_pole(m["p1"], m["p2"], 1 / F_REF)
-    loop = Loop(n, F_REF, abs(g), abs(kpv), 2.0 ** ki / 4096, latency, filt, 1.0)
+    filt = mean_two_pole(m["p1"], m["p2"], 1 / F_REF)
+    loop = Loop(n, F_REF, abs(g), abs(kpv), ki_man * 2.0 ** ki / 4096, latency, filt, 1.0, memory)
     tap = m["tap"]
     sim = simulate(loop, src, cycles, seed, frac=tap - math.floor(tap))
     kbb = bussgang(sim["e"], sim["b"])
@@ -1052,6 +1094,10 @@ def propagate(m, folder, ki=KI_TRK, kp=KP, latency=LATENCY, cycles=SIM_CYCLES, s
     habs = np.abs(h_)
     bw = f[np.argmax(habs < 1 / math.sqrt(2))] if np.any(habs < 1 / math.sqrt(2)) else float("nan")
     fig.update(loop_bw_mhz=bw / 1e6, loop_peaking_db=20 * math.log10(habs.max()))
+    for nn in (14, 15, 16):
+        ring, ref = detector_sources(src, n, nn, bw)
+        fig[f"det_ring_n{nn}_ps"] = ring * 1e12
+    fig["det_ref_ps"] = ref * 1e12
     for name, value in parts.items():
         fig[f"rj_{name}_ps"] = value * 1e12
     fig["rj_mash_rdac_bias_ps"] = math.sqrt(sum(parts[k] ** 2 for k in ("mash", "rdac", "prop", "bias"))) * 1e12
@@ -1309,6 +1355,17 @@ def read_dc_noise(folder, vdd, tap):
 
 
 # ================================================================ main
+def reset_gains():
+    """(ki_man, ki_trk, kp): alom_logic's parameter defaults, the register reset values every run uses."""
+    import re
+    text = (ROOT / "rtl" / "alom_logic.sv").read_text()
+    found = {m[1]: int(m[2]) for m in re.finditer(r"parameter\s+int\s+unsigned\s+(RST_\w+)\s*=\s*(\d+)", text)}
+    missing = [k for k in ("RST_KI_MAN", "RST_KI_TRK", "RST_KP") if k not in found]
+    if missing:
+        raise Failed(f"no {', '.join(missing)} default in rtl/alom_logic.sv")
+    return found["RST_KI_MAN"], found["RST_KI_TRK"], found["RST_KP"]
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--band", type=int, default=BAND_DEFAULT)
@@ -1316,13 +1373,19 @@ def main():
     parser.add_argument("--no-tune", action="store_true", help="keep the tap as given (no secant for 5.0 GHz)")
     parser.add_argument("--dir", default="")
     parser.add_argument("--cycles", type=int, default=SIM_CYCLES)
-    parser.add_argument("--ki", type=int, default=KI_TRK, help="integral gain (tracking), 2^ki LSB a decision")
-    parser.add_argument("--kp", type=int, default=KP, help="proportional setting (pmux halves 2 kp + 1 taps apart)")
+    parser.add_argument("--gains", type=int, nargs=3, metavar=("KI_MAN", "KI", "KP"),
+                        help="tracking gains instead of the register reset values: step ki_man 2^ki LSB, kp")
+    parser.add_argument("--memory", type=float, default=0.0, help="the replacement's memory (share)")
     parser.add_argument("--measured", default="", help="measured.json of an earlier run: the loop only, no decks")
     args = parser.parse_args()
+    try:
+        gains = tuple(args.gains) if args.gains else reset_gains()
+    except Failed as error:
+        print(f"noise budget failed: {error}", file=sys.stderr)
+        sys.exit(1)
     if args.measured:
         folder = pathlib.Path(args.dir or pathlib.Path(args.measured).parent)
-        out = propagate(load_measured(args.measured), folder, ki=args.ki, kp=args.kp, cycles=args.cycles)
+        out = propagate(load_measured(args.measured), folder, gains, memory=args.memory, cycles=args.cycles)
         report(out["figures"], folder)
         return
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
@@ -1330,8 +1393,8 @@ def main():
         raise SystemExit("set SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD (and SIGNOFF_DIR), as signoff does")
     folder = pathlib.Path(args.dir or os.environ.get("SIGNOFF_DIR") or "build/noise") / "noise"
     try:
-        out = budget(header, netlist, folder, float(os.environ["SIGNOFF_VDD"]), band=args.band, tap=args.tap,
-                     ki=args.ki, kp=args.kp, tune=not args.no_tune, cycles=args.cycles)
+        out = budget(header, netlist, folder, float(os.environ["SIGNOFF_VDD"]), gains, band=args.band, tap=args.tap,
+                     memory=args.memory, tune=not args.no_tune, cycles=args.cycles)
     except Failed as error:
         print(f"noise budget failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -19,14 +19,19 @@
 // a late ring jumps forward, an early one waits at n + 1/8. The pull acts only while rp is high (after
 // rp falls tc needs some 50 ps to clear, and a release then must not pull). The pull's target is a
 // ramp of the ring's own slope, so the restarted phase is exact whatever instant the pull starts.
+// The replacement's memory [R14]: the restart keeps `memory` of the ring's own error, q = the phase by which
+// the ring's own edge led rp's crossing (ph - n - tc while late, plus ex, the phase it lost waiting at the
+// clamp, while early); the pull's target is n + tc + memory q, so the next period moves by it as in the
+// transistor ring. q is tracked into mh while rp is high and before the pull, and held through it; a q
+// beyond a fifth of a cycle (the first restart after a hold) is not an edge's error and is not kept.
 // n = round(ph): within the sel window (ph within -1/4..+1/4 of the Nth edge) it is the replaced edge.
 // Outputs (0..vdd, 10-90 % edge t_edge): ap high for frac(ph) in (0, 1/2) (stage 3), k1p in (-1/4, 1/4)
 // (stage 1, the counter's clock and the sel window), k2p in (3/8, 7/8) (stage 2, the output buffer's
 // input); an, k1n, k2n their complements.
 //
-// Fitted surface (fitted = 1; the model bench, benches/model.py): the band's frequency is a cubic in
-// x = vti - vdd/2 fitted to the transistor line at the corner, one set of coefficients a band
-// (cK_0 + cK_1 x + cK_2 x^2 + cK_3 x^3, Hz, band K = 0..15), and vtp moves f by kvtp times vti's local
+// Fitted surface (fitted = 1; the model bench, benches/model.py): the band's frequency is a polynomial of
+// degree 5 at most in x = vti - vdd/2 fitted to the transistor line at the corner, one set of coefficients a
+// band (cK_0 + cK_1 x + ... + cK_5 x^5, Hz, band K = 0..15), and vtp moves f by kvtp times vti's local
 // slope; bands mix by the product of the bits' logistic levels, exact at logic levels. fitted = 0 keeps
 // the plan's first-cut figures above. fx adds a share of f: f (1 + V(fx)) (the model bench's per-cycle
 // ring jitter and its monitor and imbalance offsets; tied to vss by the stand-in).
@@ -54,7 +59,7 @@ module ring_phase(rp, sel, hold, vti, vtp, b0, b1, b2, b3, ld, n0, n1, ren, fx, 
   inout vdd, vss;
   electrical rp, sel, hold, vti, vtp, b0, b1, b2, b3, ld, n0, n1, ren, fx, ap, an, k1p, k1n, k2p, k2n;
   electrical selo, dv, apg, vdd, vss;
-  electrical ph, tc, nl;
+  electrical ph, tc, nl, ex, mh;
 
   parameter real f_hi = 7.2e9 from (0:inf);      // band 0 at vti = vtp = vdd/2 (Hz)
   parameter real f_lo = 3.2e9 from (0:inf);      // band 15 at vti = vtp = vdd/2 (Hz)
@@ -67,79 +72,113 @@ module ring_phase(rp, sel, hold, vti, vtp, b0, b1, b2, b3, ld, n0, n1, ren, fx, 
   parameter real vw = 0.01 from (0:inf);         // half-width of the input thresholds (V)
   parameter real cn = 1e-9 from (0:inf);         // integrators' scale: LTE tolerance 7e-5 cycle on tc
   parameter real gleak = 1.0 from (0:inf);       // DC anchor of ph and tc (1/s): 4 ppm of f at 20k cycles
-  parameter integer fitted = 0 from [0:1];       // 1: the fitted cubic a band below; 0: f_hi, f_lo, span
+  parameter integer fitted = 0 from [0:1];       // 1: the fitted polynomial a band below; 0: f_hi, f_lo, span
   parameter integer divider = 0 from [0:1];      // 1: the counter inside (sel from ph), see above
   parameter real tau_nl = 2e-12 from (0:inf);    // nl's tracking while ld is high
   parameter real gleak_nl = 1e-6 from (0:inf);   // nl's DC anchor (1/s): 1e-7 cycle over 25 000 cycles
-  // fitted surface: band K's frequency cK_0 + cK_1 x + cK_2 x^2 + cK_3 x^3 (Hz; x = vti - vdd/2 in V)
+  parameter real memory = 0.0 from [0:1);        // share of the ring's own error a restart keeps
+  parameter real tau_mh = 2e-12 from (0:inf);    // mh's tracking of q
+  // fitted surface: band K's frequency cK_0 + cK_1 x + ... + cK_5 x^5 (Hz; x = vti - vdd/2 in V)
   parameter real c0_0 = 0.0;
   parameter real c0_1 = 0.0;
   parameter real c0_2 = 0.0;
   parameter real c0_3 = 0.0;
+  parameter real c0_4 = 0.0;
+  parameter real c0_5 = 0.0;
   parameter real c1_0 = 0.0;
   parameter real c1_1 = 0.0;
   parameter real c1_2 = 0.0;
   parameter real c1_3 = 0.0;
+  parameter real c1_4 = 0.0;
+  parameter real c1_5 = 0.0;
   parameter real c2_0 = 0.0;
   parameter real c2_1 = 0.0;
   parameter real c2_2 = 0.0;
   parameter real c2_3 = 0.0;
+  parameter real c2_4 = 0.0;
+  parameter real c2_5 = 0.0;
   parameter real c3_0 = 0.0;
   parameter real c3_1 = 0.0;
   parameter real c3_2 = 0.0;
   parameter real c3_3 = 0.0;
+  parameter real c3_4 = 0.0;
+  parameter real c3_5 = 0.0;
   parameter real c4_0 = 0.0;
   parameter real c4_1 = 0.0;
   parameter real c4_2 = 0.0;
   parameter real c4_3 = 0.0;
+  parameter real c4_4 = 0.0;
+  parameter real c4_5 = 0.0;
   parameter real c5_0 = 0.0;
   parameter real c5_1 = 0.0;
   parameter real c5_2 = 0.0;
   parameter real c5_3 = 0.0;
+  parameter real c5_4 = 0.0;
+  parameter real c5_5 = 0.0;
   parameter real c6_0 = 0.0;
   parameter real c6_1 = 0.0;
   parameter real c6_2 = 0.0;
   parameter real c6_3 = 0.0;
+  parameter real c6_4 = 0.0;
+  parameter real c6_5 = 0.0;
   parameter real c7_0 = 0.0;
   parameter real c7_1 = 0.0;
   parameter real c7_2 = 0.0;
   parameter real c7_3 = 0.0;
+  parameter real c7_4 = 0.0;
+  parameter real c7_5 = 0.0;
   parameter real c8_0 = 0.0;
   parameter real c8_1 = 0.0;
   parameter real c8_2 = 0.0;
   parameter real c8_3 = 0.0;
+  parameter real c8_4 = 0.0;
+  parameter real c8_5 = 0.0;
   parameter real c9_0 = 0.0;
   parameter real c9_1 = 0.0;
   parameter real c9_2 = 0.0;
   parameter real c9_3 = 0.0;
+  parameter real c9_4 = 0.0;
+  parameter real c9_5 = 0.0;
   parameter real c10_0 = 0.0;
   parameter real c10_1 = 0.0;
   parameter real c10_2 = 0.0;
   parameter real c10_3 = 0.0;
+  parameter real c10_4 = 0.0;
+  parameter real c10_5 = 0.0;
   parameter real c11_0 = 0.0;
   parameter real c11_1 = 0.0;
   parameter real c11_2 = 0.0;
   parameter real c11_3 = 0.0;
+  parameter real c11_4 = 0.0;
+  parameter real c11_5 = 0.0;
   parameter real c12_0 = 0.0;
   parameter real c12_1 = 0.0;
   parameter real c12_2 = 0.0;
   parameter real c12_3 = 0.0;
+  parameter real c12_4 = 0.0;
+  parameter real c12_5 = 0.0;
   parameter real c13_0 = 0.0;
   parameter real c13_1 = 0.0;
   parameter real c13_2 = 0.0;
   parameter real c13_3 = 0.0;
+  parameter real c13_4 = 0.0;
+  parameter real c13_5 = 0.0;
   parameter real c14_0 = 0.0;
   parameter real c14_1 = 0.0;
   parameter real c14_2 = 0.0;
   parameter real c14_3 = 0.0;
+  parameter real c14_4 = 0.0;
+  parameter real c14_5 = 0.0;
   parameter real c15_0 = 0.0;
   parameter real c15_1 = 0.0;
   parameter real c15_2 = 0.0;
   parameter real c15_3 = 0.0;
+  parameter real c15_4 = 0.0;
+  parameter real c15_5 = 0.0;
 
   real v, hv, band, fb, kti, f, run;
   real g_rp, lo_rp, s_sel, s_hold, rel, pull, clamp, n, x, k, zone, over;
-  real s0, s1, s2, s3, xv, w, fk, dfk, dfdv, nn, tt, u, kd, sw, s_ren;
+  real s0, s1, s2, s3, xv, w, fk, dfk, dfdv, nn, tt, u, kd, sw, s_ren, waiting, q, keep;
 
   analog function real sig;   // logistic 0..1
     input u;
@@ -161,58 +200,58 @@ module ring_phase(rp, sel, hold, vti, vtp, b0, b1, b2, b3, ld, n0, n1, ren, fx, 
     s2 = sig((V(b2, vss) - hv) / vw);
     s3 = sig((V(b3, vss) - hv) / vw);
     if (fitted == 1) begin
-      // the fitted cubic of each band, mixed by the bits' levels; vtp acts through vti's local slope
+      // the fitted polynomial of each band, mixed by the bits' levels; vtp acts through vti's local slope
       xv = V(vti, vss) - hv;
       fk = 0.0;
       dfk = 0.0;
       w = (1 - s0) * (1 - s1) * (1 - s2) * (1 - s3);
-      fk = fk + w * (c0_0 + xv * (c0_1 + xv * (c0_2 + xv * c0_3)));
-      dfk = dfk + w * (c0_1 + xv * (2 * c0_2 + 3 * xv * c0_3));
+      fk = fk + w * (c0_0 + xv * (c0_1 + xv * (c0_2 + xv * (c0_3 + xv * (c0_4 + xv * c0_5)))));
+      dfk = dfk + w * (c0_1 + xv * (2 * c0_2 + xv * (3 * c0_3 + xv * (4 * c0_4 + 5 * xv * c0_5))));
       w = s0 * (1 - s1) * (1 - s2) * (1 - s3);
-      fk = fk + w * (c1_0 + xv * (c1_1 + xv * (c1_2 + xv * c1_3)));
-      dfk = dfk + w * (c1_1 + xv * (2 * c1_2 + 3 * xv * c1_3));
+      fk = fk + w * (c1_0 + xv * (c1_1 + xv * (c1_2 + xv * (c1_3 + xv * (c1_4 + xv * c1_5)))));
+      dfk = dfk + w * (c1_1 + xv * (2 * c1_2 + xv * (3 * c1_3 + xv * (4 * c1_4 + 5 * xv * c1_5))));
       w = (1 - s0) * s1 * (1 - s2) * (1 - s3);
-      fk = fk + w * (c2_0 + xv * (c2_1 + xv * (c2_2 + xv * c2_3)));
-      dfk = dfk + w * (c2_1 + xv * (2 * c2_2 + 3 * xv * c2_3));
+      fk = fk + w * (c2_0 + xv * (c2_1 + xv * (c2_2 + xv * (c2_3 + xv * (c2_4 + xv * c2_5)))));
+      dfk = dfk + w * (c2_1 + xv * (2 * c2_2 + xv * (3 * c2_3 + xv * (4 * c2_4 + 5 * xv * c2_5))));
       w = s0 * s1 * (1 - s2) * (1 - s3);
-      fk = fk + w * (c3_0 + xv * (c3_1 + xv * (c3_2 + xv * c3_3)));
-      dfk = dfk + w * (c3_1 + xv * (2 * c3_2 + 3 * xv * c3_3));
+      fk = fk + w * (c3_0 + xv * (c3_1 + xv * (c3_2 + xv * (c3_3 + xv * (c3_4 + xv * c3_5)))));
+      dfk = dfk + w * (c3_1 + xv * (2 * c3_2 + xv * (3 * c3_3 + xv * (4 * c3_4 + 5 * xv * c3_5))));
       w = (1 - s0) * (1 - s1) * s2 * (1 - s3);
-      fk = fk + w * (c4_0 + xv * (c4_1 + xv * (c4_2 + xv * c4_3)));
-      dfk = dfk + w * (c4_1 + xv * (2 * c4_2 + 3 * xv * c4_3));
+      fk = fk + w * (c4_0 + xv * (c4_1 + xv * (c4_2 + xv * (c4_3 + xv * (c4_4 + xv * c4_5)))));
+      dfk = dfk + w * (c4_1 + xv * (2 * c4_2 + xv * (3 * c4_3 + xv * (4 * c4_4 + 5 * xv * c4_5))));
       w = s0 * (1 - s1) * s2 * (1 - s3);
-      fk = fk + w * (c5_0 + xv * (c5_1 + xv * (c5_2 + xv * c5_3)));
-      dfk = dfk + w * (c5_1 + xv * (2 * c5_2 + 3 * xv * c5_3));
+      fk = fk + w * (c5_0 + xv * (c5_1 + xv * (c5_2 + xv * (c5_3 + xv * (c5_4 + xv * c5_5)))));
+      dfk = dfk + w * (c5_1 + xv * (2 * c5_2 + xv * (3 * c5_3 + xv * (4 * c5_4 + 5 * xv * c5_5))));
       w = (1 - s0) * s1 * s2 * (1 - s3);
-      fk = fk + w * (c6_0 + xv * (c6_1 + xv * (c6_2 + xv * c6_3)));
-      dfk = dfk + w * (c6_1 + xv * (2 * c6_2 + 3 * xv * c6_3));
+      fk = fk + w * (c6_0 + xv * (c6_1 + xv * (c6_2 + xv * (c6_3 + xv * (c6_4 + xv * c6_5)))));
+      dfk = dfk + w * (c6_1 + xv * (2 * c6_2 + xv * (3 * c6_3 + xv * (4 * c6_4 + 5 * xv * c6_5))));
       w = s0 * s1 * s2 * (1 - s3);
-      fk = fk + w * (c7_0 + xv * (c7_1 + xv * (c7_2 + xv * c7_3)));
-      dfk = dfk + w * (c7_1 + xv * (2 * c7_2 + 3 * xv * c7_3));
+      fk = fk + w * (c7_0 + xv * (c7_1 + xv * (c7_2 + xv * (c7_3 + xv * (c7_4 + xv * c7_5)))));
+      dfk = dfk + w * (c7_1 + xv * (2 * c7_2 + xv * (3 * c7_3 + xv * (4 * c7_4 + 5 * xv * c7_5))));
       w = (1 - s0) * (1 - s1) * (1 - s2) * s3;
-      fk = fk + w * (c8_0 + xv * (c8_1 + xv * (c8_2 + xv * c8_3)));
-      dfk = dfk + w * (c8_1 + xv * (2 * c8_2 + 3 * xv * c8_3));
+      fk = fk + w * (c8_0 + xv * (c8_1 + xv * (c8_2 + xv * (c8_3 + xv * (c8_4 + xv * c8_5)))));
+      dfk = dfk + w * (c8_1 + xv * (2 * c8_2 + xv * (3 * c8_3 + xv * (4 * c8_4 + 5 * xv * c8_5))));
       w = s0 * (1 - s1) * (1 - s2) * s3;
-      fk = fk + w * (c9_0 + xv * (c9_1 + xv * (c9_2 + xv * c9_3)));
-      dfk = dfk + w * (c9_1 + xv * (2 * c9_2 + 3 * xv * c9_3));
+      fk = fk + w * (c9_0 + xv * (c9_1 + xv * (c9_2 + xv * (c9_3 + xv * (c9_4 + xv * c9_5)))));
+      dfk = dfk + w * (c9_1 + xv * (2 * c9_2 + xv * (3 * c9_3 + xv * (4 * c9_4 + 5 * xv * c9_5))));
       w = (1 - s0) * s1 * (1 - s2) * s3;
-      fk = fk + w * (c10_0 + xv * (c10_1 + xv * (c10_2 + xv * c10_3)));
-      dfk = dfk + w * (c10_1 + xv * (2 * c10_2 + 3 * xv * c10_3));
+      fk = fk + w * (c10_0 + xv * (c10_1 + xv * (c10_2 + xv * (c10_3 + xv * (c10_4 + xv * c10_5)))));
+      dfk = dfk + w * (c10_1 + xv * (2 * c10_2 + xv * (3 * c10_3 + xv * (4 * c10_4 + 5 * xv * c10_5))));
       w = s0 * s1 * (1 - s2) * s3;
-      fk = fk + w * (c11_0 + xv * (c11_1 + xv * (c11_2 + xv * c11_3)));
-      dfk = dfk + w * (c11_1 + xv * (2 * c11_2 + 3 * xv * c11_3));
+      fk = fk + w * (c11_0 + xv * (c11_1 + xv * (c11_2 + xv * (c11_3 + xv * (c11_4 + xv * c11_5)))));
+      dfk = dfk + w * (c11_1 + xv * (2 * c11_2 + xv * (3 * c11_3 + xv * (4 * c11_4 + 5 * xv * c11_5))));
       w = (1 - s0) * (1 - s1) * s2 * s3;
-      fk = fk + w * (c12_0 + xv * (c12_1 + xv * (c12_2 + xv * c12_3)));
-      dfk = dfk + w * (c12_1 + xv * (2 * c12_2 + 3 * xv * c12_3));
+      fk = fk + w * (c12_0 + xv * (c12_1 + xv * (c12_2 + xv * (c12_3 + xv * (c12_4 + xv * c12_5)))));
+      dfk = dfk + w * (c12_1 + xv * (2 * c12_2 + xv * (3 * c12_3 + xv * (4 * c12_4 + 5 * xv * c12_5))));
       w = s0 * (1 - s1) * s2 * s3;
-      fk = fk + w * (c13_0 + xv * (c13_1 + xv * (c13_2 + xv * c13_3)));
-      dfk = dfk + w * (c13_1 + xv * (2 * c13_2 + 3 * xv * c13_3));
+      fk = fk + w * (c13_0 + xv * (c13_1 + xv * (c13_2 + xv * (c13_3 + xv * (c13_4 + xv * c13_5)))));
+      dfk = dfk + w * (c13_1 + xv * (2 * c13_2 + xv * (3 * c13_3 + xv * (4 * c13_4 + 5 * xv * c13_5))));
       w = (1 - s0) * s1 * s2 * s3;
-      fk = fk + w * (c14_0 + xv * (c14_1 + xv * (c14_2 + xv * c14_3)));
-      dfk = dfk + w * (c14_1 + xv * (2 * c14_2 + 3 * xv * c14_3));
+      fk = fk + w * (c14_0 + xv * (c14_1 + xv * (c14_2 + xv * (c14_3 + xv * (c14_4 + xv * c14_5)))));
+      dfk = dfk + w * (c14_1 + xv * (2 * c14_2 + xv * (3 * c14_3 + xv * (4 * c14_4 + 5 * xv * c14_5))));
       w = s0 * s1 * s2 * s3;
-      fk = fk + w * (c15_0 + xv * (c15_1 + xv * (c15_2 + xv * c15_3)));
-      dfk = dfk + w * (c15_1 + xv * (2 * c15_2 + 3 * xv * c15_3));
+      fk = fk + w * (c15_0 + xv * (c15_1 + xv * (c15_2 + xv * (c15_3 + xv * (c15_4 + xv * c15_5)))));
+      dfk = dfk + w * (c15_1 + xv * (2 * c15_2 + xv * (3 * c15_3 + xv * (4 * c15_4 + 5 * xv * c15_5))));
       f = fk + kvtp * dfk * (V(vtp, vss) - hv);
       if (f < 1e8) f = 1e8;
     end else begin
@@ -254,7 +293,18 @@ module ring_phase(rp, sel, hold, vti, vtp, b0, b1, b2, b3, ld, n0, n1, ren, fx, 
     zone = sig((0.25 - x) / 0.01);                       // the clamp acts only below stage 1's fall
     over = (x - 0.125) * sig((x - 0.125) / 0.002);       // one-sided: only past n + 1/8
     clamp = (s_hold + (1 - s_hold) * s_sel * (1 - rel)) * zone * over;
-    pull = (1 - s_hold) * s_sel * rel * (V(ph, vss) - n - V(tc, vss));
+    // memory: ex counts the phase that the sel clamp takes from the ring (cleared while sel is low or the
+    // ring is held), so ph + ex runs on at f while the ring waits
+    waiting = (1 - s_hold) * s_sel * (1 - rel) * zone * over;
+    I(ex, vss) <+ ddt(cn * V(ex, vss)) - cn / tau_clamp * waiting
+                 + cn / tau_rst * (1 - s_sel * (1 - s_hold)) * V(ex, vss) + cn * gleak * V(ex, vss);
+    q = V(ph, vss) - n - V(tc, vss) + V(ex, vss);
+    // tracking stops at tc = 0.11, before the pull starts at 1/8, so mh holds q untouched by the pull
+    I(mh, vss) <+ ddt(cn * V(mh, vss)) - cn / tau_mh * g_rp * sig((0.11 - V(tc, vss)) / 0.002) * s_sel
+                 * (q - V(mh, vss))
+                 + cn * gleak_nl * V(mh, vss);
+    keep = memory * V(mh, vss) * sig((0.2 - abs(V(mh, vss))) / 0.01);
+    pull = (1 - s_hold) * s_sel * rel * (V(ph, vss) - n - V(tc, vss) - keep);
     I(ph, vss) <+ ddt(cn * V(ph, vss)) - run * cn * f + cn / tau_clamp * clamp + cn / tau_pull * pull
                  + cn * gleak * (V(ph, vss) - 0.125);
 

@@ -23,7 +23,8 @@ class Surface(unittest.TestCase):
                 x = v - VDD / 2
                 pts.append((b, v, true[b][0] + true[b][1] * x + true[b][2] * x * x + true[b][3] * x ** 3))
         coef, rms = mm.fit_surface(pts, VDD)
-        np.testing.assert_allclose(coef, true, rtol=1e-6, atol=1e-3)
+        np.testing.assert_allclose(np.array(coef)[:, :4], true, rtol=1e-6, atol=1e-3)
+        np.testing.assert_allclose(np.array(coef)[:, 4:], 0.0, atol=1e2)
         self.assertLess(max(rms), 1e-3)
         self.assertAlmostEqual(mm.surface(coef, 3, 0.4, VDD), true[3][0] + 2.2e9 * 0.05 - (1e9 - 3e7) * 0.0025
                                + 3e9 * 0.05 ** 3, delta=1)
@@ -34,7 +35,30 @@ class Surface(unittest.TestCase):
     def test_three_points_give_a_quadratic(self):
         pts = [(b, v, 4e9 + 1e9 * (v - 0.35) + 5e8 * (v - 0.35) ** 2) for b in range(16) for v in (0.1, 0.35, 0.6)]
         coef, rms = mm.fit_surface(pts, VDD)
-        np.testing.assert_allclose(coef[5], [4e9, 1e9, 5e8, 0.0], rtol=1e-9, atol=1e-3)
+        np.testing.assert_allclose(coef[5], [4e9, 1e9, 5e8, 0.0, 0.0, 0.0], rtol=1e-9, atol=1e-3)
+
+    def test_quintic_from_seven_points(self):
+        # f = 5e9 + 2e9 x + 1e9 x^3 - 4e9 x^5 rises over the taps; seven points give it back
+        true = [5e9, 2e9, 0.0, 1e9, 0.0, -4e9]
+        pts = [(0, (t + 1) / 68 * VDD, np.polyval(true[::-1], (t + 1) / 68 * VDD - VDD / 2))
+               for t in (0, 16, 26, 33, 34, 50, 66)]
+        coef, _ = mm.fit_surface(pts, VDD, bands=1)
+        np.testing.assert_allclose(coef[0], true, atol=1e-2 * 1e9)
+        x = 30.5 / 68 * VDD
+        self.assertAlmostEqual(mm.slope(coef, 0, x, VDD) / (2e9 + 3e9 * (x - VDD / 2) ** 2
+                                                             - 20e9 * (x - VDD / 2) ** 4), 1, places=6)
+
+    def test_a_curve_that_turns_back_is_refitted_lower(self):
+        # a step-like band: a quartic through its five points overshoots and turns back; the fit must rise
+        taps = (0, 16, 33, 50, 66)
+        f = (4.0e9, 4.1e9, 5.0e9, 5.05e9, 5.06e9)
+        pts = [(0, (t + 1) / 68 * VDD, fr) for t, fr in zip(taps, f)]
+        four = np.polyfit([(t + 1) / 68 * VDD - VDD / 2 for t in taps], f, 4)
+        grid = (np.arange(67) + 1) / 68 * VDD - VDD / 2
+        self.assertFalse(np.all(np.diff(np.polyval(four, grid)) > 0))   # the case is the one meant
+        coef, _ = mm.fit_surface(pts, VDD, bands=1)
+        self.assertTrue(np.all(np.diff([mm.surface(coef, 0, g + VDD / 2, VDD) for g in grid]) > 0))
+        self.assertEqual(coef[0][4], 0.0)
 
     def test_missing_band_fails(self):
         with self.assertRaises(ValueError):
@@ -125,6 +149,45 @@ class Bandwidth(unittest.TestCase):
         z = mm.z_of(np.array([1e6, 2e7]))
         np.testing.assert_allclose(l(z), 0.08 / z / (1 - 1 / z))
         self.assertAlmostEqual(mm.kbb(1.0), math.sqrt(2 / math.pi))
+
+    def test_memory_pole(self):
+        # the replacement's memory m: L = a z^-1 / ((1 - z^-1)(1 - m z^-1)) with F = 1 and d = 1
+        one = lambda z: np.ones_like(np.asarray(z, dtype=complex))  # noqa: E731
+        l = mm.loop_gain(kbb=2.0, p_prop=0.0, p_int=0.04, ki=1.0, filt=one, d_int=1, memory=0.2)
+        z = mm.z_of(np.array([1e6, 3e7, 1.5e8]))
+        np.testing.assert_allclose(l(z), 0.08 / z / (1 - 1 / z) / (1 - 0.2 / z))
+        # its step response from the difference equation y[n] = (1 + m - a) y[n-1] - m y[n-2] + a u[n-1]
+        a, m = 0.08, 0.2
+        got = mm.step_response(l, 40)
+        y = [0.0, a]
+        for n in range(2, 40):
+            y.append((1 + m - a) * y[-1] - m * y[-2] + a)
+        np.testing.assert_allclose(got, y, atol=1e-9)
+
+    def test_latency_three(self):
+        # the integral path's three cycles: L(z) z^3 (1 - z^-1) / F(z) is flat
+        f = mm.filter_response(27.4e3, 0.25e-12, 137e3, 0.05e-12)
+        l = mm.loop_gain(kbb=0.5e12, p_prop=0.0, p_int=17e-12, ki=40 / 4096, filt=f)
+        z = mm.z_of(np.array([1e5, 5e6, 4e7]))
+        np.testing.assert_allclose(l(z) * z ** 3 * (1 - 1 / z) / f(z), 0.5e12 * 17e-12 * 40 / 4096, rtol=1e-12)
+
+    def test_ki_taps(self):
+        self.assertAlmostEqual(mm.ki_taps(5, 3), 40 / 4096)
+        self.assertAlmostEqual(mm.ki_taps(7, 7), 896 / 4096)
+        self.assertEqual(mm.ki_taps(0, 4), 0.0)
+        for man, exp in ((8, 3), (-1, 3), (5, -1)):
+            with self.assertRaises(ValueError):
+                mm.ki_taps(man, exp)
+
+    def test_cal_mantissa(self):
+        self.assertEqual(mm.cal_mantissa(7, 37), 5)     # 35 against 42
+        self.assertEqual(mm.cal_mantissa(6, 37), 6)     # 36 against 30
+        self.assertEqual(mm.cal_mantissa(8, 37), 5)     # 40 against 32
+        self.assertEqual(mm.cal_mantissa(2, 5), 2)      # a tie, 4 and 6: the smaller
+        self.assertEqual(mm.cal_mantissa(3, 100), 7)    # at the top
+        self.assertEqual(mm.cal_mantissa(40, 37), 1)    # at the bottom
+        with self.assertRaises(ValueError):
+            mm.cal_mantissa(-1, 37)
 
     def test_step_response_of_first_order(self):
         a = 0.2

@@ -224,6 +224,21 @@ class Filter(unittest.TestCase):
         z = np.exp(2j * np.pi * np.array([1.0]) / noise.F_REF)
         self.assertAlmostEqual(abs(noise.fz((a, b, c), z)[0]), 1.0, places=6)
 
+    def test_cycle_mean(self):
+        """A unit step held from step 0: the output's mean over step k is (1/t) int_kt^(k+1)t of the step
+        response 1 - (p2 e^(-p1 s) - p1 e^(-p2 s))/(p2 - p1)."""
+        p1, p2, t = 2 * np.pi * 14e6, 2 * np.pi * 36e6, 3.2e-9
+        a, b, c, d = noise.mean_two_pole(p1, p2, t)
+        x = np.zeros(2)
+        for k in range(12):
+            lo, hi = k * t, (k + 1) * t
+            area = t - (p2 / p1 * (math.exp(-p1 * lo) - math.exp(-p1 * hi))
+                        - p1 / p2 * (math.exp(-p2 * lo) - math.exp(-p2 * hi))) / (p2 - p1)
+            self.assertAlmostEqual(float(c @ x + d), area / t, places=9)
+            x = a @ x + b
+        z = np.exp(2j * np.pi * np.array([1.0]) / noise.F_REF)
+        self.assertAlmostEqual(abs(noise.fz((a, b, c, d), z)[0]), 1.0, places=6)
+
 
 def quiet_sources(**kw):
     zero = lambda f: np.zeros(len(np.atleast_1d(f)))
@@ -234,10 +249,27 @@ def quiet_sources(**kw):
     return src
 
 
+class DetectorSources(unittest.TestCase):
+    def test_white_slow_and_reference(self):
+        """White period noise adds over N periods; a slow per-period offset of flat two-sided PSD S between
+        f_low and f_ref/2 adds N^2 2 S (f_ref/2 - f_low); the reference path's r, c and kT/C add."""
+        flat = 1e-30
+        src = quiet_sources(ring_white=(0.2 * PS) ** 2, nb_white=(0.1 * PS) ** 2,
+                            vti_slow=lambda f: 2 * flat * np.ones(len(np.atleast_1d(f))),
+                            ref_cov=np.array([[(0.07 * PS) ** 2, 1e-28], [1e-28, (0.04 * PS) ** 2]]),
+                            det_var=(0.12 * PS) ** 2)
+        ring, ref = noise.detector_sources(src, 16, 14, 5e6)
+        want = math.sqrt(14 * (0.05 * PS ** 2) + 14 ** 2 * 2 * flat * (noise.F_REF / 2 - 5e6))
+        self.assertAlmostEqual(ring / want, 1, places=4)
+        self.assertAlmostEqual(ref / (math.sqrt(0.07 ** 2 + 0.04 ** 2 + 0.12 ** 2) * PS), 1, places=9)
+        # a wider band keeps more of the slow part
+        self.assertGreater(noise.detector_sources(src, 16, 14, 1e6)[0], ring)
+
+
 class Mdll(unittest.TestCase):
-    def loop(self, kbb):
-        filt = noise.zoh_two_pole(2 * np.pi * 7e6, 2 * np.pi * 18e6, 1 / noise.F_REF)
-        return noise.Loop(16, noise.F_REF, 14.5 * PS, 1.0 * PS, 16 / 4096, 4, filt, kbb)
+    def loop(self, kbb, memory=0.0):
+        filt = noise.mean_two_pole(2 * np.pi * 14e6, 2 * np.pi * 36e6, 1 / noise.F_REF)
+        return noise.Loop(16, noise.F_REF, 14.5 * PS, 1.0 * PS, 40 / 4096, 3, filt, kbb, memory)
 
     def test_open_loop_reset_variance(self):
         """No loop: the ring's white period noise accumulates only since the last replaced edge, so the
@@ -284,6 +316,22 @@ class Mdll(unittest.TestCase):
         loop = self.loop(kbb)
         src = quiet_sources(ring_white=(0.25 * PS) ** 2, ref_cov=np.array([[(0.3 * PS) ** 2, 0.5 * (0.3 * PS) * (0.2 * PS)],
                                                                              [0.5 * (0.3 * PS) * (0.2 * PS), (0.2 * PS) ** 2]]))
+        self.check_transfer(loop, src, kbb)
+
+    def test_transfer_with_memory(self):
+        """The same with the replacement's memory 0.3 (a restart keeps 0.3 of the ring's own error): the
+        ring's, the reference's and the clock's spectra against the time-domain run."""
+        kbb = 0.5 / PS
+        loop = self.loop(kbb, memory=0.3)
+        src = quiet_sources(ring_white=(0.25 * PS) ** 2, ref_cov=np.array([[(0.3 * PS) ** 2, 0.5 * (0.3 * PS) * (0.2 * PS)],
+                                                                             [0.5 * (0.3 * PS) * (0.2 * PS), (0.2 * PS) ** 2]]))
+        self.check_transfer(loop, src, kbb)
+        # and the memory shows: without it the same loop's spectrum differs by more than the tolerance
+        a = noise.output_psd(loop, np.array([2e6, 30e6]), src)
+        b = noise.output_psd(loop._replace(memory=0.0), np.array([2e6, 30e6]), src)
+        self.assertGreater(np.max(np.abs((a["ring"] + a["ref"]) / (b["ring"] + b["ref"]) - 1)), 0.2)
+
+    def check_transfer(self, loop, src, kbb):
         sim = noise.simulate(loop, src, cycles=1 << 16, seed=7, linear_kbb=kbb)
         fo = 16 * noise.F_REF
         f, p = noise.welch_two_sided(sim["x"], fo, 16 * 1024)

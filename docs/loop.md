@@ -1,8 +1,7 @@
-# The loop: first-cut settings of the transistor loop bench
+# The loop: its design, and the transistor loop bench's settings
 
-What the `loop` bench (benches/loop.py, runs A and B of the plan) sets, and why. These are first-cut figures
-for a lock at the typical corner; the loop's bandwidth, peaking and gains over corners are designed with
-the fitted model in the next issue.
+How the loop's gains, filter, calibration target and lock detector are chosen (sections "Loop design" and
+"Lock detector"), and what the `loop` bench (benches/loop.py, runs A and B) sets, and why.
 
 ## Warm start
 
@@ -55,7 +54,7 @@ each edge for 40 edges.
   "Run B").
 - The model (benches/stepmodel.py) runs the model bench's behavioural loop (benches/modeldeck.py, the RTL
   through d_cosim) from the same warm start, registers and cycles, with the same step and no injected
-  noise. Its ring is the warm band's cubic from the line's readings (linetune's search points and two
+  noise. Its ring is the warm band's polynomial from the line's readings (linetune's search points and two
   vtp points), moved to 5.0 GHz at the warm tap and scaled to the replaced ring's slope (warm_replaced's
   last two runs), since the line alone sits about 4 taps off and 30 % low in gain.
 - `step_err_pct` is the largest model-minus-transistor difference of the code over the 40 edges, each
@@ -65,31 +64,87 @@ each edge for 40 edges.
 - Run B runs at the nominal wire load only: with doubled wire its 40 cycles would add about 25
   core-minutes to each of three runs, past CI's time (signoff/pending, wire2).
 
-## Gains
+## Loop design [R16, R17]
 
-`model/dloop.py` is a discrete-time model of the bang-bang loop from a warm start (one step a reference
-cycle; the logic's latency of 4 cycles before the RDAC, lpf_int's two poles, the proportional path with
-latency 1, alom_dlf's gear, alom_lockdet's window). With the line's measured gain near 5 GHz at tt
-(about 14 ps of N-period change a tap, from the line bench's tuning decks at band 8) and one
-proportional tap about 0.43 ps (vtp's device a tenth of vti's, 3.1 mV a tap against 10.3 mV), it gives
-for warm-start errors within +-0.1 tap and line gains from 0.7 to 1.4 times that (run:
-`python3 model/dloop.py`):
+L(z) as the part is wired (benches/modelmeas.py, `loop_gain`), one step a reference cycle:
 
-| ki_acq | ki_trk | kp | worst lock cycle | worst error in the 64 cycles after lock |
-|---|---|---|---|---|
-| 5 | 4 | 1 | 37 | 1.8 ps |
-| 4 | 4 | 1 | 53 | 1.45 ps |
+    L(z) = Kbb (P_p z^-1 + P ki F(z) z^-3 / (1 - z^-1)) / (1 - m z^-1),   H = L/(1 + L)
 
-The bench uses ki_acq = 5, ki_trk = 4, kp = 2 (kp = 1 at first; of eight settings run on the
-transistor loop, only kp = 2 with ki 5, 4 kept its flag up: Design failures, "Attempts at the transistor lock", attempt 4), a lock window
-of 16 decisions and one good window. The
-lock flag comes from alom_lockdet in the RTL; `locked` additionally needs every output period in the
-64 cycles read within 3.5 ps of their mean.
+- d = 3 for the integral path (rtl/alom_logic.sv: decision k in the code at edge k+1, int_sel registered
+  at k+2, the ring's periods that edge k+3 samples), 1 for the proportional path.
+- ki = ki_man 2^e / 4096 taps a decision (the 6.12 code), e = ki_acq while acquiring and ki_trk once a
+  gear window of 16 decisions is balanced; P the free ring's N-period change a tap at the lock point.
+- P_p = P_tap (2 kp + 1)/2: the pmux switches between halves 2 kp + 1 proportional taps apart, so kp = 0
+  still steps one tap.
+- F(z): lpf_int's mean over each reference cycle of its response to the RDAC's held tap, the RDAC's
+  output resistance in the first section (benches/modelmeas.py, `filter_response`).
+- m: the replacement's memory, a plant pole (benches/edge.py, `replaced_ring`, on the edge deck at the
+  model bench's 5.0 GHz band and tap, in the model bench's own run): 0.167 at tt.
+- Kbb = sqrt(2/pi)/sigma at the loop's own detector error: the model bench injects the noise budget's
+  N-period ring error and reference-path error at the register reset gains (model/noise.py,
+  `detector_sources`, at the bench's corner) and reads sigma at the sampler [R17].
 
-With a warm-start error of 0.3 tap no setting both locks within 60 cycles and keeps the error under
-3.5 ps: the integral path's delay (4 cycles of logic and lpf_int's poles at 7.4 and 18 MHz) times any
-integral step large enough to acquire sets a limit cycle of several ps. That, and the line's gain of
-twice the plan's 10 MHz a tap, are the next issue's loop design.
+lpf_int's poles are doubled (cells/lpf_int.sp: C1 0.25 pF, C2 0.05 pF; 14.9 and 36.2 MHz at tt with the
+RDAC's 8.3 kohm), so the integral path keeps its phase up to a crossover near 6 MHz. The MASH's noise
+through the faster filter rises about four times and stays under the ring's own: 0.17 ps against the
+ring's 0.40 ps and 0.70 ps in all at tt (the noise budget in the model bench's tt run below, at the reset
+gains and memory 0.167; its .ac reads the poles at 13.5 and 36.5 MHz with the line's gates as load).
+
+The gains (model/loopdesign.py): a sweep of L(z) over the three corners (the noise budget's line gain,
+proportional step and detector sources at each, `CORNERS`), N = 14, 15, 16 (each N's gain a tap at its
+lock point from the model bench's fit at tt, `P_OF_N`: N = 14 locks in a band of 28 % less gain a tap),
+RC at both extremes and nominal, the RDAC's output resistance at the centre and end taps, the memory
+0.12 to 0.22 (0.167 at tt), and the calibration as the logic does it (ki_man 1..7 nearest target / dcnt,
+dcnt within a count of its exact value), Kbb from the budget's time-domain loop with sign() at each gain.
+The target is chosen for the largest worst-case margin to 4 to 6.5 MHz and 1 dB (`python3
+model/loopdesign.py --exp 2 3 4 --kp 0 1 2 --memory 0.12 0.17 0.22`; target 37 gives 3.74 to 5.72 MHz at
+memory 0.2):
+
+| ki_trk | kp | target (ki_man x dcnt) | bandwidth (MHz) | peaking (dB) | ki_man at tt, N 16 |
+|---|---|---|---|---|---|
+| 2 | 0 | 53 | 2.94 to 5.25 | 0.00 | 7 (at its top) |
+| 2 | 1 | 53 | 2.23 to 3.21 | 0.00 | 7 (at its top) |
+| 3 | 0 | 29 | 3.51 to 8.11 | 1.09 | 4 |
+| **3** | **1** | **39** | **3.99 to 5.85** | **0.05** | **6** |
+| 3 | 2 | 46 | 3.59 to 5.35 | 4.63 | 7 |
+| 4 | 1 | 21 | 4.21 to 6.76 | 0.28 | 3 |
+
+kp 1's flat term holds the bandwidth's growth with loop gain (H's -3 dB point lies where |L| is larger
+than 1); kp 0 leaves the loop first order and its spread reaches 8.1 MHz and 1.1 dB; kp 2's term peaks
+near f_ref/2. ki_trk 4 leaves the mantissa at 2 to 4, whose rounding alone is +-25 %; ki_trk 2 wants a
+mantissa above 7. The spread that is left is the count's: at N = 14 the count difference over 16 codes is
+about 5.6, so one count of quantisation moves the loop gain 18 % (a pair 32 codes apart would halve it).
+The whole +-30 % of loop gain that the calibration is allowed gives 2.7 to 7.7 MHz (0.72 dB at most):
+4 to 6.5 MHz holds about +-18 % of loop gain, so the design window rests on the calibration's real
+spread (a count of quantisation and the mantissa's rounding), not on +-30 %.
+
+Register reset values (alom_logic's defaults, one operating point [R15]): ki_man 6 (the calibration's
+choice at tt, N = 16; a warm start's mantissa), ki_trk 3 (48 LSB, 0.0117 tap), ki_acq 5 (192 LSB), kp 1,
+calibration target 39, lock window 64 (w_log2 6), count 1.
+
+The design table: tt from the model bench's run, ss and ff predicted by the sweep (model/loopdesign.py
+--exp 3 --kp 1 --target 39 --memory 0.17 --table: the corner's own RC, the centre taps' R_out, the count
+exact); CI fills ss and ff.
+
+| corner | N | sigma (ps) | ki_man (dcnt) | P (ps a tap) | bandwidth (MHz) | peaking (dB) | source |
+|---|---|---|---|---|---|---|---|
+| tt | 14 | 1.47 | 7 (5), both runs | 11.9 | 5.58 | 0.00 | model bench, tt run below |
+| tt | 15 | 1.56 | 6 (6), both runs | 14.4 | 5.15 | 0.00 | model bench |
+| tt | 16 | 1.47 | 6 (7), both runs | 14.3 | 5.35 | 0.00 | model bench |
+| ss | 14 | 1.55 | 6 | 12.2 | 4.62 | 0.00 | sweep (prediction) |
+| ss | 15 | 1.61 | 6 | 14.7 | 5.50 | 0.01 | sweep |
+| ss | 16 | 1.67 | 6 | 14.7 | 5.38 | 0.00 | sweep |
+| ff | 14 | 1.26 | 6 | 11.9 | 4.54 | 0.00 | sweep |
+| ff | 15 | 1.32 | 6 | 14.3 | 5.42 | 0.00 | sweep |
+| ff | 16 | 1.35 | 6 | 14.3 | 5.34 | 0.00 | sweep |
+
+The tt run: `signoff sim signoff/alom.toml model --corner tt_0v70_25c --at cwire=0.15f --out
+build/h_model/model_tt3` (the reset values above; 14.0 core-minutes): lock_time 4.33 us, bandwidth 5.15
+to 5.58 MHz, peaking 0.00 dB, random_jitter 0.700 ps (the budget at these gains and the new poles, memory
+0.167), the monitor rows met; memory 0.167, the replaced ring's gain 22.5 MHz a tap against the model's
+22.4 (0.998). sigma is the detector's error read in the model with the budget's sources injected (1.39 ps
+of ring at N = 16 and 0.15 ps of reference path); the budget's own time-domain loop reads 1.56 ps. In the
+sweep's rows the count is exact; its +-1 count moves a row by up to 18 % of loop gain (the spread above).
 
 ## Boot of the co-simulation [review R13]
 
@@ -122,54 +177,42 @@ by nature, and so is the start of tracking while the smaller step unwinds the ac
 so arming at the gear shift alone still sets lol from healthy warm starts (column lol_trk below). The
 rail and sel-miss checks stay armed while the loop runs.
 
-The model: `model/dloop.py` (the loop above) with the detector's random timing error of the jitter
-budget (ring after realignment 0.6 ps, reference path 0.4 ps, MASH, RDAC and bias 0.3 ps: 0.78 ps rms,
-white), and twice it for margin, over line gains 0.7, 1.0 and 1.4 times G, with alom_lockdet's windows,
-bands, count and arming. Run: `python3 model/dloop.py --lockdet --runs 3000` (seed 1, about 30 s).
+The model: `model/dloop.py`, the loop one step a reference cycle as wired (d = 3, lpf_int's cycle mean at
+14.9 and 36.2 MHz, the memory 0.2, the proportional path, alom_dlf's mantissa steps and gear), with the
+detector's error of the noise budget at tt (the ring's N-period error 1.39 ps, the reference path's
+0.15 ps, white; and the ring's at 1.5 times for margin), loop gains 0.7, 1.0 and 1.3 times the design's
+(the calibration's spread), alom_lockdet's windows, bands, count and arming, the register reset gains
+(ki_man 5, ki_acq 5, ki_trk 3, kp 1). Run: `python3 model/dloop.py --lockdet --acquire --runs 3000`
+(seed 1, about 40 s).
 
 Settled loop, windows outside W/4 .. 3W/4 (a false drop when locked), after 2000 cycles, 300 runs of
-20 000 cycles at each line gain:
+20 000 cycles at each loop gain:
 
-| gains (ki_acq, ki_trk, kp) | sigma | W 16 | W 32 | W 64 |
+| gains | ring sigma | W 16 | W 32 | W 64 |
 |---|---|---|---|---|
-| 10, 6, 0 (reset) | 0.78 ps | 2.4e-1 | 1.1e-2 | 0 of 252 900 (< 1e-5) |
-| 10, 6, 0 (reset) | 1.56 ps | 7.7e-2 | 4.1e-3 | 0 of 252 900 |
-| 5, 4, 2 (loop bench) | 0.78 ps | 1.2e-5 | 0 of 505 800 (< 6e-6) | 0 |
-| 5, 4, 2 (loop bench) | 1.56 ps | 6.7e-4 | 9.9e-6 | 0 |
+| reset (5, 5, 3, kp 1) | 1.39 ps | 2.7e-2 | 2.2e-4 | 0 of 252 900 (< 1e-5) |
+| reset (5, 5, 3, kp 1) | 2.08 ps | 3.2e-2 | 6.7e-4 | 0 of 252 900 |
+| kp 0 | 1.39 ps | 5.3e-2 | 5.7e-4 | 0 of 252 900 |
+| kp 0 | 2.08 ps | 5.0e-2 | 1.5e-3 | 0 of 252 900 |
 
-Register defaults: w_log2 = 6 (W = 64, the shortest window under 1e-3 a window at the reset gains)
-and l_cnt = 2; the good and keep bands stay. At W = 64 the flag never dropped in the 16 windows after it
-rose from 3000 warm starts at each of 0.1 and 0.3 tap and each noise, at L = 1, 2 or 4; L = 2 keeps one
-window's margin for what the model leaves out (MASH dither, the searches' end state) for 64 cycles of
-lock time. At the reset gains the flag rises (cycles from P1, p50/p90/p99) at 262/262/326 (0.1 tap)
-and 262/326/390 (0.3 tap), budget noise, L = 2.
+From warm starts 0.1 and 0.5 tap off (both signs, the three loop gains, 3000 runs a row): the flag's rise
+in cycles from the restart edge P1 (p50/p90/p99), the share whose flag stays up for the 16 windows after
+it rose, and the share with lol set (a false drop sets it too):
 
-Loop bench (gains 5, 4, 2): the flag's rise in cycles from the restart edge P1, and the share of runs
-whose flag, once up, stays up for the 32 cycles after it rose (3000 runs a row; budget noise unless
-shown):
+| W | L | rise, 0.1 tap | rise, 0.5 tap | held, 0.1 / 0.5 | lol, 0.1 / 0.5 |
+|---|---|---|---|---|---|
+| 16 | 2 | 70/118/214 | 102/182/278 | 0.67 / 0.66 | 0.94 / 0.93 |
+| 32 | 1 | 38/38/70 | 70/70/102 | 0.994 / 0.992 | 0.015 / 0.016 |
+| 32 | 2 | 70/102/166 | 102/102/198 | 0.997 / 0.994 | 0.012 / 0.014 |
+| 64 | 1 | 70/70/134 | 70/70/134 | 1.000 / 1.000 | 0 / 0 |
+| 64 | 2 | 134/134/198 | 134/140/198 | 1.000 / 1.000 | 0 / 0 |
 
-| W | L | rise p50/p90/p99, 0.1 tap | rise p50/p90/p99, 0.3 tap | held 32, 0.1 / 0.3 | held 32 at 1.56 ps | lol_trk / lol, 0.3 tap |
-|---|---|---|---|---|---|---|
-| 16 | 1 | 38/54/70 | 70/70/102 | 0.979 / 0.999 | 0.959 / 0.954 | 0.014 / 0.001 |
-| 16 | 2 | 70/86/102 | 86/102/134 | 0.999 / 1.000 | 0.988 / 0.986 | 0.013 / 0 |
-| 16 | 3 | 86/102/134 | 102/118/150 | 0.999 / 1.000 | 0.996 / 0.996 | 0.013 / 0 |
-| 32 | 1 | 70/70/102 | 70/102/134 | 1.000 / 1.000 | 0.999 / 0.998 | 0 / 0 |
-| 32 | 2 | 102/102/134 | 102/134/166 | 1.000 / 1.000 | 1.000 / 1.000 | 0 / 0 |
+Register defaults: w_log2 = 6 (W = 64, under 1e-5 a window against the 1e-3 asked, at 1.5 times the
+ring's error too) and l_cnt = 1 (a second window adds 64 cycles, 0.2 us of lock time, and no held share;
+the gear's own balanced window already stands between acquisition and the flag). The acquisition at
+these gains (`--acquire`): ki_acq 5 brings warm starts up to 1 tap off to the flag within 198 cycles at
+W 64, L 1 (2.5 taps: 198), with no lol; ki_acq 7 leaves a limit cycle whose residual at the gear shift
+sets lol in up to 41 % of warm starts at W 32.
 
-The bench's present W 16, L 1 fails the 0.99 at 0.1 tap (a flag raised in the transient drops).
-The shortest setting above 0.99 at the budget's noise is W 16, L 2 (LOCK_W_LOG2 4, LOCK_L 2);
-recommended is W 32, L 1 (LOCK_W_LOG2 5, LOCK_L 1): the same p99 rise (102 and 134 cycles after P1)
-and it still holds at twice the noise (0.998), where W 16, L 2 does not (0.986). With P1 at reference
-edge 3 the read window should open no earlier than edge 3 + 134 for warm starts within 0.3 tap (edge
-3 + 102 within 0.1 tap); the flag can rise only two cycles after a window's last decision (P1 + 38,
-70, 102, 134, ... at W 32).
-
-The loop bench keeps W 16, L 1 and opens its read window at edge 41 (38 settle cycles after the boot:
-the flag can rise at edge 24 or 40 after a good first or second window, and a window at 56 is past it),
-for its cost: run A's 73 cycles and run B's 40 are about 70 core-minutes at the 2 ps step, and the
-plan's later read would double run A. (Until this revision the window opened at edge 48, 45 settle
-cycles, which admitted the same flags.) In the CI run of this revision the flag, once up, held at every corner
-where it rose (tt from cycle 56, ss with doubled wire load from cycle 71, tt with doubled wire load
-from cycle 23), and lol stayed clear; what made it late is not the detector's window but the start-up:
-vti's jump of about 8 mV when the ring starts, which the integral path walks out over about 150 ns
-(Design failures, "Attempts at the transistor lock", attempt 7).
+A bench that shortens the window by register (the loop bench) should not go under W 32: W 16 drops in
+2.7 % of its windows at the reset gains.

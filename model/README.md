@@ -61,6 +61,23 @@ The mux. The ring's `yp` rises at ph = n + 1/8 (the mux is one eighth after `ap`
   starts or on the time step. n = round(ph).
 - `ap` in the replaced cycle is the ring's own edge (the pull acts only after `tc` = 1/8), so the
   sampler sees the ring's own early or late edge, as in the transistor ring.
+- The replacement's memory (`memory` = m, 0 in the stand-in) [R14]: the transistor ring's later stages
+  still hold part of its own error when the mux restarts it, so the next period moves by m of that error
+  (a plant pole at z = m). The model keeps q, the phase by which the ring's own edge led `rp`'s crossing:
+  `ph - n - tc` for a late ring, plus `ex` for an early one (`ex` integrates the phase the sel clamp takes
+  from the ring, so `ph + ex` runs on at f while it waits; cleared while sel is low). `mh` tracks q while
+  `rp` is high, until `tc` reaches 0.11 (the pull starts at 1/8; `tau_mh` = 2 ps), and holds it through the
+  pull, whose target becomes
+  `n + tc + m mh`. A q beyond a fifth of a cycle (the first restart after a hold, when the ring has waited
+  since `en` rose) is not an edge's error and is not kept.
+
+Check of the memory (a scratch deck of the fitted ring alone, divider 1, every band at 5.001 or 4.999 GHz,
+N = 16, a reference of 3.2 ns periods with one edge 2 ps late, crossings at a 0.5 ps step): with m = 0
+the ring's own edge sits 0.636 ps off the reference every cycle and takes the late edge in one cycle
+(+1.363 ps, then back); with m = 0.2 it sits 0.794 ps off (0.636/(1 - m) for m = 0.199), and the edge
+after the late one reads +0.791 ps, then -0.481, -0.730, -0.781 (each m e + e0 with m 0.195 to 0.200);
+a slow ring reads the same mirrored. (With mh tracking until the pull itself began, the pull leaked into
+it and the memory read 0.19.)
 
 Numerical choices: `ph` and `tc` are integrators of 1 nF scale (so the truncation-error control holds
 `tc` to about 1e-4 cycle); both have a 1 /s leak to their rest values so the DC point exists (4 ppm of
@@ -152,10 +169,12 @@ line at its corner, fits `ring_phase.va` to it and closes the loop on the fitted
 What it runs differs from the stand-ins above in four ways, each for speed (the loop of the stand-ins
 above costs about 0.6 s of one core a simulated nanosecond; a cold start is 5 us):
 
-- The fitted surface (`fitted = 1`): each band's frequency is a cubic in x = vti - vdd/2 (parameters
-  `cK_0 .. cK_3`, Hz, K the band), least-squares fitted to free-running transistor lines
-  (`benches/linetune.py`'s deck) at taps 0, 33, 66 of every band and 11, 22, 44, 55 of the bands that
-  reach N f_ref; vtp moves f by `kvtp` times vti's local slope (`kvtp` measured at the band and tap
+- The fitted surface (`fitted = 1`): each band's frequency is a polynomial in x = vti - vdd/2 (parameters
+  `cK_0 .. cK_5`, Hz, K the band; the highest degree up to 5 and the band's points less one whose curve
+  rises over every tap), least-squares fitted to free-running transistor lines
+  (`benches/linetune.py`'s deck: the ring loaded by the counter, sampler, output buffer and mux it drives)
+  at taps 0, 33, 66 of every band, 16 and 50 of the bands that reach N f_ref, and 4 taps either side of
+  each N's lock point; vtp moves f by `kvtp` times vti's local slope (`kvtp` measured at the band and tap
   nearest 5.0 GHz, vtp at the proportional string's two ends). Bands mix by the product of the bits'
   logistic levels, exact at logic levels. The fit is written into the run folder as `line_fit.sp`.
 - The counter inside the ring (`divider = 1`): tspc_div's count is a function of the phase since the
@@ -170,10 +189,17 @@ above costs about 0.6 s of one core a simulated nanosecond; a cold start is 5 us
   string's tap voltage through the stand-ins' R_out (one bridged bit costs the simulator at every step;
   99 one-hot bits became 15). The bits change at one logic event and ramp together, so the drive moves
   linearly from tap to tap.
-- Noise, fixed seeds: each reference cycle the ring's frequency takes a new random share (`fx`: the
-  budget's ring after realignment 0.6 ps and MASH, RDAC and bias 0.3 ps of N-period, rss 0.67 ps), and
-  each reference edge a random time offset (the reference path, 0.4 ps of detector error: 0.28 ps an
-  edge, since a cycle's error holds two edges).
+- Noise, fixed seeds [R17]: each reference cycle the ring's frequency takes a new random share (`fx`:
+  the noise budget's N-period ring error at the bench's corner, the white period noise of N periods and
+  the slow part above the loop's bandwidth: 1.29, 1.34 and 1.39 ps at N = 14, 15, 16 at tt), and each
+  reference edge a random time offset (the budget's rp and rclk paths and the sampler's kT/C as detector
+  error, 0.15 ps at tt, over sqrt(2) an edge, since a cycle's error holds two edges). model/noise.py
+  runs first in the bench at its corner (about 2 core-minutes), at the 5.0 GHz band and tap, the
+  register reset gains and the measured memory, and prints these as `det_ring_nNN_ps` and `det_ref_ps`.
+- The replacement's memory (`memory`, above): read in the same run on the edge deck at the 5.0 GHz band
+  and tap (benches/edge.py, `replaced_ring`, about 2.3 core-minutes), with the replaced ring's own gain a
+  tap there, which the bench prints beside the fit's (`replaced_mhz_per_tap`, `model_mhz_per_tap`,
+  `gain_ratio`) [R14].
 
 The deck (`benches/modeldeck.py`) keeps ref_rx, bbpd and pmux as the stand-ins above and lpf_int,
 lpf_prop as the cells; the bias and outbuf are not in it. The detector's error (the ring's Nth edge at
@@ -188,44 +214,50 @@ time), the detector's static offset (the edge bench's figure; it moves the lock 
 time or the loop's gain), the RDAC's output resistance at the end taps, the line's dependence on
 anything but band, vti and vtp.
 
-Cost and figures, `signoff sim signoff/alom.toml model --corner C --at cwire=0.15f`, cells of commit
-e6830cd with cells/line_stage.sp as in the working tree of 10:52 (the smaller Nvti; md5 faad89e3),
-tuning points of the first version (every band at taps 0, 33, 66; the bands reaching a target at
-11, 22, 44, 55), 2 ngspice processes:
+Cost and figures: `signoff sim signoff/alom.toml model --corner tt_0v70_25c --at cwire=0.15f --out
+build/h_model/model_tt3` (this revision's cells and logic, register reset values ki_man 6, ki_acq 5,
+ki_trk 3, kp 1, target 39, W 64, L 1), one ngspice process:
 
-| corner | lock_time_us (worst case) | bw_mhz (N 14/15/16) | peaking_db (N 14/15/16) | sigma_ps (N 14/15/16) | monitor: locked, +1 %, -1 % | core-min |
-|---|---|---|---|---|---|---|
-| tt_0v70_25c | 5.09 (N 15) | 7.99 / 7.44 / 7.77 | 14.9 / 9.8 / 12.4 | 0.97 / 0.99 / 0.99 | 1024, 1035 (flag), 1014 (flag) | 14.5 (+ 6.7 of model/noise.py) |
-| ss_0v665_125c | 5.42 (N 15) | 7.11 / 6.61 / 6.97 | 17.1 / 11.2 / 15.0 | 1.14 / 1.04 / 1.21 | 1024, 1034 (flag), 1013 (flag) | 18.0 |
-| ff_0v735_m40c | 5.09 (N 15) | 8.73 / 8.93 / 9.15 | 9.7 / 11.0 / 12.7 | 0.91 / 0.98 / 0.92 | 1024, 1034 (flag), 1014 (flag) | 18.7 |
-| tt_0v70_25c, present tuning points (taps 16 and 50 of two bands a target) | 5.09 (N 16) | 8.10 / 7.56 / 8.04 | 16.6 / 10.7 / 15.6 | 0.91 / 0.94 / 0.88 | 1024, 1034 (flag), 1014 (flag) | 16.2 (+ 4.8 of model/noise.py) |
+| figure | tt_0v70_25c |
+|---|---|
+| lock_time_us (worst case) | 4.33 (N 16) |
+| bw_mhz (N 14 / 15 / 16) | 5.58 / 5.15 / 5.35 |
+| peaking_db | 0.00 / 0.00 / 0.00 |
+| sigma_ps at the detector, Kbb (N 14 / 15 / 16) | 1.47, 1.56, 1.47 ps; 0.544, 0.512, 0.543 /ps |
+| ki_man the runs' calibration chose (dcnt) | 7 (5); 6 (6); 6 (7) |
+| injected: ring's N-period error (N 14 / 15 / 16), reference path | 1.29 / 1.34 / 1.39 ps, 0.147 ps |
+| memory, replaced ring's gain, model's gain, ratio | 0.167; 22.5 and 22.4 MHz a tap; 0.998 |
+| monitor: locked, +1 %, -1 % | 1024, 1034 (flag), 1013 (flag) |
+| rj_ps (noise budget, memory 0.167) | 0.700 (ring 0.40, MASH 0.17) |
+| model_core_minutes | 14.0 (2.0 of them the noise budget, about 2.3 the replaced ring) |
 
-The core-minutes were read on a machine shared with other runs (load 6 to 8 of 8 cores). The detector
-error's rms is read over 120 cycles of two runs a N, so it moves by about 5 % from run to run, and the
-bandwidth and peaking with it (the two tt rows).
+Every in-lock case held: the flag stayed up over the 256 cycles of lock and the monitor reading, and fell
+63 to 69 cycles after the 2 % step. The budget's time-domain loop reads its own detector error at 1.56 ps,
+the model 1.47 ps at N = 16: the model is linearised at the loop's own jitter. A cubic a band (the fit
+before this revision) read the slope at the lock points 6 to 15 % low (20.8 against 22.6 MHz a tap at
+N = 16, run build/h_model/model_tt2): the tuning curve's slope peaks near the middle taps and falls fast
+above them, which a polynomial of degree 5 through the lock bands' seven points follows (0.9 MHz rms).
 
-Lock times include the plan's 0.1 us of bias start-up; every in-lock case held (the flag stayed up
-for 128 cycles after it rose and over the monitor reading, and fell 63 to 68 cycles after the 2 % step;
-in the first runs at tt and ff it fell 4 cycles after the step in the N = 16 run with the -1 %
-reading, too soon to be the step's doing alone; not looked into). Bandwidth and peaking are those of the
-register reset gains (ki_trk 6, kp 0): L(z) at the measured detector error puts the integral path's
-crossover near 6 MHz with almost no phase left (five cycles of latency and lpf_int's poles at 7.1 and
-18.8 MHz at tt). Not yet done: the linear figure held against the model's own small-step response.
+## The linearised loop
 
-## Rules for the fitted model of the next issue
-
-- The detector gain Kbb = sqrt(2/pi)/sigma is taken at the sigma measured at the detector with the
-  noise budget's ring and reference jitter injected into the model each reference cycle, at every
-  corner (second review of the plan, case 4); a noise-free model's sigma is only the bang-bang dither
-  and would give twice the real loop gain.
-- The model carries the counter's sel window (second review of the plan, case 1), so that a search that
-  ends outside it shows in the model's cold starts.
-- model/dloop.py is a discrete-time model of the loop from a warm start, used to choose the loop bench's
-  first-cut gains (docs/loop.md); it has no noise and no searches and stands for none of the rows.
+The bench's bandwidth and peaking are those of L(z) (docs/loop.md, "Loop design"; benches/modelmeas.py,
+`loop_gain`) at each run's lock point: the fit's slope there, the mantissa that the run's calibration
+chose (from the run's event, or, where the wrapper does not print it, the calibration's rule on the fit's
+counts, which the bench says), the register reset exponent and kp, d = 3, the memory as a plant pole,
+lpf_int's cycle mean with the RDAC's centre-tap resistance, and Kbb = sqrt(2/pi)/sigma at the detector
+error read over HOLD cycles of lock in the two runs of each N. Not yet done: the linear figure held
+against the model's own small-step response.
 
 ## The discrete-time loop: `dloop.py`
 
-Not a stand-in: one step a reference cycle of the bang-bang loop from a warm start (logic latency,
-lpf_int's poles, the proportional path, alom_dlf's gear), for the loop bench's first-cut gains
-(`python3 model/dloop.py`) and, with the jitter budget's detector noise over seeded runs, for the lock
-detector's window, count and arming (`python3 model/dloop.py --lockdet --runs 3000`; docs/loop.md).
+Not a stand-in: one step a reference cycle of the bang-bang loop as wired (d = 3, lpf_int's cycle mean,
+the memory, the proportional path, alom_dlf's mantissa steps and balanced-window gear, alom_lockdet), with
+the noise budget's detector error, for the lock detector's window and count and the acquisition gain
+(`python3 model/dloop.py --lockdet --acquire --runs 3000`; docs/loop.md, "Lock detector"). It reads the
+register reset gains from rtl/alom_logic.sv.
+
+## The gains: `loopdesign.py`
+
+The sweep of L(z) that chose the tracking exponent, kp and the calibration's target (docs/loop.md, "Loop
+design"): `python3 model/loopdesign.py` over exponents and kp, `--target 37` for one target, `--table`
+for each corner at its own RC.
