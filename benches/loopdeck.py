@@ -70,25 +70,66 @@ def analog_instance(logic):
     return "\n".join(lines + [line + " alom_analog"])
 
 
-def reference(step=None):
-    """The 312.5 MHz reference source: 20 ps edges (0-100 %) from 100 ps, high for 1.58 ns of each period.
-    step = (k, dt): every period from edge k - 1 to edge k on is dt longer (run B: edge j >= k lands
-    (j - k + 1) dt late): the first k pulses, then a second pulse source in series, from edge k on with
-    the longer period. A PWL of the same edges stopped ngspice on a collapsed time step at a reference
-    edge where the pulse source runs through (ss_0v665_125c, 20.9 ns, gear and trap; docs/failures.md)."""
-    if step is None:
-        return "vref refsrc 0 pulse(0 {vdd} 100p 20p 20p 1.58n 3.2n)"
-    k_step, dt = step
-    t_k = 100e-12 + k_step * T_REF + dt
-    return "\n".join([f"vref refsrc refstep pulse(0 {{vdd}} 100p 20p 20p 1.58n 3.2n {k_step})",
-                      f"vref_step refstep 0 pulse(0 {{vdd}} {t_k * 1e9:.6f}n 20p 20p 1.58n "
-                      f"{(T_REF + dt) * 1e9:.6f}n)"])
+# the reference pulse (0-100 % edges of 20 ps from 100 ps, high 1.58 ns a period): edge j crosses vdd/2
+# at T_EDGE0 + j T_REF
+T_DELAY, T_EDGE, T_HIGH = 100e-12, 20e-12, 1.58e-9
+T_EDGE0 = T_DELAY + T_EDGE / 2
 
 
-def deck(header, netlist, standins, cosim, ics, tstop, tstep, title="Alom closed loop", ref_step=None,
-         method="gear"):
-    """The deck's text. cosim: (lines, {signal: node}) from tb/cosim.py. ics: {node: volts}. ref_step:
-    reference()'s step; method: the integration (a rung of run's ladder)."""
+def reference():
+    """The 312.5 MHz reference source: a pulse source and, in series, run B's second pulse source, parked
+    at zero amplitude on the first one's schedule. step_control moves run B's into place while the run is
+    stopped. A PWL of the same edges stopped ngspice on a collapsed time step at a reference edge where the
+    pulse source runs through (ss_0v665_125c, 20.9 ns, gear and trap; docs/failures.md)."""
+    # A pulse source arms its next breakpoint only once the run reaches the one it armed last. Parked with
+    # a delay of 1 s, run B's source armed nothing after an alter until 1 s, and the whole deck collapsed
+    # on the second late edge (a 10-cycle design run); on the first source's schedule it arms its next
+    # corner within the period, before the altered start.
+    shape = f"{_ns(T_DELAY)} {_ns(T_EDGE)} {_ns(T_EDGE)} {_ns(T_HIGH)} {_ns(T_REF)}"
+    return "\n".join([f"vref refsrc refstep pulse(0 {{vdd}} {shape} 1000000)", f"vref_step refstep 0 pulse(0 0 {shape})"])
+
+
+def _ns(seconds):
+    return f"{seconds * 1e9:.6f}n"
+
+
+def step_control(after, dt, vdd):
+    """Control lines that, with the run stopped, make the first reference edge that starts after the
+    vector `after` (s) come dt late and every period from there on dt longer (run B's step): the first
+    source stops after its pulse k - 1 and the second starts its pulses at edge k. Leaves k in the vector
+    step_edge (reference edge k, counted from 0, is the first late one) and its start in step_at."""
+    shape = f"{_ns(T_EDGE)} {_ns(T_EDGE)} {_ns(T_HIGH)}"
+    return [f"let step_edge = floor(({after} - {T_DELAY:.6g}) / {T_REF:.9g}) + 1",
+            f"let step_at = {T_DELAY:.6g} + step_edge * {T_REF:.9g} + {dt:.6g}",
+            f"alter @vref[pulse] = [ 0 {vdd:.6g} {_ns(T_DELAY)} {shape} {_ns(T_REF)} $&step_edge ]",
+            f"alter @vref_step[pulse] = [ 0 {vdd:.6g} $&step_at {shape} {_ns(T_REF + dt)} ]"]
+
+
+def lock_control(vdd, cap, read, step=None, node="lock"):
+    """The closed run's control: the run stops where the lock flag (node) rises or at cap (s), whichever comes
+    first; with the flag up it goes on `read` s (run A's window); either way it then prints the core time
+    spent so far (run A's); with the flag up and step = (dt, cycles, gap) it then steps the reference
+    from the first edge `gap` s after the read (step_control) and runs `cycles` periods more and 1.1 ns
+    (run B). Prints lock_stop, read_end, step_edge and step_end."""
+    lines = [f"stop when v({node}) > {vdd / 2:.6g}", f"stop when time > {cap:.6g}", "run",
+             "let lock_stop = time[length(time) - 1]", "print lock_stop", f"let flag = v({node})",
+             f"if flag[length(flag) - 1] > {vdd / 2:.6g}",
+             f"let read_end = lock_stop + {read:.6g}", "delete all", "stop when time > $&read_end", "resume",
+             "print read_end", "echo run_a_end", "rusage time"]
+    if step:
+        dt, cycles, gap = step
+        lines += [f"let step_after = read_end + {gap:.6g}", *step_control("step_after", dt, vdd),
+                  f"let step_end = step_at + {cycles} * {T_REF + dt:.9g} + 1.1e-9", "delete all",
+                  "stop when time > $&step_end", "resume", "print step_edge", "print step_end"]
+    return lines + ["else", "echo run_a_end", "rusage time", "end"]
+
+
+def deck(header, netlist, standins, cosim, ics, tstop, tstep, title="Alom closed loop", control=("run",),
+         method="gear", extra=(), data="loop.dat"):
+    """The deck's text, the nodes it saves and its ammeters. cosim: (lines, {signal: node}) from
+    tb/cosim.py. ics: {node: volts}. control: the control lines that run it (lock_control; default a plain
+    run to tstop); method: the integration (a rung of run's ladder); extra: more nodes to save; data: the
+    file it writes them to."""
     lines, logic = cosim
     parts = [f"* {title}", f'.include "{header}"']
     parts += [f'.include "{netlist}"']
@@ -99,7 +140,7 @@ def deck(header, netlist, standins, cosim, ics, tstop, tstep, title="Alom closed
               # ngspice 45 reads a node of a long instance line that is named like a parameter (vdd) as
               # that parameter's value, and leaves the block unpowered: the supply node is vsupply.
               "vsup vsupply 0 {vdd}",
-              reference(ref_step),
+              reference(),
               "rref refsrc ref 50",
               analog_instance(logic), *SERIALIZER, *lines]
     if ics:
@@ -109,20 +150,18 @@ def deck(header, netlist, standins, cosim, ics, tstop, tstep, title="Alom closed
     # through the stages' vti gates would otherwise move vti by about 40 mV (docs/failures.md). This is
     # the bench standing for a product left off long enough for its filter to settle on the code.
     parts += hold_lines(ics, 5e-9)
-    # With trap the run stopped on 'timestep too small' where the held ring met a reference edge
-    # (docs/failures.md); gear integrates the loop through it at the same 4 ps step.
     # rshunt: 1 Gohm from every node, as in the line bench: the held ring's off devices leak too little for
     # the DC solver at some settings; it changes no figure.
     parts.append(f".option method={method} rshunt=1e9")
     saved = ["outp", "outn", "rclk", "bb", "sel", "osc_en", logic["lock"], logic["lol"], "xana.vti", "xana.vtp",
-             *logic.get("code", [])]
+             *logic.get("code", []), *extra]
     meters = [f"i(v.xana.vm_{name})" for name in METERS] + ["i(vsup)"]
     # uic: the supply, bias and logic start from zero with the ring held, the filters from their
-    # warm-start levels (.ic); the boot's 2 reference cycles before the restart (edge 3) let the rest settle. The operating point of
-    # the whole deck with the logic's bridges did not always converge.
+    # warm-start levels (.ic); the boot's 2 reference cycles before the restart (edge 3) let the rest
+    # settle. The operating point of the whole deck with the logic's bridges did not always converge.
     parts += [f".tran {tstep} {tstop} uic",
-              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
-              "wrdata loop.dat " + " ".join(f"v({node})" for node in saved) + " " + " ".join(meters),
+              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", *control,
+              f"wrdata {data} " + " ".join(f"v({node})" for node in saved) + " " + " ".join(meters),
               "let tran_end = time[length(time) - 1]",
               "print tran_end", ".endc", ".end"]
     return "\n".join(parts) + "\n", saved, meters
@@ -174,57 +213,7 @@ def internal_ics(v_int, v_up, v_dn, prefix="xana."):
     return found
 
 
-def open_loop(header, netlist, standins, band, tap, vdd, kp=0, cycles=14):
-    """A deck of the whole analog part with the logic's outputs held by sources, replacement off
-    (rep_en = 0) and the ring released 0.3 ns in: the line runs free with every load of the product,
-    as in count mode. vti starts at its tap (the string's level); kp = 0 puts the two proportional halves
-    one tap apart. Returns the deck's text, which writes the output's rising crossings to free.dat."""
-    level = {f"band{k}": (band >> k) & 1 for k in range(4)}
-    level |= {f"int_sel{k}": int(k == tap) for k in range(67)}
-    level |= {f"up_sel{k}": int(k == kp) for k in range(16)} | {f"dn_sel{k}": int(k == kp) for k in range(16)}
-    level |= {"nsel0": 0, "nsel1": 1, "rep_en": 0, "ld": 0}
-    nodes = {name: name for name in level} | {"osc_en": "osc_en"}
-    ics = warm_ics(vdd, tap, kp)
-    tstop = 0.3e-9 + cycles * 0.25e-9
-    parts = [f"* Alom line running free in the whole analog part, band {band}, tap {tap}", f'.include "{header}"',
-             f'.include "{netlist}"']
-    if "line" not in standins:
-        parts.append(f'.include "{ROOT}/parents/line.sp"')
-    parts += [f'.include "{ROOT}/parents/alom_analog.sp"', "vsup vsupply 0 {vdd}",
-              "vref refsrc 0 pulse(0 {vdd} 100p 20p 20p 1.58n 3.2n)", "rref refsrc ref 50",
-              analog_instance(nodes), *SERIALIZER]
-    parts += [f"v_{name} {name} 0 {{{value}*vdd}}" for name, value in level.items()]
-    # uic, as in the closed loop: the operating point of the whole part with its ring held did not converge
-    # at ff_0v735_m40c; the supply and bias start from zero, the filters from their levels. The integral
-    # filter stays held at its tap's level for the whole run: the ring's start kicks vti up (3 to 6 mV
-    # with the first cut's tail device, 0.7 mV since), which relaxes with lpf_int's 20 ns, far longer
-    # than a free run (docs/failures.md); the closed loop's vti settles on the RDAC's mean level.
-    parts += ["v_osc_en osc_en 0 pulse(0 {vdd} 300p 20p 20p 1 2)",
-              ".ic " + " ".join(f"v({node})={volts:.6g}" for node, volts in ics.items()),
-              *hold_lines(ics, None),
-              ".option method=gear rshunt=1e9",
-              # the closed loop's method and largest step, so that both see the same numerical ring
-              f".tran {STEP} {tstop * 1e9:.3f}n uic", ".control", "set wr_singlescale", "set wr_vecnames", "run",
-              "wrdata free.dat v(outp) v(outn)", "let tran_end = time[length(time) - 1]", "print tran_end",
-              ".endc", ".end"]
-    return "\n".join(parts) + "\n", tstop
-
-
-def free_frequency(folder, text, tstop, name):
-    """Run an open_loop deck; the mean frequency (Hz) over its output periods after the first 1.2 ns
-    (the ring's start and the bias)."""
-    end = run(folder, text, name)
-    if end < tstop * 0.999:
-        raise Failed(f"{name} stopped at {end * 1e9:.3f} ns")
-    data = np.loadtxt(pathlib.Path(folder) / "free.dat", skiprows=1)
-    edges = crossings(data[:, 0], data[:, 1] - data[:, 2])
-    edges = edges[edges > 1.2e-9]
-    if len(edges) < 8:
-        raise Failed(f"{name}: the line gave {len(edges)} edges after 1.2 ns; it does not run")
-    return (len(edges) - 1) / (edges[-1] - edges[0])
-
-
-def run(folder, text, name="loop", retry_before=None, remake=None, keep_method=False):
+def run(folder, text, name="loop", retry_before=None, remake=None, keep_method=False, printed=None):
     """Run a deck in folder; returns the time it reached. ngspice 45 with BSIM-CMG through OSDI now and
     then stops on 'timestep too small' with a step near 1e-24 s (a collapse of its step control, seen with
     trap and with gear at different places, docs/failures.md): such a run is run once more with the other
@@ -236,7 +225,8 @@ def run(folder, text, name="loop", retry_before=None, remake=None, keep_method=F
     method and largest step replaced). With retry_before (s of simulated time), a run that collapsed
     later than that is not run again but fails: a second whole closed-loop run would take the bench past
     its share of CI's time (ff_0v735_m40c with doubled wire load collapsed at 266 ns of 425 after 51
-    minutes)."""
+    minutes). printed: a dict that takes the values that the run that got through printed (printed_values).
+    """
     method = "gear" if "method=gear" in text else "trap"
     step = tran_step(text)
     other = method if keep_method else ("trap" if method == "gear" else "gear")
@@ -256,10 +246,25 @@ def run(folder, text, name="loop", retry_before=None, remake=None, keep_method=F
                   f"largest step {s * 1e12:.3g} ps", file=sys.stderr)
             text = remake(m, s)
         try:
-            return _run_once(folder, text, label)
+            end = _run_once(folder, text, label)
         except Failed as error:
             if k == len(ladder) - 1 or not _early_collapse(folder, label, error, retry_before):
                 raise
+            continue
+        if printed is not None:
+            printed.update(printed_values((pathlib.Path(folder) / f"{label}.log").read_text(errors="replace")))
+        return end
+
+
+def printed_values(log):
+    """{name: value} of a run's log: its control's `print` lines (name = number), and run_a_cpu_s, the core
+    seconds that ngspice's `rusage time` gave after the line run_a_end."""
+    found = {m[1]: float(m[2]) for m in re.finditer(r"(?m)^(\w+) = (\S+)$", log)
+             if re.fullmatch(r"[-+]?\d+(\.\d*)?([eE][-+]?\d+)?", m[2])}
+    cpu = re.search(r"(?m)^run_a_end\s*\n(?:.*\n)*?Total analysis time \(seconds\) = (\S+)", log)
+    if cpu:
+        found["run_a_cpu_s"] = float(cpu[1])
+    return found
 
 
 def tran_step(text):
@@ -319,8 +324,8 @@ def _run_once(folder, text, name):
     return float(end[1])
 
 
-def read(folder, saved, meters):
-    path = pathlib.Path(folder) / "loop.dat"
+def read(folder, saved, meters, data="loop.dat"):
+    path = pathlib.Path(folder) / data
     data = np.loadtxt(path, skiprows=1)
     names = ["time"] + saved + meters
     if data.ndim != 2 or data.shape[1] != len(names):
@@ -330,8 +335,10 @@ def read(folder, saved, meters):
 
 def write_trace(folder, wave, vdd):
     """Two small tables beside the run, for the lock plot: periods.csv (each output period: the time of its
-    end in ns, its length in ps) and cycles.csv (at each rclk rising edge: time in ns, vti in mV, lock, lol).
-    Figures read off the run, not waveforms."""
+    end in ns, its length in ps) and cycles.csv (at each rclk rising edge: time in ns, vti in mV, lock,
+    lol, and where the run saved them the integral code in taps (code0 .. code17) and tau in ps, the
+    ring's own edge at the mux (xana.ap - xana.an) nearest it minus the edge). Figures read off the run,
+    not waveforms."""
     t = wave["time"]
     edges = crossings(t, wave["outp"] - wave["outn"])
     with open(pathlib.Path(folder) / "periods.csv", "w") as f:
@@ -340,12 +347,19 @@ def write_trace(folder, wave, vdd):
             f.write(f"{end * 1e9:.4f},{length * 1e12:.4f}\n")
     lock = [name for name in wave if name.endswith("lock")][0]
     lol = [name for name in wave if name.endswith("lol")][0]
+    clk, codes = codes_at_edges(wave, vdd) if "code0" in wave else (None, None)
+    own = crossings(t, wave["xana.ap"] - wave["xana.an"]) if "xana.ap" in wave else None
     with open(pathlib.Path(folder) / "cycles.csv", "w") as f:
-        f.write("t_ns,vti_mv,lock,lol\n")
-        for edge in crossings(t, wave["rclk"], vdd / 2, hysteresis=0.1 * vdd):
+        f.write("t_ns,vti_mv,lock,lol,code_taps,tau_ps\n")
+        for j, edge in enumerate(crossings(t, wave["rclk"], vdd / 2, hysteresis=0.1 * vdd)):
             k = min(np.searchsorted(t, edge), len(t) - 1)
+            code = f"{codes[j]:.6f}" if codes is not None and j < len(codes) else ""
+            tau = ""
+            if own is not None and len(own):
+                near = own[np.argmin(np.abs(own - edge))]
+                tau = f"{(near - edge) * 1e12:.4f}" if abs(near - edge) < 100e-12 else ""
             f.write(f"{edge * 1e9:.4f},{wave['xana.vti'][k] * 1e3:.3f},{int(wave[lock][k] > vdd / 2)},"
-                    f"{int(wave[lol][k] > vdd / 2)}\n")
+                    f"{int(wave[lol][k] > vdd / 2)},{code},{tau}\n")
 
 
 def crossings(t, v, level=0.0, rising=True, hysteresis=0.1):
@@ -380,24 +394,32 @@ def tones(edges, f0):
     return found, x
 
 
-def figures(wave, vdd, read_cycles=64, period_limit=3.5e-12, t_end=None):
-    """Lock, spur, power and the largest other tone over the read_cycles reference cycles before t_end (s;
-    None: the run's end)."""
-    t_all = wave["time"]
-    if t_end is not None:  # run A's window ends where run B's step begins
-        keep = t_all <= t_end
-        wave = {name: values[keep] for name, values in wave.items()}
+def flag_rise(wave, vdd):
+    """The time (s) at which the lock flag first rises, None if it never does."""
+    lock = [name for name in wave if name.endswith("lock")][0]
+    rises = crossings(wave["time"], wave[lock], vdd / 2, hysteresis=0.1 * vdd)
+    return float(rises[0]) if len(rises) else None
+
+
+def figures(wave, vdd, read_cycles=16, period_limit=3.5e-12):
+    """Lock, spur, power and the largest other tone over the read_cycles reference cycles from the lock
+    flag's first rise. With no rise, or a run that ends inside the window, only the flag's figures and
+    locked = 0 (no spur: the row fails there)."""
+    t_read = flag_rise(wave, vdd)
+    lock_node = [name for name in wave if name.endswith("lock")][0]
+    lol_node = [name for name in wave if name.endswith("lol")][0]
+    if t_read is None or wave["time"][-1] < t_read + read_cycles * T_REF - 1e-12:
+        return {"lock_flag_cycle": -1 if t_read is None else t_read / T_REF, "lol_end": int(wave[lol_node][-1] > vdd / 2),
+                "locked": 0}
+    t_end = t_read + read_cycles * T_REF
+    keep = wave["time"] <= t_end + 1e-12
+    wave = {name: values[keep] for name, values in wave.items()}
     t = wave["time"]
-    t_end = t[-1]
-    t_read = t_end - read_cycles * T_REF
     edges = crossings(t, wave["outp"] - wave["outn"])
     window = edges[edges >= t_read]
-    lock_node = [name for name in wave if name.endswith("lock")][0]
-    inside = t >= t_read
+    inside = t >= t_read + 10e-12  # past the flag's own ramp (5 ps)
     flag_up = bool(np.all(wave[lock_node][inside] > vdd / 2))
-    lol_node = [name for name in wave if name.endswith("lol")][0]
-    rises = crossings(t, wave[lock_node], vdd / 2, hysteresis=0.1 * vdd)
-    out = {"lock_flag_cycle": (rises[0] - wave["time"][0]) / T_REF if len(rises) else -1,
+    out = {"lock_flag_cycle": t_read / T_REF,
            "lock_read_pct": 100 * float(np.mean(wave[lock_node][inside] > vdd / 2)),
            "lol_end": int(wave[lol_node][-1] > vdd / 2)}
     if len(window) < 10:

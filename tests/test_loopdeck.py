@@ -7,6 +7,8 @@ import unittest
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "tb"))
+import loop  # noqa: E402
 import loopdeck  # noqa: E402
 
 F0 = 5.0e9
@@ -41,41 +43,137 @@ class Crossings(unittest.TestCase):
         up = loopdeck.crossings(t, v)
         np.testing.assert_allclose(np.diff(up), 200e-12, atol=0.2e-12)
 
-    def test_figures_period_and_lock(self):
-        # a clean 5 GHz output with one period 2 ps short every 16: worst deviation about 2 ps, flag up
-        n = 16 * 40
-        edges = np.cumsum(np.where(np.arange(n) % 16 == 0, 198e-12, 200e-12 + 2e-12 / 15))
+    def wave(self, n_cycles, flag_at, drop_at=None, bump_at=None):
+        """A 5 GHz output over n_cycles reference cycles, one period 2 ps short every 16; a period 6 ps long
+        in the cycle bump_at; the lock flag rising at flag_at (s), falling at drop_at."""
+        n = 16 * n_cycles
+        k = np.arange(n)
+        periods = np.where(k % 16 == 0, 198e-12, 200e-12 + 2e-12 / 15)
+        if bump_at is not None:
+            periods[16 * bump_at + 5] += 6e-12
+        edges = np.cumsum(periods)
         t = np.arange(0, edges[-1] + 1e-10, 1e-12)
         phase = np.interp(t, edges, np.arange(n))
         out = np.sin(2 * math.pi * phase)
-        wave = {"time": t, "outp": out / 2, "outn": -out / 2, "x.lock": np.full_like(t, 0.7),
-                "x.lol": np.zeros_like(t)}
+        lock = np.where(t >= flag_at, 0.7, 0.0)
+        if drop_at is not None:
+            lock[t >= drop_at] = 0.0
+        wave = {"time": t, "outp": out / 2, "outn": -out / 2, "x.lock": lock, "x.lol": np.zeros_like(t)}
         for name in loopdeck.METERS:
-            wave[f"i(v.xana.vm_{name})"] = np.full_like(t, 1e-4)
-        found = loopdeck.figures(wave, 0.7, read_cycles=32)
+            wave[f"i(v.xana.vm_{name})"] = np.where(t >= flag_at, 1e-4, 5e-4)
+        return wave
+
+    def test_figures_window_from_flag(self):
+        # the flag rises at cycle 20.3; a 6 ps period in cycle 10 lies before the window and is not read;
+        # the power is read inside the window only
+        found = loopdeck.figures(self.wave(40, 20.3 * loopdeck.T_REF, bump_at=10), 0.7, read_cycles=16)
         self.assertEqual(found["locked"], 1)
+        self.assertAlmostEqual(found["lock_flag_cycle"], 20.3, delta=0.01)
         self.assertAlmostEqual(found["worst_period_dev_ps"], 2.0, delta=0.1)
         self.assertAlmostEqual(found["analog_power_mw"], 0.07 * len(loopdeck.METERS), delta=1e-6)
+        self.assertAlmostEqual(found["spur_dbc"], 20 * math.log10(5e9 * 2e-12), delta=1.0)  # 16 cycles
+        self.assertIn("other_tone_dbc", found)
+
+    def test_figures_bump_inside_window(self):
+        found = loopdeck.figures(self.wave(40, 20.3 * loopdeck.T_REF, bump_at=30), 0.7, read_cycles=16)
+        self.assertEqual(found["locked"], 0)
+        self.assertGreater(found["worst_period_dev_ps"], 5.0)
+
+    def test_figures_flag_drops(self):
+        found = loopdeck.figures(self.wave(40, 20.3 * loopdeck.T_REF, drop_at=30 * loopdeck.T_REF), 0.7, 16)
+        self.assertEqual(found["locked"], 0)
+        self.assertNotIn("spur_dbc", found)
+
+    def test_figures_no_flag_or_short_run(self):
+        found = loopdeck.figures(self.wave(30, 1.0), 0.7, read_cycles=16)  # never rises
+        self.assertEqual((found["locked"], found["lock_flag_cycle"]), (0, -1))
+        self.assertNotIn("spur_dbc", found)
+        found = loopdeck.figures(self.wave(30, 20 * loopdeck.T_REF), 0.7, read_cycles=16)  # ends at 30
+        self.assertEqual(found["locked"], 0)
+        self.assertNotIn("spur_dbc", found)
+
+    def test_trace_tau_and_code(self):
+        # rclk rising at 0.11 ns + k T; the ring's own edge (ap - an) 3 ps before each; code 5 + k/8
+        t = np.arange(0, 6 * loopdeck.T_REF, 1e-12)
+        rclk = 0.35 + 0.35 * np.sin(2 * math.pi * (t - loopdeck.T_EDGE0) / loopdeck.T_REF)
+        rclk[t < loopdeck.T_EDGE0 - loopdeck.T_REF / 4] = 0.0
+        x = np.sin(2 * math.pi * 5e9 * (t - loopdeck.T_EDGE0 + 3e-12))
+        k_of_t = np.floor((t - loopdeck.T_EDGE0) / loopdeck.T_REF - 0.01)
+        value = (4096 * (5 + np.maximum(k_of_t, 0) / 8)).astype(int)
+        wave = {"time": t, "rclk": rclk, "outp": x / 2, "outn": -x / 2, "xana.ap": x / 2, "xana.an": -x / 2,
+                "xana.vti": np.full_like(t, 0.3), "x.lock": np.zeros_like(t), "x.lol": np.zeros_like(t)}
+        for i in range(18):
+            wave[f"code{i}"] = 0.7 * ((value >> i) & 1)
+        import tempfile
+        folder = pathlib.Path(tempfile.mkdtemp())
+        loopdeck.write_trace(folder, wave, 0.7)
+        rows = np.genfromtxt(folder / "cycles.csv", delimiter=",", names=True)
+        self.assertEqual(len(rows), 6)
+        np.testing.assert_allclose(rows["tau_ps"], -3.0, atol=0.05)
+        np.testing.assert_allclose(rows["code_taps"][:5], [5 + k / 8 for k in range(5)])
 
 
 class RunB(unittest.TestCase):
-    def test_reference_step(self):
-        # the reference of run B, simulated: rising edges every 3.2 ns, then 3.2 ns + 2.5 ps from edge 3 on
-        # (edge j >= 3 crosses vdd/2 (j - 2) 2.5 ps late)
+    def run_control(self, flag_at, step=(2.5e-12, 3, 0.0)):
+        """The reference and a lock flag rising at flag_at (s), run by lock_control with a cap at 40 ns and
+        a read of 5 cycles; (printed values, the reference's rising edges)."""
         import subprocess
         import tempfile
         folder = pathlib.Path(tempfile.mkdtemp())
+        control = loopdeck.lock_control(0.7, 40e-9, 5 * loopdeck.T_REF, step)
         (folder / "ref.sp").write_text("\n".join([
-            "* run B's reference", ".param vdd=0.7", loopdeck.reference((3, 2.5e-12)), "rl refsrc 0 1k",
-            ".tran 1p 20n", ".control", "run", "wrdata ref.dat v(refsrc)", ".endc", ".end", ""]))
+            "* lock control", ".param vdd=0.7", loopdeck.reference(), "rl refsrc 0 1k",
+            f"vf lock 0 pwl(0 0 {flag_at * 1e9:.4f}n 0 {flag_at * 1e9 + 0.005:.4f}n 0.7)", "rf lock 0 1k",
+            ".tran 1p 120n", ".control", *control, "wrdata ref.dat v(refsrc)",
+            "let tran_end = time[length(time) - 1]", "print tran_end", ".endc", ".end", ""]))
         done = subprocess.run(["ngspice", "-b", "ref.sp"], cwd=folder, capture_output=True, text=True)
         self.assertEqual(done.returncode, 0, done.stdout[-300:])
-        data = np.loadtxt(folder / "ref.dat")
-        rises = loopdeck.crossings(data[:, 0], data[:, 1], 0.35, hysteresis=0.07)
-        expect = [110e-12 + j * loopdeck.T_REF + max(0, j - 2) * 2.5e-12 for j in range(len(rises))]
-        self.assertEqual(len(rises), 7)
+        data = np.loadtxt(folder / "ref.dat", skiprows=1)
+        self.times = data[:, 0]
+        return loopdeck.printed_values(done.stdout), loopdeck.crossings(data[:, 0], data[:, 1], 0.35,
+                                                                          hysteresis=0.07)
+
+    def test_read_from_flag_then_step(self):
+        # the flag rises at 20 ns: the run reads 5 cycles to 36 ns, then edge 12 (38.51 ns, the first to
+        # start after 36 ns) comes 2.5 ps late, edge 13 5 ps, edge 14 7.5 ps, edge 15 10 ps; the run ends
+        # 1.1 ns after 3 longer periods
+        found, rises = self.run_control(20e-9)
+        self.assertAlmostEqual(found["lock_stop"], 20e-9, delta=5e-12)
+        self.assertAlmostEqual(found["read_end"], 20e-9 + 5 * loopdeck.T_REF, delta=5e-12)
+        self.assertEqual(found["step_edge"], 12)
+        self.assertIn("run_a_cpu_s", found)
+        expect = [loopdeck.T_EDGE0 + j * loopdeck.T_REF + max(0, j - 11) * 2.5e-12 for j in range(len(rises))]
+        self.assertEqual(len(rises), 16)
         np.testing.assert_allclose(rises, expect, atol=1e-15)
-        self.assertIn("pulse(0 {vdd} 100p", loopdeck.reference())
+        start = expect[12] - loopdeck.T_EDGE / 2  # the pulse's start, 10 ps before its 50 % point
+        # a time point on every corner of the late edges: the source's breakpoints survive the alter
+        for j in range(3):
+            for corner in (0, loopdeck.T_EDGE):
+                gap = np.min(np.abs(self.times - (start + j * (loopdeck.T_REF + 2.5e-12) + corner)))
+                self.assertLess(gap, 1e-15, f"no time point on late edge {j}'s corner at +{corner * 1e12:.0f} ps")
+        self.assertAlmostEqual(found["tran_end"], start + 3 * (loopdeck.T_REF + 2.5e-12) + 1.1e-9, delta=5e-12)
+
+    def test_gap_before_step(self):
+        # two cycles after the read (to 42.4 ns): edge 14 (44.91 ns) is the first late one
+        found, rises = self.run_control(20e-9, (2.5e-12, 1, 2 * loopdeck.T_REF))
+        self.assertEqual(found["step_edge"], 14)
+        expect = [loopdeck.T_EDGE0 + j * loopdeck.T_REF + max(0, j - 13) * 2.5e-12 for j in range(len(rises))]
+        np.testing.assert_allclose(rises, expect, atol=1e-15)
+
+    def test_no_flag_stops_at_cap(self):
+        found, rises = self.run_control(80e-9)
+        self.assertAlmostEqual(found["tran_end"], 40e-9, delta=5e-12)
+        self.assertNotIn("read_end", found)
+        self.assertNotIn("step_edge", found)
+        self.assertIn("run_a_cpu_s", found)
+        np.testing.assert_allclose(rises, [loopdeck.T_EDGE0 + j * loopdeck.T_REF for j in range(len(rises))],
+                                   atol=1e-15)
+
+    def test_printed_values(self):
+        log = ("lock_stop = 7.6e-08\nNo. of Data Rows : 12\nread_end = 1.272e-07\nrun_a_end\n"
+               "Total analysis time (seconds) = 812.5\nnote = text\n")
+        self.assertEqual(loopdeck.printed_values(log),
+                         {"lock_stop": 7.6e-08, "read_end": 1.272e-07, "run_a_cpu_s": 812.5})
 
     def test_codes_at_edges(self):
         # a clock rising at k T (edge 0 from the first time point) and 18 code bits that take the value
@@ -92,6 +190,50 @@ class RunB(unittest.TestCase):
         np.testing.assert_allclose(edges[:3], [k * loopdeck.T_REF for k in (0, 1, 2)], atol=5e-12)
         self.assertEqual(len(codes), 6)
         np.testing.assert_allclose(codes, [1 + k / 8 for k in range(6)])
+
+
+class WarmSearch(unittest.TestCase):
+    """The warm estimate's steps (loop.search) on a ring whose 16th edge moves slope a tap, balanced at
+    tap t0 in band 4 (readings rounded to 0.4 ps, the modulator's pattern)."""
+
+    def ring(self, t0, slope=-17.5e-12, band=4, other=None):
+        def tau(b, t):
+            if b != band and other is None:
+                raise AssertionError(f"read in band {b}")
+            centre = t0 if b == band else other
+            value = loop.TAU_BALANCE + slope * (t - centre)
+            self.found[(b, t)] = round(value / 0.4e-12) * 0.4e-12
+            return self.found[(b, t)]
+        self.found = {}
+        return tau
+
+    def test_balance_and_slope(self):
+        band, tap = loop.search(self.ring(30.53), 4, 30.0, self.found)
+        self.assertEqual(band, 4)
+        self.assertAlmostEqual(tap, 30.53, delta=0.03)
+        self.assertLessEqual(len(self.found), 3)
+        self.assertAlmostEqual(loop.tau_slope(self.found, 4, tap), -17.5e-12, delta=2e-12)
+
+    def test_start_at_balance_takes_a_second_reading(self):
+        band, tap = loop.search(self.ring(30.0), 4, 30.0, self.found)
+        self.assertEqual(len(self.found), 2)
+        self.assertGreaterEqual(abs(max(t for _, t in self.found) - min(t for _, t in self.found)), 0.149)
+        self.assertAlmostEqual(tap, 30.0, delta=0.03)
+
+    def test_late_side_and_far_start(self):
+        band, tap = loop.search(self.ring(27.8, slope=-15e-12), 4, 30.0, self.found)
+        self.assertAlmostEqual(tap, 27.8, delta=0.04)
+
+    def test_next_band(self):
+        # beyond the band's lowest tap: the next band (slower line) holds it at tap 40
+        band, tap = loop.search(self.ring(-3.0, other=40.0), 4, 2.0, self.found)
+        self.assertEqual(band, 5)
+        self.assertAlmostEqual(tap, 40.0, delta=0.05)
+
+    def test_runs_spent(self):
+        band, tap = loop.search(self.ring(20.0, slope=-4e-12), 4, 30.0, self.found, most_runs=3)
+        self.assertIsNone(tap)
+        self.assertEqual(len(self.found), 3)
 
 
 class Ladder(unittest.TestCase):
