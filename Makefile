@@ -1,7 +1,3 @@
-# Alom: the two commands of the README, and the parts they are made of.
-#   make sim    set up, then the main job: the transistor loop at the typical corner (lock, spur, power)
-#   make test   set up, then the tests: the measures' own tests, the whole sign-off (signoff run) and the
-#               pending list
 SIGNOFF ?= signoff
 CONFIG  := signoff/alom.toml
 JOBS    ?= 8
@@ -10,10 +6,10 @@ JOBS    ?= 8
 setup:
 	bash tools/setup.sh
 
+# run A alone: lock, spur and power at tt
 sim: setup
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt_0v70_25c --at cwire=0.15f
+	ALOM_LOOP_ARGS=--no-step $(SIGNOFF) sim $(CONFIG) loop --corner tt_0v70_25c --at cwire=0.15f
 
-# the measures' tests: each measure of the benches on signals with known answers
 tests:
 	python3 tests/run.py
 
@@ -28,7 +24,6 @@ line: setup
 edge: setup
 	$(SIGNOFF) sim $(CONFIG) edge --corner tt_0v70_25c --at cwire=0.15f
 
-# the fitted behavioural loop (cold starts, bandwidth, peaking, monitor) and, at tt, the noise budget
 model: setup
 	$(SIGNOFF) sim $(CONFIG) model --corner tt_0v70_25c --at cwire=0.15f
 

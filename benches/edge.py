@@ -1,48 +1,5 @@
 #!/usr/bin/env python3
-"""Alom edge bench (signoff command bench `edge`; the project's rows for review findings R10 and R11).
-
-The ring with everything that touches its replaced edge, and nothing else: ref_rx, the line (edge_mux
-and three line_stages), tspc_div, bbpd, outbuf (20 fF a side, the serializer input) and bias, wired
-as in parents/alom_analog.sp, at the corner that signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST).
-The tuning inputs are held at a fixed control near 5.0 GHz (ideal sources at the RDAC levels: an
-integral tap, and vtp midway between the proportional halves at kp = 0); the logic's outputs are
-sources. Three runs:
-  1. the band and tap nearest 5.0 GHz (benches/linetune.py, the line bench's decks);
-  2. the ring free in this deck (replacement off) for its period T;
-  3. the aligned entry (ring held, counter loaded, restart from a reference edge), then replacement on
-     at N = 16 with the reference's edges swept against the ring's own Nth edge: cycle k's reference
-     period is N T + e_k, e_k ramped from -3 to +3 ps in 0.5 ps steps; then one cycle each at N = 15
-     and N = 14 at e = 0.
-In each replaced cycle it reads the ring's own Nth edge at the mux's a input (the ap/an crossing),
-rclk, the sampler's decision, sel, and the output periods. Each cycle starts from the reference edge
-that ended the last, so the cycles are independent samples of the replaced edge.
-
-Printed (`name = number`):
-  edge_offset_ps      the replaced output period's error (replaced minus an ordinary period) at the
-                      sampler's balance: the static offset that makes the reference spur [R11]
-  next_err_ps         the error of the output period after the replaced one, at the balance [R10]
-  edge_offset_abs_ps, next_err_abs_ps   their magnitudes (the project's rows edge_offset and
-                      edge_next: each within 1.5 ps, the spur budget's systematic part)
-  balance_ps          the sampler's balance: the ring's ap/an crossing minus rclk's crossing at which
-                      the decisions turn from early to late (midway between the two nearest cycles)
-  balance_step_ps     the spacing of the sweep there (the balance is known to half of it)
-  slope               d(replaced period error)/d(crossing): near -1 when the replaced edge follows
-                      the reference and the ring's own edge does not pass
-  sel_rise_margin_ps  least over N and cycles of ap's rising crossing minus sel's rise [R1, R10]
-  sel_fall_margin_ps  least over N and cycles of ap's next falling crossing minus sel's fall [R10]
-  nNN_sel_rise_margin_ps, nNN_sel_fall_margin_ps   the same for N = 14, 15, 16
-  memory              the replacement's memory over the sweep's N = 16 cycles (edgemeas.memory): the
-                      share of the ring's own error that the next cycle keeps (a plant pole at z = m)
-  memory_resid_ps     the rms about that fit
-  ring_ghz, edge_band, edge_tap   the fixed control's frequency and setting
-  edge_core_minutes   the CPU time of the bench and its ngspice runs
-With --op-seeds K (design runs, operating_point): the replaced edge at the loop's integral tap with the
-real tuning path: op_tap_estimate, op_tap, op_edge_offset_ps, op_next_err_ps, op_balance_ps (nominal),
-op_sNN_edge_offset_ps, op_sNN_balance_ps (seeds 1 .. K), op_offset_mean_ps, op_offset_sigma_ps and
-op_spur_estimate_dbc = 20 log10(f0 (|op_edge_offset| + 3 sigma)).
-Exits non-zero if a run fails or stops early, or a figure cannot be read (a decision missing, no
-early-to-late turn in the sweep).
-"""
+"""The edge bench: the replaced edge at the sampler's balance, the replacement's memory, the sel window."""
 import os
 import pathlib
 import re
@@ -74,8 +31,16 @@ STEP = "2p"            # largest time step: crossings are interpolated between p
 # let the restart's -21 ps decay, then steps that move the ring's own edge by a few ps either way
 MEMORY_PLAN_PS = [0.0, 0.0, 2.0, -2.0, -2.0, 2.0, 0.0]
 GAIN_DTAP = 0.5        # replaced_ring's two taps, this far apart about the tap asked for
-OP_SWEEP_PS = [0.5 * k for k in range(-8, 9)]  # the operating point's ramp, a seed's: -4 to +4 ps
+OP_SEEDS = 10
 OP_PARALLEL = 2        # the operating point's seed runs at a time
+OP_RAMP_PS = [4 / 3 * (k - 1.5) for k in range(4)]  # a seed's ramp, about the nominal's balance: +-2 ps
+OP_NOMINAL_PS = [k - 3.0 for k in range(7)]  # the nominal's, about the tap estimate's period
+# the restart's cycle ends about 20 ps early on the ring's own edge (its first stages start from rest):
+# that much shorter, it ends near the balance and leaves the next cycle little to remember
+OP_LEAD_PS = 20.5
+SA_READ = 15e-12       # the sampler's inner differential read this long after rclk: its sign is the decision's
+SA_SCALE = 0.8         # ... and it saturates towards this share of vdd
+FREE_PS, FREE_FIT_PS = 2000, 1000  # the operating point's free run after the restart, and its fitted end
 STEER_G = 10e-3        # tuning_lines: the filters held onto their levels by this conductance, ...
 STEER_FADE = 0.12e-9   # ... falling by e every STEER_FADE once the ring has run a nanosecond
 
@@ -85,7 +50,7 @@ class Failed(Exception):
 
 
 def deck(header, netlist, vdd, band, tap, edges, nsel, tstop, rep_en=True, name="edge", seed=None, method="gear",
-         step=STEP, tuning=False):
+         step=STEP, tuning=False, inner=False):
     """The deck's text. edges: the reference's rising edges (s, 50 % points); nsel: [(time, N)];
     seed: None for nominal devices, else 12 mV threshold mismatch drawn with that seed; method and step
     (the largest time step): the integration (the loop bench's warm start reads its ring as the closed
@@ -137,7 +102,8 @@ def deck(header, netlist, vdd, band, tap, edges, nsel, tstop, rep_en=True, name=
              f".option method={method} rshunt=1e9",
              f".tran 1p {tstop * 1e9:.4f}n 0 {step} uic",
              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
-             f"wrdata {name}.dat v(ap) v(an) v(rclk) v(sel) v(bb) v(outp) v(outn)",
+             f"wrdata {name}.dat v(ap) v(an) v(rclk) v(sel) v(bb) v(outp) v(outn)"
+             + (" v(xpd.sl) v(xpd.sr)" if inner else ""),
              "let tran_end = time[length(time) - 1]", "print tran_end", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -211,8 +177,8 @@ def run(folder, text, name, keep_method=False):
     data = np.loadtxt(dat, skiprows=1)
     if not os.environ.get("EDGE_KEEP"):
         dat.unlink()  # no waveform files are kept (EDGE_KEEP=1 keeps them, design work only)
-    names = ["time", "ap", "an", "rclk", "sel", "bb", "outp", "outn"]
-    return end, {n: data[:, k] for k, n in enumerate(names)}
+    names = ["time", "ap", "an", "rclk", "sel", "bb", "outp", "outn", "sl", "sr"]
+    return end, {n: data[:, k] for k, n in enumerate(names[:data.shape[1]])}
 
 
 def replaced_ring(header, netlist, vdd, band, tap, folder, n=16, method="gear", step=STEP):
@@ -254,40 +220,42 @@ def replaced_ring(header, netlist, vdd, band, tap, folder, n=16, method="gear", 
             **gain, "ring_ghz": 1e-9 / period, "band": band, "tap": tap}
 
 
-def swept(folder, header, netlist, vdd, band, tap, ramp, seed=None, tuning=False, tag="sweep"):
-    """A free run for the ring's period T, then the aligned entry and a ramp at N = 16: cycle k's reference
-    period 16 T + ramp[k] (ps), after a lead cycle at ramp[0]. The cycles' records (edgemeas.cycles, each
-    with its e_ps), the first (the restart's) left out, and T."""
+def searched(folder, header, netlist, vdd, band, tap, ramp, seed=None, tag="op", target=None):
+    """A free run for the ring's period T, then the aligned entry and a ramp at N = 16 with the real tuning
+    path: cycle k's reference period 16 T + ramp[k] (ps; about (target - 16 T) when target is given),
+    after the restart's cycle, OP_LEAD_PS shorter than the first. The replaced cycles' records
+    (edgemeas.cycles, each with its e_ps and d, the sampler's inner differential SA_READ after its clock),
+    the restart's left out; and the ramp as run."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    t_free = T_RESTART + 3e-9
+    t_free = T_RESTART + FREE_PS * 1e-12
     end, w = run(folder, deck(header, netlist, vdd, band, tap, [T_RESTART], [(0.0, 16)], t_free, rep_en=False,
-                              name=f"{tag}_free", seed=seed, tuning=tuning), f"{tag}_free")
+                              name=f"{tag}_free", seed=seed, tuning=True), f"{tag}_free")
     if end < t_free * 0.999:
         raise Failed(f"{tag}_free stopped at {end * 1e9:.3f} ns")
-    period = edgemeas.free_period(w["time"], w["ap"] - w["an"], T_RESTART + 1.0e-9)
-    plan = [ramp[0]] + list(ramp)
+    period = edgemeas.free_period(w["time"], w["ap"] - w["an"], t_free - FREE_FIT_PS * 1e-12)
+    if target is not None:
+        ramp = [e + (target - 16 * period) * 1e12 for e in ramp]
     edges = [T_RESTART]
-    for e in plan:
+    for e in [ramp[0] - OP_LEAD_PS] + list(ramp):
         edges.append(edges[-1] + 16 * period + e * 1e-12)
     tstop = edges[-1] + 0.6e-9
     end, w = run(folder, deck(header, netlist, vdd, band, tap, edges, [(0.0, 16)], tstop, name=tag, seed=seed,
-                              tuning=tuning), tag)
+                              tuning=True, inner=True), tag)
     if end < tstop * 0.999:
         raise Failed(f"{tag} stopped at {end * 1e9:.3f} ns")
-    cycles = edgemeas.cycles(w, edges[1:], vdd)
-    for c, e in zip(cycles, plan):
-        c["e_ps"] = e
-    return cycles[1:], period
+    recs = edgemeas.cycles(w, edges[1:], vdd)[1:]
+    inner = w["sl"] - w["sr"]
+    for r, e in zip(recs, ramp):
+        r["e_ps"], r["d"] = e, float(np.interp(r["t_clk"] + SA_READ, w["time"], inner))
+    return recs, ramp
 
 
 def operating_point(header, netlist, vdd, folder, band, tap, balance_s, kept, seeds):
-    """The replaced edge where the loop works [R19]: the integral tap at which the replaced ring's own 16th
-    edge sits at the sampler's balance with the reference at 3.2 ns (from the sweep's balance, its ring's
-    run and memory, and the free line's gain a tap about the tuned tap), held whole; the real tuning path
-    (tuning_lines); a ramp (OP_SWEEP_PS, moved once by its span when a seed's balance lies outside it) with
-    nominal devices and each 12 mV seed. Prints the nominal offset, the seeds' offsets, their sigma and the
-    spur estimate 20 log10(f0 (|offset| + 3 sigma))."""
+    """The replaced edge where the loop works: the whole integral tap at which the replaced ring's own 16th
+    edge sits nearest the sampler's balance with the reference at 3.2 ns, with the real tuning path; the
+    nominal devices' search about that tap's estimated period, then each 12 mV seed's about the nominal's
+    balance. Prints the nominal offset, the seeds', their sigma and 20 log10(f0 (|offset| + 3 sigma))."""
     import concurrent.futures
     bracket = linetune.tune.bracket
     if not bracket or None in bracket:
@@ -301,36 +269,45 @@ def operating_point(header, netlist, vdd, folder, band, tap, balance_s, kept, se
     print(f"op_tap = {op_tap}")
     if not 0 <= op_tap <= 66:
         raise Failed(f"the operating point's tap {estimate:.3f} lies outside band {band}'s taps")
+    target = T_REF + (op_tap - estimate) * run_slope
 
-    def one(seed):
+    def one(seed, e0=0.0):
         tag = "op_nominal" if seed is None else f"op_seed{seed}"
-        ramp = list(OP_SWEEP_PS)
+        ramp = [e + e0 for e in (OP_NOMINAL_PS if seed is None else OP_RAMP_PS)]
+        recs = []
         for attempt in range(2):
-            recs, _ = swept(folder / tag, header, netlist, vdd, band, op_tap, ramp, seed=seed, tuning=True,
-                            tag=f"{tag}_{attempt}")
-            qs = {r["q"] for r in recs}
-            if len(qs) == 2:
-                return edgemeas.balance(recs)
-            # every decision alike: a shorter reference period puts the ring's own edge later (q = 1, late)
-            span = ramp[-1] - ramp[0]
-            ramp = [e + (span if qs == {1} else -span) for e in ramp]
+            more, ramp = searched(folder / tag, header, netlist, vdd, band, op_tap, ramp, seed=seed,
+                                  tag=f"{tag}_{attempt}", target=target if seed is None and not attempt else None)
+            recs += more
+            ds = np.array([r["d"] for r in recs])
+            if ds.min() < 0 < ds.max():
+                found = edgemeas.balance(recs, inner="d", scale=SA_SCALE * vdd)
+                taus = np.array([r["tau"] for r in recs])
+                order = np.argsort(taus)
+                es = np.array([r["e_ps"] for r in recs])
+                e_bal = float(np.interp(found["balance_ps"] * 1e-12, taus[order], es[order]))
+                return found, e_bal
+            # every cycle on one side: a shorter reference period puts the ring's own edge later (late, d > 0)
+            span = len(ramp) * (ramp[1] - ramp[0])
+            ramp = [e + (span if ds.min() > 0 else -span) for e in ramp]
         raise Failed(f"{tag}: the balance lies outside two ramps")
 
-    with concurrent.futures.ThreadPoolExecutor(OP_PARALLEL) as pool:
-        found = dict(zip([None] + list(seeds), pool.map(one, [None] + list(seeds))))
-    nominal = found.pop(None)
-    print(f"op_edge_offset_ps = {nominal['edge_offset_ps']:.4g}")
+    nominal, e_bal = one(None)
     print(f"op_next_err_ps = {nominal['next_err_ps']:.4g}")
     print(f"op_balance_ps = {nominal['balance_ps']:.4g}")
+    print(f"op_e_ps = {e_bal:.4g}")
+    with concurrent.futures.ThreadPoolExecutor(OP_PARALLEL) as pool:
+        found = dict(zip(seeds, pool.map(lambda s: one(s, e_bal)[0], seeds)))
     for seed, got in found.items():
         print(f"op_s{seed:02d}_edge_offset_ps = {got['edge_offset_ps']:.4g}")
         print(f"op_s{seed:02d}_balance_ps = {got['balance_ps']:.4g}")
-    if found:
-        spread = edgemeas.offset_spread([g["edge_offset_ps"] * 1e-12 for g in found.values()],
-                                        nominal["edge_offset_ps"] * 1e-12)
-        print(f"op_offset_mean_ps = {spread['mean_s'] * 1e12:.4g}")
-        print(f"op_offset_sigma_ps = {spread['sigma_s'] * 1e12:.4g}")
-        print(f"op_spur_estimate_dbc = {spread['spur_dbc']:.4g}")
+    spread = edgemeas.offset_spread([g["edge_offset_ps"] * 1e-12 for g in found.values()],
+                                    nominal["edge_offset_ps"] * 1e-12)
+    print(f"op_seeds = {len(found)}")
+    print(f"op_offset_ps = {nominal['edge_offset_ps']:.4g}")
+    print(f"op_offset_mean_ps = {spread['mean_s'] * 1e12:.4g}")
+    print(f"op_sigma_ps = {spread['sigma_s'] * 1e12:.4g}")
+    print(f"op_spur_est_dbc = {spread['spur_dbc']:.4g}")
 
 
 def main():
@@ -338,9 +315,8 @@ def main():
     parser = argparse.ArgumentParser(description="Alom edge bench")
     parser.add_argument("--seed", type=int, default=None,
                         help="12 mV mismatch drawn with this seed (design runs for the offset's sigma)")
-    parser.add_argument("--op-seeds", type=int, default=0,
-                        help="the loop's operating point with the real tuning path: nominal and seeds 1 .. K "
-                             "(design runs: about 4.5 core-minutes a seed)")
+    parser.add_argument("--op-seeds", type=int, default=OP_SEEDS,
+                        help="12 mV seeds at the loop's operating point (0: none, design runs only)")
     args = parser.parse_args()
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:

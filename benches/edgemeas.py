@@ -1,7 +1,6 @@
-"""Measures of the edge bench (benches/edge.py), on sampled waveforms: crossings, the ring's period, each
-replaced cycle's edges, and the replaced-edge offset at the sampler's balance. Tested on signals with
-known answers in tests/test_edgemeas.py."""
+"""Measures of the edge bench: crossings, the ring's period, replaced cycles, the offset at the balance."""
 import numpy as np
+from scipy import interpolate, optimize, stats
 
 import loopdeck
 
@@ -11,20 +10,17 @@ class Unreadable(Exception):
 
 
 def crossings(t, v, level=0.0, rising=True, hysteresis=0.05):
-    """Times at which v crosses level in the given direction, linearly interpolated between samples; a
-    crossing counts only once v has been beyond level -+ hysteresis since the last one (the loop bench's
-    measure, benches/loopdeck.py, with a hysteresis for the edge bench's signals)."""
+    """Times at which v crosses level in the given direction (benches/loopdeck.py's, with hysteresis)."""
     return loopdeck.crossings(t, v, level, rising, hysteresis)
 
 
 def free_period(t, v, after):
-    """The mean period (s) of v's rising zero crossings after `after`, by a straight-line fit of the
-    crossing times against their count."""
+    """The mean period (s) of v's rising zero crossings after `after`: the slope of their times on their count."""
     edges = crossings(t, v)
     edges = edges[edges > after]
     if len(edges) < 4:
         raise Unreadable(f"{len(edges)} rising crossings after {after:.3g} s: too few for a period")
-    return float(np.polyfit(np.arange(len(edges)), edges, 1)[0])
+    return float(stats.linregress(np.arange(len(edges)), edges).slope)
 
 
 def _nearest(times, t, within):
@@ -92,30 +88,61 @@ def cycles(w, ref_edges, vdd, guard=600e-12):
     return found
 
 
-def balance(records):
-    """The replaced-edge offset at the sampler's balance, from swept cycles (records of cycles()).
+def sampler_zero(taus, ds, scale):
+    """The crossing tau at which the sampler's inner differential d (rising with tau: late positive) passes
+    zero. Its regeneration saturates d towards +-scale like a tanh, so d is straightened as atanh(d / scale)
+    and the zero read on the line between the two neighbours of opposite sign (scipy's root finder on it).
+    (tau0, their spacing)."""
+    taus, ds = np.asarray(taus, float), np.asarray(ds, float)
+    if len(taus) < 2 or len(taus) != len(ds) or not (np.all(np.isfinite(taus)) and np.all(np.isfinite(ds))):
+        raise Unreadable(f"sampler_zero: {len(taus)} crossings and {len(ds)} differentials, or not finite")
+    if not scale > 0:
+        raise Unreadable(f"sampler_zero: scale {scale}")
+    order = np.argsort(taus)
+    x, y = taus[order], ds[order]
+    if np.any(np.diff(x) <= 0):
+        raise Unreadable("sampler_zero: two records at the same crossing")
+    ups = np.nonzero((y[:-1] < 0) & (y[1:] >= 0))[0]
+    downs = np.nonzero((y[:-1] >= 0) & (y[1:] < 0))[0]
+    if len(ups) != 1 or len(downs):
+        raise Unreadable(f"the sampler's differential turns {len(ups)} times up and {len(downs)} down over the "
+                         "records: no single balance")
+    k = ups[0]
+    line = interpolate.interp1d(x[k:k + 2], np.arctanh(np.clip(y[k:k + 2] / scale, -0.99, 0.99)))
+    return float(optimize.brentq(line, x[k], x[k + 1], xtol=1e-16)), float(x[k + 1] - x[k])
+
+
+def balance(records, inner=None, scale=None):
+    """The replaced-edge offset at the sampler's balance, from replaced cycles (records of cycles()).
     The balance is the crossing (tau) at which the decisions turn from early (q = 0) to late (q = 1):
-    midway between the two records about the turn, the threshold that misorders the fewest records.
-    The replaced and next period errors are fitted as straight lines in tau and read there (ps)."""
+    without `inner`, midway between the two records about the turn, the threshold that misorders the
+    fewest records; with inner (a record key: the sampler's inner differential, saturating at +-scale),
+    that differential's zero (sampler_zero), which may misorder one decision at most. The replaced and
+    next period errors are fitted as straight lines in tau and read there (ps)."""
     recs = sorted(records, key=lambda r: r["tau"])
     taus = np.array([r["tau"] for r in recs])
     qs = np.array([r["q"] for r in recs])
     if qs.min() == qs.max():
-        raise Unreadable(f"every swept cycle decided {'late' if qs[0] else 'early'}: the sweep misses the balance")
-    best = None
-    for i in range(len(recs) - 1):  # threshold between i and i + 1
-        wrong = int(np.sum(qs[: i + 1] == 1) + np.sum(qs[i + 1:] == 0))
-        if best is None or wrong < best[0]:
-            best = (wrong, i)
-    wrong, i = best
-    tau0 = 0.5 * (taus[i] + taus[i + 1])
+        raise Unreadable(f"every cycle decided {'late' if qs[0] else 'early'}: the records miss the balance")
+    if inner:
+        tau0, step = sampler_zero(taus, [r[inner] for r in recs], scale)
+        wrong = int(np.sum((qs == 1) & (taus < tau0)) + np.sum((qs == 0) & (taus > tau0)))
+        if wrong > 1:
+            raise Unreadable(f"{wrong} decisions disagree with the sampler's differential about its zero")
+    else:
+        best = None
+        for i in range(len(recs) - 1):  # threshold between i and i + 1
+            wrong = int(np.sum(qs[: i + 1] == 1) + np.sum(qs[i + 1:] == 0))
+            if best is None or wrong < best[0]:
+                best = (wrong, i)
+        wrong, i = best
+        tau0, step = 0.5 * (taus[i] + taus[i + 1]), taus[i + 1] - taus[i]
     rep = np.polyfit(taus, [r["rep_err"] for r in recs], 1)
     nxt = np.polyfit(taus, [r["next_err"] for r in recs], 1)
     offset, next_err = float(np.polyval(rep, tau0)), float(np.polyval(nxt, tau0))
     return {"edge_offset_ps": offset * 1e12, "next_err_ps": next_err * 1e12,
             "edge_offset_abs_ps": abs(offset) * 1e12, "next_err_abs_ps": abs(next_err) * 1e12,
-            "balance_ps": tau0 * 1e12,
-            "balance_step_ps": (taus[i + 1] - taus[i]) * 1e12, "slope": float(rep[0]),
+            "balance_ps": float(tau0) * 1e12, "balance_step_ps": float(step) * 1e12, "slope": float(rep[0]),
             "misordered_decisions": wrong}
 
 

@@ -1,26 +1,5 @@
 #!/usr/bin/env python3
-"""Alom line bench (signoff command bench `line`; rows range_low, range_high, band_overlap).
-
-The free-running line in count mode, loaded by the blocks it drives (benches/linetune.py: the reference
-receiver, counter, sampler and output buffer into 20 fF a side; nbias from the bias cell) at the corner
-that signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), at every band, at the lowest integral tap (0)
-with vtp at the lower half's level (proportional tap 15) and at the highest (66) with vtp at the upper
-half's level (tap 16). One ngspice run for the nominal devices (a second for its points too slow for
-the first's stop time), then one for each mismatch seed (vt_sigma = 12 mV, .option seed = 1 .. 10),
-PARALLEL at a time; each run sweeps the 32 points with alter. Each run ends by repeating its first
-point, which must give the same frequency (the mismatch is drawn once).
-
-Prints `name = number` only:
-  fmin_ghz          band 15 (the slowest), tap 0, worst (highest) over the seeds and the nominal
-  fmax_ghz          band 0 (the fastest), tap 66, worst (lowest) over the seeds and the nominal
-  overlap_bNN_pct   100 * (f_hi(band NN+1) - f_lo(band NN)) / f_lo(band NN), worst over the seeds;
-                    NN is the faster band of the pair
-  overlap_min_pct   the least of those
-  f_bNN_lo_ghz, f_bNN_hi_ghz   each band's ends, nominal devices
-  line_core_minutes the CPU time of the bench and its ngspice runs
-Writes tuning.csv (band, tap, seed, f_ghz; seed 0 = nominal) and keeps ngspice's logs in $SIGNOFF_DIR.
-Exits non-zero if a run fails, stops early, or a frequency cannot be measured.
-"""
+"""The line bench: the loaded free line's range and band overlap over 12 mV mismatch seeds."""
 import concurrent.futures
 import csv
 import os

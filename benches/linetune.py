@@ -1,17 +1,4 @@
-"""Running the free-running Alom line in ngspice, loaded by the blocks it drives, and finding the band
-and tap for a frequency.
-
-Shared by benches/line.py (the line bench), the model bench's tuning surface, the ripple bench and the
-loop bench, which calls tune().
-The decks include the corner header and the cells (signoff's $SIGNOFF_HEADER and $SIGNOFF_NETLIST)
-and parents/line.sp; they are written and run in the folder given.
-
-Levels (Alom architecture and docs/interfaces.md):
-  integral string, 68 ideal resistors over the supply: tap k (0..66) = (k + 1) / 68 * vdd
-  proportional window: tap j (0..31) = vdd * (97 + j) / 225 (15 and 16: the halves at kp = 0)
-Both strings are ideal resistors and vti, vtp are transistor gates (no DC current), so an ideal
-source at the tap voltage is exactly what the string gives.
-"""
+"""The free-running line loaded by the blocks it drives, and the band and tap for a frequency."""
 import os
 import subprocess
 
@@ -31,6 +18,8 @@ REF_RISE = 0.1e-9   # the reference's first rising edge (50 % point): the sample
 WIRED = ("rp", "rn", "nbias", "ap", "an", "k1p", "k1n", "k2p", "k2n", "bbn")
 
 
+# both strings are ideal resistors into gates (no DC current), so an ideal source at a tap's level is what
+# the string gives: integral tap k of 0..66 at (k + 1) / 68 vdd, proportional tap j at vdd (97 + j) / 225
 def vti_tap(k, vdd):
     return (k + 1) / 68.0 * vdd
 
@@ -97,7 +86,7 @@ def deck(header, netlist, vdd, points, tag, seed=None):
         "Xline rp rn sel en vti vtp b0 b1 b2 b3 nbias ap an k1p k1n k2p k2n vdd 0 line",
         # en rises once the bias has started: the ring starts from a defined edge
         "Ven en 0 pwl(0 0 0.25n 0 0.27n {vdd})",
-        # the string taps: ideal sources (see the module's note)
+        # the string taps: ideal sources
         "Vvti vti 0 0", "Vvtp vtp 0 0",
         "Vb0 b0 0 0", "Vb1 b1 0 0", "Vb2 b2 0 0", "Vb3 b3 0 0"]
     lines += loads(vdd)

@@ -1,84 +1,5 @@
 #!/usr/bin/env python3
-"""Alom ripple bench (signoff command bench `ripple`; row ripple_jitter, figure pj_rms_ps, at every corner).
-
-The period jitter that the integral path's modulator ripple puts on the output: the RTL's MASH 1-1
-(rtl/alom_mash11.sv) through the decoder (rtl/alom_decode.sv) drives the transistor rdac_int, whose
-output the transistor lpf_int filters into vti, which tunes the transistor line (parents/line.sp:
-edge_mux and three line_stages, nbias from the bias cell), at the corner that signoff gives
-($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_VDD, $SIGNOFF_DIR).
-
-The figure. In Alom the ring is realigned to the reference every N = 16 periods: in each reference cycle
-the ring's own 15 periods run free and the 16th, the replaced period, is what is left of the reference
-period (16 times the mean period once the loop is locked). vti's ripple is slow against a period, so
-the 15 own periods of a cycle move together and the replaced one takes up their sum, 15 times larger and
-of the other sign. pj_rms_ps is the rms deviation of every output period from the mean, the replaced
-ones included, since the serializer is clocked by all of them; the replaced period's deviation sets
-both its rms and its peak. The figure is open loop (the loop's tracking of slow vti ripple, within its
-3 to 8 MHz, would only lower it) and excludes the line's own noise (the random-jitter row's).
-
-Fractions. The modulator runs at three fractions of a tap, on the integer code c whose taps bracket
-5.0 GHz (the mean tap c + 1 + x / 4096 then lies between them). x is the dithered input (LSB forced to 1):
-  64   -> x = 65, 1/64 of a tap: the output sits at m = 0 with a sparse +1 about every 64 cycles, a pattern
-          that repeats at f_ref / 64 (4.9 MHz), inside lpf_int's passband, six times in the read window
-          (a smaller fraction's pattern would not repeat within it)
-  2048 -> x = 2049, about half a tap: the fastest toggling, the ripple's energy near f_ref / 2
-  4032 -> x = 4033, 63/64 of a tap: the mirror image of the first (sparse -1 below the next tap)
-A design sweep of a linear model of the string and filter (tt, first-cut cells) driven by the RTL's
-sequences at every 64th fraction gave rms within 3 % of each other and the largest peaks at the two ends.
-
-Method: quasi-static, checked by a direct run. The statistics need hundreds of reference cycles, which
-the line at the 1 ps step its periods need (about 3 s of one core a simulated nanosecond, 7 with the
-RDAC beside it) cannot afford in CI; the RDAC and filter alone run such a window at large steps. So:
-  1. band and tap for 5.0 GHz (benches/linetune.py, the line bench's decks, loaded by the cells);
-  2. the select sequences from the RTL (Icarus: alom_mash11 and alom_decode in a wrapper written to the
-     run folder), SETTLE_CYCLES + READ_CYCLES reference cycles per fraction; one-hot checked each cycle;
-  3. the step run: the transistor line with vti stepped from tap c + 1 to c + 2 (1 ps largest step):
-     the period sensitivity k = dT/dvti from the mean periods before and after, and the running line's
-     load on vti (vti_load_ff): the charge its gates take for the step, over whole periods (its DC
-     gate current, about 1 nA, is left out: 0.15 mV across lpf_int, a static offset for the loop).
-     The line's tuning-load capacitors start near the top of the ring's swing (load_ics), where they
-     settle, since from 0 V they take tens of nanoseconds at the upper taps;
-  4. the long runs: transistor rdac_int + lpf_int, loaded by vti_load_ff (the running line's gates),
-     driven by the RTL's selects (5 ps edges, every select at the reference edge), one run per fraction;
-     vti(t) over the read cycles. Each output period's own deviation is k times vti's mean over that
-     period (less its mean over the window); periods are 1/16 of the reference cycle, each cycle starting
-     at the reference edge where the selects change; then realigned as above;
-  5. the check run: the transistor line on the transistor lpf_int and rdac_int (no stand-in load), with
-     the RTL's selects, about the largest replaced deviation of the worst fraction's long run. The
-     filter's nodes are steered onto the long run's levels (a conductance to a copy of the long run's
-     waveform) while the ring starts, so that its start-up kick goes into the steering, and let go
-     gradually (T_HOLD to T_FREE), so that the ring's own 5 GHz ripple on vti (0.85 mV peak to peak at
-     tt) is not cut off at one phase, which left a 0.24 mV step when an ideal switch let go. The line
-     runs free; CHECK_BLOCKS blocks of 16 of its periods from its first edge after T_FREE are compared
-     with the quasi-static periods at the same edges from the long run's vti. Both sequences of own
-     deviations lose their best straight line over the window before they are realigned: once let go,
-     vti drifts (about 9 uV/ns at tt) while lpf_int takes over the line's DC gate current from the
-     steering, which 10 ns cannot tell from ripple and which the loop would cancel; the rest of the
-     ripple (about 80 % of its rms in the window at tt) is compared. The run must agree within
-     CHECK_RATIO (the rms, direct against quasi-static) and CHECK_DIFF_PS (every period), or the bench
-     fails: the quasi-static figure then does not stand for the transistors.
-
-Printed (`name = number` only):
-  pj_rms_ps                    the worst over the fractions of the rms deviation of every period
-  pj_peak_ps                   the worst peak deviation (a replaced period)
-  fXXXX_rms_ps, fXXXX_peak_ps  per fraction (XXXX the 12-bit fraction register)
-  fXXXX_own_rms_ps, fXXXX_rep_rms_ps   the rms of the 15 own periods and of the replaced ones
-  fXXXX_vti_ripple_uv          the rms of vti's mean over each period, about its mean, in the read window
-  fXXXX_mean_tap               the RTL's mean tap over the read window (c + 1 + x / 4096)
-  ripple_band, ripple_code     the band, and the integer code c
-  line_ghz, line_k_ps_per_mv, line_step_drift_ps, vti_load_ff   the step run: frequency at tap c + 1,
-                               sensitivity, the largest drift of the mean period within a window, load
-  check_fraction, check_cycle  the check run's fraction and the long run's cycle where its read begins
-  check_direct_rms_ps, check_qs_rms_ps, check_ratio, check_max_diff_ps   the comparison (margins above)
-  check_law_ratio, check_law_max_diff_ps   the direct periods against k times the direct run's own vti
-                               (the line's quasi-static law alone, without the long run's filter)
-  check_vti_offset_uv, check_vti_drift_uv_per_ns, check_vti_diff_uv   vti's period means, direct minus
-                               long run: mean, slope, and rms about the straight line
-  ripple_core_minutes          CPU time of the bench and every tool it ran (also printed on a failure)
-Exits non-zero on a failed, short or unreadable run, a sequence that is not one-hot, or a check run
-outside its margin. Writes ripple.csv (each read cycle's replaced-period deviation, per fraction) and
-keeps the decks and logs in $SIGNOFF_DIR; RIPPLE_KEEP=1 keeps the waveform files (design work only).
-"""
+"""The ripple bench: the period jitter that the integral path's modulator ripple puts on the output."""
 import argparse
 import os
 import pathlib
@@ -100,7 +21,10 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 T_REF = 1 / 312.5e6
 N = 16
 F_OUT_GHZ = 5.0
-FRACTIONS = (64, 2048, 4032)   # the fraction register's values (the docstring says why)
+# the fraction register: 1/64 of a tap (a sparse pattern at f_ref / 64, inside lpf_int's passband), about
+# half a tap (the fastest toggling) and 63/64 (the mirror of the first); a linear model's sweep of every
+# 64th fraction gave rms within 3 % of each other and the largest peaks at the two ends
+FRACTIONS = (64, 2048, 4032)
 SETTLE_CYCLES = 40             # the filter from its mean level into its ripple: 128 ns, nine of its 13.5 ns (ss)
 READ_CYCLES = 384              # the read window, 6 x 64; the design sweep's rms moved +-20 % over 256-cycle windows
 T0 = 0.1e-9                    # the long runs' first reference edge
@@ -416,8 +340,8 @@ def main():
 
 
 def check(folder, header, netlist, vdd, band, taps, long_run, nets, n_peak, k, period, frac):
-    """The direct run of step 5 (module docstring) and its comparison with the quasi-static periods.
-    n_peak: the reference cycle of the largest replaced deviation; period: the line's, for the stop time."""
+    """The transistor line on the transistor rdac_int and lpf_int, started on the long run's levels about
+    its largest replaced deviation (n_peak), against the quasi-static periods from the long run's vti."""
     count = CHECK_BLOCKS * N
     # whole picoseconds: a stop 0.5 ps past the 1 ps grid ended the run with 'timestep too small' at the
     # stop itself (trap and gear, tt with the wire load doubled)
@@ -450,7 +374,8 @@ def check(folder, header, netlist, vdd, band, taps, long_run, nets, n_peak, k, p
     if len(p) < count:
         raise Failed(f"the check run gave {len(p)} periods after {T_FREE * 1e9:.2f} ns, fewer than {count}")
     edges, p = edges[: count + 1], p[:count]
-    # each own-deviation sequence less its best straight line over the window (module docstring)
+    # each own-deviation sequence less its best straight line: once let go, vti drifts while lpf_int takes
+    # over the line's gate current from the steering, which 10 ns cannot tell from ripple
     direct = ripplemeas.realigned(ripplemeas.detrend(p), N)
     model = ripplemeas.realigned(ripplemeas.detrend(
         ripplemeas.quasi_static(long_run["time"], long_run["vti"], edges + shift, k)), N)

@@ -1,21 +1,9 @@
-"""The ripple bench's measures (benches/ripple.py): output periods, the period deviations of a ring that
-is realigned every N periods, a line's periods from its tuning voltage (quasi-static), and the charge a
-step of that voltage draws.
-
-Edges come from benches/loopdeck.py's crossings (linear interpolation, with hysteresis). Times are in
-seconds, voltages in volts; the caller converts for printing.
-
-Realignment (Alom architecture, "Block diagram"): every Nth edge of the ring is the reference's, so in
-each reference cycle the ring's own first N - 1 periods run free and the last, the replaced period, is
-what is left of the reference period. With the loop locked the reference period is N times the line's
-mean period P, so if the ring's own periods are P + d_0 .. P + d_(N-2) the replaced one is
-P - (d_0 + ... + d_(N-2)): a slow disturbance that moves the N - 1 periods together comes back N - 1
-times larger on the replaced one.
-"""
+"""Measures of the ripple bench: output periods, realigned period deviations, quasi-static periods."""
 import pathlib
 import sys
 
 import numpy as np
+from scipy import integrate, signal
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from loopdeck import crossings  # noqa: E402,F401  (the project's one edge finder)
@@ -60,16 +48,14 @@ def deviation_stats(dev):
 
 
 def interval_means(t, v, edges):
-    """The mean of v over each interval [edges[j], edges[j + 1]], v taken as piecewise linear between
-    its points t (exact for that: the trapezoid integral at the edges)."""
+    """The mean of v over each interval [edges[j], edges[j + 1]], v piecewise linear between its points."""
     t, v, edges = np.asarray(t, float), np.asarray(v, float), np.asarray(edges, float)
     if edges[0] < t[0] or edges[-1] > t[-1]:
         raise ValueError("the intervals reach beyond the waveform")
-    cum = np.concatenate([[0.0], np.cumsum(0.5 * (v[1:] + v[:-1]) * np.diff(t))])
-    # the integral from the last point before each edge to the edge itself
-    k = np.clip(np.searchsorted(t, edges, side="right") - 1, 0, len(t) - 2)
-    ve = np.interp(edges, t, v)
-    at = cum[k] + 0.5 * (v[k] + ve) * (edges - t[k])
+    # the edges as points of their own, so the trapezoid integral is exact for a piecewise linear v
+    tt = np.union1d(t, edges)
+    cum = integrate.cumulative_trapezoid(np.interp(tt, t, v), tt, initial=0.0)
+    at = cum[np.searchsorted(tt, edges)]
     return np.diff(at) / np.diff(edges)
 
 
@@ -102,10 +88,9 @@ def step_charge(t, i, edges, before, after):
     t, i, edges = np.asarray(t, float), np.asarray(i, float), np.asarray(edges, float)
 
     def integral(lo, hi):
-        inside = (t >= lo) & (t <= hi)
+        inside = (t > lo) & (t < hi)
         tt = np.concatenate([[lo], t[inside], [hi]])
-        ii = np.concatenate([[np.interp(lo, t, i)], i[inside], [np.interp(hi, t, i)]])
-        return float(np.sum(0.5 * (ii[1:] + ii[:-1]) * np.diff(tt)))
+        return float(integrate.trapezoid(np.interp(tt, t, i), tt))
 
     eb = edges[(edges >= before[0]) & (edges <= before[1])]
     ea = edges[(edges >= after[0]) & (edges <= after[1])]
@@ -119,9 +104,7 @@ def step_charge(t, i, edges, before, after):
 
 def detrend(x):
     """x less its least-squares straight line over its index."""
-    x = np.asarray(x, float)
-    j = np.arange(len(x))
-    return x - np.polyval(np.polyfit(j, x, 1), j)
+    return signal.detrend(np.asarray(x, float), type="linear")
 
 
 def compare(direct, model):

@@ -104,10 +104,59 @@ class ReplacedEdge(unittest.TestCase):
         for rec, ref in zip(recs, self.refs):
             self.assertAlmostEqual(rec["t_clk"] / PS, ref / PS, places=2)
 
+    def test_balance_at_the_inner_zero(self):
+        recs = edgemeas.cycles(self.w, self.refs, 0.7)
+        for rec in recs:
+            rec["d"] = 0.3 * np.tanh((rec["tau"] - 0.7 * PS) / (1.2 * PS))
+        found = edgemeas.balance(recs, inner="d", scale=0.3)
+        self.assertAlmostEqual(found["balance_ps"], 0.7, places=6)
+        self.assertAlmostEqual(found["edge_offset_ps"], 0.3, places=6)
+        self.assertAlmostEqual(found["balance_step_ps"], 1.0, places=3)
+        self.assertEqual(found["misordered_decisions"], 0)
+
+    def test_inner_zero_against_the_decisions(self):
+        recs = edgemeas.cycles(self.w, self.refs, 0.7)
+        for rec in recs:
+            rec["d"] = rec["tau"] - 2.5 * PS  # two decisions late below it
+        with self.assertRaises(edgemeas.Unreadable):
+            edgemeas.balance(recs, inner="d", scale=1.0)
+
     def test_no_turn_is_unreadable(self):
         recs = [dict(tau=k * PS, q=1, rep_err=0.0, next_err=0.0) for k in range(5)]
         with self.assertRaises(edgemeas.Unreadable):
             edgemeas.balance(recs)
+
+
+class SamplerZero(unittest.TestCase):
+    TAUS = np.array([-3.1, -1.9, -1.3, -0.4, 0.2, 1.6]) * PS
+
+    def test_tanh(self):
+        ds = 0.55 * np.tanh((self.TAUS + 0.83 * PS) / (1.2 * PS))
+        tau0, step = edgemeas.sampler_zero(self.TAUS, ds, 0.55)
+        self.assertAlmostEqual(tau0 / PS, -0.83, places=6)
+        self.assertAlmostEqual(step / PS, 0.9, places=9)
+        # a scale a quarter too large still straightens most of the bend
+        self.assertAlmostEqual(edgemeas.sampler_zero(self.TAUS, ds, 0.7)[0] / PS, -0.83, delta=0.03)
+
+    def test_line_any_scale_and_order(self):
+        for gain in (1.0, 2.0, 1e3):
+            ds = gain * (self.TAUS - 0.37 * PS)
+            tau0, _ = edgemeas.sampler_zero(self.TAUS[::-1], ds[::-1], 1e6 * gain)
+            self.assertAlmostEqual(tau0 / PS, 0.37, places=6)
+
+    def test_swapped_sign(self):
+        with self.assertRaises(edgemeas.Unreadable):
+            edgemeas.sampler_zero(self.TAUS, -(self.TAUS - 0.37 * PS), 1.0)
+
+    def test_garbled(self):
+        ds = self.TAUS - 0.37 * PS
+        for taus, d in ((self.TAUS, ds[:-1]), (self.TAUS, np.where(ds > 0, np.nan, ds)), (self.TAUS, np.abs(ds)),
+                        (self.TAUS[:1], ds[:1]), (np.r_[self.TAUS[:2], self.TAUS[1]], ds[:3]),
+                        (self.TAUS, np.r_[ds[:3], -ds[3:]] * np.sign(np.arange(6) - 1.5))):
+            with self.assertRaises(edgemeas.Unreadable):
+                edgemeas.sampler_zero(taus, d, 1.0)
+        with self.assertRaises(edgemeas.Unreadable):
+            edgemeas.sampler_zero(self.TAUS, ds, 0.0)
 
 
 def kept_cycles(m, d0, offsets_ps, tau0, t_ref=3.2e-9):

@@ -1,6 +1,4 @@
 #!/usr/bin/env bash
-# Alom's set-up on a fresh machine: installs what the benches, the logic and the plots use, where it is
-# missing, and stops with a message where a tool can't be had. Called by `make sim` and `make test`.
 set -euo pipefail
 missing_apt=()
 need() { command -v "$1" >/dev/null 2>&1 || missing_apt+=("$2"); }
@@ -15,7 +13,7 @@ if [ ${#missing_apt[@]} -gt 0 ]; then
   apt-get update -qq
   apt-get install -y -qq --no-install-recommends "${missing_apt[@]}"
 fi
-python3 -c 'import numpy' 2>/dev/null || python3 -m pip install --quiet numpy
+python3 -c 'import numpy, scipy' 2>/dev/null || python3 -m pip install --quiet numpy scipy
 for tool in openvaf signoff; do
   command -v "$tool" >/dev/null 2>&1 || { echo "setup: $tool is not on PATH; this machine's image provides it (see README, Tools)" >&2; exit 1; }
 done

@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""Tuning curves of the Alom line: frequency against integral tap, every band, one panel a corner.
-
-    python3 docs/gen/plot_tuning.py OUT.png TITLE=CSV [TITLE=CSV ...]
-
-Each CSV is a tuning_all.csv that docs/gen/tune_sweep.py writes (band, tap, f_ghz; nominal devices,
-vtp at mid-window), or a line bench's tuning.csv (band, tap, seed, f_ghz: its nominal rows, the end
-taps only). TITLE names the corner and the run under the panel. Writes OUT.png, about 1200 x 450 px.
-Generated: the PNG is committed with this generator; the CSVs are not.
-"""
+"""Tuning curves of the line: frequency against integral tap, every band, one panel a corner."""
 import csv
 import sys
 
@@ -30,7 +22,8 @@ def read(path):
 
 def main():
     if len(sys.argv) < 3 or any("=" not in a for a in sys.argv[2:]):
-        sys.exit(__doc__)
+        sys.exit("usage: plot_tuning.py OUT.png TITLE=CSV [TITLE=CSV ...] "
+                 "(a tuning_all.csv or a line bench's tuning.csv)")
     out, panels = sys.argv[1], [a.split("=", 1) for a in sys.argv[2:]]
     fig, axes = plt.subplots(1, len(panels), figsize=(4 * len(panels), 4.5), dpi=100, sharey=True,
                              squeeze=False)

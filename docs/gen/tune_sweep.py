@@ -1,16 +1,5 @@
 #!/usr/bin/env python3
-"""Tuning curves of the Alom line at one corner: the free-running line's frequency at every band and
-every integral tap (vtp at mid-window), nominal devices, for the datasheet's tuning plot.
-
-    python3 docs/gen/tune_sweep.py HEADER CELLS FOLDER [--every K]
-
-HEADER and CELLS are a corner's header and cells as signoff hands them to a bench (the header.spice
-and cells.spice of a run folder of `signoff sim ... line --corner CORNER`). It runs the line bench's
-decks (benches/linetune.py: the line with the bias cell, loaded by the cells it drives, ideal string
-levels at vti and vtp), one ngspice process a band, and writes FOLDER/tuning_all.csv (band, tap,
-f_ghz). --every K takes every K-th tap and tap 66 (default 1: every tap). A design run for a plot,
-not a sign-off bench; its CSV is not committed, only the plot that docs/gen/plot_tuning.py makes of it.
-"""
+"""The line's tuning curves at one corner (every band and tap, nominal devices) for the datasheet's plot."""
 import argparse
 import csv
 import os
@@ -23,10 +12,10 @@ import linetune as lt  # noqa: E402
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("header")
-    parser.add_argument("cells")
-    parser.add_argument("folder")
-    parser.add_argument("--every", type=int, default=1)
+    parser.add_argument("header", help="a corner's header.spice from a line run's folder")
+    parser.add_argument("cells", help="that run's cells.spice")
+    parser.add_argument("folder", help="writes tuning_all.csv (band, tap, f_ghz) here")
+    parser.add_argument("--every", type=int, default=1, help="every K-th tap and tap 66")
     args = parser.parse_args()
     os.makedirs(args.folder, exist_ok=True)
     vdd = lt.header_vdd(args.header)
