@@ -12,6 +12,7 @@ NTAPS = 67          # integral taps 0..66
 SETTLE = 0.55e-9    # bias start-up from zero and the ring's first cycles, left out of the measurement
 CYCLES = 3.0        # periods after SETTLE at the expected frequency (3 rising edges at 0.85 x it)
 TMAX = 2.5e-12      # largest time step; a point's own is at most a 50th of its expected period
+RETRY_TMAX = (2.0e-12, 1.6e-12, 1.2e-12)  # runs that stopped on a collapsed step
 T_REF = 3.2e-9
 REF_RISE = 0.1e-9   # the reference's first rising edge (50 % point): the sampler decides once before en rises
 # the parent's own nets that these decks hold (parents/alom_analog.sp's wire load)
@@ -116,11 +117,11 @@ def measure(path, tstop):
     """Frequency in GHz of the wave in path after SETTLE; raises if the run stopped early, if
     there are fewer than 2 periods, or if the two halves of the window differ by more than 1 %."""
     if not os.path.exists(path):
-        raise RuntimeError("%s: no data (the run failed)" % os.path.basename(path))
+        raise Stopped("%s: no data (the run failed)" % os.path.basename(path))
     a = np.loadtxt(path, ndmin=2)
     t, v = a[:, 0], a[:, 1]
     if t[-1] < tstop - 0.5e-12:
-        raise RuntimeError("%s: stopped at %.4g s of %.4g s" % (os.path.basename(path), t[-1], tstop))
+        raise Stopped("%s: stopped at %.4g s of %.4g s" % (os.path.basename(path), t[-1], tstop))
     c = rising(t, v)
     c = c[c > SETTLE]
     if len(c) < 3:
@@ -133,6 +134,10 @@ def measure(path, tstop):
     if abs(f1 - f2) > 0.01 * f:
         raise RuntimeError("%s: not settled (%.4g vs %.4g GHz)" % (os.path.basename(path), f1 / 1e9, f2 / 1e9))
     return f / 1e9
+
+
+class Stopped(RuntimeError):
+    """A run with no data, or one that ended before its stop time."""
 
 
 class TooSlow(RuntimeError):
@@ -154,8 +159,8 @@ def tmax_for(f_ghz):
     return min(TMAX, 1.0 / (50 * f_ghz * 1e9))
 
 
-def run(header, netlist, folder, points, tag, seed=None, keep=False, slow=None):
-    """Runs the points (band, vti, vtp, tstop) in one ngspice process in folder; returns the
+def run(header, netlist, folder, points, tag, seed=None, keep=False, slow=None, retry=0):
+    """Runs the points (band, vti, vtp, tstop[, tmax]) in one ngspice process in folder; returns the
     frequencies in GHz. The ngspice output is kept in folder/tag.log. slow: a list that takes the
     indices of the points too slow for their stop time (their frequency None); else those raise."""
     os.makedirs(folder, exist_ok=True)
@@ -177,13 +182,15 @@ def run(header, netlist, folder, points, tag, seed=None, keep=False, slow=None):
         r = subprocess.run(["ngspice", "-b", tag + ".sp"], cwd=folder, stdout=log,
                            stderr=subprocess.STDOUT)
     text = open(os.path.join(folder, tag + ".log"), errors="replace").read()
-    if r.returncode != 0 or "aborted" in text:
-        raise RuntimeError("%s: ngspice failed (see %s.log)" % (tag, tag))
-    out = []
+    failed = r.returncode != 0 or "aborted" in text
+    out, stopped = [], []
     for n, p in enumerate(points):
         path = os.path.join(folder, "%s_%d.dat" % (tag, n))
         try:
             out.append(measure(path, p[3]))
+        except Stopped:
+            stopped.append(n)
+            out.append(None)
         except TooSlow:
             if slow is None:
                 raise
@@ -192,6 +199,21 @@ def run(header, netlist, folder, points, tag, seed=None, keep=False, slow=None):
         finally:
             if not keep and os.path.exists(path):
                 os.remove(path)
+    if failed and not stopped:
+        raise RuntimeError("%s: ngspice failed (see %s.log)" % (tag, tag))
+    if stopped:
+        # a collapsed time step (the loaded line's start at ff): those points again at a shorter step
+        if retry >= len(RETRY_TMAX):
+            raise RuntimeError("%s: ngspice stopped early at points %s (see %s.log)" % (tag, stopped, tag))
+        again = [tuple(points[n][:4]) + (min(RETRY_TMAX[retry], *points[n][4:5]),) for n in stopped]
+        more = []
+        redo = run(header, netlist, folder, again, "%s_r%d" % (tag, retry + 1), seed, keep, more, retry + 1)
+        for k, (n, f) in enumerate(zip(stopped, redo)):
+            if k in more:
+                if slow is None:
+                    raise TooSlow("%s: point %d too slow for its stop time" % (tag, n), 0.0)
+                slow.append(n)
+            out[n] = f
     return out
 
 

@@ -1,6 +1,8 @@
 #!/usr/bin/env bash
 # Runs one block deck of benches/blocks at one corner, outside signoff, for design work:
-#   benches/blocks/run.sh DECK [tt|ss|ff] [OUTDIR]
+#   benches/blocks/run.sh DECK [tt|ss|ff|ss_cold|ff_hot_low|ss_rcff|ff_rcss] [OUTDIR]
+# The last four are the crossings of the ranges: ss at -40 C; ff at 125 C and 0.665 V; ss and ff with
+# the other corner's rscale and cscale.
 # It writes OUTDIR/run.sp = the corner's header (kit models, temperature, vdd, rscale, cscale, cwire),
 # benches/common.sp, each cell of cells/ that the deck names, then the deck, and runs ngspice on it in OUTDIR.
 # The deck is a plain ngspice deck with a title line; it must not load models or cells itself.
@@ -11,7 +13,11 @@ case $corner in
   tt) proc=TT vdd=0.70 temp=25 rs=1.0 cs=1.0 ;;
   ss) proc=SS vdd=0.665 temp=125 rs=1.15 cs=1.10 ;;
   ff) proc=FF vdd=0.735 temp=-40 rs=0.85 cs=0.90 ;;
-  *) echo "corner must be tt, ss or ff" >&2; exit 2 ;;
+  ss_cold) proc=SS vdd=0.665 temp=-40 rs=1.15 cs=1.10 ;;
+  ff_hot_low) proc=FF vdd=0.665 temp=125 rs=0.85 cs=0.90 ;;
+  ss_rcff) proc=SS vdd=0.665 temp=125 rs=0.85 cs=0.90 ;;
+  ff_rcss) proc=FF vdd=0.735 temp=-40 rs=1.15 cs=1.10 ;;
+  *) echo "corner must be tt, ss, ff, ss_cold, ff_hot_low, ss_rcff or ff_rcss" >&2; exit 2 ;;
 esac
 mkdir -p "$out"; out=$(realpath "$out")
 cat > "$out/.spiceinit" <<INIT
