@@ -1,45 +1,5 @@
 #!/usr/bin/env python3
-"""Alom model bench (signoff command bench `model`): the fitted behavioural loop (Alom architecture, "Model").
-
-At the corner that signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_VDD, $SIGNOFF_DIR) it
- 1. measures the line's tuning surface with short transistor decks (benches/linetune.py's free-running
-    line, loaded by the cells it drives): every band at integral taps 0, 33 and 66, the bands that reach a
-    target frequency (N f_ref, N = 14, 15, 16) nearest their mid tap (two a target) at taps 16 and 50 as
-    well, 4 taps either side of each target's lock point, and vtp's gain at the band and tap nearest
-    5.0 GHz;
-    lpf_int's R and C are read from the cells at the corner's rscale and cscale (lpf_prop's levels are static
-    and its 370 MHz pole is left out of L(z)), the RDACs' output resistances are the stand-ins'
-    (model/standin/rdac_int.sp, rdac_prop.sp); the detector's static offset is not measured (see
-    model/README.md, "The fitted model"); on the edge deck (benches/edge.py, replaced_ring) at the band and
-    tap nearest 5.0 GHz, the replacement's memory m and the replaced ring's gain a tap [R14]; the noise
-    budget (model/noise.py) at the same point, the register reset gains and m: the detector's own error
-    sources a cycle (the ring's N-period error at each N, the reference path's) and rj_ps [R17];
- 2. fits the surface (a polynomial in vti a band, benches/modelmeas.py) into model/ring_phase.va's parameters
-    and writes the fitted stand-in (line_fit.sp) into its run folder;
- 3. runs the behavioural loop in ngspice (benches/modeldeck.py: the fitted ring with the counter inside,
-    the stand-ins of ref_rx, bbpd and pmux, the cells' RC filters, the real RTL through d_cosim, the
-    budget's ring and reference errors every reference cycle, fixed seeds, the ring's memory m): a cold
-    start (control register reset mode cold: band search, code search and refinement of alom_search, then
-    lock) at
-    N = 14, 15 and 16, each with the band register reset to each extreme (0 and 15) [R5]; after lock,
-    HOLD reference cycles of lock (the detector's error is read there: its rms is the loop's own
-    jitter), then in the band-0 runs a monitor reading with the line locked and in the band-15 runs one
-    with the line 1 % fast (N = 14, 16) or 1 % slow (N = 15), then the imbalance test: the line's
-    frequency steps by IMB_STEP, which the loop cannot follow within a lock window, so the in-lock flag
-    must fall;
- 4. linearises the loop at the measured detector error: L(z) = Kbb P C(z) F(z) z^-d with
-    Kbb = sqrt(2/pi)/sigma [R7], the register reset gains (rtl/alom_logic.sv) with the mantissa that each
-    run's calibration chose, the hardware's steps and latencies (rtl/alom_logic.sv's header: d = 3), the
-    memory as a plant pole, lpf_int's cycle-mean response; bandwidth and peaking of H = L/(1 + L), worst
-    over N.
-Printed (`name = number`): lock_time_us (worst; the model's time from supply-on to the lock flag, plus
-the plan's bias start-up BIAS_START_US, which the stand-in bias does not model) and each case's,
-bw_mhz (the N with the least margin to the row's 3 to 8 MHz), bw_min_mhz, bw_max_mhz, peaking_db (worst),
-each N's figures, detector sigma and Kbb, memory, the model's and the replaced ring's gain a tap and their
-ratio, rj_ps,
-mon_count_err, mon_flag_misses, mon_inlock_misses, the fit's figures and model_core_minutes.
-Exits non-zero when a run fails, stops early or prints no event that a figure needs.
-"""
+"""The model bench: the fitted behavioural loop at one corner."""
 import concurrent.futures
 import math
 import os
@@ -61,21 +21,24 @@ import modelmeas as mm  # noqa: E402
 ROOT = HERE.parent
 F_REF = 312.5e6
 NS = (14, 15, 16)
-TAPS_ALL = (0, 33, 66)            # every band: the band search counts at mid code (tap 33)
-TAPS_NEAR = (16, 50)              # bands where a search can end: the code search and the lock point
-LOCAL = 4                         # taps either side of each target's lock point
-BIAS_START_US = 0.1               # the plan's bias start-up (architecture, "Loop": lock time budget)
-HOLD = 256                        # reference cycles of lock before the readings: the detector's error
-WAIT = 64                         # cycles after a monitor reading before the imbalance test
-IMB_STEP = 0.02                   # the imbalance test's frequency step: about 4 codes, 280 one-sided decisions
-IMB_CYCLES = 400                  # the in-lock flag must fall within this many cycles of the step
-MAX_CYCLES = 1900                 # a cold start that has not locked by 6.08 us has failed (limit 6 us)
-MON_SHIFT = 0.01                  # the monitor's line offset (1 %)
-# (N, band register at reset, monitor reading's line offset or None for no reading); each its own seed.
-# Three readings: the line locked, 1 % fast, 1 % slow (a reading costs 1024 reference cycles, about a
-# minute of one core); the runs with a reading go first, two at a time.
+TAPS_ALL = (0, 33, 66)            # every band
+TAPS_NEAR = (16, 50)              # bands where a search can end
+LOCAL = 4                         # taps either side of a lock point
+BIAS_START_US = 0.1               # bias start-up, not in the stand-in bias
+HOLD = 256                        # cycles of lock read for the detector's error
+WAIT = 64                         # cycles before the imbalance test
+IMB_STEP = 0.02                   # imbalance step, about 4 codes
+IMB_CYCLES = 400                  # the flag must fall within these
+MAX_CYCLES = 1900                 # 6.08 us, past the 6 us limit
+MON_SHIFT = 0.01                  # monitor's line offset
+# (N, band at reset, monitor offset or None)
 CASES = [(14, 0, 0.0), (15, 0, +MON_SHIFT), (16, 0, -MON_SHIFT), (14, 15, None), (15, 15, None), (16, 15, None)]
-PARALLEL = 1                      # ngspice processes at a time: one, as each signoff worker has one core
+PARALLEL = 1                      # one core a signoff worker
+# a run that stops on a collapsed time step (the loaded line's start at ff) is run again at these
+RETRY_TMAX = (2.0e-12, 1.6e-12, 1.2e-12)
+CALFAIL_N = 16
+CALFAIL_MARGIN = 1.1              # N f_ref over band 0's top tap
+CALFAIL_MAX = 6000                # three tries take about 3700
 
 
 class Failed(Exception):
@@ -92,10 +55,11 @@ def reset_values():
     return found
 
 
-# ---------------------------------------------------------------- 1. the line's tuning surface
+# ---------------------------------------------------------------- tuning surface
 def run_points(header, netlist, folder, points, tag):
-    """Free-running line runs (linetune's deck), one ngspice process; {index: f_hz}, and the indices whose
-    run was too short for their frequency (rerun with a longer stop)."""
+    """Free-running line runs (linetune's deck), one ngspice process; points (index, band, vti, vtp, tstop,
+    tmax). Returns {index: f_hz}, the indices too slow for their stop time, and those whose run stopped
+    early (a collapsed time step)."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = linetune.header_vdd(header)
@@ -104,44 +68,54 @@ def run_points(header, netlist, folder, points, tag):
                                        f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
     with open(folder / f"{tag}.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", f"{tag}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / f"{tag}.log").read_text(errors="replace")
-    if done.returncode or "aborted" in text:
+    if done.returncode:
         raise Failed(f"{folder}/{tag}.log: ngspice failed")
-    found, slow = {}, []
+    found, slow, broken = {}, [], []
     for n, p in enumerate(points):
         path = folder / f"{tag}_{n}.dat"
         try:
             found[p[0]] = linetune.measure(str(path), p[4]) * 1e9
         except linetune.TooSlow:
             slow.append(p[0])
+        except RuntimeError as error:
+            if "stopped at" not in str(error) and "no data" not in str(error):
+                raise Failed(f"{folder}: {error}") from None
+            broken.append(p[0])
         finally:
             if path.exists():
                 path.unlink()
-    return found, slow
+    return found, slow, broken
 
 
 def measure_points(header, netlist, folder, wanted, vdd, f_guess):
     """wanted: [(band, vti, vtp)]; f_guess(band) a frequency below the band's (sets the stop time).
     Runs them in PARALLEL processes; returns [f_hz] in the order of wanted."""
-    pts = [(k, b, vti, vtp, linetune.tstop_for(f_guess(b) / 1e9)) for k, (b, vti, vtp) in enumerate(wanted)]
-    result = {}
-    for attempt in range(3):
+    pts = [(k, b, vti, vtp, linetune.tstop_for(f_guess(b) / 1e9), linetune.TMAX)
+           for k, (b, vti, vtp) in enumerate(wanted)]
+    result, notes = {}, []
+    for attempt in range(len(RETRY_TMAX) + 1):
         halves = [pts[i::PARALLEL] for i in range(PARALLEL)]
         with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
             jobs = [pool.submit(run_points, header, netlist, folder, h, f"pt{attempt}_{i}")
                     for i, h in enumerate(halves) if h]
-            slow = []
+            slow, broken = [], []
             for job in jobs:
-                found, s = job.result()
+                found, s, b = job.result()
                 result.update(found)
                 slow += s
-        if not slow:
+                broken += b
+        if broken:
+            notes.append(f"attempt {attempt}: {len(broken)} runs stopped on a collapsed time step")
+        if not slow and not broken or attempt == len(RETRY_TMAX):
             break
-        # too slow for the stop time: twice as long
-        pts = [(k, b, vti, vtp, 2 * ts - linetune.SETTLE) for k, b, vti, vtp, ts in pts if k in slow]
+        # too slow: twice as long; stopped early: again at a shorter largest step
+        pts = [(k, b, vti, vtp, 2 * ts - linetune.SETTLE, tm) for k, b, vti, vtp, ts, tm in pts if k in slow] + \
+              [(k, b, vti, vtp, ts, RETRY_TMAX[attempt]) for k, b, vti, vtp, ts, tm in pts if k in broken]
+    for note in notes:
+        print(f"note: {folder.name}: {note}", file=sys.stderr)
     missing = [k for k in range(len(wanted)) if k not in result]
     if missing:
-        raise Failed(f"the line did not run at {[wanted[k] for k in missing]}")
+        raise Failed(f"the line did not run at {[wanted[k] for k in missing]} ({'; '.join(notes) or 'too slow'})")
     return [result[k] for k in range(len(wanted))]
 
 
@@ -149,14 +123,13 @@ def tuning_surface(header, netlist, folder, vdd):
     """Measure and fit. Returns (fit, figures, points)."""
     tap_v = lambda t: linetune.vti_tap(t, vdd)  # noqa: E731
     mid = vdd / 2
-    # pass 1: every band at taps 0, 33, 66 (stop time for 3 GHz; a slower band is run again, twice as long)
+    # pass 1: every band
     first = [(b, tap_v(t), mid) for b in range(16) for t in TAPS_ALL]
     f1 = measure_points(header, netlist, folder / "tune1", first, vdd, lambda b: 3.0e9 + 0 * b)
     pts = [(b, v, f) for (b, v, _), f in zip(first, f1)]
     coef, _ = mm.fit_surface(pts, vdd)
     targets = [n * F_REF for n in NS]
-    # for each target, the two bands that reach it nearest their mid tap (the band search's end and the
-    # neighbour it is compared with)
+    # two bands nearest mid tap a target
     near = set()
     for ft in targets:
         reach = [(abs(v - mid), b) for b in range(16) for v in [mm.vti_for(coef, b, ft, vdd)] if v is not None]
@@ -164,10 +137,9 @@ def tuning_surface(header, netlist, folder, vdd):
     near = sorted(near)
     if not near:
         raise Failed("no band reaches any target frequency (N f_ref, N = 14..16) within its taps")
-    # pass 2: the bands that reach a target at four more taps; vtp's gain at the band and tap nearest 5 GHz
+    # pass 2: near bands, lock points, vtp
     lo_of = {b: min(f for bb, _, f in pts if bb == b) for b in range(16)}
     second = [(b, tap_v(t), mid) for b in near for t in TAPS_NEAR]
-    # and either side of each target's lock point, where L(z) reads the slope [R14]
     for ft in targets:
         reach = [(abs(v - mid), b, v) for b in range(16) for v in [mm.vti_for(coef, b, ft, vdd)] if v is not None]
         if reach:
@@ -185,7 +157,7 @@ def tuning_surface(header, netlist, folder, vdd):
     f2 = measure_points(header, netlist, folder / "tune2", second, vdd, lambda b: 0.8 * lo_of[b])
     pts += [(b, v, f) for (b, v, vtp), f in zip(second[:-2], f2[:-2])]
     coef, rms = mm.fit_surface(pts, vdd)
-    # vtp's gain as a share of vti's local slope at that point
+    # vtp's gain over vti's
     dfdvtp = (f2[-1] - f2[-2]) / (vtp_hi - vtp_lo)
     kvtp = dfdvtp / mm.slope(coef, b5, tap_v(tap5), vdd)
     figures = {"fit_points": len(pts), "fit_rms_mhz_max": max(rms[b] for b in near) / 1e6,
@@ -201,25 +173,33 @@ def tuning_surface(header, netlist, folder, vdd):
     return {"coef": coef, "kvtp": kvtp}, figures, pts
 
 
-# ---------------------------------------------------------------- 3. the behavioural loop
-def run_case(folder, header, netlist, osdi, fit, vdd, case, seed, noise):
-    """One cold start; noise: (ring's N-period error, reference path's error) in s. Returns (events,
-    detector error samples, cpu seconds)."""
+# ---------------------------------------------------------------- behavioural loop
+def run_case(folder, header, netlist, osdi, fit, vdd, case, seed, noise, t_ref=md.T_REF, name=None):
+    """One cold start; noise: (ring's N-period error, reference path's error) in s; a case's shift
+    "calfail" runs to the calibration-failed status alone. Returns (name, events, detector error samples,
+    cpu seconds)."""
     n, band, shift = case
-    name = f"n{n}_b{band:02d}"
+    name = name or f"n{n}_b{band:02d}"
     here = folder / name
     here.mkdir(parents=True, exist_ok=True)
     # norefvalue: no progress lines in the log (they share lines with the logic's prints)
     (here / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n")
-    vvp = md.build_logic(here, dict(NSEL=n - 14, BAND=band, MAX_CYCLES=MAX_CYCLES, HOLD=HOLD,
-                                    MEASURE=int(shift is not None), IMB=1, WAIT=WAIT, IMB_CYCLES=IMB_CYCLES))
-    cycles = MAX_CYCLES + HOLD + (1100 if shift is not None else 0) + WAIT + IMB_CYCLES + 20
+    if shift == "calfail":
+        defines = dict(NSEL=n - 14, BAND=band, MAX_CYCLES=CALFAIL_MAX, HOLD=HOLD, MEASURE=0, IMB=0, WAIT=WAIT,
+                       IMB_CYCLES=IMB_CYCLES)
+        cycles, shift = CALFAIL_MAX + 20, None
+    else:
+        defines = dict(NSEL=n - 14, BAND=band, MAX_CYCLES=MAX_CYCLES, HOLD=HOLD, MEASURE=int(shift is not None),
+                       IMB=1, WAIT=WAIT, IMB_CYCLES=IMB_CYCLES)
+        cycles = MAX_CYCLES + HOLD + (1100 if shift is not None else 0) + WAIT + IMB_CYCLES + 20
+    vvp = md.build_logic(here, defines)
     text, tstop = md.deck(header, netlist, osdi, vvp, fit, vdd, cycles, seed, mon_shift=shift or 0.0,
-                          dist=IMB_STEP, f_ring=n * F_REF, noise=noise)
+                          dist=IMB_STEP, f_ring=n / t_ref, noise=noise, t_ref=t_ref)
     (here / "model.sp").write_text(text)
     out, cpu = md.run(here)
     evs = mm.events(out)
-    if not any(e == "done" or e in ("imb_fall", "imb_nofall", "lock_none", "mon_none") for e, _ in evs):
+    ends = ("imb_fall", "imb_nofall", "lock_none", "mon_none", "cal_fail")
+    if not any(e == "done" or e in ends for e, _ in evs):
         raise Failed(f"{here}/model.log: the script did not finish (events {[e for e, _ in evs]})")
     data = np.loadtxt(here / "model.dat", skiprows=1, ndmin=2)
     (here / "model.dat").unlink()  # no waveform files are kept
@@ -282,7 +262,7 @@ def main():
     cells = pathlib.Path(netlist).read_text()
     rst = reset_values()
 
-    # 1, 2. surface, fit, the fitted stand-in
+    # surface, fit, stand-in
     fit, figs, pts = tuning_surface(header, netlist, folder, vdd)
     for k, v in figs.items():
         print(f"{k} = {v:.6g}")
@@ -297,7 +277,7 @@ def main():
         raise Failed("no band reaches 5.0 GHz (N = 16) within its taps: no operating point for the edge deck")
     band5, tap5 = int(figs["n16_band"]), float(figs["n16_tap"])
 
-    # the replaced ring on the edge deck: memory, and its gain a tap against the model's [R14]
+    # memory and the replaced ring's gain
     rep = replaced(header, netlist, vdd, band5, tap5, folder / "replaced")
     memory = rep["memory"]
     fit["memory"] = memory
@@ -310,28 +290,33 @@ def main():
     print(f"gain_ratio = {model_mhz / rep['mhz_per_tap']:.4g}")
     (folder / "line_fit.sp").write_text(md.line_subckt(md.ring_card(fit, vdd)))
 
-    # the detector's own error sources from the noise budget at the same point and the reset gains [R17]
+    # detector error sources
     nb = noise_budget(folder, band5, tap5, rst, memory)
     sources = {n: (nb[f"det_ring_n{n}_ps"] * 1e-12, nb["det_ref_ps"] * 1e-12) for n in NS}
     for n in NS:
         print(f"n{n}_inject_ring_ps = {sources[n][0] * 1e12:.4g}")
     print(f"inject_ref_ps = {nb['det_ref_ps']:.4g}")
 
-    # 3. the cold starts
+    # cold starts, and one past band 0
+    f_top = mm.surface(fit["coef"], 0, 67 / 68 * vdd, vdd)
+    t_fail = CALFAIL_N / (CALFAIL_MARGIN * f_top)
     results = {}
     with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
         jobs = [pool.submit(run_case, folder, header, netlist, str(osdi), fit, vdd, case, 100 + k, sources[case[0]])
                 for k, case in enumerate(CASES)]
+        fail_job = pool.submit(run_case, folder, header, netlist, str(osdi), fit, vdd, (CALFAIL_N, 0, "calfail"), 99,
+                               sources[CALFAIL_N], t_fail, "calfail")
         for case, job in zip(CASES, jobs):
             name, evs, data, _ = job.result()
             results[case] = (name, evs, data)
-    lock_times, inlock_miss, readings, sigmas = {}, 0, [], {n: [] for n in NS}
+        _, fail_evs, _, fail_cpu = fail_job.result()
+    lock_times, inlock_miss, readings, margins, sigmas = {}, 0, [], [], {n: [] for n in NS}
     t_edge0 = md.T_EDGE0
     for case in CASES:
         name, evs, data = results[case]
         rise = mm.first(evs, "lock_rise")
         if rise is None:
-            # no lock within MAX_CYCLES: the time is given as that limit (past the row's 6 us)
+            # no lock: the limit stands for the time
             lock_times[name] = MAX_CYCLES * md.T_REF * 1e6 + BIAS_START_US
             print(f"{name}_lock_time_us = {lock_times[name]:.4g}")
             print(f"{name}_locked = 0")
@@ -340,7 +325,7 @@ def main():
         lock_times[name] = rise["t"] * 1e-6 + BIAS_START_US
         print(f"{name}_lock_time_us = {lock_times[name]:.4g}")
         print(f"{name}_lock_band = {rise['band']}")
-        # set in lock: the flag held over HOLD, and after the monitor reading (lock_before)
+        # set in lock
         if mm.first(evs, "hold_drop") is not None:
             inlock_miss += 1
         before = mm.first(evs, "lock_before")
@@ -358,8 +343,11 @@ def main():
             readings.append((case[2], mon["count"], mon["err"]))
             print(f"{name}_mon_count = {mon['count']}")
             print(f"{name}_mon_err = {mon['err']}")
-        # the detector's error over the hold: samples at t = k T_REF read the edge k - 1 cycles after the
-        # reference's first edge at T_EDGE0 (1.0 ns after it)
+            margin = mm.first(evs, "mon_margin")
+            if margin is not None:
+                margins.append(margin["margin"])
+                print(f"{name}_mon_margin = {margin['margin']}")
+        # detector error over the hold, 1.0 ns after each edge
         k0 = int(round((rise["t"] * 1e-12 - t_edge0) / md.T_REF)) + 4
         idx = np.searchsorted(data[:, 0], (k0 + np.arange(HOLD - 8)) * md.T_REF + t_edge0 + 1.0e-9 - 0.5 * md.T_REF)
         e = data[np.clip(idx, 0, len(data) - 1), 1]
@@ -369,8 +357,25 @@ def main():
     print(f"mon_count_err = {worst if worst is not None else 9999}")
     print(f"mon_flag_misses = {misses}")
     print(f"mon_inlock_misses = {inlock_miss}")
+    if len(margins) != len(readings):
+        raise Failed(f"{len(readings)} monitor readings but {len(margins)} mon_margin events")
+    print(f"mon_margin_min = {min(margins)}")
 
-    # 4. bandwidth and peaking, linearised at the loop's own jitter, each run's mantissa
+    # give-up
+    try:
+        fail, fail_misses = mm.give_up(fail_evs)
+    except ValueError as error:
+        raise Failed(f"{folder}/calfail/model.log, {CALFAIL_MAX} cycles: {error}") from None
+    print(f"calfail_f_ref_mhz = {1e-6 / t_fail:.5g}")
+    print(f"calfail_band0_top_ghz = {f_top / 1e9:.5g}")
+    print(f"calfail_cycles = {fail['cycle']}")
+    print(f"calfail_us = {fail['t'] * 1e-6:.4g}")
+    print(f"calfail_tries = {fail['tries']}")
+    print(f"calfail_band = {fail['band']}")
+    print(f"calfail_misses = {fail_misses}")
+    print(f"calfail_core_minutes = {fail_cpu / 60:.3g}")
+
+    # bandwidth and peaking
     lpf = mm.lpf_values(cells, "lpf_int", params)
     r1 = lpf["r1"] + md.R_INT_OUT * params["rscale"]
     filt = mm.filter_response(r1, lpf["c1"], lpf["r2"], lpf["c2"])
@@ -420,7 +425,7 @@ def main():
         if rows:
             print(f"n{n}_bw_mhz = {min((bw for bw, _ in rows), key=lambda b: min(b - 3.0, 8.0 - b)):.4g}")
             print(f"n{n}_peaking_db = {max(pk for _, pk in rows):.4g}")
-    # the row is two-sided (3 to 8 MHz): the worst case is the one with the least margin to either side
+    # two-sided row: least margin
     print(f"bw_mhz = {min(bws, key=lambda b: min(b - 3.0, 8.0 - b)):.4g}")
     print(f"bw_min_mhz = {min(bws):.4g}")
     print(f"bw_max_mhz = {max(bws):.4g}")

@@ -1,18 +1,4 @@
-"""The behavioural loop of the model bench as one ngspice deck (Alom architecture, "Model"): the fitted ring
-(model/ring_phase.va with the counter folded in, divider = 1), the stand-ins of model/standin/ for ref_rx,
-bbpd and pmux, the cells' own lpf_int and lpf_prop (ideal RC, from $SIGNOFF_NETLIST), RDACs that take the
-logic's tap index (the one-hot selects leave benches/model_cosim.sv as binary indices: the ideal string's
-tap voltage through the stand-ins' output resistance), and the real logic (the RTL through d_cosim,
-Icarus). No BSIM-CMG device is instantiated.
-
-Noise (fixed seeds): every reference cycle the ring's frequency takes a new random share (fx: the noise
-budget's N-period ring error at the corner, model/noise.py's detector_sources), and every reference edge a
-random time offset (the budget's reference path and sampler as detector error, over sqrt(2) an edge, since
-each cycle's error holds two edges) [R17].
-
-The deck prints the script's events (benches/model_cosim.sv) into its log, and writes the detector's
-error at each reference cycle (node e, in ps: the time by which the ring's own Nth edge at the sampler's
-input came before the reference's, + early) sampled on a grid of reference periods."""
+"""The model bench's behavioural loop as one ngspice deck."""
 
 import math
 import pathlib
@@ -27,11 +13,10 @@ import loopdeck
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 F_REF = 312.5e6
 T_REF = 1 / F_REF
-T_EDGE0 = 2.2e-9        # the reference's first rising edge (50 % point): the error e is sampled on the grid of
-#                          reference periods from 0, 1.0 ns after each edge (inside the half cycle where it is held)
-R_INT_OUT = 8.3e3        # integral string's Thevenin + switch at the centre taps, tt (model/standin/rdac_int.sp)
-R_PROP_OUT = 4.6e3       # proportional string's centre + switch (model/standin/rdac_prop.sp)
-STEP = "80p"             # largest time step: no output toggles at the ring's rate (the counter is in the ring)
+T_EDGE0 = 2.2e-9        # reference's first rising edge
+R_INT_OUT = 8.3e3        # centre taps and switch, tt
+R_PROP_OUT = 4.6e3       # centre and switch, tt
+STEP = "80p"             # counter inside the ring: nothing toggles at its rate
 OUT_BITS = ([f"t{i}" for i in range(7)] + [f"u{i}" for i in range(4)] + [f"d{i}" for i in range(4)]
             + [f"band{i}" for i in range(4)] + ["nsel0", "nsel1", "rep_en", "osc_en", "ld", "lock", "lol",
                                                 "moff", "dist", "done"])
@@ -106,32 +91,33 @@ def _pwl(name, pos, neg, points):
     return "\n".join(lines + [line + " )"])
 
 
-def noise_sources(vdd, cycles, seed, f_ring, noise=None, step=None):
+def noise_sources(vdd, cycles, seed, f_ring, noise=None, step=None, t_ref=T_REF):
     """The reference source (jittered edges) and the ring's per-cycle frequency share nz, seeded.
     noise: (ring's N-period error, reference path's detector error) in s, rms a cycle; None: no jitter and
     no share (the loop bench's run B). step = (k, dt): every reference period from edge k - 1 to edge k
-    on is dt longer (edge j >= k lands (j - k + 1) dt late), the loop bench's run B."""
+    on is dt longer (edge j >= k lands (j - k + 1) dt late), the loop bench's run B. t_ref: the
+    reference's period."""
     rng = np.random.default_rng(seed)
     ring, ref = noise if noise else (0.0, 0.0)
     jit = rng.normal(0.0, ref / math.sqrt(2), cycles + 2)
-    share = rng.normal(0.0, ring / T_REF, cycles + 2)
+    share = rng.normal(0.0, ring / t_ref, cycles + 2)
     ref, nz = [(0.0, 0.0)], [(0.0, 0.0)]
     for k in range(cycles + 1):
-        t = T_EDGE0 + k * T_REF + jit[k] + (max(0, k - step[0] + 1) * step[1] if step else 0.0)
-        ref += [(t - 10e-12, 0.0), (t + 10e-12, vdd), (t + T_REF / 2 - 10e-12, vdd), (t + T_REF / 2 + 10e-12, 0.0)]
-        # the share changes just after each edge: the ring's cycle from this edge to the next takes it
+        t = T_EDGE0 + k * t_ref + jit[k] + (max(0, k - step[0] + 1) * step[1] if step else 0.0)
+        ref += [(t - 10e-12, 0.0), (t + 10e-12, vdd), (t + t_ref / 2 - 10e-12, vdd), (t + t_ref / 2 + 10e-12, 0.0)]
+        # share changes just after each edge
         nz += [(t + 20e-12, nz[-1][1]), (t + 21e-12, -share[k])]
     return _pwl("vref", "refsrc", "0", ref), _pwl("vnz", "nz", "0", nz)
 
 
 def deck(header, netlist, osdi, vvp, fit, vdd, cycles, seed, mon_shift=0.0, dist=0.0, f_ring=5e9, noise=None,
-         step=None, ics=None, hold_until=None):
+         step=None, ics=None, hold_until=None, t_ref=T_REF):
     """The deck's text. mon_shift: the line's share offset during a monitor count (moff); dist: the
     imbalance test's frequency step (share); noise, step: noise_sources'; ics: {node: volts} started
     there (a warm start), held by ideal switches until hold_until (s) where the node is an integral
-    filter's (loopdeck.hold_lines)."""
-    ref, nz = noise_sources(vdd, cycles, seed, f_ring, noise, step)
-    tstop = T_EDGE0 + cycles * T_REF
+    filter's (loopdeck.hold_lines); t_ref: the reference's period."""
+    ref, nz = noise_sources(vdd, cycles, seed, f_ring, noise, step, t_ref)
+    tstop = T_EDGE0 + cycles * t_ref
     names = " ".join(f"d_{n}" for n in reversed(OUT_BITS[:len(OUT_BITS)]))
     pad = " ".join(f"d_pad{k}" for k in range(32 - len(OUT_BITS)))
     tap = " + ".join(f"{2 ** i}*V(t{i})" for i in range(7))
@@ -151,18 +137,16 @@ def deck(header, netlist, osdi, vvp, fit, vdd, cycles, seed, mon_shift=0.0, dist
         "xrx ref rp rn rclk vdd 0 ref_rx",
         "xring rp osc_en ld nsel0 nsel1 rep_en vti vtp band0 band1 band2 band3 fx apg sel dv vdd 0 ring_div",
         "xpd rclk apg 0 bb bbn vdd 0 bbpd",
-        # the RDACs of the logic's indices: the ideal strings' tap voltages through the stand-ins' R_out
+        # rdacs from the logic's indices
         f"bri 0 vint I = ((1 + ({tap})/{vdd:.6g})*{vdd:.6g}/68 - V(vint))/({R_INT_OUT:.6g}*rscale)",
         f"brpu 0 vup I = ((113 + ({up})/{vdd:.6g})*{vdd:.6g}/225 - V(vup))/({R_PROP_OUT:.6g}*rscale)",
         f"brpd 0 vdn I = ((112 - ({dn})/{vdd:.6g})*{vdd:.6g}/225 - V(vdn))/({R_PROP_OUT:.6g}*rscale)",
         "xli vint vti 0 lpf_int",
         "xlpu vup vupf 0 lpf_prop", "xlpd vdn vdnf 0 lpf_prop",
         "xpm vupf vdnf bb vtp vdd 0 pmux",
-        # the ring's share offsets: per-cycle noise, the monitor's offset during a count, the disturbance
+        # ring's share: noise, monitor, imbalance
         f"bfx fx 0 V = V(nz) + {mon_shift:.6g}*V(moff)/{vdd:.6g} + {dist:.6g}*V(dist)/{vdd:.6g}",
-        # the detector's error, ps: + while the ring's gated edge is high and rclk low (early), - while
-        # rclk is high and the edge low (late), inside the sel window; cleared while dv is high and sel
-        # low (before the next window); held over the first half of the cycle, where it is sampled
+        # detector error in ps, + early
         "ce e 0 1",
         "be 0 e I = 1e12*(0.5*(1+tanh((V(apg)-0.5*V(vdd))/0.01))*0.5*(1-tanh((V(rclk)-0.5*V(vdd))/0.01))"
         "\n+ - 0.5*(1+tanh((V(rclk)-0.5*V(vdd))/0.01))*0.5*(1-tanh((V(apg)-0.5*V(vdd))/0.01)))"
@@ -178,7 +162,7 @@ def deck(header, netlist, osdi, vvp, fit, vdd, cycles, seed, mon_shift=0.0, dist
         *([".ic " + " ".join(f"v({node})={volts:.6g}" for node, volts in ics.items())] if ics else []),
         *(loopdeck.hold_lines(ics, hold_until, prefix="") if ics else []),
         ".option method=gear rshunt=1e9 interp",
-        f".tran {T_REF * 1e9:.6f}n {tstop * 1e9:.4f}n 0 {STEP} uic",
+        f".tran {t_ref * 1e9:.6f}n {tstop * 1e9:.4f}n 0 {STEP} uic",
         ".save v(e) v(lock) v(vti) v(vtp) v(done)",
         # xtrtol: XSPICE A-devices force trtol to 1 unless it is set; 7 (the default) halved the time points
         ".control", "set xtrtol=7", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",

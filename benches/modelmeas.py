@@ -1,27 +1,12 @@
-"""The model bench's measures (benches/model.py), each tested on signals with known answers in
-tests/test_modelmeas.py.
-
-  fit_surface      the line's tuning surface: a polynomial in vti a band (degree 5 at most, rising), least squares
-  lpf_values       lpf_int's and lpf_prop's R and C as the cells give them at the corner's rscale, cscale
-  filter_response  lpf_int driven by the RDAC's staircase, seen by the ring: the reference-cycle average of
-                   its output for a step held over each cycle (exact, from the state-space solution)
-  loop_gain        L(z) = Kbb P C(z) F(z) z^-d / (1 - m z^-1) (Alom architecture, "Loop") with the hardware's steps
-  cal_mantissa     the loop-gain calibration's mantissa from a count difference and the target
-  bandwidth        -3 dB frequency and peaking of H = L/(1 + L), or of any closed-loop response
-  events           the model's script events printed by benches/model_cosim.sv
-  detector_sigma   the rms detector error over a window of reference cycles
-  monitor_cases    the monitor rows' cases from the readings
-"""
+"""The model bench's measures."""
 import math
 import re
 
 import numpy as np
+from scipy import linalg, optimize, signal
 
 F_REF = 312.5e6
 T_REF = 1 / F_REF
-
-# scipy is not installed on this machine (neither python3 here has it): the filter's exact discrete form
-# below needs only numpy's eigendecomposition.
 
 
 # ---------------------------------------------------------------- tuning surface
@@ -63,19 +48,13 @@ def slope(coef, band, vti, vdd):
 
 
 def vti_for(coef, band, f_target, vdd, lo=None, hi=None):
-    """The vti at which band runs at f_target (bisection over the string's span; None if outside)."""
+    """The vti at which band runs at f_target over the string's span; None if outside."""
     lo = vdd / 68 if lo is None else lo
     hi = 67 * vdd / 68 if hi is None else hi
     g = lambda v: surface(coef, band, v, vdd) - f_target  # noqa: E731
     if g(lo) * g(hi) > 0:
         return None
-    for _ in range(60):
-        mid = 0.5 * (lo + hi)
-        if g(lo) * g(mid) <= 0:
-            hi = mid
-        else:
-            lo = mid
-    return 0.5 * (lo + hi)
+    return float(optimize.brentq(g, lo, hi, xtol=1e-15, rtol=1e-14))
 
 
 # ---------------------------------------------------------------- filters
@@ -127,32 +106,40 @@ def header_params(header_text):
     return params
 
 
-def filter_response(r1, c1, r2, c2, t=T_REF):
-    """lpf_int (R1 C1 then R2 C2, R1 with the RDAC's output resistance) driven by u held over each reference
-    cycle; returns F(z) as a function: the transfer from u_j to the mean of the output over the same cycle j.
-    State x = (v_mid, v_out), x' = A x + B u, exact over a cycle from A's eigendecomposition (an RC ladder:
-    real, negative, distinct eigenvalues):
-        x_{j+1} = e^{AT} x_j + A^-1 (e^{AT} - 1) B u_j
-        mean_j  = C (1/T) int_0^T e^{As} ds x_j + C (1/T) int_0^T int_0^s e^{Ar} dr ds B u_j"""
-    a = np.array([[-1 / (r1 * c1) - 1 / (r2 * c1), 1 / (r2 * c1)], [1 / (r2 * c2), -1 / (r2 * c2)]])
-    b = np.array([1 / (r1 * c1), 0.0])
-    cout = np.array([0.0, 1.0])
-    lam, v = np.linalg.eig(a)
-    lam, v = lam.real, v.real
-    vi = np.linalg.inv(v)
-    ex = np.exp(lam * t)
-    ad = v @ np.diag(ex) @ vi
-    bd = v @ np.diag((ex - 1) / lam) @ vi @ b
-    cb = cout @ v @ np.diag((ex - 1) / (lam * t)) @ vi
-    db = float(cout @ v @ np.diag((ex - 1 - lam * t) / (lam ** 2 * t)) @ vi @ b)
+def held_mean(a, b, c, t):
+    """x' = A x + B u with u held over steps of t, read as the output's mean over each step:
+        x_{k+1} = Ad x_k + Bd u_k,   mean_k = Cm x_k + Dm u_k
+    Ad = e^{At}, Bd = int_0^t e^{As} ds B, Cm = C (1/t) int_0^t e^{As} ds, Dm = C (1/t) int_0^t int_0^s e^{Ar} dr ds B,
+    all from one matrix exponential of the chain [[A, I, 0], [0, 0, I], [0, 0, 0]] t."""
+    a, b, c = np.atleast_2d(a), np.asarray(b, float), np.asarray(c, float)
+    n = len(b)
+    m = np.zeros((3 * n, 3 * n))
+    m[:n, :n] = a
+    m[:n, n:2 * n] = np.eye(n)
+    m[n:2 * n, 2 * n:] = np.eye(n)
+    e = linalg.expm(m * t)
+    ad, once, twice = e[:n, :n], e[:n, n:2 * n], e[:n, 2 * n:]
+    return ad, once @ b, c @ once / t, float(c @ twice @ b / t)
 
-    # modal form of the discrete system: F(z) = sum_i r_i/(z - e^{lam_i T}) + db
-    resid = (cb @ v) * (vi @ bd)
+
+def discrete_response(ad, bd, cd, dd):
+    """F(z) = Cd (zI - Ad)^-1 Bd + Dd as a function of complex z."""
+    num, den = signal.ss2tf(ad, np.reshape(bd, (-1, 1)), np.reshape(cd, (1, -1)), [[dd]])
 
     def f(z):
         z = np.asarray(z, dtype=complex)
-        return (resid[0] / (z - ex[0]) + resid[1] / (z - ex[1]) + db).astype(complex)
+        return np.polyval(num[0], z) / np.polyval(den, z)
+    return f
 
+
+def filter_response(r1, c1, r2, c2, t=T_REF):
+    """lpf_int (R1 C1 then R2 C2, R1 with the RDAC's output resistance) driven by u held over each reference
+    cycle; returns F(z) as a function: the transfer from u_j to the mean of the output over the same cycle j
+    (held_mean of the state x = (v_mid, v_out))."""
+    a = np.array([[-1 / (r1 * c1) - 1 / (r2 * c1), 1 / (r2 * c1)], [1 / (r2 * c2), -1 / (r2 * c2)]])
+    b = np.array([1 / (r1 * c1), 0.0])
+    ad, bd, cb, db = held_mean(a, b, np.array([0.0, 1.0]), t)
+    f = discrete_response(ad, bd, cb, db)
     f.ad, f.bd, f.cb, f.db = ad, bd, cb, db
     return f
 
@@ -217,7 +204,7 @@ def z_of(f, f_ref=F_REF):
 
 
 def kbb(sigma):
-    """Bang-bang gain for +-1 decisions at rms detector error sigma [R7]."""
+    """Bang-bang gain for +-1 decisions at rms detector error sigma."""
     return math.sqrt(2 / math.pi) / sigma
 
 
@@ -252,6 +239,16 @@ def first(evs, name):
     return None
 
 
+def give_up(evs):
+    """The give-up case's cal_fail event and its misses: 0 when the status rose with lock low, lol high and
+    no lock flag before it, else 1. Raises ValueError without the event."""
+    fail = first(evs, "cal_fail")
+    if fail is None:
+        raise ValueError(f"no cal_fail event (events {[e for e, _ in evs]})")
+    good = fail.get("lock") == 0 and fail.get("lol") == 1 and first(evs, "lock_rise") is None
+    return fail, 0 if good else 1
+
+
 def detector_sigma(e, start, count):
     """rms of the detector error samples e[start:start + count] (the mean removed: a static offset is the
     spur's, not the loop's linearisation point); raises if fewer than count samples exist."""
@@ -270,7 +267,7 @@ def monitor_cases(readings, expected=1024):
 
 
 def step_error(model, trans, k_step, pre=16, read=40, tail=8):
-    """Run B's agreement (Alom architecture, "Benches, rows and cost"). model, trans: the integral code
+    """Run B's agreement. model, trans: the integral code
     (taps) after each reference edge, the first edge first, of the model and of the transistors; k_step:
     the first edge of the step. Each code is taken from its own mean over the pre edges before the step
     (the two loops settle on their own codes); the transistors' total change is their mean over the

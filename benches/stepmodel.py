@@ -1,20 +1,4 @@
-"""The model's side of the loop bench's run B (Alom architecture, "Benches, rows and cost"; specification:
-"Model and transistors agree within 20 % on the response to a phase step").
-
-The loop bench runs the transistor loop from a warm start, reads run A and then steps the reference:
-every reference period from edge k on is dt longer, a step of the detector's input that the loop must
-take up by moving its integral code (run B). Here the model, the model bench's behavioural loop
-(benches/modeldeck.py: model/ring_phase.va with the counter inside, the stand-ins of ref_rx, bbpd and
-pmux, the cells' RC filters, the real RTL through d_cosim), gets the same warm start, registers, cycles
-and step, with no injected noise (the transistor transient has none), and prints its integral code at
-every reference edge.
-
-Its ring is fitted at the corner to the loop bench's own readings of the warm band: the free-running
-line's frequencies that benches/linetune.py measured in that band (vtp at mid-window), a polynomial in vti,
-and vtp's gain from two more free runs at the warm tap, as the model bench measures it (benches/model.py,
-tuning_surface); then moved in frequency to the loop's operating point, 5.0 GHz at the warm tap (the
-replaced ring's estimate of the whole analog part, benches/loop.py). Run B never leaves its band, so the fitted band stands in every band's row of the
-model's card. The RDACs' output resistances are the stand-ins' (benches/modeldeck.py)."""
+"""The model's side of the loop bench's run B."""
 
 import pathlib
 import subprocess
@@ -29,7 +13,7 @@ import modelmeas as mm
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 F_OUT = 5.0e9
 T_REF = 1 / 312.5e6
-EXTRA_TAPS = (16, 33, 50)  # measured when the tuning search left fewer than four points in the band
+EXTRA_TAPS = (16, 33, 50)  # when the search left under four points
 
 
 class Failed(Exception):
@@ -59,17 +43,10 @@ def fit_band(header, netlist, folder, band, points, tap, vdd, tau_slope=None, me
             mine[t] = fr * 1e9
     pts = [(0, linetune.vti_tap(t, vdd), fr) for t, fr in sorted(mine.items())]
     coef, rms = mm.fit_surface(pts, vdd, bands=1)
-    # vtp's gain as a share of vti's local slope at the warm tap (the line alone, as the model bench)
+    # vtp's gain over vti's
     v0 = linetune.vti_tap(t0, vdd)
     kvtp = float(f[-1] - f[-2]) * 1e9 / (vtp_hi - vtp_lo) / mm.slope(coef, 0, v0, vdd)
-    # The free-running line's deck has lighter loads than the whole analog part: its 5.0 GHz lies some
-    # taps above the loop's (benches/loop.py, warm_replaced). The model's ring is the fit moved in
-    # frequency so that it gives 5.0 GHz at the warm tap, the loop's measured operating point (its vtp
-    # term is zero there: the balanced loop's vtp is midway between the proportional halves, vdd/2).
-    # Its gain likewise: the line alone gives about a quarter less than the whole part with replacement
-    # (19 against 25 MHz a tap at tt), so with tau_slope (the replaced ring's 16th edge against the
-    # sampler's clock, s a tap, from warm_replaced's last two runs) the polynomial's slope at the warm tap is
-    # scaled to -F_OUT tau_slope / T_REF, its shape kept; vtp's gain keeps its measured share of it.
+    # moved to 5.0 GHz at the warm tap, slope scaled to the warm estimate's tau_slope
     v_warm = vdd * (tap + 1) / 68
     scale = 1.0
     if tau_slope is not None:
@@ -89,20 +66,19 @@ def run(folder, header, netlist, fit, vdd, registers, target, kp, step, cycles):
     as tb/cosim.py takes them; target: the warm tap (the filters' start); step: (k, dt) as
     modeldeck.noise_sources takes it; cycles: reference cycles run. Returns (codes in taps after each
     reference edge, the first edge first; cpu seconds)."""
-    folder = pathlib.Path(folder).resolve()  # ngspice runs inside it and loads the OSDI file by this path
+    folder = pathlib.Path(folder).resolve()  # ngspice loads the OSDI by this path
     folder.mkdir(parents=True, exist_ok=True)
     osdi = folder / "ring_phase.osdi"
     done = subprocess.run(["openvaf", str(ROOT / "model" / "ring_phase.va"), "-o", str(osdi)],
                           capture_output=True, text=True)
     if done.returncode:
         raise Failed(f"openvaf failed on model/ring_phase.va: {(done.stderr or done.stdout)[-300:]}")
-    # norefvalue: no progress lines in the log (they share lines with the logic's prints)
+    # norefvalue: progress lines would split the logic's prints
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n")
     defines = dict(registers) | dict(WARM=1, CODES=1, MAX_CYCLES=10 * cycles, HOLD=10 * cycles, MEASURE=0,
                                      IMB=0, WAIT=1, IMB_CYCLES=1)
     vvp = md.build_logic(folder, defines)
-    # the filters start at the warm tap, held until after edge 2 (the loop deck's hold, 5 ns after its
-    # first edge at 0.11 ns)
+    # filters held at the warm tap until after edge 2, as the loop deck
     ics = loopdeck.warm_ics(vdd, target, kp, prefix="")
     text, _ = md.deck(header, netlist, str(osdi), vvp, fit, vdd, cycles, seed=1, noise=None, step=step,
                       ics=ics, hold_until=md.T_EDGE0 + 4.9e-9)

@@ -1,21 +1,4 @@
-"""A discrete-time model of Alom's bang-bang loop, one step a reference cycle: acquisition, gear and lock
-detector (docs/loop.md). It has no band or code search and no MASH; the fitted model (benches/model.py)
-stands for the rows.
-
-    own[k]   = m own[k-1] - G (v[k-1] - v0) - Gp (2 kp + 1)/2 b[k-1] + n_ring[k]   ring's own Nth edge (ps, + late)
-    e[k]     = own[k] + n_ref[k]                              the sampler's error
-    b[k]     = sign(e[k])                                     decision; the proportional path acts at k + 1
-    c[k+1]   = c[k] + b[k] ki_man 2^ki / 4096                 integral code in taps, accepted decisions only
-    v[k]     = mean over cycle k of lpf_int driven by c[k-1]  int_sel registered at k + 1: d = 3
-ki is ki_acq until a gear window of GEAR_W accepted decisions is balanced (its late count within
-3W/8 .. 5W/8), then ki_trk (alom_dlf). m is the replacement's memory. The lock detector is alom_lockdet's.
-
-    python3 model/dloop.py [--g 14.5] [--gp 0.21] [--memory 0.2]
-the acquisition from warm-start errors (taps) at the register reset gains and others: the flag's rise.
-
-    python3 model/dloop.py --lockdet [--runs 3000] [--seed 1]
-the lock detector's study (review R12, docs/loop.md "Lock detector"): false drops a window of the
-settled loop and the flag's rise, with the detector's error of the noise budget."""
+"""A discrete-time model of the bang-bang loop, one step a reference cycle."""
 
 import argparse
 import math
@@ -129,7 +112,7 @@ def rise_cycle(ends, up):
     return np.where(up.any(axis=0), ends[first], -1)
 
 def study_lockdet(runs, seed, memory=0.2):
-    """The lock detector's figures [review R12] at the register reset gains (and kp 0 beside them): false
+    """The lock detector's figures at the register reset gains (and kp 0 beside them): false
     drops a window of the settled loop, and the flag's rise, hold and lol from warm starts; loop gains
     0.7, 1.0 and 1.3 times the design's (the calibration's spread); the budget's detector error and 1.5 x
     its ring part."""
@@ -215,7 +198,7 @@ def study_acquire(runs, seed, memory=0.2):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--lockdet", action="store_true", help="the lock detector's study (review R12)")
+    parser.add_argument("--lockdet", action="store_true", help="the lock detector's study")
     parser.add_argument("--acquire", action="store_true", help="acquisition over ki_acq and lock windows")
     parser.add_argument("--runs", type=int, default=3000, help="seeded runs a case")
     parser.add_argument("--seed", type=int, default=1)

@@ -30,7 +30,7 @@ P_OF_N = {14: 0.83, 15: 1.0, 16: 1.0}
 RC = {"lo": (0.85, 0.90), "nom": (1.0, 1.0), "hi": (1.15, 1.10)}
 R_OUT = (8.3e3, 1.5e3)     # rdac_int's Thevenin and switch: centre taps, end taps (tt)
 LPF = dict(r1=19.1e3, c1=0.25e-12, r2=137e3, c2=0.05e-12)
-MEMORY = (0.1, 0.2, 0.3)   # the replacement's memory: the review's 0.2, +-0.1 until measured at each corner
+MEMORY = (0.1, 0.2, 0.3)   # the replacement's memory, 0.2 +-0.1
 NS = (14, 15, 16)
 BW = (4.0e6, 6.5e6)
 PEAK_DB = 1.0

@@ -1,113 +1,4 @@
-"""Alom's noise budget: random jitter from 10 kHz to 100 MHz at 5.0 GHz (row random_jitter, figure rj_ps).
-
-At one corner it runs its own short transistor decks on the cells it is handed ($SIGNOFF_HEADER,
-$SIGNOFF_NETLIST), measures from them what the budget needs, and carries every source through the MDLL
-to the output's phase noise. Units are SI throughout (s, C, A, V, Hz); PSDs are one-sided unless
-called two-sided. What each deck is, and the equations:
-
-1. The ring's impulse sensitivity (ISF). A small charge q put on net j of the free-running line at
-   phase phi of its period shifts every later edge by
-
-       dt = h_j(phi) q                        h_j in s/C; Hajimiri and Lee's Gamma_j = 2 pi f0 q_max h_j
-
-   One transient of the line (parents/line.sp: edge_mux and three line_stage, the bias cell, outbuf
-   with 20 fF a side on stage 2) carries P = 16 kicks on each net of RING_NETS (each stage's op, on
-   and tail node tl; the mux's yp, yn, xa, wa): 0.1 fC triangles 2 ps wide (0.05 fC on the mux's
-   first gates), 1.5 T + T/P apart, so a net's kicks fall on P phases 9/P apart; the nets are split
-   over two decks, run one after the other. A kick's step is read by least squares over the crossings of the
-   ring's four pairs (ap/an, k1, k2, yp/yn, rising and falling): one period, one phase for each kind
-   of crossing and one offset for each gap between kicks, with crossings less than SETTLE after a
-   kick left out (the ring's amplitude settles within about 150 ps). Its phase is read the same way,
-   from the fitted ap/an rising crossings just before it.
-
-2. Device noise at the cycle's bias points (.noise, no KLU). At P_N = 64 points of one nominal
-   period every net is held by an ideal source at its voltage there, each transistor's drain
-   current passes through its own meter, and the meters' currents are summed (F sources) into one
-   1 ohm output: one .noise per bias point gives each device's drain-current noise separately
-   (ngspice's per-device summary), one .ac its transconductance from a control net (nbias). Per
-   device and point: S(phi, f) = S_w(phi) + A(phi)/f (A^2/Hz), fitted from 1 kHz to 10 GHz.
-
-3. The ring's period noise. A device from net d to net s takes its current out of d and into s:
-   w(phi) = h_s(phi) - h_d(phi) (a net not kicked counts as insensitive: the supplies, the ideal
-   sources, and the nets named under "left out" below). Per period (T = 1/f0):
-
-       white:    sigma_tau^2 = sum_dev int_0^T w^2 S_w / 2 dt                  (independent each period)
-       flicker:  tau_fl = sum_dev c_dev n_dev,  c_dev = int_0^T w sqrt(A) dt,  S_n = 1/f
-                 -> S_tau(f) = sum_dev c_dev^2 / f
-       nbias:    h_nb(phi) = sum over devices gated by nbias of w gm;  white sigma^2 += int h_nb^2 S_nb,w/2 dt,
-                 slow S_tau += K_nb^2 A_nb/f, K_nb = dT/dV(nbias) measured (a free run with 1 uA into nbias)
-       vti, vtp: slow, S_tau += K_vti^2 S_vti(f) + K_vtp^2 S_vtp(f) below f_ref/2 (.noise of rdac_int and
-                 lpf_int, of rdac_prop, lpf_prop and pmux, with the line's gates as load), the rest above
-                 f_ref/2 counted as white; K_vti, K_vtp = dT/dV from free runs 1 and 8 taps off.
-   Hajimiri, Limotyrakis and Lee, "Jitter and phase noise in ring oscillators", IEEE JSSC 34(6), 1999.
-
-4. The reference path and the buffer: driven circuits, each edge on its own. ref_rx (50 ohm, 20 ps
-   edges) and outbuf (driven by the ring's own k2p/k2n waveform, 20 fF a side) run with one kick an
-   edge at offsets over the edge's window; h is the shift of rp-rn's rising crossing (r), rclk's (c)
-   and outp-outn's rising crossing beyond its input's (o). Per edge: white covariance
-   Sigma_ab = sum_dev int w_a w_b S_w/2 dt, flicker M_ab = sum_dev c_a c_b (/f); the 50 ohm source
-   adds its current 4kT/R into net ref. The detector's own noise is the kT/C of the bbpd's input RC
-   (two sides) over the slope of ap-an at its crossing; its StrongARM's devices are left out.
-
-5. MASH 1-1 (alom_mash11, LSB dither): y = x + (1 - z^-1)^2 e2, e2 uniform over one tap:
-   S_m(f) = (1/12)/f_ref |1 - z^-1|^4 taps^2/Hz, two-sided. The tap moves vti by vdd/68 through the
-   RDAC's output resistance and lpf_int: F(s) = 1/((1 + s/p1)(1 + s/p2)), poles fitted to the cell's
-   .ac at the operating tap, held over each reference period and read as the output's mean over it: F(z).
-
-6. The MDLL. Output edge n = kN + p (p = 0 .. N-1; edge kN is the one the mux passes), U[k] the
-   line's N-period change from the control over cycle k, tau the ring's period noise:
-
-       x[kN+p] = r[k] + m y[k] + sum_{q=1..p} tau[kN+q] + (p/N) U[k] + o[kN+p]
-       y[k+1]  = r[k] + m y[k] + sum_{q=1..N} tau[kN+q] + U[k] - r[k+1]     the ring's own Nth edge against rp
-       e[k+1]  = y[k+1] + r[k+1] - c[k+1] + n_d[k+1]                         (+: the ring is late)
-       b[k]    = sign(e[k]) = K_bb e[k] + w[k],   K_bb = E[b e]/E[e^2] (Bussgang; sqrt(2/pi)/sigma_e)
-       U[k]    = -A(z) b[k] - G F(z) m[k],   A(z) = K_p + G beta z^(1-D) F(z)/(1 - z^-1)
-       L(z)    = z^-1 K_bb A(z)/(1 - m z^-1),   H = L/(1 + L)
-
-   G = N K_vti vdd/68 (per tap), K_p = N K_vtp vdd/225 (2 kp + 1)/2 (pmux's two halves), beta =
-   ki_man 2^ki/4096, D = 3 (rtl/alom_logic.sv: the decision accumulated at the next edge, int_sel
-   registered once), m the replacement's memory (a restart keeps m of the ring's own error). The ring's
-   phase error is reset at every Nth edge (realignment: the ring's noise is high-passed, the
-   reference's and the detector's low-passed by the loop): Ye, Jansson and Galton, "A multiple-
-   crystal interface PLL with VCO realignment to reduce phase noise", IEEE JSSC 37(12), 2002;
-   Farjad-Rad et al., "A low-power multiplying DLL for low-jitter multigigabit clock generation in
-   highly integrated digital chips", IEEE JSSC 37(12), 2002. The bang-bang detector's
-   linearisation: Da Dalt, IEEE TCAS-I 52(1), 2005.
-
-   The output is periodically time-varying; its time-averaged spectrum (derived here, and checked
-   against a time-domain run of the same equations in tests/test_noise.py), for a reference-rate source
-   s with x[kN+p] = alpha_p(z) s[k] (z = exp(j 2 pi f/f_ref), f_out = N f_ref, S two-sided):
-
-       S_x(f) = |Phi(f)|^2 S_s(f),   Phi(f) = (1/N) sum_p exp(-j 2 pi f p/f_out) alpha_p(z)
-
-       with K = m/((z - m)(1 + L)), the memory's carry of a unit N-period change into the next cycle:
-       r:      alpha_p = (1 - m)(1 - (p/N) H + K)     c: m H + (p/N)(z - m) H     n_d: -(c's)
-       w:      alpha_p = -A ((p/N)/(1 + L) + K)
-       slow period offset (per period, flicker, vti, vtp, nbias): alpha_p = p/(1 + L) + N K
-       MASH (taps):  alpha_p = G F(z) ((p/N)/(1 + L) + K)
-       white period noise (variance sigma^2 each period), each q = 1..N on its own:
-               S_x = sigma^2/f_ref sum_q |Phi_q|^2,  Phi_q = (1/N) sum_{p>=q} e^(-j2pi f p/f_out) - H P1 + K P0,
-               P0 = (1/N) sum_p e^(-j 2 pi f p/f_out),  P1 = (1/N) sum_p (p/N) e^(-j 2 pi f p/f_out)
-       buffer: S_x += sigma_o^2/f_out + c_o^2/(2 f)
-
-   Phase noise L(f) = (2 pi f_out)^2 S_x(f) (dBc/Hz); rms jitter over [f1, f2] = sqrt(2 int S_x df).
-   K_bb and the spectrum of w come from a time-domain run of the same loop with sign() itself (the
-   real MASH, the measured noise as seeded sequences; SIM_CYCLES reference cycles, seed 1), whose own
-   output jitter is rj_sim_ps. The figure rj_ps is the larger of that and the sources' rss.
-
-What is left out (each small against the limit; none is carried in the figures): the reference generator's own
-phase noise (the specification gives 50 ohm and 20 ps edges, not a phase noise), the mux's b path
-on the replaced edge, the StrongARM's own devices, supply noise, and the noise of devices whose both
-channel nets were not kicked (stack nodes inside the mux's gates, the band switches' and tuning
-loads' nets; a kick at stage 2's band net x2p moved the ring by 10 to 15 % of a kick at op, design
-run of this module's first version).
-
-    budget(header, netlist, folder, vdd, band=4, tap=30.57, ...) -> dict of figures and curves
-    python3 model/noise.py [--band B --tap T] [--gains MAN KI KP] [--memory M] [--dir FOLDER]  ($SIGNOFF_* set)
-    python3 model/noise.py --measured FOLDER/noise/measured.json [--gains MAN KI KP] [--memory M]  (the loop only)
-print `name = number` lines (rj_ps, each source's rj_*_ps, noise_core_minutes and what they rest on),
-kept with phase_noise.csv and phase_noise_sim.csv in FOLDER/noise (docs/gen/plot_noise.py plots them).
-"""
+"""Alom's noise budget: random jitter from 10 kHz to 100 MHz at 5.0 GHz (row random_jitter)."""
 
 import argparse
 import math
@@ -120,8 +11,13 @@ import time
 from typing import NamedTuple
 
 import numpy as np
+from scipy import integrate, optimize, signal
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import linetune  # noqa: E402
+import modelmeas  # noqa: E402
+
 KB = 1.380649e-23
 
 # ---- operating point and loop defaults (docs/loop.md, model/dloop.py, the loop bench)
@@ -148,14 +44,12 @@ RING_NETS = [("k1p", Q_KICK), ("k1n", Q_KICK), ("l_s1_tl", Q_KICK),
              ("k2p", Q_KICK), ("k2n", Q_KICK), ("l_s2_tl", Q_KICK),
              ("ap", Q_KICK), ("an", Q_KICK), ("l_s3_tl", Q_KICK),
              ("l_yp", Q_KICK), ("l_yn", Q_KICK), ("l_mux_xa", Q_KICK / 2), ("l_mux_wa", Q_KICK / 2)]
-# Loads of the blocks the line drives (benches/linetune.py's estimates), outbuf itself on k2.
-LINE_LOADS = {"k1p": "1f", "k1n": "1f", "ap": "0.5f", "an": "0.5f"}
 SERIALIZER = "20f"
 REF_PERIOD = 300e-12         # the ref_rx deck's period: each edge is on its own after some 60 ps
 REF_WINDOW = (-15e-12, 35e-12)   # about the source's mid-swing: rp and rclk cross some 15 ps after it at tt
+RCLK_LOAD = "3f"
 REF_NETS = [("ref", 0.5e-15), ("ref_xa", 0.03e-15), ("ref_xb", 0.03e-15), ("rp", 0.03e-15),
             ("rn", 0.03e-15), ("rclk", 0.03e-15)]
-REF_LOADS = {"rp": "0.8f", "rn": "0.8f", "rclk": "3f"}   # the mux's b inputs; the bbpd's clock and the logic
 P_REF = 24
 BUF_WINDOW = (-25e-12, 80e-12)   # about the input's rising crossing: the output crosses some 55 ps later at tt
 # kicks sized to move the output by a few hundred fs at most (the first stages' nets are small)
@@ -383,13 +277,7 @@ def fit_noise(freqs, psd):
     if np.all(s <= 0):
         return 0.0, 0.0
     w = 1.0 / np.maximum(s, s.max() * 1e-30)
-    m = np.stack([w, w / f], axis=1)
-    sol, *_ = np.linalg.lstsq(m, s * w, rcond=None)
-    sw, a = sol
-    if a < 0:
-        sw, a = float(np.median(s)), 0.0
-    if sw < 0:
-        sw, a = 0.0, float(np.median(s * f))
+    (sw, a), _ = optimize.nnls(np.stack([w, w / f], axis=1), s * w)
     return float(sw), float(a)
 
 
@@ -398,7 +286,7 @@ def rms_two_sided(f, s2, f1=BAND_LOW, f2=BAND_HIGH):
     f, s2 = np.asarray(f, float), np.asarray(s2, float)
     sel = (f >= f1) & (f <= f2)
     ff, ss = f[sel], s2[sel]
-    return float(np.sqrt(2 * np.trapezoid(ss * ff, np.log(ff))))
+    return float(np.sqrt(2 * integrate.trapezoid(ss * ff, np.log(ff))))
 
 
 def l_dbc(s2, f_out):
@@ -418,18 +306,11 @@ def welch_two_sided(x, fs, nseg):
     """Two-sided PSD (per Hz) of x by Welch's method (Hann window, half overlap, each segment's mean
     removed), at f = k fs/nseg for k = 1 .. nseg/2."""
     x = np.asarray(x, float)
-    win = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(nseg) / nseg)
-    starts = range(0, len(x) - nseg + 1, nseg // 2)
-    acc = np.zeros(nseg // 2 + 1)
-    count = 0
-    for s in starts:
-        seg = x[s:s + nseg]
-        acc += np.abs(np.fft.rfft((seg - seg.mean()) * win)) ** 2
-        count += 1
-    if not count:
+    if len(x) < nseg:
         raise Failed(f"{len(x)} samples for segments of {nseg}")
-    p = acc / count / (fs * np.sum(win ** 2))
-    f = np.arange(len(p)) * fs / nseg
+    f, p = signal.welch(x, fs, window="hann", nperseg=nseg, noverlap=nseg // 2, detrend="constant")
+    # one-sided to two-sided: the Nyquist bin is not doubled (nseg even)
+    p[1:-1] /= 2
     return f[1:], p[1:]
 
 
@@ -482,30 +363,24 @@ def zoh_two_pole(p1, p2, t):
     C = (p1 p2/(p2 - p1), -p1 p2/(p2 - p1))."""
     if abs(p2 - p1) < 1e-6 * p2:
         p2 = p1 * (1 + 1e-6)
-    a = np.diag([math.exp(-p1 * t), math.exp(-p2 * t)])
-    b = np.array([(1 - math.exp(-p1 * t)) / p1, (1 - math.exp(-p2 * t)) / p2])
     c = np.array([p1 * p2 / (p2 - p1), -p1 * p2 / (p2 - p1)])
-    return a, b, c
+    a, b, _, _, _ = signal.cont2discrete((np.diag([-p1, -p2]), np.ones((2, 1)), c[None, :], [[0.0]]), t, method="zoh")
+    return a, b[:, 0], c
 
 
 def mean_two_pole(p1, p2, t):
     """(A, B, C, D) of F(s) = p1 p2/((s + p1)(s + p2)) driven by an input held over steps of t, read as the
-    output's mean over each step: zoh_two_pole's states, C_i g_i and D = sum C_i (1 - g_i)/p_i with
-    g_i = (1 - exp(-p_i t))/(p_i t)."""
-    a, b, c = zoh_two_pole(p1, p2, t)
-    p = np.array([p1, p2 if abs(p2 - p1) >= 1e-6 * p2 else p1 * (1 + 1e-6)])
-    g = (1 - np.exp(-p * t)) / (p * t)
-    return a, b, c * g, float(np.sum(c * (1 - g) / p))
+    output's mean over each step (benches/modelmeas.py, held_mean, on zoh_two_pole's modal states)."""
+    if abs(p2 - p1) < 1e-6 * p2:
+        p2 = p1 * (1 + 1e-6)
+    c = np.array([p1 * p2 / (p2 - p1), -p1 * p2 / (p2 - p1)])
+    return modelmeas.held_mean(np.diag([-p1, -p2]), np.ones(2), c, t)
 
 
 def fz(ss, z):
     """F(z) = C (zI - A)^-1 B (+ D) of a discrete state space, at the complex points z."""
-    a, b, c = ss[:3]
     d = ss[3] if len(ss) > 3 else 0.0
-    out = np.empty(len(z), complex)
-    for i, zi in enumerate(z):
-        out[i] = c @ np.linalg.solve(zi * np.eye(len(b)) - a, b) + d
-    return out
+    return modelmeas.discrete_response(ss[0], ss[1], ss[2], d)(z)
 
 
 def bussgang(e, b):
@@ -696,33 +571,29 @@ def band_bits(band):
 
 def line_circuit(subs):
     """Elements of the free line as the decks run it: parents/line.sp's line (edge_mux, three stages)
-    with the bias cell and outbuf on stage 2 (20 fF a side)."""
+    with the bias cell."""
     els = flatten(subs, "line", "rp rn sel en vti vtp b0 b1 b2 b3 nbias ap an k1p k1n k2p k2n vdd 0".split(), "l_")
     els += flatten(subs, "bias", ["nbias", "vdd", "0"], "b_")
-    els += flatten(subs, "outbuf", "k2p k2n outp outn vdd 0".split(), "ob_")
     return els
 
 
 def line_sources(vdd, band, vti, vtp):
-    lines = [f"Vvdd vdd 0 {vdd}", "Vrp rp 0 0", f"Vrn rn 0 {vdd}", "Vsel sel 0 0",
-             f"Ven en 0 pwl(0 0 0.25n 0 0.27n {vdd})", f"Vvti vti 0 {vti:.6g}", f"Vvtp vtp 0 {vtp:.6g}",
-             "Inb 0 nbias dc 0",
-             f"Cser_p outp 0 {SERIALIZER}", f"Cser_n outn 0 {SERIALIZER}"]
+    """The line's sources and the cells it drives, as the line bench loads it (reference held low)."""
+    lines = [f"Vvdd vdd 0 {vdd}", f"Ven en 0 pwl(0 0 0.25n 0 0.27n {vdd})", f"Vvti vti 0 {vti:.6g}",
+             f"Vvtp vtp 0 {vtp:.6g}", "Inb 0 nbias dc 0"]
     lines += [f"Vb{k} b{k} 0 {vdd * bit}" for k, bit in enumerate(band_bits(band))]
-    lines += [f"Cw_{n} {n} 0 {{cwire}}" for n in ("ap", "an", "k1p", "k1n", "k2p", "k2n", "outp", "outn", "nbias")]
-    lines += [f"Cl_{n} {n} 0 {c}" for n, c in LINE_LOADS.items()]
-    return lines
+    return lines + linetune.loads(vdd, reference=False)
 
 
-def deck_head(title, header, elements):
-    return [f"* {title}", f'.include "{header}"', ".options method=trap rshunt=1e9"] + \
-        [element_text(e) for e in elements]
+def deck_head(title, header, elements, cells=()):
+    return [f"* {title}", f'.include "{header}"'] + [f'.include "{c}"' for c in cells] + \
+        [".options method=trap rshunt=1e9"] + [element_text(e) for e in elements]
 
 
-def free_deck(header, els, vdd, band, points, tag, window=(1.3e-9, 2.5e-9)):
+def free_deck(header, netlist, els, vdd, band, points, tag, window=(1.3e-9, 2.5e-9)):
     """The free line at several points, one ngspice process: each point a dict vti, vtp, inb (A into
     nbias), all (write every net). Writes {tag}_{i}.raw over the window."""
-    lines = deck_head("Alom line running free (noise budget)", header, els)
+    lines = deck_head("Alom line running free (noise budget)", header, els, [netlist])
     lines += line_sources(vdd, band, points[0]["vti"], points[0]["vtp"])
     lines += [".control"]
     for i, p in enumerate(points):
@@ -746,8 +617,8 @@ def triangle_pwl(times, charge, width=2e-12):
     return "pwl(" + " ".join(pts) + ")"
 
 
-def isf_deck(header, els, vdd, band, vti, vtp, nets, schedule, tstop, tag):
-    lines = deck_head("Alom line, charge kicks for the ISF (noise budget)", header, els)
+def isf_deck(header, netlist, els, vdd, band, vti, vtp, nets, schedule, tstop, tag):
+    lines = deck_head("Alom line, charge kicks for the ISF (noise budget)", header, els, [netlist])
     lines += line_sources(vdd, band, vti, vtp)
     for (net, q), times in zip(nets, schedule):
         lines.append(f"Ik_{net} 0 {net} {triangle_pwl(times, q)}")
@@ -757,10 +628,10 @@ def isf_deck(header, els, vdd, band, vti, vtp, nets, schedule, tstop, tag):
     return "\n".join(lines) + "\n"
 
 
-def driven_deck(header, title, els, sources, nets, schedule, nominal_stop, tstop, save, tag, tmax="1p"):
+def driven_deck(header, title, els, sources, nets, schedule, nominal_stop, tstop, save, tag, tmax="1p", cells=()):
     """A driven block: analysis 1 (no kicks, every net written) to nominal_stop, analysis 2 with the
     kicks to tstop (the crossing nets written)."""
-    lines = deck_head(title, header, els) + sources
+    lines = deck_head(title, header, els, cells) + sources
     for (net, q), times in zip(nets, schedule):
         lines.append(f"Ik_{net} 0 {net} {triangle_pwl(times, q)}")
     lines += [".control", f"tran 0.25p {nominal_stop * 1e9:.4f}n 0 {tmax}", f"write {tag}_nom.raw", "destroy all",
@@ -874,7 +745,7 @@ def budget(header, netlist, folder, vdd, gains, band=BAND_DEFAULT, tap=TAP_DEFAU
     # -- 1. operating point: the tap for F_TARGET (secant over two free runs), then the gains
     if tune:
         lo, hi = max(0.0, tap - 2), min(66.0, tap + 2)
-        run_decks(folder, {"tune": free_deck(header, els, vdd, band, [dict(vti=tapv(lo), vtp=vtp0),
+        run_decks(folder, {"tune": free_deck(header, netlist, els, vdd, band, [dict(vti=tapv(lo), vtp=vtp0),
                                                                        dict(vti=tapv(hi), vtp=vtp0)], "tune")})
         (t_lo, _, _), (t_hi, _, _) = periods("tune", 2)
         f_lo, f_hi = 1 / t_lo, 1 / t_hi
@@ -884,8 +755,8 @@ def budget(header, netlist, folder, vdd, gains, band=BAND_DEFAULT, tap=TAP_DEFAU
     inb = 1e-6
     pts = [dict(vti=vti0, vtp=vtp0, all=True), dict(vti=tapv(tap + 1), vtp=vtp0),
            dict(vti=vti0, vtp=vtp0 + d_vtp), dict(vti=vti0, vtp=vtp0, inb=inb)]
-    refdeck, ref_meta = ref_rx_deck(header, subs, vdd)
-    run_decks(folder, {"ref": refdeck, "gains": free_deck(header, els, vdd, band, pts, "gains")})
+    refdeck, ref_meta = ref_rx_deck(header, netlist, subs, vdd)
+    run_decks(folder, {"ref": refdeck, "gains": free_deck(header, netlist, els, vdd, band, pts, "gains")})
     res = periods("gains", len(pts))
     t0, nominal, c_nom = res[0]
     k_vti = (res[1][0] - t0) / (vdd / 68)
@@ -905,7 +776,7 @@ def budget(header, netlist, folder, vdd, gains, band=BAND_DEFAULT, tap=TAP_DEFAU
         times = T_START + spacing * np.arange(len(nets) * P_KICK)
         schedule = [times[i * P_KICK:(i + 1) * P_KICK] for i in range(len(nets))]
         tstop = times[-1] + 2.5 * period
-        decks[f"isf{h}"] = isf_deck(header, els, vdd, band, vti0, vtp0, nets, schedule, tstop, f"isf{h}")
+        decks[f"isf{h}"] = isf_deck(header, netlist, els, vdd, band, vti0, vtp0, nets, schedule, tstop, f"isf{h}")
         sched[h] = (nets, times)
     run_decks(folder, decks)
     grid = np.arange(P_NOISE) / P_NOISE
@@ -1034,7 +905,7 @@ def detector_sources(src, n, n_at, f_low):
     white = src["ring_white"] + src["nb_white"] + src["vti_white"] + src["vtp_white"]
     f = np.logspace(math.log10(f_low), math.log10(F_REF / 2), 400)
     slow2 = (src["ring_fl"] + src["nb_fl"]) / (2 * f) + (src["vti_slow"](f) + src["vtp_slow"](f)) / 2
-    slow = 2 * float(np.trapezoid(slow2, f))
+    slow = 2 * float(integrate.trapezoid(slow2, f))
     ring = math.sqrt(n_at * white + n_at ** 2 * slow)
     ref = math.sqrt(src["ref_cov"][0, 0] + src["ref_cov"][1, 1] + src["det_var"])
     return ring, ref
@@ -1058,7 +929,7 @@ def propagate(m, folder, gains, memory=0.0, latency=LATENCY, cycles=SIM_CYCLES, 
     def white_from(s, k):
         fr_ = m["dc_f"]
         sel = (fr_ >= F_REF / 2) & (fr_ <= f0 / 2)
-        return float(k ** 2 * np.trapezoid(s[sel], fr_[sel])) if sel.sum() > 1 else 0.0
+        return float(k ** 2 * integrate.trapezoid(s[sel], fr_[sel])) if sel.sum() > 1 else 0.0
 
     src = dict(ring_white=m["ring_white"], ring_fl=m["ring_fl"], nb_white=m["nb_white"], nb_fl=m["nb_fl"],
                vti_white=white_from(m["s_vti"], m["k_vti"]), vti_slow=slow_from(m["s_vti"], m["k_vti"]),
@@ -1167,9 +1038,10 @@ def cell_capacitance(subs, cell, name, header):
     return cell_value(subs, cell, name, header)
 
 
-def ref_rx_deck(header, subs, vdd):
-    """ref_rx from a 50 ohm source with 20 ps edges, one kick an edge on each of REF_NETS at P_REF
-    offsets over REF_WINDOW of the source's mid-swing."""
+def ref_rx_deck(header, netlist, subs, vdd):
+    """ref_rx from a 50 ohm source with 20 ps edges into the cells it drives (the held line's mux, the
+    sampler's clock), one kick an edge on each of REF_NETS at P_REF offsets over REF_WINDOW of the
+    source's mid-swing."""
     els = flatten(subs, "ref_rx", "ref rp rn rclk vdd 0".split(), "ref_")
     t_first = 0.1e-9
     mid = lambda k: t_first + k * REF_PERIOD + 10e-12
@@ -1179,10 +1051,13 @@ def ref_rx_deck(header, subs, vdd):
     nedges = e0 + len(REF_NETS) * P_REF + 1
     src = [f"Vvdd vdd 0 {vdd}", f"Vsrc src 0 pulse(0 {vdd} {t_first * 1e9:.4f}n 20p 20p "
            f"{(REF_PERIOD / 2 - 20e-12) * 1e12:.1f}p {REF_PERIOD * 1e12:.1f}p)", "Rsrc src ref 50 noisy=0"]
-    src += [f"Cl_{n} {n} 0 {c}" for n, c in REF_LOADS.items()] + \
-           [f"Cw_{n} {n} 0 {{cwire}}" for n in ("ref", "rp", "rn", "rclk")]
+    # the held mux's b inputs on rp and rn; rclk's load an estimate (the sampler's clock and the logic):
+    # with the sampler itself on rclk, rclk's sensitivity at ff did not fall off within -15 to 45 ps
+    src += ["Xmux hap han rp rn 0 0 hyp hyn vdd 0 edge_mux", f"Vhap hap 0 {vdd}", "Vhan han 0 0",
+            f"Cl_rclk rclk 0 {RCLK_LOAD}"]
+    src += [f"Cw_{n} {n} 0 {{cwire}}" for n in ("ref", "rp", "rn", "rclk")]
     text = driven_deck(header, "Alom ref_rx, charge kicks (noise budget)", els, src, REF_NETS, schedule,
-                       mid(3) + 0.1e-9, mid(nedges) + 0.1e-9, ["rp", "rn", "rclk"], "ref")
+                       mid(3) + 0.1e-9, mid(nedges) + 0.1e-9, ["rp", "rn", "rclk"], "ref", cells=(netlist,))
     meta = dict(els=els, kind="ref", mid=mid, offsets=offsets, e0=e0, nets=REF_NETS, p=P_REF, vdd=vdd)
     return text, meta
 
@@ -1339,18 +1214,18 @@ def read_dc_noise(folder, vdd, tap):
     low = f <= 1e6
     out["nb_w"], out["nb_a"] = fit_noise(f[(f >= 1e7) & (f <= 1e9)], s_nb[(f >= 1e7) & (f <= 1e9)])[0], \
         fit_noise(f[low], s_nb[low])[1]
-    out["nb_rms"] = math.sqrt(np.trapezoid(s_nb, f))
+    out["nb_rms"] = math.sqrt(integrate.trapezoid(s_nb, f))
     vti = read_raw(folder / "dc_vti.raw")
     out["f"] = np.real(vti["frequency"])
     out["s_vti"] = np.real(vti["onoise_spectrum"]) ** 2
-    out["vti_rms"] = math.sqrt(np.trapezoid(out["s_vti"], out["f"]))
+    out["vti_rms"] = math.sqrt(integrate.trapezoid(out["s_vti"], out["f"]))
     ac = read_raw(folder / "dc_vti_ac.raw")
     k = int(min(66, max(0, round(tap))))
     resp = ac["vti"] / ((k + 1) / 68)
     out["p1"], out["p2"] = fit_poles(np.real(ac["frequency"]), resp)
     vtp = read_raw(folder / "dc_vtp.raw")
     out["s_vtp"] = np.interp(out["f"], np.real(vtp["frequency"]), np.real(vtp["onoise_spectrum"]) ** 2)
-    out["vtp_rms"] = math.sqrt(np.trapezoid(out["s_vtp"], out["f"]))
+    out["vtp_rms"] = math.sqrt(integrate.trapezoid(out["s_vtp"], out["f"]))
     return out
 
 

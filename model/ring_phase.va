@@ -1,54 +1,4 @@
-// ring_phase: Alom's delay line (edge_mux + three line_stage) as a phase integrator (Alom architecture,
-// "Model"). Continuous time only (OpenVAF): no cross, timer, transition, idtmod or absdelay. Every
-// discrete act (the mux's hold) reaches it as a level on an input driven by XSPICE logic; the restart
-// at the reference edge is timed in analog by the timer tc, so its instant does not depend on time steps.
-//
-// State, in cycles of the ring (1 V = 1 cycle):
-//   ph  the phase of the ring; ap rises at every integer, falls at every half.
-//       d ph/dt = f(band, vti, vtp)  while the mux passes the ring (sel = 0, hold = 0)
-//   tc  the phase the ring would have gained since rp last rose through vdd/2 (zero while rp is low):
-//       d tc/dt = f * g(rp)
-// The tuning surface (Alom architecture, Loop: bands 3.2 to 7.2 GHz at tt, integral span 13 %):
-//   f = fb(band) * (1 + kti*(vti - vdd/2) + kvtp*kti*(vtp - vdd/2))
-//   fb(band) = f_hi * (f_lo/f_hi)^(band/15),  band = b0 + 2 b1 + 4 b2 + 8 b3 (a larger code is slower)
-//   kti = span / ((66/68) vdd): f moves by span x fb from the string's tap 0 (vdd/68) to tap 66 (67/68 vdd)
-// The mux (docs/interfaces.md, edge_mux): the ring's yp rises at ph = n + 1/8 (the mux is an eighth of
-// the period after ap). While the mux is held (hold = 1) or passes the reference (sel = 1) yp cannot
-// rise by itself: ph stops at n + 1/8 (clamp). With sel = 1 and hold = 0, yp rises from rp: once tc
-// reaches 1/8 the phase is pulled onto n + tc, i.e. ap's phase 0 is placed at rp's mid-swing crossing;
-// a late ring jumps forward, an early one waits at n + 1/8. The pull acts only while rp is high (after
-// rp falls tc needs some 50 ps to clear, and a release then must not pull). The pull's target is a
-// ramp of the ring's own slope, so the restarted phase is exact whatever instant the pull starts.
-// The replacement's memory [R14]: the restart keeps `memory` of the ring's own error, q = the phase by which
-// the ring's own edge led rp's crossing (ph - n - tc while late, plus ex, the phase it lost waiting at the
-// clamp, while early); the pull's target is n + tc + memory q, so the next period moves by it as in the
-// transistor ring. q is tracked into mh while rp is high and before the pull, and held through it; a q
-// beyond a fifth of a cycle (the first restart after a hold) is not an edge's error and is not kept.
-// n = round(ph): within the sel window (ph within -1/4..+1/4 of the Nth edge) it is the replaced edge.
-// Outputs (0..vdd, 10-90 % edge t_edge): ap high for frac(ph) in (0, 1/2) (stage 3), k1p in (-1/4, 1/4)
-// (stage 1, the counter's clock and the sel window), k2p in (3/8, 7/8) (stage 2, the output buffer's
-// input); an, k1n, k2n their complements.
-//
-// Fitted surface (fitted = 1; the model bench, benches/model.py): the band's frequency is a polynomial of
-// degree 5 at most in x = vti - vdd/2 fitted to the transistor line at the corner, one set of coefficients a
-// band (cK_0 + cK_1 x + ... + cK_5 x^5, Hz, band K = 0..15), and vtp moves f by kvtp times vti's local
-// slope; bands mix by the product of the bits' logistic levels, exact at logic levels. fitted = 0 keeps
-// the plan's first-cut figures above. fx adds a share of f: f (1 + V(fx)) (the model bench's per-cycle
-// ring jitter and its monitor and imbalance offsets; tied to vss by the stand-in).
-//
-// Counter (divider = 1; the model bench): the model of tspc_div folded into the ring, so that no output
-// toggles at the ring's rate and the simulator's step is set by the reference's events, not by 5 GHz
-// edges. tspc_div's count c steps on k1p's fall (ph = m + 1/4) and wraps from T = N - 1 to 0; ld loads T
-// while the ring is held at n_h + 1/8. Hence c = (T + floor(ph - n_h + 3/4)) mod N, with n_h kept by
-// the sample-and-hold nl (it follows round(ph) while ld is high):
-//   sel = k1p & (c == T) & ren:  (ph - nl) within +-1/4 of a multiple of N (replacing the sel input)
-//   dv  = c >= 8:                 ph - nl + 3/4 + T within (8, N) modulo N
-//   apg = ap & (c == T):          ap within (ph - nl) mod N in (-3/4, 1/4), the only ap edge the sampler
-//                                 can compare (the clock falls within +-T/2 of the Nth edge once the
-//                                 searches are done); low elsewhere
-// each a smooth function of ph (periodic in ph with period N), with edges of t_edge. N = 14 + {n1,n0}
-// (code 3 also 16); a change of N while running is not modelled (the counter's state is the formula's).
-// divider = 0: sel is the input (the stand-in with tspc_div), selo, dv and apg are left unconnected.
+// the delay line and its counter as a phase integrator, in cycles of the ring (1 V = 1 cycle)
 `include "constants.vams"
 `include "disciplines.vams"
 
@@ -73,7 +23,7 @@ module ring_phase(rp, sel, hold, vti, vtp, b0, b1, b2, b3, ld, n0, n1, ren, fx, 
   parameter real cn = 1e-9 from (0:inf);         // integrators' scale: LTE tolerance 7e-5 cycle on tc
   parameter real gleak = 1.0 from (0:inf);       // DC anchor of ph and tc (1/s): 4 ppm of f at 20k cycles
   parameter integer fitted = 0 from [0:1];       // 1: the fitted polynomial a band below; 0: f_hi, f_lo, span
-  parameter integer divider = 0 from [0:1];      // 1: the counter inside (sel from ph), see above
+  parameter integer divider = 0 from [0:1];      // 1: the counter inside (sel from ph)
   parameter real tau_nl = 2e-12 from (0:inf);    // nl's tracking while ld is high
   parameter real gleak_nl = 1e-6 from (0:inf);   // nl's DC anchor (1/s): 1e-7 cycle over 25 000 cycles
   parameter real memory = 0.0 from [0:1);        // share of the ring's own error a restart keeps

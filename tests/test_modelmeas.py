@@ -31,6 +31,9 @@ class Surface(unittest.TestCase):
         self.assertAlmostEqual(mm.slope(coef, 0, VDD / 2, VDD), 2.2e9, delta=1)
         v = mm.vti_for(coef, 0, 5.05e9, VDD)
         self.assertAlmostEqual(mm.surface(coef, 0, v, VDD), 5.05e9, delta=1e3)
+        # beyond the string's taps: no vti
+        self.assertIsNone(mm.vti_for(coef, 0, 2 * mm.surface(coef, 0, 67 / 68 * VDD, VDD), VDD))
+        self.assertIsNone(mm.vti_for(coef, 0, 0.5 * mm.surface(coef, 0, VDD / 68, VDD), VDD))
 
     def test_three_points_give_a_quadratic(self):
         pts = [(b, v, 4e9 + 1e9 * (v - 0.35) + 5e8 * (v - 0.35) ** 2) for b in range(16) for v in (0.1, 0.35, 0.6)]
@@ -208,6 +211,21 @@ class Runs(unittest.TestCase):
         # ngspice's progress text may share the line
         evs = mm.events(" Reference value :  4.57834e-06MODEL hold_end cycle=1559 t=4991001 lock=1 lol=0\n")
         self.assertEqual(evs, [("hold_end", {"cycle": 1559, "t": 4991001, "lock": 1, "lol": 0})])
+
+    def test_margin_and_give_up_events(self):
+        log = ("MODEL mon_margin cycle=2611 t=8357401 count=1030 centre=1023 tol=6 dev=7 err=1 margin=1\n"
+               "MODEL mon_margin cycle=2611 t=8357401 count=1028 centre=1023 tol=6 dev=5 err=0 margin=-2\n")
+        self.assertEqual([f["margin"] for _, f in mm.events(log)], [1, -2])
+        fail = "MODEL cal_fail cycle=3680 t=6264355 tries=3 band=0 code=62 lock=0 lol=1\n"
+        ev, misses = mm.give_up(mm.events(fail))
+        self.assertEqual((ev["cycle"], ev["tries"], misses), (3680, 3, 0))
+        self.assertEqual(mm.give_up(mm.events(fail.replace("lol=1", "lol=0")))[1], 1)
+        self.assertEqual(mm.give_up(mm.events(fail.replace("lock=0", "lock=1")))[1], 1)
+        self.assertEqual(mm.give_up(mm.events("MODEL lock_rise cycle=9 t=1 band=0 code=3\n" + fail))[1], 1)
+        with self.assertRaises(ValueError):
+            mm.give_up(mm.events("MODEL lock_none cycle=6000 t=1\n"))
+        with self.assertRaises(ValueError):
+            mm.give_up(mm.events("MODEL cal_fial cycle=3680 t=6264355 tries=3\n"))
 
     def test_detector_sigma(self):
         rng = np.random.default_rng(3)

@@ -42,6 +42,18 @@ Rl m vss {1k*rscale}
         self.assertEqual(els[6].nodes, ("b_m", "0"))
         self.assertEqual(noise.nets_of(els), ["b_m", "in", "out", "vdd"])
 
+    def test_line_deck_drives_the_real_cells(self):
+        """The free line's sources: the line bench's loads (the cells it drives), no capacitor estimates and
+        no ideal source on a net those cells drive."""
+        text = "\n".join(noise.line_sources(0.7, 5, 0.31, 0.35))
+        for cell in ("ref_rx", "tspc_div", "bbpd", "outbuf"):
+            self.assertIn(f" {cell}", text)
+        self.assertNotIn("Cl_", text)
+        for net in ("rp", "rn", "sel", "dv", "rclk"):
+            self.assertNotRegex(text, rf"(?m)^V\w+ {net} 0")
+        self.assertRegex(text, r"(?m)^Vb0 b0 0 0\.7$")
+        self.assertRegex(text, r"(?m)^Vb1 b1 0 0\.0$")
+
     def test_cell_value(self):
         subs = noise.read_subckts(self.TEXT)
         with tempfile.TemporaryDirectory() as d:
@@ -176,6 +188,8 @@ class Spectra(unittest.TestCase):
         f, p = noise.welch_two_sided(y, fs, 1 << 12)
         band = (f > 1e7) & (f < 1e8)
         self.assertAlmostEqual(np.mean(p[band] * f[band]) / 1e-20, 1, delta=0.1)
+        with self.assertRaises(noise.Failed):
+            noise.welch_two_sided(y[:1000], fs, 1 << 12)
 
     def test_phase_tone(self):
         """A 1 ps timing modulation at 10 MHz on a 5 GHz clock: beta = 2 pi f_out A, tone (beta/2)^2."""

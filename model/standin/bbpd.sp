@@ -1,16 +1,5 @@
-* bbpd (stand-in): Alom's bang-bang sampler as an ideal sampler. Ports as cells/bbpd.sp.
-*   q = 1 when dp is below vdd/2 at clk's rising crossing of vdd/2 (ring late: speed up), else 0;
-*   qb = !q; held until the next rising edge; clk-to-q about 20 ps (1 + 7 + 5 + 5 ps of logic delay and
-*   half the 5 ps output edge, plus at most one time step of the clock's adc_bridge).
-* The decision is timed in analog, so its resolution does not depend on time steps: two timers count
-* from each input's mid-swing crossing (logistic gates, odd about vdd/2, so on a straight or a
-* symmetric edge their area equals the time since the crossing), each reset while its input is low:
-*   d ta/dt = g(dp) (1 - ta) / tmax,   d tk/dt = g(clk) (1 - tk) / tmax,   tmax = 1 ns
-* Both follow one monotonic law, so once clk has risen ta > tk exactly when dp rose before clk and is
-* still high: dp was high at clk's crossing (q = 0); otherwise q = 1. The comparison ds is read by an
-* adc_bridge only after it has settled: the flip-flop's clock is the clk edge delayed 7 ps.
-* The 1 nF timer capacitors are numerical (LTE tolerance about 10 fs of time), not circuit elements;
-* the reset (200 S, 5 ps, for dp; 20 S, 50 ps, for clk) clears a timer within the input's low phase.
+* bbpd stand-in: an ideal sampler timed in analog (model/README.md)
+* the 1 nF timer capacitors are numerical, not circuit elements: LTE tolerance about 10 fs of time
 .subckt bbpd clk dp dn q qb vdd vss
 Cta ta vss 1n
 Ctk tk vss 1n

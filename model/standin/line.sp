@@ -1,13 +1,5 @@
-* line (stand-in): Alom's delay line, edge_mux + three line_stage (parents/line.sp), as the phase
-* integrator of model/ring_phase.va (equations there and in model/README.md). A deck that includes
-* this file must load the compiled model first: the bench compiles model/ring_phase.va with OpenVAF
-* into its own run folder and puts `.control` / `pre_osdi /abs/path/ring_phase.osdi` / `.endc` ahead
-* of this file (ngspice resolves an OSDI path from its working folder, not from the including file).
-* XSPICE logic makes the mux's hold: en = 0 holds the ring at once; en counts as risen only once rp
-* has been low with en high (a latch open while rp is low), so the first rising edge of the selected
-* input after en rises restarts the ring, never an edge already under way. The latch starts at 1, so
-* with en = 1 and sel = 0 from the start (the line bench) the ring runs whatever rp's static level.
-* Ports as parents/line.sp; nbias, rn are accepted and unused (the model's rate needs no bias).
+* line stand-in: model/ring_phase.va and the mux's hold
+* ngspice resolves an OSDI path from its working folder: a deck loads the compiled model first by its absolute path (pre_osdi)
 .subckt line rp rn sel en vti vtp b0 b1 b2 b3 nbias ap an k1p k1n k2p k2n vdd vss
 aen_in [en rp] [en_d rp_d] line_sb_in
 arp_lo rp_d rplo_d line_sb_inv

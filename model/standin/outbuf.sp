@@ -1,6 +1,4 @@
-* outbuf (stand-in): Alom's output buffer as an ideal buffer. Ports as cells/outbuf.sp.
-*   op = ip, on = in: ideal voltage sources, no delay; each input is 0.1 fF.
-* It leaves out the buffer's delay, edge shaping, duty-cycle correction and its power.
+* outbuf stand-in: ideal buffer
 .subckt outbuf ip in op on vdd vss
 Cip ip vss 0.1f
 Cin in vss 0.1f

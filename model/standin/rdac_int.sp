@@ -1,14 +1,5 @@
-* rdac_int (stand-in): Alom's integral RDAC as an ideal one-hot tap selector. Ports as cells/rdac_int.sp.
-*   out is connected to tap k, vdd x (k+1)/68, through R_out = 8.3 kohm x rscale while the one-hot s_k is
-*   high (an ideal switch at vdd/2, 5 % of vdd of hysteresis either side), so I(out) = sum_k [s_k]
-*   (vdd (k+1)/68 - V(out)) / R_out. R_out is what cells/lpf_int.sp counts in its first pole: the string's
-*   Thevenin resistance at the centre taps (4.25 kohm) plus the switch, at tt; its fall towards the end
-*   taps is left out. No select high: out floats (the filter holds; 1 Gohm to vdd/2 keeps the DC point
-*   defined); two high: their mean. Rstr draws the string's current from vdd (17 kohm: 41 uA at tt) for
-*   the power meter. The taps are ideal fractions of vdd (VCVS), so the string's own current is Rstr's.
-* Switches, not B-sources: one B-source of 67 tanh terms (ngspice differentiates it with respect to every
-* node it reads) set the behavioural loop's speed, 2.2 s of one core a simulated ns at tt; 67 one-term
-* B-sources still took 7 s of a 12 s run of 10 ns; the switches cost almost nothing.
+* rdac_int stand-in: one-hot switches to ideal taps through R_out
+* switches, not B-sources: one B-source of 67 tanh terms cost 2.2 s of one core a simulated ns at tt
 .subckt rdac_int
 + s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26
 + s27 s28 s29 s30 s31 s32 s33 s34 s35 s36 s37 s38 s39 s40 s41 s42 s43 s44 s45 s46 s47 s48 s49 s50 s51 s52 s53

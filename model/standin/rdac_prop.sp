@@ -1,12 +1,4 @@
-* rdac_prop (stand-in): Alom's proportional RDAC as an ideal pair of one-hot tap selectors.
-* Ports as cells/rdac_prop.sp. Taps j = 0..31 at vdd x (97 + j)/225 (a narrow window about mid-supply):
-*   oup to tap 16 + k while the one-hot up_k is high: vdd x (113 + k)/225
-*   odn to tap 15 - k while the one-hot dn_k is high: vdd x (112 - k)/225
-*   each through R_out = 4.6 kohm x rscale, the string's Thevenin resistance at its centre plus the switch
-*   at tt, as cells/lpf_prop.sp counts it (ideal switches at vdd/2, 5 % of vdd of hysteresis either
-*   side). No select high: the output floats (its filter holds; 1 Gohm to vdd/2 keeps the DC point
-*   defined); two high: their mean. Rstr draws the string's current from vdd (13.5 kohm: 52 uA at tt)
-*   for the power meter. Switches, not B-sources, for speed (see rdac_int.sp).
+* rdac_prop stand-in: two one-hot selectors of switches through R_out
 .subckt rdac_prop
 + up0 up1 up2 up3 up4 up5 up6 up7 up8 up9 up10 up11 up12 up13 up14 up15 dn0 dn1 dn2 dn3 dn4 dn5 dn6
 + dn7 dn8 dn9 dn10 dn11 dn12 dn13 dn14 dn15 oup odn vdd vss

@@ -1,13 +1,4 @@
-* tspc_div (stand-in): Alom's counter as ideal XSPICE logic. Ports as cells/tspc_div.sp.
-* A 4-bit count c steps on ckp's falling edge (the middle of the ring's low k1p phase, so c is steady
-* over every k1p high phase) and wraps from the terminal state T = N - 1 to 0:
-*   N = 14 + {n1,n0} (code 11 also 16): T3 = T2 = 1, T1 = n0 | n1, T0 = !n0 | n1
-*   next c = (c == T) ? 0 : c + 1        ld = 1 loads T at once (asynchronous set/reset)
-*   sel = ckp & (c == T) & en            high over the k1p phase around every Nth rising edge of ap
-*   dv = c3                              high for c = 8 .. T: one rising edge every N line cycles
-* c changes after ckp has fallen, so the AND that makes sel has no glitch. Each gate's delay is set
-* (1 or 2 ps; XSPICE's default is 1 ns); inputs through adc_bridge at vdd/2, outputs through
-* dac_bridge, 0..vdd with 5 ps edges.
+* tspc_div stand-in: ideal XSPICE counter
 .subckt tspc_div ckp ckn n0 n1 en ld sel dv vdd vss
 ain [ckp n0 n1 en ld] [ck_d n0_d n1_d en_d ld_d] div_sb_in
 * terminal state

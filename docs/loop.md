@@ -5,66 +5,68 @@ How the loop's gains, filter, calibration target and lock detector are chosen (s
 
 ## Warm start
 
-The plan warms the loop up at "the model's code". The loop bench stands in for the registers that a
-previous lock left:
+The plan warms the loop up at "the model's code". The loop bench (benches/loop.py) stands in for the
+registers that a previous lock left, and then starts off them so that run A shows an error settling:
 
-1. `benches/linetune.py` (the line bench's decks, ideal tuning sources, estimated loads): a binary search
-   over the bands at mid tap, then over the taps, for 5.0 GHz. It lands 4 to 5 taps above the whole
-   part's tap (the loads it estimates), so it gives the band only.
-2. `benches/loop.py`, `warm_replaced`: the edge bench's deck (ref_rx, line, tspc_div, bbpd, outbuf,
-   bias; vti and vtp at ideal sources, vtp midway between the proportional halves) first runs the ring
-   free at that tap for its frequency, then with the aligned entry and the reference at exactly 16
-   periods of 5.0 GHz at fractional taps, secant steps until the ring's own 16th edge sits 1.0 ps
-   before rclk (the sampler's balance, -0.7 to -1.4 ps in the edge bench) in the fourth replaced cycle.
-   That tap becomes the code and CODE_FRAC; the filters start charged to it (`.ic`).
-
-A ring running free (replacement off: the first landing's `warm_code`, kept for the stand-in loop) missed
-the loop's tap by 0.2 tap at tt and ss and 0.3 at ff, since every replacement shortens the next period
-and the loop makes that up with a slower ring. The replaced ring lands within 0.02 tap at tt and 0.07 at
-ss, but 0.42 tap high at ff, where the flag then rises late (Design failures, "Attempts at the transistor
-lock", attempts 8 and 9). The loop's acquisition budget is about a tenth of a tap (below).
-
-The ff miss was the integration, not the circuit (attempt 10): the runner's ladder had moved the closed
-loop to trap at 1.8 ps after gear and trap collapsed at 2 ps, while the estimate ran gear at 2 ps, and
-at ff those two integrate rings whose 16th edges lie 6.9 ps (0.42 tap) apart. Each rung of the ladder
-(benches/loopdeck.py, `run`: gear at 2 ps, trap at 2 ps, trap at 1.8 ps) now gets its own warm start,
-estimated with that rung's method and step from the last estimate (at most two edge runs), and the
-estimate's own runs keep their method on a retry. With gear at both, ff's loop (the CI run of 834b221
-at ff, until it stopped at 118.5 ns) still walked down from the estimate (tap 27.37) toward about 27.27,
-its decisions mostly early (vti 306.3 to 305.7 mV over 36 cycles): about 0.1 tap that the edge deck does
-not show against the whole part.
+1. `benches/linetune.py`, `tune`: the free line loaded by the cells it drives (the line bench's deck,
+   ideal tuning sources): a binary search over the bands at mid tap, then over the taps, for 5.0 GHz.
+   It gives the band and a first tap, and its readings of the band feed run B's model.
+2. `warm_tap`: on the loop deck itself (the whole analog part and the logic as in the closed run, the
+   integral code fixed by a mantissa of 0 with the calibration overridden, the modulator and the
+   proportional path running), with the closed run's integration. Each run restarts the ring at edge 3
+   and reads tau, the ring's own 16th edge minus rclk's crossing, in the fourth replaced cycle (the
+   restart's error has decayed under 0.2 ps by then). Secant steps over the fractional tap, the first
+   from a slope of -16 ps a tap and the second at least 0.15 tap from the first (a reading moves by up to
+   0.4 ps with the modulator's pattern), until a reading lies within 0.5 ps of the sampler's balance,
+   -1.0 ps (the edge bench read -1.36, -0.74 and -1.36 ps at tt, ss and ff), or the next step is under
+   0.03 tap; the estimate is where the straight line through the band's readings meets the balance. At
+   most four runs a band, one move to a neighbouring band where the line leaves the taps; with no
+   estimate the bench prints `warm_found = 0` and no spur. The readings within a tap of the estimate
+   give run B's model its slope (`tau_slope`).
+3. Each rung of the runner's ladder (benches/loopdeck.py, `run`: gear at the first largest step, trap at
+   the same step, trap at a step 10 % shorter) gets its own estimate with its own method and step, from the last estimate in
+   at most three runs: at ff trap and gear integrate rings whose 16th edges lie 6.9 ps (0.42 tap) apart
+   (Design failures, "Attempts at the transistor lock", 10).
+4. Run A starts with the integral code 0.15 tap (about 2.4 ps of the 16th edge) off the estimate, the
+   ring early (code high) at tt and ff and late at ss (`preset_taps`); the filters start charged to that
+   code (`.ic`), held by ideal switches until after edge 2. The lock window is set by register to 32
+   decisions (the reset's count of good windows kept): the flag can rise at cycles 42 and 74 from time 0,
+   and past 76 cycles the run gives up. Run A reads 16 cycles from the flag's rise.
 
 ## Run B
 
-After run A's 32 read cycles the same transient goes on: from reference edge 73 (3 + 38 + 32) every
-reference period is 2.0 ps longer (2.5 ps in the CI run of 834b221), and the integral code is read at
-each edge for 40 edges.
+After run A's window and 16 more cycles, in which the tracking step walks out what is left of the
+preset, the same transient goes on: from the next reference edge every reference period is 2.0 ps
+longer, and the integral code is read at each edge for 38 edges (three of the loop's time constants at
+the model's least bandwidth over corners, N and RC, 4.4 MHz: 11.3 cycles, and a margin).
 
 - The step is a step of the period, not of the phase: an MDLL replaces the ring's edge with every
   reference edge, so a reference that moves late once gives one early decision and nothing after. A
   longer period must be matched by 16 longer ring periods, and the integral code takes that up: about
-  0.1 tap at 16 to 18.5 ps of the ring's 16th edge a tap, after the proportional path's dead band
-  (about 0.8 ps on the model: its run B alone at tt, a design run before the gain's scaling; 0.45 ps
-  in the transistors at tt: the loop bench's design run of 232ee72, Design failures, "Attempts at the
-  step agreement", 3). A code that still moves over the last 8 edges by more than a tenth of its change
-  prints `step_settled = 0` and no figure: a code still slewing compares only the slew rate, which the
-  shared RTL sets.
-- The reference is a pulse source of 73 pulses and a second pulse source in series from edge 73 with the
-  longer period (a PWL of the same edges collapsed the loop deck at a reference edge; Design failures,
+  0.1 tap at 16 to 18.5 ps of the ring's 16th edge a tap, after the proportional path's dead band. A
+  code that still moves over the last 8 edges by more than a tenth of its change prints
+  `step_settled = 0` and no figure: a code still slewing compares only the slew rate, which the shared
+  RTL sets.
+- The reference is a pulse source and a second pulse source in series, parked at zero amplitude on the
+  first one's schedule; with the run stopped after run A, the first is cut after the last edge before
+  the step and the second moved into place with the longer period (benches/loopdeck.py, `reference`,
+  `step_control`; a PWL of the same edges collapsed the loop deck at a reference edge, Design failures,
   "Run B").
 - The model (benches/stepmodel.py) runs the model bench's behavioural loop (benches/modeldeck.py, the RTL
-  through d_cosim) from the same warm start, registers and cycles, with the same step and no injected
-  noise. Its ring is the warm band's polynomial from the line's readings (linetune's search points and two
-  vtp points), moved to 5.0 GHz at the warm tap and scaled to the replaced ring's slope (warm_replaced's
-  last two runs), since the line alone sits about 4 taps off and 30 % low in gain.
-- `step_err_pct` is the largest model-minus-transistor difference of the code over the 40 edges, each
+  through d_cosim) from the same warm start, preset code, registers and cycles, with the same step and no
+  injected noise. Its ring is the warm band's polynomial from linetune's readings and two vtp points,
+  moved to 5.0 GHz at the warm tap and its slope scaled to the warm estimate's `tau_slope`, with the
+  replacement's memory read on the edge deck at the loop's band and tap with the closed run's integration
+  (benches/edge.py, `replaced_ring`; `step_memory`).
+- `step_err_pct` is the largest model-minus-transistor difference of the code over the 38 edges, each
   taken from its own mean over the 16 edges before the step, as a share of the transistors' change (their
   mean over the last 8 edges) (benches/modelmeas.py, `step_error`). Beside it: the change, the code's
-  rms dither in run A's window and their ratio (the plan asks for at least ten), and the fit's figures.
-- Run B runs at the nominal wire load only: with doubled wire its 40 cycles would add about 25
-  core-minutes to each of three runs, past CI's time (signoff/pending, wire2).
+  rms dither over the 16 edges before the step and their ratio (the plan asks for at least ten), the
+  memory and the fit's figures; the two codes go to `step_codes.csv`.
+- Run B runs at the nominal wire load only: with doubled wire its cycles would add to each of three runs,
+  past CI's time (signoff/pending, wire2).
 
-## Loop design [R16, R17]
+## Loop design
 
 L(z) as the part is wired (benches/modelmeas.py, `loop_gain`), one step a reference cycle:
 
@@ -82,12 +84,12 @@ L(z) as the part is wired (benches/modelmeas.py, `loop_gain`), one step a refere
   model bench's 5.0 GHz band and tap, in the model bench's own run): 0.167 at tt.
 - Kbb = sqrt(2/pi)/sigma at the loop's own detector error: the model bench injects the noise budget's
   N-period ring error and reference-path error at the register reset gains (model/noise.py,
-  `detector_sources`, at the bench's corner) and reads sigma at the sampler [R17].
+  `detector_sources`, at the bench's corner) and reads sigma at the sampler.
 
 lpf_int's poles are doubled (cells/lpf_int.sp: C1 0.25 pF, C2 0.05 pF; 14.9 and 36.2 MHz at tt with the
 RDAC's 8.3 kohm), so the integral path keeps its phase up to a crossover near 6 MHz. The MASH's noise
 through the faster filter rises about four times and stays under the ring's own: 0.17 ps against the
-ring's 0.40 ps and 0.70 ps in all at tt (the noise budget in the model bench's tt run below, at the reset
+ring's 0.43 ps and 0.74 ps in all at tt (the noise budget in the model bench's tt run below, at the reset
 gains and memory 0.167; its .ac reads the poles at 13.5 and 36.5 MHz with the line's gates as load).
 
 The gains (model/loopdesign.py): a sweep of L(z) over the three corners (the noise budget's line gain,
@@ -118,35 +120,40 @@ The whole +-30 % of loop gain that the calibration is allowed gives 2.7 to 7.7 M
 4 to 6.5 MHz holds about +-18 % of loop gain, so the design window rests on the calibration's real
 spread (a count of quantisation and the mantissa's rounding), not on +-30 %.
 
-Register reset values (alom_logic's defaults, one operating point [R15]): ki_man 6 (the calibration's
+Register reset values (alom_logic's defaults, one operating point): ki_man 6 (the calibration's
 choice at tt, N = 16; a warm start's mantissa), ki_trk 3 (48 LSB, 0.0117 tap), ki_acq 5 (192 LSB), kp 1,
 calibration target 39, lock window 64 (w_log2 6), count 1.
 
-The design table: tt from the model bench's run, ss and ff predicted by the sweep (model/loopdesign.py
+The design table: tt and ss from the model bench's runs, ff predicted by the sweep (model/loopdesign.py
 --exp 3 --kp 1 --target 39 --memory 0.17 --table: the corner's own RC, the centre taps' R_out, the count
-exact); CI fills ss and ff.
+exact; its detector sources are the budget's before its line decks carried the real cells, about 7 % low).
 
 | corner | N | sigma (ps) | ki_man (dcnt) | P (ps a tap) | bandwidth (MHz) | peaking (dB) | source |
 |---|---|---|---|---|---|---|---|
-| tt | 14 | 1.47 | 7 (5), both runs | 11.9 | 5.58 | 0.00 | model bench, tt run below |
-| tt | 15 | 1.56 | 6 (6), both runs | 14.4 | 5.15 | 0.00 | model bench |
-| tt | 16 | 1.47 | 6 (7), both runs | 14.3 | 5.35 | 0.00 | model bench |
-| ss | 14 | 1.55 | 6 | 12.2 | 4.62 | 0.00 | sweep (prediction) |
-| ss | 15 | 1.61 | 6 | 14.7 | 5.50 | 0.01 | sweep |
-| ss | 16 | 1.67 | 6 | 14.7 | 5.38 | 0.00 | sweep |
-| ff | 14 | 1.26 | 6 | 11.9 | 4.54 | 0.00 | sweep |
+| tt | 14 | 1.56 | 7 (4, 5) | 11.9 | 5.35 | 0.00 | model bench, tt run below |
+| tt | 15 | 1.70 | 6 (6), both runs | 14.4 | 4.84 | 0.00 | model bench |
+| tt | 16 | 1.61 | 6 (7), both runs | 14.3 | 5.02 | 0.00 | model bench |
+| ss | 14 | 1.68 | 6 (7), both runs | 14.2 | 5.03 | 0.00 | model bench, ss run below |
+| ss | 15 | 1.75 | 6 (6), both runs | 13.1 | 4.64 | 0.00 | model bench |
+| ss | 16 | 1.67 | 6 (7), both runs | 15.2 | 5.28 | 0.00 | model bench |
+| ff | 14 | 1.26 | 6 | 11.9 | 4.54 | 0.00 | sweep (prediction) |
 | ff | 15 | 1.32 | 6 | 14.3 | 5.42 | 0.00 | sweep |
 | ff | 16 | 1.35 | 6 | 14.3 | 5.34 | 0.00 | sweep |
 
 The tt run: `signoff sim signoff/alom.toml model --corner tt_0v70_25c --at cwire=0.15f --out
-build/h_model/model_tt3` (the reset values above; 14.0 core-minutes): lock_time 4.33 us, bandwidth 5.15
-to 5.58 MHz, peaking 0.00 dB, random_jitter 0.700 ps (the budget at these gains and the new poles, memory
-0.167), the monitor rows met; memory 0.167, the replaced ring's gain 22.5 MHz a tap against the model's
-22.4 (0.998). sigma is the detector's error read in the model with the budget's sources injected (1.39 ps
-of ring at N = 16 and 0.15 ps of reference path); the budget's own time-domain loop reads 1.56 ps. In the
-sweep's rows the count is exact; its +-1 count moves a row by up to 18 % of loop gain (the spread above).
+build/h_model2/model_tt` (the reset values above; 17.9 core-minutes): lock_time 4.33 us, bandwidth 4.84
+to 5.35 MHz, peaking 0.00 dB, random_jitter 0.744 ps (the budget at these gains and poles, memory 0.167,
+its line decks loaded by the cells the line drives), the monitor rows met with 3 counts of least margin,
+the give-up case in the calibration-failed status after 3679 cycles with lock low and lol high; memory
+0.167, the replaced ring's gain 22.5 MHz a tap against the model's 22.4 (0.998). sigma is the detector's
+error read in the model with the budget's sources injected (1.49 ps of ring at N = 16 and 0.15 ps of
+reference path); the budget's own time-domain loop reads 1.65 ps. The ss run (`--out
+build/h_model2/model_ss`, 19.1 core-minutes): lock_time 4.65 us, bandwidth 4.64 to 5.28 MHz, peaking
+0.00 dB, random_jitter 0.807 ps, memory 0.189, the monitor's least margin 3 counts, the give-up after 3678
+cycles. In the sweep's rows the count is exact; its +-1 count moves a row by up to 18 % of loop gain (the
+spread above).
 
-## Boot of the co-simulation [review R13]
+## Boot of the co-simulation
 
 The register block's reset values are parameters of `alom_logic` (RST_MODE, RST_NSEL, RST_BAND,
 RST_CODE_INT, RST_CODE_FRAC, RST_KI_ACQ, RST_KI_TRK, RST_KP, RST_W_LOG2, RST_L_CNT; defaults: the
@@ -169,7 +176,7 @@ The first landing's boot restarted at edge 14 after 7 register writes. The smoke
 (`python3 tb/cosim.py --smoke build/cosim_smoke`) shows osc_en rising at 5.81 ns with edge 1 at 1 ns
 (edge 2 + T/2), against 41.0 ns before.
 
-## Lock detector [review R12]
+## Lock detector
 
 A one-sided window (all early or all late) sets the sticky lol only once the loop has settled -- the
 filter's gear has shifted and a good window has ended since -- or is locked. Acquisition is one-sided

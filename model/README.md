@@ -61,7 +61,7 @@ The mux. The ring's `yp` rises at ph = n + 1/8 (the mux is one eighth after `ap`
   starts or on the time step. n = round(ph).
 - `ap` in the replaced cycle is the ring's own edge (the pull acts only after `tc` = 1/8), so the
   sampler sees the ring's own early or late edge, as in the transistor ring.
-- The replacement's memory (`memory` = m, 0 in the stand-in) [R14]: the transistor ring's later stages
+- The replacement's memory (`memory` = m, 0 in the stand-in): the transistor ring's later stages
   still hold part of its own error when the mux restarts it, so the next period moves by m of that error
   (a plant pole at z = m). The model keeps q, the phase by which the ring's own edge led `rp`'s crossing:
   `ph - n - tc` for a late ring, plus `ex` for an early one (`ex` integrates the phase the sel clamp takes
@@ -176,7 +176,9 @@ above costs about 0.6 s of one core a simulated nanosecond; a cold start is 5 us
   at taps 0, 33, 66 of every band, 16 and 50 of the bands that reach N f_ref, and 4 taps either side of
   each N's lock point; vtp moves f by `kvtp` times vti's local slope (`kvtp` measured at the band and tap
   nearest 5.0 GHz, vtp at the proportional string's two ends). Bands mix by the product of the bits'
-  logistic levels, exact at logic levels. The fit is written into the run folder as `line_fit.sp`.
+  logistic levels, exact at logic levels. The fit is written into the run folder as `line_fit.sp`. A
+  free run that stops on a collapsed time step (the loaded line's start at ff) is run again at a largest
+  step of 2.0, 1.6, then 1.2 ps.
 - The counter inside the ring (`divider = 1`): tspc_div's count is a function of the phase since the
   load, c = (T + floor(ph - n_h + 3/4)) mod N, n_h held by a sample-and-hold of round(ph) while `ld` is
   high, so sel, dv and the sampler's input (`apg`: ap only over the Nth cycle, where the reference's
@@ -189,24 +191,25 @@ above costs about 0.6 s of one core a simulated nanosecond; a cold start is 5 us
   string's tap voltage through the stand-ins' R_out (one bridged bit costs the simulator at every step;
   99 one-hot bits became 15). The bits change at one logic event and ramp together, so the drive moves
   linearly from tap to tap.
-- Noise, fixed seeds [R17]: each reference cycle the ring's frequency takes a new random share (`fx`:
+- Noise, fixed seeds: each reference cycle the ring's frequency takes a new random share (`fx`:
   the noise budget's N-period ring error at the bench's corner, the white period noise of N periods and
-  the slow part above the loop's bandwidth: 1.29, 1.34 and 1.39 ps at N = 14, 15, 16 at tt), and each
+  the slow part above the loop's bandwidth: 1.39, 1.44 and 1.49 ps at N = 14, 15, 16 at tt), and each
   reference edge a random time offset (the budget's rp and rclk paths and the sampler's kT/C as detector
   error, 0.15 ps at tt, over sqrt(2) an edge, since a cycle's error holds two edges). model/noise.py
-  runs first in the bench at its corner (about 2 core-minutes), at the 5.0 GHz band and tap, the
+  runs first in the bench at its corner (about 5 core-minutes), at the 5.0 GHz band and tap, the
   register reset gains and the measured memory, and prints these as `det_ring_nNN_ps` and `det_ref_ps`.
 - The replacement's memory (`memory`, above): read in the same run on the edge deck at the 5.0 GHz band
   and tap (benches/edge.py, `replaced_ring`, about 2.3 core-minutes), with the replaced ring's own gain a
   tap there, which the bench prints beside the fit's (`replaced_mhz_per_tap`, `model_mhz_per_tap`,
-  `gain_ratio`) [R14].
+  `gain_ratio`).
 
 The deck (`benches/modeldeck.py`) keeps ref_rx, bbpd and pmux as the stand-ins above and lpf_int,
 lpf_prop as the cells; the bias and outbuf are not in it. The detector's error (the ring's Nth edge at
 the sampler's input against rclk, ps) is integrated inside the sel window and read once a reference
 cycle. The script (in the wrapper): cold start out of reset (alom_regs' reset mode cold), the lock flag's
-rise, HOLD cycles of lock (the error's rms there is the loop's own jitter, the Kbb of L(z) [R7]), a
-monitor reading (locked, 1 % fast or 1 % slow: fx is offset while the count runs), then a 2 % frequency
+rise, HOLD cycles of lock (the error's rms there is the loop's own jitter, the Kbb of L(z)), a
+monitor reading in the three band-0 runs (N = 14 locked, N = 15 1 % fast, N = 16 1 % slow: fx is offset
+while the count runs), then a 2 % frequency
 step that the loop cannot follow within a lock window, so the in-lock flag must fall.
 
 Leaves out, beyond the stand-ins' own: the bias's start-up (the plan's 0.1 us is added to the lock
@@ -214,29 +217,58 @@ time), the detector's static offset (the edge bench's figure; it moves the lock 
 time or the loop's gain), the RDAC's output resistance at the end taps, the line's dependence on
 anything but band, vti and vtp.
 
-Cost and figures: `signoff sim signoff/alom.toml model --corner tt_0v70_25c --at cwire=0.15f --out
-build/h_model/model_tt3` (this revision's cells and logic, register reset values ki_man 6, ki_acq 5,
-ki_trk 3, kp 1, target 39, W 64, L 1), one ngspice process:
+The give-up case: one more cold start at N = 16 from band 0 whose reference is so fast that N f_ref lies
+10 % above the fitted band 0's top tap (`calfail_f_ref_mhz`, `calfail_band0_top_ghz`), with the same
+noise; the logic's three attempts each end on the code search's limit, and the wrapper's `cal_fail` event
+ends the script. The bench prints `calfail_cycles` and `calfail_us` (from time 0 to the status),
+`calfail_tries`, and `calfail_misses`: 0 when the status rose with lock low and lol high and no lock flag
+before it, else 1; a run without the event fails the bench.
 
-| figure | tt_0v70_25c |
-|---|---|
-| lock_time_us (worst case) | 4.33 (N 16) |
-| bw_mhz (N 14 / 15 / 16) | 5.58 / 5.15 / 5.35 |
-| peaking_db | 0.00 / 0.00 / 0.00 |
-| sigma_ps at the detector, Kbb (N 14 / 15 / 16) | 1.47, 1.56, 1.47 ps; 0.544, 0.512, 0.543 /ps |
-| ki_man the runs' calibration chose (dcnt) | 7 (5); 6 (6); 6 (7) |
-| injected: ring's N-period error (N 14 / 15 / 16), reference path | 1.29 / 1.34 / 1.39 ps, 0.147 ps |
-| memory, replaced ring's gain, model's gain, ratio | 0.167; 22.5 and 22.4 MHz a tap; 0.998 |
-| monitor: locked, +1 %, -1 % | 1024, 1034 (flag), 1013 (flag) |
-| rj_ps (noise budget, memory 0.167) | 0.700 (ring 0.40, MASH 0.17) |
-| model_core_minutes | 14.0 (2.0 of them the noise budget, about 2.3 the replaced ring) |
+The monitor's margin: after each monitor reading the wrapper prints `mon_margin` (the counts the reading
+may move towards the flag's edge and keep its flag: |count - MONREF| - tol when flagged, tol - 1 -
+|count - MONREF| when not); the bench prints each case's and `mon_margin_min`, the least.
+
+Printed (`name = number`): the fit's figures (`fit_points`, `fit_rms_mhz_max`, `vtp_ratio`, each N's band,
+tap and MHz a tap), the memory and the replaced ring's and model's gain a tap (`memory`,
+`replaced_mhz_per_tap`, `model_mhz_per_tap`, `gain_ratio`), the injected errors (`nNN_inject_ring_ps`,
+`inject_ref_ps`), each case's lock time, band, imbalance fall and monitor reading, `lock_time_us` (worst;
+the model's time from supply-on to the lock flag plus the bias's 0.1 us start-up, which the stand-in
+bias does not model), `mon_count_err`, `mon_flag_misses`, `mon_inlock_misses`, `mon_margin_min`, the
+give-up case's figures, each N's `sigma_ps` and `kbb_per_ps`, each case's mantissa, P and bandwidth,
+`bw_mhz` (the N with the least margin to 3 to 8 MHz), `bw_min_mhz`, `bw_max_mhz`, `peaking_db` (worst),
+the budget's `rj_ps` and its parts, and `model_core_minutes`. The bench exits non-zero when a run fails,
+stops early or prints no event that a figure needs.
+
+Cost and figures: `signoff sim signoff/alom.toml model --corner CORNER --at cwire=0.15f --out
+build/h_model2/model_tt` (and `model_ss`, `model_ff`; this revision's cells and logic, register reset
+values ki_man 6, ki_acq 5, ki_trk 3, kp 1, target 39, W 64, L 1, monitor centre 1023, tol 6), one ngspice
+process:
+
+| figure | tt_0v70_25c | ss_0v665_125c |
+|---|---|---|
+| lock_time_us (worst case) | 4.33 (N 16) | 4.65 (N 16) |
+| bw_mhz (N 14 / 15 / 16) | 5.35 / 4.84 / 5.02 | 5.03 / 4.64 / 5.28 |
+| peaking_db | 0.00 / 0.00 / 0.00 | 0.00 / 0.00 / 0.00 |
+| sigma_ps at the detector (N 14 / 15 / 16) | 1.56, 1.70, 1.61 | 1.68, 1.75, 1.67 |
+| Kbb, /ps (N 14 / 15 / 16) | 0.512, 0.470, 0.496 | 0.476, 0.457, 0.478 |
+| ki_man the runs' calibration chose (dcnt) | 7 (4, 5); 6 (6); 6 (7) | 6 (7); 6 (6); 6 (7) |
+| injected: ring's N-period error (N 14 / 15 / 16), reference path | 1.39 / 1.44 / 1.49 ps, 0.151 ps | 1.45 / 1.50 / 1.56 ps, 0.188 ps |
+| memory, replaced ring's gain, model's gain, ratio | 0.167; 22.5 and 22.4 MHz a tap; 0.998 | 0.189; 23.2 and 23.8; 1.026 |
+| monitor: locked, +1 %, -1 % | 1024, 1035 (flag), 1014 (flag) | 1024, 1034 (flag), 1014 (flag) |
+| mon_margin_min (counts) | 3 (the -1 % reading) | 3 (the -1 % reading) |
+| give-up: f_ref, band 0's top, cycles, us, tries, misses | 587.5 MHz, 8.55 GHz, 3679, 6.26, 3, 0 | 389.0 MHz, 5.66 GHz, 3678, 9.46, 3, 0 |
+| rj_ps (noise budget, at the memory) | 0.744 (ring 0.43, MASH 0.17) | 0.807 (ring 0.62, MASH 0.13) |
+| model_core_minutes | 17.9 (4.7 the noise budget, 1.3 the give-up) | 19.1 (4.7, 1.3) |
 
 Every in-lock case held: the flag stayed up over the 256 cycles of lock and the monitor reading, and fell
-63 to 69 cycles after the 2 % step. The budget's time-domain loop reads its own detector error at 1.56 ps,
-the model 1.47 ps at N = 16: the model is linearised at the loop's own jitter. A cubic a band (the fit
-before this revision) read the slope at the lock points 6 to 15 % low (20.8 against 22.6 MHz a tap at
-N = 16, run build/h_model/model_tt2): the tuning curve's slope peaks near the middle taps and falls fast
-above them, which a polynomial of degree 5 through the lock bands' seven points follows (0.9 MHz rms).
+63 to 69 cycles after the 2 % step. The -1 % reading has the least margin, 3 counts: 1014 against the
+centre 1023 is 9 off, 3 past the tolerance of 6. The noise budget's line decks now carry the cells the
+line drives instead of capacitor estimates: at tt rj_ps rose from 0.700 to 0.744 ps and the injected ring
+error from 1.39 to 1.49 ps at N = 16, and the budget's cost from 2.3 to 4.7 core-minutes. A cubic a band
+(the fit before the revision with the memory) read the slope at the lock points 6 to 15 % low (20.8
+against 22.6 MHz a tap at N = 16, run build/h_model/model_tt2): the tuning curve's slope peaks near the
+middle taps and falls fast above them, which a polynomial of degree 5 through the lock bands' seven
+points follows (0.9 MHz rms).
 
 ## The linearised loop
 
@@ -244,7 +276,8 @@ The bench's bandwidth and peaking are those of L(z) (docs/loop.md, "Loop design"
 `loop_gain`) at each run's lock point: the fit's slope there, the mantissa that the run's calibration
 chose (from the run's event, or, where the wrapper does not print it, the calibration's rule on the fit's
 counts, which the bench says), the register reset exponent and kp, d = 3, the memory as a plant pole,
-lpf_int's cycle mean with the RDAC's centre-tap resistance, and Kbb = sqrt(2/pi)/sigma at the detector
+lpf_int's cycle mean with the RDAC's centre-tap resistance (R and C read from the cells at the corner's
+rscale and cscale; lpf_prop's 370 MHz pole is left out), and Kbb = sqrt(2/pi)/sigma at the detector
 error read over HOLD cycles of lock in the two runs of each N. Not yet done: the linear figure held
 against the model's own small-step response.
 
@@ -256,8 +289,136 @@ the noise budget's detector error, for the lock detector's window and count and 
 (`python3 model/dloop.py --lockdet --acquire --runs 3000`; docs/loop.md, "Lock detector"). It reads the
 register reset gains from rtl/alom_logic.sv.
 
+It has no band or code search and no MASH; the fitted model stands for the rows.
+
+    own[k]   = m own[k-1] - G (v[k-1] - v0) - Gp (2 kp + 1)/2 b[k-1] + n_ring[k]   ring's own Nth edge (ps, + late)
+    e[k]     = own[k] + n_ref[k]                              the sampler's error
+    b[k]     = sign(e[k])                                     decision; the proportional path acts at k + 1
+    c[k+1]   = c[k] + b[k] ki_man 2^ki / 4096                 integral code in taps, accepted decisions only
+    v[k]     = mean over cycle k of lpf_int driven by c[k-1]  int_sel registered at k + 1: d = 3
+ki is ki_acq until a gear window of GEAR_W accepted decisions is balanced (its late count within
+3W/8 .. 5W/8), then ki_trk (alom_dlf). m is the replacement's memory. The lock detector is alom_lockdet's.
+
+`--lockdet`: false drops a window of the settled loop and the flag's rise from warm starts, with the
+detector's error of the noise budget; `--acquire`: the flag's rise from warm-start errors (taps) at each
+ki_acq and lock window.
+
 ## The gains: `loopdesign.py`
 
 The sweep of L(z) that chose the tracking exponent, kp and the calibration's target (docs/loop.md, "Loop
 design"): `python3 model/loopdesign.py` over exponents and kp, `--target 37` for one target, `--table`
 for each corner at its own RC.
+
+## The noise budget: `noise.py`
+
+Random jitter from 10 kHz to 100 MHz at 5.0 GHz (row random_jitter, figure rj_ps).
+
+At one corner it runs its own short transistor decks on the cells it is handed ($SIGNOFF_HEADER,
+$SIGNOFF_NETLIST), measures from them what the budget needs, and carries every source through the MDLL
+to the output's phase noise. Units are SI throughout (s, C, A, V, Hz); PSDs are one-sided unless
+called two-sided. What each deck is, and the equations:
+
+1. The ring's impulse sensitivity (ISF). A small charge q put on net j of the free-running line at
+   phase phi of its period shifts every later edge by
+
+       dt = h_j(phi) q                        h_j in s/C; Hajimiri and Lee's Gamma_j = 2 pi f0 q_max h_j
+
+   One transient of the line (parents/line.sp: edge_mux and three line_stage, the bias cell, loaded as
+   the line bench loads it: benches/linetune.py's `loads`, the real ref_rx with the reference held low,
+   tspc_div counting at N = 16 with its en low, bbpd, outbuf into 20 fF a side, the wire load) carries P = 16 kicks on each net of RING_NETS (each stage's op, on
+   and tail node tl; the mux's yp, yn, xa, wa): 0.1 fC triangles 2 ps wide (0.05 fC on the mux's
+   first gates), 1.5 T + T/P apart, so a net's kicks fall on P phases 9/P apart; the nets are split
+   over two decks, run one after the other. A kick's step is read by least squares over the crossings of the
+   ring's four pairs (ap/an, k1, k2, yp/yn, rising and falling): one period, one phase for each kind
+   of crossing and one offset for each gap between kicks, with crossings less than SETTLE after a
+   kick left out (the ring's amplitude settles within about 150 ps). Its phase is read the same way,
+   from the fitted ap/an rising crossings just before it.
+
+2. Device noise at the cycle's bias points (.noise, no KLU). At P_N = 64 points of one nominal
+   period every net is held by an ideal source at its voltage there, each transistor's drain
+   current passes through its own meter, and the meters' currents are summed (F sources) into one
+   1 ohm output: one .noise per bias point gives each device's drain-current noise separately
+   (ngspice's per-device summary), one .ac its transconductance from a control net (nbias). Per
+   device and point: S(phi, f) = S_w(phi) + A(phi)/f (A^2/Hz), fitted from 1 kHz to 10 GHz.
+
+3. The ring's period noise. A device from net d to net s takes its current out of d and into s:
+   w(phi) = h_s(phi) - h_d(phi) (a net not kicked counts as insensitive: the supplies, the ideal
+   sources, and the nets named under "left out" below). Per period (T = 1/f0):
+
+       white:    sigma_tau^2 = sum_dev int_0^T w^2 S_w / 2 dt                  (independent each period)
+       flicker:  tau_fl = sum_dev c_dev n_dev,  c_dev = int_0^T w sqrt(A) dt,  S_n = 1/f
+                 -> S_tau(f) = sum_dev c_dev^2 / f
+       nbias:    h_nb(phi) = sum over devices gated by nbias of w gm;  white sigma^2 += int h_nb^2 S_nb,w/2 dt,
+                 slow S_tau += K_nb^2 A_nb/f, K_nb = dT/dV(nbias) measured (a free run with 1 uA into nbias)
+       vti, vtp: slow, S_tau += K_vti^2 S_vti(f) + K_vtp^2 S_vtp(f) below f_ref/2 (.noise of rdac_int and
+                 lpf_int, of rdac_prop, lpf_prop and pmux, with the line's gates as load), the rest above
+                 f_ref/2 counted as white; K_vti, K_vtp = dT/dV from free runs 1 and 8 taps off.
+   Hajimiri, Limotyrakis and Lee, "Jitter and phase noise in ring oscillators", IEEE JSSC 34(6), 1999.
+
+4. The reference path and the buffer: driven circuits, each edge on its own. ref_rx (50 ohm, 20 ps
+   edges; a held edge_mux's b inputs on rp and rn, rclk's load a 3 fF estimate of the sampler's clock
+   and the logic) and outbuf (driven by the ring's own k2p/k2n waveform, 20 fF a side) run with one kick an
+   edge at offsets over the edge's window; h is the shift of rp-rn's rising crossing (r), rclk's (c)
+   and outp-outn's rising crossing beyond its input's (o). Per edge: white covariance
+   Sigma_ab = sum_dev int w_a w_b S_w/2 dt, flicker M_ab = sum_dev c_a c_b (/f); the 50 ohm source
+   adds its current 4kT/R into net ref. The detector's own noise is the kT/C of the bbpd's input RC
+   (two sides) over the slope of ap-an at its crossing; its StrongARM's devices are left out.
+
+5. MASH 1-1 (alom_mash11, LSB dither): y = x + (1 - z^-1)^2 e2, e2 uniform over one tap:
+   S_m(f) = (1/12)/f_ref |1 - z^-1|^4 taps^2/Hz, two-sided. The tap moves vti by vdd/68 through the
+   RDAC's output resistance and lpf_int: F(s) = 1/((1 + s/p1)(1 + s/p2)), poles fitted to the cell's
+   .ac at the operating tap, held over each reference period and read as the output's mean over it: F(z).
+
+6. The MDLL. Output edge n = kN + p (p = 0 .. N-1; edge kN is the one the mux passes), U[k] the
+   line's N-period change from the control over cycle k, tau the ring's period noise:
+
+       x[kN+p] = r[k] + m y[k] + sum_{q=1..p} tau[kN+q] + (p/N) U[k] + o[kN+p]
+       y[k+1]  = r[k] + m y[k] + sum_{q=1..N} tau[kN+q] + U[k] - r[k+1]     the ring's own Nth edge against rp
+       e[k+1]  = y[k+1] + r[k+1] - c[k+1] + n_d[k+1]                         (+: the ring is late)
+       b[k]    = sign(e[k]) = K_bb e[k] + w[k],   K_bb = E[b e]/E[e^2] (Bussgang; sqrt(2/pi)/sigma_e)
+       U[k]    = -A(z) b[k] - G F(z) m[k],   A(z) = K_p + G beta z^(1-D) F(z)/(1 - z^-1)
+       L(z)    = z^-1 K_bb A(z)/(1 - m z^-1),   H = L/(1 + L)
+
+   G = N K_vti vdd/68 (per tap), K_p = N K_vtp vdd/225 (2 kp + 1)/2 (pmux's two halves), beta =
+   ki_man 2^ki/4096, D = 3 (rtl/alom_logic.sv: the decision accumulated at the next edge, int_sel
+   registered once), m the replacement's memory (a restart keeps m of the ring's own error). The ring's
+   phase error is reset at every Nth edge (realignment: the ring's noise is high-passed, the
+   reference's and the detector's low-passed by the loop): Ye, Jansson and Galton, "A multiple-
+   crystal interface PLL with VCO realignment to reduce phase noise", IEEE JSSC 37(12), 2002;
+   Farjad-Rad et al., "A low-power multiplying DLL for low-jitter multigigabit clock generation in
+   highly integrated digital chips", IEEE JSSC 37(12), 2002. The bang-bang detector's
+   linearisation: Da Dalt, IEEE TCAS-I 52(1), 2005.
+
+   The output is periodically time-varying; its time-averaged spectrum (derived here, and checked
+   against a time-domain run of the same equations in tests/test_noise.py), for a reference-rate source
+   s with x[kN+p] = alpha_p(z) s[k] (z = exp(j 2 pi f/f_ref), f_out = N f_ref, S two-sided):
+
+       S_x(f) = |Phi(f)|^2 S_s(f),   Phi(f) = (1/N) sum_p exp(-j 2 pi f p/f_out) alpha_p(z)
+
+       with K = m/((z - m)(1 + L)), the memory's carry of a unit N-period change into the next cycle:
+       r:      alpha_p = (1 - m)(1 - (p/N) H + K)     c: m H + (p/N)(z - m) H     n_d: -(c's)
+       w:      alpha_p = -A ((p/N)/(1 + L) + K)
+       slow period offset (per period, flicker, vti, vtp, nbias): alpha_p = p/(1 + L) + N K
+       MASH (taps):  alpha_p = G F(z) ((p/N)/(1 + L) + K)
+       white period noise (variance sigma^2 each period), each q = 1..N on its own:
+               S_x = sigma^2/f_ref sum_q |Phi_q|^2,  Phi_q = (1/N) sum_{p>=q} e^(-j2pi f p/f_out) - H P1 + K P0,
+               P0 = (1/N) sum_p e^(-j 2 pi f p/f_out),  P1 = (1/N) sum_p (p/N) e^(-j 2 pi f p/f_out)
+       buffer: S_x += sigma_o^2/f_out + c_o^2/(2 f)
+
+   Phase noise L(f) = (2 pi f_out)^2 S_x(f) (dBc/Hz); rms jitter over [f1, f2] = sqrt(2 int S_x df).
+   K_bb and the spectrum of w come from a time-domain run of the same loop with sign() itself (the
+   real MASH, the measured noise as seeded sequences; SIM_CYCLES reference cycles, seed 1), whose own
+   output jitter is rj_sim_ps. The figure rj_ps is the larger of that and the sources' rss.
+
+What is left out (each small against the limit; none is carried in the figures): the reference generator's own
+phase noise (the specification gives 50 ohm and 20 ps edges, not a phase noise), the mux's b path
+on the replaced edge, the StrongARM's own devices, supply noise, and the noise of devices whose both
+channel nets were not kicked (stack nodes inside the mux's gates, the band switches' and tuning
+loads' nets; a kick at stage 2's band net x2p moved the ring by 10 to 15 % of a kick at op, design
+run of this module's first version).
+
+    budget(header, netlist, folder, vdd, band=4, tap=30.57, ...) -> dict of figures and curves
+    python3 model/noise.py [--band B --tap T] [--gains MAN KI KP] [--memory M] [--dir FOLDER]  ($SIGNOFF_* set)
+    python3 model/noise.py --measured FOLDER/noise/measured.json [--gains MAN KI KP] [--memory M]  (the loop only)
+print `name = number` lines (rj_ps, each source's rj_*_ps, noise_core_minutes and what they rest on),
+kept with phase_noise.csv and phase_noise_sim.csv in FOLDER/noise (docs/gen/plot_noise.py plots them).
