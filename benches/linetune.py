@@ -205,7 +205,7 @@ def run(header, netlist, folder, points, tag, seed=None, keep=False, slow=None, 
         # a collapsed time step (the loaded line's start at ff): those points again at a shorter step
         if retry >= len(RETRY_TMAX):
             raise RuntimeError("%s: ngspice stopped early at points %s (see %s.log)" % (tag, stopped, tag))
-        again = [tuple(points[n][:4]) + (min(RETRY_TMAX[retry], *points[n][4:5]),) for n in stopped]
+        again = [tuple(points[n][:4]) + (min((RETRY_TMAX[retry],) + tuple(points[n][4:5])),) for n in stopped]
         more = []
         redo = run(header, netlist, folder, again, "%s_r%d" % (tag, retry + 1), seed, keep, more, retry + 1)
         for k, (n, f) in enumerate(zip(stopped, redo)):

@@ -164,10 +164,10 @@ their rows below are of those earlier cells (the edge bench above measures the p
 
 ## Registers
 
-Register port (rclk domain): rst_n, addr[3:0], wdata[15:0], we, rdata[15:0]. Sixteen registers of 16
-bits; unused bits read 0 and ignore writes. The map below is copied from the header of
-`rtl/alom_regs.sv` (its source), logic version 0xA702. Reset values are parameters of `alom_logic`
-(RST_*), a synthesis-time choice of the integrator; the column gives the defaults.
+Register port (rclk domain): rst_n, addr[4:0], wdata[15:0], we, rdata[15:0]. Nineteen registers of 16
+bits at 0x00 to 0x12, logic version 0xA704; unused bits and addresses read 0 and ignore writes. W: write
+only, reads 0; W1C: write 1 to clear. Reset values are parameters of `alom_logic` (RST_*), a
+synthesis-time choice of the integrator; the column gives the defaults.
 
 | addr | name      | access | bits  | field       | reset | meaning                                                    |
 |------|-----------|--------|-------|-------------|-------|------------------------------------------------------------|
@@ -178,11 +178,13 @@ bits; unused bits read 0 and ignore writes. The map below is copied from the hea
 | 0x2  | BAND      | R/W    | 4:0   | band        | 8     | warm-start band 0..15 (larger: slower); >15 -> 15, flagged |
 | 0x3  | CODE_INT  | R/W    | 6:0   | code_int    | 32    | warm-start integer code 0..63; >63 -> 63, flagged          |
 | 0x4  | CODE_FRAC | R/W    | 11:0  | code_frac   | 0     | warm-start fraction, /4096                                 |
-| 0x5  | GAIN      | R/W    | 3:0   | ki_acq      | 10    | acquisition step 2^ki_acq LSB of the 6.12 code             |
-|      |           | R/W    | 7:4   | ki_trk      | 6     | tracking step 2^ki_trk LSB                                 |
-|      |           | R/W    | 11:8  | kp          | 0     | proportional RDAC taps 16 + kp / 15 - kp                   |
+| 0x5  | GAIN      | R/W    | 3:0   | ki_acq      | 5     | acquisition exponent: step ki_man x 2^ki_acq LSB of the 6.12 code |
+|      |           | R/W    | 7:4   | ki_trk      | 3     | tracking exponent: step ki_man x 2^ki_trk LSB              |
+|      |           | R/W    | 11:8  | kp          | 1     | proportional RDAC taps 16 + kp / 15 - kp                   |
+|      |           | R/W    | 14:12 | ki_man      | 6     | integral gain mantissa 0..7 (0 holds the code); set by each loop-gain reading unless cal_ovr |
+|      |           | R/W    | 15    | cal_ovr     | 0     | 1: the loop-gain reading leaves ki_man as written          |
 | 0x6  | LOCKCFG   | R/W    | 3:0   | w_log2      | 6     | lock window W = 2^w_log2, 4..10 (16..1024); clamped, flagged |
-|      |           | R/W    | 7:4   | l_cnt       | 2     | good windows for lock, 1..15; 0 -> 1, flagged              |
+|      |           | R/W    | 7:4   | l_cnt       | 1     | good windows for lock, 1..15; 0 -> 1, flagged              |
 | 0x7  | STATUS    | R      | 0     | lock        | 0     | locked                                                     |
 |      |           | R, W1C | 1     | lol         | 0     | loss of lock, sticky; write 1 to bit 1 clears it           |
 |      |           | R      | 2     | tracking    | 0     | filter gear: 0 acquire, 1 track                            |
@@ -191,27 +193,36 @@ bits; unused bits read 0 and ignore writes. The map below is copied from the hea
 |      |           | R      | 13:8  | code        | 32    | integer code now                                           |
 |      |           | R      | 15:14 | nsel        | 2     | nsel driven now                                            |
 | 0x8  | CODE_NOW  | R      | 11:0  | frac        | 0     | fraction of the integral code now                          |
-| 0x9  | SEQ       | R      | 3:0   | state       | 0     | sequencer state: 0 off, 1 load, 2 hold (ld), 3 release, 4 ignore, 5 run, 6 settle, 7 probe, 8 stop, 9 count, 10 probe wait |
+| 0x9  | SEQ       | R      | 3:0   | state       | 0     | sequencer state: 0 off, 1 load, 2 hold (ld), 3 release, 4 ignore, 5 run, 6 settle, 7 probe, 8 stop, 9 count, 10 probe wait, 11 fail |
 |      |           | R      | 4     | relock_pend | 0     | a lock-detector fault since the last start                 |
 |      |           | R      | 6:5   | phase       | 0     | search: 0 idle, 1 band, 2 code, 3 refinement               |
 |      |           | R      | 7     | cold        | 0     | the loop was started cold (band and code from the search)  |
-| 0xA  | FLAGS     | R, W1C | 8:0   | clamp flags | 0     | a write was clamped: 0 nsel, 1 band, 2 code_int, 3 w_log2, 4 l_cnt, 5 mode, 6 g_band, 7 g_code, 8 ref_n |
+|      |           | R      | 8     | cal_fail    | 0     | the cold start's attempts ran out: ring held, lock low, lol high, until a start |
+|      |           | R      | 11:9  | tries       | 0     | cold attempts since the start or the last lock             |
+| 0xA  | FLAGS     | R, W1C | 9:0   | clamp flags | 0     | a write was clamped: 0 nsel, 1 band, 2 code_int, 3 w_log2, 4 l_cnt, 5 mode, 6 g_band, 7 g_code, 8 ref_n, 9 tries |
 | 0xB  | SRCH      | R/W    | 4:0   | g_band      | 9     | band count gate, 8 g_band reference cycles (72); 0 -> 1, flagged |
 |      |           | R/W    | 9:5   | g_code      | 12    | code count gate, 8 g_code reference cycles (96); 0 -> 1, flagged |
 |      |           | R/W    | 12:10 | settle      | 2     | wait after a band or code change, 8 settle reference cycles (16) |
 |      |           | R/W    | 15:13 | ref_n       | 4     | refinement restarts 0..5 (first step 2^(ref_n-2) codes); 6, 7 -> 5, flagged |
 | 0xC  | MON       | R      | 11:0  | count       | 0     | the last monitor reading: dv edges in 1024 reference cycles (1024 at lock; 0 when dead) |
 |      |           | R      | 12    | dead        | 0     | the last reading had no acknowledge within 16 cycles       |
-|      |           | R      | 13    | err         | 0     | the last reading was 9 or more off 1024 (0.88 %), or dead  |
+|      |           | R      | 13    | err         | 0     | the last reading was 6 or more off MONREF, or dead         |
 |      |           | R      | 15    | valid       | 0     | a reading has completed since reset                        |
 | 0xD  | TALLY     | R      | 10:0  | late        | 0     | late decisions in the last in-lock window of 1024          |
 |      |           | R      | 15    | valid       | 0     | a window has completed since reset                         |
 | 0xE  | EVENTS    | R, W1C | 0     | dead        | 0     | a count had no acknowledge (dead line)                     |
-|      |           | R, W1C | 1     | mon_err     | 0     | a monitor reading was 9 or more off 1024, or dead          |
+|      |           | R, W1C | 1     | mon_err     | 0     | a monitor reading was flagged (err)                        |
 |      |           | R, W1C | 2     | imbalance   | 0     | an in-lock window's late count was more than 64 off 512    |
 |      |           | R, W1C | 3     | limit       | 0     | the code search ended on a limit (code clamped to 1..62)   |
 |      |           | R, W1C | 4     | relock      | 0     | a fault restarted a cold-started loop                      |
-| 0xF  | ID        | R      | 15:0  | id          | A702  | Alom, logic version 2                                      |
+|      |           | R, W1C | 5     | cal_fail    | 0     | the cold start's attempts ran out                          |
+| 0xF  | ID        | R      | 15:0  | id          | A704  | Alom, logic version 4                                      |
+| 0x10 | CAL       | R/W    | 9:0   | target      | 39    | loop-gain calibration: the reading sets ki_man to the 1..7 that brings ki_man x dcnt nearest target (a tie: the smaller) |
+|      |           | R/W    | 12:10 | tries       | 3     | cold attempts before cal_fail, 1..7; 0 -> 1, flagged       |
+| 0x11 | CALRD     | R      | 7:0   | dcnt        | 0     | the last loop-gain reading: count difference of codes 32 and 32 +- 16 (16 codes apart) over the code gate in the final band; 255 saturates |
+|      |           | R      | 10:8  | man         | 0     | the mantissa that reading chose, 7 cycles after it (0 until then, and when dcnt is 0: ki_man kept) |
+|      |           | R      | 15    | valid       | 0     | a reading has completed since reset (each cold start's code search makes one) |
+| 0x12 | MONREF    | R/W    | 11:0  | centre      | 1023  | the monitor flag's centre: the locked line's reading (the free ring at the locked code runs about 0.1 % slow) |
 
 ## Modes and their entry sequences
 
@@ -247,3 +258,113 @@ N and on a restart from off.
 
 The reference spur and run B at ff, the logic's power and timing after place and route, bandwidth and
 peaking within their limits: see `signoff/pending`.
+
+## Crossings of the ranges
+
+Each block's shortest bench, run once outside CI at the crossings that the specification's ranges
+allow, on the cells of commit 84c9686:
+
+| case | devices | vdd (V) | temp (C) | rscale | cscale |
+|---|---|---|---|---|---|
+| ss_cold (slow and cold) | SS | 0.665 | -40 | 1.15 | 1.10 |
+| ff_hot_low (fast and hot at low supply) | FF | 0.665 | 125 | 0.85 | 0.90 |
+| ss_rcff (passives against transistors) | SS | 0.665 | 125 | 0.85 | 0.90 |
+| ff_rcss (passives against transistors) | FF | 0.735 | -40 | 1.15 | 1.10 |
+
+Block decks: `benches/blocks/run.sh benches/blocks/DECK.sp CASE build/h_cross/DECK_CASE` (the cases are
+run.sh's corners; `CROSS_OUT=build/h_cross benches/blocks/crossings.sh blocks` runs them all), printout and
+CPU time in `build/h_cross/DECK_CASE.out`; the tt, ss and ff columns are the same decks at run.sh's
+corners in `build/h_cross/ref/DECK_CORNER`. Line and edge benches: `signoff sim signoff/alom.toml BENCH
+--corner ss_0v665_125c --at temp=-40 --at cwire=0.15f --out build/h_cross/BENCH_ss_cold`, and for the
+others `--corner ff_0v735_m40c --at temp=125 --at vdd=0.665`, `--corner ss_0v665_125c --at rscale=0.85
+--at cscale=0.90`, `--corner ff_0v735_m40c --at rscale=1.15 --at cscale=1.10` (`crossings.sh edge`,
+`crossings.sh line`); each run's header.spice carries the values asked for. rscale and cscale reach
+only the cells that have ideal R or C (bbpd's input filter, bias, line_stage's band capacitors, the
+RDACs and their filters): ref_rx, outbuf, pmux's ideal-level copy and tspc_div read the same at a
+passives crossing as at the corner of its devices.
+
+Block decks (bbpd: the flip and clock-to-q part of its deck alone, see below):
+
+| block | figure | tt | ss | ff | ss_cold | ff_hot_low | ss_rcff | ff_rcss |
+|---|---|---|---|---|---|---|---|---|
+| ref_rx | rclk minus rp, rising (ps) | -2.18 | -2.96 | -1.73 | -2.36 | -2.18 | -2.96 | -1.73 |
+| ref_rx | ref to rp, rising (ps); 20 seeds: sigma of rclk minus rp (ps) | 13.5; 0.39 | 16.8; 0.49 | 11.1; 0.31 | 15.2; 0.46 | 13.2; 0.39 | 16.8; 0.49 | 11.1; 0.31 |
+| outbuf | duty at the ring's swing (%); 20-80 % rise into 20 fF (ps) | 49.8; 9.1 | 49.6; 13.5 | 49.9; 6.4 | 49.8; 10.7 | 49.9; 8.7 | 49.6; 13.5 | 49.9; 6.4 |
+| outbuf | ip to op (ps); supply power (uW) | 51.2; 176 | 62.2; 155 | 43.3; 205 | 57.9; 148 | 49.6; 172 | 62.2; 155 | 43.3; 205 |
+| pmux | settling to 1 % behind rdac_prop and lpf_prop, worse edge (ns) | 0.145 | 0.166 | 0.137 | 0.157 | 0.175 | 0.192 | 0.117 |
+| pmux | mean of a high half-period from the static level (% of a - b) | -1.29 | -1.39 | -1.23 | -1.43 | -1.26 | -1.41 | -1.22 |
+| rdac_prop | settling to 1 % after kp 7 to 8, worse half (ns) | 1.94 | 2.66 | 1.40 | **3.14** | 1.53 | 1.81 | 2.10 |
+| rdac_prop | error left one reference period (3.2 ns) after it, worse half (%) | 0.09 | 0.43 | 0.03 | **0.94** | 0.05 | 0.05 | 0.10 |
+| rdac_int | error at tap 0; at tap 66 (mV; a tap is 9.8 to 10.8 mV) | +0.01; -0.02 | +0.52; -1.16 | 0.00; 0.00 | 0.00; 0.00 | +0.75; -1.17 | +0.51; -1.18 | 0.00; 0.00 |
+| rdac_int | lpf_int's poles at tap 32 (MHz) | 14.3, 35.6 | 11.2, 27.8 | 18.9, 47.0 | 11.2, 27.8 | 18.5, 46.2 | 17.8, 44.8 | 11.7, 28.9 |
+| rdac_int | lowest first pole over taps 0, 32, 34, 66 (MHz) | 14.0 | 10.9 | 18.4 | 10.6 | 18.2 | 17.0 | 11.5 |
+| rdac_int | one-tap step to 1 % (ns); select ripple (uVpp) | 57.1; 253 | 73.2; 149 | 43.4; 456 | 73.5; 144 | 44.3; 402 | 46.1; 368 | 69.9; 180 |
+| bbpd | flip from clk's crossing, ring-like ramps (ps) | - | -0.78 | - | -0.48 | -0.54 | **+1.83** | - |
+| bbpd | flip from rp's crossing (ps) | - | -3.74 | - | -2.84 | -2.73 | -1.13 | - |
+| bbpd | clk to q, 1 ps past the flip; 20 ps past (ps) | - | 58.6; 51.2 | - | 51.2; 43.8 | 40.7; 35.6 | 58.5; 51.1 | - |
+| tspc_div | least window margin, N = 14 to 16, both windows and after a 50 ns hold (ps; 25 required) | - | - | - | 34.1 | 36.5 | not run (= ss) | not run (= ff) |
+| tspc_div | dv period (clock cycles, N = 14 / 15 / 16); top clock (GHz); power at 5 GHz (uW) | - | - | - | 14 / 15 / 16; 9.5; 14.2 | 14 / 15 / 16; 11.25; 18.7 | not run (= ss) | not run (= ff) |
+
+Line and edge benches (rows of the specification and the project; the ss column is the same edge bench
+at ss_0v665_125c on the same cells, `build/h_cross/ref/edge_ss`):
+
+| row | limit | ss_cold | ff_hot_low | ss_rcff | ff_rcss | ss |
+|---|---|---|---|---|---|---|
+| range_low (GHz) | <= 4.3 | 1.71 | 2.88 | 1.88 | no figure: the bench stopped | (CI run: 1.55) |
+| range_high (GHz) | >= 5.2 | 6.30 | 9.37 | 6.21 | no figure | (CI run: 5.40) |
+| band_overlap (%) | >= 3 | 6.14 | 14.3 | 8.28 | no figure | (CI run: 7.3) |
+| edge_offset (ps) | within 1.5 | -0.78 | **-1.51** | no figure: every cycle early; **-2.05** with the ramp 3 ps earlier | no figure: the bench stopped; **+2.07** with the tuning step at 0.5 ps | +0.08 |
+| edge_next (ps) | within 1.5 | -0.65 | -0.21 | -1.55 to -1.86 over the ramp; **-1.54** with the ramp earlier | -1.03 (same run) | **-1.70** |
+| sel_rise_margin (ps) | >= 20 | 46.3 | 48.9 | 41.8 | 55.3 (same run) | 41.2 |
+| sel_fall_margin (ps) | >= 20 | 30.6 | 27.8 | 23.7 | 36.8 (same run) | 23.6 |
+| sampler's balance: ring crossing minus rclk (ps) | | -0.32 | -0.79 | above +0.99; +1.92 with the ramp earlier | -4.25 (same run) | -0.59 |
+| band, tap at 5.0 GHz | | 1, 18 | 6, 29 | 1, 21 | 8, 39 | 0, 23 |
+
+Runs: `build/h_cross/line_CASE` and `build/h_cross/edge_CASE` (printout in the `.out` beside each).
+Two are design runs, outside the bench as committed: at ss_rcff the sampler's balance lay beyond the
+ramp's late end (the bench's -3 to +3 ps), so `benches/edge.py` was run on a copy with the ramp from -6
+to 0 ps (`build/h_cross/edge_ss_rcff_ramp`, header and cells of `edge_ss_rcff`); at ff_rcss the bench
+stopped in its tuning step (below), so it was run on a copy whose tuning runs take a largest step of
+0.5 ps instead of 2.5 (`build/h_cross/edge_ff_rcss_tmax05`). The crossings' edge runs used the edge
+bench of 84c9686; the ss column and the ramp run used that of 8a4746e, whose sweep is the same, and were
+stopped in its new operating-point seeds, after the sweep's figures. Cost: line 21.8 (ss_rcff), 22.8
+(ss_cold) and 18.3 (ff_hot_low) core-minutes; edge 3.3 to 3.4 a run, 5.2 with the short step; the block decks
+0.1 (outbuf) to 9.2 (tspc_div at ss_cold) core-minutes a run, bbpd's whole deck about 10 (stopped, see
+below).
+
+What moved most: the sampler's balance at the passives crossings. bbpd's inputs pass through an ideal
+4.4 kohm and 1 fF (its aperture delay), which follow rscale and cscale while its clock path follows the
+devices: against ss the flip moved +2.6 ps with ff's R and C (block deck, -0.78 to +1.83 ps from clk's
+crossing) and the edge bench's balance +2.5 ps (-0.59 to +1.92), and with ss's R and C on ff devices the
+balance fell at -4.25 ps; the replaced edge follows it (slope -0.84 to -0.87), so edge_offset misses at
+both passives crossings (-2.05 and +2.07 ps). The second is the receiver and mux path at ff, 125 C and
+0.665 V: with no sampler offset the replaced edge would come 2.23 ps early there, against 1.45 at tt
+(`build/h_analog/edge_tt2`, same sweep), 1.04 at ss_cold and 0.43 at ss, while ref_rx's rclk-to-rp skew
+is the same as at tt (-2.18 ps): edge_offset -1.51 ps, over its limit by 0.01. Everything else stayed
+inside the corners' spread or met its limit: the line's range and overlap (least overlap 6.1 % at
+ss_cold), tspc_div's windows (34.1 ps and more, dv's period N, the state kept over a 50 ns hold at
+125 C on fast devices), rdac_int's levels (at most 1.2 mV off, the hot cases' leakage as at ss) and
+lpf_int's poles (10.6 to 20.8 MHz at the first, the RC's spread, the lowest at ss_cold), pmux (settled
+within 0.19 ns), outbuf (duty 49.6 to 49.9 %). rdac_prop settles slowest at ss_cold (3.14 ns to 1 %,
+0.94 % left after a reference period, against 2.66 ns and 0.43 % at ss): its PMOS taps at -40 C and
+0.665 V; kp changes only by register, so no row depends on it. bbpd's clock-to-q 1 ps past the flip is
+58.6 ps at ss itself and 51.2 at ss_cold, against the 50 ps the architecture names as nominal; the
+decision is read half a reference period later.
+
+Misses (pending, not mended here): edge_offset at ff_hot_low, ss_rcff and ff_rcss; edge_next at
+ss_rcff, and at ss itself on these cells (-1.70 ps; CI's -1.31 was on earlier cells). The edge bench at
+ff_0v735_m40c itself, like ff_rcss, stops in its tuning step (tune_5, 'timestep too small' at 0.30375
+ns on nbias, trap and gear alike; ff_rcss's deck runs with cscale 1.09, or with a largest step of
+0.5 ps, and its ring then runs at 5.29 GHz), and the line bench at ff_rcss stops the same way in its
+nominal run (0.30125 ns, nbias; `build/h_cross/line_ff_rcss`, 2.1 core-minutes): the kit model's step
+collapse in the benches, not the circuit (Design failures, "Crossings of the ranges").
+
+Not run: the line bench at ff_rcss with a shorter step (a copy as for the edge bench did not fit in
+the time), so the line's rows there have no figure; the edge bench at ff on these cells through to its
+figures (it stops as above); bbpd's whole deck at any case (its 10 mismatch seeds,
+about 10 core-minutes a run: the runs at ss_cold and ff_hot_low were stopped after the flip and
+clock-to-q part, whose figures are read from their run.log), so the bbpd rows of ss_cold and
+ff_hot_low are from that part, and those of ss and ss_rcff from the deck cut to it (the coarse sweep,
+the other ramps and the seeds left out; `build/h_cross/diag/bbpd_off_CASE/run.sp` holds the deck);
+bbpd at tt, ff and ff_rcss; tspc_div at tt, ss and ff (it has no R or C of the kit, so its passives
+crossings are its ss and ff); the loop, model and ripple benches at the crossings.

@@ -575,3 +575,90 @@ through benches/stepmodel.py in a scratch folder.
    about 0.7 ps against 0.45 in the transistors at tt), and at ss the transistors' code needs more than
    40 edges. Next: vtp's gain read on the whole part (the edge deck at two vtp levels), and a smaller
    step (about 1.5 ps) that ss takes up within the read.
+
+## The replaced edge at the loop's operating point in CI (benches/edge.py)
+
+1. **A searching reference moved the balance.** To spend fewer cycles a seed, the reference was made a
+   behavioural phase (a B-source) whose period stepped after each decision by a halving step, so the
+   ring's own edge closed on the sampler's balance in four cycles. Seed 1 at tt read its balance at
+   -1.21 ps against -1.68 ps from the ramp with the same devices, the replaced edge's error at a given
+   crossing unchanged. Cause: a B-source sets no breakpoints, so the time points through the
+   reference's 20 ps edge differ from a PWL's, and rclk's 20-80 % rise read 3.4 ps against 3.0 ps; the
+   sampler's balance follows where the integration's points fall. Fix: the PWL reference kept; a short
+   ramp about the nominal's balance, the balance read from the sampler's inner differential (its zero
+   15 ps after rclk, straightened as atanh), which lets the ramp step 1.3 ps instead of 0.5 ps.
+2. **A larger step.** At 4 ps the seed's deck collapsed (gear, then trap); at 3.6 ps with trap it ran,
+   but seed 1's balance moved by 0.3 ps and its offset by 0.25 ps against gear at 2 ps. The step stays
+   2 ps: the two integrations differ by more than the tenth of a picosecond the offset needs.
+
+## Run B at the register reset values (row step_agreement at tt; benches/loop.py)
+
+Design runs of the loop bench at tt (`signoff sim signoff/alom.toml loop --corner tt_0v70_25c --at
+cwire=0.15f`), the logic at its reset gains (ki_man 6, ki_acq 5, ki_trk 3, kp 1), lpf_int at 0.25 / 0.05 pF,
+run A from the estimate on the loop deck plus 0.15 tap, run B 16 cycles after run A's read.
+
+1. **2.0 ps, lock window 16** (step at edge 57, read 38 edges): the transistors' code moved -0.154 tap,
+   11 times its dither, then wandered 3 tracking steps (0.035 tap) over the last 8 edges: step_settled 0,
+   no figure. Run A: flag at cycle 24.0, worst period 1.33 ps, spur -47.98 dBc.
+2. **3.0 ps, lock window 32, the model with the edge deck's memory (0.168)** (step at edge 73): the model
+   settled at -0.23 tap by edge 20 of the step; the transistors' code overshot to -0.31 tap at edge 20 and
+   came back 3 tracking steps over the last 8 edges (mean -0.226, 16 times the dither): step_settled 0,
+   no figure. Run A: flag at cycle 40.0, worst period 1.10 ps, spur -48.74 dBc, run A 13.0 core-minutes.
+   Not met. What it shows: in a transient with no noise the proportional path (kp 1, about 0.11 tap of
+   vti) leaves the integral code a dead band in which it sits or wanders by a few tracking steps (run A's
+   code settled 0.08 tap above the loop deck's estimate, run B's overshot by a third of the change). A
+   code that wanders by 3 steps of 0.0117 tap can't pass a test of a tenth of a 0.2 tap change over the
+   last 8 edges. Next: a step that moves the code 0.4 tap or more (about 6 ps at the ring's run of
+   14.4 ps a tap), read long enough for its slew at one tracking step a cycle (about 50 edges).
+
+## The model bench at ff: the loaded line's start collapsed (benches/model.py)
+
+`signoff sim signoff/alom.toml model --corner ff_0v735_m40c --at cwire=0.15f` (design run, folder
+build/h_model2/model_ff_1) stopped in the tuning surface's first pass: 11 of the 48 free-running line runs
+(benches/linetune.py's deck, the line loaded by the cells it drives) stopped on "Timestep too small" at
+node nbias 0.30 ns in, where en rises and the bias starts, at a largest step of 2.5 ps; the same point
+alone, or at 2.0 ps, ran through (and another at 2.0 ps stopped), so the collapse follows where the
+time points fall. Cause: ngspice's retry from a failed Newton iterate on the kit's BSIM-CMG at the -40 C
+start, as in the loop bench. Fix: a run that stops early is run again at a largest step of 2.0, then 1.6,
+then 1.2 ps (the bench prints a note); the ff run after it (build/h_model2/model_ff) ran all 11 again at
+2.0 ps.
+
+## Crossings of the ranges (benches/blocks/crossings.sh)
+
+Runs named here are those of the datasheet's section of the same name (folders under `build/h_cross`).
+
+- **The sampler's balance follows its input filter, not its devices.** bbpd's dp and dn pass through
+  an ideal 4.4 kohm and 1 fF (Rdp, Cdp: the comparator's aperture delay), which spread with rscale and
+  cscale; the clock path is transistors alone. With ss devices and ff's R and C the flip moved from
+  -0.78 ps (ss) to +1.83 ps from clk's crossing (bbpd deck cut to its flip, `diag/bbpd_off_ss`,
+  `diag/bbpd_off_ss_rcff`), and the edge bench's balance from -0.59 to +1.92 ps, beyond its ramp, so
+  the bench read no figure; with the ramp moved 3 ps earlier (a design run on a copy) edge_offset is
+  -2.05 ps. With ff devices and ss's R and C the balance fell at -4.25 ps and edge_offset is +2.07 ps
+  (design run, below). Fix (not made): an aperture delay that tracks the clock path (built from
+  devices like it, or with the R and C's share of it small enough that R +-15 % and C +-10 % move the
+  flip well under a picosecond), then the edge bench again at ss_rcff and ff_rcss.
+- **The replaced edge at ff, 125 C, 0.665 V: -1.51 ps** (edge_offset, limit 1.5). The sampler's
+  balance there is -0.79 ps and ref_rx's rclk-to-rp skew the same as at tt; with no sampler offset the
+  replaced edge would come 2.23 ps early, against 1.45 at tt and 0.43 at ss: the mux's b path against
+  its a path at the ring's crossing [R19]. Fix (not made): the mux's a-side
+  threshold at the ring's crossing [R19], checked at every corner and crossing.
+- **The edge bench's tuning collapses at ff.** At ff_0v735_m40c and at ff_rcss the bench stopped in
+  benches/linetune.py's runs (tune_5 and tune_3: 'timestep too small' at 0.30375 ns, node nbias, with
+  trap and with gear). ff_rcss's deck runs with cscale 1.09 instead of 1.10 or with a largest step of
+  0.5 ps instead of 2.5, and its ring then runs at 5.29 GHz: ngspice's step collapse on the kit's
+  BSIM-CMG, not the circuit, as in "The model bench at ff: the loaded line's start collapsed". The
+  line bench at ff_rcss stops the same way in its nominal run (0.30125 ns, nbias), so its rows have no
+  figure there. Fix (not made): the model bench's retry at a shorter largest step, moved into
+  benches/linetune.py's runs so that the line and edge benches take it too; the ff_rcss edge figures
+  above come from a copy whose tuning runs take 0.5 ps.
+
+## The noise budget's reference deck with the sampler on rclk (model/noise.py)
+
+With the line decks loaded by the cells the line drives, the ref_rx deck was loaded the same way (a held
+edge_mux on rp and rn, the bbpd's clock on rclk). At ff (design runs, build/h_model2/model_ff and
+build/h_model2/noise_ff) the budget stopped: rclk's sensitivity to the kicks still stood at 0.14 of its
+peak at an end of the -15 to 35 ps window, and at 0.13 with the window widened to 45 ps (28 kicks), so
+the edge's window did not close. Not resolved in the time: rclk's load is back to the 3 fF estimate
+(the sampler's clock and the logic), the mux's b inputs stay real. With it the budget runs at ff (rj 0.715
+ps, build/h_model2/noise_ff2) and gives 0.744 ps at tt (build/h_model2/noise_tt_final); the whole ff
+model bench was not run again.
