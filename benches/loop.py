@@ -1,5 +1,3 @@
-"""Alom's loop bench: the transistor loop as wired at its register reset values, run A then run B."""
-
 import argparse
 import os
 import pathlib
@@ -22,46 +20,38 @@ import stepmodel  # noqa: E402
 F_OUT = 5.0e9  # N = 16
 NSEL = 2
 T_REF = loopdeck.T_REF
-# The bench's lock window, by register: 32 decisions, shorter than the reset's (printed beside it); the
-# count of good windows stays the reset's. A settled loop at the reset gains drops a window of 16 in
-# 2.7 % of windows and of 32 in 0.02 % (model/dloop.py --lockdet at the noise budget's detector error).
+# lock window 32 by register, shorter than the reset's; the count of good windows stays the reset's. A
+# settled loop at the reset gains drops a window of 16 in 2.7 % of windows and of 32 in 0.02 %.
 LOCK_W_LOG2 = 5
-READ_CYCLES = 16  # from the flag's rise: the spur's pattern repeats every reference cycle
-# The flag can rise at the edge after a window's last decision: cycles 40 and 72 from time 0 (restart at
-# edge 3, first accepted decision at edge 8). Past the second the run gives up.
+READ_CYCLES = 16  # from the flag's rise
+# the flag can first rise at cycles 40 and 72 (restart at edge 3, first decision at edge 8)
 CAP_CYCLES = 76
-# Run A's start: the integral code preset this far off the estimate, the ring early (code high, +) at
-# one corner and late at another, so that the run shows an error settling before the flag.
+# run A's start, ring early at one corner and late at another
 PRESET_TAPS = 0.15
 PRESET_SIDE = {"tt": +1, "ss": -1, "ff": +1}
-# Run B: from the first reference edge STEP_GAP cycles after run A's window every period is STEP_DT
-# longer; the integral code is read for STEP_CYCLES edges: three of the loop's time constants at the
-# model's least bandwidth over corners, N and RC (4.4 MHz: 11.3 cycles), and a margin. The gap lets the
-# tracking step walk out what is left of the preset (at tt the code still moved 0.07 tap over the read
-# window), so that the 16 edges before the step give a settled base and the code's own dither. The step:
-# 3.0 ps moved the code 0.23 tap at tt, 16 times its dither (2.0 ps: 0.15 tap, 11 times); at both its
-# wander in the proportional path's dead band, 3 tracking steps over the last 8 edges, still reads as a
-# code moving (docs/failures.md, "Run B at the register reset values").
-STEP_DT = 3.0e-12
+# run B: from the first edge STEP_GAP cycles after run A's read every reference period is STEP_DT
+# longer. With no noise the code wanders 3 tracking steps (0.035 tap) in the proportional path's dead
+# band, so the step must move it 0.4 tap or more (6 ps: about 0.45 tap at 13.3 ps a tap), read past its
+# slew at one tracking step a cycle (about 38 edges). 6 ps is 3 % of the ring's period, well inside the
+# sampler's +-T/2. Such a slew leaves a whole lock window one-sided: lol sets and the flag drops, but a
+# warm start does not relock.
+STEP_DT = 6.0e-12
 STEP_GAP = 16
-LOOP_BW = 4.4e6
-STEP_CYCLES = round(3 * loopdeck.F_REF / (2 * np.pi * LOOP_BW)) + 4
-NOMINAL_CWIRE = 0.15e-15  # the specification's wire load of every local net (the stretch rows double it)
-STEP_S = float(loopdeck.STEP[:-1]) * 1e-12  # the runner's first largest step (s)
+STEP_CYCLES = 56
+NOMINAL_CWIRE = 0.15e-15  # run B at the nominal wire load only
+STEP_S = float(loopdeck.STEP[:-1]) * 1e-12
 
-# The warm estimate: the sampler's balance, the ring's own edge minus rclk's crossing at which the
-# decisions turn from early to late (the edge bench read -1.36, -0.74 and -1.36 ps at tt, ss and ff);
-# the spread costs under 0.03 tap.
+# warm estimate: the sampler's balance (edge bench: -1.36, -0.74, -1.36 ps at tt, ss, ff; the spread
+# costs under 0.03 tap) and the 16th edge's move a tap near 5.0 GHz (tt -17.2, ss -18.5, ff -16.4 ps)
 TAU_BALANCE = -1.0e-12
-TAU_SLOPE = -16e-12  # the 16th edge's usual move a tap near 5.0 GHz (tt -17.2, ss -18.5, ff -16.4 ps)
-# Replaced cycles after the restart; the last is read (the restart's -21 ps leaves 0.2 of itself a cycle:
-# under 0.2 ps by the fourth).
+TAU_SLOPE = -16e-12
+# the restart's -21 ps leaves 0.2 of itself a cycle: under 0.2 ps by the fourth, which is read
 WARM_CYCLES = 4
 WARM_RUNS = 4
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="the transistor loop at its register reset values")
     parser.add_argument("--standin", default="", help="all, or blocks that run as their ideal models")
     parser.add_argument("--dir", default="")
     parser.add_argument("--step", default=loopdeck.STEP, help="largest time step (design work only)")
@@ -72,7 +62,7 @@ def main():
     args = parser.parse_args()
     folder = pathlib.Path(args.dir or os.environ.get("SIGNOFF_DIR") or "build/loop")
     folder.mkdir(parents=True, exist_ok=True)
-    folder = folder.resolve()  # the decks run inside it: their paths to it must not be relative
+    folder = folder.resolve()  # the decks run inside it
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise SystemExit("run it through signoff (signoff sim signoff/alom.toml loop --corner ...), which gives "
@@ -81,7 +71,7 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "tt")[:2]
     standins = loopdeck.standin_list(args.standin)
 
-    # The cells the decks see: the chosen stand-ins first (ngspice keeps a subcircuit's first definition).
+    # stand-ins first: ngspice keeps a subcircuit's first definition
     cells = folder / "cells_used.spice"
     cells.write_text(loopdeck.ring_model(folder, standins)
                      + "".join(f'.include "{loopdeck.ROOT}/model/standin/{name}.sp"\n' for name in standins)
@@ -106,14 +96,13 @@ def main():
     if args.warm:
         band, guess = args.warm.split(",")
         band, guess = int(band), float(guess)
-    else:  # a few short open-loop runs of the loaded line at this corner
+    else:  # open-loop runs of the loaded line
         band, guess, _ = linetune.tune(header, str(cells), str(folder / "tune"), F_OUT / 1e9)
         points = dict(linetune.tune.points)
     estimates = {}
 
     def estimate(method, step):
-        """The warm tap for one rung of the runner's ladder, on the loop deck with that rung's integration:
-        the first from linetune's tap, a later rung's from the last estimate."""
+        """(band, tap, slope) of the warm start with one rung's integration of the runner's ladder."""
         if (method, step) not in estimates:
             b, t = (band, guess) if not estimates else estimates[list(estimates)[-1]][:2]
             found = {}
@@ -131,13 +120,12 @@ def main():
         estimates[("gear", first_step)] = (band, guess, None)
     b, target, _ = estimate("gear", first_step)
     if target is None:
-        # the line reaches no tap for 5.0 GHz here: the circuit's miss. No spur: the row fails at this corner.
+        # no tap reaches 5.0 GHz: no spur, the row fails here
         print("warm_found = 0")
         print("locked = 0")
         return
 
     cwire = mm.header_params(pathlib.Path(header).read_text()).get("cwire")
-    # Run B at the nominal wire load only (the stretch rows' three runs would each take its cycles more).
     run_b = not standins and not args.no_step and cwire is not None and cwire <= 1.01 * NOMINAL_CWIRE
     cap = args.cap_cycles * T_REF
     tstop = cap + (READ_CYCLES + (STEP_GAP + STEP_CYCLES + 2 if run_b else 0)) * T_REF
@@ -148,8 +136,7 @@ def main():
     used = {}
 
     def make(method, step):
-        """The deck for one rung of the runner's ladder (loopdeck.run): the logic at its reset values with
-        the warm-start registers at the preset code, the filters charged to it."""
+        """The closed deck for one rung of the runner's ladder, started at the preset code."""
         b, t, slope = estimate(method, step)
         if t is None:
             raise loopdeck.Failed(f"no warm start found with method={method}, step {step * 1e12:.3g} ps")
@@ -175,20 +162,26 @@ def main():
         raise loopdeck.Failed(f"the run stopped at {end * 1e9:.3f} ns, before {due * 1e9:.3f} ns")
     wave = loopdeck.read(folder, used["saved"], used["meters"])
     if not args.keep:
-        (folder / "loop.dat").unlink()  # no waveform files are kept
+        (folder / "loop.dat").unlink()
     t_a = printed.get("read_end", end) + 1e-12
-    loopdeck.write_trace(folder, {k: v[wave["time"] <= t_a] for k, v in wave.items()}, vdd)  # the lock plot's
+    loopdeck.write_trace(folder, {k: v[wave["time"] <= t_a] for k, v in wave.items()}, vdd)  # for the lock plot
     found = loopdeck.figures(wave, vdd, READ_CYCLES)
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     if "run_a_cpu_s" in printed:
         print(f"run_a_core_minutes = {printed['run_a_cpu_s'] / 60:.3g}")
-    if run_b and rose and "step_edge" in printed:
+    if run_b and rose:
+        if "step_edge" not in printed:
+            raise loopdeck.Failed("run B's step was not placed: the run printed no step_edge")
         k_step = int(round(printed["step_edge"]))
         for name, value in step_figures(folder, header, netlist, str(cells), wave, vdd, used, kp, k_step,
                                         points).items():
             print(f"{name} = {value:.6g}")
+        print("step_run = 1")
     else:
+        why = ("--no-step" if args.no_step else "stand-ins" if standins
+               else "not the nominal wire load" if not run_b else "no lock flag")
+        print(f"loop bench: run B not run ({why})", file=sys.stderr)
         print("step_run = 0")
     use = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
     print(f"loop_core_minutes = {sum(u.ru_utime + u.ru_stime for u in use) / 60:.3g}")
@@ -214,14 +207,12 @@ def frozen():
 
 
 def step_figures(folder, header, netlist, cells, wave, vdd, used, kp, k_step, points):
-    """Run B's figures: the transistors' integral code after each reference edge (wave), the model's run of
-    the same start and step (benches/stepmodel.py, fitted to the band's points, the loop deck's slope and
-    the replacement's memory from the edge deck, benches/edge.py),
-    their agreement (benches/modelmeas.py, step_error) and the fit's figures; the two codes go to
-    step_codes.csv beside the run."""
+    """Run B's figures: the transistors' integral code after each reference edge against the fitted
+    model's run of the same start and step (step_error), the fit's figures and lol over the step; the two
+    codes go to step_codes.csv."""
     import edge
     _, codes_t = loopdeck.codes_at_edges(wave, vdd)
-    try:  # the replacement's memory at the loop's band and tap, with the closed run's integration
+    try:  # replacement's memory at the loop's band and tap
         ring = edge.replaced_ring(header, cells, vdd, used["warm"]["BAND"], used["target"], folder / "memory",
                                   method=used["method"], step=used["step"])
     except (edge.Failed, edgemeas.Unreadable) as error:
@@ -231,7 +222,7 @@ def step_figures(folder, header, netlist, cells, wave, vdd, used, kp, k_step, po
     figs["step_memory"] = ring["memory"]
     codes_m, cpu = stepmodel.run(folder / "step_model", header, netlist, fit, vdd, used["warm"], used["start"],
                                  kp, (k_step, STEP_DT), k_step + STEP_CYCLES + 1)
-    with open(folder / "step_codes.csv", "w") as f:  # the two codes of run B, for the datasheet's plot
+    with open(folder / "step_codes.csv", "w") as f:  # for the step plot
         f.write("edge,model_taps,transistor_taps\n")
         for k in range(k_step - 16, min(len(codes_t), len(codes_m))):
             f.write(f"{k},{codes_m[k]:.6f},{codes_t[k]:.6f}\n")
@@ -242,21 +233,35 @@ def step_figures(folder, header, netlist, cells, wave, vdd, used, kp, k_step, po
              "step_change_taps": agree["change_taps"], "step_code_dither_taps": agree["dither_taps"],
              "step_change_over_dither": agree["change_dither"], "step_model_core_seconds": cpu,
              "step_settled": int(agree["settled"])}
-    if agree["settled"]:  # a code still slewing compares only the slew rate: no figure
+    figs |= lol_over_step(wave, vdd, k_step)
+    if agree["settled"]:  # a code still moving compares only the slew rate
         figs["step_err_pct"] = agree["err_pct"]
     return figs
 
 
+def lol_over_step(wave, vdd, k_step):
+    """lol and lock over run B, read 1 ns after each reference edge: before the step, the first edge from
+    the step at which each changes (-1: never) and at the run's end."""
+    t = wave["time"]
+    edges, _ = loopdeck.codes_at_edges(wave, vdd)
+    if len(edges) <= k_step:
+        raise loopdeck.Failed(f"run B has {len(edges)} reference edges, the step is at edge {k_step}")
+    out = {}
+    for name in ("lol", "lock"):
+        node = [n for n in wave if n.endswith(name)][0]
+        v = np.array([wave[node][min(np.searchsorted(t, e + 1e-9), len(t) - 1)] > vdd / 2 for e in edges])
+        moved = np.flatnonzero(v[k_step:] != v[k_step - 1])
+        out |= {f"step_{name}_before": int(v[k_step - 1]), f"step_{name}_change_edge": int(moved[0]) if len(moved) else -1,
+                f"step_{name}_end": int(v[-1])}
+    return out
+
+
 def warm_tap(folder, header, cells, standins, band, tap, vdd, kp, method="gear", step=None, found=None,
              most_runs=WARM_RUNS):
-    """(band, fractional tap) of the warm start, on the loop deck itself: every block as in the closed
-    run, the logic with the integral code fixed (frozen) and the modulator and the proportional path
-    running, the closed run's integration (method, step). Each run restarts the ring at edge 3 and reads
-    tau, the ring's own 16th edge minus rclk, in the last of WARM_CYCLES replaced cycles; secant steps over
-    the fractional tap from `tap` (the first step from TAU_SLOPE) until one of the last two readings is within
-    0.5 ps of TAU_BALANCE or the next step is under 0.03 tap (at least two runs); the estimate is then where the
-    straight line through the band's readings meets TAU_BALANCE. With most_runs spent there is no estimate
-    (tap None). found: a dict that takes every reading, {(band, tap): tau}."""
+    """(band, fractional tap) of the warm start on the loop deck itself, the integral code fixed (frozen)
+    and the modulator and proportional path running, with the closed run's integration. Each run reads
+    tau, the ring's own 16th edge minus rclk, in the last of WARM_CYCLES replaced cycles; search steps
+    over the taps from `tap`. Tap None when most_runs are spent. found takes every reading, {(band, tap): tau}."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     step = step or STEP_S
@@ -296,7 +301,9 @@ def warm_tap(folder, header, cells, standins, band, tap, vdd, kp, method="gear",
 
 
 def search(tau, band, tap, found, most_runs=WARM_RUNS):
-    """warm_tap's steps over the taps: tau(band, tap) reads a run and puts it in found; most_runs a band."""
+    """warm_tap's secant steps: tau(band, tap) reads a run and puts it in found; most_runs a band. It stops
+    when a reading is within 0.5 ps of TAU_BALANCE or the next step is under 0.03 tap, and gives where
+    the band's straight line through its readings meets TAU_BALANCE."""
     moved = False
     t_a = round(min(65.9, max(1.0, tap)), 3)
     x_a = tau(band, t_a)
@@ -316,11 +323,11 @@ def search(tau, band, tap, found, most_runs=WARM_RUNS):
         if sum(b == band for b, _ in found) >= most_runs:
             break
         if (guess < 1 and band < 15 or guess > 65.9 and band > 0) and not moved:
-            # a larger band code is a slower line; one move to a neighbouring band, with its own runs
+            # one move to a neighbouring band: a larger band code is a slower line
             band, moved = band + (1 if guess < 1 else -1), True
             t_a, t_b = (33.0, 34.0) if guess < 1 else (32.0, 31.0)
             x_a = tau(band, t_a)
-        else:  # the integral code runs 0 to 63 and the tap is code + 1 + the modulator's fraction
+        else:  # tap = code + 1 + fraction, code 0 to 63
             t_a, x_a, t_b = t_b, x_b, round(min(65.9, max(1.0, guess)), 3)
     print(f"warm_runs = {len(found)}")
     return band, None

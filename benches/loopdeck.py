@@ -1,11 +1,3 @@
-"""The closed Alom loop as one ngspice deck: the analog blocks of parents/alom_analog.sp, the real logic
-through d_cosim, the 50 ohm reference and the supply; then the figures read from its output edges.
-
-The deck is built around the cells that signoff hands over ($SIGNOFF_NETLIST). A stand-in of
-model/standin/ named in `standins` is included before them, and ngspice keeps a subcircuit's first
-definition, so that block runs as its ideal model instead (the behavioural loop, and the swaps from it
-to transistors one block at a time)."""
-
 import math
 import pathlib
 import re
@@ -18,13 +10,14 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 F_REF = 312.5e6
 T_REF = 1 / F_REF
 STANDINS = ["line", "tspc_div", "bbpd", "ref_rx", "outbuf", "rdac_int", "rdac_prop", "pmux", "bias"]
-# Each block's supply ammeter in parents/alom_analog.sp.
+# supply ammeters of alom_analog
 METERS = ["rx", "line", "div", "pd", "ob", "bias", "dac"]
-STEP = "2p"  # the largest time step: 100 a cycle at 5 GHz; at 4 ps (the plan's 50 a cycle) the run stopped on
-# collapsed time steps at the ring's restart with either method (docs/failures.md)
+# largest time step, 100 a cycle at 5 GHz: at 4 ps the run stopped on collapsed time steps at the ring's
+# restart with either method
+STEP = "2p"
 
 
-# The output's load: the serializer input, 20 fF a side (Alom architecture, outbuf).
+# serializer input, 20 fF a side
 SERIALIZER = ["cser_p outp 0 20f", "cser_n outn 0 20f"]
 
 
@@ -70,21 +63,17 @@ def analog_instance(logic):
     return "\n".join(lines + [line + " alom_analog"])
 
 
-# the reference pulse (0-100 % edges of 20 ps from 100 ps, high 1.58 ns a period): edge j crosses vdd/2
-# at T_EDGE0 + j T_REF
+# reference pulse: edge j crosses vdd/2 at T_EDGE0 + j T_REF
 T_DELAY, T_EDGE, T_HIGH = 100e-12, 20e-12, 1.58e-9
 T_EDGE0 = T_DELAY + T_EDGE / 2
 
 
 def reference():
-    """The 312.5 MHz reference source: a pulse source and, in series, run B's second pulse source, parked
-    at zero amplitude on the first one's schedule. step_control moves run B's into place while the run is
-    stopped. A PWL of the same edges stopped ngspice on a collapsed time step at a reference edge where the
-    pulse source runs through (ss_0v665_125c, 20.9 ns, gear and trap; docs/failures.md)."""
-    # A pulse source arms its next breakpoint only once the run reaches the one it armed last. Parked with
-    # a delay of 1 s, run B's source armed nothing after an alter until 1 s, and the whole deck collapsed
-    # on the second late edge (a 10-cycle design run); on the first source's schedule it arms its next
-    # corner within the period, before the altered start.
+    """The reference: a pulse source and, in series, run B's, parked at zero amplitude on the first one's
+    schedule until step_control moves it."""
+    # a PWL of the same edges collapsed the time step at a reference edge (ss, 20.9 ns). A pulse source
+    # arms its next breakpoint only once the run reaches its last: parked with a delay of 1 s, run B's
+    # source armed nothing after an alter and the deck collapsed on the second late edge.
     shape = f"{_ns(T_DELAY)} {_ns(T_EDGE)} {_ns(T_EDGE)} {_ns(T_HIGH)} {_ns(T_REF)}"
     return "\n".join([f"vref refsrc refstep pulse(0 {{vdd}} {shape} 1000000)", f"vref_step refstep 0 pulse(0 0 {shape})"])
 
@@ -136,29 +125,25 @@ def deck(header, netlist, standins, cosim, ics, tstop, tstep, title="Alom closed
     if "line" not in standins:
         parts.append(f'.include "{ROOT}/parents/line.sp"')
     parts += [f'.include "{ROOT}/parents/alom_analog.sp"',
-              "* supply and the 312.5 MHz reference through 50 ohm with 20 ps edges (Alom specification)",
-              # ngspice 45 reads a node of a long instance line that is named like a parameter (vdd) as
-              # that parameter's value, and leaves the block unpowered: the supply node is vsupply.
+              "* supply, reference through 50 ohm",
+              # ngspice 45 reads a node of a long instance line named like a parameter (vdd) as its value
+              # and leaves the block unpowered: hence vsupply
               "vsup vsupply 0 {vdd}",
               reference(),
               "rref refsrc ref 50",
               analog_instance(logic), *SERIALIZER, *lines]
     if ics:
         parts.append(".ic " + " ".join(f"v({node})={volts:.6g}" for node, volts in ics.items()))
-    # The integral filter's nodes are held at their warm-start levels by ideal switches for the first
-    # 5 ns, while the supply, the bias and the logic come up with the ring held: the power-up's coupling
-    # through the stages' vti gates would otherwise move vti by about 40 mV (docs/failures.md). This is
-    # the bench standing for a product left off long enough for its filter to settle on the code.
+    # integral filter held for 5 ns while the supply, bias and logic come up: the power-up's coupling
+    # through the stages' vti gates would otherwise move vti by about 40 mV
     parts += hold_lines(ics, 5e-9)
-    # rshunt: 1 Gohm from every node, as in the line bench: the held ring's off devices leak too little for
-    # the DC solver at some settings; it changes no figure.
+    # rshunt: the held ring's off devices leak too little for the solver at some settings
     parts.append(f".option method={method} rshunt=1e9")
     saved = ["outp", "outn", "rclk", "bb", "sel", "osc_en", logic["lock"], logic["lol"], "xana.vti", "xana.vtp",
              *logic.get("code", []), *extra]
     meters = [f"i(v.xana.vm_{name})" for name in METERS] + ["i(vsup)"]
-    # uic: the supply, bias and logic start from zero with the ring held, the filters from their
-    # warm-start levels (.ic); the boot's 2 reference cycles before the restart (edge 3) let the rest
-    # settle. The operating point of the whole deck with the logic's bridges did not always converge.
+    # uic: the operating point with the logic's bridges did not always converge; the boot's 2 cycles
+    # before the restart let the rest settle
     parts += [f".tran {tstep} {tstop} uic",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", *control,
               f"wrdata {data} " + " ".join(f"v({node})" for node in saved) + " " + " ".join(meters),
@@ -214,28 +199,18 @@ def internal_ics(v_int, v_up, v_dn, prefix="xana."):
 
 
 def run(folder, text, name="loop", retry_before=None, remake=None, keep_method=False, printed=None):
-    """Run a deck in folder; returns the time it reached. ngspice 45 with BSIM-CMG through OSDI now and
-    then stops on 'timestep too small' with a step near 1e-24 s (a collapse of its step control, seen with
-    trap and with gear at different places, docs/failures.md): such a run is run once more with the other
-    integration method; if that collapses too, once more with that method and a largest step 10 %
-    shorter, and a third failure fails the bench. keep_method: the method stays and the largest step is
-    10 % shorter at each retry instead (a run whose figure must come from a given method: the warm
-    start's estimate, since the ring's frequency differs between the two methods by up to 0.2 % at ff,
-    docs/failures.md). remake(method, step) gives the text of a retry (default: the same text with its
-    method and largest step replaced). With retry_before (s of simulated time), a run that collapsed
-    later than that is not run again but fails: a second whole closed-loop run would take the bench past
-    its share of CI's time (ff_0v735_m40c with doubled wire load collapsed at 266 ns of 425 after 51
-    minutes). printed: a dict that takes the values that the run that got through printed (printed_values).
-    """
+    """Run a deck in folder through the ladder of retries; returns the time it reached. A run that stops
+    on a collapsed time step (ngspice 45 on BSIM-CMG, near 1e-24 s) runs again with the other method,
+    then with that method and the largest step 10 % shorter; a third collapse fails. keep_method: the
+    method stays and only the step shortens (the warm estimate: the ring's frequency differs between the
+    methods by up to 0.2 % at ff). remake(method, step): a retry's text. retry_before (s): a later
+    collapse fails at once, as a second whole closed run would take too long. printed: takes the values
+    the finished run printed."""
     method = "gear" if "method=gear" in text else "trap"
     step = tran_step(text)
     other = method if keep_method else ("trap" if method == "gear" else "gear")
-    # Both methods stopped early in the run, often at the same instant (the ring's restart at ff in
-    # this revision's cells: 9.718 ns with gear and with trap at 2 ps, and with gear at 1.8 ps). The
-    # collapse is ngspice's retry from a failed Newton iterate on the kit's BSIM-CMG, which has no
-    # limiting (docs/failures.md, "Attempts at the loop bench's cost", 4), and any step size meets it
-    # somewhere; the last run, with the second method (trap, which ran the whole ff loop twice in CI) and
-    # the largest step 10 % shorter, moves every time point.
+    # both methods collapsed at the same instant at ff (the ring's restart, 9.718 ns): the last rung's
+    # shorter step moves every time point
     second = step if not keep_method else _ps(step * 0.9)
     ladder = [(method, step, name), (other, second, f"{name}_{other}" if not keep_method else f"{name}_s1"),
               (other, _ps(second * 0.9), f"{name}_short")]

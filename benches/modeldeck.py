@@ -153,7 +153,8 @@ def deck(header, netlist, osdi, vvp, fit, vdd, cycles, seed, mon_shift=0.0, dist
         "\n+ *0.5*(1+tanh((V(sel)-0.5*V(vdd))/0.01))"
         "\n+ - 1e11*V(e)*0.5*(1+tanh((V(dv)-0.5*V(vdd))/0.01))*0.5*(1-tanh((V(sel)-0.5*V(vdd))/0.01))",
         "* the logic",
-        f'.model cosim_vvp d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12',
+        # relative to the run's folder: ngspice lower-cases sim_args, so an absolute path may not open
+        f'.model cosim_vvp d_cosim simulation="ivlng" sim_args=["{pathlib.Path(vvp).name}"] delay=1e-12',
         ".model cosim_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12",
         ".model cosim_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=5e-12 t_fall=5e-12",
         "acosim_in [rclk bb dv sel] [d_rclk d_bb d_dv d_sel] cosim_in",
@@ -181,7 +182,8 @@ def run(folder, name="model"):
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     out = (folder / f"{name}.log").read_text(errors="replace")
-    bad = re.findall(r"(?m)^.*(?:Error|error:|simulation\(s\) aborted|Timestep too small).*$", out)
+    bad = re.findall(r"(?m)^.*(?:Error|error:|simulation\(s\) aborted|Timestep too small|Unable to open|"
+                     r"mismatched XSPICE/co-simulator).*$", out)
     if done.returncode or bad:
         raise Failed(f"{folder}/{name}.log: {(bad or ['exit code %d' % done.returncode])[0][:200]}")
     return out, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)

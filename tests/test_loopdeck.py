@@ -160,6 +160,15 @@ class RunB(unittest.TestCase):
         expect = [loopdeck.T_EDGE0 + j * loopdeck.T_REF + max(0, j - 13) * 2.5e-12 for j in range(len(rises))]
         np.testing.assert_allclose(rises, expect, atol=1e-15)
 
+    def test_no_step(self):
+        # run A alone (--no-step): the run ends at the read's end, the reference unstepped
+        found, rises = self.run_control(20e-9, None)
+        self.assertAlmostEqual(found["read_end"], 20e-9 + 5 * loopdeck.T_REF, delta=5e-12)
+        self.assertAlmostEqual(found["tran_end"], found["read_end"], delta=5e-12)
+        self.assertNotIn("step_edge", found)
+        np.testing.assert_allclose(rises, [loopdeck.T_EDGE0 + j * loopdeck.T_REF for j in range(len(rises))],
+                                   atol=1e-15)
+
     def test_no_flag_stops_at_cap(self):
         found, rises = self.run_control(80e-9)
         self.assertAlmostEqual(found["tran_end"], 40e-9, delta=5e-12)
@@ -190,6 +199,38 @@ class RunB(unittest.TestCase):
         np.testing.assert_allclose(edges[:3], [k * loopdeck.T_REF for k in (0, 1, 2)], atol=5e-12)
         self.assertEqual(len(codes), 6)
         np.testing.assert_allclose(codes, [1 + k / 8 for k in range(6)])
+
+    def flags(self, lock_fall=None, lol_rise=None):
+        """rclk rising at (k + 1) T from 0.5 T (edge k), lock high until lock_fall, lol high from lol_rise (s)."""
+        t = np.arange(0, 30 * loopdeck.T_REF, 10e-12)
+        rclk = np.where((t % loopdeck.T_REF) < loopdeck.T_REF / 2, 0.7, 0.0)
+        wave = {"time": t, "rclk": rclk, "x.lock": np.where(t < (lock_fall or 1.0), 0.7, 0.0),
+                "x.lol": np.where(t >= (lol_rise or 1.0), 0.7, 0.0)}
+        for i in range(18):
+            wave[f"code{i}"] = np.zeros_like(t)
+        return wave
+
+    def test_lol_over_step(self):
+        # step at edge 10 (11 T): lock falls at 12.5 T (edge 12 reads it, 2 from the step), lol rises at
+        # 15.5 T (edge 15, 5 from the step)
+        found = loop.lol_over_step(self.flags(12.5 * loopdeck.T_REF, 15.5 * loopdeck.T_REF), 0.7, 10)
+        self.assertEqual(found, {"step_lol_before": 0, "step_lol_change_edge": 5, "step_lol_end": 1,
+                                 "step_lock_before": 1, "step_lock_change_edge": 2, "step_lock_end": 0})
+
+    def test_lol_over_step_quiet_and_short(self):
+        found = loop.lol_over_step(self.flags(), 0.7, 10)
+        self.assertEqual((found["step_lol_change_edge"], found["step_lock_change_edge"]), (-1, -1))
+        self.assertEqual((found["step_lol_end"], found["step_lock_end"]), (0, 1))
+        with self.assertRaises(loopdeck.Failed):
+            loop.lol_over_step(self.flags(), 0.7, 40)
+
+    def test_step_size(self):
+        # the step against the sampler's range (+-T/2 of 200 ps), step_error's tenth over the code's wander
+        # of 3 tracking steps (0.035 tap) at 13.3 ps a tap, and the read against the slew at one step a cycle
+        change = loop.STEP_DT / 13.3e-12
+        self.assertLess(loop.STEP_DT, 0.1 * 100e-12)
+        self.assertGreater(0.1 * change, 3 * 48 / 4096)
+        self.assertGreaterEqual(loop.STEP_CYCLES, change / (48 / 4096) + 16)
 
 
 class WarmSearch(unittest.TestCase):

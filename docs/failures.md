@@ -610,6 +610,17 @@ run A from the estimate on the loop deck plus 0.15 tap, run B 16 cycles after ru
    code that wanders by 3 steps of 0.0117 tap can't pass a test of a tenth of a 0.2 tap change over the
    last 8 edges. Next: a step that moves the code 0.4 tap or more (about 6 ps at the ring's run of
    14.4 ps a tap), read long enough for its slew at one tracking step a cycle (about 50 edges).
+3. **6.0 ps, read 56 edges** (lock window 32, step at edge 73; run `signoff sim signoff/alom.toml loop
+   --corner tt_0v70_25c --at cwire=0.15f`, 34 wall-minutes): the transistors' code slewed one tracking
+   step a cycle to -0.454 tap by edge 38 of the step and settled at -0.439 tap (31 times its dither of
+   0.014), spanning 0.023 tap over the last 8 edges, under the tenth (0.044): settled. The step is 3 % of
+   the ring's 200 ps period, well inside the sampler's sign range. lol rose and the flag fell at edge 31
+   of the step (a whole window one-sided), and lol stayed set to the end: the warm start does not
+   relock, and the code's path stayed the tracking gear's. No figure: the model's run of the same step
+   stopped with no code printed (its co-simulation bridge reported 4/0 inputs and 32/0 outputs, the
+   logic's ports not seen). Run A: flag at cycle 40.0, worst period 1.10 ps, spur -48.74 dBc, run A 13.2
+   core-minutes. Next: repair the model's co-simulation and run the model's step alone on this run's
+   transistor codes.
 
 ## The model bench at ff: the loaded line's start collapsed (benches/model.py)
 
