@@ -34,6 +34,7 @@ GAIN_DTAP = 0.5        # replaced_ring's two taps, this far apart about the tap 
 OP_SEEDS = 10
 OP_PARALLEL = 2        # the operating point's seed runs at a time
 OP_RAMP_PS = [4 / 3 * (k - 1.5) for k in range(4)]  # a seed's ramp, about the nominal's balance: +-2 ps
+OP_RAMPS = 4           # ramps a seed may take, each moved a span towards its balance
 OP_NOMINAL_PS = [k - 3.0 for k in range(7)]  # the nominal's, about the tap estimate's period
 # the restart's cycle ends about 20 ps early on the ring's own edge (its first stages start from rest):
 # that much shorter, it ends near the balance and leaves the next cycle little to remember
@@ -275,7 +276,7 @@ def operating_point(header, netlist, vdd, folder, band, tap, balance_s, kept, se
         tag = "op_nominal" if seed is None else f"op_seed{seed}"
         ramp = [e + e0 for e in (OP_NOMINAL_PS if seed is None else OP_RAMP_PS)]
         recs = []
-        for attempt in range(2):
+        for attempt in range(OP_RAMPS):
             more, ramp = searched(folder / tag, header, netlist, vdd, band, op_tap, ramp, seed=seed,
                                   tag=f"{tag}_{attempt}", target=target if seed is None and not attempt else None)
             recs += more
@@ -290,7 +291,7 @@ def operating_point(header, netlist, vdd, folder, band, tap, balance_s, kept, se
             # every cycle on one side: a shorter reference period puts the ring's own edge later (late, d > 0)
             span = len(ramp) * (ramp[1] - ramp[0])
             ramp = [e + (span if ds.min() > 0 else -span) for e in ramp]
-        raise Failed(f"{tag}: the balance lies outside two ramps")
+        raise Failed(f"{tag}: the balance lies outside {OP_RAMPS} ramps")
 
     nominal, e_bal = one(None)
     print(f"op_next_err_ps = {nominal['next_err_ps']:.4g}")
