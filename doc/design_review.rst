@@ -7,7 +7,7 @@ a case that fails a binding row or the lock, *medium* for one that costs a row's
 and *low* for one that costs neither. "CI run" is ``.ci/run`` on a clean clone of the revision that the
 README's results name; "logic bench", "edge bench", "line bench", "model bench" and "loop bench" are the
 benches of ``signoff/alom.toml``. A finding stands as *open* until its fix has landed and the named run
-shows it.
+shows it. The CI run of commit 8542f35 gave the figures quoted.
 
 Review of the plan
 ------------------
@@ -199,22 +199,25 @@ Review of the lock at tt and ss
      - The spur budget is spent before mismatch (offset sigma 0.90 ps: -33.6 dBc at 3 sigma), and the
        edge bench does not stand at the loop's operating point.
      - high
-     - Open. The edge bench at the loop's tap with the real tuning path and 12 mV seeds in CI; the
-       mux's a-side thresholds at the ring's crossing; a larger StrongARM input pair.
-     - Not yet covered (pending: edge_sigma).
+     - The edge bench at the loop's tap with the real tuning path and 10 seeds of 12 mV in CI, held by
+       the project row edge_spur_estimate. Open: the repair by construction (the mux's a-side thresholds
+       at the ring's crossing, a larger StrongARM input pair) is not made.
+     - edge bench (``op_sigma_ps``, ``op_spur_est_dbc``): -35.5 / -34.5 / -38.0 dBc at tt / ss / ff in
+       the CI run, missed at ss (pending).
    * - R20
      - The monitor's 1 % flag has 0.24 counts of margin; the free ring at the locked code runs 0.1 %
        slow.
      - medium
-     - Open. The flag centred on the locked reading, shown on the model with R14's memory.
-     - Not yet covered (pending: monitor_margin).
+     - The flag's centre is a register (MONREF, reset 1023, the locked reading) with a tolerance of 6
+       counts.
+     - logic bench; model bench (project row monitor_margin: 3 counts at every corner in the CI run).
    * - R21
      - The calibration never gives up, the refinement reads the decision two cycles after a restart,
        and the reset is untested for unknowns.
      - high
-     - Open. A retry count and a calibration-failed status; the refinement reads after the ignored
-       decisions; reset synchronisers in each clock domain; an Icarus reset test.
-     - Not yet covered (pending: calibration_fail, reset_test).
+     - A retry count (CAL tries) and a calibration-failed status; the refinement reads after the
+       ignored decisions; reset synchronisers in each clock domain; an Icarus reset test.
+     - logic bench (too slow and too fast lines, the reset test); model bench (project row cal_fail).
    * - R22
      - The transistor loop shows holding but no settling: run A starts at the estimate itself.
      - medium
@@ -224,6 +227,5 @@ Review of the lock at tt and ss
    * - R23
      - A tone at f_ref/2 (-41.5 dBc at ss) stands above the reference spur.
      - medium
-     - Open as a row. One operating point (the reset kp); the largest other tone printed beside the
-       spur.
-     - loop bench (``other_tone_dbc``); the row is not yet in the sign-off (pending: other_tone).
+     - One operating point (the reset kp 1); the largest other tone held at -35 dBc.
+     - loop bench, project row other_tone: -49.2 / -46.9 / -44.4 dBc at tt / ss / ff in the CI run.

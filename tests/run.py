@@ -1,7 +1,4 @@
 #!/usr/bin/env python3
-"""Runs the project's tests of its measures (tests/test_*.py: each measure on signals with known answers)
-and prints their count as a closing line, 'tests: N passed, M failed'. Exits 1 if any failed or errored,
-or if none ran."""
 import pathlib
 import sys
 import unittest

@@ -4,135 +4,135 @@ Ring-based multiplying DLL for ASAP7 (predictive 7 nm FinFET), 0.7 V +-5 %, -40 
 312.5 MHz through 50 ohm with 20 ps edges; output 4.375, 4.6875 or 5.0 GHz differential (N = 14, 15, 16)
 into 20 fF a side. Pre-layout: every local net carries 0.15 fF of wire load.
 
-Every figure below names the run that made it. "CI run" is `signoff run signoff/alom.toml -j 8` from a
-clean clone of commit 834b221 (`.ci/run`), whose line, edge, model, ripple and logic figures repeat those
-of the CI run of 01b2495; its benches' logs are under `build/signoff/alom/spec/`. The later commits
-change run B's step and its model's gain (Design failures, "Run B") and the documents.
+Every figure below names the run that made it. "CI run" is `.ci/run` on a clean clone of commit 8542f35
+(`signoff run signoff/alom.toml -j 8`); its benches' logs are under `build/signoff/alom/spec/`. The later
+commits change documents only.
 
 ## Frequency range (line bench, transistors, 10 mismatch seeds at 12 mV)
 
+The free line loaded by the cells it drives (ref_rx with its 312.5 MHz reference, tspc_div at N = 16,
+bbpd clocked by rclk, outbuf into 20 fF a side, the mux's feedback), nbias from the bias cell, every band at
+tap 0 (vtp at proportional tap 15) and tap 66 (vtp at tap 16), nominal devices and 10 seeds.
+
 | corner | lowest (GHz) | highest (GHz) | least band overlap (%) | limits |
 |---|---|---|---|---|
-| tt_0v70_25c | 2.34 | 8.08 | 10.2 | <= 4.3, >= 5.2, >= 3 |
-| ss_0v665_125c | 1.55 | 5.40 | 7.3 | |
-| ff_0v735_m40c | 3.73 | 12.04 | 14.1 | |
-| tt, wire load doubled | 2.30 | 7.47 | 9.2 | (stretch) |
-| ss, wire load doubled | 1.52 | 4.99 | 6.5 | (stretch: the highest misses 5.2) |
-| ff, wire load doubled | 3.67 | 11.17 | 13.2 | (stretch) |
+| tt_0v70_25c | 2.36 | 8.34 | 10.3 | <= 4.3, >= 5.2, >= 3 |
+| ss_0v665_125c | 1.56 | 5.54 | 7.5 | |
+| ff_0v735_m40c | 3.77 | 12.45 | 14.3 | |
+| tt, wire load doubled | 2.32 | 7.67 | 9.3 | (stretch) |
+| ss, wire load doubled | 1.53 | 5.09 | 6.7 | (stretch: the highest misses 5.2) |
+| ff, wire load doubled | 3.70 | 11.49 | 13.5 | (stretch) |
 
-Run: CI run, bench `line`. Tuning curves at every band and every tap at tt, ss and ff:
-`docs/tuning_corners.png` (generator `docs/gen/plot_tuning.py` on the tables that `docs/gen/tune_sweep.py`
-wrote in design runs on this revision's cells, nominal devices, vtp at mid-window). Each band spans
-about 30 % over the integral taps at tt, rising steeply up to tap 40 and flatter above, where the
-tuning loads' PMOS turn off: the integral gain near 5 GHz is about 17 to 23 MHz a tap (plan: 10), which
-leaves large overlaps and a coarse integral LSB for the loop (docs/loop.md). The tail's vti device
-(3 fins at 300 nm since this revision, for the start-up kick: Design failures, "Delay line") cost 0.10
-to 0.18 GHz of the highest frequency and 1.9 to 2.9 points of overlap against the first cut.
+Run: CI run, bench `line`. The real loads are lighter than the capacitor estimates the line bench used
+before: the loaded line runs 1.5 to 3 % faster, and the tap at which it makes 5.0 GHz lies 0.6 tap from
+the closed loop's at tt (4 taps before). Tuning curves at every band and tap: `docs/tuning_corners.png`
+(generators `docs/gen/tune_sweep.py` and `docs/gen/plot_tuning.py`, design runs on the earlier loads,
+not redrawn for this revision). The integral gain near 5 GHz is about 20 to 23 MHz a tap.
 
 ## The replaced edge and the replacement window (edge bench, transistors)
 
 The ring with ref_rx, tspc_div, bbpd, outbuf (20 fF a side) and bias at a fixed control near 5.0 GHz,
-replacement on, the reference's period ramped 0.5 ps a cycle through the sampler's balance (benches/edge.py).
+replacement on, the reference's period ramped through the sampler's balance (benches/edge.py). Then the
+same at the loop's operating point: the whole integral tap nearest the balance, the real rdac_int,
+lpf_int, rdac_prop, lpf_prop and pmux with the selects held, the nominal devices and 10 seeds of 12 mV,
+each seed's balance read from the sampler's inner differential.
 
 | figure | tt | ss | ff | limit (project row) |
 |---|---|---|---|---|
-| replaced output period's error at the sampler's balance (ps) | -0.20 | +0.45 | -0.08 | within 1.5 (edge_offset) |
-| the next period's error (ps) | -0.76 | -1.31 | -0.83 | within 1.5 (edge_next) |
-| sel's rise before the ring's own rising crossing, least over N = 14, 15, 16 (ps) | 48.1 | 39.6 | 54.4 | >= 20 (sel_rise_margin) |
-| sel's fall before the ring's next falling crossing, same (ps) | 30.1 | 22.8 | 35.9 | >= 20 (sel_fall_margin) |
-| ring at the fixed control (band, tap) | 4, 35 | 0, 28 | 10, 30 | |
+| replaced output period's error at the sampler's balance (ps) | -0.38 | +0.08 | -0.20 | within 1.5 (edge_offset) |
+| the next period's error (ps) | -0.75 | -1.70 | -0.87 | within 1.5 (edge_next): missed at ss |
+| sel's rise before the ring's own rising crossing, least over N = 14, 15, 16 (ps) | 49.7 | 41.2 | 55.4 | >= 20 (sel_rise_margin) |
+| sel's fall before the ring's next falling crossing, same (ps) | 30.8 | 23.6 | 36.4 | >= 20 (sel_fall_margin) |
+| replacement's memory (a reference edge 1 ps late moves the next ring edge by m ps) | 0.176 | 0.174 | 0.181 | |
+| at the loop's operating point: offset, sigma over 10 seeds (ps) | -0.47, 0.96 | +0.29, 1.16 | -0.12, 0.80 | |
+| spur estimate 20 log10(f0 (abs(offset) + 3 sigma)) (dBc) | -35.5 | -34.5 | -38.0 | <= -35 (edge_spur_estimate): missed at ss |
+| cost (core-minutes) | 23.2 | 28.1 | 34.4 | |
 
-Run: CI run, bench `edge`. With 12 mV mismatch at tt (design run `benches/edge.py --seed K`, K = 1 to 10,
-on the cells before the sampler's dummy pair): replaced-edge offset mean -0.43 ps, sigma 0.90 ps over 9
-seeds (one seed's balance outside the ramp); next period mean -0.59 ps, sigma 0.28 ps. A static offset
-dt makes a reference spur of 20 log10(f0 dt): 1.5 ps is -42.5 dBc at 5.0 GHz.
+Run: CI run, bench `edge`. A static offset dt makes a reference spur of 20 log10(f0 dt): 1.5 ps is
+-42.5 dBc at 5.0 GHz. The estimate adds three sigma of the seeds' offsets to the nominal one, the budget
+that the closed loop's spur (-48.7 dBc at tt) leaves to mismatch.
 
 ## Closed transistor loop (loop bench, runs A and B)
 
-Warm start at 5.0 GHz (N = 16): the band from the line's tuning, the integral code from the ring
-replaced by the reference at fixed taps (the tap at which its own 16th edge sits at the sampler's
-balance; benches/loop.py, warm_replaced), estimated again with the loop's own integration when the
-runner moves to another method or step; the registers at reset (boot of 3 cycles, restart at
-reference edge 3), 38 settle and 32 read cycles (run A), then run B: from edge 73 every reference
-period 2.5 ps longer (2.0 ps since that run), the integral code read for 40 edges against the fitted
-model's same step; ki_acq 5, ki_trk 4, kp 2 (the bench's own register values for its short window; the
-reset gains are the model's), lock window 16, one good window.
+Every analog block as transistors and the real RTL through d_cosim at its register reset values. The
+warm start stands for the registers that a previous lock left: the band from the loaded line's tuning,
+the integral code estimated on the loop deck itself (integral code held, modulator running) with the run's
+own integration. The bench shortens the lock window to 32 by register (reset value 64) and starts run A
+with the integral code 0.15 tap off the estimate (early at tt and ff, late at ss). ngspice stops on the
+lock flag's rise and reads 16 cycles from there (cap 76 cycles). Run B then steps the reference period by
+6 ps and reads the integral code for 56 edges against the fitted model's same step (docs/loop.md).
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| warm start (band, tap) | 4, 30.59 | 0, 23.62 | 10, 27.37 | CI run of 834b221, bench `loop` |
-| lock flag from reference cycle | 24 | 24 | not risen by cycle 37 | same |
-| worst output period from the mean over the read window (ps) | 1.57 | 2.03 | - | same |
-| locked (transistor_lock, tt) | 1 | 1 | - | same |
-| reference spur (dBc) | -42.68 | -43.83 | not read: the run stopped at 118.5 ns on a collapsed time step | same: read only with the flag up throughout |
-| largest other tone (dBc, at MHz) | -45.14 at 146.5 | -41.53 at 156.25 | - | same |
-| analog power at 5.0 GHz (mW) | 0.531 | 0.405 | - | same |
-| run B: code's change (tap) over its rms dither in run A | -0.122 over 0.0026 | -0.137 over 0.0020 | - | same (2.5 ps step) |
-| run B: step_err_pct (limit 20) | 15.2 | 0, both codes still slewing at the 40th edge | - | same |
-| run B at 2.0 ps, the model's gain scaled (this commit) | 20.8 (change -0.100 tap, settled) | no figure: the code still moving at the 40th edge (-0.132 tap) | as CI | design runs with the CI run's corner folders |
-| cost (core-minutes) | 79.1 | 69.3 | - | same (`loop_core_minutes`) |
+| warm start (band, tap); run A's start | 4, 30.55; 30.70 | 0, 23.57; 23.42 | 10, 27.06 (trap); 27.21 | CI run, bench `loop` |
+| lock flag from reference cycle | 40 | 40 | 40 | same |
+| worst output period from the mean over the read (ps) | 1.10 | 2.11 | 2.06 | same (limit 3.5) |
+| locked (transistor_lock, transistor_lock_corners) | 1 | 1 | 1 | same |
+| reference spur (dBc) | -48.74 | -41.39 | -43.97 | same (limit -35) |
+| largest other tone (dBc, at MHz) | -49.24 at 156.25 | -46.85 at 625 | -44.35 at 97.66 | same (limit -35) |
+| analog power at 5.0 GHz (mW) | 0.531 | 0.405 | 0.719 | same |
+| run B: the code's change (tap), step_err_pct (limit 20) | -0.439, 7.7 | -0.398, 15.8 | -0.444, 22.4 | same |
+| run A's cost, the whole bench's (core-minutes) | 20.7, 45.2 | 18.6, 42.5 | 21.2, 48.6 | same, on a machine shared with the other benches |
 
-With doubled wire load (run A alone): tt flag from cycle 39, spur -42.69 dBc, 0.552 mW; ss flag at cycle
-55, after the read window; ff flag from cycle 23, spur -40.58 dBc, 0.739 mW, run with trap after gear
-collapsed early, on a warm start estimated with trap (same CI run).
-
-At ff the estimate and the loop once ran on different integrations (gear against trap), whose rings lie
-0.42 tap apart there; each rung of the runner's ladder now has its own estimate (Design failures,
-"Attempts at the transistor lock", attempts 10 and 11). With both on gear, the ff loop still walks about
-0.1 tap from the estimate, and in this revision's run ngspice stopped at a reference edge at 118.5 ns.
-Run B at tt: the transistors' code took up the step in about 30 edges, the model's (its gain then the
-line's own, 20 MHz a tap against the whole part's 24 to 27: a bug since mended) 6 edges more; with the
-gain mended and a 2.0 ps step the model stops 9 edges before the transistors (Design failures,
-"Attempts at the step agreement"). ref_spur and
-step_agreement at ff are pending.
+At ff the gear run stopped on a collapsed time step and the runner went on with trap at 2 ps, with the
+warm start estimated again on that integration. Run B's step drives a 32-decision window one-sided 31
+edges after the step at every corner, so lol rises there: the step tests the code's path, not a small
+step. The analog power at tt by block: line 0.236 mW, output buffer 0.179 mW (into 20 fF a side), RDACs
+0.065 mW, bias 0.030 mW, counter 0.019 mW, receiver and sampler 0.001 mW each.
 
 ## Fitted model (model bench)
 
-At each corner the model bench (benches/model.py) fits the line's tuning surface from transistor free
-runs into the Verilog-A phase integrator, reads lpf_int's R and C at the corner, and runs the
-behavioural loop with the real RTL through d_cosim and the budget's ring (0.67 ps of N-period) and
-reference (0.28 ps) jitter injected at every reference cycle, fixed seeds. Register reset gains:
-ki_acq 10, ki_trk 6, kp 0; lock window 64, two good windows.
+At each corner the model bench fits the loaded line's tuning surface into the Verilog-A phase integrator,
+carries the replacement's memory read on the edge deck at the loop's band and tap, injects at every
+reference cycle the noise budget's own N-period ring error and reference error at that corner, and runs
+the behavioural loop with the real RTL at the register reset values (ki_man 6 until the calibration sets
+it, ki_acq 5, ki_trk 3, kp 1, window 64, one good window): cold starts at N = 14, 15, 16 from band 0 and
+band 15, a monitor reading in lock, 1 % fast and 1 % slow, an imbalance test, and a cold start whose target
+lies 10 % above band 0's top tap. Bandwidth and peaking are those of
+L(z) = Kbb (P_p z^-1 + P ki F(z) z^-3 / (1 - z^-1)) / (1 - m z^-1) at each run's calibrated mantissa and
+measured detector error (docs/loop.md, "Loop design").
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
-| lock from cold start, band and code search included, worst of N = 14, 15, 16 from band 0 and band 15 (us) | 5.09 | 5.62 | 5.09 | <= 6 (lock_time) | CI run, bench `model` |
-| detector error sigma in lock, N = 14 / 15 / 16 (ps) | 0.91 / 0.94 / 0.88 | 1.07 / 0.98 / 1.06 | 0.90 / 0.99 / 0.89 | | same |
-| bandwidth, N = 14 / 15 / 16 (MHz) | 8.10 / 7.56 / 8.04 | 7.26 / 6.76 / 7.28 | 8.70 / 8.85 / 9.18 | 3 to 8 (bandwidth): missed at tt and ff | same |
-| peaking, worst of N (dB) | 16.6 | 20.9 | 13.1 | <= 1.5 (peaking): missed | same |
-| monitor: count error locked, flag misses at +-1 %, in-lock misses | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | <= 2, 0, 0 | same |
-| cost (core-minutes, noise budget included at tt) | 16.8 | 13.9 | 12.2 | | same |
+| lock from cold start, worst of N = 14, 15, 16 from band 0 and 15 (us) | 4.33 | 4.65 | 4.32 | <= 6 (lock_time) | CI run, bench `model` |
+| bandwidth, N = 14 / 15 / 16 (MHz) | 5.35 / 4.86 / 5.00 | 5.04 / 4.63 / 5.28 | 6.21 / 4.85 / 4.92 | 3 to 8 (bandwidth) | same |
+| peaking, worst of N (dB) | 0.00 | 0.00 | 0.00 | <= 1.5 (peaking) | same |
+| detector error sigma, N = 14 / 15 / 16 (ps) | 1.56 / 1.69 / 1.62 | 1.67 / 1.76 / 1.67 | 1.50 / 1.48 / 1.56 | | same |
+| Kbb, N = 14 / 15 / 16 (1/ps) | 0.51 / 0.47 / 0.49 | 0.48 / 0.45 / 0.48 | 0.53 / 0.54 / 0.51 | | same |
+| replacement's memory m | 0.167 | 0.189 | 0.228 | | same (edge deck at the loop's tap) |
+| gain a tap near 5.0 GHz, replaced ring / model (MHz) | 22.5 / 22.4 | 23.2 / 23.8 | 19.6 / 21.5 | within 10 % of each other | same: 10.1 % apart at ff |
+| monitor: count error locked, flag misses, in-lock misses | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | <= 2, 0, 0 | same |
+| monitor flag's least margin (counts) | 3 | 3 | 3 | >= 3 (monitor_margin) | same |
+| calibration can't succeed: status after (us), wrong outcomes | 6.26, 0 | 9.46, 0 | 4.22, 0 | 0 (cal_fail) | same |
+| cost (core-minutes, noise budget included) | 21.2 | 22.3 | 22.0 | | same |
 
-The monitor read 1024 with the line locked, and flagged the line 1 % fast and 1 % slow; the in-lock flag
-fell within 68 cycles of a 2 % frequency step in every case. Bandwidth and peaking are those of
-L(z) = Kbb P C(z) F(z) z^-d at the measured sigma: at the reset gains the integral path crosses over near
-lpf_int's first pole with five cycles of latency. ki_trk 5 gives 4.6 to 5.8 MHz and 1.3 to 4.6 dB but
-fails the lock time and the in-lock flag at ss (Design failures, "Attempts at the loop's bandwidth and
-peaking"); not met in this revision.
+The calibration chose ki_man 7 at N = 14 (count differences 4 and 5) and 6 at N = 15 and 16 (6 and 7) at
+tt. The monitor read 1024 with the line locked and flagged the line 1 % fast and 1 % slow; the least margin
+is the -1 % case, 3 counts past the flag's tolerance. With doubled wire load (stretch) the rows are met at tt and ss: bandwidth 3.44 to 4.87 MHz, no peaking, lock 4.33 and 4.65 us.
 
 ## Random jitter (noise budget, model/noise.py)
 
-10 kHz to 100 MHz at 5.0 GHz, tt: **0.557 ps** (limit 3.0), from the budget's time-domain loop (the sum
-of sources: 0.552 ps). By source (rms): bias (nbias) 0.384, ring devices 0.328, bang-bang dither
-0.178, rdac_int and lpf_int 0.087, output buffer 0.072, reference path 0.053, MASH 1-1 0.044, detector
-0.017, proportional path 0.007 ps. Run: CI run, bench `model` at tt (its `noise/figures.txt`). Phase
-noise by source: `docs/phase_noise_tt.png` (generator `docs/gen/plot_noise.py` on that run's
-`phase_noise.csv`). The budget's loop is linearised at the loop bench's gains (ki_trk 4, kp 2:
-1.09 MHz at sigma 1.76 ps), not at the reset gains of the bandwidth row; at the reset gains a design
-run of the budget gave 0.678 ps. The bias net is the largest source: nbias carries 3.2 mV rms of wide-band
-noise into all three stage tails; a filter on nbias at the line is the first mend (not made).
+10 kHz to 100 MHz at 5.0 GHz, tt: **0.744 ps** (limit 3.0), an estimate from simulated sensitivities and
+device noise (ngspice's devices are silent in transient), from the budget's time-domain loop at the
+register reset values with the replacement's memory (the linear sum of sources: 0.741 ps). By source
+(rms): bias (nbias) 0.508, ring devices 0.433, bang-bang dither 0.182, rdac_int and lpf_int 0.183, MASH 1-1
+0.169, output buffer 0.072, reference path 0.043, detector 0.019, proportional path 0.009 ps. Run: CI run,
+bench `model` at tt (its `noise/figures.txt`). lpf_int's poles at 13.5 and 36.5 MHz (its .ac with the
+line's gates) let more MASH noise through than the first cut's (0.04 ps), still under the ring's own. The
+phase-noise plot `docs/phase_noise_tt.png` is of the previous revision's budget (not redrawn). The bias net
+is the largest source: a filter on nbias at the line is the first mend (not made).
 
 ## Ripple period jitter (ripple bench)
 
-The RTL's MASH 1-1 at fractions 64, 2048 and 4032 of 4096 through the transistor rdac_int and lpf_int,
-the transistor line's period sensitivity, every 16th period replaced; checked against a direct run of
-the line on the filter's output. Every period's rms deviation, replaced ones included:
+The RTL's MASH 1-1 at fractions 64, 2048 and 4032 of 4096 through the transistor rdac_int and lpf_int (poles
+doubled in this revision), the loaded line's period sensitivity, every 16th period replaced, checked against
+a direct run of the line on the filter's output. Every period's rms deviation, replaced ones included:
 
 | corner | pj_rms (ps) | limit | run |
 |---|---|---|---|
-| tt_0v70_25c | 0.035 | <= 0.5 (ripple_jitter) | CI run, bench `ripple` |
-| ss_0v665_125c | 0.023 | | same |
-| ff_0v735_m40c | 0.057 | | same |
+| tt_0v70_25c | 0.113 | <= 0.5 (ripple_jitter) | CI run, bench `ripple` |
+| ss_0v665_125c | 0.082 | | same |
+| ff_0v735_m40c | 0.161 | | same |
 
 ## Blocks at tt (block decks)
 
@@ -159,8 +159,9 @@ their rows below are of those earlier cells (the edge bench above measures the p
 
 | figure | value | run |
 |---|---|---|
-| logic bench | 0 failures of 397 checks | CI run, bench `logic` (Verilator, `bash benches/logic.sh`) |
-| synthesised size | 3379 generic cells, 484 flip-flops, no latch | `yosys -p 'read_slang rtl/*.sv --top alom_logic; synth -top alom_logic; stat'` on this revision's RTL |
+| logic bench | 0 failures of 485 checks (433 Verilator, 52 Icarus reset test) | CI run, bench `logic` (`bash benches/logic.sh`) |
+| cases where calibration can't succeed | a line too slow at every band: cal_fail 3684 cycles after the start; too fast: 3340 | same |
+| synthesised size | 4325 generic cells, 599 flip-flops, no latch | `make rtl-synth` on this revision's RTL |
 
 ## Registers
 
@@ -230,9 +231,9 @@ synthesis-time choice of the integrator; the column gives the defaults.
 |---|---|---|
 | off | reset (RST_MODE = 0), or CTRL start with mode 0 | ring held (mux en low), bias on, the RDAC follows the code registers |
 | warm start | CTRL start with mode 1, or reset with RST_MODE = 1 | the aligned entry with the registers' band, code and N, then acquire and track |
-| cold start | CTRL start with mode 2, or reset with RST_MODE = 2 | band search by counting (code at mid-scale, then the nearer neighbour), code search to +-1.5 %, refinement to 0.5 % by aligned restarts, then the aligned entry |
+| cold start | CTRL start with mode 2, or reset with RST_MODE = 2 | band search by counting (code at mid-scale, then the nearer neighbour), code search to +-1.5 % with the loop-gain reading (ki_man from the counts at codes 32 and 32 +- 16), refinement to 0.5 % by aligned restarts, then the aligned entry; at most CAL tries attempts, then cal_fail with the ring held |
 | count | inside the searches and a monitor reading | replacement paused (sel low), the ring free, dv counted in its own domain and handed over by a toggle handshake |
-| acquire, track | after every aligned entry | the PI filter's two gears: acquisition until the decisions first reverse, then tracking |
+| acquire, track | after every aligned entry | the PI filter's two gears: acquisition (step ki_man x 2^ki_acq) until the first balanced window of 16 decisions, then tracking (ki_man x 2^ki_trk) |
 
 The aligned entry [R2], edge by edge from the rclk rising edge P0 on which ld falls: the ring is held
 and the counter loaded with its terminal state (ld high one cycle), osc_en rises half a period after
@@ -250,14 +251,16 @@ N and on a restart from off.
   rail, by a reference edge that finds sel low, and, once the loop has settled (a good window ended
   while tracking) or locked, by a one-sided window [R12]. A cold-started loop starts over on such a fault
   (EVENTS relock); a warm-started one raises lol and waits for the host's start.
-- Defaults W = 64, l_cnt = 2, set on the discrete-time model for a false drop below 1e-3 a window
-  (`python3 model/dloop.py --lockdet --runs 3000`: none in 252,900 settled windows); the loop bench
-  runs W = 16, l_cnt = 1 to keep its transient short.
+- Defaults W = 64, l_cnt = 1: a settled loop's false drop is under 1e-5 a window (none in 252,900
+  settled windows at the noise budget's detector error and at 1.5 times it), and from warm starts up to
+  2.5 taps off the flag rises within 134 to 198 cycles (99th percentile) and holds
+  (`python3 model/dloop.py --lockdet --runs 3000`). The loop bench shortens the window to 32 by register
+  to keep its transient short (a false drop about 2e-4 a window) and prints that it did.
 
 ## Not yet characterised
 
-The reference spur and run B at ff, the logic's power and timing after place and route, bandwidth and
-peaking within their limits: see `signoff/pending`.
+The logic's power and timing after place and route, the next period's error at ss, the replaced edge's
+spur estimate at ss, run B's agreement at ff and the crossings' misses: see `signoff/pending`.
 
 ## Crossings of the ranges
 

@@ -673,3 +673,16 @@ the edge's window did not close. Not resolved in the time: rclk's load is back t
 (the sampler's clock and the logic), the mux's b inputs stay real. With it the budget runs at ff (rj 0.715
 ps, build/h_model2/noise_ff2) and gives 0.744 ps at tt (build/h_model2/noise_tt_final); the whole ff
 model bench was not run again.
+
+## Misses of the CI run of 8542f35
+
+- **edge_next at ss (project row, within 1.5 ps): -1.70 ps.** The ring now drives its real loads, which
+  are lighter than the old estimates, so the 5.0 GHz tap at ss fell from 28 to 24 and the ring runs more
+  starved; its memory of the replaced edge (0.17) shortens the next period more. Not yet repaired; the
+  cell work is the mux's a side and the ring's swing (the same as R19's).
+- **edge_spur_estimate at ss (project row, -35 dBc): -34.52 dBc** from an offset of +0.29 ps and a sigma of
+  1.16 ps over 10 seeds at the loop's operating point (tt -35.54, ff -37.99). The repair by construction
+  (the mux's a-side first gates at the ring's crossing, a larger StrongARM input pair) is not attempted.
+- **step_agreement at ff: 22.4 %** on the 6 ps period step (tt 7.7 %, ss 15.8 %). At ff the loop ran on
+  trap at 2 ps after gear collapsed, and the model's gain a tap lies 10 % above the replaced ring's there
+  (21.5 against 19.6 MHz), the likely cause of the faster model response. Next: the model's fit at ff.
