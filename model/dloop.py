@@ -111,6 +111,18 @@ def rise_cycle(ends, up):
     first = up.argmax(axis=0)
     return np.where(up.any(axis=0), ends[first], -1)
 
+def rise_and_hold(ends, up, drop, w):
+    """Per run: the flag's rise cycle (-1 never), whether it rose, the rise's 50/90/99th percentiles and
+    whether it held through the 16 windows after the rise."""
+    rise = rise_cycle(ends, up)
+    ok = rise >= 0
+    p = np.percentile(rise[ok], (50, 90, 99)).astype(int) if ok.any() else (-1, -1, -1)
+    held = np.ones(up.shape[1], bool)
+    for i, e in enumerate(ends):
+        held &= ~(drop[i] & (e > rise) & (e <= rise + 16 * w))
+    return rise, ok, p, held
+
+
 def study_lockdet(runs, seed, memory=0.2):
     """The lock detector's figures at the register reset gains (and kp 0 beside them): false
     drops a window of the settled loop, and the flag's rise, hold and lol from warm starts; loop gains
@@ -159,12 +171,7 @@ def study_lockdet(runs, seed, memory=0.2):
             cache[key] = simulate(off * sign, scale, *sets[name], 64 * 30, sigma=sigma, seed=seed + 17, memory=memory)
         late, gear = cache[key]
         ends, up, drop, lol, _ = lockdet(late, gear, w, l, armed_by="settled")
-        rise = rise_cycle(ends, up)
-        ok = rise >= 0
-        p = np.percentile(rise[ok], (50, 90, 99)).astype(int) if ok.any() else (-1, -1, -1)
-        held = np.ones(late.shape[1], bool)
-        for i, e in enumerate(ends):
-            held &= ~(drop[i] & (e > rise) & (e <= rise + 16 * w))
+        rise, ok, p, held = rise_and_hold(ends, up, drop, w)
         print(f"{name:16s}  {off:5.1f}  {sigma[0]:4.2f}  {w:3d}  {l:2d}  {ok.mean():6.4f}  {p[0]:8d} {p[1]:3d} {p[2]:4d}  "
               f"{held[ok].mean() if ok.any() else 0:6.4f}  {lol.any(axis=0).mean():6.4f}")
 
@@ -185,12 +192,7 @@ def study_acquire(runs, seed, memory=0.2):
                                   seed=seed, memory=memory)
             for w, l_cnt in ((32, 2), (64, 1), (64, 2)):
                 ends, up, drop, lol, _ = lockdet(late, gear, w, l_cnt)
-                rise = rise_cycle(ends, up)
-                ok = rise >= 0
-                p = np.percentile(rise[ok], (50, 90, 99)).astype(int) if ok.any() else (-1, -1, -1)
-                held = np.ones(late.shape[1], bool)
-                for i, e in enumerate(ends):
-                    held &= ~(drop[i] & (e > rise) & (e <= rise + 16 * w))
+                rise, ok, p, held = rise_and_hold(ends, up, drop, w)
                 print(f"{ki_acq:6d}  {off:6.1f}  {w:3d} {l_cnt:2d}  {ok.mean():6.4f}  {p[0]:4d} {p[1]:4d} {p[2]:4d}  "
                       f"{rise.max() if ok.all() else -1:5d}  {held[ok].mean() if ok.any() else 0:6.4f}  "
                       f"{lol.any(axis=0).mean():6.4f}")
