@@ -1,4 +1,3 @@
-"""Measures of the edge bench: crossings, the ring's period, replaced cycles, the offset at the balance."""
 import numpy as np
 from scipy import interpolate, optimize, stats
 

@@ -1,4 +1,5 @@
 import argparse
+import concurrent.futures
 import os
 import pathlib
 import resource
@@ -29,14 +30,14 @@ CAP_CYCLES = 76
 # run A's start, ring early at one corner and late at another
 PRESET_TAPS = 0.15
 PRESET_SIDE = {"tt": +1, "ss": -1, "ff": +1}
-# run B: from the first edge STEP_GAP cycles after run A's read every reference period is STEP_DT
-# longer. With no noise the code wanders 3 tracking steps (0.035 tap) in the proportional path's dead
-# band, so the step must move it 0.4 tap or more (6 ps: about 0.45 tap at 13.3 ps a tap), read past its
-# slew at one tracking step a cycle (about 38 edges). 6 ps is 3 % of the ring's period, well inside the
-# sampler's +-T/2. Such a slew leaves a whole lock window one-sided: lol sets and the flag drops, but a
+# run B: from the first edge after run A's read (its 16 edges are the step's baseline) every reference
+# period is STEP_DT longer. With no noise the code wanders 3 tracking steps (0.035 tap) in the proportional
+# path's dead band, so the step must move it 0.4 tap or more (6 ps: about 0.45 tap at 13.3 ps a tap), read
+# past its slew at one tracking step a cycle (about 38 edges). 6 ps is 3 % of the ring's period, well inside
+# the sampler's +-T/2. Such a slew leaves a whole lock window one-sided: lol sets and the flag drops, but a
 # warm start does not relock.
 STEP_DT = 6.0e-12
-STEP_GAP = 16
+STEP_GAP = 0
 STEP_CYCLES = 56
 NOMINAL_CWIRE = 0.15e-15  # run B at the nominal wire load only
 STEP_S = float(loopdeck.STEP[:-1]) * 1e-12
@@ -153,6 +154,14 @@ def main():
         print(f"start_tap = {start:.4f}")
         return text
 
+    # the plant's memory and fit for run B, beside the closed run (again after it if the run changed method)
+    pool = concurrent.futures.ThreadPoolExecutor(1)
+    plant = {}
+    if run_b:
+        slope = estimate("gear", first_step)[2]
+        plant[("gear", f"{first_step * 1e12:.3g}p")] = pool.submit(
+            step_plant, folder, header, str(cells), vdd, b, target, "gear", f"{first_step * 1e12:.3g}p", points,
+            slope)
     printed = {}
     end = loopdeck.run(folder, make("gear", first_step), retry_before=0.25 * tstop,
                        remake=make, printed=printed)
@@ -174,8 +183,12 @@ def main():
         if "step_edge" not in printed:
             raise loopdeck.Failed("run B's step was not placed: the run printed no step_edge")
         k_step = int(round(printed["step_edge"]))
-        for name, value in step_figures(folder, header, netlist, str(cells), wave, vdd, used, kp, k_step,
-                                        points).items():
+        key = (used["method"], used["step"])
+        if key not in plant:
+            plant[key] = pool.submit(step_plant, folder, header, str(cells), vdd, used["warm"]["BAND"],
+                                     used["target"], *key, points, used["tau_slope"])
+        for name, value in step_figures(folder, header, netlist, wave, vdd, used, kp, k_step,
+                                        plant[key].result()).items():
             print(f"{name} = {value:.6g}")
         print("step_run = 1")
     else:
@@ -206,20 +219,27 @@ def frozen():
     return {"KI_MAN": 0}
 
 
-def step_figures(folder, header, netlist, cells, wave, vdd, used, kp, k_step, points):
-    """Run B's figures: the transistors' integral code after each reference edge against the fitted
-    model's run of the same start and step (step_error), the fit's figures and lol over the step; the two
-    codes go to step_codes.csv."""
+def step_plant(folder, header, cells, vdd, band, target, method, step, points, tau_slope):
+    """The plant of run B's model at the warm start: the replacement's memory on the edge deck with the
+    closed run's integration, and the band's fit. Returns (fit, figures)."""
     import edge
-    _, codes_t = loopdeck.codes_at_edges(wave, vdd)
-    try:  # replacement's memory at the loop's band and tap
-        ring = edge.replaced_ring(header, cells, vdd, used["warm"]["BAND"], used["target"], folder / "memory",
-                                  method=used["method"], step=used["step"])
+    try:
+        ring = edge.replaced_ring(header, cells, vdd, band, target, folder / "memory", method=method, step=step)
     except (edge.Failed, edgemeas.Unreadable) as error:
         raise loopdeck.Failed(f"the replacement's memory: {error}") from None
-    fit, figs = stepmodel.fit_band(header, cells, folder / "step_fit", used["warm"]["BAND"], points,
-                                   used["target"], vdd, used["tau_slope"], memory=ring["memory"])
+    fit, figs = stepmodel.fit_band(header, cells, folder / "step_fit", band, points, target, vdd, tau_slope,
+                                   memory=ring["memory"])
     figs["step_memory"] = ring["memory"]
+    return fit, figs
+
+
+def step_figures(folder, header, netlist, wave, vdd, used, kp, k_step, plant):
+    """Run B's figures: the transistors' integral code after each reference edge against the fitted
+    model's run of the same start and step (step_error), the fit's figures and lol over the step; the two
+    codes go to step_codes.csv. plant: step_plant's (fit, figures)."""
+    _, codes_t = loopdeck.codes_at_edges(wave, vdd)
+    fit, figs = plant
+    figs = dict(figs)
     codes_m, cpu = stepmodel.run(folder / "step_model", header, netlist, fit, vdd, used["warm"], used["start"],
                                  kp, (k_step, STEP_DT), k_step + STEP_CYCLES + 1)
     with open(folder / "step_codes.csv", "w") as f:  # for the step plot

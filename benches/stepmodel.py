@@ -1,5 +1,3 @@
-"""The model's side of the loop bench's run B."""
-
 import pathlib
 import subprocess
 

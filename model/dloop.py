@@ -1,5 +1,3 @@
-"""A discrete-time model of the bang-bang loop, one step a reference cycle."""
-
 import argparse
 import math
 import pathlib

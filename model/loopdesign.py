@@ -1,4 +1,3 @@
-"""The integral gain's exponent and the loop-gain calibration's target, chosen on L(z) over corners, N, RC."""
 import argparse
 import itertools
 import math

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Co-simulation of alom_logic in ngspice (d_cosim with Icarus Verilog, "ivlng")."""
 import os
 import re
 import resource

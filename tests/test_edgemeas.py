@@ -1,4 +1,3 @@
-"""The edge bench's measures (benches/edgemeas.py) on synthetic waveforms whose answers are known."""
 import pathlib
 import sys
 import unittest

@@ -1,4 +1,3 @@
-"""The loop bench's measures (benches/loopdeck.py) on synthetic edge sequences whose answers are known."""
 import math
 import pathlib
 import sys

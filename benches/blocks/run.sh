@@ -1,11 +1,5 @@
 #!/usr/bin/env bash
-# Runs one block deck of benches/blocks at one corner, outside signoff, for design work:
-#   benches/blocks/run.sh DECK [tt|ss|ff|ss_cold|ff_hot_low|ss_rcff|ff_rcss] [OUTDIR]
-# The last four are the crossings of the ranges: ss at -40 C; ff at 125 C and 0.665 V; ss and ff with
-# the other corner's rscale and cscale.
-# It writes OUTDIR/run.sp = the corner's header (kit models, temperature, vdd, rscale, cscale, cwire),
-# benches/common.sp, each cell of cells/ that the deck names, then the deck, and runs ngspice on it in OUTDIR.
-# The deck is a plain ngspice deck with a title line; it must not load models or cells itself.
+# usage: benches/blocks/run.sh DECK [tt|ss|ff|ss_cold|ff_hot_low|ss_rcff|ff_rcss] [OUTDIR]
 set -euo pipefail
 deck=$(realpath "$1"); corner=${2:-tt}; out=${3:-build/blocks/$(basename "${deck%.sp}")_$corner}
 root=$(cd "$(dirname "$0")/../.." && pwd)
