@@ -34,8 +34,7 @@ MON_SHIFT = 0.01                  # monitor's line offset
 # (N, band at reset, monitor offset or None)
 CASES = [(14, 0, 0.0), (15, 0, +MON_SHIFT), (16, 0, -MON_SHIFT), (14, 15, None), (15, 15, None), (16, 15, None)]
 PARALLEL = 1                      # one core a signoff worker
-# a run that stops on a collapsed time step (the loaded line's start at ff) is run again at these
-RETRY_TMAX = (2.0e-12, 1.6e-12, 1.2e-12)
+SLOW_TRIES = 3                    # a tuning point too slow for its stop time: runs again, twice as long
 CALFAIL_N = 16
 CALFAIL_MARGIN = 1.1              # N f_ref over band 0's top tap
 CALFAIL_MAX = 6000                # three tries take about 3700
@@ -56,66 +55,32 @@ def reset_values():
 
 
 # ---------------------------------------------------------------- tuning surface
-def run_points(header, netlist, folder, points, tag):
-    """Free-running line runs (linetune's deck), one ngspice process; points (index, band, vti, vtp, tstop,
-    tmax). Returns {index: f_hz}, the indices too slow for their stop time, and those whose run stopped
-    early (a collapsed time step)."""
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    vdd = linetune.header_vdd(header)
-    (folder / f"{tag}.sp").write_text(linetune.deck(header, netlist, vdd, [p[1:] for p in points], tag))
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n"
-                                       f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
-    with open(folder / f"{tag}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{tag}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if done.returncode:
-        raise Failed(f"{folder}/{tag}.log: ngspice failed")
-    found, slow, broken = {}, [], []
-    for n, p in enumerate(points):
-        path = folder / f"{tag}_{n}.dat"
-        try:
-            found[p[0]] = linetune.measure(str(path), p[4]) * 1e9
-        except linetune.TooSlow:
-            slow.append(p[0])
-        except RuntimeError as error:
-            if "stopped at" not in str(error) and "no data" not in str(error):
-                raise Failed(f"{folder}: {error}") from None
-            broken.append(p[0])
-        finally:
-            if path.exists():
-                path.unlink()
-    return found, slow, broken
-
-
 def measure_points(header, netlist, folder, wanted, vdd, f_guess):
     """wanted: [(band, vti, vtp)]; f_guess(band) a frequency below the band's (sets the stop time).
-    Runs them in PARALLEL processes; returns [f_hz] in the order of wanted."""
-    pts = [(k, b, vti, vtp, linetune.tstop_for(f_guess(b) / 1e9), linetune.TMAX)
-           for k, (b, vti, vtp) in enumerate(wanted)]
-    result, notes = {}, []
-    for attempt in range(len(RETRY_TMAX) + 1):
-        halves = [pts[i::PARALLEL] for i in range(PARALLEL)]
-        with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
-            jobs = [pool.submit(run_points, header, netlist, folder, h, f"pt{attempt}_{i}")
-                    for i, h in enumerate(halves) if h]
-            slow, broken = [], []
-            for job in jobs:
-                found, s, b = job.result()
-                result.update(found)
-                slow += s
-                broken += b
-        if broken:
-            notes.append(f"attempt {attempt}: {len(broken)} runs stopped on a collapsed time step")
-        if not slow and not broken or attempt == len(RETRY_TMAX):
+    One ngspice process (linetune.run, whose ladder runs again a point that stopped on a collapsed time
+    step); a point too slow for its stop time runs again twice as long, at most SLOW_TRIES times.
+    Returns [f_hz] in the order of wanted."""
+    folder = pathlib.Path(folder)
+    pts = {k: (b, vti, vtp, linetune.tstop_for(f_guess(b) / 1e9), linetune.TMAX)
+           for k, (b, vti, vtp) in enumerate(wanted)}
+    result, todo = {}, sorted(pts)
+    for attempt in range(SLOW_TRIES + 1):
+        slow = []
+        found = linetune.run(header, netlist, str(folder), [pts[k] for k in todo], f"pt{attempt}", slow=slow)
+        retried = sorted(folder.glob(f"pt{attempt}_r*.sp"))
+        if retried:
+            stopped = sum(line.startswith("tran ") for line in retried[0].read_text().splitlines())
+            print(f"note: {folder.name}: attempt {attempt}: {stopped} runs stopped on a collapsed time step, run again "
+                  f"({', '.join(q.stem for q in retried)})", file=sys.stderr)
+        result.update({k: f * 1e9 for n, (k, f) in enumerate(zip(todo, found)) if n not in slow})
+        todo = [todo[n] for n in slow]
+        if not todo or attempt == SLOW_TRIES:
             break
-        # too slow: twice as long; stopped early: again at a shorter largest step
-        pts = [(k, b, vti, vtp, 2 * ts - linetune.SETTLE, tm) for k, b, vti, vtp, ts, tm in pts if k in slow] + \
-              [(k, b, vti, vtp, ts, RETRY_TMAX[attempt]) for k, b, vti, vtp, ts, tm in pts if k in broken]
-    for note in notes:
-        print(f"note: {folder.name}: {note}", file=sys.stderr)
-    missing = [k for k in range(len(wanted)) if k not in result]
-    if missing:
-        raise Failed(f"the line did not run at {[wanted[k] for k in missing]} ({'; '.join(notes) or 'too slow'})")
+        for k in todo:
+            b, vti, vtp, ts, tm = pts[k]
+            pts[k] = (b, vti, vtp, 2 * ts - linetune.SETTLE, tm)
+    if todo:
+        raise Failed(f"the line did not run at {[wanted[k] for k in todo]} (too slow)")
     return [result[k] for k in range(len(wanted))]
 
 
