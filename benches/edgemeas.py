@@ -5,16 +5,16 @@ import loopdeck
 
 
 class Unreadable(Exception):
-    """A figure cannot be read from the waveforms: the bench must fail, not print a guess."""
+    """a figure cannot be read from the waveforms; the bench fails rather than guess"""
 
 
 def crossings(t, v, level=0.0, rising=True, hysteresis=0.05):
-    """Times at which v crosses level in the given direction (benches/loopdeck.py's, with hysteresis)."""
+    """times at which v crosses level in the given direction"""
     return loopdeck.crossings(t, v, level, rising, hysteresis)
 
 
 def free_period(t, v, after):
-    """The mean period (s) of v's rising zero crossings after `after`: the slope of their times on their count."""
+    """mean period (s) of v's rising zero crossings after `after`"""
     edges = crossings(t, v)
     edges = edges[edges > after]
     if len(edges) < 4:
@@ -32,8 +32,8 @@ def _nearest(times, t, within):
 
 
 def cycles(w, ref_edges, vdd, guard=600e-12):
-    """One record a replaced cycle. w: {time, ap, an, rclk, sel, bb, outp, outn}; ref_edges: the
-    reference's rising edges that end the cycles. For each:
+    """one record a replaced cycle, each cycle ending at one of ref_edges; w has time, ap, an, rclk, sel,
+    bb, outp and outn
       tau       the ring's own edge (ap - an rising crossing nearest the edge) minus rclk's crossing
       t_clk     rclk's crossing
       q         the sampler's decision, read 0.4 ns after rclk (1: the ring was late)
@@ -42,7 +42,7 @@ def cycles(w, ref_edges, vdd, guard=600e-12):
       rep_err   the output period that ends at the first output rising crossing 20 ps or more after
                 the reference edge, minus the mean ordinary period
       next_err  the output period after it, minus the mean ordinary period
-    Ordinary periods are those with no end within `guard` after any reference edge."""
+    ordinary periods have no end within `guard` after a reference edge"""
     t = w["time"]
     x = w["ap"] - w["an"]
     ring_up, ring_down = crossings(t, x), crossings(t, x, rising=False)
@@ -88,10 +88,8 @@ def cycles(w, ref_edges, vdd, guard=600e-12):
 
 
 def sampler_zero(taus, ds, scale):
-    """The crossing tau at which the sampler's inner differential d (rising with tau: late positive) passes
-    zero. Its regeneration saturates d towards +-scale like a tanh, so d is straightened as atanh(d / scale)
-    and the zero read on the line between the two neighbours of opposite sign (scipy's root finder on it).
-    (tau0, their spacing)."""
+    """(tau0, spacing of its neighbours) where the sampler's inner differential ds passes zero"""
+    # regeneration saturates d towards +-scale like a tanh, so d is straightened as atanh(d / scale)
     taus, ds = np.asarray(taus, float), np.asarray(ds, float)
     if len(taus) < 2 or len(taus) != len(ds) or not (np.all(np.isfinite(taus)) and np.all(np.isfinite(ds))):
         raise Unreadable(f"sampler_zero: {len(taus)} crossings and {len(ds)} differentials, or not finite")
@@ -112,12 +110,8 @@ def sampler_zero(taus, ds, scale):
 
 
 def balance(records, inner=None, scale=None):
-    """The replaced-edge offset at the sampler's balance, from replaced cycles (records of cycles()).
-    The balance is the crossing (tau) at which the decisions turn from early (q = 0) to late (q = 1):
-    without `inner`, midway between the two records about the turn, the threshold that misorders the
-    fewest records; with inner (a record key: the sampler's inner differential, saturating at +-scale),
-    that differential's zero (sampler_zero), which may misorder one decision at most. The replaced and
-    next period errors are fitted as straight lines in tau and read there (ps)."""
+    """replaced-edge figures (ps) at the sampler's balance, the tau where decisions turn from early to
+    late; with `inner` (a record key) the balance is that differential's zero"""
     recs = sorted(records, key=lambda r: r["tau"])
     taus = np.array([r["tau"] for r in recs])
     qs = np.array([r["q"] for r in recs])
@@ -146,11 +140,9 @@ def balance(records, inner=None, scale=None):
 
 
 def memory(records, least_spread=0.5e-12):
-    """The replacement's memory from consecutive replaced cycles at one N (records of cycles(), in order).
-    The ring runs from a replaced edge to its own next Nth edge in D_k = tau_(k+1) + (t_clk_(k+1) - t_clk_k);
-    a straight-line fit D_k = D0 + m tau_k gives m, the share of the ring's own error tau_k that the
-    replacement keeps (tau_(k+1) = m tau_k + D0 - P_k: a plant pole at z = m).
-    {memory, run_s (D0), resid_s (rms about the line), pairs}."""
+    """{memory, run_s, resid_s, pairs} from consecutive replaced cycles at one N, in order"""
+    # D_k = tau_(k+1) + (t_clk_(k+1) - t_clk_k) fitted as D0 + m tau_k, so tau_(k+1) = m tau_k + D0 - P_k
+    # and m is the plant's pole
     if len(records) < 4:
         raise Unreadable(f"{len(records)} replaced cycles: too few for the memory (4 or more)")
     tau = np.array([r["tau"] for r in records], float)
@@ -168,11 +160,8 @@ def memory(records, least_spread=0.5e-12):
 
 
 def replaced_gain(run_lo, run_hi, dtap, m, n):
-    """The replaced ring's gain a tap from its run D0 (memory()'s run_s) at two taps dtap apart (the higher
-    second): d D0 / d tap (s a tap, the ring's own Nth edge a cycle), the settled slope of tau over the tap,
-    (d D0 / d tap) / (1 - m) (s a tap; what a run at a fixed reference period reads), and the ring's
-    frequency over its N periods, f = N / D0, as MHz a tap: a cycle's own (mhz_per_tap) and settled
-    through the memory (mhz_per_tap_settled, 1 / (1 - m) times it)."""
+    """the replaced ring's gain a tap from memory()'s run_s at two taps dtap apart, the higher second;
+    the settled figures are 1 / (1 - m) times a cycle's own"""
     if not (dtap > 0 and run_lo > 0 and run_hi > 0 and -1 < m < 1 and n >= 1):
         raise Unreadable(f"replaced_gain: runs {run_lo:.4g}, {run_hi:.4g} s over {dtap} tap, m {m}, N {n}")
     slope = (run_hi - run_lo) / dtap
@@ -182,8 +171,7 @@ def replaced_gain(run_lo, run_hi, dtap, m, n):
 
 
 def offset_spread(offsets, nominal, f0=5.0e9):
-    """The replaced-edge offset over mismatch seeds (s): their mean and sigma (n - 1), and the reference
-    spur that the nominal offset plus 3 sigma makes, 20 log10(f0 (|nominal| + 3 sigma)) dBc."""
+    """mean and sigma (n - 1) of the offsets over seeds (s), and the spur of |nominal| + 3 sigma"""
     x = np.asarray(offsets, float)
     if len(x) < 2 or not np.all(np.isfinite(x)) or not np.isfinite(nominal):
         raise Unreadable(f"offset_spread: {len(x)} offsets, nominal {nominal}")

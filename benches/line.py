@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""The line bench: the loaded free line's range and band overlap over 12 mV mismatch seeds."""
 import concurrent.futures
 import csv
 import os
@@ -16,8 +15,7 @@ PARALLEL = 2          # seed runs at a time
 
 
 def points(vdd, fnom=None, floor=F_FIRST_GHZ):
-    """The 32 points; with the nominal frequencies, each point's stop time and step from its own
-    (15 % slower for mismatch), else the floor's stop time and the largest step."""
+    """the 32 points, each timed from its nominal frequency (15 % slower for mismatch) when given"""
     pts = []
     for band in range(lt.NBANDS):
         for tap, j in ((0, 15), (lt.NTAPS - 1, 16)):

@@ -1,4 +1,3 @@
-"""The free-running line loaded by the blocks it drives, and the band and tap for a frequency."""
 import os
 import subprocess
 
@@ -14,13 +13,13 @@ CYCLES = 3.0        # periods after SETTLE at the expected frequency (3 rising e
 TMAX = 2.5e-12      # largest time step; a point's own is at most a 50th of its expected period
 RETRY_TMAX = (2.0e-12, 1.6e-12, 1.2e-12)  # runs that stopped on a collapsed step
 T_REF = 3.2e-9
-REF_RISE = 0.1e-9   # the reference's first rising edge (50 % point): the sampler decides once before en rises
+REF_RISE = 0.1e-9   # the sampler decides once before en rises
 # the parent's own nets that these decks hold (parents/alom_analog.sp's wire load)
 WIRED = ("rp", "rn", "nbias", "ap", "an", "k1p", "k1n", "k2p", "k2n", "bbn")
 
 
-# both strings are ideal resistors into gates (no DC current), so an ideal source at a tap's level is what
-# the string gives: integral tap k of 0..66 at (k + 1) / 68 vdd, proportional tap j at vdd (97 + j) / 225
+# both strings drive only gates, so an ideal source at a tap's level stands for the string. Integral tap k
+# of 0..66 is at (k + 1) / 68 vdd and proportional tap j at vdd (97 + j) / 225.
 def vti_tap(k, vdd):
     return (k + 1) / 68.0 * vdd
 
@@ -30,7 +29,7 @@ def vtp_tap(j, vdd):
 
 
 def header_vdd(header):
-    """vdd of the corner: $SIGNOFF_VDD, else the header's .param vdd."""
+    """vdd of the corner, from $SIGNOFF_VDD or the header's .param vdd"""
     if os.environ.get("SIGNOFF_VDD"):
         return float(os.environ["SIGNOFF_VDD"])
     for line in open(header):
@@ -43,11 +42,8 @@ def header_vdd(header):
 
 
 def loads(vdd, supply="vdd", reference=True):
-    """The blocks that the line drives in the product, wired as in parents/alom_analog.sp, in count mode
-    (ring free, replacement paused): ref_rx on the mux's b inputs and the sampler's clock, tspc_div
-    clocked by k1p/k1n counting at N = 16 with its en (rep_en) low, bbpd on ap/an, outbuf on k2p/k2n into
-    the serializer's 20 fF a side; the wire load of the parent's nets. reference: the 312.5 MHz reference
-    through 50 ohm with 20 ps edges, rising first at REF_RISE; else held low (rclk low, rp/rn static)."""
+    """deck lines of the blocks the line drives, wired as in alom_analog, in count mode (ring free,
+    replacement paused); without reference the reference is held low"""
     if reference:
         lo, hi = REF_RISE - 10e-12, T_REF / 2 - 20e-12
         ref = "Vref refsrc 0 pulse(0 %g %.4gp 20p 20p %.4gp %.4gp)" % (vdd, lo * 1e12, hi * 1e12, T_REF * 1e12)
@@ -66,12 +62,11 @@ def loads(vdd, supply="vdd", reference=True):
 
 
 def deck(header, netlist, vdd, points, tag, seed=None):
-    """A deck that runs the loaded free line (loads()) once for each point (band, vti, vtp, tstop[, tmax])
-    and writes v(ap) - v(an) to tag_N.dat. seed None: nominal devices; else 12 mV mismatch with that
-    seed."""
+    """deck running the loaded free line once for each point (band, vti, vtp, tstop[, tmax]), writing
+    tag_N.dat; a seed gives 12 mV mismatch"""
     lines = ["* Alom line, free-running in count mode: en = 1, sel from the counter (low), the blocks it drives"]
     if seed is not None:
-        # before the header: ngspice keeps the first .option seed, and the header sets one
+        # set the seed before the header. ngspice keeps the first .option seed, and the header sets one.
         lines.append(".option seed=%d" % seed)
     lines += [".include %s" % header,
               ".include %s" % netlist,
@@ -79,15 +74,15 @@ def deck(header, netlist, vdd, points, tag, seed=None):
     if seed is not None:
         lines.append(".param vt_sigma=12m")
     lines += [
-        # rshunt: at ff (-40 C) the off devices' leakage is too small for the DC solver (NaN in
-        # the operating point of the held ring); 1 Gohm from every node changes nothing else.
+        # rshunt because at ff (-40 C) the off devices leak too little for the DC solver (NaN in the
+        # held ring's operating point). 1 Gohm from every node changes nothing else.
         ".options method=trap rshunt=1e9",
         "Vvdd vdd 0 {vdd}",
         "Xbias nbias vdd 0 bias",
         "Xline rp rn sel en vti vtp b0 b1 b2 b3 nbias ap an k1p k1n k2p k2n vdd 0 line",
-        # en rises once the bias has started: the ring starts from a defined edge
+        # en rises after the bias starts, so the ring starts from a defined edge
         "Ven en 0 pwl(0 0 0.25n 0 0.27n {vdd})",
-        # the string taps: ideal sources
+        # string taps
         "Vvti vti 0 0", "Vvtp vtp 0 0",
         "Vb0 b0 0 0", "Vb1 b1 0 0", "Vb2 b2 0 0", "Vb3 b3 0 0"]
     lines += loads(vdd)
@@ -99,7 +94,7 @@ def deck(header, netlist, vdd, points, tag, seed=None):
             lines.append("alter vb%d dc=%.6f" % (b, vdd if (band >> b) & 1 else 0.0))
         lines.append("alter vvti dc=%.6f" % vti)
         lines.append("alter vvtp dc=%.6f" % vtp)
-        # uic: the held ring's operating point is not needed, and start-up from zero is the test
+        # uic, as start-up from zero is the test
         lines.append("tran 1p %dp 0 %.4g uic" % (round(tstop * 1e12), tmax))
         lines.append("wrdata %s_%d.dat v(ap,an)" % (tag, n))
         lines.append("destroy all")
@@ -108,14 +103,14 @@ def deck(header, netlist, vdd, points, tag, seed=None):
 
 
 def rising(t, v):
-    """Rising zero crossings of v, linearly interpolated."""
+    """rising zero crossings of v, linearly interpolated"""
     i = np.where((v[:-1] < 0) & (v[1:] >= 0))[0]
     return t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
 
 
 def measure(path, tstop):
-    """Frequency in GHz of the wave in path after SETTLE; raises if the run stopped early, if
-    there are fewer than 2 periods, or if the two halves of the window differ by more than 1 %."""
+    """frequency (GHz) of the wave in path after SETTLE; raises Stopped, TooSlow, or RuntimeError when
+    the window's halves differ by more than 1 %"""
     if not os.path.exists(path):
         raise Stopped("%s: no data (the run failed)" % os.path.basename(path))
     a = np.loadtxt(path, ndmin=2)
@@ -137,12 +132,11 @@ def measure(path, tstop):
 
 
 class Stopped(RuntimeError):
-    """A run with no data, or one that ended before its stop time."""
+    """a run with no data, or one that ended before its stop time"""
 
 
 class TooSlow(RuntimeError):
-    """A run too slow for its stop time: fewer than 3 periods after start-up. bound_ghz is above its
-    frequency."""
+    """a run with fewer than 3 periods after start-up; bound_ghz is above its frequency"""
 
     def __init__(self, message, bound_ghz):
         super().__init__(message)
@@ -150,19 +144,18 @@ class TooSlow(RuntimeError):
 
 
 def tstop_for(f_ghz):
-    """Stop time for a run whose frequency is about f_ghz (or more), whole picoseconds."""
+    """stop time (s, whole ps) for a run at about f_ghz or more"""
     return round((SETTLE + CYCLES / (f_ghz * 1e9)) * 1e12) * 1e-12
 
 
 def tmax_for(f_ghz):
-    """Largest time step for a run at about f_ghz: 50 steps a cycle, at most TMAX."""
+    """largest time step for a run at about f_ghz, 50 a cycle and at most TMAX"""
     return min(TMAX, 1.0 / (50 * f_ghz * 1e9))
 
 
 def run(header, netlist, folder, points, tag, seed=None, keep=False, slow=None, retry=0):
-    """Runs the points (band, vti, vtp, tstop[, tmax]) in one ngspice process in folder; returns the
-    frequencies in GHz. The ngspice output is kept in folder/tag.log. slow: a list that takes the
-    indices of the points too slow for their stop time (their frequency None); else those raise."""
+    """frequencies (GHz) of the points (band, vti, vtp, tstop[, tmax]), run in one ngspice process; slow
+    takes the indices of points too slow for their stop time (frequency None), else those raise"""
     os.makedirs(folder, exist_ok=True)
     vdd = header_vdd(header)
     for n in range(len(points)):
@@ -174,7 +167,7 @@ def run(header, netlist, folder, points, tag, seed=None, keep=False, slow=None, 
     init = ("set num_threads=1\nset ng_nomodcheck\n"
             "osdi %s/asap7/models/osdi/bsimcmg.osdi\n" % os.environ.get("PDK_ROOT", "/opt/pdk"))
     path = os.path.join(folder, ".spiceinit")
-    # written only when it differs: runs in parallel in one folder must not see it truncated
+    # write it only when it differs, so that parallel runs in one folder never see it truncated.
     if not os.path.exists(path) or open(path).read() != init:
         with open(path, "w") as f:
             f.write(init)
@@ -202,7 +195,7 @@ def run(header, netlist, folder, points, tag, seed=None, keep=False, slow=None, 
     if failed and not stopped:
         raise RuntimeError("%s: ngspice failed (see %s.log)" % (tag, tag))
     if stopped:
-        # a collapsed time step (the loaded line's start at ff): those points again at a shorter step
+        # collapsed time step (the loaded line's start at ff), so run those points at a shorter step
         if retry >= len(RETRY_TMAX):
             raise RuntimeError("%s: ngspice stopped early at points %s (see %s.log)" % (tag, stopped, tag))
         again = [tuple(points[n][:4]) + (min((RETRY_TMAX[retry],) + tuple(points[n][4:5])),) for n in stopped]
@@ -218,18 +211,14 @@ def run(header, netlist, folder, points, tag, seed=None, keep=False, slow=None, 
 
 
 def tune(header, netlist, folder, target_ghz=5.0, f_guess_ghz=None):
-    """Band and integral tap for target_ghz: nominal devices, vtp at mid-window (vdd/2).
-    A binary search over the bands at mid tap (33), the neighbour nearer the target, then a
-    binary search over the taps. Returns (band, tap, f_ghz) for the tap nearest the target, and
-    sets tune.bracket = ((band, tap_below, f_below), (band, tap_above, f_above)) (one side may be
-    None when the target lies beyond the band's taps)."""
+    """(band, tap, f_ghz) nearest target_ghz, nominal devices and vtp at vdd/2; sets tune.bracket to
+    the taps below and above (one None beyond the band) and tune.points to every frequency measured"""
     vdd = header_vdd(header)
     vtp = vdd / 2
     ts = tstop_for(0.6 * (f_guess_ghz or target_ghz))
     cache, bounds = {}, set()
     count = [0]
-    # every frequency measured (not a bound of a slow run): {(band, tap): f_ghz}, for the loop bench's
-    # model of run B
+    # measured frequencies only, no bounds
     tune.points = {}
 
     def f(band, tap):
@@ -239,15 +228,15 @@ def tune(header, netlist, folder, target_ghz=5.0, f_guess_ghz=None):
                 cache[(band, tap)] = run(header, netlist, folder, [(band, vti_tap(tap, vdd), vtp, ts)],
                                          "tune_%d" % count[0])[0]
             except TooSlow as slow:
-                # the stop time is set for 0.6 x the target: a slow band (at ss) gives too few periods,
-                # which is all the search needs to know; the bound stands for its frequency
+                # the stop time suits 0.6 x the target, so a slow band (at ss) gives too few periods.
+                # that is all the search needs, and the bound stands for its frequency.
                 if slow.bound_ghz >= target_ghz:
                     raise
                 cache[(band, tap)] = slow.bound_ghz
                 bounds.add((band, tap))
         return cache[(band, tap)]
 
-    # frequency falls with the band code: find the last band whose mid-tap frequency >= target
+    # band (frequency falls with the code)
     lo, hi = 0, NBANDS - 1
     if f(hi, 33) >= target_ghz:
         band = hi
@@ -261,7 +250,7 @@ def tune(header, netlist, folder, target_ghz=5.0, f_guess_ghz=None):
             else:
                 hi = mid
         band = lo if abs(f(lo, 33) - target_ghz) <= abs(f(hi, 33) - target_ghz) else hi
-    # frequency rises with the tap: bracket the target
+    # tap (frequency rises with it)
     if f(band, 0) >= target_ghz:
         tune.bracket = (None, (band, 0, f(band, 0)))
         return band, 0, f(band, 0)

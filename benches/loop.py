@@ -21,8 +21,9 @@ import stepmodel  # noqa: E402
 F_OUT = 5.0e9  # N = 16
 NSEL = 2
 T_REF = loopdeck.T_REF
-# lock window 32 by register, shorter than the reset's; the count of good windows stays the reset's. A
-# settled loop at the reset gains drops a window of 16 in 2.7 % of windows and of 32 in 0.02 %.
+# the lock window is set to 32 by register, shorter than the reset's, and the count of good windows
+# stays the reset's. A settled loop at the reset gains drops a window of 16 in 2.7 % of windows and one
+# of 32 in 0.02 %.
 LOCK_W_LOG2 = 5
 READ_CYCLES = 16  # from the flag's rise
 # the flag can first rise at cycles 40 and 72 (restart at edge 3, first decision at edge 8)
@@ -30,23 +31,23 @@ CAP_CYCLES = 76
 # run A's start, ring early at one corner and late at another
 PRESET_TAPS = 0.15
 PRESET_SIDE = {"tt": +1, "ss": -1, "ff": +1}
-# run B: from the first edge after run A's read (its 16 edges are the step's baseline) every reference
-# period is STEP_DT longer. With no noise the code wanders 3 tracking steps (0.035 tap) in the proportional
-# path's dead band, so the step must move it 0.4 tap or more (6 ps: about 0.45 tap at 13.3 ps a tap), read
-# past its slew at one tracking step a cycle (about 38 edges). 6 ps is 3 % of the ring's period, well inside
-# the sampler's +-T/2. Such a slew leaves a whole lock window one-sided: lol sets and the flag drops, but a
-# warm start does not relock.
+# run B lengthens every reference period by STEP_DT from the first edge after run A's read (those 16
+# edges are the baseline). The code wanders 0.035 tap in the proportional dead band, so the step must
+# move it 0.4 tap or more (6 ps is about 0.45 tap at 13.3 ps a tap) and is read past its slew of about
+# 38 edges. 6 ps is 3 % of the ring's period, well inside the sampler's +-T/2. The slew leaves a whole
+# lock window one-sided, so lol sets and the flag drops, but a warm start does not relock.
 STEP_DT = 6.0e-12
 STEP_GAP = 0
 STEP_CYCLES = 56
 NOMINAL_CWIRE = 0.15e-15  # run B at the nominal wire load only
 STEP_S = float(loopdeck.STEP[:-1]) * 1e-12
 
-# warm estimate: the sampler's balance (edge bench: -1.36, -0.74, -1.36 ps at tt, ss, ff; the spread
-# costs under 0.03 tap) and the 16th edge's move a tap near 5.0 GHz (tt -17.2, ss -18.5, ff -16.4 ps)
+# warm estimate
+# the sampler's balance is -1.36, -0.74 and -1.36 ps at tt, ss and ff on the edge bench (the spread costs
+# under 0.03 tap), and the 16th edge moves -17.2, -18.5 and -16.4 ps a tap near 5.0 GHz.
 TAU_BALANCE = -1.0e-12
 TAU_SLOPE = -16e-12
-# the restart's -21 ps leaves 0.2 of itself a cycle: under 0.2 ps by the fourth, which is read
+# the restart's -21 ps decays to 0.2 of itself a cycle, under 0.2 ps by the fourth (the one read)
 WARM_CYCLES = 4
 WARM_RUNS = 4
 
@@ -103,7 +104,7 @@ def main():
     estimates = {}
 
     def estimate(method, step):
-        """(band, tap, slope) of the warm start with one rung's integration of the runner's ladder."""
+        """(band, tap, slope) of the warm start with one rung's integration method and step."""
         if (method, step) not in estimates:
             b, t = (band, guess) if not estimates else estimates[list(estimates)[-1]][:2]
             found = {}
@@ -121,7 +122,7 @@ def main():
         estimates[("gear", first_step)] = (band, guess, None)
     b, target, _ = estimate("gear", first_step)
     if target is None:
-        # no tap reaches 5.0 GHz: no spur, the row fails here
+        # no tap reaches 5.0 GHz, so the row fails here
         print("warm_found = 0")
         print("locked = 0")
         return
@@ -137,7 +138,7 @@ def main():
     used = {}
 
     def make(method, step):
-        """The closed deck for one rung of the runner's ladder, started at the preset code."""
+        """the closed deck for one integration method and step, started at the preset code"""
         b, t, slope = estimate(method, step)
         if t is None:
             raise loopdeck.Failed(f"no warm start found with method={method}, step {step * 1e12:.3g} ps")
@@ -154,7 +155,7 @@ def main():
         print(f"start_tap = {start:.4f}")
         return text
 
-    # the plant's memory and fit for run B, beside the closed run (again after it if the run changed method)
+    # run B's plant, beside the closed run
     pool = concurrent.futures.ThreadPoolExecutor(1)
     plant = {}
     if run_b:
@@ -202,26 +203,24 @@ def main():
 
 
 def registers(band, code, frac):
-    """The warm-start registers: band, code, fraction and N; everything else at its reset value."""
+    """warm-start registers (band, code, fraction, N), everything else at reset"""
     return dict(BAND=band, CODE_INT=code, CODE_FRAC=frac, NSEL=NSEL)
 
 
 def logic_lines(folder, name, warm):
-    """Build the logic with `warm` in folder/name and give its deck lines, the logic's path relative to
-    folder (ngspice runs there; a d_cosim path loses its case)."""
+    """build the logic with `warm` and return its deck lines, its path relative to folder"""
     cosim.build(str(folder / name), warm)
+    # ngspice runs in folder, and a d_cosim path loses its case
     return cosim.deck_lines(str(folder / name)).replace(str((folder / name).resolve()), name)
 
 
 def frozen():
-    """The register that fixes the integral code for the warm estimate (a mantissa of 0, the calibration
-    overridden), the modulator still running."""
+    """integral code fixed for the warm estimate, the modulator still running"""
     return {"KI_MAN": 0}
 
 
 def step_plant(folder, header, cells, vdd, band, target, method, step, points, tau_slope):
-    """The plant of run B's model at the warm start: the replacement's memory on the edge deck with the
-    closed run's integration, and the band's fit. Returns (fit, figures)."""
+    """run B's model plant at the warm start; returns (fit, figures)"""
     import edge
     try:
         ring = edge.replaced_ring(header, cells, vdd, band, target, folder / "memory", method=method, step=step)
@@ -234,9 +233,7 @@ def step_plant(folder, header, cells, vdd, band, target, method, step, points, t
 
 
 def step_figures(folder, header, netlist, wave, vdd, used, kp, k_step, plant):
-    """Run B's figures: the transistors' integral code after each reference edge against the fitted
-    model's run of the same start and step (step_error), the fit's figures and lol over the step; the two
-    codes go to step_codes.csv. plant: step_plant's (fit, figures)."""
+    """run B's figures (transistor codes against the fitted model); plant is step_plant's result"""
     _, codes_t = loopdeck.codes_at_edges(wave, vdd)
     fit, figs = plant
     figs = dict(figs)
@@ -260,8 +257,7 @@ def step_figures(folder, header, netlist, wave, vdd, used, kp, k_step, plant):
 
 
 def lol_over_step(wave, vdd, k_step):
-    """lol and lock over run B, read 1 ns after each reference edge: before the step, the first edge from
-    the step at which each changes (-1: never) and at the run's end."""
+    """lol and lock 1 ns after each reference edge, before, at the first change (-1 never) and at the end"""
     t = wave["time"]
     edges, _ = loopdeck.codes_at_edges(wave, vdd)
     if len(edges) <= k_step:
@@ -278,10 +274,8 @@ def lol_over_step(wave, vdd, k_step):
 
 def warm_tap(folder, header, cells, standins, band, tap, vdd, kp, method="gear", step=None, found=None,
              most_runs=WARM_RUNS):
-    """(band, fractional tap) of the warm start on the loop deck itself, the integral code fixed (frozen)
-    and the modulator and proportional path running, with the closed run's integration. Each run reads
-    tau, the ring's own 16th edge minus rclk, in the last of WARM_CYCLES replaced cycles; search steps
-    over the taps from `tap`. Tap None when most_runs are spent. found takes every reading, {(band, tap): tau}."""
+    """(band, fractional tap) of the warm start on the loop deck, the integral code frozen; tap None when
+    most_runs are spent. found collects every reading as {(band, tap): tau}."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     step = step or STEP_S
@@ -321,14 +315,12 @@ def warm_tap(folder, header, cells, standins, band, tap, vdd, kp, method="gear",
 
 
 def search(tau, band, tap, found, most_runs=WARM_RUNS):
-    """warm_tap's secant steps: tau(band, tap) reads a run and puts it in found; most_runs a band. It stops
-    when a reading is within 0.5 ps of TAU_BALANCE or the next step is under 0.03 tap, and gives where
-    the band's straight line through its readings meets TAU_BALANCE."""
+    """secant search for tau = TAU_BALANCE; returns (band, tap) from the band's line fit, or (band, None)"""
     moved = False
     t_a = round(min(65.9, max(1.0, tap)), 3)
     x_a = tau(band, t_a)
-    # the second reading at least 0.15 tap from the first: a reading moves by up to 0.4 ps with the
-    # modulator's pattern, so two close readings give a poor slope
+    # keep the second reading 0.15 tap or more from the first. A reading moves by up to 0.4 ps with the
+    # modulator's pattern, so two close readings give a poor slope.
     move = (TAU_BALANCE - x_a) / TAU_SLOPE
     t_b = round(min(65.9, max(1.0, t_a + (move if abs(move) >= 0.15 else (0.15 if move >= 0 else -0.15)))), 3)
     while True:
@@ -343,7 +335,7 @@ def search(tau, band, tap, found, most_runs=WARM_RUNS):
         if sum(b == band for b, _ in found) >= most_runs:
             break
         if (guess < 1 and band < 15 or guess > 65.9 and band > 0) and not moved:
-            # one move to a neighbouring band: a larger band code is a slower line
+            # one move to a neighbouring band (a larger code is a slower line)
             band, moved = band + (1 if guess < 1 else -1), True
             t_a, t_b = (33.0, 34.0) if guess < 1 else (32.0, 31.0)
             x_a = tau(band, t_a)
@@ -354,16 +346,14 @@ def search(tau, band, tap, found, most_runs=WARM_RUNS):
 
 
 def line_fit(found, band, near=None, span=1.0):
-    """(slope s a tap, intercept s) of the straight line through the readings of warm_tap in `band` (within
-    span of `near` when given)."""
+    """(slope s a tap, intercept s) of the band's readings, within span of `near` when given"""
     pts = [(t, x) for (b, t), x in found.items() if b == band and (near is None or abs(t - near) <= span)]
     taps, taus = zip(*pts)
     return tuple(float(c) for c in np.polyfit(taps, taus, 1))
 
 
 def tau_slope(found, band, target):
-    """d tau / d tap (s a tap) from the readings of warm_tap in `band` within a tap of `target`; None when
-    there are fewer than two taps."""
+    """d tau / d tap (s a tap) within a tap of `target`, None with fewer than two taps"""
     if len({t for (b, t) in found if b == band and abs(t - target) <= 1.0}) < 2:
         return None
     return line_fit(found, band, target)[0]

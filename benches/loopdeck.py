@@ -12,8 +12,8 @@ T_REF = 1 / F_REF
 STANDINS = ["line", "tspc_div", "bbpd", "ref_rx", "outbuf", "rdac_int", "rdac_prop", "pmux", "bias"]
 # supply ammeters of alom_analog
 METERS = ["rx", "line", "div", "pd", "ob", "bias", "dac"]
-# largest time step, 100 a cycle at 5 GHz: at 4 ps the run stopped on collapsed time steps at the ring's
-# restart with either method
+# the largest time step is 2 ps (100 a cycle at 5 GHz). At 4 ps the run stopped on collapsed time
+# steps at the ring's restart with either method.
 STEP = "2p"
 
 
@@ -22,7 +22,7 @@ SERIALIZER = ["cser_p outp 0 20f", "cser_n outn 0 20f"]
 
 
 class Failed(Exception):
-    """A simulation failed or did not reach its stop time: the bench must exit non-zero."""
+    """a simulation failed or stopped early; the bench exits non-zero"""
 
 
 def standin_list(text):
@@ -36,10 +36,10 @@ def standin_list(text):
 
 
 def ring_model(folder, standins):
-    """The line stand-in's Verilog-A ring compiled by OpenVAF in the run's folder, and the lines that load
-    it (by absolute path: ngspice resolves an OSDI file from its working folder, not the including file's)."""
+    """compile the line stand-in's ring in folder and return the control lines that load it"""
     if "line" not in standins:
         return ""
+    # load by absolute path, as ngspice resolves an OSDI file from its working folder
     osdi = pathlib.Path(folder).resolve() / "ring_phase.osdi"
     done = subprocess.run(["openvaf", str(ROOT / "model" / "ring_phase.va"), "-o", str(osdi)],
                           capture_output=True, text=True)
@@ -49,7 +49,7 @@ def ring_model(folder, standins):
 
 
 def analog_instance(logic):
-    """The alom_analog instance; `logic` maps the logic's signal names to deck nodes."""
+    """alom_analog instance; `logic` maps the logic's signal names to deck nodes"""
     ports = ["ref", *[logic[f"band{k}"] for k in range(4)], *[logic[f"int_sel{k}"] for k in range(67)],
              *[logic[f"up_sel{k}"] for k in range(16)], *[logic[f"dn_sel{k}"] for k in range(16)],
              logic["nsel0"], logic["nsel1"], logic["rep_en"], logic["osc_en"], logic["ld"],
@@ -69,11 +69,11 @@ T_EDGE0 = T_DELAY + T_EDGE / 2
 
 
 def reference():
-    """The reference: a pulse source and, in series, run B's, parked at zero amplitude on the first one's
-    schedule until step_control moves it."""
-    # a PWL of the same edges collapsed the time step at a reference edge (ss, 20.9 ns). A pulse source
-    # arms its next breakpoint only once the run reaches its last: parked with a delay of 1 s, run B's
-    # source armed nothing after an alter and the deck collapsed on the second late edge.
+    """reference pulse source, and run B's in series at zero amplitude until step_control moves it"""
+    # use pulse sources, not a PWL, as a PWL of the same edges collapsed the time step at a reference
+    # edge (ss, 20.9 ns). Run B's source is parked on the first one's schedule because a pulse source
+    # arms its next breakpoint only once the run reaches its last. Parked with a delay of 1 s, it armed
+    # nothing after an alter and the deck collapsed on the second late edge.
     shape = f"{_ns(T_DELAY)} {_ns(T_EDGE)} {_ns(T_EDGE)} {_ns(T_HIGH)} {_ns(T_REF)}"
     return "\n".join([f"vref refsrc refstep pulse(0 {{vdd}} {shape} 1000000)", f"vref_step refstep 0 pulse(0 0 {shape})"])
 
@@ -83,10 +83,8 @@ def _ns(seconds):
 
 
 def step_control(after, dt, vdd):
-    """Control lines that, with the run stopped, make the first reference edge that starts after the
-    vector `after` (s) come dt late and every period from there on dt longer (run B's step): the first
-    source stops after its pulse k - 1 and the second starts its pulses at edge k. Leaves k in the vector
-    step_edge (reference edge k, counted from 0, is the first late one) and its start in step_at."""
+    """control lines that make every reference period from the first edge after `after` dt longer;
+    the first late edge (from 0) is left in the vector step_edge and its start in step_at"""
     shape = f"{_ns(T_EDGE)} {_ns(T_EDGE)} {_ns(T_HIGH)}"
     return [f"let step_edge = floor(({after} - {T_DELAY:.6g}) / {T_REF:.9g}) + 1",
             f"let step_at = {T_DELAY:.6g} + step_edge * {T_REF:.9g} + {dt:.6g}",
@@ -95,11 +93,8 @@ def step_control(after, dt, vdd):
 
 
 def lock_control(vdd, cap, read, step=None, node="lock"):
-    """The closed run's control: the run stops where the lock flag (node) rises or at cap (s), whichever comes
-    first; with the flag up it goes on `read` s (run A's window); either way it then prints the core time
-    spent so far (run A's); with the flag up and step = (dt, cycles, gap) it then steps the reference
-    from the first edge `gap` s after the read (step_control) and runs `cycles` periods more and 1.1 ns
-    (run B). Prints lock_stop, read_end, step_edge and step_end."""
+    """closed-run control: run to the lock flag or cap (s), read on `read` s (run A), then with
+    step = (dt, cycles, gap) run B; prints lock_stop, read_end, step_edge and step_end"""
     lines = [f"stop when v({node}) > {vdd / 2:.6g}", f"stop when time > {cap:.6g}", "run",
              "let lock_stop = time[length(time) - 1]", "print lock_stop", f"let flag = v({node})",
              f"if flag[length(flag) - 1] > {vdd / 2:.6g}",
@@ -115,10 +110,8 @@ def lock_control(vdd, cap, read, step=None, node="lock"):
 
 def deck(header, netlist, standins, cosim, ics, tstop, tstep, title="Alom closed loop", control=("run",),
          method="gear", extra=(), data="loop.dat"):
-    """The deck's text, the nodes it saves and its ammeters. cosim: (lines, {signal: node}) from
-    tb/cosim.py. ics: {node: volts}. control: the control lines that run it (lock_control; default a plain
-    run to tstop); method: the integration (a rung of run's ladder); extra: more nodes to save; data: the
-    file it writes them to."""
+    """(text, saved nodes, ammeters); cosim is (lines, {signal: node}) from cosim.deck_lines, ics is
+    {node: volts}"""
     lines, logic = cosim
     parts = [f"* {title}", f'.include "{header}"']
     parts += [f'.include "{netlist}"']
@@ -126,24 +119,24 @@ def deck(header, netlist, standins, cosim, ics, tstop, tstep, title="Alom closed
         parts.append(f'.include "{ROOT}/parents/line.sp"')
     parts += [f'.include "{ROOT}/parents/alom_analog.sp"',
               "* supply, reference through 50 ohm",
-              # ngspice 45 reads a node of a long instance line named like a parameter (vdd) as its value
-              # and leaves the block unpowered: hence vsupply
+              # name the supply node vsupply. ngspice 45 reads a node of a long instance line named like
+              # a parameter (vdd) as its value and leaves the block unpowered.
               "vsup vsupply 0 {vdd}",
               reference(),
               "rref refsrc ref 50",
               analog_instance(logic), *SERIALIZER, *lines]
     if ics:
         parts.append(".ic " + " ".join(f"v({node})={volts:.6g}" for node, volts in ics.items()))
-    # integral filter held for 5 ns while the supply, bias and logic come up: the power-up's coupling
-    # through the stages' vti gates would otherwise move vti by about 40 mV
+    # hold the integral filter for 5 ns while the supply, bias and logic come up. The power-up's
+    # coupling through the stages' vti gates would otherwise move vti by about 40 mV.
     parts += hold_lines(ics, 5e-9)
-    # rshunt: the held ring's off devices leak too little for the solver at some settings
+    # rshunt because the held ring's off devices leak too little for the solver at some settings
     parts.append(f".option method={method} rshunt=1e9")
     saved = ["outp", "outn", "rclk", "bb", "sel", "osc_en", logic["lock"], logic["lol"], "xana.vti", "xana.vtp",
              *logic.get("code", []), *extra]
     meters = [f"i(v.xana.vm_{name})" for name in METERS] + ["i(vsup)"]
-    # uic: the operating point with the logic's bridges did not always converge; the boot's 2 cycles
-    # before the restart let the rest settle
+    # start with uic, as the operating point with the logic's bridges did not always converge. The
+    # boot's 2 cycles before the restart let the rest settle.
     parts += [f".tran {tstep} {tstop} uic",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", *control,
               f"wrdata {data} " + " ".join(f"v({node})" for node in saved) + " " + " ".join(meters),
@@ -153,9 +146,7 @@ def deck(header, netlist, standins, cosim, ics, tstop, tstep, title="Alom closed
 
 
 def hold_lines(ics, until, prefix="xana."):
-    """Ideal switches that hold the integral filter's nodes of ics at their levels until `until` (s; None:
-    the whole run). A bench fixture: the product's filter has settled on its code before the ring starts.
-    prefix: the filters' instance path (the model bench's deck has them at the top)."""
+    """ideal switches holding the integral filter's nodes of ics until `until` (s, None for the whole run)"""
     held = [node for node in ics if node in (prefix + "vint", prefix + "vti") or node.startswith(prefix + "xli.")]
     if not held:
         return []
@@ -169,9 +160,7 @@ def hold_lines(ics, until, prefix="xana."):
 
 
 def warm_ics(vdd, tap, kp, prefix="xana."):
-    """Initial voltages of the filters, settled: the integral filter at (fractional) tap `tap` of the
-    string, the proportional filters at their two levels for kp (rdac_prop's window, 15 and 16 at kp = 0).
-    prefix: the filters' instance path."""
+    """settled filter voltages {node: volts} for the integral code at fractional `tap` and for kp"""
     v_int = vdd * (tap + 1) / 68
     v_up, v_dn = vdd * (97 + 16 + kp) / 225, vdd * (97 + 15 - kp) / 225
     return {f"{prefix}{node}": volts for node, volts in (("vint", v_int), ("vti", v_int), ("vup", v_up),
@@ -180,7 +169,7 @@ def warm_ics(vdd, tap, kp, prefix="xana."):
 
 
 def internal_ics(v_int, v_up, v_dn, prefix="xana."):
-    """The integral and proportional filters' own inner nets, started at their settled voltages."""
+    """inner nets of the integral and proportional filters at their settled voltages"""
     found = {}
     for cell, inst, volts in (("lpf_int", "xli", v_int), ("lpf_prop", "xlpu", v_up), ("lpf_prop", "xlpd", v_dn)):
         path = ROOT / "cells" / f"{cell}.sp"
@@ -199,18 +188,17 @@ def internal_ics(v_int, v_up, v_dn, prefix="xana."):
 
 
 def run(folder, text, name="loop", retry_before=None, remake=None, keep_method=False, printed=None):
-    """Run a deck in folder through the ladder of retries; returns the time it reached. A run that stops
-    on a collapsed time step (ngspice 45 on BSIM-CMG, near 1e-24 s) runs again with the other method,
-    then with that method and the largest step 10 % shorter; a third collapse fails. keep_method: the
-    method stays and only the step shortens (the warm estimate: the ring's frequency differs between the
-    methods by up to 0.2 % at ff). remake(method, step): a retry's text. retry_before (s): a later
-    collapse fails at once, as a second whole closed run would take too long. printed: takes the values
-    the finished run printed."""
+    """run a deck in folder and return the time it reached; remake(method, step) gives a retry's text,
+    printed takes the values the run printed"""
+    # A run that stops on a collapsed time step (ngspice 45 on BSIM-CMG, near 1e-24 s) runs again with
+    # the other method, then with the step 10 % shorter. A third collapse, or one after retry_before,
+    # fails. keep_method keeps the method, because the ring's frequency differs between the methods by
+    # up to 0.2 % at ff.
     method = "gear" if "method=gear" in text else "trap"
     step = tran_step(text)
     other = method if keep_method else ("trap" if method == "gear" else "gear")
-    # both methods collapsed at the same instant at ff (the ring's restart, 9.718 ns): the last rung's
-    # shorter step moves every time point
+    # shorten the step on the last try. Both methods collapsed at the same instant at ff (the ring's
+    # restart, 9.718 ns), and a shorter step moves every time point.
     second = step if not keep_method else _ps(step * 0.9)
     ladder = [(method, step, name), (other, second, f"{name}_{other}" if not keep_method else f"{name}_s1"),
               (other, _ps(second * 0.9), f"{name}_short")]
@@ -232,8 +220,7 @@ def run(folder, text, name="loop", retry_before=None, remake=None, keep_method=F
 
 
 def printed_values(log):
-    """{name: value} of a run's log: its control's `print` lines (name = number), and run_a_cpu_s, the core
-    seconds that ngspice's `rusage time` gave after the line run_a_end."""
+    """{name: value} of a run log's print lines, with run_a_cpu_s from the rusage after run_a_end"""
     found = {m[1]: float(m[2]) for m in re.finditer(r"(?m)^(\w+) = (\S+)$", log)
              if re.fullmatch(r"[-+]?\d+(\.\d*)?([eE][-+]?\d+)?", m[2])}
     cpu = re.search(r"(?m)^run_a_end\s*\n(?:.*\n)*?Total analysis time \(seconds\) = (\S+)", log)
@@ -243,7 +230,7 @@ def printed_values(log):
 
 
 def tran_step(text):
-    """The largest time step (s) of a deck's .tran line: its fourth value when given, else its first."""
+    """largest time step (s) of a deck's .tran line"""
     words = re.search(r"(?m)^\.tran .*$", text)[0].split()
     word = words[4] if len(words) > 4 and words[4].endswith("p") else words[1]
     if not re.fullmatch(r"\d+(\.\d+)?p", word):
@@ -256,7 +243,7 @@ def _ps(seconds):
 
 
 def _same_text(text):
-    """The default remake: text with its method and its .tran line's largest step replaced."""
+    """default remake: text with its method and largest step replaced"""
     def remake(method, step):
         out = re.sub(r"method=(gear|trap)", f"method={method}", text)
         if f"method={method}" not in out:
@@ -272,9 +259,7 @@ def _same_text(text):
 
 
 def _early_collapse(folder, name, error, retry_before):
-    """Whether the failed run `name` stopped on a collapsed time step early enough to be run again:
-    before retry_before (s of simulated time; None: at any time). A collapse after it fails the bench
-    with the time it stopped at."""
+    """whether run `name` collapsed before retry_before (s, None for any time); raises Failed after it"""
     if "timestep too small" not in str(error).lower():
         return False
     at = re.search(r"time = (\S+?),", (pathlib.Path(folder) / f"{name}.log").read_text(errors="replace"))
@@ -309,11 +294,7 @@ def read(folder, saved, meters, data="loop.dat"):
 
 
 def write_trace(folder, wave, vdd):
-    """Two small tables beside the run, for the lock plot: periods.csv (each output period: the time of its
-    end in ns, its length in ps) and cycles.csv (at each rclk rising edge: time in ns, vti in mV, lock,
-    lol, and where the run saved them the integral code in taps (code0 .. code17) and tau in ps, the
-    ring's own edge at the mux (xana.ap - xana.an) nearest it minus the edge). Figures read off the run,
-    not waveforms."""
+    """periods.csv and cycles.csv beside the run, for the lock plot"""
     t = wave["time"]
     edges = crossings(t, wave["outp"] - wave["outn"])
     with open(pathlib.Path(folder) / "periods.csv", "w") as f:
@@ -338,9 +319,8 @@ def write_trace(folder, wave, vdd):
 
 
 def crossings(t, v, level=0.0, rising=True, hysteresis=0.1):
-    """Times where v crosses level, linearly interpolated between time points. A crossing counts only
-    once v has been beyond level -+ hysteresis since the last one: at 50 steps a cycle a fast edge can
-    wobble across the level between two points, which is not a second edge."""
+    """interpolated times where v crosses level, each only after v has been past level -+ hysteresis"""
+    # at 50 steps a cycle a fast edge can wobble across the level between two points
     s = (v - level) if rising else (level - v)
     armed, found = False, []
     for k in range(len(s) - 1):
@@ -353,9 +333,8 @@ def crossings(t, v, level=0.0, rising=True, hysteresis=0.1):
 
 
 def tones(edges, f0):
-    """Phase-modulation tones of an edge sequence, in dBc, at every multiple of f_ref / cycles.
-    x_k is each edge's time error after the best straight line; a tone of amplitude A seconds at offset f
-    is a sideband of 20 log10(pi f0 A) dBc (a sawtooth of peak-to-peak dt gives 20 log10(f0 dt))."""
+    """({offset: dBc}, time errors) of an edge sequence's phase-modulation tones at multiples of
+    f_ref / cycles; a tone of A seconds is 20 log10(pi f0 A) dBc"""
     k = np.arange(len(edges))
     fit = np.polyfit(k, edges, 1)
     x = edges - np.polyval(fit, k)
@@ -370,16 +349,15 @@ def tones(edges, f0):
 
 
 def flag_rise(wave, vdd):
-    """The time (s) at which the lock flag first rises, None if it never does."""
+    """time (s) of the lock flag's first rise, None if it never rises"""
     lock = [name for name in wave if name.endswith("lock")][0]
     rises = crossings(wave["time"], wave[lock], vdd / 2, hysteresis=0.1 * vdd)
     return float(rises[0]) if len(rises) else None
 
 
 def figures(wave, vdd, read_cycles=16, period_limit=3.5e-12):
-    """Lock, spur, power and the largest other tone over the read_cycles reference cycles from the lock
-    flag's first rise. With no rise, or a run that ends inside the window, only the flag's figures and
-    locked = 0 (no spur: the row fails there)."""
+    """lock, spur, power and other-tone figures over read_cycles from the flag's rise (locked = 0 and
+    no spur without a whole window)"""
     t_read = flag_rise(wave, vdd)
     lock_node = [name for name in wave if name.endswith("lock")][0]
     lol_node = [name for name in wave if name.endswith("lol")][0]
@@ -421,8 +399,7 @@ def figures(wave, vdd, read_cycles=16, period_limit=3.5e-12):
 
 
 def codes_at_edges(wave, vdd, delay=1.0e-9):
-    """The integral code (6.12, in taps: code / 4096) after each rclk rising edge, read `delay` after the
-    edge from the logic's code0 .. code17 outputs; (edge times, codes), the first edge first."""
+    """(rclk rising edges, integral code in taps read `delay` after each)"""
     t = wave["time"]
     edges = crossings(t, wave["rclk"], vdd / 2, hysteresis=0.1 * vdd)
     codes = []

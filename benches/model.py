@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""The model bench: the fitted behavioural loop at one corner."""
 import concurrent.futures
 import math
 import os
@@ -34,7 +33,7 @@ MON_SHIFT = 0.01                  # monitor's line offset
 # (N, band at reset, monitor offset or None)
 CASES = [(14, 0, 0.0), (15, 0, +MON_SHIFT), (16, 0, -MON_SHIFT), (14, 15, None), (15, 15, None), (16, 15, None)]
 PARALLEL = 1                      # one core a signoff worker
-SLOW_TRIES = 3                    # a tuning point too slow for its stop time: runs again, twice as long
+SLOW_TRIES = 3                    # a slow tuning point runs again, twice as long
 CALFAIL_N = 16
 CALFAIL_MARGIN = 1.1              # N f_ref over band 0's top tap
 CALFAIL_MAX = 6000                # three tries take about 3700
@@ -45,7 +44,7 @@ class Failed(Exception):
 
 
 def reset_values():
-    """The register reset values the loop runs with (alom_logic's parameter defaults)."""
+    """register reset values (alom_logic's parameter defaults)"""
     text = (ROOT / "rtl" / "alom_logic.sv").read_text()
     found = {m[1]: int(m[2]) for m in re.finditer(r"parameter\s+int\s+unsigned\s+(RST_\w+)\s*=\s*(\d+)", text)}
     for key in ("RST_KI_MAN", "RST_KI_TRK", "RST_KP", "RST_KI_ACQ", "RST_CAL_TGT", "RST_W_LOG2", "RST_L_CNT"):
@@ -54,12 +53,9 @@ def reset_values():
     return found
 
 
-# ---------------------------------------------------------------- tuning surface
+# tuning surface
 def measure_points(header, netlist, folder, wanted, vdd, f_guess):
-    """wanted: [(band, vti, vtp)]; f_guess(band) a frequency below the band's (sets the stop time).
-    One ngspice process (linetune.run, whose ladder runs again a point that stopped on a collapsed time
-    step); a point too slow for its stop time runs again twice as long, at most SLOW_TRIES times.
-    Returns [f_hz] in the order of wanted."""
+    """[f_hz] of wanted [(band, vti, vtp)]; f_guess(band) is below the band's frequency and sets the stop time"""
     folder = pathlib.Path(folder)
     pts = {k: (b, vti, vtp, linetune.tstop_for(f_guess(b) / 1e9), linetune.TMAX)
            for k, (b, vti, vtp) in enumerate(wanted)}
@@ -85,7 +81,7 @@ def measure_points(header, netlist, folder, wanted, vdd, f_guess):
 
 
 def tuning_surface(header, netlist, folder, vdd):
-    """Measure and fit. Returns (fit, figures, points)."""
+    """measure and fit; returns (fit, figures, points)"""
     tap_v = lambda t: linetune.vti_tap(t, vdd)  # noqa: E731
     mid = vdd / 2
     # pass 1: every band
@@ -138,16 +134,15 @@ def tuning_surface(header, netlist, folder, vdd):
     return {"coef": coef, "kvtp": kvtp}, figures, pts
 
 
-# ---------------------------------------------------------------- behavioural loop
+# behavioural loop
 def run_case(folder, header, netlist, osdi, fit, vdd, case, seed, noise, t_ref=md.T_REF, name=None):
-    """One cold start; noise: (ring's N-period error, reference path's error) in s; a case's shift
-    "calfail" runs to the calibration-failed status alone. Returns (name, events, detector error samples,
-    cpu seconds)."""
+    """(name, events, detector error samples, cpu seconds) of one cold start; noise is (ring's N-period
+    error, reference path's error) in s, and a shift of "calfail" runs to the calibration-failed status"""
     n, band, shift = case
     name = name or f"n{n}_b{band:02d}"
     here = folder / name
     here.mkdir(parents=True, exist_ok=True)
-    # norefvalue: no progress lines in the log (they share lines with the logic's prints)
+    # norefvalue, as progress lines would share lines with the logic's prints
     (here / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n")
     if shift == "calfail":
         defines = dict(NSEL=n - 14, BAND=band, MAX_CYCLES=CALFAIL_MAX, HOLD=HOLD, MEASURE=0, IMB=0, WAIT=WAIT,
@@ -172,9 +167,8 @@ def run_case(folder, header, netlist, osdi, fit, vdd, case, seed, noise, t_ref=m
 
 
 def noise_budget(folder, band, tap, rst, memory):
-    """model/noise.py (its own transistor decks at this corner) at the band and tap nearest 5.0 GHz, the
-    register reset gains and the measured memory. Returns its figures; it must print rj_ps and the
-    detector's sources, else the bench fails."""
+    """noise budget figures at the band and tap nearest 5.0 GHz, reset gains and measured memory; fails
+    without rj_ps and the detector's sources"""
     script = ROOT / "model" / "noise.py"
     cmd = ["python3", str(script), "--dir", str(folder), "--band", str(band), "--tap", f"{tap:.4f}",
            "--gains", str(rst["RST_KI_MAN"]), str(rst["RST_KI_TRK"]), str(rst["RST_KP"]), "--memory", f"{memory:.4f}"]
@@ -189,7 +183,7 @@ def noise_budget(folder, band, tap, rst, memory):
 
 
 def replaced(header, netlist, vdd, band, tap, folder):
-    """The edge deck's replaced ring at (band, tap): memory and gain a tap (benches/edge.py, replaced_ring)."""
+    """memory and gain a tap of the edge deck's replaced ring at (band, tap)"""
     import edge
     import edgemeas
     if not hasattr(edge, "replaced_ring"):
@@ -201,10 +195,8 @@ def replaced(header, netlist, vdd, band, tap, folder):
 
 
 def mantissa(coef, band, n, vdd, target, final_tap):
-    """The mantissa the logic's calibration sets on the fitted ring (alom_search, alom_regs): the count
-    difference of codes 32 and 32 -+ 16 (16 when the final code lies under 32) at the code gate, ki_man
-    1..7 with ki_man x dcnt nearest target, the smaller on a tie. Used where a run's event does not carry
-    the mantissa the logic chose."""
+    """mantissa the logic's calibration sets on the fitted ring, for a run whose event does not carry it"""
+    # count difference of codes 32 and 32 -+ 16 (16 below code 32) over the code gate
     gate = 96
     count = lambda tap: math.floor(mm.surface(coef, band, (tap + 1) / 68 * vdd, vdd) / n * gate / F_REF)  # noqa: E731
     other = 16 if final_tap < 32 else 48

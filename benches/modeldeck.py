@@ -1,4 +1,3 @@
-"""The model bench's behavioural loop as one ngspice deck."""
 
 import math
 import pathlib
@@ -16,7 +15,7 @@ T_REF = 1 / F_REF
 T_EDGE0 = 2.2e-9        # reference's first rising edge
 R_INT_OUT = 8.3e3        # centre taps and switch, tt
 R_PROP_OUT = 4.6e3       # centre and switch, tt
-STEP = "80p"             # counter inside the ring: nothing toggles at its rate
+STEP = "80p"             # the counter is inside the ring, so nothing toggles at its rate
 OUT_BITS = ([f"t{i}" for i in range(7)] + [f"u{i}" for i in range(4)] + [f"d{i}" for i in range(4)]
             + [f"band{i}" for i in range(4)] + ["nsel0", "nsel1", "rep_en", "osc_en", "ld", "lock", "lol",
                                                 "moff", "dist", "done"])
@@ -27,7 +26,7 @@ class Failed(Exception):
 
 
 def build_logic(folder, defines):
-    """Compile benches/model_cosim.sv and the RTL with model.vh's defines into folder/model_cosim.vvp."""
+    """compile model_cosim.sv and the RTL with model.vh's defines into folder/model_cosim.vvp"""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "model.vh").write_text("".join(f"`define {k} {int(v)}\n" for k, v in defines.items()))
@@ -42,9 +41,8 @@ def build_logic(folder, defines):
 
 
 def ring_card(fit, vdd):
-    """The .model card of the fitted ring: fit = {"coef": 16 x 4 (Hz, Hz/V, ...), "kvtp": ratio, and "memory":
-    the share of the ring's own error that a replacement keeps (0 if absent)}."""
-    # tau_rst: tc clears over rp's low half period; 50 ps (not 5) keeps that edge from setting the step
+    """.model card of the fitted ring from fit = {"coef": 16 x 4, "kvtp", "memory" (0 if absent)}"""
+    # tau_rst is 50 ps, not 5, so that tc's clear over rp's low half period does not set the step
     words = ["fitted=1", "divider=1", "tau_rst=50p", f"kvtp={fit['kvtp']:.6g}", f"memory={fit.get('memory', 0.0):.6g}"]
     for k, row in enumerate(fit["coef"]):
         words += [f"c{k}_{j}={c:.9g}" for j, c in enumerate(row)]
@@ -58,8 +56,7 @@ def ring_card(fit, vdd):
 
 
 def line_subckt(card):
-    """The fitted stand-in of the line and its counter: the mux's en latch of model/standin/line.sp and
-    the ring of model/ring_phase.va with the counter inside."""
+    """fitted stand-in of the line and its counter"""
     return "\n".join([
         "* line + tspc_div of the model bench: model/ring_phase.va, fitted surface, counter inside (divider = 1)",
         ".subckt ring_div rp en ld n0 n1 ren vti vtp b0 b1 b2 b3 fx apg sel dv vdd vss",
@@ -80,7 +77,7 @@ def line_subckt(card):
 
 
 def _pwl(name, pos, neg, points):
-    """A PWL source of many points, in continuation lines."""
+    """PWL source of many points, in continuation lines"""
     lines, line = [], f"{name} {pos} {neg} pwl("
     for t, v in points:
         word = f"{t * 1e9:.7f}n {v:.7g}"
@@ -92,11 +89,8 @@ def _pwl(name, pos, neg, points):
 
 
 def noise_sources(vdd, cycles, seed, f_ring, noise=None, step=None, t_ref=T_REF):
-    """The reference source (jittered edges) and the ring's per-cycle frequency share nz, seeded.
-    noise: (ring's N-period error, reference path's detector error) in s, rms a cycle; None: no jitter and
-    no share (the loop bench's run B). step = (k, dt): every reference period from edge k - 1 to edge k
-    on is dt longer (edge j >= k lands (j - k + 1) dt late), the loop bench's run B. t_ref: the
-    reference's period."""
+    """seeded reference source and the ring's per-cycle share nz; noise is (ring's N-period error,
+    reference path's error) in s rms a cycle or None, and step = (k, dt) lands edge j >= k (j - k + 1) dt late"""
     rng = np.random.default_rng(seed)
     ring, ref = noise if noise else (0.0, 0.0)
     jit = rng.normal(0.0, ref / math.sqrt(2), cycles + 2)
@@ -112,10 +106,8 @@ def noise_sources(vdd, cycles, seed, f_ring, noise=None, step=None, t_ref=T_REF)
 
 def deck(header, netlist, osdi, vvp, fit, vdd, cycles, seed, mon_shift=0.0, dist=0.0, f_ring=5e9, noise=None,
          step=None, ics=None, hold_until=None, t_ref=T_REF):
-    """The deck's text. mon_shift: the line's share offset during a monitor count (moff); dist: the
-    imbalance test's frequency step (share); noise, step: noise_sources'; ics: {node: volts} started
-    there (a warm start), held by ideal switches until hold_until (s) where the node is an integral
-    filter's (loopdeck.hold_lines); t_ref: the reference's period."""
+    """deck text; mon_shift is the monitor count's share offset, dist the imbalance step, and ics
+    {node: volts} a warm start whose integral filter is held until hold_until (s)"""
     ref, nz = noise_sources(vdd, cycles, seed, f_ring, noise, step, t_ref)
     tstop = T_EDGE0 + cycles * t_ref
     names = " ".join(f"d_{n}" for n in reversed(OUT_BITS[:len(OUT_BITS)]))
@@ -153,7 +145,8 @@ def deck(header, netlist, osdi, vvp, fit, vdd, cycles, seed, mon_shift=0.0, dist
         "\n+ *0.5*(1+tanh((V(sel)-0.5*V(vdd))/0.01))"
         "\n+ - 1e11*V(e)*0.5*(1+tanh((V(dv)-0.5*V(vdd))/0.01))*0.5*(1-tanh((V(sel)-0.5*V(vdd))/0.01))",
         "* the logic",
-        # relative to the run's folder: ngspice lower-cases sim_args, so an absolute path may not open
+        # use a path relative to the run's folder. ngspice lower-cases sim_args, so an absolute path may
+        # not open.
         f'.model cosim_vvp d_cosim simulation="ivlng" sim_args=["{pathlib.Path(vvp).name}"] delay=1e-12',
         ".model cosim_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12",
         ".model cosim_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=5e-12 t_fall=5e-12",
@@ -165,7 +158,8 @@ def deck(header, netlist, osdi, vvp, fit, vdd, cycles, seed, mon_shift=0.0, dist
         ".option method=gear rshunt=1e9 interp",
         f".tran {t_ref * 1e9:.6f}n {tstop * 1e9:.4f}n 0 {STEP} uic",
         ".save v(e) v(lock) v(vti) v(vtp) v(done)",
-        # xtrtol: XSPICE A-devices force trtol to 1 unless it is set; 7 (the default) halved the time points
+        # set xtrtol, as XSPICE A-devices force trtol to 1 unless it is set. 7 (the default) halved the time
+        # points.
         ".control", "set xtrtol=7", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
         "stop when v(done) > 0.35", "run",
         "wrdata model.dat v(e) v(lock) v(vti) v(vtp)",
@@ -174,8 +168,7 @@ def deck(header, netlist, osdi, vvp, fit, vdd, cycles, seed, mon_shift=0.0, dist
 
 
 def run(folder, name="model"):
-    """Run folder/name.sp with ngspice; (its log's text, cpu seconds). Raises Failed when ngspice fails,
-    prints an error or stops on a collapsed time step."""
+    """(log text, cpu seconds) of folder/name.sp; raises Failed on an ngspice failure, error or collapse"""
     folder = pathlib.Path(folder)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(folder / f"{name}.log", "w") as log:

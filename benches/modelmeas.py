@@ -1,4 +1,3 @@
-"""The model bench's measures."""
 import math
 import re
 
@@ -9,13 +8,12 @@ F_REF = 312.5e6
 T_REF = 1 / F_REF
 
 
-# ---------------------------------------------------------------- tuning surface
+# tuning surface
 def fit_surface(points, vdd, bands=16, degree=5):
-    """points: (band, vti, f_hz). Returns (coef, rms): coef[b] = [c0 .. c5] with f = sum c_j x^j,
-    x = vti - vdd/2 (V); the degree is the highest up to `degree` and the points a band has less one whose
-    curve rises over the string's taps 0 to 66 (a tuning curve that turns back would mislead the searches);
-    rms[b] the fit's rms residual (Hz; 0 when the points only just fix it). A band with no point raises
-    ValueError."""
+    """(coef, rms) of points (band, vti, f_hz): f = sum coef[b][j] x^j with x = vti - vdd/2 (V), rms in Hz;
+    raises ValueError for a band with no point"""
+    # take the highest degree whose curve rises over taps 0 to 66, as a tuning curve that turns back would
+    # mislead the searches.
     grid = (np.arange(67) + 1) / 68 * vdd - vdd / 2
     coef, rms = [], []
     for b in range(bands):
@@ -37,18 +35,18 @@ def fit_surface(points, vdd, bands=16, degree=5):
 
 
 def surface(coef, band, vti, vdd):
-    """f (Hz) of the fitted surface at (band, vti)."""
+    """f (Hz) of the fitted surface at (band, vti)"""
     return float(np.polyval(np.asarray(coef[band])[::-1], vti - vdd / 2))
 
 
 def slope(coef, band, vti, vdd):
-    """df/dvti (Hz/V) of the fitted surface."""
+    """df/dvti (Hz/V) of the fitted surface"""
     c = np.asarray(coef[band])
     return float(np.polyval((c[1:] * np.arange(1, len(c)))[::-1], vti - vdd / 2))
 
 
 def vti_for(coef, band, f_target, vdd, lo=None, hi=None):
-    """The vti at which band runs at f_target over the string's span; None if outside."""
+    """vti at which band runs at f_target, None outside the string's span"""
     lo = vdd / 68 if lo is None else lo
     hi = 67 * vdd / 68 if hi is None else hi
     g = lambda v: surface(coef, band, v, vdd) - f_target  # noqa: E731
@@ -57,13 +55,13 @@ def vti_for(coef, band, f_target, vdd, lo=None, hi=None):
     return float(optimize.brentq(g, lo, hi, xtol=1e-15, rtol=1e-14))
 
 
-# ---------------------------------------------------------------- filters
+# filters
 _VALUE = re.compile(r"^([-+0-9.eE]+)([a-zA-Z]*)$")
 _SCALE = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
 def _number(text, params):
-    """A SPICE value: 19.1k, 0.5p, or {19.1k*rscale} with the corner's params."""
+    """value of a SPICE number or {expression} with the corner's params"""
     text = text.strip()
     if text.startswith("{") and text.endswith("}"):
         expr = text[1:-1]
@@ -77,7 +75,7 @@ def _number(text, params):
 
 
 def lpf_values(netlist_text, subckt, params):
-    """{element name: value} of the R and C elements of subckt in the netlist text (cwire excluded)."""
+    """{element name: value} of subckt's R and C elements, cwire excluded"""
     found, inside = {}, False
     for line in netlist_text.splitlines():
         words = line.split()
@@ -97,7 +95,7 @@ def lpf_values(netlist_text, subckt, params):
 
 
 def header_params(header_text):
-    """The .param values of a corner header (vdd, rscale, cscale, cwire)."""
+    """.param values of a corner header"""
     params = {}
     for line in header_text.splitlines():
         if line.strip().lower().startswith(".param"):
@@ -107,10 +105,10 @@ def header_params(header_text):
 
 
 def held_mean(a, b, c, t):
-    """x' = A x + B u with u held over steps of t, read as the output's mean over each step:
+    """x' = A x + B u with u held over steps of t, read as the output's mean over each step
         x_{k+1} = Ad x_k + Bd u_k,   mean_k = Cm x_k + Dm u_k
     Ad = e^{At}, Bd = int_0^t e^{As} ds B, Cm = C (1/t) int_0^t e^{As} ds, Dm = C (1/t) int_0^t int_0^s e^{Ar} dr ds B,
-    all from one matrix exponential of the chain [[A, I, 0], [0, 0, I], [0, 0, 0]] t."""
+    all from one matrix exponential of the chain [[A, I, 0], [0, 0, I], [0, 0, 0]] t"""
     a, b, c = np.atleast_2d(a), np.asarray(b, float), np.asarray(c, float)
     n = len(b)
     m = np.zeros((3 * n, 3 * n))
@@ -123,7 +121,7 @@ def held_mean(a, b, c, t):
 
 
 def discrete_response(ad, bd, cd, dd):
-    """F(z) = Cd (zI - Ad)^-1 Bd + Dd as a function of complex z."""
+    """F(z) = Cd (zI - Ad)^-1 Bd + Dd as a function of complex z"""
     num, den = signal.ss2tf(ad, np.reshape(bd, (-1, 1)), np.reshape(cd, (1, -1)), [[dd]])
 
     def f(z):
@@ -133,9 +131,8 @@ def discrete_response(ad, bd, cd, dd):
 
 
 def filter_response(r1, c1, r2, c2, t=T_REF):
-    """lpf_int (R1 C1 then R2 C2, R1 with the RDAC's output resistance) driven by u held over each reference
-    cycle; returns F(z) as a function: the transfer from u_j to the mean of the output over the same cycle j
-    (held_mean of the state x = (v_mid, v_out))."""
+    """F(z) from u_j held over reference cycle j to lpf_int's mean output over that cycle; R1 includes the
+    RDAC's output resistance"""
     a = np.array([[-1 / (r1 * c1) - 1 / (r2 * c1), 1 / (r2 * c1)], [1 / (r2 * c2), -1 / (r2 * c2)]])
     b = np.array([1 / (r1 * c1), 0.0])
     ad, bd, cb, db = held_mean(a, b, np.array([0.0, 1.0]), t)
@@ -144,12 +141,10 @@ def filter_response(r1, c1, r2, c2, t=T_REF):
     return f
 
 
-# ---------------------------------------------------------------- the loop
+# the loop
 def loop_gain(kbb, p_prop, p_int, ki, filt, d_prop=1, d_int=3, memory=0.0):
-    """L(z) per reference cycle for +-1 decisions linearised at Kbb (1/s): the proportional path moves the
-    N-period by p_prop (s) a decision after d_prop cycles; the integral path adds ki taps a decision, each
-    tap moving the N-period by p_int (s) through the filter's cycle means filt(z), after d_int cycles. The
-    replacement keeps `memory` of the ring's own error into the next cycle: a plant pole 1/(1 - m z^-1)."""
+    """L(z) per reference cycle for +-1 decisions linearised at Kbb (1/s); p_prop is s a decision, p_int s a
+    tap through filt(z), and memory gives a plant pole 1/(1 - m z^-1)"""
     def l(z):
         z = np.asarray(z, dtype=complex)
         plant = p_prop * z ** (-d_prop) + p_int * ki * z ** (-d_int) * filt(z) / (1 - 1 / z)
@@ -158,30 +153,27 @@ def loop_gain(kbb, p_prop, p_int, ki, filt, d_prop=1, d_int=3, memory=0.0):
 
 
 def ki_taps(man, exp):
-    """The integral step a decision in taps: the mantissa times 2^exp LSB of the 6.12 code."""
+    """integral step a decision in taps, the mantissa times 2^exp LSB of the 6.12 code"""
     if not 0 <= man <= 7 or exp < 0:
         raise ValueError(f"no integral gain {man} x 2^{exp}")
     return man * 2.0 ** exp / 4096
 
 
 def cal_mantissa(dcnt, target):
-    """The loop-gain calibration's mantissa (alom_regs): the ki_man in 1..7 with ki_man x dcnt nearest the
-    target, the smaller on a tie."""
+    """calibration's ki_man in 1..7 with ki_man x dcnt nearest target, the smaller on a tie"""
     if dcnt < 0 or target < 0:
         raise ValueError(f"no mantissa for dcnt {dcnt}, target {target}")
     return min(range(1, 8), key=lambda k: (abs(k * dcnt - target), k))
 
 
 def closed(l):
-    """H = L/(1 + L)."""
+    """H = L/(1 + L)"""
     return lambda z: l(z) / (1 + l(z))
 
 
 def bandwidth(h_of_f, f_max, f_min=1e3, points=4000):
-    """(-3 dB frequency, peaking in dB) of a closed-loop response given as a function of frequency (Hz),
-    over a log grid from f_min to f_max. The -3 dB frequency is the first fall below 1/sqrt(2) of the
-    response's low-frequency value, interpolated in log frequency; None if it never falls. Peaking is the
-    largest gain in dB over the low-frequency value (0 if none is above it)."""
+    """(-3 dB frequency or None, peaking in dB) of a closed-loop response of frequency (Hz), both against
+    its low-frequency value"""
     f = np.logspace(math.log10(f_min), math.log10(f_max), points)
     g = np.abs(h_of_f(f))
     g0 = g[0]
@@ -204,13 +196,12 @@ def z_of(f, f_ref=F_REF):
 
 
 def kbb(sigma):
-    """Bang-bang gain for +-1 decisions at rms detector error sigma."""
+    """bang-bang gain for +-1 decisions at rms detector error sigma"""
     return math.sqrt(2 / math.pi) / sigma
 
 
 def step_response(l, cycles):
-    """The closed loop's response to a unit step of the N-period disturbance: the share of the step that
-    the loop has cancelled after each cycle, from L(z)'s impulse response by the inverse FFT."""
+    """share of a unit N-period step the closed loop has cancelled after each cycle"""
     n = 4096
     z = z_of(np.arange(n) * F_REF / n)
     h = closed(l)(z)
@@ -219,12 +210,12 @@ def step_response(l, cycles):
     return np.cumsum(imp)[:cycles]
 
 
-# ---------------------------------------------------------------- the model's runs
+# the model's runs
 _EVENT = re.compile(r"MODEL (\w+)((?: \w+=-?\d+)*)")  # not anchored: ngspice may share the line
 
 
 def events(log_text):
-    """[(name, {key: int})] of the script's MODEL lines, in order."""
+    """[(name, {key: int})] of the script's MODEL lines, in order"""
     out = []
     for m in _EVENT.finditer(log_text):
         fields = {k: int(v) for k, v in re.findall(r"(\w+)=(-?\d+)", m[2])}
@@ -240,8 +231,8 @@ def first(evs, name):
 
 
 def give_up(evs):
-    """The give-up case's cal_fail event and its misses: 0 when the status rose with lock low, lol high and
-    no lock flag before it, else 1. Raises ValueError without the event."""
+    """(cal_fail event, misses) of the give-up case, a miss unless the status rose with lock low, lol
+    high and no lock flag before; raises ValueError without the event"""
     fail = first(evs, "cal_fail")
     if fail is None:
         raise ValueError(f"no cal_fail event (events {[e for e, _ in evs]})")
@@ -250,8 +241,8 @@ def give_up(evs):
 
 
 def detector_sigma(e, start, count):
-    """rms of the detector error samples e[start:start + count] (the mean removed: a static offset is the
-    spur's, not the loop's linearisation point); raises if fewer than count samples exist."""
+    """rms of e[start:start + count] about its mean; raises with fewer samples"""
+    # a static offset is the spur's, not the loop's linearisation point
     win = np.asarray(e[start:start + count], dtype=float)
     if len(win) < count or count < 8:
         raise ValueError(f"{len(win)} detector samples from {start}, {count} needed")
@@ -259,23 +250,18 @@ def detector_sigma(e, start, count):
 
 
 def monitor_cases(readings, expected=1024):
-    """readings: [(shift share, count, err flag)]. Returns (worst |count - expected| of the readings with no
-    shift, flag misses: a reading with a shift of 1 % or more that is not flagged, or one with none that is)."""
+    """(worst |count - expected| unshifted, flag misses) of readings [(shift share, count, err flag)]; a
+    shift of 1 % or more must be flagged"""
     locked = [abs(c - expected) for s, c, e in readings if s == 0]
     misses = sum(1 for s, c, e in readings if (abs(s) >= 0.01) != bool(e))
     return (max(locked) if locked else None), misses
 
 
 def step_error(model, trans, k_step, pre=16, read=40, tail=8):
-    """Run B's agreement. model, trans: the integral code
-    (taps) after each reference edge, the first edge first, of the model and of the transistors; k_step:
-    the first edge of the step. Each code is taken from its own mean over the pre edges before the step
-    (the two loops settle on their own codes); the transistors' total change is their mean over the
-    last tail of the read edges from the step. Returns {err_pct: the largest model-minus-transistor
-    difference over the read edges as a share of that change, change_taps, dither_taps: the rms of the
-    transistors' code over the pre edges, change_dither: change over dither, settled: the transistors'
-    code over the last tail edges spans at most a tenth of the change (a code still slewing at the end
-    spans the slew rate times tail)}."""
+    """run B's agreement of the model's and transistors' codes (taps) after each edge from k_step;
+    err_pct is the largest difference over read edges as a share of the transistors' change"""
+    # each code is taken from its own mean over the pre edges, as the two loops settle on their own
+    # codes. settled means the last tail edges span at most a tenth of the change.
     model, trans = np.asarray(model, dtype=float), np.asarray(trans, dtype=float)
     if k_step < pre or len(trans) < k_step + read or len(model) < k_step + read:
         raise ValueError(f"codes for edges {k_step - pre} to {k_step + read - 1} needed: "

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""The ripple bench: the period jitter that the integral path's modulator ripple puts on the output."""
 import argparse
 import os
 import pathlib
@@ -15,39 +14,41 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "tb"))
 import linetune  # noqa: E402
 import loopdeck  # noqa: E402
 import ripplemeas  # noqa: E402
-from cosim import wrap  # noqa: E402  (tb/cosim.py: a long card as ngspice continuation lines)
+from cosim import wrap  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 T_REF = 1 / 312.5e6
 N = 16
 F_OUT_GHZ = 5.0
-# the fraction register: 1/64 of a tap (a sparse pattern at f_ref / 64, inside lpf_int's passband), about
-# half a tap (the fastest toggling) and 63/64 (the mirror of the first); a linear model's sweep of every
-# 64th fraction gave rms within 3 % of each other and the largest peaks at the two ends
+# fractions 1/64 (a sparse pattern at f_ref / 64, inside lpf_int's passband), about 1/2 (the fastest
+# toggling) and 63/64 (the mirror of the first). A linear model's sweep of every 64th fraction gave rms
+# within 3 % of each other and the largest peaks at the two ends.
 FRACTIONS = (64, 2048, 4032)
-SETTLE_CYCLES = 40             # the filter from its mean level into its ripple: 128 ns, nine of its 13.5 ns (ss)
-READ_CYCLES = 384              # the read window, 6 x 64; the design sweep's rms moved +-20 % over 256-cycle windows
+SETTLE_CYCLES = 40             # 128 ns, nine of the filter's 13.5 ns (ss)
+READ_CYCLES = 384              # rms moved +-20 % over 256-cycle windows
 T0 = 0.1e-9                    # the long runs' first reference edge
-SEL_EDGE = 5e-12               # select edges, as the logic's bridges in the loop bench
-LONG_TMAX = "400p"             # the long runs' largest step: vti is smooth (poles 15 and 36 MHz at tt, 4.4 ns)
-LINE_STEP = "1p"               # the line's largest step: 1.4 fs of numerical noise on 15 periods at tt
-# (2.5 ps, the tuning decks' step, gave 72 fs, against a replaced-period deviation of about 130 fs rms)
+SEL_EDGE = 5e-12               # as the logic's bridges in the loop bench
+LONG_TMAX = "400p"             # vti is smooth (poles 15 and 36 MHz at tt)
+# the line's largest step is 1 ps, which leaves 1.4 fs of numerical noise on 15 periods at tt. The
+# tuning decks' 2.5 ps gave 72 fs, against a replaced-period deviation of about 130 fs rms.
+LINE_STEP = "1p"
 STEP_AT = 2.0e-9               # the step run: vti steps over 0.2 ns from here
 STEP_WINDOWS = ((0.8e-9, 2.0e-9), (2.6e-9, 3.8e-9))
 STEP_STOP = 3.85e-9
-LOAD_START = 0.95              # the line's tuning-load nets start at this share of vdd (load_ics)
-T_HOLD = 1.0e-9                # the check run: the filter's nodes held onto the long run's until here,
-T_FADE = 0.12e-9               # then let go, the hold's conductance falling by e every T_FADE
-T_FREE = 2.4e-9                # (to about 0.1 uS at T_FREE, where it ends), so that the ring's own ripple on vti
-G_STEER = 10e-3                # (0.85 mV peak to peak at 5 GHz) is not cut off at one phase; periods read after
-CHECK_BLOCKS = 3               # whole blocks of 16 of the free line's periods read in them
-CHECK_RATIO = 0.15             # the check's margin: direct rms within 15 % of the quasi-static's ...
-CHECK_DIFF_PS = 0.02           # ... and no period more than 20 fs apart (the replaced ones: 0.1 to 0.5 ps)
+LOAD_START = 0.95              # share of vdd
+# the check run holds the filter's nodes on the long run's until T_HOLD, then lets go with the
+# conductance falling by e every T_FADE to about 0.1 uS at T_FREE. The ring's own ripple on vti
+# (0.85 mV peak to peak at 5 GHz) is then not cut off at one phase. Periods are read after T_FREE.
+T_HOLD = 1.0e-9
+T_FADE = 0.12e-9
+T_FREE = 2.4e-9
+G_STEER = 10e-3
+CHECK_BLOCKS = 3               # blocks of 16 periods
+# check margins (replaced periods deviate 0.1 to 0.5 ps)
+CHECK_RATIO = 0.15
+CHECK_DIFF_PS = 0.02
 
 SEQ_SV = """`timescale 1ps/1ps
-// The ripple bench's wrapper: the logic's MASH 1-1 and decoder as alom_logic wires them, at a fixed
-// code and fraction; one line a reference cycle after reset:
-// cycle, the selected tap, the count of selects high, m.
 module ripple_seq #(parameter int C = 32, parameter int FRAC = 2048, parameter int CYCLES = 100);
   logic rclk = 1'b0, rst_n = 1'b0;
   logic signed [2:0] m;
@@ -67,7 +68,7 @@ module ripple_seq #(parameter int C = 32, parameter int FRAC = 2048, parameter i
       @(posedge rclk); #1;
       ones = 0; tap = -1;
       for (j = 0; j < 67; j = j + 1) if (int_sel[j] === 1'b1) begin ones = ones + 1; tap = j; end
-      $display("%0d %0d %0d %0d", k, tap, ones, m);
+      $display("%0d %0d %0d %0d", k, tap, ones, m);  // cycle, tap, selects high, m
     end
     $finish;
   end
@@ -76,14 +77,13 @@ endmodule
 
 
 class Failed(Exception):
-    """A run failed, stopped early or could not be read: the bench exits non-zero."""
+    """a run failed, stopped early or could not be read; the bench exits non-zero"""
 
 
-# ---- the RTL's sequences ----
+# the RTL's sequences
 
 def sequences(folder, code, fractions, cycles):
-    """{fraction: taps (one per reference cycle)} from the RTL through Icarus. Fails unless every cycle
-    shows exactly one select, within the taps c .. c + 3 that m = -1 .. +2 reaches."""
+    """{fraction: taps a reference cycle} from the RTL; fails unless each cycle has one select in c .. c + 3"""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "ripple_seq.sv").write_text(SEQ_SV)
@@ -112,8 +112,7 @@ def sequences(folder, code, fractions, cycles):
 
 
 def select_lines(taps, start, vdd):
-    """Voltage sources for s0 .. s66: tap taps[n] selected from start[n] on (the first from time 0);
-    each change moves the old select down and the new one up over SEL_EDGE."""
+    """sources for s0 .. s66 selecting taps[n] from start[n] on, each change over SEL_EDGE"""
     lines = []
     for k in range(67):
         on = (np.asarray(taps) == k).astype(int)
@@ -130,7 +129,7 @@ def select_lines(taps, start, vdd):
 
 
 def subckt(netlist, name):
-    """(ports, element lines) of a subcircuit in the cells that signoff hands over."""
+    """(ports, element lines) of a subcircuit in netlist"""
     text = pathlib.Path(netlist).read_text()
     body = re.search(rf"(?ims)^\.subckt\s+{name}\s+([^\n]*)\n(.*?)^\.ends", text)
     if not body:
@@ -140,20 +139,18 @@ def subckt(netlist, name):
 
 
 def filter_nets(netlist):
-    """lpf_int's internal nets."""
+    """lpf_int's internal nets"""
     ports, lines = subckt(netlist, "lpf_int")
     nets = {w.lower() for words in lines if words[0][0].lower() in "rc" for w in words[1:3]}
     return sorted(nets - set(ports) - {"0", "vss"})
 
 
 def load_ics(netlist, vdd):
-    """Starting voltages of the line's tuning-load nets: the internal nets of line_stage that meet only
-    capacitors and PMOS sources or drains (the capacitors switched in by the PMOS whose gate is vti or
-    vtp), in every stage of parents/line.sp. From 0 V (uic) they charge through a PMOS that is barely on
-    at the upper taps: at tap 49 (tt, wire load doubled) they took 13 ns, at tap 62 they stayed near
-    0.09 V for 20 ns and the period read 0.8 ps longer than with them started high. Started at
-    LOAD_START x vdd, near the top of the ring's swing, the line was settled within 1 ns at taps 49, 55
-    and 62 (periods within 5 fs at a 2 ps step)."""
+    """starting voltages of the line's tuning-load nets (line_stage nets meeting only capacitors and
+    PMOS sources or drains) in every stage"""
+    # start them at LOAD_START x vdd, not 0 V. From 0 V they charge through a PMOS barely on at the upper
+    # taps, taking 13 ns at tap 49 (tt, wire load doubled), and at tap 62 the period read 0.8 ps long
+    # after 20 ns. Started high, the line settled within 1 ns at taps 49, 55 and 62.
     ports, lines = subckt(netlist, "line_stage")
     roles = {}
     for words in lines:
@@ -179,28 +176,27 @@ def load_ics(netlist, vdd):
     return {f"xline.{stage}.{net}": LOAD_START * vdd for stage in stages for net in nets}
 
 
-# ---- decks ----
+# decks
 
 def head(header, netlist, title, line=True):
     parts = [f"* Alom ripple bench: {title}", f'.include "{header}"', f'.include "{netlist}"']
     if line:
         parts.append(f'.include "{ROOT}/parents/line.sp"')
-    # the supply net is vsupply: ngspice 45 reads a long instance line's node named like a parameter (vdd)
-    # as the parameter (docs/failures.md)
+    # name the supply net vsupply. ngspice 45 reads a long instance line's node named like a parameter
+    # (vdd) as the parameter.
     return parts + ["vsup vsupply 0 {vdd}"]
 
 
 def line_lines(band, vdd):
-    """The line as the line bench runs it, loaded by the blocks it drives (linetune.loads), but with the
-    reference held low (rclk low, rp/rn static): this bench realigns the periods itself, and the free
-    ring's periods must follow vti alone. en rises at 0.25 ns, vtp at mid-window (the two proportional
-    halves at kp = 0), nbias from the bias cell."""
+    """the loaded line as the line bench runs it, vtp at mid-window"""
+    # the reference is held low, as this bench realigns the periods itself and the free ring's periods
+    # must follow vti alone.
     lines = ["xbias nbias vsupply 0 bias",
              "xline rp rn sel en vti vtp b0 b1 b2 b3 nbias ap an k1p k1n k2p k2n vsupply 0 line",
              "ven en 0 pwl(0 0 0.25n 0 0.27n {vdd})",
              f"vvtp vtp 0 {vdd / 2:.6f}", *[f"vb{k} b{k} 0 {vdd if (band >> k) & 1 else 0}" for k in range(4)]]
     lines += linetune.loads(vdd, supply="vsupply", reference=False)
-    # rshunt: the held ring's off devices leak too little for the solver at ff (the line decks' fix)
+    # rshunt because the held ring's off devices leak too little for the solver at ff
     return lines + [".option method=trap rshunt=1e9"]
 
 
@@ -216,8 +212,7 @@ def tail(tstep, tstop, tmax, name, saved):
 
 
 def simulate(folder, text, name, tstop, columns):
-    """Run a deck (benches/loopdeck.py's runner: a collapsed step is run again with the other method);
-    its columns by name. The waveform file is deleted: no waveforms are kept."""
+    """{column: values} of a deck run by loopdeck.run; the waveform file is deleted"""
     end = loopdeck.run(folder, text, name)
     if end < tstop * (1 - 1e-6):
         raise Failed(f"{name} stopped at {end * 1e9:.4f} ns of {tstop * 1e9:.4f} ns")
@@ -230,10 +225,11 @@ def simulate(folder, text, name, tstop, columns):
     return {"time": data[:, 0], **{c: data[:, k + 1] for k, c in enumerate(columns)}}
 
 
-# ---- the bench ----
+# the bench
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(
+        description="The ripple bench: the period jitter that the integral path's modulator ripple puts on the output.")
     parser.add_argument("--read-cycles", type=int, default=READ_CYCLES, help="(design work only)")
     parser.add_argument("--long-tmax", default=LONG_TMAX, help="(design work only)")
     parser.add_argument("--warm", default="", help="BAND,CODE: skip the tuning runs (design work only)")
@@ -250,7 +246,7 @@ def main():
     read = args.read_cycles
     cycles = SETTLE_CYCLES + read
 
-    # 1. band and code
+    # band and code
     if args.warm:
         band, code = map(int, args.warm.split(","))
     else:
@@ -262,7 +258,7 @@ def main():
     print(f"ripple_code = {code}")
     lap("tuning")
 
-    # 2. the RTL's selects
+    # the RTL's selects
     seqs = sequences(folder / "seq", code, FRACTIONS, cycles)
     for frac, taps in seqs.items():
         mean_tap = taps[SETTLE_CYCLES:].mean()
@@ -270,7 +266,7 @@ def main():
         if abs(mean_tap - (code + 1 + (frac | 1) / 4096)) > 1 / 512 + 4 / read:
             raise Failed(f"the RTL's mean tap {mean_tap:.5f} at the fraction {frac} is not c + 1 + x/4096")
 
-    # 3. the step run: sensitivity and load
+    # the step run: sensitivity and load
     v1, v2 = linetune.vti_tap(code + 1, vdd), linetune.vti_tap(code + 2, vdd)
     loads = load_ics(netlist, vdd)
     text = "\n".join(head(header, netlist, f"step of vti, band {band}, taps {code + 1} to {code + 2}")
@@ -298,7 +294,7 @@ def main():
     print(f"vti_load_ff = {c_line * 1e15:.3f}")
     lap("step run")
 
-    # 4. the long runs: rdac_int + lpf_int with the RTL's selects
+    # the long runs: rdac_int + lpf_int with the RTL's selects
     nets = filter_nets(netlist)
     saved = ["v(vti)"] + [f"v(xli.{net})" for net in nets]
     starts = T0 + np.arange(cycles) * T_REF
@@ -334,24 +330,23 @@ def main():
             for j in range(read):
                 f.write(f"{frac},{SETTLE_CYCLES + j},{seqs[frac][SETTLE_CYCLES + j]},{dev[j, -1] * 1e12:.5f}\n")
 
-    # 5. the check run at the worst fraction, about its largest replaced deviation
+    # the check run at the worst fraction, about its largest replaced deviation
     n_peak = SETTLE_CYCLES + int(np.argmax(np.abs(results[worst][1][:, -1])))
     check(folder, header, netlist, vdd, band, seqs[worst], long_runs[worst], nets, n_peak, k, t1, worst)
 
 
 def check(folder, header, netlist, vdd, band, taps, long_run, nets, n_peak, k, period, frac):
-    """The transistor line on the transistor rdac_int and lpf_int, started on the long run's levels about
-    its largest replaced deviation (n_peak), against the quasi-static periods from the long run's vti."""
+    """transistor line on transistor rdac_int and lpf_int about n_peak, against the quasi-static periods"""
     count = CHECK_BLOCKS * N
-    # whole picoseconds: a stop 0.5 ps past the 1 ps grid ended the run with 'timestep too small' at the
-    # stop itself (trap and gear, tt with the wire load doubled)
+    # stop on whole picoseconds. A stop 0.5 ps past the 1 ps grid ended the run with 'timestep too
+    # small' at the stop itself (trap and gear, tt with the wire load doubled).
     tstop = round((T_FREE + (count + 2) * period) * 1e12) * 1e-12
     # long-run time = check-run time + shift; the read starts about one cycle before n_peak
     first, last = T0 + SETTLE_CYCLES * T_REF, T0 + len(taps) * T_REF
     shift = min(max(T0 + (n_peak - 1) * T_REF - T_FREE, first), last - tstop - T_REF)
     cyc = np.arange(int((shift - T0) // T_REF), int((shift + tstop - T0) // T_REF) + 1)
     starts = np.maximum(T0 + cyc * T_REF - shift, 0.0)
-    # the filter's nodes steered onto the long run's levels while the ring starts, then let go
+    # filter steered onto the long run, then let go
     fade = [(0.0, G_STEER), (T_HOLD, G_STEER)]
     fade += [(T_HOLD + j * 0.05e-9, G_STEER * np.exp(-j * 0.05e-9 / T_FADE))
              for j in range(1, int((T_FREE - T_HOLD) / 0.05e-9))] + [(T_FREE, 0.0)]
@@ -374,8 +369,8 @@ def check(folder, header, netlist, vdd, band, taps, long_run, nets, n_peak, k, p
     if len(p) < count:
         raise Failed(f"the check run gave {len(p)} periods after {T_FREE * 1e9:.2f} ns, fewer than {count}")
     edges, p = edges[: count + 1], p[:count]
-    # each own-deviation sequence less its best straight line: once let go, vti drifts while lpf_int takes
-    # over the line's gate current from the steering, which 10 ns cannot tell from ripple
+    # detrend each sequence. Once let go, vti drifts while lpf_int takes over the line's gate current
+    # from the steering, which 10 ns cannot tell from ripple.
     direct = ripplemeas.realigned(ripplemeas.detrend(p), N)
     model = ripplemeas.realigned(ripplemeas.detrend(
         ripplemeas.quasi_static(long_run["time"], long_run["vti"], edges + shift, k)), N)
@@ -404,7 +399,7 @@ def check(folder, header, netlist, vdd, band, taps, long_run, nets, n_peak, k, p
 
 
 def lap(stage):
-    """Note on stderr the core-seconds spent so far, after a stage."""
+    """note the core-seconds so far on stderr"""
     print(f"note: {stage} done, {core_minutes() * 60:.1f} core-s so far", file=sys.stderr)
 
 

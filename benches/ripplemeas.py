@@ -1,4 +1,3 @@
-"""Measures of the ripple bench: output periods, realigned period deviations, quasi-static periods."""
 import pathlib
 import sys
 
@@ -6,25 +5,19 @@ import numpy as np
 from scipy import integrate, signal
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from loopdeck import crossings  # noqa: E402,F401  (the project's one edge finder)
+from loopdeck import crossings  # noqa: E402,F401
 
 
 def periods(t, v, after=0.0, level=0.0, hysteresis=0.1):
-    """(edges, periods): the rising crossings of v through level after time `after`, and the
-    differences of consecutive ones."""
+    """(rising crossings of v through level after `after`, their differences)"""
     edges = crossings(np.asarray(t), np.asarray(v), level, hysteresis=hysteresis)
     edges = edges[edges > after]
     return edges, np.diff(edges)
 
 
 def realigned(own, n=16):
-    """The output's period deviations when the ring is realigned every n periods.
-
-    own: the ring's own period deviations from the locked mean, in consecutive blocks of n, each block
-    starting at a replaced edge (a 1-D array whose length is a multiple of n, or an array of shape
-    (blocks, n)). In each block the first n - 1 deviations stand and the last is replaced by minus their
-    sum (the ring's own nth period never ends: the reference's edge comes first). Returns an array of
-    shape (blocks, n); every block sums to zero."""
+    """(blocks, n) output period deviations from the ring's own deviations `own`, realigned every n
+    periods; each block's last deviation is minus the sum of the others"""
     own = np.asarray(own, dtype=float)
     if own.ndim == 1:
         if len(own) % n:
@@ -38,8 +31,7 @@ def realigned(own, n=16):
 
 
 def deviation_stats(dev):
-    """Figures of an array of realigned deviations (blocks, n): rms and peak over every period (the
-    replaced ones included), and the rms and peak of the ring's own periods and of the replaced ones."""
+    """rms and peak of realigned deviations (blocks, n), over all periods, the own and the replaced ones"""
     dev = np.asarray(dev, dtype=float)
     own, rep = dev[:, :-1], dev[:, -1]
     return {"rms": float(np.sqrt(np.mean(dev ** 2))), "peak": float(np.max(np.abs(dev))),
@@ -48,11 +40,11 @@ def deviation_stats(dev):
 
 
 def interval_means(t, v, edges):
-    """The mean of v over each interval [edges[j], edges[j + 1]], v piecewise linear between its points."""
+    """mean of piecewise linear v over each interval [edges[j], edges[j + 1]]"""
     t, v, edges = np.asarray(t, float), np.asarray(v, float), np.asarray(edges, float)
     if edges[0] < t[0] or edges[-1] > t[-1]:
         raise ValueError("the intervals reach beyond the waveform")
-    # the edges as points of their own, so the trapezoid integral is exact for a piecewise linear v
+    # edges as points of their own, so the trapezoid integral is exact
     tt = np.union1d(t, edges)
     cum = integrate.cumulative_trapezoid(np.interp(tt, t, v), tt, initial=0.0)
     at = cum[np.searchsorted(tt, edges)]
@@ -60,15 +52,13 @@ def interval_means(t, v, edges):
 
 
 def quasi_static(t, v, edges, k_s_per_v):
-    """The ring's own period deviations when each period follows the tuning voltage v(t) averaged over
-    that period: k * (mean of v over the period - the mean of those means). edges: the period
-    boundaries; k: the line's period sensitivity (s/V)."""
+    """the ring's own period deviations k (s/V) times v's mean over each period less the mean of means"""
     means = interval_means(t, v, edges)
     return k_s_per_v * (means - means.mean())
 
 
 def mean_period(edges, lo, hi):
-    """The mean period of the edges within [lo, hi] (first to last edge over their count)."""
+    """mean period of the edges within [lo, hi]"""
     inside = edges[(edges >= lo) & (edges <= hi)]
     if len(inside) < 3:
         raise ValueError(f"{len(inside)} edges in [{lo:.4g}, {hi:.4g}] s: too few for a period")
@@ -76,15 +66,11 @@ def mean_period(edges, lo, hi):
 
 
 def step_charge(t, i, edges, before, after):
-    """The charge that a step of a source's voltage draws through it, with the load running.
-
-    t, i: the source's current; edges: the ring's edges; before = (lo, hi) a window before the step,
-    after = (lo, hi) one after it. The current is integrated from the last edge in `before` to the first
-    in `after` (whole periods, so what repeats every period integrates the same on both sides), less the
-    steady current (leakage) of each window, averaged over whole periods, times the time between.
-    Returns (charge, steady current before, steady current after). The ring's current spikes where a
-    window ends leave an error of about 1e-18 C at 1 ps steps: good for the tens of aC of a 10 mV step,
-    not for a steady current of 1 nA over 2 ns (the Alom line read 0.4 and 1.8 nA in two runs)."""
+    """(charge, steady current before, after) drawn by a source's voltage step between the windows
+    before and after, each (lo, hi), less each window's steady current"""
+    # integrate over whole ring periods, so what repeats every period integrates the same on both sides.
+    # the current spikes at a window's end leave about 1e-18 C at 1 ps steps, fine for the tens of aC of
+    # a 10 mV step but not for a steady 1 nA over 2 ns (the line read 0.4 and 1.8 nA in two runs).
     t, i, edges = np.asarray(t, float), np.asarray(i, float), np.asarray(edges, float)
 
     def integral(lo, hi):
@@ -103,13 +89,12 @@ def step_charge(t, i, edges, before, after):
 
 
 def detrend(x):
-    """x less its least-squares straight line over its index."""
+    """x less its least-squares straight line over its index"""
     return signal.detrend(np.asarray(x, float), type="linear")
 
 
 def compare(direct, model):
-    """How two arrays of realigned deviations of the same periods agree: each one's rms, the ratio of
-    the direct's to the model's, and the largest difference of any one period."""
+    """rms of each, their ratio and the largest period difference of two realigned deviation arrays"""
     direct, model = np.asarray(direct, float), np.asarray(model, float)
     if direct.shape != model.shape:
         raise ValueError(f"shapes differ: {direct.shape} and {model.shape}")

@@ -19,10 +19,8 @@ class Failed(Exception):
 
 
 def fit_band(header, netlist, folder, band, points, tap, vdd, tau_slope=None, memory=None):
-    """points: {(band, tap): f_ghz} of linetune.tune (vtp = vdd/2); tap: the warm start's (fractional);
-    tau_slope: the replaced ring's settled slope (s a tap); memory: the replacement's memory (benches/edge.py,
-    replaced_ring), carried by the model's ring, whose own gain is then tau_slope (1 - memory).
-    Returns (fit, figures): fit as modeldeck.ring_card takes it, the band's polynomial in every row."""
+    """(fit for modeldeck.ring_card, figures) from linetune.tune's points, moved to the warm tap and
+    scaled to tau_slope (s a tap); the model's ring carries memory, so its own gain is tau_slope (1 - memory)"""
     folder = pathlib.Path(folder)
     mine = {t: f * 1e9 for (b, t), f in points.items() if b == band}
     runs = []
@@ -60,10 +58,8 @@ def fit_band(header, netlist, folder, band, points, tap, vdd, tau_slope=None, me
 
 
 def run(folder, header, netlist, fit, vdd, registers, target, kp, step, cycles):
-    """The model's run B. registers: the warm start's (BAND, CODE_INT, CODE_FRAC, gains, N, lock window)
-    as tb/cosim.py takes them; target: the warm tap (the filters' start); step: (k, dt) as
-    modeldeck.noise_sources takes it; cycles: reference cycles run. Returns (codes in taps after each
-    reference edge, the first edge first; cpu seconds)."""
+    """(codes in taps after each reference edge, cpu seconds) of the model's run B from the warm
+    registers and tap, step = (k, dt)"""
     folder = pathlib.Path(folder).resolve()  # ngspice loads the OSDI by this path
     folder.mkdir(parents=True, exist_ok=True)
     osdi = folder / "ring_phase.osdi"
@@ -71,12 +67,12 @@ def run(folder, header, netlist, fit, vdd, registers, target, kp, step, cycles):
                           capture_output=True, text=True)
     if done.returncode:
         raise Failed(f"openvaf failed on model/ring_phase.va: {(done.stderr or done.stdout)[-300:]}")
-    # norefvalue: progress lines would split the logic's prints
+    # norefvalue, as progress lines would split the logic's prints
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n")
     defines = dict(registers) | dict(WARM=1, CODES=1, MAX_CYCLES=10 * cycles, HOLD=10 * cycles, MEASURE=0,
                                      IMB=0, WAIT=1, IMB_CYCLES=1)
     vvp = md.build_logic(folder, defines)
-    # filters held at the warm tap until after edge 2, as the loop deck
+    # filters held at the warm tap until after edge 2
     ics = loopdeck.warm_ics(vdd, target, kp, prefix="")
     text, _ = md.deck(header, netlist, str(osdi), vvp, fit, vdd, cycles, seed=1, noise=None, step=step,
                       ics=ics, hold_until=md.T_EDGE0 + 4.9e-9)

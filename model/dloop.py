@@ -10,14 +10,14 @@ import noise  # noqa: E402
 
 T_REF = 3.2e-9
 GEAR_W = 16
-POLES = (14.9e6, 36.2e6)       # lpf_int at tt with the RDAC's centre-tap resistance (cells/lpf_int.sp)
-# the detector's own sources at tt (model/noise.py: the ring's N-period error, the reference path's)
+POLES = (14.9e6, 36.2e6)       # lpf_int at tt with the RDAC's centre-tap resistance
+# detector's own sources at tt (ring's N-period error, reference path's)
 SIGMA_RING = 1.39
 SIGMA_REF = 0.15
 
 
 def reset_gains():
-    """The register reset gains (alom_logic's parameter defaults): ki_man, ki_acq, ki_trk, kp."""
+    """register reset gains (ki_man, ki_acq, ki_trk, kp) from alom_logic's parameter defaults"""
     import re
     text = (pathlib.Path(__file__).resolve().parent.parent / "rtl" / "alom_logic.sv").read_text()
     found = {m[1]: int(m[2]) for m in re.finditer(r"parameter\s+int\s+unsigned\s+RST_(\w+)\s*=\s*(\d+)", text)}
@@ -67,10 +67,8 @@ def simulate(offsets, gscale, ki_man, ki_acq, ki_trk, kp, cycles, sigma=(SIGMA_R
 
 
 def lockdet(late, gear, w, l_cnt, ignored=5, armed_by="settled"):
-    """alom_lockdet over the decisions of simulate(). armed_by: when a one-sided window sets lol --
-    "tracking" (the gear has shifted), "settled" (the gear has shifted and a good window has ended since)
-    or "lock". Returns, per window i, the flag's edge ends[i] (cycles from P1) and per run the lock
-    state after it (up[i]), whether it dropped lock (drop[i]), set lol (lol[i]), and the late counts."""
+    """alom_lockdet over simulate()'s decisions; armed_by ("tracking", "settled" or "lock") is when a
+    one-sided window sets lol. Returns window ends and per-run up, drop, lol and late counts."""
     cycles, n = late.shape
     nwin = (cycles - ignored) // w
     counts = late[ignored:ignored + nwin * w].reshape(nwin, w, n).sum(axis=1)
@@ -99,13 +97,13 @@ def lockdet(late, gear, w, l_cnt, ignored=5, armed_by="settled"):
 
 
 def flag_at(ends, up, t):
-    """The lock flag of every run during cycle t (from P1)."""
+    """lock flag of every run during cycle t (from P1)"""
     i = np.searchsorted(ends, t, side="right") - 1
     return up[i] if i >= 0 else np.zeros(up.shape[1], bool)
 
 
 def rise_cycle(ends, up):
-    """The cycle (from P1) at which the flag first rose, per run; -1 for never."""
+    """cycle (from P1) of the flag's first rise per run, -1 for never"""
     first = up.argmax(axis=0)
     return np.where(up.any(axis=0), ends[first], -1)
 
@@ -122,10 +120,8 @@ def rise_and_hold(ends, up, drop, w):
 
 
 def study_lockdet(runs, seed, memory=0.2):
-    """The lock detector's figures at the register reset gains (and kp 0 beside them): false
-    drops a window of the settled loop, and the flag's rise, hold and lol from warm starts; loop gains
-    0.7, 1.0 and 1.3 times the design's (the calibration's spread); the budget's detector error and 1.5 x
-    its ring part."""
+    """lock detector figures at the reset gains (and kp 0), loop gains 0.7 to 1.3 times the design's,
+    the budget's detector error and 1.5 x its ring part"""
     r = reset_gains()
     sets = {f"reset {r['ki_man']},{r['ki_acq']},{r['ki_trk']},{r['kp']}": (r["ki_man"], r["ki_acq"], r["ki_trk"], r["kp"]),
             f"kp0 {r['ki_man']},{r['ki_acq']},{r['ki_trk']},0": (r["ki_man"], r["ki_acq"], r["ki_trk"], 0)}
@@ -175,8 +171,7 @@ def study_lockdet(runs, seed, memory=0.2):
 
 
 def study_acquire(runs, seed, memory=0.2):
-    """The flag's rise, hold and lol from warm-start errors up to a tap (the code search's end) at each
-    ki_acq and lock window, the budget's detector error."""
+    """flag's rise, hold and lol from warm-start errors up to a tap at each ki_acq and lock window"""
     r = reset_gains()
     print(f"# acquisition: ki_man {r['ki_man']}, ki_trk {r['ki_trk']}, kp {r['kp']}, memory {memory}; {runs} runs a "
           "row (both signs, loop gains 0.7, 1.0, 1.3); rise p50/p90/p99 and the worst (cycles from P1), held: "

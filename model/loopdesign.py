@@ -14,17 +14,16 @@ import noise  # noqa: E402
 F_REF = 312.5e6
 GATE = 96                  # the code search's count gate, reference cycles
 CODES_APART = 16           # the calibration's two counts
-# model/noise.py at each corner (5.0 GHz, N = 16, nominal wire; the free line's decks): the line's
-# N-period change a tap, half a proportional tap (a decision at kp = 0), the detector's own sources
-# a cycle (the ring's N-period error, the reference path's)
+# noise budget at each corner (5.0 GHz, N = 16, nominal wire): N-period change a tap and a decision at
+# kp = 0, the detector's own sources a cycle
 CORNERS = {
     "tt": dict(p_int=14.46e-12, p_prop=0.211e-12, ring=1.390e-12, ref=0.147e-12),
     "ss": dict(p_int=14.70e-12, p_prop=0.200e-12, ring=1.503e-12, ref=0.188e-12),
     "ff": dict(p_int=14.30e-12, p_prop=0.276e-12, ring=1.077e-12, ref=0.126e-12),
 }
 SIM_CYCLES = 1 << 15
-# the line's N-period change a tap at each N's lock point against N = 16's (the model bench's fit at tt:
-# 16.2, 21.1 and 22.4 MHz a tap at N = 14, 15, 16, times 16/N)
+# N-period change a tap against N = 16's, from the model bench's fit at tt (16.2, 21.1 and 22.4 MHz a
+# tap at N = 14, 15, 16, times 16/N)
 P_OF_N = {14: 0.83, 15: 1.0, 16: 1.0}
 RC = {"lo": (0.85, 0.90), "nom": (1.0, 1.0), "hi": (1.15, 1.10)}
 R_OUT = (8.3e3, 1.5e3)     # rdac_int's Thevenin and switch: centre taps, end taps (tt)
@@ -46,8 +45,7 @@ _KBB = {}
 
 
 def kbb(c, n, man, exp, kp, m):
-    """The detector's gain E[b e]/E[e^2] in the time-domain loop (model/noise.py's simulate, sign()) with the
-    corner's ring and reference errors, at these gains and memory, N = n (the ring's white part scaled)."""
+    """detector gain E[b e]/E[e^2] of the time-domain loop with the corner's errors at these gains, N = n"""
     key = (c["p_int"], c["ring"], n, man, exp, kp, m)
     if key not in _KBB:
         filt = noise.mean_two_pole(2 * math.pi * 14.9e6, 2 * math.pi * 36.2e6, 1 / F_REF)
@@ -79,7 +77,7 @@ def cases(corners, target, exp, kp, filts, memory=MEMORY, count_err=True):
 
 
 def margin(rows):
-    """The worst case's margin to the design window: log distance inside 4 to 6.5 MHz, and 1 dB of peaking."""
+    """worst case's margin to the design window (log distance inside 4 to 6.5 MHz, 1 dB of peaking)"""
     worst = math.inf
     for *_, bw, pk, _ in rows:
         worst = min(worst, math.log(bw / BW[0]), math.log(BW[1] / bw), (PEAK_DB - pk) / 10)

@@ -1,5 +1,3 @@
-"""Alom's noise budget: random jitter from 10 kHz to 100 MHz at 5.0 GHz (row random_jitter)."""
-
 import argparse
 import math
 import os
@@ -20,19 +18,19 @@ import modelmeas  # noqa: E402
 
 KB = 1.380649e-23
 
-# ---- operating point and loop defaults (docs/loop.md, model/dloop.py, the loop bench)
+# operating point and loop defaults
 N_DEFAULT = 16               # 5.0 GHz
 F_REF = 312.5e6
-BAND_DEFAULT = 4             # tt: the loop bench's warm start for 5.0 GHz (CI run, loop/tt_0v70_25c)
+BAND_DEFAULT = 4             # the loop bench's warm start for 5.0 GHz at tt
 TAP_DEFAULT = 30.57
-LATENCY = 3                  # integral path: decision, accumulate, int_sel (rtl/alom_logic.sv)
+LATENCY = 3                  # integral path: decision, accumulate, int_sel
 F_TARGET = 5.0e9
-BAND_LOW, BAND_HIGH = 1e4, 1e8   # the specification's integration band
+BAND_LOW, BAND_HIGH = 1e4, 1e8   # integration band
 
-# ---- decks
-# Kicks a net (phases). Design run at tt (24 phases, this module's first version): the ring's white
-# period jitter read 229.3, 229.8 and 230.2 fs with SETTLE at 100, 150 and 200 ps, and 226.7 fs from
-# every other kick (12 phases): the figure does not rest on the ISF's fine detail.
+# decks
+# P_KICK kicks a net. At tt with 24 phases the ring's white period jitter read 229.3, 229.8 and 230.2 fs
+# with SETTLE at 100, 150 and 200 ps, and 226.7 fs from every other kick, so the figure does not rest on
+# the ISF's fine detail.
 P_KICK = 16
 P_NOISE = 64                 # bias points a period
 Q_KICK = 0.1e-15             # C
@@ -63,10 +61,10 @@ SEED = 1
 
 
 class Failed(Exception):
-    """A deck failed, did not finish, or a measure could not be read: the bench exits non-zero."""
+    """a deck failed or did not finish, or a measure could not be read; the bench exits non-zero"""
 
 
-# ================================================================ netlist
+# netlist
 class Element(NamedTuple):
     kind: str        # N (transistor), R, C
     name: str
@@ -140,7 +138,7 @@ def nets_of(elements):
     return sorted({n for e in elements for n in e.nodes} - {"0"})
 
 
-# ================================================================ running ngspice
+# running ngspice
 def read_raw(path):
     """{vector name: array} of an ngspice binary raw file (one plot, real or complex). Voltages are
     keyed by their net (v(ap) -> ap), branch currents as i(name)."""
@@ -218,7 +216,7 @@ def crossings(t, v, level=0.0, rising=True):
     return t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
 
 
-# ================================================================ measures (tests/test_noise.py)
+# measures
 def kick_steps(kinds, kicks, settle=SETTLE):
     """Each kick's step and phase from the crossing times of a free-running oscillator.
 
@@ -295,7 +293,7 @@ def l_dbc(s2, f_out):
 
 
 def tone_dbc(f, l_db, f_tone, df):
-    """The level of a phase tone in dBc: L(f) integrated over the bins within df of f_tone."""
+    """level of a phase tone in dBc, L(f) integrated over the bins within df of f_tone"""
     f = np.asarray(f, float)
     sel = np.abs(f - f_tone) <= df
     step = np.median(np.diff(f))
@@ -370,7 +368,7 @@ def zoh_two_pole(p1, p2, t):
 
 def mean_two_pole(p1, p2, t):
     """(A, B, C, D) of F(s) = p1 p2/((s + p1)(s + p2)) driven by an input held over steps of t, read as the
-    output's mean over each step (benches/modelmeas.py, held_mean, on zoh_two_pole's modal states)."""
+    output's mean over each step"""
     if abs(p2 - p1) < 1e-6 * p2:
         p2 = p1 * (1 + 1e-6)
     c = np.array([p1 * p2 / (p2 - p1), -p1 * p2 / (p2 - p1)])
@@ -390,9 +388,8 @@ def bussgang(e, b):
 
 
 def ring_period_noise(devices, h, sw, af, period):
-    """The ring's period noise from its devices (section 3 of the module's docstring): h {net: h on a
-    uniform phase grid}, sw and af {device: S_w and A on the same grid}. Returns (sigma_tau^2 white
-    each period, sum c^2 of the flicker, devices counted: those with a kicked net on their channel)."""
+    """(white sigma_tau^2 a period, flicker sum c^2, devices counted) of the ring's devices; h is
+    {net: ISF on a uniform phase grid}, sw and af {device: S_w and A on the same grid}"""
     white = fl = 0.0
     counted = 0
     for e in devices:
@@ -409,7 +406,7 @@ def ring_period_noise(devices, h, sw, af, period):
     return white, fl, counted
 
 
-# ================================================================ the MDLL
+# the MDLL
 class Loop(NamedTuple):
     n: int            # N
     f_ref: float
@@ -564,14 +561,13 @@ def simulate(loop, src, cycles=SIM_CYCLES, seed=SEED, frac=None, linear_kbb=None
     return dict(e=e_arr[settle:], b=b_arr[settle:], u=u_arr[settle:], x=x)
 
 
-# ================================================================ decks
+# decks
 def band_bits(band):
     return [(band >> k) & 1 for k in range(4)]
 
 
 def line_circuit(subs):
-    """Elements of the free line as the decks run it: parents/line.sp's line (edge_mux, three stages)
-    with the bias cell."""
+    """elements of the free line (edge_mux, three stages) with the bias cell"""
     els = flatten(subs, "line", "rp rn sel en vti vtp b0 b1 b2 b3 nbias ap an k1p k1n k2p k2n vdd 0".split(), "l_")
     els += flatten(subs, "bias", ["nbias", "vdd", "0"], "b_")
     return els
@@ -707,7 +703,7 @@ def fill_static(points, statics):
     return points
 
 
-# ================================================================ the budget
+# the budget
 def budget(header, netlist, folder, vdd, gains, band=BAND_DEFAULT, tap=TAP_DEFAULT, n=N_DEFAULT, memory=0.0,
            latency=LATENCY, tune=True, cycles=SIM_CYCLES, seed=SEED):
     """The noise budget at one corner. Returns a dict: figures (name -> number) and curves
@@ -742,7 +738,7 @@ def budget(header, netlist, folder, vdd, gains, band=BAND_DEFAULT, tap=TAP_DEFAU
             out.append((per.mean(), raw, c))
         return out
 
-    # -- 1. operating point: the tap for F_TARGET (secant over two free runs), then the gains
+    # operating point: the tap for F_TARGET (secant over two free runs), then the gains
     if tune:
         lo, hi = max(0.0, tap - 2), min(66.0, tap + 2)
         run_decks(folder, {"tune": free_deck(header, netlist, els, vdd, band, [dict(vti=tapv(lo), vtp=vtp0),
@@ -767,7 +763,7 @@ def budget(header, netlist, folder, vdd, gains, band=BAND_DEFAULT, tap=TAP_DEFAU
     fig.update(band=band, tap=tap, f_ring_ghz=f0 / 1e9, kvti_ps_per_mv=k_vti * 1e12 / 1e3,
                kvtp_ps_per_mv=k_vtp * 1e12 / 1e3, knb_ps_per_mv=k_nb * 1e12 / 1e3)
 
-    # -- 2. the ring's ISF: kicks in two decks side by side
+    # the ring's ISF: kicks in two decks side by side
     period = t0
     spacing = 1.5 * period + period / P_KICK
     halves = [RING_NETS[:7], RING_NETS[7:]]
@@ -806,7 +802,7 @@ def budget(header, netlist, folder, vdd, gains, band=BAND_DEFAULT, tap=TAP_DEFAU
         for i, ph in enumerate(grid):
             out.write(f"{ph:.5f}," + ",".join(f"{h_ring[net][i] * 1e-3:.5g}" for net, _ in RING_NETS) + "\n")
 
-    # -- 3. bias points of the ring (the nominal free run), the buffer's and ref_rx's decks
+    # bias points of the ring (the nominal free run), the buffer's and ref_rx's decks
     tc = c_nom[1]
     ring_nets = nets_of([e for e in els if e.kind == "N"])
     statics = {"vdd": vdd, "vti": vti0, "vtp": vtp0, "rp": 0.0, "rn": vdd, "sel": 0.0,
@@ -832,7 +828,7 @@ def budget(header, netlist, folder, vdd, gains, band=BAND_DEFAULT, tap=TAP_DEFAU
                ring_period_jitter_fs=math.sqrt(white) * 1e15, knb_isf_ratio=k_nb_isf / k_nb if k_nb else float("nan"),
                isf_k2p_dc_ps_per_fc=float(np.mean(h_ring["k2p"])) * 1e-3)
 
-    # -- 4. reference path, buffer, DC decks (bias, rdac_int + lpf_int, rdac_prop + lpf_prop + pmux)
+    # reference path, buffer, DC decks (bias, rdac_int + lpf_int, rdac_prop + lpf_prop + pmux)
     ref = read_driven(folder, "ref", ref_meta)
     buf = read_driven(folder, "buf", buf_meta)
     ref_pts = fill_static(ref["points"], {"vdd": vdd})
@@ -883,8 +879,7 @@ def budget(header, netlist, folder, vdd, gains, band=BAND_DEFAULT, tap=TAP_DEFAU
 
 
 def save_measured(m, path):
-    """The measured sources as JSON (a few kB): `python3 model/noise.py --measured FILE` propagates them
-    again (other loop gains) without the decks."""
+    """the measured sources as JSON, for --measured runs at other loop gains without the decks"""
     import json
     pathlib.Path(path).write_text(json.dumps({k: np.asarray(v).tolist() if isinstance(v, np.ndarray) else v
                                               for k, v in m.items()}, indent=0))
@@ -974,7 +969,7 @@ def propagate(m, folder, gains, memory=0.0, latency=LATENCY, cycles=SIM_CYCLES, 
     fig["rj_mash_rdac_bias_ps"] = math.sqrt(sum(parts[k] ** 2 for k in ("mash", "rdac", "prop", "bias"))) * 1e12
     fig.update(rj_linear_ps=rj_linear * 1e12, rj_sim_ps=rj_sim * 1e12, rj_ps=max(rj_linear, rj_sim) * 1e12)
 
-    # the curves for the plot (docs/gen/plot_noise.py)
+    # curves for the plot
     fo = n * F_REF
     cols = list(curves)
     with open(folder / "phase_noise.csv", "w") as out:
@@ -992,7 +987,7 @@ def propagate(m, folder, gains, memory=0.0, latency=LATENCY, cycles=SIM_CYCLES, 
     return dict(figures=fig, f=f, curves=curves, sim=(fs, ss), loop=loop)
 
 
-# ---------------------------------------------------------------- helpers of the budget
+# helpers of the budget
 def header_temp(header):
     for line in pathlib.Path(header).read_text().splitlines():
         if line.strip().lower().startswith(".temp"):
@@ -1229,9 +1224,9 @@ def read_dc_noise(folder, vdd, tap):
     return out
 
 
-# ================================================================ main
+# main
 def reset_gains():
-    """(ki_man, ki_trk, kp): alom_logic's parameter defaults, the register reset values every run uses."""
+    """(ki_man, ki_trk, kp) reset values from alom_logic's parameter defaults"""
     import re
     text = (ROOT / "rtl" / "alom_logic.sv").read_text()
     found = {m[1]: int(m[2]) for m in re.finditer(r"parameter\s+int\s+unsigned\s+(RST_\w+)\s*=\s*(\d+)", text)}
@@ -1242,7 +1237,8 @@ def reset_gains():
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(
+        description="Alom's noise budget: random jitter from 10 kHz to 100 MHz at 5.0 GHz (row random_jitter).")
     parser.add_argument("--band", type=int, default=BAND_DEFAULT)
     parser.add_argument("--tap", type=float, default=TAP_DEFAULT)
     parser.add_argument("--no-tune", action="store_true", help="keep the tap as given (no secant for 5.0 GHz)")
@@ -1277,7 +1273,7 @@ def main():
 
 
 def report(figures, folder):
-    """Print the figures as `name = number` lines, and keep them in folder/figures.txt for the plot."""
+    """print the figures as `name = number` lines and keep them in folder/figures.txt"""
     lines = [f"{name} = {value:.6g}" for name, value in figures.items()]
     print("\n".join(lines), flush=True)
     (pathlib.Path(folder) / "figures.txt").write_text("\n".join(lines) + "\n")

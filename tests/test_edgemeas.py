@@ -235,7 +235,7 @@ class OffsetSpread(unittest.TestCase):
         self.assertAlmostEqual(found["spur_dbc"], 20 * np.log10(5e9 * (0.5 + 3 * np.sqrt(4 / 3)) * PS), places=9)
 
     def test_budget_figures(self):
-        # the plan's: 3.5 ps is -35 dBc at 5 GHz, 1.5 ps -42.5 dBc
+        # 3.5 ps is -35 dBc at 5 GHz, 1.5 ps -42.5 dBc
         self.assertAlmostEqual(edgemeas.offset_spread([0.0, 0.0], 3.5 * PS)["spur_dbc"], -35.1, delta=0.05)
         self.assertAlmostEqual(edgemeas.offset_spread([0.5 * PS, -0.5 * PS], 0.0)["spur_dbc"],
                                20 * np.log10(5e9 * 3 * np.sqrt(0.5) * PS), places=9)

@@ -1,4 +1,3 @@
-"""The line's frequency measure (benches/linetune.py: rising, measure) on written waves whose answers are known."""
 import math
 import pathlib
 import sys

@@ -1,4 +1,3 @@
-"""The model bench's measures (benches/modelmeas.py) on synthetic signals whose answers are known."""
 import math
 import pathlib
 import sys

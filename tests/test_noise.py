@@ -1,4 +1,3 @@
-"""The noise budget's measures (model/noise.py) on synthetic signals whose answers are known."""
 import math
 import pathlib
 import struct

@@ -1,4 +1,3 @@
-"""The ripple bench's measures (benches/ripplemeas.py) on synthetic signals whose answers are known."""
 import math
 import pathlib
 import sys

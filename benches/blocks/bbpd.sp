@@ -1,22 +1,8 @@
 * bbpd block deck: decision against dp's edge offset from clk, systematic offset, clk-to-q, power
-* clk is rclk as in the product: the reference (0..vdd, 20 ps edges, 50 ohm) through ref_rx, with
-* rp/rn loaded as the mux's b inputs and 2 fF of logic on rclk. The reference rises at tm - tck
-* and at tm = 0.9 ns (50 % points). dp/dn are the ring's feedback: complementary 5 GHz ramps between
-* vlo and vdd, tedge from end to end, whose crossing (dp rising) comes at tm + toff. The ring's own
-* swing (line + bias + these blocks, free-running, tt) is 0.17 to 0.70 V with 36 ps 20-80 % edges at
-* 4 GHz, so the ramps run from 0.17 V over 50 ps; 35 and 65 ps and a rail-to-rail 30 ps ramp show
-* the sensitivity. At tm - 650 ps dp is low and at tm - 750 ps high, so tck picks the first
-* decision opposite to the second: clk-to-q is read then.
-* Printed (offsets are the dp/dn crossing minus clk's vdd/2 crossing, in ps):
-*   bb_q_<offset>     the decision (1: q high, ring late) over -20..+20 ps
-*   bb_offset_ps      where the decision flips (10 bisections over +-15 ps: 0.03 ps)
-*   bb_offset_rp_ps   the same against rp's crossing (the edge the mux passes): bbpd and ref_rx
-*   bb_offset_e35_ps, bb_offset_e65_ps, bb_offset_rail30_ps   the flip for the other ramps
-*   bb_hysteresis_ps  the flip after a q = 0 decision minus the flip after a q = 1 decision
-*   bb_tcq_<ps from the flip>   clk (vdd/2) to q (vdd/2)
-*   bb_power_uw       one 3.2 ns period, dp/dn toggling at 5 GHz (the bbpd's supply only)
-*   bb_mm_offset_mean_ps, bb_mm_offset_sigma_ps   the flip over 10 mismatch seeds (12 mV sigma)
-*   bb_mm_offset_rp_mean_ps, bb_mm_offset_rp_sigma_ps   the same against rp (receiver + sampler)
+* The ring's own swing (free-running, tt) is 0.17 to 0.70 V with 36 ps 20-80 % edges at 4 GHz, so dp/dn
+* ramp from 0.17 V over 50 ps. The 35 and 65 ps ramps and a rail-to-rail 30 ps ramp show the sensitivity.
+* dp is low at tm - 650 ps and high at tm - 750 ps, so tck picks a first decision opposite to the second.
+* offsets are the dp/dn crossing minus clk's vdd/2 crossing (ps), and q high means the ring is late
 .param toff=0 tedge=50p vlo=0.17 tck=650p tm=0.9n
 vdd vdd 0 {vdd}
 vdd_pd vdd_pd 0 {vdd}

@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# usage: benches/blocks/crossings.sh [blocks|edge|line ...]; CROSS_CASES, CROSS_DECKS, CROSS_OUT narrow it
 set -uo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd); cd "$root"
 out=${CROSS_OUT:-build/crossings}

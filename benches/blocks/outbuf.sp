@@ -1,10 +1,6 @@
 * outbuf block deck: 5 GHz differential drive, 20 fF a side; duty, 20-80 % edges, delay, power
-* Two buffers, each with its own supply. ob_: ideal 5 GHz complementary ramps, 0 to vdd, 20 ps
-* (0-100 %) edges. obr_: the ring stage 2's own swing (line + bias + the blocks it drives,
-* free-running, tt: 0.14 to 0.71 V, about 36 ps 20-80 %), as ramps from 0.15 V to vdd over 50 ps.
-* Each input carries the ring node's wire load. Load: the serializer input, 20 fF a side.
-* Figures (cycles 5 to 9 of 10, after the start-up): duty of op (at vdd/2) and of op - on (differential
-* crossing), op/on 20-80 % rise and fall, ip-to-op delay, on-to-op crossing skew, supply power.
+* obr_ is driven like ring stage 2's own swing (free-running, tt: 0.14 to 0.71 V, about 36 ps 20-80 %),
+* as ramps from 0.15 V to vdd over 50 ps.
 .param tper=200p tedge=20p
 vdd vdd 0 {vdd}
 vip ip 0 pulse(0 {vdd} 0 {tedge} {tedge} {tper/2-tedge} {tper})

@@ -1,16 +1,5 @@
 Alom block deck: pmux driving vtp (3 fF plus wire), from ideal tap levels and from rdac_prop + lpf_prop
-* Run from the project root: benches/blocks/run.sh benches/blocks/pmux.sp tt|ss|ff OUTDIR
-* run.sh prepends the corner's models, vdd, rscale, cscale, cwire, benches/common.sp and the cells named here.
-* s toggles every reference period (3.2 ns, 20 ps edges), the worst case of bb. Two copies of pmux:
-*   1: a and b from ideal sources at tap 16 and tap 15, vdd x 113/225 and vdd x 112/225 (kp = 0);
-*   2: a and b from rdac_prop at kp = 0 through one lpf_prop each, as in the product (charge drawn by vtp
-*      from the filters included).
-* Figures (name = value), read over the toggles from 20 to 26.4 ns:
-*   pmux_settle_rise_ns / _fall_ns         copy 1: out within 1 % of (a - b) of a (s rising) or b (s falling)
-*   pmux_chain_settle_rise_ns / _fall_ns   copy 2: out within 1 % of (a - b) of lpf_prop's static level
-*   pmux_chain_kick_pct                    copy 2: the largest dip of lpf_prop's out on a, as % of (a - b)
-*   pmux_chain_step_err_pct                copy 2: the mean of out over a whole high half-period minus
-*                                          the static a level, as % of (a - b)
+* s toggles every reference period, the worst case of bb
 .option method=trap
 Vdd vdd 0 DC {vdd}
 Vs s 0 PULSE(0 {vdd} 3.2n 20p 20p 3.18n 6.4n)

@@ -1,16 +1,4 @@
 Alom block deck: rdac_int and lpf_int (tap levels, string current, filter poles, one-tap settling, select ripple)
-* Run from the project root: benches/blocks/run.sh benches/blocks/rdac_int.sp tt|ss|ff OUTDIR
-* run.sh prepends the corner's models, vdd, rscale, cscale, cwire, benches/common.sp and the cells named here.
-* Figures (name = value):
-*   int_err_tapK_mv      out - (K+1)/68 x vdd at the RDAC's out, K = 0 1 32 65 66 (DC, no load current)
-*   int_istring_ua       string current (the top unit resistor's), tap 32 selected
-*   int_isupply_tapK_ua  all the cell's supply current (string + the selected PMOS tap's pull-up)
-*   int_rsrc_tapK_kohm   the RDAC's output resistance (string Thevenin + switch) at tap K
-*   lpf_int_p1/p2/pg_tapK_mhz  the poles of RDAC + lpf_int + load, fitted from the AC response at the
-*                        -3 dB point and at 150 MHz (exact for two real poles); pg = sqrt(p1 p2)
-*   int_settle_1pct_ns   vti's time to stay within 1 % of a one-tap step (tap 32 -> 33 at 10 ns)
-*   int_ripple_uvpp      vti's peak-to-peak ripple while the select toggles between taps 33 and 34 every
-*                        3.2 ns (the NMOS/PMOS boundary at mid-supply), over 600 to 700 ns
 .option method=trap
 .param ksel=-1 tmode=1
 * vti load: the vti gates of three line stages (a few fF) and the wire
@@ -98,7 +86,7 @@ Cload vti 0 {cload}
 Itst 0 dac DC {itst}
 .control
 set noaskquit
-* 1. tap levels, supply and string current, output resistance (1 uA into out; lpf_int has no DC path)
+* tap levels, supply and string current, output resistance (1 uA into out; lpf_int has no DC path)
 alterparam tmode=0
 foreach k 0 1 32 33 34 65 66
   alterparam ksel=$k
@@ -122,7 +110,7 @@ foreach k 0 1 32 33 34 65 66
   echo "int_rsrc_tap{$k}_kohm = $&rs"
 end
 alterparam itst=0
-* 2. poles of RDAC + lpf_int + load at the end, centre and boundary taps (vdd's AC drives tap k by (k+1)/68)
+* poles of RDAC + lpf_int + load at the end, centre and boundary taps (vdd's AC drives tap k by (k+1)/68)
 foreach k 0 32 34 66
   alterparam ksel=$k
   reset
@@ -144,7 +132,7 @@ foreach k 0 32 34 66
   echo "lpf_int_p2_tap{$k}_mhz = $&p2"
   echo "lpf_int_pg_tap{$k}_mhz = $&pg"
 end
-* 3. transient: one-tap step 32 -> 33 at 10 ns, then taps 34 / 33 alternately every 3.2 ns from 400 ns
+* transient: one-tap step 32 -> 33 at 10 ns, then taps 34 / 33 alternately every 3.2 ns from 400 ns
 alterparam ksel=-1
 alterparam tmode=1
 reset

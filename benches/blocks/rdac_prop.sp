@@ -1,18 +1,4 @@
 Alom block deck: rdac_prop and lpf_prop (levels at kp = 0, 7, 15, string current, filter poles, settling after a change of kp)
-* Run from the project root: benches/blocks/run.sh benches/blocks/rdac_prop.sp tt|ss|ff OUTDIR
-* run.sh prepends the corner's models, vdd, rscale, cscale, cwire, benches/common.sp and the cells named here.
-* Figures (name = value):
-*   prop_oup_err_kpK_mv   oup - vdd x (113 + K)/225 (tap 16 + K), K = 0 7 15 (DC, no load current)
-*   prop_odn_err_kpK_mv   odn - vdd x (112 - K)/225 (tap 15 - K)
-*   prop_step_kpK_mv      oup - odn, the proportional step (ideal (2K + 1) x vdd/225)
-*   prop_istring_ua       string current; prop_rsrc_{up,dn}K_kohm the RDAC's output resistance
-*   prop_rsrc_{up,dn}K_kohm  the RDAC's output resistance at oup (odn), the other output open
-*   lpf_prop_cm_f3db_{up,dn}K_hz, lpf_prop_cm_att5g_{up,dn}K_db  RDAC + lpf_prop + load for the supply
-*                         (vdd's AC drives both halves alike): -3 dB frequency and attenuation at 5 GHz
-*   prop_tau_{up,dn}_ns, lpf_prop_dm_p1_{up,dn}_mhz  after kp 7 -> 8 (the halves move apart): time to 63.2 %
-*                         of the step, and the dominant pole 1/(2 pi tau) it gives
-*   prop_settle_1pct_{up,dn}_ns  time for lpf_prop's out to stay within 1 % of the step after kp 7 -> 8 at 5 ns
-*   prop_resid_1ref_{up,dn}_pct  its remaining error one reference period (3.2 ns) after the change
 .option method=trap
 .param kp=-1 tmode=1
 * lpf_prop's load: one side of pmux (two 2-fin junctions) and the wire
@@ -68,7 +54,7 @@ Itu 0 oup DC {itst} AC {aci}
 Itd 0 odn DC {itsd} AC {-aci}
 .control
 set noaskquit
-* 1. levels, string current, output resistance (1 uA into oup and odn; lpf_prop has no DC path)
+* levels, string current, output resistance (1 uA into oup and odn; lpf_prop has no DC path)
 alterparam tmode=0
 foreach k 0 7 15
   alterparam kp=$k
@@ -102,7 +88,7 @@ foreach k 0 7 15
   echo "prop_rsrc_dn{$k}_kohm = $&rd"
   alterparam itsd=0
 end
-* 2. the supply's path: vdd's AC drives both halves alike (their share of vdd)
+* the supply's path: vdd's AC drives both halves alike (their share of vdd)
 foreach k 0 15
   alterparam kp=$k
   alterparam acv=1
@@ -122,7 +108,7 @@ foreach k 0 15
   end
 end
 alterparam acv=0
-* 3. transient: kp 7 -> 8 at 5 ns on both halves
+* transient: kp 7 -> 8 at 5 ns on both halves
 alterparam kp=-1
 alterparam tmode=1
 reset

@@ -1,13 +1,8 @@
 * ref_rx block deck: rclk-to-rp skew, rn against rp, delays, edges, input capacitance, power
-* Source: 0..vdd, 312.5 MHz, 20 ps edges, 50 ohm series (Alom specification). Loads: rp and rn 0.3 fF
-* each (the mux's b inputs) plus wire; rclk the real bbpd clock input plus 2 fF of logic, plus wire.
-* The receiver has its own supply (vdd_rx) so that its power is read alone.
-* Figures: rx_skew_r/f (rclk minus rp at vdd/2, rising/falling), rx_rn_skew_r/f (rn's opposite
-* edge minus rp's), rx_tpd_r/f (ref at the source's vdd/2 to rp), 20-80 % edges, rx_cin_ff (charge
-* drawn through the 50 ohm over the rising edge, over vdd), rx_power_uw (one reference period);
-* then the same rising-edge skews over 20 mismatch seeds (12 mV sigma): rx_mm_*_mean_ps, _sigma_ps.
 vdd vdd 0 {vdd}
+* own supply, so that the receiver's power is read alone
 vdd_rx vdd_rx 0 {vdd}
+* source: 312.5 MHz, 20 ps edges, 50 ohm
 vsrc src 0 pulse(0 {vdd} 100p 20p 20p 1.58n 3.2n)
 rsrc src ref 50
 xrx ref rp rn rclk vdd_rx 0 ref_rx

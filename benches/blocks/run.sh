@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# usage: benches/blocks/run.sh DECK [tt|ss|ff|ss_cold|ff_hot_low|ss_rcff|ff_rcss] [OUTDIR]
 set -euo pipefail
 deck=$(realpath "$1"); corner=${2:-tt}; out=${3:-build/blocks/$(basename "${deck%.sp}")_$corner}
 root=$(cd "$(dirname "$0")/../.." && pwd)

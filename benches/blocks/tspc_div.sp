@@ -1,26 +1,9 @@
 * tspc_div block deck: sel window against the ring's edges, dv period, ld restart, top clock, power
-* Clock: an ideal quadrature clock standing in for the ring (period tper, tper/10 edges). Until the
-* restart the ring is held: ckp static high, ckn low. ld is high until 0.3 ns. The reference edge that
-* restarts the ring is the replaced edge at tb = 0.5 ns (the mux's b input): ckp falls T/4 after it,
-* and the ring's later rising edges at the mux's a input (ap, printed as a measuring aid) come at
-* tb + k T; ckp is high from T/4 before each to T/4 after it (Alom interfaces: s1.op).
-* Four counters on the same clock: codes n1n0 = 00, 01, 10, 11 (N = 14, 15, 16, 16), en = 1, and a
-* fifth at code 10 with en = 0. Each has its own supply; sel carries the mux select (2 fF), dv the
-* logic's input (1 fF). The runs start from zero (uic): with five counters the operating point does not
-* converge at ff, -40 C; ld holds every flop at 1 from the start, and 0.5 ns of hold settles them.
-* Printed at 5 GHz, for each N:
-*   dN_hold_sel        sel (V) during the hold after ld fell (should be vdd: the window is open)
-*   dN_restart_fall    sel's fall after the restart minus ckp's fall (ps)
-*   dN_win_rise_m, dN_win_fall_m   margins of the first window after the restart: ap's Nth rising
-*                      edge minus sel's rise, sel's fall minus that edge (ps; >= 25 ps required)
-*   dN_win2_rise_m, dN_win2_fall_m the same for the second window (N cycles later)
-*   dN_dv_cycles       dv's period over the clock period (should be N), dN_power_uw
-*   den0_sel_max       the en = 0 counter's highest sel (V, should be 0), den0_dv_cycles
-* Then a long hold (ld falls at 0.3 ns, the restart edge comes at 50.5 ns): dN_hold50_sel, the
-* window margin dN_hold50_win_rise_m for N = 14 and 16 (the state must survive the leakage).
-* Then the top clock: 6 bisections between 6 and 22 GHz (0.25 GHz) of the highest frequency at which all four
-* counters put both windows on the right edges (sel rises before and falls after ap's edge) and dv
-* has period N: div_fmax_ghz.
+* An ideal quadrature clock stands in for the ring, held with ckp high until the replaced edge at
+* tb = 0.5 ns. ckp falls T/4 after it, and the ring's later rising edges at the mux's a input (ap) come
+* at tb + k T, with ckp high from T/4 before each to T/4 after it.
+* The runs start from zero (uic), as with five counters the operating point does not converge at ff,
+* -40 C. ld holds every flop at 1 from the start, and 0.5 ns of hold settles them.
 .param tper=200p tb=0.5n
 vdd vdd 0 {vdd}
 vckp ckp 0 pulse({vdd} 0 {tb+tper/4-tper/20} {tper/10} {tper/10} {tper/2-tper/10} {tper})
@@ -58,7 +41,7 @@ cd17 dv17 0 1f
 cd18 dv18 0 1f
 .option method=trap
 .control
-* ---- 5 GHz ----
+* 5 GHz
 tran 1p 7.3n 0 1p uic
 let vh = v(vdd)[0]/2
 let t = 200e-12
@@ -106,8 +89,7 @@ let x = (dvb18 - dva18)/t
 echo "den0_dv_cycles = $&x"
 let tend = time[length(time)-1]
 echo "div_tran_end = $&tend"
-* ---- a long hold: ld falls at 0.3 ns and the ring stays held until the reference edge at 50.5 ns
-* (the keepers against leakage; worst at ss, 125 C); then the first window of each counter ----
+* long hold to the reference edge at 50.5 ns (the keepers against leakage, worst at ss, 125 C)
 alterparam tper = 200p
 alterparam tb = 50.5n
 reset
@@ -122,7 +104,7 @@ foreach n 14 16
   let x = (50.5e-9 + $n*t - hr$n)*1e12
   echo "d{$n}_hold50_win_rise_m = $&x"
 end
-* ---- top clock: bisection on the frequency ----
+* top clock by bisection
 alterparam tb = 0.5n
 set flo = 6e9
 set fhi = 22e9

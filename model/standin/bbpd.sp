@@ -1,12 +1,13 @@
-* bbpd stand-in: an ideal sampler timed in analog (model/README.md)
-* the 1 nF timer capacitors are numerical, not circuit elements: LTE tolerance about 10 fs of time
+* bbpd stand-in: an ideal sampler timed in analog
+* The 1 nF timer capacitors are numerical, not circuit elements, and give an LTE tolerance of about
+* 10 fs of time.
 .subckt bbpd clk dp dn q qb vdd vss
 Cta ta vss 1n
 Ctk tk vss 1n
 Bta vss ta I = 0.5*(1+tanh((V(dp,vss)-0.5*V(vdd,vss))/0.02))*(1-V(ta,vss))
 + - 200*0.5*(1+tanh((0.2*V(vdd,vss)-V(dp,vss))/0.02))*V(ta,vss)
-* tk's reset is 10 x slower (50 ps): clk stays low for half a reference period, and a 5 ps reset at every
-* falling clock edge set the behavioural loop's step there for nothing
+* tk's reset is 10 x slower (50 ps), as clk stays low for half a reference period and a 5 ps reset at
+* every falling clock edge set the behavioural loop's step there for nothing.
 Btk vss tk I = 0.5*(1+tanh((V(clk,vss)-0.5*V(vdd,vss))/0.02))*(1-V(tk,vss))
 + - 20*0.5*(1+tanh((0.2*V(vdd,vss)-V(clk,vss))/0.02))*V(tk,vss)
 * ds = vdd when late (clk's timer ahead of dp's)

@@ -1,5 +1,6 @@
-* line stand-in: model/ring_phase.va and the mux's hold
-* ngspice resolves an OSDI path from its working folder: a deck loads the compiled model first by its absolute path (pre_osdi)
+* line stand-in: the ring_phase model and the mux's hold
+* A deck must load the compiled model first by its absolute path (pre_osdi), as ngspice resolves an
+* OSDI path from its working folder.
 .subckt line rp rn sel en vti vtp b0 b1 b2 b3 nbias ap an k1p k1n k2p k2n vdd vss
 aen_in [en rp] [en_d rp_d] line_sb_in
 arp_lo rp_d rplo_d line_sb_inv
