@@ -686,3 +686,36 @@ model bench was not run again.
 - **step_agreement at ff: 22.4 %** on the 6 ps period step (tt 7.7 %, ss 15.8 %). At ff the loop ran on
   trap at 2 ps after gear collapsed, and the model's gain a tap lies 10 % above the replaced ring's there
   (21.5 against 19.6 MHz), the likely cause of the faster model response. Next: the model's fit at ff.
+
+## Attempts at CI's time (within 60 minutes on 8 cores, 400 core-minutes in all)
+
+The landed CI run took 73 minutes (4379 s) and the CI run of 8542f35 on this machine 75 minutes, about
+545 core-minutes of benches. Every bench except edge and logic runs six times (three corners, each again
+with the wire load doubled), and a bench's core-minutes follow its simulated time: BSIM-CMG's evaluation
+is 87 % of a line point's CPU and every step sits at the largest step.
+
+1. **Run B's gap and the plant beside the closed run** (loop bench, design run `build/lead/loop_tt2` at tt
+   on a machine loaded to about 8). Run B now steps at the first edge after run A's read, whose 16 edges
+   are the step's baseline (16 cycles fewer), and the replacement's memory and the band's fit for run B's
+   model run in a second thread during the closed run. 38.4 core-minutes and 36.8 minutes of wall time
+   (the CI run's 45.2 core-minutes on a shared machine); run A's figures are the same as the CI run's to
+   the printed digit (flag at cycle 40, worst period 1.10 ps, spur -48.74 dBc), step_err_pct 8.03 (7.7).
+   Kept.
+2. **The warm estimate's first two readings at once** (design run `build/lead/loop_tt1`, same corner):
+   the readings at taps 30.0 and 30.3 ran together, then the secant's steps. The 16th edge read +7.97,
+   +1.32, +0.15, -0.16 ps (balance -1.0 ps) and the slope fell from 22 to 3 ps a tap near the balance, so
+   no reading came within 0.5 ps and no warm start was found. Cause: the proportional path runs during the
+   estimate, and within its hold range it pulls the edge toward the balance, so a secant started from
+   two near points stalls; the sequential search's first step, sized from the expected slope, lands near
+   the balance and fits a line through two far points. Reverted. The same flattening is why the wire2
+   runs at tt and ss found no warm start.
+3. **The line, model and ripple benches** (design runs `build/h_cost/x1`, a 5-point line deck at tt):
+   an operating-point start (0.66 % at band 0 tap 0, and dearer: 32 against 14.5 core-s), the points as
+   one continued run (0.2 to 0.66 %), en and the window 100 ps earlier (150 ppm at band 15, against 5 ppm
+   for a 1 ps shift of en), a larger step (3.5 ps: 0.3 %, and dearer), KLU (no gain), a coarse step while
+   the ring is held (7 times the Newton iterations). Each moves a figure beyond its numerical noise, and
+   a point's start-up from zero is part of what it measures (the band capacitors' floating nodes settle
+   within 0.55 ns from zero, in about 2 ns from an operating point). Kept: the model bench's tuning points
+   run through linetune's retry ladder (figures the same to the digit at tt and ff; 20.2 core-minutes
+   against 20.0). The three benches cost 45.3, about 55 and about 46 core-minutes at tt, ss and ff
+   (`build/prof/*`, `build/h_cost/line_ss_before`, `line_ff`, `ripple_ss`, `ripple_ff`).
