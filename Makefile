@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/alom.toml
 JOBS    ?= 8
 
-.PHONY: setup sim test tests edge line model ripple logic lint plots clean
+.PHONY: setup sim test tests edge line model ripple logic flow lint plots clean netlists
 setup:
 	bash tools/setup.sh
 
@@ -29,6 +29,25 @@ model: setup
 
 ripple: setup
 	$(SIGNOFF) sim $(CONFIG) ripple --corner tt_0v70_25c --at cwire=0.15f
+
+flow: setup
+	$(SIGNOFF) sim $(CONFIG) flow
+
+# leaf cells: SPICE from the xschem schematics, headless
+NETLISTS := $(patsubst cells/%.sch,build/netlists/%.sp,$(wildcard cells/*.sch))
+netlists: $(NETLISTS)
+
+build/netlists/%.sp: cells/%.sch $(wildcard cells/sym/*.sym) xschemrc
+	@mkdir -p build/netlists/xschem
+	@rm -f $@ build/netlists/xschem/$*.spice
+	xschem -q -x -n -s --rcfile xschemrc --netlist_path build/netlists/xschem $< > build/netlists/xschem/$*.log 2>&1
+	@# a missing symbol or an unnamed net (a pin that meets no label) is a fault, not a netlist
+	@grep -q '^\.subckt $* ' build/netlists/xschem/$*.spice && grep -q '^\.ends' build/netlists/xschem/$*.spice \
+	  || { echo "netlists: no subcircuit $* in build/netlists/xschem/$*.spice" >&2; exit 1; }
+	@! grep -n 'IS MISSING\|\bnet[0-9]' build/netlists/xschem/$*.spice >&2 \
+	  || { echo "netlists: $< has a missing symbol or an unnamed net" >&2; exit 1; }
+	@{ echo "* generated from $< by xschem (make netlists); not edited by hand"; \
+	  tail -n +2 build/netlists/xschem/$*.spice; } > $@
 
 -include rtl/rtl.mk
 

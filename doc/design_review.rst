@@ -229,3 +229,26 @@ Review of the lock at tt and ss
      - medium
      - One operating point (the reset kp 1); the largest other tone held at -35 dBc.
      - loop bench, project row other_tone: -49.2 / -46.9 / -44.4 dBc at tt / ss / ff in the CI run.
+
+Found by the logic's flow
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R24
+     - The logic samples sel (the counter's replacement window) in a flop behind rclk's clock tree. The
+       tree reaches it 179 ps after rclk at the slow library and about 85 ps at the fast one, while sel
+       is certain only 25 ps either side of rclk's rise, so on silicon the lock detector's sel check
+       would read the window closed. The RTL co-simulation has no clock latency and cannot show it.
+     - high
+     - Open. sel is to be taken in the analog at rclk's rising edge and held for the cycle, as bb is,
+       and the logic takes the held value on the falling edge. A flop clocked straight from the rclk pin
+       still misses hold by 35.6 ps.
+     - flow bench (row flow_hold: -0.165 ns at the slow library, design run; pending).

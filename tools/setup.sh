@@ -7,6 +7,9 @@ need iverilog iverilog
 need verilator verilator
 need make make
 need python3 python3
+need xschem xschem
+need xvfb-run xvfb   # docs/gen/plot_schematics.sh: xschem draws a PNG only on an X display
+need xauth xauth     # xvfb-run needs it (only a recommendation of xvfb)
 if [ ${#missing_apt[@]} -gt 0 ]; then
   echo "setup: installing ${missing_apt[*]} from Debian's packages"
   export DEBIAN_FRONTEND=noninteractive
@@ -19,4 +22,6 @@ for tool in openvaf signoff; do
 done
 [ -n "${PDK_ROOT:-}" ] && [ -f "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" ] \
   || { echo "setup: PDK_ROOT must hold asap7 with models/osdi/bsimcmg.osdi" >&2; exit 1; }
+# the leaf cells' SPICE, from their schematics
+make -C "$(dirname "$0")/.." --no-print-directory netlists
 exit 0

@@ -1,0 +1,18 @@
+v {xschem version=3.4.7 file_version=1.2
+* the escaped backslash ends the @value token and prints nothing (xschem 3.4.7): a bare * would join it
+}
+G {}
+K {type=capacitor
+format="@name @pinlist \{@value\\\\*cscale\}"
+template="name=C1 value=1f"}
+V {}
+S {}
+E {}
+L 4 0 -30 0 -5 {}
+L 4 -10 -5 10 -5 {}
+L 4 -10 5 10 5 {}
+L 4 0 5 0 30 {}
+B 5 -2.5 -32.5 2.5 -27.5 {name=p dir=inout}
+B 5 -2.5 27.5 2.5 32.5 {name=m dir=inout}
+T {@name} 12.5 -15 0 0 0.2 0.2 {}
+T {@value x cscale} 12.5 0 0 0 0.2 0.2 {}

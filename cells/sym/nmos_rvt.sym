@@ -1,0 +1,24 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=nmos
+format="@name @pinlist nmos_rvt nfin=@nfin l=@l delvtrand=\{agauss(0,vt_sigma,1)\}"
+template="name=N1 nfin=1 l=20n"}
+V {}
+S {}
+E {}
+L 4 5 -30 5 30 {}
+L 4 5 -20 20 -20 {}
+L 4 20 -30 20 -20 {}
+L 4 5 20 20 20 {}
+L 4 20 20 20 30 {}
+L 4 -5 -15 -5 15 {}
+L 4 -20 0 -5 0 {}
+L 4 5 0 20 0 {}
+L 4 10 15 15 20 {}
+L 4 10 25 15 20 {}
+B 5 17.5 -32.5 22.5 -27.5 {name=d dir=inout}
+B 5 -22.5 -2.5 -17.5 2.5 {name=g dir=in}
+B 5 17.5 27.5 22.5 32.5 {name=s dir=inout}
+B 5 17.5 -2.5 22.5 2.5 {name=b dir=in}
+T {@name} -15 -32 0 1 0.2 0.2 {}
+T {rvt @nfin f @l} -15 10 0 1 0.2 0.2 {}

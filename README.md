@@ -103,13 +103,14 @@ and `make reset-test` run the logic's checks. The plots' generators (`docs/gen/`
   failed is on the pending list, `signoff/pending`, which `make test` prints.
 - ngspice 45 with the kit's BSIM-CMG through OSDI, Icarus Verilog (the logic in the transistor loop
   through ngspice's d_cosim, and the reset test), Verilator (the logic bench), OpenVAF (the behavioural
-  ring), Yosys.
+  ring), Yosys, OpenROAD-flow-scripts on asap7 (the flow bench), xschem 3.4.7 (the leaf cells' netlists,
+  headless; `docs/gen/plot_schematics.sh` draws their PNGs under xvfb-run).
 
 ## Files
 
 | folder | what |
 |---|---|
-| `cells/` | one leaf block a file, hand-written SPICE subcircuits with the reason for each size beside it |
+| `cells/` | one leaf block a file as an xschem schematic (`NAME.sch`, the reason for each size as text beside the device) and the project's device symbols (`sym/`); `make netlists` writes their SPICE to `build/netlists/`; the hand-written subcircuits `NAME.sp` that the benches still read (the same circuits, `tools/netcmp.py`) |
 | `parents/` | `line.sp` (mux and three stages) and `alom_analog.sp` (every analog block), included by benches |
 | `rtl/` | the logic, one module a file (`alom_logic` top) |
 | `tb/` | the Verilator logic bench, the Icarus reset test and the d_cosim wrapper of the logic |

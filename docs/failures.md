@@ -591,6 +591,44 @@ through benches/stepmodel.py in a scratch folder.
    but seed 1's balance moved by 0.3 ps and its offset by 0.25 ps against gear at 2 ps. The step stays
    2 ps: the two integrations differ by more than the tenth of a picosecond the offset needs.
 
+### Attempts at the replaced edge's spur estimate and the next period (project rows edge_spur_estimate, edge_next) [R19, R10]
+
+The CI run of 8542f35 read the estimate at -34.52 dBc at ss from a sigma of 1.16 ps over 10 seeds, and
+edge_next at ss at -1.70 ps. Seed by seed at ss (one block's devices drawn at a time, the rest nominal),
+the offset's sigma is the edge mux's 1.29 ps (of which its a-side first gates xa and wa 1.0), the
+line's 0.60, the sampler's 0.75 and ref_rx's 0.29: about 1.6 ps in all, so 1.16 ps was a low draw of
+ten. Any added device draws anew for every seed after it, so the seeds' figures move as a whole.
+
+1. **The sampler's pair four times larger, and the mux's sel devices** (design run
+   `build/h_edge/att1_ss`). bbpd's input pair and its dummy as four 4-fin devices a side, each its own
+   draw (the pair's balance sigma alone at ss 0.86 to 0.38 ps), its input R 4.4k to 2.5k so that the
+   flip point stays within 0.45 ps of the old pair's at tt, ss and ff, sdd's drivers 2 and 8 fins for the
+   dummies' 32 fins. edge_next's cause: edge_mux's sel inverter and its sel PMOS were sized as static
+   controls (1 fin at L = 40 nm), so seln rose 19 ps and xb 36 ps after sel fell, and xb, not the ring,
+   timed the next edge out of the mux; at 2 fins and L = 20 nm (the same gate area, about 4 x the
+   drive) edge_next at ss read -0.75 ps. The operating point at ss: offset -0.75 ps, sigma 1.54 ps,
+   estimate -31.40 dBc. Not kept (see 2).
+2. **ref_rx's rp/rn inverters at L = 24 nm**, to move the b path later by the 0.9 ps that the faster
+   handover left it early at ss (design runs `build/lead/edge_a2_tt`, `_ss`, `_ff`, with attempt 1).
+   At the sampler's balance the offset reads -0.83 / +0.19 / +0.03 ps and the next period -1.00 / -0.82 /
+   -0.88 ps at tt / ss / ff (edge_next met at every corner), sel's fall margin 31.4 / 23.4 / 36.9 ps. At
+   the loop's operating point: offset -0.67 / +0.12 / +0.13 ps, sigma 1.30 / 1.55 / 1.28 ps, estimate
+   -32.81 / -32.44 / -34.08 dBc (missed at every corner; tt read -35.54 in the CI run of 8542f35 on
+   other draws). The closed loop at tt on these cells (design run `/tmp/lead/loop_tt_a2`): the warm
+   tap rose from 30.6 to 34.1 (the larger pair and dummies load the ring through their 2.5k), the flag
+   rose at cycle 72 instead of 40 (worst period 1.02 ps, spur -44.89 dBc), run A cost 38.4 and the bench
+   76.2 core-minutes, and run B's step_err_pct read 24.9 (the row's 20 % missed at tt, where the cells of
+   8542f35 give 8.03 in the same session's run `/tmp/lead/loop_tt_v2`). Not kept.
+3. **The mux's sel devices and rp/rn at 24 nm, the sampler as before** (design runs
+   `/tmp/lead/edge_ss_v1`, `edge_tt_v1`, `edge_ff_v1`, `loop_tt_v1`). edge_offset +1.25 ps at ss and
+   -0.19 at tt, next period -1.00 and -0.94 ps; at ff the edge bench's sweep stopped on a collapsed time
+   step at the reference's edge (gear, then trap at 2 and 1.8 ps), so no figure there. The closed loop at
+   tt locked at cycle 40 (worst period 1.49 ps, spur -51.38 dBc) but run B's step did not settle in its
+   read (lol at the 15th edge after the step, no step_err_pct). Not kept: the cells stay those of
+   8542f35, and edge_next (-1.70 ps at ss) and edge_spur_estimate (-34.52 dBc at ss) stay pending with
+   these three attempts. Next: the mux's handover timed by sel's own inverter without moving the b
+   path, checked on run B before the edge rows.
+
 ## Run B at the register reset values (row step_agreement at tt; benches/loop.py)
 
 Design runs of the loop bench at tt (`signoff sim signoff/alom.toml loop --corner tt_0v70_25c --at
@@ -719,3 +757,26 @@ is 87 % of a line point's CPU and every step sits at the largest step.
    run through linetune's retry ladder (figures the same to the digit at tt and ff; 20.2 core-minutes
    against 20.0). The three benches cost 45.3, about 55 and about 46 core-minutes at tt, ss and ff
    (`build/prof/*`, `build/h_cost/line_ss_before`, `line_ff`, `ripple_ss`, `ripple_ff`).
+
+## The logic's sel hold (row flow_hold) [R24]
+
+1. **A master-slave flop in the analog that takes sel at rclk's rise** (static transmission-gate
+   latches with clocked feedback, 1-fin input inverter on sel, its output held for the period; the logic
+   takes it on rclk's falling edge beside bb). Drafted with its block deck, the RTL, benches and
+   constraint changes; not carried through to the loop, the model or the flow bench in the time it had,
+   so none of it is in the product and no figure of it stands. flow_hold stays pending.
+
+## The planted faults
+
+- The ripple row has a planted RC slip only as a listed miss: lpf_int's C1 entered in fF
+  (`tests/faults/lpf_int_c1_unit.patch`) leaves pj_rms within the row at ss and ff (0.235 and 0.335 ps,
+  design runs `/tmp/h_faults/ripple_c1f_ss`, `_ff`), and at tt and with both capacitors in fF
+  (`lpf_int_caps_unit.patch`, 1.10 ps) the ripple bench voids its own run: its direct check must agree
+  with the quasi-static periods within an absolute 0.02 ps, which bounds what it can print to low
+  ripple. So a large ripple gives "not measured", which fails CI but is no catch.
+- The monitor read without its synchroniser (`monitor_no_sync.patch`) passes the logic bench (0 of
+  485): RTL simulation has no metastability. A listed miss; a structural crossing check would catch it.
+- line_stage's vtp loads without their 1/10 (`line_vtp_unscaled.patch`) moves the model's bandwidth to
+  0.90 MHz and peaking to 9.75 dB at tt (design run `/tmp/h_faults/model_vtp_tt`; ss 0.91 MHz, 9.65 dB).
+  It patches the drawn cell, so its `[[fault]]` waits for the benches to read the generated netlists.
+

@@ -6,14 +6,23 @@ every cell keeps. Each block's own file says how it meets them.
 
 ## Netlist rules (every cell in `cells/`)
 
-- One `.subckt` a file, `cells/NAME.sp`, ports in the plan's order. Supplies are the ports `vdd`, `vss`
-  (a cell with no `vdd` port has only passives).
-- Every internal net (a net that is not a port) carries `Cw_<net> <net> vss {cwire}`.
+- Each leaf cell is an xschem schematic, `cells/NAME.sch`, drawn on the project's symbols in
+  `cells/sym/` (`nmos_*`/`pmos_*` in lvt, rvt and slvt, `res`, `cap`, `cwire`) and xschem's own pin and
+  label symbols. `make netlists` (run by `tools/setup.sh`) writes its SPICE, one `.subckt` a file, to
+  `build/netlists/NAME.sp` with xschem in batch mode (`xschemrc` at the root); no netlist is edited by
+  hand. `tools/netcmp.py` showed each of the twelve generated netlists to be the same circuit as the
+  hand-written subcircuit `cells/NAME.sp` (the same devices, sizes and nets up to names and order; run
+  on the cells of commit a7eb4aa, every cell MATCH: bbpd 59 devices, bias 11, edge_mux 52, line_stage 51,
+  lpf_int 5, lpf_prop 5, outbuf 34, pmux 7, rdac_int 301, rdac_prop 97, ref_rx 16, tspc_div 192). The
+  benches still read the hand-written `cells/NAME.sp` until a CI run on the generated netlists has shown
+  the figures (signoff/pending, key xschem). Ports are in the plan's order. Supplies are the ports `vdd`,
+  `vss` (a cell with no `vdd` port has only passives).
+- Every internal net (a net that is not a port) carries a `cwire` symbol: `Cw_<net> <net> vss {cwire}`.
 - Every resistor is written `R<name> a b {VALUE*rscale}`, every capacitor `C<name> a b {VALUE*cscale}`.
 - Every transistor is `N<name> d g s b <model> nfin=K l=L delvtrand={agauss(0,vt_sigma,1)}` on the kit's
-  `nmos_lvt`/`pmos_lvt` (or rvt/slvt where a comment says why); `vt_sigma` is 0 by default
+  `nmos_lvt`/`pmos_lvt` (or rvt/slvt where a text says why); `vt_sigma` is 0 by default
   (`benches/common.sp`, loaded by `[spice] include`) and 12m in mismatch runs.
-- A short comment beside each device gives the reason for its size.
+- A short text beside each device gives the reason for its size.
 
 ## Levels and polarities
 

@@ -86,7 +86,7 @@ L(z) as the part is wired (benches/modelmeas.py, `loop_gain`), one step a refere
   N-period ring error and reference-path error at the register reset gains (model/noise.py,
   `detector_sources`, at the bench's corner) and reads sigma at the sampler.
 
-lpf_int's poles are doubled (cells/lpf_int.sp: C1 0.25 pF, C2 0.05 pF; 14.9 and 36.2 MHz at tt with the
+lpf_int's poles are doubled (cells/lpf_int.sch: C1 0.25 pF, C2 0.05 pF; 14.9 and 36.2 MHz at tt with the
 RDAC's 8.3 kohm), so the integral path keeps its phase up to a crossover near 6 MHz. The MASH's noise
 through the faster filter rises about four times and stays under the ring's own: 0.17 ps against the
 ring's 0.43 ps and 0.74 ps in all at tt (the noise budget in the model bench's tt run below, at the reset
