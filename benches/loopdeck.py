@@ -172,7 +172,7 @@ def internal_ics(v_int, v_up, v_dn, prefix="xana."):
     """inner nets of the integral and proportional filters at their settled voltages"""
     found = {}
     for cell, inst, volts in (("lpf_int", "xli", v_int), ("lpf_prop", "xlpu", v_up), ("lpf_prop", "xlpd", v_dn)):
-        path = ROOT / "cells" / f"{cell}.sp"
+        path = ROOT / "build" / "netlists" / f"{cell}.sp"
         ports, nets = [], set()
         for line in path.read_text().splitlines():
             words = line.split()

@@ -2,6 +2,7 @@
 set -euo pipefail
 deck=$(realpath "$1"); corner=${2:-tt}; out=${3:-build/blocks/$(basename "${deck%.sp}")_$corner}
 root=$(cd "$(dirname "$0")/../.." && pwd)
+[ -n "$(ls "$root"/build/netlists/*.sp 2>/dev/null)" ] || { echo "no leaf netlists in build/netlists: run make netlists" >&2; exit 1; }
 case $corner in
   tt) proc=TT vdd=0.70 temp=25 rs=1.0 cs=1.0 ;;
   ss) proc=SS vdd=0.665 temp=125 rs=1.15 cs=1.10 ;;
@@ -24,7 +25,7 @@ INIT
   echo ".temp $temp"
   echo ".param vdd=$vdd rscale=$rs cscale=$cs cwire=${CWIRE:-0.15f}"
   echo ".include $root/benches/common.sp"
-  for cell in "$root"/cells/*.sp; do   # only the cells that the deck instantiates or includes
+  for cell in "$root"/build/netlists/*.sp; do   # only the cells that the deck instantiates or includes
     name=$(basename "$cell" .sp); grep -qiw -- "$name" "$deck" && echo ".include $cell"
   done
   tail -n +2 "$deck"
