@@ -110,7 +110,7 @@ and `make reset-test` run the logic's checks. The plots' generators (`docs/gen/`
 
 | folder | what |
 |---|---|
-| `cells/` | one leaf block a file as an xschem schematic (`NAME.sch`, the reason for each size as text beside the device) and the project's device symbols (`sym/`); `make netlists` writes their SPICE to `build/netlists/`; the hand-written subcircuits `NAME.sp` that the benches still read (the same circuits, `tools/netcmp.py`) |
+| `cells/` | one leaf block a file as an xschem schematic (`NAME.sch`, the reason for each size as text beside the device) and the project's device symbols (`sym/`); `make netlists` (run by the set-up) writes their SPICE to `build/netlists/`, which signoff and the benches read |
 | `parents/` | `line.sp` (mux and three stages) and `alom_analog.sp` (every analog block), included by benches |
 | `rtl/` | the logic, one module a file (`alom_logic` top) |
 | `tb/` | the Verilator logic bench, the Icarus reset test and the d_cosim wrapper of the logic |

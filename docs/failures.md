@@ -758,6 +758,29 @@ is 87 % of a line point's CPU and every step sits at the largest step.
    against 20.0). The three benches cost 45.3, about 55 and about 46 core-minutes at tt, ss and ff
    (`build/prof/*`, `build/h_cost/line_ss_before`, `line_ff`, `ripple_ss`, `ripple_ff`).
 
+4. **Each bench's cost measured, one run a bench at tt, six at once** (clean clones of 96ebf42, design
+   runs `/tmp/m/BENCH`, 2026-12-22, machine loaded to about 8 by the runs themselves). The CI run of the
+   three commits after the landed one (a7eb4aa to 96ebf42) did not finish within CI's 120 minutes. Core
+   minutes at tt under that load: line 35.8 (363 ring points, about 6 core-s each; 20 minutes of wall time
+   on its two seed threads), model 30.0 (tuning surface 7, replaced ring 3.7, noise budget 8.6 of which
+   the two ISF transients 6, cold starts about 9, calibration failure 2.0), ripple 5.4, edge 35.1 (the ten
+   seeds at the operating point 25, 2.5 each: a 3 ns free run and an 18 ns ramp), loop 54.9 (run A 22.0,
+   run B's 58 cycles about 23, estimate and plant 10; the closed deck costs 0.38 to 0.55 core-minutes a
+   reference cycle), flow 37.8 (ORFS's detailed route 24.5 of it: 1198 violations after its first pass,
+   none after its fourth). With each bench six times (edge three, flow and logic once) that is about 790
+   core-minutes on a loaded machine, and a schedule of the runs in signoff's order on 8 workers ends near
+   88 minutes. What sets it: the loaded ring (R14) doubled the line's device count, the ten seeds of the
+   line (every band pair) and of the edge (R19), and the transistor loop's 114 cycles (run A's flag can
+   rise first at cycle 40 with the bench's 32-decision window, then 16 read cycles; run B 58). Tried
+   and not kept: the flow at 25 % utilisation and 0.40 density
+   (991 violations after the first pass, about the same cost a pass; stopped in its third); the loop deck at a
+   largest step of 3 and 4 ps (a 25 ns deck at tt collapsed its time step at 4.9 and 12.9 ns, as before;
+   2 ps ran through in 176 core-s, 22 s a cycle). Kept: the loop and flow benches' time-outs at 100 and 45
+   minutes (twice their wall time under load), so a run that hangs fails its rows instead of holding CI.
+   Within 60 minutes would need about half of this: fewer seeds, or fewer transistor cycles in run B, or
+   the specification's two-run form for the loop; each gives up part of what the rows ask (the seeds and
+   run B are the review's and the plan's own figures), so none is done. ci_time stays pending.
+
 ## The logic's sel hold (row flow_hold) [R24]
 
 1. **A master-slave flop in the analog that takes sel at rclk's rise** (static transmission-gate

@@ -10,12 +10,13 @@ every cell keeps. Each block's own file says how it meets them.
   `cells/sym/` (`nmos_*`/`pmos_*` in lvt, rvt and slvt, `res`, `cap`, `cwire`) and xschem's own pin and
   label symbols. `make netlists` (run by `tools/setup.sh`) writes its SPICE, one `.subckt` a file, to
   `build/netlists/NAME.sp` with xschem in batch mode (`xschemrc` at the root); no netlist is edited by
-  hand. `tools/netcmp.py` showed each of the twelve generated netlists to be the same circuit as the
-  hand-written subcircuit `cells/NAME.sp` (the same devices, sizes and nets up to names and order; run
-  on the cells of commit a7eb4aa, every cell MATCH: bbpd 59 devices, bias 11, edge_mux 52, line_stage 51,
-  lpf_int 5, lpf_prop 5, outbuf 34, pmux 7, rdac_int 301, rdac_prop 97, ref_rx 16, tspc_div 192). The
-  benches still read the hand-written `cells/NAME.sp` until a CI run on the generated netlists has shown
-  the figures (signoff/pending, key xschem). Ports are in the plan's order. Supplies are the ports `vdd`,
+  hand; signoff and every bench read these (`[library] schematic` in signoff/alom.toml). `tools/netcmp.py`
+  showed each of the twelve generated netlists to be the same circuit as the hand-written subcircuit
+  that stood before it (the same devices, sizes and nets up to names and order; run on the cells of commit
+  96ebf42, every cell MATCH: bbpd 59 devices, bias 11, edge_mux 52, line_stage 51, lpf_int 5, lpf_prop 5,
+  outbuf 34, pmux 7, rdac_int 301, rdac_prop 97, ref_rx 16, tspc_div 192), and the hand-written files were
+  then removed. Ten cells list their transistors in the old order; rdac_int's and tspc_div's come in
+  another, so a mismatch seed gives their devices other draws than before. Ports are in the plan's order. Supplies are the ports `vdd`,
   `vss` (a cell with no `vdd` port has only passives).
 - Every internal net (a net that is not a port) carries a `cwire` symbol: `Cw_<net> <net> vss {cwire}`.
 - Every resistor is written `R<name> a b {VALUE*rscale}`, every capacitor `C<name> a b {VALUE*cscale}`.
