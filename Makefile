@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/alom.toml
 JOBS    ?= 8
 
-.PHONY: setup sim test tests edge line model ripple logic flow lint plots clean netlists
+.PHONY: setup sim test tests edge line line-seeds model ripple logic flow lint plots clean netlists
 setup:
 	bash tools/setup.sh
 
@@ -20,6 +20,10 @@ test: setup tests
 
 line: setup
 	$(SIGNOFF) sim $(CONFIG) line --corner tt_0v70_25c --at cwire=0.15f
+
+# the line's 10-seed mismatch sweep at every corner and load (CI runs 3 seeds)
+line-seeds: setup
+	ALOM_LINE_ARGS="--seeds 10" $(SIGNOFF) sim $(CONFIG) line
 
 edge: setup
 	$(SIGNOFF) sim $(CONFIG) edge --corner tt_0v70_25c --at cwire=0.15f
