@@ -152,6 +152,10 @@ def main():
                                             extra=["xana.ap", "xana.an"])
         used.update(warm=warm, start=start, target=t, saved=saved, meters=meters, tau_slope=slope, method=method,
                     step=f"{step * 1e12:.3g}p")
+        # a retry's own plant, beside its closed run
+        key = (method, used["step"])
+        if run_b and key not in plant:
+            plant[key] = pool.submit(step_plant, folder, header, str(cells), vdd, b, t, *key, points, slope)
         print(f"start_tap = {start:.4f}")
         return text
 

@@ -162,6 +162,15 @@ their rows below are of those earlier cells (the edge bench above measures the p
 | logic bench | 0 failures of 485 checks (433 Verilator, 52 Icarus reset test) | CI run, bench `logic` (`bash benches/logic.sh`) |
 | cases where calibration can't succeed | a line too slow at every band: cal_fail 3684 cycles after the start; too fast: 3340 | same |
 | synthesised size | 4325 generic cells, 599 flip-flops, no latch | `make rtl-synth` on this revision's RTL |
+| placed and routed on asap7 (ORFS) | 4790 cells, 619 um2; worst setup slack +0.077 ns (fast library; slow +0.130); no routing DRC, slew, capacitance or fanout violation | rehearsal run, bench `flow` (`bash benches/flow.sh`, 5 % derate) |
+| worst hold slack | -0.165 ns (slow library), -0.068 ns (fast): the flop that samples sel behind rclk's clock tree (row flow_hold, pending) | same |
+| logic power at 312.5 MHz | 1.02 mW at the typical library (0.82 slow, 1.31 fast; leakage 0.5 uW) | same |
+| output delays from the launching edge | 138 to 392 ps (osc_en, ld, rep_en and the RDAC selects, fast to slow) | same |
+
+Goals, from the rehearsal run's rows: total power 0.531 mW (analog, loop bench at tt) + 1.02 mW (logic)
+= 1.55 mW; with the noise budget's 0.744 ps the jitter-power product is 0.857 ps2 mW (the goal's bound
+79.4), a figure of merit 10 log10((rj / 1 s)^2 P / 1 mW) = -240.7 dB (goal -221 dB). The jitter is the
+model's estimate and the power a pre-layout one.
 
 ## Registers
 
@@ -259,7 +268,7 @@ N and on a restart from off.
 
 ## Not yet characterised
 
-The logic's power and timing after place and route, the next period's error at ss, the replaced edge's
+The logic's hold timing on sel (row flow_hold), the next period's error at ss, the replaced edge's
 spur estimate at ss, run B's agreement at ff and the crossings' misses: see `signoff/pending`.
 
 ## Crossings of the ranges

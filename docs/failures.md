@@ -775,11 +775,28 @@ is 87 % of a line point's CPU and every step sits at the largest step.
    and not kept: the flow at 25 % utilisation and 0.40 density
    (991 violations after the first pass, about the same cost a pass; stopped in its third); the loop deck at a
    largest step of 3 and 4 ps (a 25 ns deck at tt collapsed its time step at 4.9 and 12.9 ns, as before;
-   2 ps ran through in 176 core-s, 22 s a cycle). Kept: the loop and flow benches' time-outs at 100 and 45
-   minutes (twice their wall time under load), so a run that hangs fails its rows instead of holding CI.
+   2 ps ran through in 176 core-s, 22 s a cycle). Kept: time-outs (signoff's `minutes`) of 120 for the loop, 90 for the model and
+   60 for the line, edge and flow benches, each above the longest wall time seen under CI's load (83, 40,
+   40, about 30 and 34 minutes in the rehearsal of attempt 5, where the line at ss with doubled wire and
+   ten seeds ran past its earlier 40), so a slow run is not cut off.
    Within 60 minutes would need about half of this: fewer seeds, or fewer transistor cycles in run B, or
    the specification's two-run form for the loop; each gives up part of what the rows ask (the seeds and
    run B are the review's and the plan's own figures), so none is done. ci_time stays pending.
+
+5. **A rehearsal of CI on the generated netlists, and the line's mismatch run cut to three seeds**
+   (`.ci/run` on a clean clone of a7a8a46, empty HOME, 2026-12-22 from 18:49). The figures came back as
+   the CI run of 8542f35 gave them (line, model and ripple at every corner to the printed digit), but the
+   run was far slower than the landed one: at a load of 10 to 12 on the 8 cores the closed loop ran at
+   about 0.8 core-minutes a reference cycle (0.37 on a quiet machine), so run A's flag came 32 minutes
+   after the closed run began and the three nominal loop runs were still in run B at 70 minutes; the
+   line took 36 to 46 core-minutes a run and the flow 45 minutes of wall time. So the CI run of the
+   last stop's commits most likely timed out on cost, not on a hang. Kept: the line bench's CI run takes
+   3 seeds (the first three of the ten, so its worst figures can only be milder than the ten's; 132 ring
+   points a run against 363), and the 10-seed sweep at every corner and load is `make line-seeds`, its
+   figures recorded in the datasheet. Not done: run B read over 40 cycles (a 4 to 4.5 ps step is needed
+   to settle within them, which leaves the settled test's tenth of the change within one dither step at
+   tt, and moves the agreement figure), the lock window of 16 in the bench (a false drop in 2.7 % of
+   windows would fail transistor_lock by chance).
 
 ## The logic's sel hold (row flow_hold) [R24]
 
