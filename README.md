@@ -34,52 +34,62 @@ loss-of-lock flags, a calibration-failed status, registers and a frequency and p
 
 ## Results
 
-Figures of the CI run of commit 8542f35: `.ci/run` on a clean clone with an empty HOME, which runs the
-measures' tests and `signoff run signoff/alom.toml -j 8`; bench logs under
-`build/signoff/alom/spec/BENCH/CORNER/`. It took 75 minutes on this machine's 8 cores and ended
-SIGNOFF FAIL: that commit's pending list still named bandwidth, peaking and ref_spur, which it met, and not edge_next, edge_spur_estimate and step_agreement, which it missed. The pending list was then brought to that run's items (documents only; read off its report, every failed item is now on the list and every row of the list has a failed item); CI has not been run again on the final commit. Every figure is from transistors unless its run says model or estimate; every row not met is
-in `signoff/pending`, and only a last line of SIGNOFF PASS is signed off.
+Figures of the rehearsal run: `.ci/run` on a clean clone of commit a7a8a46 with an empty HOME, which
+set up the tools, wrote the leaf netlists from the schematics, ran the measures' tests (131 passed) and
+`signoff run signoff/alom.toml -j 8`; bench logs under `build/signoff/alom/spec/BENCH/CORNER/`. It ended
+SIGNOFF OPEN (every failed item is on `signoff/pending`) after 125.5 minutes on this machine's 8 cores,
+over CI's 120: the closed loop ran at 0.8 core-minutes a reference cycle at that load. The final commit
+cuts the line's CI mismatch run from 10 seeds to 3 and starts a retried loop's run B plant beside its
+closed run; it was not rehearsed whole (the line at 3 seeds ran at tt: 16.8 core-minutes, least overlap
+10.93 %, design run). CI's time is pending (`ci_time`). Every figure is from transistors unless its run
+says model or estimate, and only a last line of SIGNOFF PASS is signed off.
 
 | row | limit | tt | ss | ff | run | status |
 |---|---|---|---|---|---|---|
-| range_low (GHz) | <= 4.3 | 2.36 | 1.56 | 3.77 | line bench, loaded ring, 10 seeds at 12 mV | met |
+| range_low (GHz) | <= 4.3 | 2.36 | 1.56 | 3.77 | line bench, loaded ring, 10 seeds at 12 mV (CI from the final commit: 3) | met |
 | range_high (GHz) | >= 5.2 | 8.34 | 5.54 | 12.45 | line bench | met |
 | band_overlap (%) | >= 3 | 10.3 | 7.5 | 14.3 | line bench | met |
 | lock_time (us) | <= 6 | 4.33 | 4.65 | 4.32 | model bench: cold starts, N = 14, 15, 16, band 0 and 15 | met |
-| bandwidth (MHz) | 3 to 8 | 4.86 to 5.35 | 4.63 to 5.28 | 4.85 to 6.21 | model bench: L(z) at each run's calibrated gain and measured sigma | met |
+| bandwidth (MHz) | 3 to 8 | 4.85 to 5.32 | 4.64 to 5.30 | 4.85 to 6.26 | model bench: L(z) at each run's calibrated gain and measured sigma | met |
 | peaking (dB) | <= 1.5 | 0.00 | 0.00 | 0.00 | model bench | met |
 | random_jitter (ps) | <= 3.0, tt | 0.744 | - | - | model bench's noise budget (an estimate) | met |
 | monitor_count, _flag, _inlock | 2, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | model bench with the real logic | met |
 | ripple_jitter (ps) | <= 0.5 | 0.113 | 0.082 | 0.161 | ripple bench | met |
 | transistor_lock (flag) | 1, tt | 1 | - | - | loop bench run A: flag from cycle 40, worst period 1.10 ps from the mean | met |
-| transistor_lock_corners (flag) | 1 | 1 | 1 | 1 | loop bench run A (ss: flag from cycle 40, worst 2.11 ps) | met |
-| ref_spur (dBc) | <= -35 | -48.74 | -41.39 | -43.97 | loop bench run A, read from the flag's rise | met |
+| transistor_lock_corners (flag) | 1 | 1 | 1 | 1 | loop bench run A (flag from cycle 40; worst period 1.10, 2.11, 1.33 ps) | met |
+| ref_spur (dBc) | <= -35 | -48.74 | -41.39 | -44.43 | loop bench run A, read from the flag's rise | met |
 | power_analog (mW) | <= 12, tt | 0.531 | - | - | loop bench at 5.0 GHz, 20 fF a side | met |
-| step_agreement (%) | <= 20 | 7.7 | 15.8 | 22.4 | loop bench run B (6 ps period step) against the model's same step | **missed** at ff (pending) |
+| step_agreement (%) | <= 20 | 8.03 | 10.88 | 27.83 | loop bench run B (6 ps period step) against the model's same step | **missed** at ff (pending) |
 | logic_bench (failures) | 0 | 0 of 485 | - | - | logic bench (Verilator and the Icarus reset test) | met |
-| other_tone (dBc, project) | <= -35 | -49.24 | -46.85 | -44.35 | loop bench run A | met |
+| other_tone (dBc, project) | <= -35 | -49.24 | -46.85 | -44.39 | loop bench run A | met |
 | edge_offset (ps, project) | within 1.5 | -0.38 | +0.08 | -0.20 | edge bench at the sampler's balance | met |
 | edge_next (ps, project) | within 1.5 | -0.75 | -1.70 | -0.87 | edge bench | **missed** at ss (pending) |
 | sel margins (ps, project) | >= 20 | 49.7, 30.8 | 41.2, 23.6 | 55.4, 36.4 | edge bench, least over N = 14, 15, 16 | met (rise, fall) |
-| edge_spur_estimate (dBc, project) | <= -35 | -35.54 | -34.52 | -37.99 | edge bench at the loop's operating point, 10 seeds | **missed** at ss (pending) |
+| edge_spur_estimate (dBc, project) | <= -35 | -35.50 | -34.52 | -37.83 | edge bench at the loop's operating point, 10 seeds | **missed** at ss (pending) |
 | monitor_margin (counts, project) | >= 3 | 3 | 3 | 3 | model bench | met |
 | cal_fail (cases, project) | 0 | 0 | 0 | 0 | model bench: status after 6.26 / 9.46 / 4.22 us | met |
-| power_logic, flow_* | | | | | logic flow | not built (pending) |
+| power_logic (mW) | <= 12, tt | 1.02 | - | - | flow bench: ORFS on asap7, typical library at 312.5 MHz | met |
+| flow_setup (ns) | >= 0 | +0.077 | - | - | flow bench, slow and fast libraries, 5 % derate | met |
+| flow_violations (count) | 0 | 0 | - | - | flow bench: routing DRC, slew, capacitance, fanout | met |
+| flow_hold (ns) | >= 0 | -0.165 | - | - | flow bench: the flop that samples sel behind rclk's clock tree | **missed** (pending) |
+| goals | | power 1.55 mW, rj^2 P 0.857 ps2 mW (FoM -240.7 dB) | | | signoff's goals from the rows above | computed |
 
-Run A costs 20.7 core-minutes at tt in the CI run (within the 30 that a full transistor settling run may
-take) and the whole loop bench 45.2 with run B, on a machine shared with the other benches (13.0 and
-31.5 in a design run alone). Run A starts with the integral code 0.15 tap off the estimate made on the loop
+Run A costs 32.6, 29.3 and 41.7 core-minutes at tt, ss and ff in the rehearsal run, at a load of 10 to 12
+on 8 cores (20.7 at tt in the CI run of 8542f35, 13.0 in a design run alone; the specification's bound for a
+full transistor settling run is 30), and the whole loop bench 66.6, 63.2 and 83.7 with run B. Run A starts with the integral code 0.15 tap off the estimate made on the loop
 deck itself (early at tt and ff, late at ss), and the lock plot `docs/lock_tt.png` shows the error
 settling before the flag rises (generator `docs/gen/plot_lock.py` on the tt design run
 `build/h_loop/tt3`, whose run A the CI run repeats). Run B's 6 ps period step drives a 32-decision window
 one-sided 31 edges after the step, so lol rises there: it is a large-step test of the code's path.
 
-Stretch rows (wire load doubled, same run): the line reaches 2.32 to 7.67 GHz at tt, 1.53 to 5.09 GHz at
-ss (range_high_wire2 missed) and 3.70 to 11.49 GHz at ff; the model's rows are met at tt and ss
-(bandwidth 3.44 to 4.87 MHz, no peaking, lock 4.33 and 4.65 us); ripple 0.080, 0.049 and 0.171 ps; the
-loop bench found no warm start at tt and ss with doubled wire (its four estimate runs bracket the balance
-but stop before one lies within 0.5 ps of it), so transistor_lock_wire2 and ref_spur_wire2 are not read
-there; at ff it locked with doubled wire (flag from cycle 40, worst period 1.54 ps, spur -47.75 dBc). These are listed under the project key `wire2`.
+Stretch rows (wire load doubled, rehearsal run): the line reaches 2.32 to 7.67 GHz at tt and 3.70 to
+11.49 GHz at ff; at ss its 10-seed run ran past its 40-minute time-out (the CI run of 8542f35 read 1.53 to
+5.09 GHz there, range_high_wire2 missed); the model's rows are met at every corner (bandwidth 3.43 to 5.78
+MHz, no peaking, lock within 4.65 us, random jitter 0.93 ps at tt); ripple 0.080, 0.049 and 0.171 ps; the
+loop bench found no warm start at tt and ss with doubled wire (its estimate flattens near the balance), so
+transistor_lock_wire2, ref_spur_wire2 and power_analog_wire2 are not read there; at ff it locked with
+doubled wire (flag from cycle 40, worst period 1.30 ps, spur -47.47 dBc). These are listed under the
+project key `wire2`.
 
 ## Two commands
 
@@ -92,7 +102,8 @@ project's root:
 Both run `tools/setup.sh` first, which installs what is missing (ngspice, Icarus Verilog and Verilator
 from Debian's packages; numpy and scipy from PyPI) and stops where a tool can't be had. `make sim` runs
 the loop bench's run A alone at tt with the nominal wire load. `make test` is what CI runs (`.ci/run`).
-`make line`, `make edge`, `make model` and `make ripple` run one bench at tt; `make logic`, `make lint`
+`make line`, `make edge`, `make model` and `make ripple` run one bench at tt; `make line-seeds` runs the line's
+10-seed mismatch sweep at every corner and load (CI runs 3 seeds); `make logic`, `make lint`
 and `make reset-test` run the logic's checks. The plots' generators (`docs/gen/`) need matplotlib.
 
 ## Tools

@@ -5,8 +5,12 @@ Ring-based multiplying DLL for ASAP7 (predictive 7 nm FinFET), 0.7 V +-5 %, -40 
 into 20 fF a side. Pre-layout: every local net carries 0.15 fF of wire load.
 
 Every figure below names the run that made it. "CI run" is `.ci/run` on a clean clone of commit 8542f35
-(`signoff run signoff/alom.toml -j 8`); its benches' logs are under `build/signoff/alom/spec/`. The later
-commits change documents only.
+(`signoff run signoff/alom.toml -j 8`), on the hand-written leaf subcircuits; "rehearsal run" is the same
+on a clean clone of a7a8a46, whose benches read the netlists that xschem writes from the drawn cells, and
+which gave the CI run's figures again (line, model and ripple to the printed digit, the edge's nominal
+figures within 0.001 ps) and the flow bench's. Benches' logs are under `build/signoff/alom/spec/`. The
+final commit runs the line's mismatch in CI with 3 seeds; the 10-seed figures below are the sweep
+(`make line-seeds`, as those runs made them).
 
 ## Frequency range (line bench, transistors, 10 mismatch seeds at 12 mV)
 

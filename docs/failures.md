@@ -784,16 +784,20 @@ is 87 % of a line point's CPU and every step sits at the largest step.
    run B are the review's and the plan's own figures), so none is done. ci_time stays pending.
 
 5. **A rehearsal of CI on the generated netlists, and the line's mismatch run cut to three seeds**
-   (`.ci/run` on a clean clone of a7a8a46, empty HOME, 2026-12-22 from 18:49). The figures came back as
-   the CI run of 8542f35 gave them (line, model and ripple at every corner to the printed digit), but the
-   run was far slower than the landed one: at a load of 10 to 12 on the 8 cores the closed loop ran at
+   (`.ci/run` on a clean clone of a7a8a46, empty HOME, 2026-12-22 from 18:49: 125.5 minutes, SIGNOFF
+   OPEN, 866 core-minutes printed by the benches). The figures came back as the CI run of 8542f35 gave
+   them (line, model and ripple at every corner to the printed digit; the edge's nominal figures within
+   0.001 ps, its seeded spur estimates -35.50, -34.52 and -37.83 dBc against -35.54, -34.52 and -37.99),
+   but the run was far slower than the landed one: at a load of 10 to 12 on the 8 cores the closed loop ran at
    about 0.8 core-minutes a reference cycle (0.37 on a quiet machine), so run A's flag came 32 minutes
    after the closed run began and the three nominal loop runs were still in run B at 70 minutes; the
    line took 36 to 46 core-minutes a run and the flow 45 minutes of wall time. So the CI run of the
    last stop's commits most likely timed out on cost, not on a hang. Kept: the line bench's CI run takes
    3 seeds (the first three of the ten, so its worst figures can only be milder than the ten's; 132 ring
    points a run against 363), and the 10-seed sweep at every corner and load is `make line-seeds`, its
-   figures recorded in the datasheet. Not done: run B read over 40 cycles (a 4 to 4.5 ps step is needed
+   figures recorded in the datasheet; and at ff, where the closed run's gear deck collapsed and ran again
+   with trap, run B's plant for trap now starts beside that run instead of after it (it took about 10
+   minutes at the end of the longest run). The final commit with both was not rehearsed whole. Not done: run B read over 40 cycles (a 4 to 4.5 ps step is needed
    to settle within them, which leaves the settled test's tenth of the change within one dither step at
    tt, and moves the agreement figure), the lock window of 16 in the bench (a false drop in 2.7 % of
    windows would fail transistor_lock by chance).
