@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import concurrent.futures
 import csv
 import os
@@ -34,7 +35,9 @@ def keys():
 
 
 def main():
-    seeds = range(1, 1 + (int(sys.argv[sys.argv.index("--seeds") + 1]) if "--seeds" in sys.argv else SEEDS))
+    parser = argparse.ArgumentParser(description="the loaded line's range and band overlap")
+    parser.add_argument("--seeds", type=int, default=SEEDS, help="mismatch seeds (the sweep: 10)")
+    seeds = range(1, 1 + parser.parse_args().seeds)
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     folder = os.environ.get("SIGNOFF_DIR", os.getcwd())

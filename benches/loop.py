@@ -152,21 +152,15 @@ def main():
                                             extra=["xana.ap", "xana.an"])
         used.update(warm=warm, start=start, target=t, saved=saved, meters=meters, tau_slope=slope, method=method,
                     step=f"{step * 1e12:.3g}p")
-        # a retry's own plant, beside its closed run
         key = (method, used["step"])
         if run_b and key not in plant:
             plant[key] = pool.submit(step_plant, folder, header, str(cells), vdd, b, t, *key, points, slope)
         print(f"start_tap = {start:.4f}")
         return text
 
-    # run B's plant, beside the closed run
+    # run B's plant for each closed deck, beside it (make submits it)
     pool = concurrent.futures.ThreadPoolExecutor(1)
     plant = {}
-    if run_b:
-        slope = estimate("gear", first_step)[2]
-        plant[("gear", f"{first_step * 1e12:.3g}p")] = pool.submit(
-            step_plant, folder, header, str(cells), vdd, b, target, "gear", f"{first_step * 1e12:.3g}p", points,
-            slope)
     printed = {}
     end = loopdeck.run(folder, make("gear", first_step), retry_before=0.25 * tstop,
                        remake=make, printed=printed)
@@ -188,12 +182,8 @@ def main():
         if "step_edge" not in printed:
             raise loopdeck.Failed("run B's step was not placed: the run printed no step_edge")
         k_step = int(round(printed["step_edge"]))
-        key = (used["method"], used["step"])
-        if key not in plant:
-            plant[key] = pool.submit(step_plant, folder, header, str(cells), vdd, used["warm"]["BAND"],
-                                     used["target"], *key, points, used["tau_slope"])
         for name, value in step_figures(folder, header, netlist, wave, vdd, used, kp, k_step,
-                                        plant[key].result()).items():
+                                        plant[(used["method"], used["step"])].result()).items():
             print(f"{name} = {value:.6g}")
         print("step_run = 1")
     else:
@@ -201,6 +191,9 @@ def main():
                else "not the nominal wire load" if not run_b else "no lock flag")
         print(f"loop bench: run B not run ({why})", file=sys.stderr)
         print("step_run = 0")
+
+
+def print_cost():
     use = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
     print(f"loop_core_minutes = {sum(u.ru_utime + u.ru_stime for u in use) / 60:.3g}")
     print(f"loop_wall_minutes = {(time.time() - STARTED) / 60:.3g}")
@@ -371,3 +364,5 @@ if __name__ == "__main__":
     except loopdeck.Failed as error:
         print(f"loop bench: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:  # every run, failed or without a warm start, prints its cost
+        print_cost()
