@@ -191,6 +191,7 @@ def main():
                else "not the nominal wire load" if not run_b else "no lock flag")
         print(f"loop bench: run B not run ({why})", file=sys.stderr)
         print("step_run = 0")
+    pool.shutdown(wait=True)  # a plant still running counts in the cost
 
 
 def print_cost():

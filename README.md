@@ -41,7 +41,7 @@ SIGNOFF OPEN (every failed item is on `signoff/pending`) after 125.5 minutes on 
 over CI's 120: the closed loop ran at 0.8 core-minutes a reference cycle at that load. The final commit
 cuts the line's CI mismatch run from 10 seeds to 3 and starts a retried loop's run B plant beside its
 closed run; it was not rehearsed whole (the line at 3 seeds ran at tt: 16.8 core-minutes, least overlap
-10.93 %, design run). CI's time is pending (`ci_time`). Every figure is from transistors unless its run
+10.93 %, design run `/tmp/m/l3` of fc04c83). CI's time is pending (`ci_time`). Every figure is from transistors unless its run
 says model or estimate, and only a last line of SIGNOFF PASS is signed off.
 
 | row | limit | tt | ss | ff | run | status |
