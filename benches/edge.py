@@ -33,15 +33,20 @@ MEMORY_PLAN_PS = [0.0, 0.0, 2.0, -2.0, -2.0, 2.0, 0.0]
 GAIN_DTAP = 0.5        # replaced_ring's two taps, this far apart about the tap asked for
 OP_SEEDS = 10
 OP_PARALLEL = 2        # the operating point's seed runs at a time
-OP_RAMP_PS = [4 / 3 * (k - 1.5) for k in range(4)]  # a seed's ramp, about the nominal's balance: +-2 ps
-OP_RAMPS = 4           # ramps a seed may take, each moved a span towards its balance
-OP_NOMINAL_PS = [k - 3.0 for k in range(7)]  # the nominal's, about the tap estimate's period
+OP_RAMP_PS = [4 / 3 * (k - 2) for k in range(5)]  # a seed's ramp, about the nominal's balance: +-2.7 ps
+OP_RAMPS = 4           # ramps a seed may take, each moved towards its balance
+OP_NOMINAL_PS = [k - 2.0 for k in range(6)]  # the nominal's, about the tap estimate's period
 # the restart's cycle ends about 20 ps early on the ring's own edge (its first stages start from rest):
 # that much shorter, it ends near the balance and leaves the next cycle little to remember
 OP_LEAD_PS = 20.5
 SA_READ = 15e-12       # the sampler's inner differential read this long after rclk: its sign is the decision's
 SA_SCALE = 0.8         # ... and it saturates towards this share of vdd
-FREE_PS, FREE_FIT_PS = 2000, 1000  # the operating point's free run after the restart, and its fitted end
+FREE_PS, FREE_FIT_PS = 2000, 1000  # the restart cycle's free run read this long, its last FREE_FIT_PS fitted
+# the operating point's first reference edge: the bias and the held ring settle within 0.4 ns from uic
+# (a 12 mV seed's figures moved 0.008 ps against a 1 ns boot)
+OP_RESTART = 0.4e-9
+OP_TAIL = 0.5e-9       # the run after a reference edge: its decision is read 0.4 ns after rclk
+OP_ANCHOR = 0.3e-9     # the reference's PWL point after the free run's read (op_control)
 STEER_G = 10e-3        # tuning_lines: the filters held onto their levels by this conductance, ...
 STEER_FADE = 0.12e-9   # ... falling by e every STEER_FADE once the ring has run a nanosecond
 
@@ -51,18 +56,23 @@ class Failed(Exception):
 
 
 def deck(header, netlist, vdd, band, tap, edges, nsel, tstop, rep_en=True, name="edge", seed=None, method="gear",
-         step=STEP, tuning=False, inner=False):
+         step=STEP, tuning=False, inner=False, restart=T_RESTART, control=None, anchor=None):
     """The deck's text. edges: the reference's rising edges (s, 50 % points); nsel: [(time, N)];
     seed: None for nominal devices, else 12 mV threshold mismatch drawn with that seed; method and step
     (the largest time step): the integration (the loop bench's warm start reads its ring as the closed
     loop's run will integrate it). tuning: vti and vtp from the real tuning path (tuning_lines) with
-    integral tap `tap` (whole) and kp = 0 held, instead of ideal sources."""
+    integral tap `tap` (whole) and kp = 0 held, instead of ideal sources. restart: the first reference edge,
+    which restarts the held ring (edges[0]). control: the lines that run the deck (op_control) instead of
+    a run to tstop; anchor: a time (s) after the edges at which the reference's PWL has a point
+    (op_control's altered reference keeps it)."""
     vti = linetune.vti_tap(tap, vdd)
     vtp = vdd * (97 + 15.5) / 225  # midway between the proportional halves at kp = 0
     # the 50 ohm reference with 20 ps edges (0-100 %), high for half a reference period
     pts = [(0.0, 0.0)]
     for t in edges:
         pts += [(t - 10e-12, 0.0), (t + 10e-12, vdd), (t + T_REF / 2 - 10e-12, vdd), (t + T_REF / 2 + 10e-12, 0.0)]
+    if anchor is not None:
+        pts.append((anchor, 0.0))
     ref = " ".join(f"{t * 1e9:.6f}n {v:.4f}" for t, v in pts)
     # n1 n0: N = 14 + code, held between changes (20 ps steps)
     def steps(bit):
@@ -92,24 +102,71 @@ def deck(header, netlist, vdd, band, tap, edges, nsel, tstop, rep_en=True, name=
                                                  "k2p", "k2n", "bbn")],
              "cser_p outp 0 20f", "cser_n outn 0 20f",  # the serializer input, 20 fF a side
              "cl_bb bb 0 1f", "cl_dv dv 0 1f", "cl_sel sel 0 0.5f",  # the logic's inputs and pmux's select
-             *(tuning_lines(vdd, tap, netlist) if tuning else [f"vvti vti 0 {vti:.6f}", f"vvtp vtp 0 {vtp:.6f}"]),
+             *(tuning_lines(vdd, tap, netlist, restart) if tuning else [f"vvti vti 0 {vti:.6f}", f"vvtp vtp 0 {vtp:.6f}"]),
              *[f"vb{k} b{k} 0 {vdd if (band >> k) & 1 else 0}" for k in range(4)],
              f"vn0 n0 0 pwl({steps(0)})", f"vn1 n1 0 pwl({steps(1)})",
              f"vrep rep_en 0 {vdd if rep_en else 0}",
              # the aligned entry: ld holds the counter's terminal state while the ring is held; ld falls,
              # osc_en rises while the reference is low, and the next reference edge restarts the ring
-             f"vld ld 0 pwl(0 {vdd} {(T_RESTART - 0.2e-9) * 1e9:.4f}n {vdd} {(T_RESTART - 0.18e-9) * 1e9:.4f}n 0)",
-             f"vosc osc_en 0 pwl(0 0 {(T_RESTART - 0.15e-9) * 1e9:.4f}n 0 {(T_RESTART - 0.13e-9) * 1e9:.4f}n {vdd})",
+             f"vld ld 0 pwl(0 {vdd} {(restart - 0.2e-9) * 1e9:.4f}n {vdd} {(restart - 0.18e-9) * 1e9:.4f}n 0)",
+             f"vosc osc_en 0 pwl(0 0 {(restart - 0.15e-9) * 1e9:.4f}n 0 {(restart - 0.13e-9) * 1e9:.4f}n {vdd})",
              f".option method={method} rshunt=1e9",
              f".tran 1p {tstop * 1e9:.4f}n 0 {step} uic",
-             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
+             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+             *(control or ["run"]),
              f"wrdata {name}.dat v(ap) v(an) v(rclk) v(sel) v(bb) v(outp) v(outn)"
              + (" v(xpd.sl) v(xpd.sr)" if inner else ""),
              "let tran_end = time[length(time) - 1]", "print tran_end", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def tuning_lines(vdd, tap, netlist):
+def op_control(vdd, restart, free, tail, fixed=None, cum=None, anchor=None):
+    """control lines of an operating point's ramp deck. With free = (from, to) (s): run to `to` and print
+    the ring's period `per`, fitted to the rising crossings of ap - an after `from` like
+    edgemeas.free_period (the restart's cycle runs free until its replaced edge). The reference edges
+    after the restart: `fixed` (s), or from per with cum (s, k = 1, 2, ...: restart + k 16 per + cum[k - 1]),
+    set by altering vref (to 10 fs: ngspice substitutes a value with 6 digits), whose PWL keeps its point
+    at `anchor` (s, between free's end and the first edge). Then the ramp point by point (edges 2, 3, ...),
+    ending at the first early decision or at the last point's read, `tail` after its edge."""
+    lines = []
+    if free:
+        lines += [f"stop when time > {free[1]:.6e}", "run", "let x = v(ap) - v(an)"]
+        meas = f"meas tran fr{{}} when x=0 rise={{}} td={free[0]:.6e}"
+        lines += [meas.format(1, 1), meas.format(2, 2), meas.format("l", "last"),
+                  "let nf = floor((frl - fr1) / (fr2 - fr1) + 0.5) + 1",
+                  "let k = 1", "let sk = 0", "let st = 0", "let skk = 0", "let skt = 0", "while k <= nf",
+                  meas.format("k", "$&k"), "let sk = sk + k", "let st = st + frk", "let skk = skk + k * k",
+                  "let skt = skt + k * frk", "let k = k + 1", "end",
+                  "let per = (nf * skt - sk * st) / (nf * skk - sk * sk)", "print per", "delete all"]
+    if fixed is not None:
+        count = len(fixed)
+        lines += [f"let ed{k + 1} = {t:.12e}" for k, t in enumerate(fixed)]
+    else:
+        count = len(cum)
+        lines += [f"let ed{k + 1} = {restart:.12e} + {k + 1} * 16 * per {'-' if c < 0 else '+'} {abs(c):.12e}"
+                  for k, c in enumerate(cum)]
+        # the reference after the restart: 20 ps edges (0-100 %), high for half a reference period
+        pts = [("0", "0"), (f"{(restart - 10e-12):.12e}", "0"), (f"{(restart + 10e-12):.12e}", f"{vdd:.4f}"),
+               (f"{(restart + T_REF / 2 - 10e-12):.12e}", f"{vdd:.4f}"), (f"{(restart + T_REF / 2 + 10e-12):.12e}", "0"),
+               (f"{anchor:.12e}", "0")]
+        for k in range(1, count + 1):
+            for j, (dt, v) in enumerate(((-10e-12, "0"), (10e-12, f"{vdd:.4f}"), (T_REF / 2 - 10e-12, f"{vdd:.4f}"),
+                                         (T_REF / 2 + 10e-12, "0"))):
+                lines.append(f"let pw{k}_{j} = ed{k} {'-' if dt < 0 else '+'} {abs(dt):.6e}")
+                pts.append((f"$&pw{k}_{j}", v))
+        # ngspice arms a PWL's next corner as a breakpoint only on reaching its last one: the altered corners
+        # are reached as breakpoints only through the anchor, armed before the alter
+        lines.append("alter @vref[pwl] = [ " + " ".join(f"{t} {v}" for t, v in pts) + " ]")
+    lines += [f"let ck{k} = ed{k} + {tail:.6e}" for k in range(2, count + 1)]
+    lines += ["compose checks values " + " ".join(f"$&ck{k}" for k in range(2, count + 1)),
+              "let k = 0", "let at = checks[0]", "stop when time > $&at", "resume" if free else "run",
+              f"while k < {count - 1}", "let b = v(bb)", f"if b[length(b) - 1] < {vdd / 2:.4f}", "break", "end",
+              "let k = k + 1", f"if k >= {count - 1}", "break", "end",
+              "delete all", "let at = checks[k]", "stop when time > $&at", "resume", "end"]
+    return lines
+
+
+def tuning_lines(vdd, tap, netlist, restart=T_RESTART):
     """The tuning path of parents/alom_analog.sp with the logic's selects held: rdac_int at integral tap
     `tap` (one-hot), lpf_int, rdac_prop at kp = 0 (taps 16 and 15), two lpf_prop, pmux steered by the
     sampler's bb; each filter started at its settled level. The RDACs' supply is its own net: ngspice reads
@@ -134,7 +191,7 @@ def tuning_lines(vdd, tap, netlist):
     # the filters' nodes steered onto their levels until the restarted ring has settled, then let go over
     # STEER_FADE: the running line's gates (their charge moves with the ring's swing) would otherwise kick
     # vti by tens of mV, which lpf_int takes tens of ns to restore
-    t0, t1 = T_RESTART + 1.0e-9, T_RESTART + 2.4e-9
+    t0, t1 = restart + 1.0e-9, restart + 2.4e-9
     fade = [(0.0, STEER_G), (t0, STEER_G)] + [(t0 + j * 0.05e-9, STEER_G * np.exp(-j * 0.05e-9 / STEER_FADE))
                                             for j in range(1, int(round((t1 - t0) / 0.05e-9)))] + [(t1, 0.0)]
     lines = ["vdac vd_dac 0 {vdd}", f"vs_on s_on 0 {vdd}", "vs_off s_off 0 0",
@@ -163,15 +220,16 @@ def filter_nets(netlist, cell):
     return sorted(nets - ports - {"0", "vss"})
 
 
-def run(folder, text, name, keep_method=False):
+def run(folder, text, name, keep_method=False, printed=None):
     """Run a deck through the loop bench's runner (benches/loopdeck.py: a collapsed time step is run once
     more with the other integration method, a second failure or an early stop fails); (end time,
-    waveforms). keep_method: a retry keeps the method and shortens the step (loopdeck.run)."""
+    waveforms). keep_method: a retry keeps the method and shortens the step (loopdeck.run); printed
+    takes the values the run printed."""
     folder = pathlib.Path(folder)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n"
                                        f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
     try:
-        end = loopdeck.run(folder, text, name, keep_method=keep_method)
+        end = loopdeck.run(folder, text, name, keep_method=keep_method, printed=printed)
     except loopdeck.Failed as error:
         raise Failed(str(error)) from None
     dat = folder / f"{name}.dat"
@@ -221,35 +279,62 @@ def replaced_ring(header, netlist, vdd, band, tap, folder, n=16, method="gear", 
             **gain, "ring_ghz": 1e-9 / period, "band": band, "tap": tap}
 
 
-def searched(folder, header, netlist, vdd, band, tap, ramp, seed=None, tag="op", target=None):
-    """A free run for the ring's period T, then the aligned entry and a ramp at N = 16 with the real tuning
-    path: cycle k's reference period 16 T + ramp[k] (ps; about (target - 16 T) when target is given),
-    after the restart's cycle, OP_LEAD_PS shorter than the first. The replaced cycles' records
-    (edgemeas.cycles, each with its e_ps and d, the sampler's inner differential SA_READ after its clock),
-    the restart's left out; and the ramp as run."""
+def searched(folder, header, netlist, vdd, band, tap, ramp, seed=None, tag="op", target=None, period=None):
+    """The aligned entry and a ramp at N = 16 with the real tuning path: cycle k's reference period
+    16 T + ramp[k] (ps; about (target - 16 T) when target is given), after the restart's cycle,
+    OP_LEAD_PS shorter than the first. The ring's period T (unless given) is read in the same run, on
+    the restart's cycle while it runs free (FREE_PS after the restart, its last FREE_FIT_PS fitted),
+    before its replaced edge. The ramp ends at its first early decision. The replaced cycles' records
+    (edgemeas.cycles, each with its e_ps and d, the sampler's inner differential SA_READ after its
+    clock), the restart's left out; the ramp as run; and T."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    t_free = T_RESTART + FREE_PS * 1e-12
-    end, w = run(folder, deck(header, netlist, vdd, band, tap, [T_RESTART], [(0.0, 16)], t_free, rep_en=False,
-                              name=f"{tag}_free", seed=seed, tuning=True), f"{tag}_free")
-    if end < t_free * 0.999:
-        raise Failed(f"{tag}_free stopped at {end * 1e9:.3f} ns")
-    period = edgemeas.free_period(w["time"], w["ap"] - w["an"], t_free - FREE_FIT_PS * 1e-12)
+    free = None
+    if period is None:
+        free = (OP_RESTART + (FREE_PS - FREE_FIT_PS) * 1e-12, OP_RESTART + FREE_PS * 1e-12)
+    offsets = [(ramp[0] - OP_LEAD_PS) * 1e-12] + [e * 1e-12 for e in ramp]
+    anchor = None
+    if target is not None:
+        # reference periods target + ramp[k]: the edges do not depend on T
+        fixed = list(OP_RESTART + np.cumsum([target + o for o in offsets]))
+        control = op_control(vdd, OP_RESTART, free, OP_TAIL, fixed=fixed)
+        edges, tstop = [OP_RESTART] + fixed, fixed[-1] + OP_TAIL
+    elif period is not None:
+        fixed = list(OP_RESTART + np.cumsum([16 * period + o for o in offsets]))
+        control = op_control(vdd, OP_RESTART, None, OP_TAIL, fixed=fixed)
+        edges, tstop = [OP_RESTART] + fixed, fixed[-1] + OP_TAIL
+    else:
+        # the edges follow the period read in the run; it ends at the last read, before this bound
+        cum = list(np.cumsum(offsets))
+        anchor = free[1] + OP_ANCHOR
+        control = op_control(vdd, OP_RESTART, free, OP_TAIL, cum=cum, anchor=anchor)
+        edges, tstop = [OP_RESTART], OP_RESTART + 1.5 * len(offsets) * T_REF + cum[-1] + OP_TAIL
+    printed = {}
+    end, w = run(folder, deck(header, netlist, vdd, band, tap, edges, [(0.0, 16)], tstop, name=tag, seed=seed,
+                              tuning=True, inner=True, restart=OP_RESTART, control=control,
+                              anchor=anchor), tag, printed=printed)
+    if period is None:
+        if "per" not in printed:
+            raise Failed(f"{tag} printed no period of the ring")
+        period = printed["per"]
     if target is not None:
         ramp = [e + (target - 16 * period) * 1e12 for e in ramp]
-    edges = [T_RESTART]
-    for e in [ramp[0] - OP_LEAD_PS] + list(ramp):
-        edges.append(edges[-1] + 16 * period + e * 1e-12)
-    tstop = edges[-1] + 0.6e-9
-    end, w = run(folder, deck(header, netlist, vdd, band, tap, edges, [(0.0, 16)], tstop, name=tag, seed=seed,
-                              tuning=True, inner=True), tag)
-    if end < tstop * 0.999:
+    edges = [OP_RESTART]
+    for o in (offsets if target is None else [target - 16 * period + o for o in offsets]):
+        edges.append(edges[-1] + 16 * period + o)
+    if anchor is not None:
+        # the corners as op_control's alter set them (6 digits), the edge midway
+        edges = edges[:1] + [0.5 * (float(f"{t - 10e-12:.5e}") + float(f"{t + 10e-12:.5e}")) for t in edges[1:]]
+    ran = [t for t in edges[2:] if t + OP_TAIL <= end * 1.0001]
+    if not ran:
         raise Failed(f"{tag} stopped at {end * 1e9:.3f} ns")
-    recs = edgemeas.cycles(w, edges[1:], vdd)[1:]
+    recs = edgemeas.cycles(w, edges[1:len(ran) + 2], vdd)[1:]
+    if len(ran) < len(ramp) and recs[-1]["q"]:
+        raise Failed(f"{tag} stopped at {end * 1e9:.3f} ns on a late decision")
     inner = w["sl"] - w["sr"]
     for r, e in zip(recs, ramp):
         r["e_ps"], r["d"] = e, float(np.interp(r["t_clk"] + SA_READ, w["time"], inner))
-    return recs, ramp
+    return recs, ramp, period
 
 
 def operating_point(header, netlist, vdd, folder, band, tap, balance_s, kept, seeds):
@@ -275,10 +360,11 @@ def operating_point(header, netlist, vdd, folder, band, tap, balance_s, kept, se
     def one(seed, e0=0.0):
         tag = "op_nominal" if seed is None else f"op_seed{seed}"
         ramp = [e + e0 for e in (OP_NOMINAL_PS if seed is None else OP_RAMP_PS)]
-        recs = []
+        recs, period = [], None
         for attempt in range(OP_RAMPS):
-            more, ramp = searched(folder / tag, header, netlist, vdd, band, op_tap, ramp, seed=seed,
-                                  tag=f"{tag}_{attempt}", target=target if seed is None and not attempt else None)
+            more, ramp, period = searched(folder / tag, header, netlist, vdd, band, op_tap, ramp, seed=seed,
+                                          tag=f"{tag}_{attempt}", period=period,
+                                          target=target if seed is None and not attempt else None)
             recs += more
             ds = np.array([r["d"] for r in recs])
             if ds.min() < 0 < ds.max():
@@ -288,9 +374,11 @@ def operating_point(header, netlist, vdd, folder, band, tap, balance_s, kept, se
                 es = np.array([r["e_ps"] for r in recs])
                 e_bal = float(np.interp(found["balance_ps"] * 1e-12, taus[order], es[order]))
                 return found, e_bal
-            # every cycle on one side: a shorter reference period puts the ring's own edge later (late, d > 0)
-            span = len(ramp) * (ramp[1] - ramp[0])
-            ramp = [e + (span if ds.min() > 0 else -span) for e in ramp]
+            # every cycle on one side: a shorter reference period puts the ring's own edge later (late, d > 0).
+            # All late: the whole ramp ran, and the next starts a step above it; all early: the ramp ended
+            # on its first point, and the next takes the two steps below that point
+            step = ramp[1] - ramp[0]
+            ramp = [e + len(ramp) * step for e in ramp] if ds.min() > 0 else [ramp[0] - 2 * step, ramp[0] - step]
         raise Failed(f"{tag}: the balance lies outside {OP_RAMPS} ramps")
 
     nominal, e_bal = one(None)

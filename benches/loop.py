@@ -32,13 +32,13 @@ CAP_CYCLES = 76
 PRESET_TAPS = 0.15
 PRESET_SIDE = {"tt": +1, "ss": -1, "ff": +1}
 # run B lengthens every reference period by STEP_DT from the first edge after run A's read (those 16
-# edges are the baseline). The code wanders 0.035 tap in the proportional dead band, so the step must
-# move it 0.4 tap or more (6 ps is about 0.45 tap at 13.3 ps a tap) and is read past its slew of about
-# 38 edges. 6 ps is 3 % of the ring's period, well inside the sampler's +-T/2. The slew leaves a whole
-# lock window one-sided, so lol sets and the flag drops, but a warm start does not relock.
+# edges are the baseline). Before the step the code dithers 0.007 to 0.025 tap, and 6 ps moves it about
+# 0.45 tap at about 0.012 tap an edge, settled by edge 42 (rehearsal run of a7a8a46), so 48 edges are
+# read. 6 ps is 3 % of the ring's period, well inside the sampler's +-T/2. The slew leaves a whole lock
+# window one-sided, so lol sets and the flag drops, but a warm start does not relock.
 STEP_DT = 6.0e-12
 STEP_GAP = 0
-STEP_CYCLES = 56
+STEP_CYCLES = 48
 NOMINAL_CWIRE = 0.15e-15  # run B at the nominal wire load only
 STEP_S = float(loopdeck.STEP[:-1]) * 1e-12
 
@@ -50,6 +50,8 @@ TAU_SLOPE = -16e-12
 # the restart's -21 ps decays to 0.2 of itself a cycle, under 0.2 ps by the fourth (the one read)
 WARM_CYCLES = 4
 WARM_RUNS = 4
+# gear's step collapsed at ff's first replacement in the rehearsal run, so ff starts with trap
+FIRST_METHOD = {"ff": "trap"}
 
 
 def main():
@@ -118,9 +120,10 @@ def main():
         return estimates[(method, step)]
 
     first_step = float(args.step[:-1]) * 1e-12
+    first = FIRST_METHOD.get(corner, "gear")
     if args.warm:
-        estimates[("gear", first_step)] = (band, guess, None)
-    b, target, _ = estimate("gear", first_step)
+        estimates[(first, first_step)] = (band, guess, None)
+    b, target, _ = estimate(first, first_step)
     if target is None:
         # no tap reaches 5.0 GHz, so the row fails here
         print("warm_found = 0")
@@ -162,7 +165,7 @@ def main():
     pool = concurrent.futures.ThreadPoolExecutor(1)
     plant = {}
     printed = {}
-    end = loopdeck.run(folder, make("gear", first_step), retry_before=0.25 * tstop,
+    end = loopdeck.run(folder, make(first, first_step), retry_before=0.25 * tstop,
                        remake=make, printed=printed)
     rose = printed.get("lock_stop", cap) < cap * 0.999
     due = printed.get("step_end", printed.get("read_end", cap)) if rose else cap

@@ -154,7 +154,7 @@ def run_case(folder, header, netlist, osdi, fit, vdd, case, seed, noise, t_ref=m
         cycles = MAX_CYCLES + HOLD + (1100 if shift is not None else 0) + WAIT + IMB_CYCLES + 20
     vvp = md.build_logic(here, defines)
     text, tstop = md.deck(header, netlist, osdi, vvp, fit, vdd, cycles, seed, mon_shift=shift or 0.0,
-                          dist=IMB_STEP, f_ring=n / t_ref, noise=noise, t_ref=t_ref)
+                          dist=IMB_STEP, f_ring=n / t_ref, noise=noise, t_ref=t_ref, lean=True)
     (here / "model.sp").write_text(text)
     out, cpu = md.run(here)
     evs = mm.events(out)

@@ -88,9 +88,10 @@ def _pwl(name, pos, neg, points):
     return "\n".join(lines + [line + " )"])
 
 
-def noise_sources(vdd, cycles, seed, f_ring, noise=None, step=None, t_ref=T_REF):
+def noise_sources(vdd, cycles, seed, f_ring, noise=None, step=None, t_ref=T_REF, on_edge=False):
     """seeded reference source and the ring's per-cycle share nz; noise is (ring's N-period error,
-    reference path's error) in s rms a cycle or None, and step = (k, dt) lands edge j >= k (j - k + 1) dt late"""
+    reference path's error) in s rms a cycle or None, and step = (k, dt) lands edge j >= k (j - k + 1) dt late;
+    on_edge moves each share's change onto the reference edge's own ramp"""
     rng = np.random.default_rng(seed)
     ring, ref = noise if noise else (0.0, 0.0)
     jit = rng.normal(0.0, ref / math.sqrt(2), cycles + 2)
@@ -99,16 +100,20 @@ def noise_sources(vdd, cycles, seed, f_ring, noise=None, step=None, t_ref=T_REF)
     for k in range(cycles + 1):
         t = T_EDGE0 + k * t_ref + jit[k] + (max(0, k - step[0] + 1) * step[1] if step else 0.0)
         ref += [(t - 10e-12, 0.0), (t + 10e-12, vdd), (t + t_ref / 2 - 10e-12, vdd), (t + t_ref / 2 + 10e-12, 0.0)]
-        # share changes just after each edge
-        nz += [(t + 20e-12, nz[-1][1]), (t + 21e-12, -share[k])]
+        # share changes just after each edge, or over it: the edge's own corners, so no step restarts for it
+        if on_edge:
+            nz += [(t - 10e-12, nz[-1][1]), (t + 10e-12, -share[k])]
+        else:
+            nz += [(t + 20e-12, nz[-1][1]), (t + 21e-12, -share[k])]
     return _pwl("vref", "refsrc", "0", ref), _pwl("vnz", "nz", "0", nz)
 
 
 def deck(header, netlist, osdi, vvp, fit, vdd, cycles, seed, mon_shift=0.0, dist=0.0, f_ring=5e9, noise=None,
-         step=None, ics=None, hold_until=None, t_ref=T_REF):
-    """deck text; mon_shift is the monitor count's share offset, dist the imbalance step, and ics
-    {node: volts} a warm start whose integral filter is held until hold_until (s)"""
-    ref, nz = noise_sources(vdd, cycles, seed, f_ring, noise, step, t_ref)
+         step=None, ics=None, hold_until=None, t_ref=T_REF, lean=False):
+    """deck text; mon_shift is the monitor count's share offset, dist the imbalance step, ics {node: volts} a
+    warm start whose integral filter is held until hold_until (s), and lean the model bench's cheaper deck:
+    the share changes over the reference edge and the detector's gates are nodes of their own"""
+    ref, nz = noise_sources(vdd, cycles, seed, f_ring, noise, step, t_ref, on_edge=lean)
     tstop = T_EDGE0 + cycles * t_ref
     names = " ".join(f"d_{n}" for n in reversed(OUT_BITS[:len(OUT_BITS)]))
     pad = " ".join(f"d_pad{k}" for k in range(32 - len(OUT_BITS)))
@@ -140,10 +145,11 @@ def deck(header, netlist, osdi, vvp, fit, vdd, cycles, seed, mon_shift=0.0, dist
         f"bfx fx 0 V = V(nz) + {mon_shift:.6g}*V(moff)/{vdd:.6g} + {dist:.6g}*V(dist)/{vdd:.6g}",
         # detector error in ps, + early
         "ce e 0 1",
-        "be 0 e I = 1e12*(0.5*(1+tanh((V(apg)-0.5*V(vdd))/0.01))*0.5*(1-tanh((V(rclk)-0.5*V(vdd))/0.01))"
-        "\n+ - 0.5*(1+tanh((V(rclk)-0.5*V(vdd))/0.01))*0.5*(1-tanh((V(apg)-0.5*V(vdd))/0.01)))"
-        "\n+ *0.5*(1+tanh((V(sel)-0.5*V(vdd))/0.01))"
-        "\n+ - 1e11*V(e)*0.5*(1+tanh((V(dv)-0.5*V(vdd))/0.01))*0.5*(1-tanh((V(sel)-0.5*V(vdd))/0.01))",
+        *(detector_gates(vdd) if lean else [
+            "be 0 e I = 1e12*(0.5*(1+tanh((V(apg)-0.5*V(vdd))/0.01))*0.5*(1-tanh((V(rclk)-0.5*V(vdd))/0.01))"
+            "\n+ - 0.5*(1+tanh((V(rclk)-0.5*V(vdd))/0.01))*0.5*(1-tanh((V(apg)-0.5*V(vdd))/0.01)))"
+            "\n+ *0.5*(1+tanh((V(sel)-0.5*V(vdd))/0.01))"
+            "\n+ - 1e11*V(e)*0.5*(1+tanh((V(dv)-0.5*V(vdd))/0.01))*0.5*(1-tanh((V(sel)-0.5*V(vdd))/0.01))"]),
         "* the logic",
         # use a path relative to the run's folder. ngspice lower-cases sim_args, so an absolute path may
         # not open.
@@ -155,7 +161,9 @@ def deck(header, netlist, osdi, vvp, fit, vdd, cycles, seed, mon_shift=0.0, dist
         f"acosim_out [{' '.join('d_' + n for n in OUT_BITS)}] [{' '.join(OUT_BITS)}] cosim_out",
         *([".ic " + " ".join(f"v({node})={volts:.6g}" for node, volts in ics.items())] if ics else []),
         *(loopdeck.hold_lines(ics, hold_until, prefix="") if ics else []),
-        ".option method=gear rshunt=1e9 interp",
+        # lean: chgtol 1 pC (10 fC by default) checks a small charge to 1e-15 C, not 1e-17, so that the timers'
+        # and the ring's resets are not followed down to 1e-5 of their swing. 10 pC moved the detector's mean.
+        ".option method=gear rshunt=1e9 interp" + (" chgtol=1e-12" if lean else ""),
         f".tran {t_ref * 1e9:.6f}n {tstop * 1e9:.4f}n 0 {STEP} uic",
         ".save v(e) v(lock) v(vti) v(vtp) v(done)",
         # set xtrtol, as XSPICE A-devices force trtol to 1 unless it is set. 7 (the default) halved the time
@@ -165,6 +173,15 @@ def deck(header, netlist, osdi, vvp, fit, vdd, cycles, seed, mon_shift=0.0, dist
         "wrdata model.dat v(e) v(lock) v(vti) v(vtp)",
         "let tran_end = time[length(time) - 1]", "print tran_end", "rusage all", ".endc", ".end"]
     return "\n".join(parts) + "\n", tstop
+
+
+def detector_gates(vdd):
+    """the detector error's source with each gate a node of its own: the same function, each tanh evaluated
+    once a load rather than in every derivative of one long expression"""
+    gate = lambda node: f"0.5*(1+tanh((V({node})-{vdd / 2:.6g})/0.01))"  # noqa: E731
+    return [f"bge_{n} ge_{n} 0 V = {gate(n)}" for n in ("apg", "rclk", "sel", "dv")] + [
+        "be 0 e I = 1e12*(V(ge_apg)*(1-V(ge_rclk)) - V(ge_rclk)*(1-V(ge_apg)))*V(ge_sel)"
+        " - 1e11*V(e)*V(ge_dv)*(1-V(ge_sel))"]
 
 
 def run(folder, name="model"):

@@ -64,7 +64,7 @@ the integral code estimated on the loop deck itself (integral code held, modulat
 own integration. The bench shortens the lock window to 32 by register (reset value 64) and starts run A
 with the integral code 0.15 tap off the estimate (early at tt and ff, late at ss). ngspice stops on the
 lock flag's rise and reads 16 cycles from there (cap 76 cycles). Run B then steps the reference period by
-6 ps and reads the integral code for 56 edges against the fitted model's same step (docs/loop.md).
+6 ps and reads the integral code for 48 edges against the fitted model's same step (docs/loop.md).
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|

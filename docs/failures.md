@@ -802,6 +802,56 @@ is 87 % of a line point's CPU and every step sits at the largest step.
    tt, and moves the agreement figure), the lock window of 16 in the bench (a false drop in 2.7 % of
    windows would fail transistor_lock by chance).
 
+6. **Run B read over 48 edges, trap first at ff, cheaper model decks and edge seeds** (this machine,
+   2026-12-23, while two other benches ran: a load of 4 to 5 on the 8 cores). The landed CI run of the
+   last stop's commits took 97.5 minutes (5851 s). Its tail is the loop (from the rehearsal's run folders): the three nominal runs take 63 to
+   84 core-minutes and 79 to 95 minutes of wall time each, and the one at ff starts only when the first
+   line run ends. Done:
+   - run B reads 48 edges instead of 56. Its 6 ps step settles by edge 42 at every corner in the
+     rehearsal run (read again from its `step_codes.csv`: at 48 edges the codes are settled and
+     step_err_pct is 7.8, 10.6 and 22.5 % at tt, ss and ff, against 8.0, 10.9 and 27.8 at 56). A smaller
+     step to settle within the plan's 40 edges was not taken: at 4 ps the settled test allows a tail of
+     0.033 tap, and at ss the code wanders 0.02 to 0.05 tap after settling. The unit test of the step's
+     size now asks for the slew plus step_error's tail of 8 edges (it asked for 16). Design run
+     `build/m_loop/r2` at tt (warm start given, 4, 30.5522): the transistors' codes are the rehearsal's
+     to the digit over the 48 edges; run A 27.6, the bench 57.9 core-minutes (53.5 minutes of wall time)
+     at that load. The given warm start has no slope for the model, so its step_err_pct (13.0 %) is not
+     the CI run's.
+   - at ff the loop bench starts with trap: in the rehearsal gear's step collapsed at the ring's restart
+     (9.718 ns) in the first warm run and in the closed run, and the closed run went on with trap after
+     two more warm runs (about 13 minutes of wall time on the longest run). Not run here (tt only).
+   - the model bench's behavioural decks (the six cold starts and the calibration failure): the ring's
+     noise share changes over the reference edge's own ramp, the detector error's gates are nodes of their
+     own, and chgtol is 1 pC (benches/modeldeck.py, `lean`; the loop bench's model keeps the old deck).
+     Time points -26 %, Newton iterations -20 %, their cost 13.4 to 9.1 core-minutes at tt (design runs
+     `build/h_model/run0`, `run1`); every event the same (lock cycles, bands, codes, monitor counts 1024,
+     1035 and 1014, margins 4, 6, 3), the detector sigmas 2 % lower and bw_mhz 4.932 against 4.849 (two
+     neutral changes of a single case moved its sigma by as much). Tried and not kept: trap (-35 %
+     points, the detector's mean moved 0.18 to 0.98 ps), chgtol 10 pC (mean 0.18 to 0.06 ps), a largest
+     step of 200 or 400 ps (can skip a 50 ps apg pulse), trtol 20, the noise budget's kicks 1.0 period
+     apart instead of 1.5 (rj_ps 0.744 to 0.783: the kicks' transients outlast the gap).
+   - the edge bench's operating point: each seed's period is read in its restart's own cycle while it runs
+     free (the separate 3 ns free run is gone), the reference's edges then set from it in the same run
+     (an altered PWL, with one more point before the alter so that ngspice arms its corners as breakpoints:
+     without it a deck collapsed at a reference edge), each ramp ends at its first early decision (5 points
+     over +-2.7 ps for a seed, -2 to +3 ps for the nominal), the restart comes at 0.4 ns instead of 1 ns
+     (a seed's figures moved 0.008 ps) and a deck ends 0.5 ns after its last edge. Simulated time of the
+     operating point 238 to 174 ns; the bench 39.2 to 26.1 core-minutes and 24.8 to 16.6 minutes of wall
+     time at tt (design runs `build/h_edge/run1`, `run4`). The sweep's figures are the same to the digit;
+     op_offset_ps -0.469 to -0.449, op_next_err_ps -0.749 to -0.724, op_sigma_ps 0.963 to 0.976,
+     op_spur_est_dbc -35.50 to -35.45 (a ramp that stops at its first early decision has more late
+     decisions in its ordinary periods, and pmux's kp = 0 halves differ by 0.04 ps; single seeds moved up
+     to 0.2 ps, within the interpolation between ramp points 1.3 ps apart). Tried and not kept: the early
+     stop with a 4-point ramp (two seeds needed a second deck, 35.0 core-minutes, `run2`), and the
+     restart's cycle counted as a ramp point (0.01 to 0.03 ps off the line of the others).
+   What is left is the transistor loop: about 106 closed cycles a nominal run at 0.45 to 0.66 core-minutes
+   a cycle. Within 75 minutes the nominal loop runs must end near 60 minutes of wall time, which leaves
+   run B under 20 cycles after run A's 56; within 60, fewer still. The ways left each give up part of
+   what the reviews asked: the specification's two-run form in CI (a behavioural settling run and a short
+   transistor run started in lock, which moves R22's settling on transistors out of CI), run B's step
+   read on run A's settling instead (a preset of 0.45 tap would settle near edge 46 and move the flag to
+   cycle 72), or fewer of the edge's seeds (R19). None is taken without a decision on those reviews.
+
 ## The logic's sel hold (row flow_hold) [R24]
 
 1. **A master-slave flop in the analog that takes sel at rclk's rise** (static transmission-gate

@@ -24,7 +24,8 @@ registers that a previous lock left, and then starts off them so that run A show
    estimate the bench prints `warm_found = 0` and no spur. The readings within a tap of the estimate
    give run B's model its slope (`tau_slope`).
 3. Each rung of the runner's ladder (benches/loopdeck.py, `run`: gear at the first largest step, trap at
-   the same step, trap at a step 10 % shorter) gets its own estimate with its own method and step, from the last estimate in
+   the same step, trap at a step 10 % shorter; at ff trap first, as gear's step collapsed at the ring's
+   restart there in the rehearsal run of a7a8a46) gets its own estimate with its own method and step, from the last estimate in
    at most three runs: at ff trap and gear integrate rings whose 16th edges lie 6.9 ps (0.42 tap) apart
    (Design failures, "Attempts at the transistor lock", 10).
 4. Run A starts with the integral code 0.15 tap (about 2.4 ps of the 16th edge) off the estimate, the
@@ -35,15 +36,17 @@ registers that a previous lock left, and then starts off them so that run A show
 
 ## Run B
 
-After run A's window and 16 more cycles, in which the tracking step walks out what is left of the
-preset, the same transient goes on: from the next reference edge every reference period is 2.0 ps
-longer, and the integral code is read at each edge for 38 edges (three of the loop's time constants at
-the model's least bandwidth over corners, N and RC, 4.4 MHz: 11.3 cycles, and a margin).
+After run A's flag and the 16 cycles read from it, the same transient goes on: from the next reference
+edge every reference period is 6 ps longer, and the integral code is read at each edge for 48 edges. The
+code dithers 0.007 to 0.025 tap before the step and slews about 0.012 tap an edge after it, so 6 ps moves
+it about 0.45 tap (20 to 64 times its dither) and it settles by about edge 42 at every corner (the
+rehearsal run of a7a8a46, which read 56 edges); the slew leaves a 32-decision window one-sided, so lol
+rises 47 edges after the step and the flag drops.
 
 - The step is a step of the period, not of the phase: an MDLL replaces the ring's edge with every
   reference edge, so a reference that moves late once gives one early decision and nothing after. A
   longer period must be matched by 16 longer ring periods, and the integral code takes that up: about
-  0.1 tap at 16 to 18.5 ps of the ring's 16th edge a tap, after the proportional path's dead band. A
+  0.45 tap at 16 to 18.5 ps of the ring's 16th edge a tap. A
   code that still moves over the last 8 edges by more than a tenth of its change prints
   `step_settled = 0` and no figure: a code still slewing compares only the slew rate, which the shared
   RTL sets.
@@ -58,7 +61,7 @@ the model's least bandwidth over corners, N and RC, 4.4 MHz: 11.3 cycles, and a 
   moved to 5.0 GHz at the warm tap and its slope scaled to the warm estimate's `tau_slope`, with the
   replacement's memory read on the edge deck at the loop's band and tap with the closed run's integration
   (benches/edge.py, `replaced_ring`; `step_memory`).
-- `step_err_pct` is the largest model-minus-transistor difference of the code over the 38 edges, each
+- `step_err_pct` is the largest model-minus-transistor difference of the code over the 48 edges, each
   taken from its own mean over the 16 edges before the step, as a share of the transistors' change (their
   mean over the last 8 edges) (benches/modelmeas.py, `step_error`). Beside it: the change, the code's
   rms dither over the 16 edges before the step and their ratio (the plan asks for at least ten), the
