@@ -34,38 +34,38 @@ loss-of-lock flags, a calibration-failed status, registers and a frequency and p
 
 ## Results
 
-Figures of the rehearsal run: `.ci/run` on a clean clone of commit a7a8a46 with an empty HOME, which
+Figures of the rehearsal run: `.ci/run` on a clean clone of commit 3cf9516 with an empty HOME, which
 set up the tools, wrote the leaf netlists from the schematics, ran the measures' tests (131 passed) and
-`signoff run signoff/alom.toml -j 8`; bench logs under `build/signoff/alom/spec/BENCH/CORNER/`. It ended
-SIGNOFF OPEN (every failed item is on `signoff/pending`) after 125.5 minutes on this machine's 8 cores,
-over CI's 120: the closed loop ran at 0.8 core-minutes a reference cycle at that load. The final commit
-cuts the line's CI mismatch run from 10 seeds to 3 and starts a retried loop's run B plant beside its
-closed run; it was not rehearsed whole (the line at 3 seeds ran at tt: 16.8 core-minutes, least overlap
-10.93 %, design run `/tmp/m/l3` of fc04c83). CI's time is pending (`ci_time`). Every figure is from transistors unless its run
-says model or estimate, and only a last line of SIGNOFF PASS is signed off.
+`signoff run signoff/alom.toml -j 8`; bench logs under `build/signoff/alom/spec/BENCH/CORNER/`. It took
+110 minutes on this machine's 8 cores and ended SIGNOFF FAIL for one reason only: step_agreement, met now
+at every corner, still stood on `signoff/pending`, and a pending row under which nothing fails is itself
+a failure. The final commit removes that row and changes nothing else that runs, so every item that
+failed there is on `signoff/pending` (SIGNOFF OPEN); it was not rehearsed again. The landed CI run of
+a5eb205 took 97.5 minutes; CI's aim of 60 is not met (`ci_time`). Every figure is from transistors
+unless its run says model or estimate, and only a last line of SIGNOFF PASS is signed off.
 
 | row | limit | tt | ss | ff | run | status |
 |---|---|---|---|---|---|---|
-| range_low (GHz) | <= 4.3 | 2.36 | 1.56 | 3.77 | line bench, loaded ring, 10 seeds at 12 mV (CI from the final commit: 3) | met |
-| range_high (GHz) | >= 5.2 | 8.34 | 5.54 | 12.45 | line bench | met |
-| band_overlap (%) | >= 3 | 10.3 | 7.5 | 14.3 | line bench | met |
-| lock_time (us) | <= 6 | 4.33 | 4.65 | 4.32 | model bench: cold starts, N = 14, 15, 16, band 0 and 15 | met |
-| bandwidth (MHz) | 3 to 8 | 4.85 to 5.32 | 4.64 to 5.30 | 4.85 to 6.26 | model bench: L(z) at each run's calibrated gain and measured sigma | met |
+| range_low (GHz) | <= 4.3 | 2.36 | 1.56 | 3.69 | line bench, loaded ring, 3 seeds at 12 mV (the 10-seed sweep: `make line-seeds`) | met |
+| range_high (GHz) | >= 5.2 | 8.55 | 5.66 | 12.68 | line bench | met |
+| band_overlap (%) | >= 3 | 10.9 | 7.9 | 15.6 | line bench | met |
+| lock_time (us) | <= 6 | 4.33 | 4.65 | 4.33 | model bench: cold starts, N = 14, 15, 16, band 0 and 15 | met |
+| bandwidth (MHz) | 3 to 8 | 4.93 to 5.39 | 4.62 to 5.30 | 4.80 to 6.11 | model bench: L(z) at each run's calibrated gain and measured sigma | met |
 | peaking (dB) | <= 1.5 | 0.00 | 0.00 | 0.00 | model bench | met |
 | random_jitter (ps) | <= 3.0, tt | 0.744 | - | - | model bench's noise budget (an estimate) | met |
 | monitor_count, _flag, _inlock | 2, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | model bench with the real logic | met |
 | ripple_jitter (ps) | <= 0.5 | 0.113 | 0.082 | 0.161 | ripple bench | met |
 | transistor_lock (flag) | 1, tt | 1 | - | - | loop bench run A: flag from cycle 40, worst period 1.10 ps from the mean | met |
-| transistor_lock_corners (flag) | 1 | 1 | 1 | 1 | loop bench run A (flag from cycle 40; worst period 1.10, 2.11, 1.33 ps) | met |
-| ref_spur (dBc) | <= -35 | -48.74 | -41.39 | -44.43 | loop bench run A, read from the flag's rise | met |
+| transistor_lock_corners (flag) | 1 | 1 | 1 | 1 | loop bench run A (flag from cycle 40; worst period 1.10, 2.11, 1.30 ps) | met |
+| ref_spur (dBc) | <= -35 | -48.74 | -41.39 | -44.70 | loop bench run A, read from the flag's rise | met |
 | power_analog (mW) | <= 12, tt | 0.531 | - | - | loop bench at 5.0 GHz, 20 fF a side | met |
-| step_agreement (%) | <= 20 | 8.03 | 10.88 | 27.83 | loop bench run B (6 ps period step) against the model's same step | **missed** at ff (pending) |
+| step_agreement (%) | <= 20 | 7.82 | 10.57 | 5.84 | loop bench run B (6 ps period step, 48 edges) against the model's same step | met |
 | logic_bench (failures) | 0 | 0 of 485 | - | - | logic bench (Verilator and the Icarus reset test) | met |
-| other_tone (dBc, project) | <= -35 | -49.24 | -46.85 | -44.39 | loop bench run A | met |
+| other_tone (dBc, project) | <= -35 | -49.24 | -46.85 | -47.70 | loop bench run A | met |
 | edge_offset (ps, project) | within 1.5 | -0.38 | +0.08 | -0.20 | edge bench at the sampler's balance | met |
 | edge_next (ps, project) | within 1.5 | -0.75 | -1.70 | -0.87 | edge bench | **missed** at ss (pending) |
 | sel margins (ps, project) | >= 20 | 49.7, 30.8 | 41.2, 23.6 | 55.4, 36.4 | edge bench, least over N = 14, 15, 16 | met (rise, fall) |
-| edge_spur_estimate (dBc, project) | <= -35 | -35.50 | -34.52 | -37.83 | edge bench at the loop's operating point, 10 seeds | **missed** at ss (pending) |
+| edge_spur_estimate (dBc, project) | <= -35 | -35.45 | -34.70 | -37.71 | edge bench at the loop's operating point, 10 seeds | **missed** at ss (pending) |
 | monitor_margin (counts, project) | >= 3 | 3 | 3 | 3 | model bench | met |
 | cal_fail (cases, project) | 0 | 0 | 0 | 0 | model bench: status after 6.26 / 9.46 / 4.22 us | met |
 | power_logic (mW) | <= 12, tt | 1.02 | - | - | flow bench: ORFS on asap7, typical library at 312.5 MHz | met |
@@ -74,22 +74,23 @@ says model or estimate, and only a last line of SIGNOFF PASS is signed off.
 | flow_hold (ns) | >= 0 | -0.165 | - | - | flow bench: the flop that samples sel behind rclk's clock tree | **missed** (pending) |
 | goals | | power 1.55 mW, rj^2 P 0.857 ps2 mW (FoM -240.7 dB) | | | signoff's goals from the rows above | computed |
 
-Run A costs 32.6, 29.3 and 41.7 core-minutes at tt, ss and ff in the rehearsal run, at a load of 10 to 12
-on 8 cores (20.7 at tt in the CI run of 8542f35, 13.0 in a design run alone; the specification's bound for a
-full transistor settling run is 30), and the whole loop bench 66.6, 63.2 and 83.7 with run B. Run A starts with the integral code 0.15 tap off the estimate made on the loop
-deck itself (early at tt and ff, late at ss), and the lock plot `docs/lock_tt.png` shows the error
+Run A costs 32.6, 28.9 and 35.8 core-minutes at tt, ss and ff in the rehearsal run of 3cf9516, at a load
+of 8 to 10 on 8 cores (13.0 at tt in a design run alone; the specification's bound for a full transistor
+settling run is 30), and the whole loop bench 66.5, 63.1 and 74.2 with run B (71, 68 and 76 minutes of
+wall time: CI's longest path). Run A starts with the integral code 0.15 tap off the estimate made on the
+loop deck itself (early at tt and ff, late at ss), and the lock plot `docs/lock_tt.png` shows the error
 settling before the flag rises (generator `docs/gen/plot_lock.py` on the tt design run
 `build/h_loop/tt3`, whose run A the CI run repeats). Run B's 6 ps period step drives a 32-decision window
-one-sided 31 edges after the step, so lol rises there: it is a large-step test of the code's path.
+one-sided 47 edges after the step, so lol rises there: it is a large-step test of the code's path. At ff
+the bench starts with trap, as gear's step collapsed at the ring's restart there.
 
-Stretch rows (wire load doubled, rehearsal run): the line reaches 2.32 to 7.67 GHz at tt and 3.70 to
-11.49 GHz at ff; at ss its 10-seed run ran past its 40-minute time-out (the CI run of 8542f35 read 1.53 to
-5.09 GHz there, range_high_wire2 missed); the model's rows are met at every corner (bandwidth 3.43 to 5.78
-MHz, no peaking, lock within 4.65 us, random jitter 0.93 ps at tt); ripple 0.080, 0.049 and 0.171 ps; the
-loop bench found no warm start at tt and ss with doubled wire (its estimate flattens near the balance), so
-transistor_lock_wire2, ref_spur_wire2 and power_analog_wire2 are not read there; at ff it locked with
-doubled wire (flag from cycle 40, worst period 1.30 ps, spur -47.47 dBc). These are listed under the
-project key `wire2`.
+Stretch rows (wire load doubled, rehearsal run of 3cf9516): the line reaches 2.31 to 7.86 GHz at tt,
+1.53 to 5.19 GHz at ss (range_high_wire2 missed by 5 MHz) and 3.63 to 11.69 GHz at ff; the model's rows
+are met at every corner (bandwidth 3.37 to 5.81 MHz, no peaking, lock within 4.65 us, random jitter 0.93
+ps at tt); ripple 0.080, 0.049 and 0.171 ps; the loop bench found no warm start at tt and ss with doubled
+wire (its estimate flattens near the balance), so transistor_lock_wire2, ref_spur_wire2 and
+power_analog_wire2 are not read there; at ff it locked with doubled wire (flag from cycle 40, worst
+period 1.57 ps, spur -43.23 dBc). These are listed under the project key `wire2`.
 
 ## Two commands
 

@@ -68,19 +68,18 @@ lock flag's rise and reads 16 cycles from there (cap 76 cycles). Run B then step
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| warm start (band, tap); run A's start | 4, 30.55; 30.70 | 0, 23.57; 23.42 | 10, 27.06 (trap); 27.21 | CI run, bench `loop` |
-| lock flag from reference cycle | 40 | 40 | 40 | same |
-| worst output period from the mean over the read (ps) | 1.10 | 2.11 | 2.06 | same (limit 3.5) |
+| lock flag from reference cycle | 40 | 40 | 40 | rehearsal run of 3cf9516, bench `loop` |
+| worst output period from the mean over the read (ps) | 1.10 | 2.11 | 1.30 | same (limit 3.5) |
 | locked (transistor_lock, transistor_lock_corners) | 1 | 1 | 1 | same |
-| reference spur (dBc) | -48.74 | -41.39 | -43.97 | same (limit -35) |
-| largest other tone (dBc, at MHz) | -49.24 at 156.25 | -46.85 at 625 | -44.35 at 97.66 | same (limit -35) |
+| reference spur (dBc) | -48.74 | -41.39 | -44.70 | same (limit -35) |
+| largest other tone (dBc) | -49.24 | -46.85 | -47.70 | same (limit -35) |
 | analog power at 5.0 GHz (mW) | 0.531 | 0.405 | 0.719 | same |
-| run B: the code's change (tap), step_err_pct (limit 20) | -0.439, 7.7 | -0.398, 15.8 | -0.444, 22.4 | same |
-| run A's cost, the whole bench's (core-minutes) | 20.7, 45.2 | 18.6, 42.5 | 21.2, 48.6 | same, on a machine shared with the other benches |
+| run B: step_err_pct (limit 20) | 7.82 | 10.57 | 5.84 | same |
+| run A's cost, the whole bench's (core-minutes) | 32.6, 66.5 | 28.9, 63.1 | 35.8, 74.2 | same, on a machine shared with the other benches |
 
-At ff the gear run stopped on a collapsed time step and the runner went on with trap at 2 ps, with the
-warm start estimated again on that integration. Run B's step drives a 32-decision window one-sided 31
-edges after the step at every corner, so lol rises there: the step tests the code's path, not a small
+At ff the bench starts with trap (gear's step collapsed at the ring's restart there in the rehearsal run
+of a7a8a46), and its warm start is estimated on trap. Run B's step drives a 32-decision window one-sided
+47 edges after the step at every corner, so lol rises there: the step tests the code's path, not a small
 step. The analog power at tt by block: line 0.236 mW, output buffer 0.179 mW (into 20 fF a side), RDACs
 0.065 mW, bias 0.030 mW, counter 0.019 mW, receiver and sampler 0.001 mW each.
 

@@ -844,6 +844,13 @@ is 87 % of a line point's CPU and every step sits at the largest step.
      to 0.2 ps, within the interpolation between ramp points 1.3 ps apart). Tried and not kept: the early
      stop with a 4-point ramp (two seeds needed a second deck, 35.0 core-minutes, `run2`), and the
      restart's cycle counted as a ramp point (0.01 to 0.03 ps off the line of the others).
+   The rehearsal of this commit (`.ci/run` on a clean clone of 3cf9516, empty HOME, 2026-12-23 from 00:59)
+   took 110 minutes and ended SIGNOFF FAIL only because step_agreement, now met at every corner (7.82,
+   10.57 and 5.84 %: at ff trap's own warm start put the model and the transistors within 6 % of the
+   change), still stood on the pending list. Its benches printed about 780 core-minutes: loop 270 (66.5,
+   63.1 and 74.2 nominal, 71 to 76 minutes of wall time each), model 199 (29.5 to 36.5 a run: the lean
+   decks' saving was eaten by the load), edge 122 (38.7 to 43.6 a run against 26.1 in the design run,
+   at a load of 8 to 10), line 105, flow 47, ripple 37. Run A 32.6, 28.9 and 35.8 core-minutes.
    What is left is the transistor loop: about 106 closed cycles a nominal run at 0.45 to 0.66 core-minutes
    a cycle. Within 75 minutes the nominal loop runs must end near 60 minutes of wall time, which leaves
    run B under 20 cycles after run A's 56; within 60, fewer still. The ways left each give up part of
