@@ -33,12 +33,12 @@ PRESET_TAPS = 0.15
 PRESET_SIDE = {"tt": +1, "ss": -1, "ff": +1}
 # run B lengthens every reference period by STEP_DT from the first edge after run A's read (those 16
 # edges are the baseline). Before the step the code dithers 0.007 to 0.025 tap, and 6 ps moves it about
-# 0.45 tap at about 0.012 tap an edge, settled by edge 42 (rehearsal run of a7a8a46), so 48 edges are
-# read. 6 ps is 3 % of the ring's period, well inside the sampler's +-T/2. The slew leaves a whole lock
-# window one-sided, so lol sets and the flag drops, but a warm start does not relock.
+# 0.45 tap at about 0.012 tap an edge, settled by edge 42; 56 edges are read (the slew and 16 more). 6 ps
+# is 3 % of the ring's period, well inside the sampler's +-T/2. The slew leaves a whole lock window
+# one-sided, so lol sets and the flag drops, but a warm start does not relock.
 STEP_DT = 6.0e-12
 STEP_GAP = 0
-STEP_CYCLES = 48
+STEP_CYCLES = 56
 NOMINAL_CWIRE = 0.15e-15  # run B at the nominal wire load only
 STEP_S = float(loopdeck.STEP[:-1]) * 1e-12
 

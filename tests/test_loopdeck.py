@@ -225,12 +225,11 @@ class RunB(unittest.TestCase):
 
     def test_step_size(self):
         # the step against the sampler's range (+-T/2 of 200 ps), step_error's tenth over the code's wander
-        # of 3 tracking steps (0.035 tap) at 13.3 ps a tap, and the read against the slew at one step a
-        # cycle followed by step_error's settled tail of 8 edges
+        # of 3 tracking steps (0.035 tap) at 13.3 ps a tap, and the read against the slew at one step a cycle
         change = loop.STEP_DT / 13.3e-12
         self.assertLess(loop.STEP_DT, 0.1 * 100e-12)
         self.assertGreater(0.1 * change, 3 * 48 / 4096)
-        self.assertGreaterEqual(loop.STEP_CYCLES, change / (48 / 4096) + 8)
+        self.assertGreaterEqual(loop.STEP_CYCLES, change / (48 / 4096) + 16)
 
 
 class WarmSearch(unittest.TestCase):

@@ -59,7 +59,7 @@ unless its run says model or estimate, and only a last line of SIGNOFF PASS is s
 | transistor_lock_corners (flag) | 1 | 1 | 1 | 1 | loop bench run A (flag from cycle 40; worst period 1.10, 2.11, 1.30 ps) | met |
 | ref_spur (dBc) | <= -35 | -48.74 | -41.39 | -44.70 | loop bench run A, read from the flag's rise | met |
 | power_analog (mW) | <= 12, tt | 0.531 | - | - | loop bench at 5.0 GHz, 20 fF a side | met |
-| step_agreement (%) | <= 20 | 7.82 | 10.57 | 5.84 | loop bench run B (6 ps period step, 48 edges) against the model's same step | met |
+| step_agreement (%) | <= 20 | 7.82 | 10.57 | 5.84 | loop bench run B (6 ps period step) against the model's same step, read over 48 edges in that run; the final commit reads 56 again (docs/failures.md, "Attempts at CI's time", 6) | met |
 | logic_bench (failures) | 0 | 0 of 485 | - | - | logic bench (Verilator and the Icarus reset test) | met |
 | other_tone (dBc, project) | <= -35 | -49.24 | -46.85 | -47.70 | loop bench run A | met |
 | edge_offset (ps, project) | within 1.5 | -0.38 | +0.08 | -0.20 | edge bench at the sampler's balance | met |

@@ -64,7 +64,7 @@ the integral code estimated on the loop deck itself (integral code held, modulat
 own integration. The bench shortens the lock window to 32 by register (reset value 64) and starts run A
 with the integral code 0.15 tap off the estimate (early at tt and ff, late at ss). ngspice stops on the
 lock flag's rise and reads 16 cycles from there (cap 76 cycles). Run B then steps the reference period by
-6 ps and reads the integral code for 48 edges against the fitted model's same step (docs/loop.md).
+6 ps and reads the integral code for 56 edges against the fitted model's same step (docs/loop.md).
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
@@ -74,7 +74,7 @@ lock flag's rise and reads 16 cycles from there (cap 76 cycles). Run B then step
 | reference spur (dBc) | -48.74 | -41.39 | -44.70 | same (limit -35) |
 | largest other tone (dBc) | -49.24 | -46.85 | -47.70 | same (limit -35) |
 | analog power at 5.0 GHz (mW) | 0.531 | 0.405 | 0.719 | same |
-| run B: step_err_pct (limit 20) | 7.82 | 10.57 | 5.84 | same |
+| run B: step_err_pct (limit 20), read over 48 edges in that run (the bench now reads 56) | 7.82 | 10.57 | 5.84 | same |
 | run A's cost, the whole bench's (core-minutes) | 32.6, 66.5 | 28.9, 63.1 | 35.8, 74.2 | same, on a machine shared with the other benches |
 
 At ff the bench starts with trap (gear's step collapsed at the ring's restart there in the rehearsal run

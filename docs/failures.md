@@ -802,7 +802,7 @@ is 87 % of a line point's CPU and every step sits at the largest step.
    tt, and moves the agreement figure), the lock window of 16 in the bench (a false drop in 2.7 % of
    windows would fail transistor_lock by chance).
 
-6. **Run B read over 48 edges, trap first at ff, cheaper model decks and edge seeds** (this machine,
+6. **Run B read over 48 edges (taken back), trap first at ff, cheaper model decks and edge seeds** (this machine,
    2026-12-23, while two other benches ran: a load of 4 to 5 on the 8 cores). The landed CI run of the
    last stop's commits took 97.5 minutes (5851 s). Its tail is the loop (from the rehearsal's run folders): the three nominal runs take 63 to
    84 core-minutes and 79 to 95 minutes of wall time each, and the one at ff starts only when the first
@@ -811,12 +811,15 @@ is 87 % of a line point's CPU and every step sits at the largest step.
      rehearsal run (read again from its `step_codes.csv`: at 48 edges the codes are settled and
      step_err_pct is 7.8, 10.6 and 22.5 % at tt, ss and ff, against 8.0, 10.9 and 27.8 at 56). A smaller
      step to settle within the plan's 40 edges was not taken: at 4 ps the settled test allows a tail of
-     0.033 tap, and at ss the code wanders 0.02 to 0.05 tap after settling. The unit test of the step's
-     size now asks for the slew plus step_error's tail of 8 edges (it asked for 16). Design run
+     0.033 tap, and at ss the code wanders 0.02 to 0.05 tap after settling. Design run
      `build/m_loop/r2` at tt (warm start given, 4, 30.5522): the transistors' codes are the rehearsal's
      to the digit over the 48 edges; run A 27.6, the bench 57.9 core-minutes (53.5 minutes of wall time)
      at that load. The given warm start has no slope for the model, so its step_err_pct (13.0 %) is not
      the CI run's.
+     Taken back after the rehearsal: 48 edges left the unit test of the step's size, which asks for the
+     slew and 16 edges more, failing unless its bound was lowered to 8, and no check is loosened. So run B
+     reads 56 edges again; the rehearsal's figures below are at 48 (at tt and ss the transients are the
+     earlier rehearsal's, whose 56 edges read 8.0 and 10.9 %; at ff both codes were settled from edge 40).
    - at ff the loop bench starts with trap: in the rehearsal gear's step collapsed at the ring's restart
      (9.718 ns) in the first warm run and in the closed run, and the closed run went on with trap after
      two more warm runs (about 13 minutes of wall time on the longest run). Not run here (tt only).
@@ -851,7 +854,7 @@ is 87 % of a line point's CPU and every step sits at the largest step.
    63.1 and 74.2 nominal, 71 to 76 minutes of wall time each), model 199 (29.5 to 36.5 a run: the lean
    decks' saving was eaten by the load), edge 122 (38.7 to 43.6 a run against 26.1 in the design run,
    at a load of 8 to 10), line 105, flow 47, ripple 37. Run A 32.6, 28.9 and 35.8 core-minutes.
-   What is left is the transistor loop: about 106 closed cycles a nominal run at 0.45 to 0.66 core-minutes
+   What is left is the transistor loop: 106 to 114 closed cycles a nominal run (run B read over 48 or 56) at 0.45 to 0.66 core-minutes
    a cycle. Within 75 minutes the nominal loop runs must end near 60 minutes of wall time, which leaves
    run B under 20 cycles after run A's 56; within 60, fewer still. The ways left each give up part of
    what the reviews asked: the specification's two-run form in CI (a behavioural settling run and a short

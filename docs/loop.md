@@ -37,10 +37,10 @@ registers that a previous lock left, and then starts off them so that run A show
 ## Run B
 
 After run A's flag and the 16 cycles read from it, the same transient goes on: from the next reference
-edge every reference period is 6 ps longer, and the integral code is read at each edge for 48 edges. The
+edge every reference period is 6 ps longer, and the integral code is read at each edge for 56 edges. The
 code dithers 0.007 to 0.025 tap before the step and slews about 0.012 tap an edge after it, so 6 ps moves
 it about 0.45 tap (20 to 64 times its dither) and it settles by about edge 42 at every corner (the
-rehearsal run of a7a8a46, which read 56 edges); the slew leaves a 32-decision window one-sided, so lol
+rehearsal run of a7a8a46); the slew leaves a 32-decision window one-sided, so lol
 rises 47 edges after the step and the flag drops.
 
 - The step is a step of the period, not of the phase: an MDLL replaces the ring's edge with every
@@ -61,7 +61,7 @@ rises 47 edges after the step and the flag drops.
   moved to 5.0 GHz at the warm tap and its slope scaled to the warm estimate's `tau_slope`, with the
   replacement's memory read on the edge deck at the loop's band and tap with the closed run's integration
   (benches/edge.py, `replaced_ring`; `step_memory`).
-- `step_err_pct` is the largest model-minus-transistor difference of the code over the 48 edges, each
+- `step_err_pct` is the largest model-minus-transistor difference of the code over the 56 edges, each
   taken from its own mean over the 16 edges before the step, as a share of the transistors' change (their
   mean over the last 8 edges) (benches/modelmeas.py, `step_error`). Beside it: the change, the code's
   rms dither over the 16 edges before the step and their ratio (the plan asks for at least ten), the
