@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/alom.toml
 JOBS    ?= 8
 
-.PHONY: setup sim test tests edge line line-seeds model ripple logic flow lint plots clean netlists
+.PHONY: setup sim test tests edge window line line-seeds model ripple logic flow lint plots clean netlists
 setup:
 	bash tools/setup.sh
 
@@ -27,6 +27,9 @@ line-seeds: setup
 
 edge: setup
 	$(SIGNOFF) sim $(CONFIG) edge --corner tt_0v70_25c --at cwire=0.15f
+
+window: setup
+	$(SIGNOFF) sim $(CONFIG) window --corner tt_0v70_25c --at cwire=0.15f
 
 model: setup
 	$(SIGNOFF) sim $(CONFIG) model --corner tt_0v70_25c --at cwire=0.15f

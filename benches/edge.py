@@ -3,12 +3,12 @@
 import os
 import pathlib
 import re
-import resource
 import sys
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import cost  # noqa: E402
 import edgemeas  # noqa: E402
 import linetune  # noqa: E402
 import loopdeck  # noqa: E402
@@ -91,7 +91,8 @@ def deck(header, netlist, vdd, band, tap, edges, nsel, tstop, rep_en=True, name=
              "vsup vdd 0 {vdd}",
              f"vref refsrc 0 pwl({ref})", "rref refsrc ref 50",
              # the analog part of parents/alom_analog.sp that the replaced edge crosses
-             "xrx ref rp rn rclk vdd 0 ref_rx",
+             "xrx ref rp rn rclk lclk vdd 0 ref_rx",
+             "xsf sel lclk sel_q vdd 0 sel_ff",
              "xbias nbias vdd 0 bias",
              "xline rp rn sel osc_en vti vtp b0 b1 b2 b3 nbias ap an k1p k1n k2p k2n vdd 0 line",
              "xdiv k1p k1n n0 n1 rep_en ld sel dv vdd 0 tspc_div",
@@ -101,7 +102,11 @@ def deck(header, netlist, vdd, band, tap, edges, nsel, tstop, rep_en=True, name=
              *[f"cw_{n} {n} 0 {{cwire}}" for n in ("rp", "rn", "vti", "vtp", "nbias", "ap", "an", "k1p", "k1n",
                                                  "k2p", "k2n", "bbn")],
              "cser_p outp 0 20f", "cser_n outn 0 20f",  # the serializer input, 20 fF a side
-             "cl_bb bb 0 1f", "cl_dv dv 0 1f", "cl_sel sel 0 0.5f",  # the logic's inputs and pmux's select
+             # the nets to the logic: wire and the placed logic's pins and route, as in the parent
+             loopdeck.logic_pins(),
+             *[f"cw_{n} {n} 0 {{cwire}}" for n in ("rclk", "sel", "lclk", "bb", "dv", "sel_q")],
+             "cl_lclk lclk 0 {c_lclk}", "cl_bb bb 0 {c_bb}", "cl_dv dv 0 {c_dv}", "cl_selq sel_q 0 {c_selq}",
+             *([] if tuning else ["cl_pm bb 0 0.5f"]),  # pmux's select, where the tuning path is ideal
              *(tuning_lines(vdd, tap, netlist, restart) if tuning else [f"vvti vti 0 {vti:.6f}", f"vvtp vtp 0 {vtp:.6f}"]),
              *[f"vb{k} b{k} 0 {vdd if (band >> k) & 1 else 0}" for k in range(4)],
              f"vn0 n0 0 pwl({steps(0)})", f"vn1 n1 0 pwl({steps(1)})",
@@ -407,11 +412,7 @@ def main():
     parser.add_argument("--op-seeds", type=int, default=OP_SEEDS,
                         help="12 mV seeds at the loop's operating point (0: none, design runs only)")
     args = parser.parse_args()
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise SystemExit("run it through signoff (signoff sim signoff/alom.toml edge --corner ...)")
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or "build/edge").resolve()
-    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist, folder = linetune.bench_env("edge")
     vdd = linetune.header_vdd(header)
 
     band, tap, f_ghz = linetune.tune(header, netlist, str(folder / "tune"), 5.0)
@@ -427,8 +428,8 @@ def main():
     period = edgemeas.free_period(w["time"], w["ap"] - w["an"], T_RESTART + 1.0e-9)
     print(f"ring_ghz = {1e-9 / period:.5g}")
 
-    # 3. the sweep, then N = 15 and N = 14
-    plan = [(16, LEAD_PS)] + [(16, e) for e in SWEEP_PS] + [(15, 0.0), (14, 0.0)]
+    # 3. the sweep (the window bench reads N = 14 and 15 and the handover's margins)
+    plan = [(16, LEAD_PS)] + [(16, e) for e in SWEEP_PS]
     edges = [T_RESTART]
     for n, e in plan:
         edges.append(edges[-1] + n * period + e * 1e-12)
@@ -444,8 +445,8 @@ def main():
     for c, (n, e) in zip(cycles, plan):
         c["n"], c["e_ps"] = n, e
         print(f"c{cycles.index(c):02d}: N {n} e {e:+.1f} ps  crossing-rclk {c['tau'] * 1e12:+.3f} ps  "
-              f"decision {c['q']}  replaced {c['rep_err'] * 1e12:+.3f} ps  next {c['next_err'] * 1e12:+.3f} ps  "
-              f"sel margins {c['rise_m'] * 1e12:.1f} / {c['fall_m'] * 1e12:.1f} ps", file=sys.stderr)
+              f"decision {c['q']}  replaced {c['rep_err'] * 1e12:+.3f} ps  next {c['next_err'] * 1e12:+.3f} ps",
+              file=sys.stderr)
     found = edgemeas.balance([c for c in cycles[1:] if c["n"] == 16])
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
@@ -454,27 +455,10 @@ def main():
     kept = edgemeas.memory(cycles[1:last + 1])
     print(f"memory = {kept['memory']:.4g}")
     print(f"memory_resid_ps = {kept['resid_s'] * 1e12:.4g}")
-    for n in (14, 15, 16):
-        mine = [c for c in cycles[1:] if c["n"] == n]
-        print(f"n{n}_sel_rise_margin_ps = {min(c['rise_m'] for c in mine) * 1e12:.4g}")
-        print(f"n{n}_sel_fall_margin_ps = {min(c['fall_m'] for c in mine) * 1e12:.4g}")
-    print(f"sel_rise_margin_ps = {min(c['rise_m'] for c in cycles[1:]) * 1e12:.4g}")
-    print(f"sel_fall_margin_ps = {min(c['fall_m'] for c in cycles[1:]) * 1e12:.4g}")
     if args.op_seeds:
         operating_point(header, netlist, vdd, folder, band, tap, found["balance_ps"] * 1e-12, kept,
                         range(1, args.op_seeds + 1))
 
 
-def core_minutes():
-    own, kids = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime) / 60
-
-
 if __name__ == "__main__":
-    try:
-        main()
-    except (Failed, edgemeas.Unreadable, RuntimeError) as error:
-        print(f"edge bench: {error}", file=sys.stderr)
-        print(f"edge_core_minutes = {core_minutes():.3g}")
-        sys.exit(1)
-    print(f"edge_core_minutes = {core_minutes():.3g}")
+    cost.run(main, "edge", (Failed, edgemeas.Unreadable, RuntimeError))

@@ -32,23 +32,19 @@ def _nearest(times, t, within):
 
 
 def cycles(w, ref_edges, vdd, guard=600e-12):
-    """one record a replaced cycle, each cycle ending at one of ref_edges; w has time, ap, an, rclk, sel,
-    bb, outp and outn
+    """one record a replaced cycle, each cycle ending at one of ref_edges; w has time, ap, an, rclk, bb,
+    outp and outn
       tau       the ring's own edge (ap - an rising crossing nearest the edge) minus rclk's crossing
       t_clk     rclk's crossing
       q         the sampler's decision, read 0.4 ns after rclk (1: the ring was late)
-      rise_m    the ring's own edge minus sel's last rise before it
-      fall_m    ap - an's next falling crossing minus sel's fall after its rise
       rep_err   the output period that ends at the first output rising crossing 20 ps or more after
                 the reference edge, minus the mean ordinary period
       next_err  the output period after it, minus the mean ordinary period
     ordinary periods have no end within `guard` after a reference edge"""
     t = w["time"]
     x = w["ap"] - w["an"]
-    ring_up, ring_down = crossings(t, x), crossings(t, x, rising=False)
+    ring_up = crossings(t, x)
     clk = crossings(t, w["rclk"], vdd / 2, hysteresis=0.1 * vdd)
-    sel_up = crossings(t, w["sel"], vdd / 2, hysteresis=0.1 * vdd)
-    sel_down = crossings(t, w["sel"], vdd / 2, rising=False, hysteresis=0.1 * vdd)
     out = crossings(t, w["outp"] - w["outn"])
     if len(out) < 8:
         raise Unreadable(f"the output has {len(out)} rising crossings")
@@ -66,14 +62,6 @@ def cycles(w, ref_edges, vdd, guard=600e-12):
     for e in ref_edges:
         t_clk = _nearest(clk, e, 50e-12)
         t_x = _nearest(ring_up, t_clk, 100e-12)
-        rises = sel_up[sel_up < t_x]
-        if len(rises) == 0:
-            raise Unreadable(f"sel never rose before the ring's edge at {t_x:.6g} s")
-        t_sr = float(rises[-1])
-        falls_sel = sel_down[sel_down > t_sr]
-        falls_ring = ring_down[ring_down > t_x + 20e-12]
-        if len(falls_sel) == 0 or len(falls_ring) == 0:
-            raise Unreadable(f"no fall of sel or of the ring after {t_x:.6g} s")
         k_q = np.searchsorted(t, t_clk + 0.4e-9)
         if k_q >= len(t):
             raise Unreadable(f"the run ends before the decision at {t_clk:.6g} s is read")
@@ -81,8 +69,7 @@ def cycles(w, ref_edges, vdd, guard=600e-12):
         if len(after) == 0 or after[0] == 0 or after[0] + 1 >= len(out):
             raise Unreadable(f"no output periods about the reference edge at {e:.6g} s")
         j = after[0]
-        found.append(dict(tau=t_x - t_clk, t_clk=t_clk, q=int(w["bb"][k_q] > vdd / 2), rise_m=t_x - t_sr,
-                          fall_m=float(falls_ring[0] - falls_sel[0]),
+        found.append(dict(tau=t_x - t_clk, t_clk=t_clk, q=int(w["bb"][k_q] > vdd / 2),
                           rep_err=float(out[j] - out[j - 1] - p0), next_err=float(out[j + 1] - out[j] - p0)))
     return found
 

@@ -1,4 +1,5 @@
 import os
+import pathlib
 import subprocess
 
 import numpy as np
@@ -15,7 +16,7 @@ RETRY_TMAX = (2.0e-12, 1.6e-12, 1.2e-12)  # runs that stopped on a collapsed ste
 T_REF = 3.2e-9
 REF_RISE = 0.1e-9   # the sampler decides once before en rises
 # the parent's own nets that these decks hold (parents/alom_analog.sp's wire load)
-WIRED = ("rp", "rn", "nbias", "ap", "an", "k1p", "k1n", "k2p", "k2n", "bbn")
+WIRED = ("rp", "rn", "nbias", "ap", "an", "k1p", "k1n", "k2p", "k2n", "bbn", "lclk")
 
 
 # both strings drive only gates, so an ideal source at a tap's level stands for the string. Integral tap k
@@ -50,7 +51,7 @@ def loads(vdd, supply="vdd", reference=True):
     else:
         ref = "Vref refsrc 0 0"
     lines = [ref, "Rref refsrc ref 50",
-             "Xrx ref rp rn rclk %s 0 ref_rx" % supply,
+             "Xrx ref rp rn rclk lclk %s 0 ref_rx" % supply,
              "Xdiv k1p k1n n0 n1 rep_en ld sel dv %s 0 tspc_div" % supply,
              "Xpd rclk ap an bb bbn %s 0 bbpd" % supply,
              "Xob k2p k2n outp outn %s 0 outbuf" % supply,
@@ -272,3 +273,13 @@ def tune(header, netlist, folder, target_ghz=5.0, f_guess_ghz=None):
 
 tune.bracket = None
 tune.points = {}
+
+
+def bench_env(bench):
+    """(header, netlist, run folder) that signoff gives a command bench"""
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise SystemExit(f"run it through signoff (signoff sim signoff/alom.toml {bench} --corner ...)")
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or f"build/{bench}").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    return header, netlist, folder

@@ -28,9 +28,12 @@ LOCK_W_LOG2 = 5
 READ_CYCLES = 16  # from the flag's rise
 # the flag can first rise at cycles 40 and 72 (restart at edge 3, first decision at edge 8)
 CAP_CYCLES = 76
-# run A's start, ring early at one corner and late at another
+# run A's start, ring early at one corner and late at another. 0.3 tap (ten times the code's largest
+# dither) left the code slewing in the acquisition gear at the flag's rise (docs/failures.md, "Run A's
+# settling against the model").
 PRESET_TAPS = 0.15
 PRESET_SIDE = {"tt": +1, "ss": -1, "ff": +1}
+SETTLE_FIRST = 3  # run A's settling is compared from the restart's edge, the preset still held
 # run B lengthens every reference period by STEP_DT from the first edge after run A's read (those 16
 # edges are the baseline). Before the step the code dithers 0.007 to 0.025 tap, and 6 ps moves it about
 # 0.45 tap at about 0.012 tap an edge, settled by edge 42; 56 edges are read (the slew and 16 more). 6 ps
@@ -42,14 +45,17 @@ STEP_CYCLES = 56
 NOMINAL_CWIRE = 0.15e-15  # run B at the nominal wire load only
 STEP_S = float(loopdeck.STEP[:-1]) * 1e-12
 
-# warm estimate
-# the sampler's balance is -1.36, -0.74 and -1.36 ps at tt, ss and ff on the edge bench (the spread costs
-# under 0.03 tap), and the 16th edge moves -17.2, -18.5 and -16.4 ps a tap near 5.0 GHz.
-TAU_BALANCE = -1.0e-12
+# warm estimate: the tap where the sampler's decision changes sign on this deck, its balance read from
+# the sampler's inner differential SA_READ after rclk at each edge (edge.py's reading). Until both signs
+# are seen the aim is the ring's edge at rclk's crossing. The 16th edge moves -17.2, -18.5 and -16.4 ps a
+# tap near 5.0 GHz at tt, ss and ff.
+TAU_AIM = 0.0
 TAU_SLOPE = -16e-12
+SA_READ = 15e-12
+SA_SCALE = 0.8
 # the restart's -21 ps decays to 0.2 of itself a cycle, under 0.2 ps by the fourth (the one read)
 WARM_CYCLES = 4
-WARM_RUNS = 4
+WARM_RUNS = 5  # a band's readings: the balance needs both signs seen
 # gear's step collapsed at ff's first replacement in the rehearsal run, so ff starts with trap
 FIRST_METHOD = {"ff": "trap"}
 
@@ -156,12 +162,12 @@ def main():
         used.update(warm=warm, start=start, target=t, saved=saved, meters=meters, tau_slope=slope, method=method,
                     step=f"{step * 1e12:.3g}p")
         key = (method, used["step"])
-        if run_b and key not in plant:
+        if not standins and key not in plant:
             plant[key] = pool.submit(step_plant, folder, header, str(cells), vdd, b, t, *key, points, slope)
         print(f"start_tap = {start:.4f}")
         return text
 
-    # run B's plant for each closed deck, beside it (make submits it)
+    # the model's plant for each closed deck, beside it (make submits it)
     pool = concurrent.futures.ThreadPoolExecutor(1)
     plant = {}
     printed = {}
@@ -181,6 +187,18 @@ def main():
         print(f"{name} = {value:.6g}")
     if "run_a_cpu_s" in printed:
         print(f"run_a_core_minutes = {printed['run_a_cpu_s'] / 60:.3g}")
+    if standins or not rose:
+        why = "stand-ins" if standins else "no lock flag"
+        print(f"loop bench: run A's settling not compared with the model ({why})", file=sys.stderr)
+    else:
+        # run A's settling against the model's: a figure for the review, no row reads it
+        edges, codes_t = loopdeck.codes_at_edges({k: v[wave["time"] <= t_a] for k, v in wave.items()}, vdd)
+        try:
+            for name, value in settle_figures(folder, header, netlist, codes_t, vdd, used, kp,
+                                              plant[(used["method"], used["step"])].result()).items():
+                print(f"{name} = {value:.6g}")
+        except (loopdeck.Failed, stepmodel.Failed) as error:
+            print(f"loop bench: run A's settling not compared with the model: {error}", file=sys.stderr)
     if run_b and rose:
         if "step_edge" not in printed:
             raise loopdeck.Failed("run B's step was not placed: the run printed no step_edge")
@@ -211,8 +229,9 @@ def registers(band, code, frac):
 def logic_lines(folder, name, warm):
     """build the logic with `warm` and return its deck lines, its path relative to folder"""
     cosim.build(str(folder / name), warm)
+    delays = loopdeck.output_delays(os.environ.get("SIGNOFF_CORNER", "tt")[:2])
     # ngspice runs in folder, and a d_cosim path loses its case
-    return cosim.deck_lines(str(folder / name)).replace(str((folder / name).resolve()), name)
+    return cosim.deck_lines(str(folder / name), delays=delays).replace(str((folder / name).resolve()), name)
 
 
 def frozen():
@@ -221,7 +240,7 @@ def frozen():
 
 
 def step_plant(folder, header, cells, vdd, band, target, method, step, points, tau_slope):
-    """run B's model plant at the warm start; returns (fit, figures)"""
+    """the model's plant at the warm start, for run A's settling and run B; returns (fit, figures)"""
     import edge
     try:
         ring = edge.replaced_ring(header, cells, vdd, band, target, folder / "memory", method=method, step=step)
@@ -231,6 +250,30 @@ def step_plant(folder, header, cells, vdd, band, target, method, step, points, t
                                    memory=ring["memory"])
     figs["step_memory"] = ring["memory"]
     return fit, figs
+
+
+def settle_figures(folder, header, netlist, codes_t, vdd, used, kp, plant):
+    """step_agreement on run A: the transistors' integral code settling from the preset against the
+    model's from the same preset error off its own balance (the plant is fitted at the warm tap)"""
+    fit, figs = plant
+    last = len(codes_t)
+    codes_m, cpu = stepmodel.run(folder / "settle_model", header, netlist, fit, vdd, used["warm"], used["start"],
+                                 kp, None, last + 1)
+    with open(folder / "settle_codes.csv", "w") as f:  # for the settling plot
+        f.write("edge,model_taps,transistor_taps\n")
+        for k in range(min(last, len(codes_m))):
+            f.write(f"{k},{codes_m[k]:.6f},{codes_t[k]:.6f}\n")
+    try:
+        agree = mm.settle_error(codes_m, codes_t, SETTLE_FIRST, last, read=READ_CYCLES)
+    except ValueError as error:
+        raise loopdeck.Failed(f"run A's settling: {error}") from None
+    out = {f"settle_{k}": v for k, v in figs.items()}
+    if used["tau_slope"] is not None:
+        out["settle_tau_slope_ps_per_tap"] = used["tau_slope"] * 1e12
+    return out | {"settle_edges": last - SETTLE_FIRST, "settle_change_taps": agree["change_taps"],
+                  "settle_model_change_taps": agree["model_change_taps"], "settle_code_dither_taps": agree["dither_taps"],
+                  "settle_change_over_dither": agree["change_dither"], "settle_model_core_seconds": cpu,
+                  "settle_err_pct": agree["err_pct"]}
 
 
 def step_figures(folder, header, netlist, wave, vdd, used, kp, k_step, plant):
@@ -283,6 +326,7 @@ def warm_tap(folder, header, cells, standins, band, tap, vdd, kp, method="gear",
     edges = [loopdeck.T_EDGE0 + j * T_REF for j in range(3, 3 + WARM_CYCLES)]
     tstop = edges[-1] + 0.6e-9
     found = {} if found is None else found
+    pairs = []
     nodes = {name: name for name in cosim.OUT_BITS}
     label = "" if (method, step) == ("gear", STEP_S) else f"{method}{step * 1e12:.3g}p_".replace(".", "p")
 
@@ -293,7 +337,8 @@ def warm_tap(folder, header, cells, standins, band, tap, vdd, kp, method="gear",
         text, saved, meters = loopdeck.deck(header, cells, standins, ([lines], nodes),
                                             loopdeck.warm_ics(vdd, t, kp), f"{tstop * 1e9:.4f}n",
                                             f"{step * 1e12:.3g}p", title=f"Alom warm estimate {name}",
-                                            method=method, extra=["xana.ap", "xana.an"], data=f"{name}.dat")
+                                            method=method, extra=["xana.ap", "xana.an", "xana.xpd.sl", "xana.xpd.sr"],
+                                            data=f"{name}.dat")
         end = loopdeck.run(folder, text, name, keep_method=True)
         if end < tstop * 0.999:
             raise loopdeck.Failed(f"{name} stopped at {end * 1e9:.3f} ns")
@@ -305,34 +350,82 @@ def warm_tap(folder, header, cells, standins, band, tap, vdd, kp, method="gear",
             read = edgemeas.cycles(w, edges, vdd)
         except edgemeas.Unreadable as error:
             raise loopdeck.Failed(f"{name}: {error}") from None
+        inner = wave["xana.xpd.sl"] - wave["xana.xpd.sr"]
+        ds = [float(np.interp(c["t_clk"] + SA_READ, wave["time"], inner)) for c in read]
         print(f"{name}: tau " + " ".join(f"{c['tau'] * 1e12:+.2f}" for c in read) + " ps, decisions "
-              + "".join(str(c["q"]) for c in read), file=sys.stderr)
+              + "".join(str(c["q"]) for c in read) + ", inner " + " ".join(f"{d:+.3f}" for d in ds) + " V",
+              file=sys.stderr)
+        # the restart's cycle is left out: its ring still starts up
+        pairs.extend((c["tau"], d) for c, d in zip(read[1:], ds[1:]))
         value = read[-1]["tau"]
         found[(b, t)] = value
         print(f"{name}_tau_ps = {value * 1e12:.4g}")
         return value
 
-    return search(tau, band, tap, found, most_runs)
+    return search(tau, band, tap, found, pairs, SA_SCALE * vdd, most_runs)
 
 
-def search(tau, band, tap, found, most_runs=WARM_RUNS):
-    """secant search for tau = TAU_BALANCE; returns (band, tap) from the band's line fit, or (band, None)"""
+def own_balance(pairs, scale):
+    """the ring's edge minus rclk (s) where the sampler's inner differential passes zero, from (tau, d)
+    pairs of any runs of the deck: interpolated between the latest early and the earliest late edge, d
+    straightened as atanh(d / scale) as regeneration saturates it like a tanh; None until both signs are
+    seen within 3 ps"""
+    lo, hi = bracket(pairs)
+    if lo is None:
+        return None
+    if hi <= lo:  # the sides overlap by the readings' noise
+        return float((lo + hi) / 2)
+    if hi - lo > 3e-12:
+        return None
+    d_lo = [d for t, d in pairs if t == lo and d < 0][0]
+    d_hi = [d for t, d in pairs if t == hi and d >= 0][0]
+    y_lo, y_hi = (np.arctanh(np.clip(d / scale, -0.99, 0.99)) for d in (d_lo, d_hi))
+    return float(lo + (hi - lo) * (0 - y_lo) / (y_hi - y_lo))
+
+
+def bracket(pairs):
+    """(latest early edge, earliest late edge) of the pairs, (None, None) until both signs are seen"""
+    early = [t for t, d in pairs if d < 0]
+    late = [t for t, d in pairs if d >= 0]
+    if not early or not late:
+        return None, None
+    return max(early), min(late)
+
+
+def search(tau, band, tap, found, pairs, scale, most_runs=WARM_RUNS):
+    """secant search for the tap whose edge sits at the deck's own balance (own_balance of the pairs that
+    each tau reading adds to); returns (band, tap) from the band's line fit, or (band, None)"""
     moved = False
+    def aim():
+        found_here = own_balance(pairs, scale)
+        if found_here is not None:
+            return found_here
+        lo, hi = bracket(pairs)
+        # a wide bracket: half a picosecond inside its nearer side, so the next edges can close it
+        return TAU_AIM if lo is None else min(max(TAU_AIM, lo + 0.5e-12), hi - 0.5e-12)
+
     t_a = round(min(65.9, max(1.0, tap)), 3)
     x_a = tau(band, t_a)
     # keep the second reading 0.15 tap or more from the first. A reading moves by up to 0.4 ps with the
     # modulator's pattern, so two close readings give a poor slope.
-    move = (TAU_BALANCE - x_a) / TAU_SLOPE
+    move = (aim() - x_a) / TAU_SLOPE
     t_b = round(min(65.9, max(1.0, t_a + (move if abs(move) >= 0.15 else (0.15 if move >= 0 else -0.15)))), 3)
     while True:
         x_b = tau(band, t_b)
         if x_a == x_b:
             break
-        guess = t_b + (TAU_BALANCE - x_b) * (t_b - t_a) / (x_b - x_a)
-        if min(abs(x_a - TAU_BALANCE), abs(x_b - TAU_BALANCE)) < 0.5e-12 or abs(guess - t_b) < 0.03:
+        target = aim()
+        guess = t_b + (target - x_b) * (t_b - t_a) / (x_b - x_a)
+        seen = own_balance(pairs, scale) is not None
+        if not seen and abs(guess - t_b) < 0.06:
+            # one sign only: step about 1 ps towards the other (a larger tap brings the edge earlier)
+            guess = t_b + (0.06 if x_b > target else -0.06)
+        near = min(abs(x_a - target), abs(x_b - target)) < 0.5e-12 or abs(guess - t_b) < 0.03
+        if seen and (near or (x_a - target) * (x_b - target) < 0):  # close, or the last two bracket it
             print(f"warm_runs = {len(found)}")
+            print(f"warm_balance_ps = {target * 1e12:.4g}")
             fit = line_fit(found, band)
-            return band, round(min(65.9, max(1.0, (TAU_BALANCE - fit[1]) / fit[0])), 4)
+            return band, round(min(65.9, max(1.0, (target - fit[1]) / fit[0])), 4)
         if sum(b == band for b, _ in found) >= most_runs:
             break
         if (guess < 1 and band < 15 or guess > 65.9 and band > 0) and not moved:

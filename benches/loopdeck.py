@@ -9,9 +9,9 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 F_REF = 312.5e6
 T_REF = 1 / F_REF
-STANDINS = ["line", "tspc_div", "bbpd", "ref_rx", "outbuf", "rdac_int", "rdac_prop", "pmux", "bias"]
+STANDINS = ["line", "tspc_div", "bbpd", "ref_rx", "sel_ff", "outbuf", "rdac_int", "rdac_prop", "pmux", "bias"]
 # supply ammeters of alom_analog
-METERS = ["rx", "line", "div", "pd", "ob", "bias", "dac"]
+METERS = ["rx", "sf", "line", "div", "pd", "ob", "bias", "dac"]
 # the largest time step is 2 ps (100 a cycle at 5 GHz). At 4 ps the run stopped on collapsed time
 # steps at the ring's restart with either method.
 STEP = "2p"
@@ -48,12 +48,47 @@ def ring_model(folder, standins):
     return f".control\npre_osdi {osdi}\n.endc\n"
 
 
+# the placed logic's output delays, by port and library corner (benches/out_delays.csv, generated)
+OUT_DELAYS = ROOT / "benches" / "out_delays.csv"
+FLOW_CORNER = {"tt": "typ", "ss": "slow", "ff": "fast"}
+
+
+def output_delays(corner, path=OUT_DELAYS):
+    """{output bit: s} for a corner (tt, ss, ff): each analog-facing port's late delay from the logic's
+    clock pin at the flow's library corner for it (typ, slow, fast)"""
+    lib = FLOW_CORNER[corner]
+    found = {}
+    for line in pathlib.Path(path).read_text().splitlines():
+        if not line.strip() or line.startswith("#") or line.startswith("port,"):
+            continue
+        port, where, _, late = line.split(",")
+        if where != lib:
+            continue
+        m = re.fullmatch(r"([a-z_]+)(?:\[(\d+)\])?", port)
+        if not m:
+            raise ValueError(f"{path}: unread port {port!r}")
+        found[m[1] + (m[2] or "")] = float(late) * 1e-12
+    if not found:
+        raise ValueError(f"{path}: no output delays at the {lib} library")
+    return found
+
+
+def logic_pins():
+    """the .param card of parents/alom_analog.sp that holds the placed logic's pin and route loads, for
+    decks that wire part of the parent themselves"""
+    text = (ROOT / "parents" / "alom_analog.sp").read_text()
+    cards = re.findall(r"(?m)^\.param c_lclk=.*$", text)
+    if len(cards) != 1:
+        raise Failed("parents/alom_analog.sp: no single .param card of the logic's pin loads")
+    return cards[0]
+
+
 def analog_instance(logic):
     """alom_analog instance; `logic` maps the logic's signal names to deck nodes"""
     ports = ["ref", *[logic[f"band{k}"] for k in range(4)], *[logic[f"int_sel{k}"] for k in range(67)],
              *[logic[f"up_sel{k}"] for k in range(16)], *[logic[f"dn_sel{k}"] for k in range(16)],
              logic["nsel0"], logic["nsel1"], logic["rep_en"], logic["osc_en"], logic["ld"],
-             "bb", "dv", "rclk", "sel", "outp", "outn", "vsupply", "0"]
+             "bb", "dv", "rclk", "lclk", "sel", "sel_q", "outp", "outn", "vsupply", "0"]
     lines, line = [], "xana"
     for port in ports:
         if len(line) > 100:

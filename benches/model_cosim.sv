@@ -4,10 +4,10 @@ module alom_model_cosim (
   input  wire [3:0]  in,
   output wire [31:0] o0
 );
-  wire rclk = in[3];
-  wire bb   = in[2];
-  wire dv   = in[1];
-  wire sel  = in[0];
+  wire lclk  = in[3];
+  wire bb    = in[2];
+  wire dv    = in[1];
+  wire sel_q = in[0];
 
   reg         rst_n = 1'b1;
   reg         started = 1'b0;
@@ -26,7 +26,7 @@ module alom_model_cosim (
     #1 rst_n = 1'b0;
     #1 rst_n = 1'b1;
   end
-  always @(posedge rclk) started <= 1'b1;
+  always @(posedge lclk) started <= 1'b1;
 
   // WARM: the loop bench's run B, its warm start out of reset as in tb/alom_cosim.sv
   alom_logic #(
@@ -46,7 +46,7 @@ module alom_model_cosim (
 `endif
     .RST_NSEL (`NSEL), .RST_BAND (`BAND)
   ) u_logic (
-    .rclk, .rst_n, .bb, .dv, .sel, .addr, .wdata, .we, .rdata,
+    .lclk, .rst_n, .bb, .dv, .sel_q, .addr, .wdata, .we, .rdata,
     .band, .int_sel, .up_sel, .dn_sel, .nsel, .rep_en, .osc_en, .ld, .pd_en, .lock, .lol
   );
 
@@ -81,7 +81,7 @@ module alom_model_cosim (
   reg     fail_d = 1'b0;
   integer mon_dev, mon_tol;
 
-  always @(posedge rclk) begin
+  always @(posedge lclk) begin
     cyc    <= cyc + 1;
     lock_d <= lock;
     fail_d <= u_logic.cal_fail;
@@ -169,7 +169,7 @@ module alom_model_cosim (
 
   // CODES: the integral code after every rising edge, for run B
 `ifdef CODES
-  always @(posedge rclk) $strobe("MODEL code cycle=%0d t=%0t code=%0d", cyc, $time, u_logic.code);
+  always @(posedge lclk) $strobe("MODEL code cycle=%0d t=%0t code=%0d", cyc, $time, u_logic.code);
 `endif
 
   wire [31:0] ov = {3'd0, done, disturb, moff, lol, lock, ld, osc_en, rep_en, nsel, band,

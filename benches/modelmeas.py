@@ -276,3 +276,23 @@ def step_error(model, trans, k_step, pre=16, read=40, tail=8):
     return {"err_pct": float(100 * np.max(np.abs(d_m - d_t)) / abs(change)), "change_taps": change,
             "dither_taps": dither, "change_dither": abs(change) / dither if dither > 0 else float("inf"),
             "settled": bool(np.ptp(d_t[-tail:]) <= 0.1 * abs(change))}
+
+
+def settle_error(model, trans, first, last, read=16):
+    """run A's agreement of the model's and transistors' integral codes (taps, after each edge) as each
+    settles from the same preset error: edges first (before the code's first move) to last (exclusive),
+    each code taken from its own settled mean over the last `read` edges; err_pct is the largest
+    difference as a share of the transistors' total change, dither the transistors' rms over the read"""
+    model, trans = np.asarray(model, dtype=float), np.asarray(trans, dtype=float)
+    if first < 0 or last - first <= read or len(trans) < last or len(model) < last:
+        raise ValueError(f"codes for edges {first} to {last - 1} needed, {read} of them read: "
+                         f"{len(model)} (model), {len(trans)} (transistors)")
+    d_t = trans[first:last] - trans[last - read:last].mean()
+    d_m = model[first:last] - model[last - read:last].mean()
+    change = float(d_t[0])
+    if change == 0:
+        raise ValueError("the transistors' code did not move from its preset")
+    dither = float(trans[last - read:last].std())
+    return {"err_pct": float(100 * np.max(np.abs(d_m - d_t)) / abs(change)), "change_taps": change,
+            "model_change_taps": float(d_m[0]), "dither_taps": dither,
+            "change_dither": abs(change) / dither if dither > 0 else float("inf")}

@@ -3,7 +3,6 @@ import argparse
 import os
 import pathlib
 import re
-import resource
 import subprocess
 import sys
 
@@ -11,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "tb"))
+import cost  # noqa: E402
 import linetune  # noqa: E402
 import loopdeck  # noqa: E402
 import ripplemeas  # noqa: E402
@@ -50,22 +50,22 @@ CHECK_DIFF_PS = 0.02
 
 SEQ_SV = """`timescale 1ps/1ps
 module ripple_seq #(parameter int C = 32, parameter int FRAC = 2048, parameter int CYCLES = 100);
-  logic rclk = 1'b0, rst_n = 1'b0;
+  logic lclk = 1'b0, rst_n = 1'b0;
   logic signed [2:0] m;
   logic [5:0] c_d;
   logic [66:0] int_sel;
   logic [15:0] up_sel, dn_sel;
-  alom_mash11 u_mash (.rclk, .rst_n, .frac (12'(FRAC)), .m);
-  always_ff @(posedge rclk or negedge rst_n)
+  alom_mash11 u_mash (.lclk, .rst_n, .frac (12'(FRAC)), .m);
+  always_ff @(posedge lclk or negedge rst_n)
     if (!rst_n) c_d <= 6'(C); else c_d <= 6'(C);
-  alom_decode #(.RST_C (6'(C)), .RST_KP (4'd0)) u_dec (.rclk, .rst_n, .c (c_d), .m, .kp (4'd0),
+  alom_decode #(.RST_C (6'(C)), .RST_KP (4'd0)) u_dec (.lclk, .rst_n, .c (c_d), .m, .kp (4'd0),
                                                        .int_sel, .up_sel, .dn_sel);
-  always #1600 rclk = ~rclk;
+  always #1600 lclk = ~lclk;
   integer k, j, ones, tap;
   initial begin
     #2000 rst_n = 1'b1;  // after the first rising edge, which resets the flops
     for (k = 0; k < CYCLES; k = k + 1) begin
-      @(posedge rclk); #1;
+      @(posedge lclk); #1;
       ones = 0; tap = -1;
       for (j = 0; j < 67; j = j + 1) if (int_sel[j] === 1'b1) begin ones = ones + 1; tap = j; end
       $display("%0d %0d %0d %0d", k, tap, ones, m);  // cycle, tap, selects high, m
@@ -400,19 +400,8 @@ def check(folder, header, netlist, vdd, band, taps, long_run, nets, n_peak, k, p
 
 def lap(stage):
     """note the core-seconds so far on stderr"""
-    print(f"note: {stage} done, {core_minutes() * 60:.1f} core-s so far", file=sys.stderr)
-
-
-def core_minutes():
-    own, kids = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime) / 60
+    print(f"note: {stage} done, {cost.core_minutes() * 60:.1f} core-s so far", file=sys.stderr)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (Failed, loopdeck.Failed, RuntimeError, ValueError) as error:
-        print(f"ripple bench: {error}", file=sys.stderr)
-        print(f"ripple_core_minutes = {core_minutes():.3g}")
-        sys.exit(1)
-    print(f"ripple_core_minutes = {core_minutes():.3g}")
+    cost.run(main, "ripple", (Failed, loopdeck.Failed, RuntimeError, ValueError))

@@ -20,13 +20,13 @@ C {devices/opin.sym} -320 80 0 0 {name=p7 lab=yp}
 C {devices/opin.sym} -320 120 0 0 {name=p8 lab=yn}
 C {devices/iopin.sym} -320 160 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} -320 200 0 0 {name=p10 lab=vss}
-T {sel inverter: static control, minimum size} 100 -100 0 0 0.25 0.25 {}
-C {sym/pmos_lvt.sym} 100 0 0 0 {name=Nselp nfin=1 l=40n}
+T {sel inverter: 2 fins at 20 nm, the gate area on sel of 1 fin at 40 nm and about 4 x the drive: seln's rise opens the a side as the window closes [R26]} 100 -100 0 0 0.25 0.25 {}
+C {sym/pmos_lvt.sym} 100 0 0 0 {name=Nselp nfin=2 l=20n}
 C {devices/lab_pin.sym} 120 -30 0 1 {lab=vdd}
 C {devices/lab_pin.sym} 80 0 0 0 {lab=sel}
 C {devices/lab_pin.sym} 120 30 0 1 {lab=seln}
 C {devices/lab_pin.sym} 120 0 0 1 {lab=vdd}
-C {sym/nmos_lvt.sym} 100 100 0 0 {name=Nseln nfin=1 l=40n}
+C {sym/nmos_lvt.sym} 100 100 0 0 {name=Nseln nfin=2 l=20n}
 C {devices/lab_pin.sym} 120 70 0 1 {lab=seln}
 C {devices/lab_pin.sym} 80 100 0 0 {lab=sel}
 C {devices/lab_pin.sym} 120 130 0 1 {lab=vss}
@@ -62,13 +62,14 @@ C {devices/lab_pin.sym} 120 610 0 1 {lab=xa2}
 C {devices/lab_pin.sym} 80 640 0 0 {lab=en}
 C {devices/lab_pin.sym} 120 670 0 1 {lab=vss}
 C {devices/lab_pin.sym} 120 640 0 1 {lab=vss}
-T {xb = nand3(bp, sel, en): the mirror image of xa} 100 760 0 0 0.25 0.25 {}
+T {xb = nand3(bp, sel, en): the mirror image of xa but for its sel PMOS} 100 760 0 0 0.25 0.25 {}
 C {sym/pmos_lvt.sym} 100 860 0 0 {name=Nxbp nfin=4 l=20n}
 C {devices/lab_pin.sym} 120 830 0 1 {lab=vdd}
 C {devices/lab_pin.sym} 80 860 0 0 {lab=bp}
 C {devices/lab_pin.sym} 120 890 0 1 {lab=xb}
 C {devices/lab_pin.sym} 120 860 0 1 {lab=vdd}
-C {sym/pmos_lvt.sym} 300 860 0 0 {name=Nxbs nfin=1 l=40n}
+T {2 fins at 20 nm, the gate area of 1 at 40 nm: xb's rise after sel falls releases the b side before ap falls [R26]} 300 800 0 0 0.2 0.2 {}
+C {sym/pmos_lvt.sym} 300 860 0 0 {name=Nxbs nfin=2 l=20n}
 C {devices/lab_pin.sym} 320 830 0 1 {lab=vdd}
 C {devices/lab_pin.sym} 280 860 0 0 {lab=sel}
 C {devices/lab_pin.sym} 320 890 0 1 {lab=xb}
@@ -145,13 +146,14 @@ C {devices/lab_pin.sym} 1320 510 0 1 {lab=wa1}
 C {devices/lab_pin.sym} 1280 540 0 0 {lab=seln}
 C {devices/lab_pin.sym} 1320 570 0 1 {lab=vss}
 C {devices/lab_pin.sym} 1320 540 0 1 {lab=vss}
-T {wb = nand2(bn, sel): as wa} 1300 760 0 0 0.25 0.25 {}
+T {wb = nand2(bn, sel): as wa but for its sel PMOS} 1300 760 0 0 0.25 0.25 {}
 C {sym/pmos_lvt.sym} 1300 860 0 0 {name=Nwbp nfin=4 l=20n}
 C {devices/lab_pin.sym} 1320 830 0 1 {lab=vdd}
 C {devices/lab_pin.sym} 1280 860 0 0 {lab=bn}
 C {devices/lab_pin.sym} 1320 890 0 1 {lab=wb}
 C {devices/lab_pin.sym} 1320 860 0 1 {lab=vdd}
-C {sym/pmos_lvt.sym} 1500 860 0 0 {name=Nwbs nfin=1 l=40n}
+T {as Nxbs: wb's rise after sel falls, should bn be high} 1500 800 0 0 0.2 0.2 {}
+C {sym/pmos_lvt.sym} 1500 860 0 0 {name=Nwbs nfin=2 l=20n}
 C {devices/lab_pin.sym} 1520 830 0 1 {lab=vdd}
 C {devices/lab_pin.sym} 1480 860 0 0 {lab=sel}
 C {devices/lab_pin.sym} 1520 890 0 1 {lab=wb}

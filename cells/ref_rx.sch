@@ -5,24 +5,26 @@ V {}
 S {}
 E {}
 T {ref_rx: reference receiver (312.5 MHz, 50 ohm, 20 ps edges)} -400 -420 0 0 0.4 0.4 {}
-T {rp = not(not ref), the mux's b input; rclk = not(not ref), the sampler's and the logic's clock, from the same first inverter} -400 -370 0 0 0.25 0.25 {}
+T {rp = not(not ref), the mux's b input; rclk = not(not ref), the sampler's clock alone; lclk = not(not ref), the logic's and the sel flop's clock} -400 -370 0 0 0.25 0.25 {}
 T {rn = not(tg(ref)), the mux's complementary b input: the always-on gate stands in for rp's first inverter} -400 -340 0 0 0.25 0.25 {}
 T {rp/rn leave a few ps after rclk on purpose [R11]: the replaced edge leaves the mux when the ring's own would have} -400 -310 0 0 0.25 0.25 {}
-T {loads: rp and rn about 0.8 fF each; rclk the bbpd's clock (18 fins) plus 2 fF of logic; input <= 5 fF, 0.2 mW} -400 -280 0 0 0.25 0.25 {}
+T {loads: rp and rn about 0.8 fF each; rclk the bbpd's clock (18 fins) and its wire; lclk the logic's clock tree root and route (6 fF until the flow gives it) and the sel flop; input <= 5 fF, 0.2 mW} -400 -280 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -300 -180 0 0 {name=p1 lab=ref}
 C {devices/opin.sym} -320 -140 0 0 {name=p2 lab=rp}
 C {devices/opin.sym} -320 -100 0 0 {name=p3 lab=rn}
 C {devices/opin.sym} -320 -60 0 0 {name=p4 lab=rclk}
-C {devices/iopin.sym} -320 -20 0 0 {name=p5 lab=vdd}
-C {devices/iopin.sym} -320 20 0 0 {name=p6 lab=vss}
-T {first stage: the only devices on the 50 ohm input (about 1.7 fF with the gate)} 0 -100 0 0 0.25 0.25 {}
-C {sym/pmos_lvt.sym} 0 0 0 0 {name=Nia_p nfin=6 l=20n}
+C {devices/opin.sym} -320 -20 0 0 {name=p7 lab=lclk}
+C {devices/iopin.sym} -320 20 0 0 {name=p5 lab=vdd}
+C {devices/iopin.sym} -320 60 0 0 {name=p6 lab=vss}
+T {first stage: the only devices on the 50 ohm input (about 1.8 fF with the gate)} 0 -100 0 0 0.25 0.25 {}
+C {sym/pmos_lvt.sym} 0 0 0 0 {name=Nia_p nfin=9 l=20n}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ref}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=xa}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {drives rp's and rclk's inverters (16 fins a polarity) at fanout 3} 100 -8 0 0 0.2 0.2 {}
-C {sym/nmos_lvt.sym} 0 100 0 0 {name=Nia_n nfin=6 l=20n}
+T {drives rp's, rclk's and lclk's inverters (24 fins a polarity) at fanout 2.7, the ratio of 6 fins to 16 before lclk:} 100 -8 0 0 0.2 0.2 {}
+T {xa's edge, and with it rp's and rclk's delays, stay where they were} 100 12 0 0 0.2 0.2 {}
+C {sym/nmos_lvt.sym} 0 100 0 0 {name=Nia_n nfin=9 l=20n}
 C {devices/lab_pin.sym} 20 70 0 1 {name=l5 lab=xa}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l6 lab=ref}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l7 lab=vss}
@@ -71,7 +73,7 @@ C {devices/lab_pin.sym} 20 930 0 1 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} -20 960 0 0 {name=l34 lab=xa}
 C {devices/lab_pin.sym} 20 990 0 1 {name=l35 lab=rclk}
 C {devices/lab_pin.sym} 20 960 0 1 {name=l36 lab=vdd}
-T {rclk's load (bbpd clock 18 fins + 2 fF + wire): 14 fins give the sharp edge (about 4 ps) on which the sampler's aperture is set;} 100 944 0 0 0.2 0.2 {}
+T {rclk's load (bbpd clock 18 fins + wire, nothing of the logic): 14 fins give the sharp edge (about 2.5 ps) on which the sampler's aperture is set;} 100 944 0 0 0.2 0.2 {}
 T {rp follows it by the a path's excess} 100 964 0 0 0.2 0.2 {}
 C {sym/nmos_lvt.sym} 0 1060 0 0 {name=Nrc_n nfin=14 l=20n}
 C {devices/lab_pin.sym} 20 1030 0 1 {name=l37 lab=rclk}
@@ -104,8 +106,22 @@ C {devices/lab_pin.sym} -20 1580 0 0 {name=l54 lab=rp}
 C {devices/lab_pin.sym} 20 1610 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 20 1580 0 1 {name=l56 lab=vss}
 T {as Nxp_p} 100 1572 0 0 0.2 0.2 {}
-T {wire load on every internal net} -400 1680 0 0 0.25 0.25 {}
-C {sym/cwire.sym} -300 1760 0 0 {name=Cw_xa gnd=vss}
-C {devices/lab_pin.sym} -300 1750 0 0 {name=l57 lab=xa}
-C {sym/cwire.sym} -200 1760 0 0 {name=Cw_xb gnd=vss}
-C {devices/lab_pin.sym} -200 1750 0 0 {name=l58 lab=xb}
+T {logic clock: its own inverter on xa, so the logic's load never moves rclk} 0 1680 0 0 0.25 0.25 {}
+C {sym/pmos_lvt.sym} 0 1780 0 0 {name=Nlc_p nfin=8 l=20n}
+C {devices/lab_pin.sym} 20 1750 0 1 {name=l59 lab=vdd}
+C {devices/lab_pin.sym} -20 1780 0 0 {name=l60 lab=xa}
+C {devices/lab_pin.sym} 20 1810 0 1 {name=l61 lab=lclk}
+C {devices/lab_pin.sym} 20 1780 0 1 {name=l62 lab=vdd}
+T {lclk's load (clock tree root and route 6 fF, sel flop, wire): 8 fins give an edge of about 13 ps (19 at ss), ample for a 312.5 MHz} 100 1764 0 0 0.2 0.2 {}
+T {logic clock, and add a third to xa's load (Nia grows with it)} 100 1784 0 0 0.2 0.2 {}
+C {sym/nmos_lvt.sym} 0 1880 0 0 {name=Nlc_n nfin=8 l=20n}
+C {devices/lab_pin.sym} 20 1850 0 1 {name=l63 lab=lclk}
+C {devices/lab_pin.sym} -20 1880 0 0 {name=l64 lab=xa}
+C {devices/lab_pin.sym} 20 1910 0 1 {name=l65 lab=vss}
+C {devices/lab_pin.sym} 20 1880 0 1 {name=l66 lab=vss}
+T {as Nlc_p} 100 1872 0 0 0.2 0.2 {}
+T {wire load on every internal net} -400 1980 0 0 0.25 0.25 {}
+C {sym/cwire.sym} -300 2060 0 0 {name=Cw_xa gnd=vss}
+C {devices/lab_pin.sym} -300 2050 0 0 {name=l57 lab=xa}
+C {sym/cwire.sym} -200 2060 0 0 {name=Cw_xb gnd=vss}
+C {devices/lab_pin.sym} -200 2050 0 0 {name=l58 lab=xb}

@@ -6,7 +6,7 @@ S {}
 E {}
 T {tspc_div: synchronous counter and replacement window, clocked by the ring's stage 1 (ckp = s1.op, ckn = s1.on)} -400 -500 0 0 0.4 0.4 {}
 T {4-bit up-counter of true-single-phase flops from L = 16 - N to 1111, then L again: N = 14 + \{n1,n0\} (code 11 also 16)} -400 -450 0 0 0.25 0.25 {}
-T {sel = ckp and tc and en, tc = (q = 1111): the flops take ckn's rising edge, so sel is ckp's own high phase, once every N cycles [R1]} -400 -420 0 0 0.25 0.25 {}
+T {sel = ckp and tc and en, tc = (q = 1111): the flops take ckn's rising edge; sel rises with ckp and falls with ckn's rise, once every N cycles [R1]} -400 -420 0 0 0.25 0.25 {}
 T {ld forces every flop to 1 and stops the flop clock; a keeper on each flop holds the 1 while the ring is held; dv = q3} -400 -390 0 0 0.25 0.25 {}
 T {sizes 1 fin unless said (gate about 0.06 fF a fin); critical path ckp's fall to g's rise within half a period} -400 -360 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -300 -280 0 0 {name=p1 lab=ckp}
@@ -504,7 +504,7 @@ C {devices/lab_pin.sym} 3820 1500 0 1 {lab=vdd}
 C {devices/lab_pin.sym} 3780 1530 0 0 {lab=ckp}
 C {devices/lab_pin.sym} 3820 1560 0 1 {lab=selb}
 C {devices/lab_pin.sym} 3820 1530 0 1 {lab=vdd}
-T {NAND2: 4 fins, selb rises (sel falls) within a few ps of ckp's fall: the window's late side is as hard as its early one [R10]} 3900 1522 0 0 0.2 0.2 {}
+T {NAND2: 4 fins; ckp's fall slows below vdd / 2, so selb's rise is taken from ckb (Nslpc, Nslpd)} 3900 1522 0 0 0.2 0.2 {}
 C {sym/pmos_lvt.sym} 3800 1630 0 0 {name=Nslpb nfin=1 l=20n}
 C {devices/lab_pin.sym} 3820 1600 0 1 {lab=vdd}
 C {devices/lab_pin.sym} 3780 1630 0 0 {lab=g}
@@ -548,6 +548,57 @@ C {devices/lab_pin.sym} 3780 2330 0 0 {lab=qb3}
 C {devices/lab_pin.sym} 3820 2360 0 1 {lab=vss}
 C {devices/lab_pin.sym} 3820 2330 0 1 {lab=vss}
 T {as Ndvp} 3900 2322 0 0 0.2 0.2 {}
+T {sel's fall from ckn's rise: ckb falls within a few ps of it, while ckp's slow fall left selb 18 ps late at ss} 5200 800 0 0 0.25 0.25 {}
+T {selb is pulled up while ckb and ckd are both low: from ckb's fall until ckd (ckb delayed and inverted) rises, about 25 ps at ss and 15 at ff} 5200 830 0 0 0.2 0.2 {}
+T {ckd falls only after ckb has risen, so the pulse never meets the window's opening; once it ends Nslpa holds selb, ckp then below the NAND's threshold} 5200 860 0 0 0.2 0.2 {}
+C {sym/pmos_lvt.sym} 5200 960 0 0 {name=Nckd1p nfin=1 l=20n}
+C {devices/lab_pin.sym} 5220 930 0 1 {lab=vdd}
+C {devices/lab_pin.sym} 5180 960 0 0 {lab=ckb}
+C {devices/lab_pin.sym} 5220 990 0 1 {lab=ckd1}
+C {devices/lab_pin.sym} 5220 960 0 1 {lab=vdd}
+T {delay chain, three 1-fin inverters: 2 fins on ckb, the pulse's length} 5300 952 0 0 0.2 0.2 {}
+C {sym/nmos_lvt.sym} 5200 1060 0 0 {name=Nckd1n nfin=1 l=20n}
+C {devices/lab_pin.sym} 5220 1030 0 1 {lab=ckd1}
+C {devices/lab_pin.sym} 5180 1060 0 0 {lab=ckb}
+C {devices/lab_pin.sym} 5220 1090 0 1 {lab=vss}
+C {devices/lab_pin.sym} 5220 1060 0 1 {lab=vss}
+T {delay chain} 5300 1052 0 0 0.2 0.2 {}
+C {sym/pmos_lvt.sym} 5200 1160 0 0 {name=Nckd2p nfin=1 l=20n}
+C {devices/lab_pin.sym} 5220 1130 0 1 {lab=vdd}
+C {devices/lab_pin.sym} 5180 1160 0 0 {lab=ckd1}
+C {devices/lab_pin.sym} 5220 1190 0 1 {lab=ckd2}
+C {devices/lab_pin.sym} 5220 1160 0 1 {lab=vdd}
+T {delay chain} 5300 1152 0 0 0.2 0.2 {}
+C {sym/nmos_lvt.sym} 5200 1260 0 0 {name=Nckd2n nfin=1 l=20n}
+C {devices/lab_pin.sym} 5220 1230 0 1 {lab=ckd2}
+C {devices/lab_pin.sym} 5180 1260 0 0 {lab=ckd1}
+C {devices/lab_pin.sym} 5220 1290 0 1 {lab=vss}
+C {devices/lab_pin.sym} 5220 1260 0 1 {lab=vss}
+T {delay chain} 5300 1252 0 0 0.2 0.2 {}
+C {sym/pmos_lvt.sym} 5200 1360 0 0 {name=Nckd3p nfin=1 l=20n}
+C {devices/lab_pin.sym} 5220 1330 0 1 {lab=vdd}
+C {devices/lab_pin.sym} 5180 1360 0 0 {lab=ckd2}
+C {devices/lab_pin.sym} 5220 1390 0 1 {lab=ckd}
+C {devices/lab_pin.sym} 5220 1360 0 1 {lab=vdd}
+T {delay chain: ckd} 5300 1352 0 0 0.2 0.2 {}
+C {sym/nmos_lvt.sym} 5200 1460 0 0 {name=Nckd3n nfin=1 l=20n}
+C {devices/lab_pin.sym} 5220 1430 0 1 {lab=ckd}
+C {devices/lab_pin.sym} 5180 1460 0 0 {lab=ckd2}
+C {devices/lab_pin.sym} 5220 1490 0 1 {lab=vss}
+C {devices/lab_pin.sym} 5220 1460 0 1 {lab=vss}
+T {delay chain: ckd} 5300 1452 0 0 0.2 0.2 {}
+C {sym/pmos_lvt.sym} 5200 1560 0 0 {name=Nslpc nfin=6 l=20n}
+C {devices/lab_pin.sym} 5220 1530 0 1 {lab=vdd}
+C {devices/lab_pin.sym} 5180 1560 0 0 {lab=ckb}
+C {devices/lab_pin.sym} 5220 1590 0 1 {lab=psl}
+C {devices/lab_pin.sym} 5220 1560 0 1 {lab=vdd}
+T {pulse pull-up, 6 fins in series with Nslpd: selb crosses vdd / 2 about 11 ps after ckb's fall at ss (was 27), into 16 fins of the sel inverter} 5300 1552 0 0 0.2 0.2 {}
+C {sym/pmos_lvt.sym} 5200 1660 0 0 {name=Nslpd nfin=6 l=20n}
+C {devices/lab_pin.sym} 5220 1630 0 1 {lab=psl}
+C {devices/lab_pin.sym} 5180 1660 0 0 {lab=ckd}
+C {devices/lab_pin.sym} 5220 1690 0 1 {lab=selb}
+C {devices/lab_pin.sym} 5220 1660 0 1 {lab=vdd}
+T {6 fins, on the selb side: off (ckd high) as the window opens, so psl's charge stays off selb's fall there} 5300 1652 0 0 0.2 0.2 {}
 T {wire load on every internal net (one symbol, the nets its label lists)} 0 2180 0 0 0.25 0.25 {}
-C {sym/cwire.sym} 0 2260 0 0 {name=Cw_c2,Cw_c2b,Cw_c3,Cw_c3b,Cw_ck1,Cw_ckb,Cw_clk,Cw_d0,Cw_d1,Cw_d2,Cw_d3,Cw_enb,Cw_g,Cw_m1_0,Cw_m1_1,Cw_m1_2,Cw_m1_3,Cw_m2_0,Cw_m2_1,Cw_m2_2,Cw_m2_3,Cw_m3_0,Cw_m3_1,Cw_m3_2,Cw_m3_3,Cw_mk0,Cw_mk1,Cw_mk2,Cw_mk3,Cw_n0b,Cw_nc2,Cw_nc3,Cw_nd0,Cw_nd1,Cw_nsl,Cw_ntca,Cw_ntcb,Cw_ntcc,Cw_nx1,Cw_ox1,Cw_pd0a,Cw_pd0b,Cw_pd1a,Cw_pd1b,Cw_pg,Cw_px1,Cw_q0,Cw_q1,Cw_q2,Cw_q3,Cw_qb0,Cw_qb1,Cw_qb2,Cw_qb3,Cw_selb,Cw_tcb,Cw_x0,Cw_x1,Cw_x2,Cw_x3,Cw_y0,Cw_y1,Cw_y2,Cw_y3 gnd=vss}
-C {devices/lab_pin.sym} 0 2250 0 0 {lab=c2,c2b,c3,c3b,ck1,ckb,clk,d0,d1,d2,d3,enb,g,m1_0,m1_1,m1_2,m1_3,m2_0,m2_1,m2_2,m2_3,m3_0,m3_1,m3_2,m3_3,mk0,mk1,mk2,mk3,n0b,nc2,nc3,nd0,nd1,nsl,ntca,ntcb,ntcc,nx1,ox1,pd0a,pd0b,pd1a,pd1b,pg,px1,q0,q1,q2,q3,qb0,qb1,qb2,qb3,selb,tcb,x0,x1,x2,x3,y0,y1,y2,y3}
+C {sym/cwire.sym} 0 2260 0 0 {name=Cw_c2,Cw_c2b,Cw_c3,Cw_c3b,Cw_ck1,Cw_ckb,Cw_ckd,Cw_ckd1,Cw_ckd2,Cw_clk,Cw_d0,Cw_d1,Cw_d2,Cw_d3,Cw_enb,Cw_g,Cw_m1_0,Cw_m1_1,Cw_m1_2,Cw_m1_3,Cw_m2_0,Cw_m2_1,Cw_m2_2,Cw_m2_3,Cw_m3_0,Cw_m3_1,Cw_m3_2,Cw_m3_3,Cw_mk0,Cw_mk1,Cw_mk2,Cw_mk3,Cw_n0b,Cw_nc2,Cw_nc3,Cw_nd0,Cw_nd1,Cw_nsl,Cw_ntca,Cw_ntcb,Cw_ntcc,Cw_nx1,Cw_ox1,Cw_pd0a,Cw_pd0b,Cw_pd1a,Cw_pd1b,Cw_pg,Cw_psl,Cw_px1,Cw_q0,Cw_q1,Cw_q2,Cw_q3,Cw_qb0,Cw_qb1,Cw_qb2,Cw_qb3,Cw_selb,Cw_tcb,Cw_x0,Cw_x1,Cw_x2,Cw_x3,Cw_y0,Cw_y1,Cw_y2,Cw_y3 gnd=vss}
+C {devices/lab_pin.sym} 0 2250 0 0 {lab=c2,c2b,c3,c3b,ck1,ckb,ckd,ckd1,ckd2,clk,d0,d1,d2,d3,enb,g,m1_0,m1_1,m1_2,m1_3,m2_0,m2_1,m2_2,m2_3,m3_0,m3_1,m3_2,m3_3,mk0,mk1,mk2,mk3,n0b,nc2,nc3,nd0,nd1,nsl,ntca,ntcb,ntcc,nx1,ox1,pd0a,pd0b,pd1a,pd1b,pg,psl,px1,q0,q1,q2,q3,qb0,qb1,qb2,qb3,selb,tcb,x0,x1,x2,x3,y0,y1,y2,y3}

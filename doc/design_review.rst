@@ -230,8 +230,8 @@ Review of the lock at tt and ss
      - One operating point (the reset kp 1); the largest other tone held at -35 dBc.
      - loop bench, project row other_tone: -49.2 / -46.9 / -44.4 dBc at tt / ss / ff in the CI run.
 
-Found by the logic's flow
--------------------------
+Review of the lock at every corner
+----------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -243,12 +243,77 @@ Found by the logic's flow
      - fix
      - covered by
    * - R24
-     - The logic samples sel (the counter's replacement window) in a flop behind rclk's clock tree. The
-       tree reaches it 179 ps after rclk at the slow library and about 85 ps at the fast one, while sel
-       is certain only 25 ps either side of rclk's rise, so on silicon the lock detector's sel check
-       would read the window closed. The RTL co-simulation has no clock latency and cannot show it.
+     - The sampler's clock rclk was also the logic's clock, and no transistor bench put the logic's load
+       on it: 2 fF delays rclk by 1.7 ps at tt and 3.0 ps at ss, which would move edge_offset past its
+       1.5 ps, and the routed logic's rclk net alone was 3.95 fF of wire. The logic also sampled sel in a
+       flop behind its clock tree (179 ps after rclk at the slow library), while sel is certain only
+       25 ps either side of the edge: hold missed by 0.165 ns.
      - high
-     - Open. sel is to be taken in the analog at rclk's rising edge and held for the cycle, as bb is,
-       and the logic takes the held value on the falling edge. A flop clocked straight from the rclk pin
-       still misses hold by 35.6 ps.
-     - flow bench (row flow_hold: -0.165 ns at the slow library, design run; pending).
+     - ref_rx drives lclk from a second 8-fin inverter on its inner node (its first stage 6 to 9 fins,
+       so that node's fanout holds): lclk clocks the logic and sel_ff, a flop in the analog that takes
+       sel at the reference edge and holds it (sel_q), which the logic takes on lclk's falling edge
+       beside bb. rclk carries the sampler alone; rclk minus rp moves +0.10 / +0.13 / +0.08 ps at tt /
+       ss / ff against the cell with rclk unloaded. Every net to the logic carries cwire and the placed
+       logic's pin and route capacitance (lclk 4.55, bb 0.79, dv 2.11, sel_q 0.76 fF, typed into the
+       parent from the flow bench), and the logic's outputs reach the analog in the loop bench after
+       each port's placed delay (``benches/out_delays.csv``, 134 to 404 ps).
+     - block decks of ref_rx and sel_ff (datasheet, block table); flow bench (row flow_hold, +0.022 ns
+       at the fast library); edge bench on the loaded nets (edge_offset -0.37 / +0.11 / -0.07 ps);
+       loop bench with the placed delays. Figures of the design runs in the datasheet; CI run: README.
+   * - R25
+     - With the wire load doubled the loop bench's warm estimate aimed at a fixed balance taken from the
+       nominal edge bench (-1.0 ps), so at tt and ss it never started.
+     - medium
+     - The estimate aims at the deck's own balance: each warm run's edges give pairs of the ring's edge
+       against rclk and the sampler's inner differential 15 ps after rclk; the differential's zero is
+       the balance, and the secant on the edge aims there once both signs are seen (first at the edge on
+       rclk's crossing). No constant of another bench or load remains.
+     - loop bench (``warm_balance_ps``; at tt -1.22 ps in two warm runs, design run); wire2 loop runs.
+   * - R26
+     - At ss the replacement's handover was timed by the mux's own 1-fin sel inverter and sel-gated
+       pull-ups, while the margin row read sel at the counter: edge_next -1.74 ps at ss with the margin
+       row at 23.6 ps.
+     - high
+     - edge_mux's Nselp, Nseln, Nxbs and Nwbs at 2 fins and 20 nm. Read at the mux's handover nodes (the
+       window bench), the fall margin was still 10.9 ps at ss: tspc_div's sel now falls from ckb through
+       a short pulse (two 6-fin PMOS in series, three 1-fin delay inverters), as its stage 1's slow fall
+       tail set sel's fall before.
+     - window bench (rows sel_rise_margin 43.3 / 33.2 / 49.9 ps and sel_fall_margin 41.3 / 28.3 / 50.1 ps
+       at tt / ss / ff); edge bench (edge_next -0.58 / -0.72 / -0.50 ps); one closed loop run at tt.
+   * - R27
+     - The specification's two-run form cannot read the lock rows, and run B (about 23 core-minutes at
+       tt) is the other half of each nominal loop run.
+     - medium
+     - Open. Run A's settling compared with the model's from the same start (``settle_err_pct``) was
+       built and tried with a preset of 0.3 tap (ten times the code's dither): 56 % at tt, the two paths
+       parting at the acquisition gear's first turn, and the read started with the code still slewing
+       (spur -41.4 dBc). The preset is 0.15 tap again and step_agreement stays on run B in CI (docs/
+       failures.md, "Run A's settling against the model").
+     - loop bench (step_agreement from run B; ``settle_err_pct`` printed beside it).
+
+Planted faults
+--------------
+
+Each is a patch in ``tests/faults/`` that signoff's fault check applies to a copy of the project; its
+first lines say that it is a deliberate test bug.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 45 30
+
+   * - fault
+     - slip
+     - row it fails
+   * - ``edge_mux_sel_static``
+     - edge_mux's sel inverter and sel-gated pull-ups sized as static controls (1 fin, 40 nm)
+     - sel_fall_margin (window bench): 5.74 ps at ss, design run
+   * - ``line_vtp_unscaled``
+     - line_stage's vtp loads without their 1/10
+     - bandwidth (model bench): 1.20 MHz at tt, design run (peaking 8.10 dB)
+   * - ``search_code_sign``
+     - the code search keeps a trial bit in the band search's sense
+     - logic_bench: 56 failures of 485, design run
+   * - ``cts_cluster_fanout``
+     - the clock tree's leaf clusters at 24 sinks, past the fanout limit of 16
+     - flow_violations (flow bench): 24 fanout violations, design run
+

@@ -21,5 +21,5 @@ export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60
 export CORE_MARGIN      = 2
 
-# leaf clusters under the SDC's fanout limit of 16
-export CTS_CLUSTER_SIZE = 12
+# leaf clusters of 10: at 12 one branch of lclk's tree drove 17 leaf buffers, past the SDC's 16
+export CTS_CLUSTER_SIZE = 10

@@ -4,7 +4,7 @@ current_design alom_logic
 set t_ref 3200.0
 set t_dv  2800.0
 
-create_clock -name rclk -period $t_ref -waveform [list 0 [expr {$t_ref / 2}]] [get_ports rclk]
+create_clock -name lclk -period $t_ref -waveform [list 0 [expr {$t_ref / 2}]] [get_ports lclk]
 # the line over N: 292 to 357 MHz, timed at its fastest
 create_clock -name dv -period $t_dv [get_ports dv]
 
@@ -18,35 +18,36 @@ set_load 5.0 [all_outputs]
 set_max_fanout 16 [current_design]
 
 # the domains are asynchronous: each crossing (gate into dv; request, frozen count and err_now into
-# rclk; rst_n into the dv reset flops) is bounded by one period of its capturing clock, data path only
-set_max_delay $t_dv -ignore_clock_latency -from [get_clocks rclk] -to [get_clocks dv]
-set_max_delay $t_ref -ignore_clock_latency -from [get_clocks dv] -to [get_clocks rclk]
-set_false_path -hold -from [get_clocks rclk] -to [get_clocks dv]
-set_false_path -hold -from [get_clocks dv] -to [get_clocks rclk]
+# lclk; rst_n into the dv reset flops) is bounded by one period of its capturing clock, data path only
+set_max_delay $t_dv -ignore_clock_latency -from [get_clocks lclk] -to [get_clocks dv]
+set_max_delay $t_ref -ignore_clock_latency -from [get_clocks dv] -to [get_clocks lclk]
+set_false_path -hold -from [get_clocks lclk] -to [get_clocks dv]
+set_false_path -hold -from [get_clocks dv] -to [get_clocks lclk]
 
-# host port, clocked by rclk: 30 % of the period each side; its fastest output may move at the edge
+# host port, clocked by lclk: 30 % of the period each side; its fastest output may move at the edge
 set host_in [get_ports {rst_n addr[*] wdata[*] we}]
 set host_out [get_ports {rdata[*] lock lol}]
-set_input_delay -clock rclk -max [expr {0.3 * $t_ref}] $host_in
-set_input_delay -clock rclk -min 0 $host_in
-set_output_delay -clock rclk -max [expr {0.3 * $t_ref}] $host_out
-set_output_delay -clock rclk -min 0 $host_out
+set_input_delay -clock lclk -max [expr {0.3 * $t_ref}] $host_in
+set_input_delay -clock lclk -min 0 $host_in
+set_output_delay -clock lclk -max [expr {0.3 * $t_ref}] $host_out
+set_output_delay -clock lclk -min 0 $host_out
 
-# bb: the sampler's latch changes about 50 ps after rclk rises (30 ps at the earliest); a slow decision
-# near balance may use half of the half period before the falling edge takes it
-set_input_delay -clock rclk -max 800 [get_ports bb]
-set_input_delay -clock rclk -min 30 [get_ports bb]
+# bb: the sampler's latch changes about 50 ps after the reference edge (30 ps at the earliest); a slow
+# decision near balance may use half of the half period before the falling edge takes it
+set_input_delay -clock lclk -max 800 [get_ports bb]
+set_input_delay -clock lclk -min 30 [get_ports bb]
 
-# sel: high from a quarter line period (50 ps at 5.0 GHz) before the replaced edge to a quarter after,
-# less the counter's +-25 ps spread, so it is certain only 25 ps either side of rclk's rise
-set_input_delay -clock rclk -max [expr {$t_ref - 25}] [get_ports sel]
-set_input_delay -clock rclk -min 25 [get_ports sel]
+# sel_q: the sel flop's output, held from lclk's rise for the period; it changes 10 to 60 ps after the
+# rise (clock-to-q 10 to 30 ps, its route and corner). 200 ps covers three times the slowest and leaves
+# 1.4 ns before the falling edge takes it; the minimum is the fastest clock-to-q.
+set_input_delay -clock lclk -max 200 [get_ports sel_q]
+set_input_delay -clock lclk -min 10 [get_ports sel_q]
 
 # analog controls settle within 800 ps of their edge: int_sel leaves three quarters of the period to
 # the RDAC and its filter, and osc_en (falling edge) is steady 800 ps before the restarting reference
 # edge. No flop takes them: the minimum only keeps each from moving before its edge.
 set ana [get_ports {int_sel[*] up_sel[*] dn_sel[*] band[*] nsel[*] rep_en ld pd_en}]
-set_output_delay -clock rclk -max [expr {$t_ref - 800}] $ana
-set_output_delay -clock rclk -min 0 $ana
-set_output_delay -clock rclk -clock_fall -max [expr {$t_ref - 800}] [get_ports osc_en]
-set_output_delay -clock rclk -clock_fall -min 0 [get_ports osc_en]
+set_output_delay -clock lclk -max [expr {$t_ref - 800}] $ana
+set_output_delay -clock lclk -min 0 $ana
+set_output_delay -clock lclk -clock_fall -max [expr {$t_ref - 800}] [get_ports osc_en]
+set_output_delay -clock lclk -clock_fall -min 0 [get_ports osc_en]

@@ -111,8 +111,8 @@ foreach c $corners {
   }
 }
 
-# output delays from the launching rclk edge (rise or fall) to each port, late and early
-set half [expr {[get_property [get_clocks rclk] period] / 2.0}]
+# output delays from the launching lclk edge (rise or fall) to each port, late and early
+set half [expr {[get_property [get_clocks lclk] period] / 2.0}]
 set csv [open $::env(ALOM_REPORTS)/out_delays.csv w]
 puts $csv "port,corner,min_ps,max_ps"
 set groups {osc_en ld rep_en pd_en int_sel up_sel dn_sel band nsel}
@@ -130,7 +130,7 @@ foreach c $corners {
     set d(max) {}
     foreach delay {min max} {
       foreach {from edge} [list -rise_from 0.0 -fall_from $half] {
-        foreach pe [find_timing_paths $from [get_clocks rclk] -to $port -path_delay $delay \
+        foreach pe [find_timing_paths $from [get_clocks lclk] -to $port -path_delay $delay \
                       -corner $c -group_path_count 1 -endpoint_path_count 1] {
           set arr [get_property [lindex [get_property $pe points] end] arrival]
           lappend d($delay) [expr {$arr - $edge}]
@@ -157,4 +157,67 @@ foreach c $corners {
 close $csv
 figure out_delay_max_ps [format %.1f $ohi(slow)]
 figure out_delay_min_ps [format %.1f $olo(fast)]
+
+# the extraction's own wire total of each net, fF
+proc spef_wire_caps { path } {
+  set f [open $path]
+  set text [read $f]
+  close $f
+  if { ![regexp -line {^\*C_UNIT\s+([0-9.eE+-]+)\s+(FF|PF|F)\s*$} $text -> cu unit] } {
+    puts stderr "flow report: no *C_UNIT in $path"
+    exit 1
+  }
+  set scale [expr {$cu * [dict get {FF 1.0 PF 1e3 F 1e15} $unit]}]
+  set names {}
+  foreach {- key name} [regexp -all -inline -line {^(\*[0-9]+)\s+(\S+)\s*$} $text] {
+    dict set names $key [string map {\\ {}} $name]
+  }
+  set caps {}
+  foreach {- key c} [regexp -all -inline -line {^\*D_NET\s+(\S+)\s+([0-9.eE+-]+)\s*$} $text] {
+    if { [dict exists $names $key] } {
+      set key [dict get $names $key]
+    }
+    dict set caps $key [expr {$c * $scale}]
+  }
+  return $caps
+}
+
+# the analog-facing inputs as placed: each port's net, its pins (the first cell's input, for lclk the
+# clock tree's first buffers; the libraries' largest over the corners) and its route (the extraction's)
+set spef_caps [spef_wire_caps $::env(ALOM_SPEF)]
+foreach port {lclk bb dv sel_q} {
+  set net [sta::find_net $port]
+  if { $net == "NULL" || [get_ports -quiet $port] == {} } {
+    puts stderr "flow report: no port net $port"
+    exit 1
+  }
+  if { ![dict exists $spef_caps $port] } {
+    puts stderr "flow report: no parasitics for $port in $::env(ALOM_SPEF)"
+    exit 1
+  }
+  set loads [sta::net_load_pins $net]
+  if { $loads == {} } {
+    puts stderr "flow report: $port drives no pin"
+    exit 1
+  }
+  set pin 0.0
+  set sta_wire 0.0
+  foreach c $corners {
+    set sc [sta::find_scene $c]
+    set pin [expr {max($pin, 1e15 * [$net pin_capacitance $sc max])}]
+    set sta_wire [expr {max($sta_wire, 1e15 * [$net wire_capacitance $sc max])}]
+    report_to in_net_${port}_$c.rpt { report_net -corner $c -digits 4 $port }
+  }
+  set wire [dict get $spef_caps $port]
+  # the analyser's largest wire figure is the extraction's, or it did not annotate this net
+  if { $pin <= 0.0 || $wire <= 0.0 || abs($sta_wire - $wire) > 0.02 * $wire + 1e-4 } {
+    puts stderr [format "flow report: %s pin %.4f fF, wire %.4f fF (the analyser's %.4f fF)" \
+                   $port $pin $wire $sta_wire]
+    exit 1
+  }
+  figure in_${port}_pin_ff [format %.3f $pin]
+  figure in_${port}_wire_ff [format %.3f $wire]
+  figure in_${port}_loads [llength $loads]
+  figure in_${port}_total_ff [format %.3f [expr {$pin + $wire}]]
+}
 close $out

@@ -45,7 +45,8 @@ RING_NETS = [("k1p", Q_KICK), ("k1n", Q_KICK), ("l_s1_tl", Q_KICK),
 SERIALIZER = "20f"
 REF_PERIOD = 300e-12         # the ref_rx deck's period: each edge is on its own after some 60 ps
 REF_WINDOW = (-15e-12, 35e-12)   # about the source's mid-swing: rp and rclk cross some 15 ps after it at tt
-RCLK_LOAD = "3f"
+RCLK_LOAD = "1f"  # the sampler's clock, 18 fins (an estimate)
+LCLK_LOAD = "5f"  # the logic's clock tree and the sel flop, about as placed
 REF_NETS = [("ref", 0.5e-15), ("ref_xa", 0.03e-15), ("ref_xb", 0.03e-15), ("rp", 0.03e-15),
             ("rn", 0.03e-15), ("rclk", 0.03e-15)]
 P_REF = 24
@@ -1037,7 +1038,7 @@ def ref_rx_deck(header, netlist, subs, vdd):
     """ref_rx from a 50 ohm source with 20 ps edges into the cells it drives (the held line's mux, the
     sampler's clock), one kick an edge on each of REF_NETS at P_REF offsets over REF_WINDOW of the
     source's mid-swing."""
-    els = flatten(subs, "ref_rx", "ref rp rn rclk vdd 0".split(), "ref_")
+    els = flatten(subs, "ref_rx", "ref rp rn rclk lclk vdd 0".split(), "ref_")
     t_first = 0.1e-9
     mid = lambda k: t_first + k * REF_PERIOD + 10e-12
     offsets = np.linspace(*REF_WINDOW, P_REF)
@@ -1046,11 +1047,11 @@ def ref_rx_deck(header, netlist, subs, vdd):
     nedges = e0 + len(REF_NETS) * P_REF + 1
     src = [f"Vvdd vdd 0 {vdd}", f"Vsrc src 0 pulse(0 {vdd} {t_first * 1e9:.4f}n 20p 20p "
            f"{(REF_PERIOD / 2 - 20e-12) * 1e12:.1f}p {REF_PERIOD * 1e12:.1f}p)", "Rsrc src ref 50 noisy=0"]
-    # the held mux's b inputs on rp and rn; rclk's load an estimate (the sampler's clock and the logic):
-    # with the sampler itself on rclk, rclk's sensitivity at ff did not fall off within -15 to 45 ps
+    # the held mux's b inputs on rp and rn; rclk's load an estimate (the sampler's clock): with the sampler
+    # itself on rclk, rclk's sensitivity at ff did not fall off within -15 to 45 ps
     src += ["Xmux hap han rp rn 0 0 hyp hyn vdd 0 edge_mux", f"Vhap hap 0 {vdd}", "Vhan han 0 0",
-            f"Cl_rclk rclk 0 {RCLK_LOAD}"]
-    src += [f"Cw_{n} {n} 0 {{cwire}}" for n in ("ref", "rp", "rn", "rclk")]
+            f"Cl_rclk rclk 0 {RCLK_LOAD}", f"Cl_lclk lclk 0 {LCLK_LOAD}"]
+    src += [f"Cw_{n} {n} 0 {{cwire}}" for n in ("ref", "rp", "rn", "rclk", "lclk")]
     text = driven_deck(header, "Alom ref_rx, charge kicks (noise budget)", els, src, REF_NETS, schedule,
                        mid(3) + 0.1e-9, mid(nedges) + 0.1e-9, ["rp", "rn", "rclk"], "ref", cells=(netlist,))
     meta = dict(els=els, kind="ref", mid=mid, offsets=offsets, e0=e0, nets=REF_NETS, p=P_REF, vdd=vdd)

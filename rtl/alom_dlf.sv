@@ -1,7 +1,7 @@
 module alom_dlf #(
   parameter logic [17:0] CODE_RESET = 18'd32 << 12  // the code at reset: the warm-start registers' reset values
 ) (
-  input  logic        rclk,
+  input  logic        lclk,
   input  logic        rst_n,
   input  logic        load,       // load load_code and restart the gear
   input  logic [17:0] load_code,  // warm-start code, 6.12
@@ -32,7 +32,7 @@ module alom_dlf #(
   assign g_last   = (g_n == 4'(GEAR_W - 1));
   assign balanced = (g_tot >= GEAR_LO) && (g_tot <= GEAR_HI);
 
-  always_ff @(posedge rclk or negedge rst_n) begin
+  always_ff @(posedge lclk or negedge rst_n) begin
     if (!rst_n) begin
       code     <= CODE_RESET;
       tracking <= 1'b0;

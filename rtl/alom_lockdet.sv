@@ -1,5 +1,5 @@
 module alom_lockdet (
-  input  logic       rclk,
+  input  logic       lclk,
   input  logic       rst_n,
   input  logic       en,         // detector running
   input  logic       dec_en,     // an accepted decision this cycle
@@ -41,7 +41,7 @@ module alom_lockdet (
   assign fatal     = en && (rail || (dec_en && last && ((armed && one_sided) || !sel_tot)));
   assign lol_set   = fatal || (en && !rail && dec_en && last && lock && !keep);
 
-  always_ff @(posedge rclk or negedge rst_n) begin
+  always_ff @(posedge lclk or negedge rst_n) begin
     if (!rst_n) begin
       n_dec   <= 11'd0;
       n_late  <= 11'd0;

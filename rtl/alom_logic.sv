@@ -22,11 +22,11 @@ module alom_logic #(
   parameter int unsigned RST_TRIES     = 3,   // cold attempts before cal_fail
   parameter int unsigned RST_MON_REF   = 1023 // monitor centre, the locked line's reading
 ) (
-  input  logic        rclk,
+  input  logic        lclk,
   input  logic        rst_n,
   input  logic        bb,        // sampler decision: 1 late (speed up), 0 early
   input  logic        dv,        // divided line clock: one rising edge every N line cycles
-  input  logic        sel,       // counter's replacement window, sampled at rclk's rising edge
+  input  logic        sel_q,     // counter's replacement window, held from lclk's rising edge for a period
   input  logic [4:0]  addr,
   input  logic [15:0] wdata,
   input  logic        we,
@@ -95,7 +95,7 @@ module alom_logic #(
   logic        c_busy, c_gate, c_dead;   // seen by benches only
   /* verilator lint_on UNUSEDSIGNAL */
   // decision pipeline
-  logic        bb_n, bb_r, sel_q, sel_r, dec_take, acc_r;
+  logic        bb_n, bb_r, sel_n, sel_r, dec_take, acc_r;
   // filter, modulator
   logic [17:0] code;
   logic        tracking;
@@ -105,17 +105,17 @@ module alom_logic #(
 
   // the second flop takes the falling edge (1.6 ns to resolve), so the logic leaves reset at the
   // second rising edge after rst_n rises rather than the third.
-  always_ff @(posedge rclk or negedge rst_n) begin
+  always_ff @(posedge lclk or negedge rst_n) begin
     if (!rst_n) rst_q <= 1'b0;
     else        rst_q <= 1'b1;
   end
-  always_ff @(negedge rclk or negedge rst_n) begin
+  always_ff @(negedge lclk or negedge rst_n) begin
     if (!rst_n) rst_r <= 1'b0;
     else        rst_r <= rst_q;
   end
 
   // until the second dv edge after the release the counter side stays in reset (count 0, no request),
-  // which is the idle handshake: a dead line times out on the rclk side.
+  // which is the idle handshake: a dead line times out on the lclk side.
   always_ff @(posedge dv or negedge rst_n) begin
     if (!rst_n) begin
       rst_dv_q <= 1'b0;
@@ -133,7 +133,7 @@ module alom_logic #(
     .RST_W_LOG2 (R_W_LOG2), .RST_L_CNT (R_L_CNT), .RST_G_BAND (R_G_BAND), .RST_G_CODE (R_G_CODE),
     .RST_SETTLE (R_SETTLE), .RST_REF_N (R_REF_N), .RST_TRIES (R_TRIES), .RST_MON_REF (R_MON_REF)
   ) u_regs (
-    .rclk, .rst_n (rst_r), .addr, .wdata, .we, .rdata,
+    .lclk, .rst_n (rst_r), .addr, .wdata, .we, .rdata,
     .lock, .lol, .tracking, .running, .relock_pend, .seq_state, .cold, .srch_phase (s_phase),
     .code_now (code), .band_now (band), .nsel_now (nsel),
     .mon_val (m_val), .mon_dead (m_dead), .mon_err (m_err), .mon_valid (m_valid),
@@ -146,7 +146,7 @@ module alom_logic #(
   );
 
   alom_seq #(.WARM_AT_RESET (R_MODE == 2'd1), .COLD_AT_RESET (R_MODE == 2'd2)) u_seq (
-    .rclk, .rst_n (rst_r), .start, .mode, .measure, .nsel_chg, .settle ({settle, 3'd0}), .fault,
+    .lclk, .rst_n (rst_r), .start, .mode, .measure, .nsel_chg, .settle ({settle, 3'd0}), .fault,
     .lock, .w_log2, .retry_max, .srch_limit (s_limit),
     .srch_probe (s_probe), .srch_done (s_done), .mon_done (c_done && c_done_mon),
     .osc_en, .rep_en, .ld, .pd_en, .dlf_load, .dlf_follow, .running, .dec_ok, .det_en, .relock_pend,
@@ -155,7 +155,7 @@ module alom_logic #(
   );
 
   alom_search u_srch (
-    .rclk, .rst_n (rst_r), .go (srch_go), .stop (srch_stop),
+    .lclk, .rst_n (rst_r), .go (srch_go), .stop (srch_stop),
     .g_band ({g_band, 3'd0}), .g_code ({g_code, 3'd0}), .settle ({settle, 3'd0}), .ref_n,
     .cnt_go (s_cnt_go), .cnt_len (s_cnt_len), .cnt_done (c_done && !c_done_mon), .cnt_val (c_val),
     .probe_go (s_probe), .probe_done, .probe_late (bb_r),
@@ -164,38 +164,41 @@ module alom_logic #(
   );
 
   alom_monitor u_mon (
-    .rclk, .rst_n (rst_r), .dv, .rst_dv_n, .mon_ref,
+    .lclk, .rst_n (rst_r), .dv, .rst_dv_n, .mon_ref,
     .s_go (s_cnt_go), .s_len (s_cnt_len), .m_go (mon_go),
     .busy (c_busy), .gate (c_gate), .done (c_done), .done_mon (c_done_mon), .val (c_val), .dead (c_dead),
     .mon_val (m_val), .mon_dead (m_dead), .mon_err (m_err), .mon_valid (m_valid), .ev_dead, .ev_err,
     .lock, .dec_en (acc_r), .dec_late (bb_r), .tally (t_late), .tally_valid (t_valid), .ev_imb
   );
 
-  // decision capture, falling then rising edge
-  always_ff @(negedge rclk or negedge rst_r) begin
-    if (!rst_r) bb_n <= 1'b0;
-    else        bb_n <= bb;
+  // decision and sel capture, falling then rising edge
+  always_ff @(negedge lclk or negedge rst_r) begin
+    if (!rst_r) begin
+      bb_n  <= 1'b0;
+      sel_n <= 1'b0;
+    end else begin
+      bb_n  <= bb;         // decision k
+      sel_n <= sel_q;      // sel at edge k
+    end
   end
 
   // decision k, accepted by the filter at edge k+1
   assign dec_take = dec_ok && running;
 
-  always_ff @(posedge rclk or negedge rst_r) begin
+  always_ff @(posedge lclk or negedge rst_r) begin
     if (!rst_r) begin
       bb_r  <= 1'b0;
-      sel_q <= 1'b0;
       sel_r <= 1'b0;
       acc_r <= 1'b0;
     end else begin
       bb_r  <= bb_n;       // decision k, at edge k+1
-      sel_q <= sel;        // sel at edge k
-      sel_r <= sel_q;      // beside bb_r
+      sel_r <= sel_n;      // beside bb_r
       acc_r <= dec_take;   // decision k was taken by the filter
     end
   end
 
   // band and N: the search's band in a cold loop; N latched as a search or a warm start begins
-  always_ff @(posedge rclk or negedge rst_r) begin
+  always_ff @(posedge lclk or negedge rst_r) begin
     if (!rst_r) begin
       band <= R_BAND;
       nsel <= R_NSEL;
@@ -210,7 +213,7 @@ module alom_logic #(
   end
 
   alom_dlf #(.CODE_RESET ({R_CODE_INT, R_CODE_FRAC})) u_dlf (
-    .rclk, .rst_n (rst_r),
+    .lclk, .rst_n (rst_r),
     .load      (dlf_load || dlf_follow || s_busy),   // while searching the filter follows the search
     .load_code (cold ? s_code : {code_int_reg, code_frac_reg}),
     .hold      (!running),
@@ -220,14 +223,14 @@ module alom_logic #(
     .code, .tracking
   );
 
-  alom_mash11 u_mash (.rclk, .rst_n (rst_r), .frac (code[11:0]), .m);
+  alom_mash11 u_mash (.lclk, .rst_n (rst_r), .frac (code[11:0]), .m);
 
   alom_decode #(.RST_C (R_CODE_INT), .RST_KP (R_KP)) u_dec (
-    .rclk, .rst_n (rst_r), .c (code[17:12]), .m, .kp, .int_sel, .up_sel, .dn_sel
+    .lclk, .rst_n (rst_r), .c (code[17:12]), .m, .kp, .int_sel, .up_sel, .dn_sel
   );
 
   alom_lockdet u_lock (
-    .rclk, .rst_n (rst_r),
+    .lclk, .rst_n (rst_r),
     .en       (det_en),
     .dec_en   (acc_r),
     .dec_late (bb_r),

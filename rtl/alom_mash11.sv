@@ -1,5 +1,5 @@
 module alom_mash11 (
-  input  logic              rclk,
+  input  logic              lclk,
   input  logic              rst_n,
   /* verilator lint_off UNUSEDSIGNAL */
   input  logic [11:0]       frac,  // fraction of the 6.12 integral code (its LSB is replaced)
@@ -18,7 +18,7 @@ module alom_mash11 (
   assign sum2 = {1'b0, acc2} + {1'b0, sum1[11:0]};
   assign m    = $signed({2'b00, sum1[12]}) + $signed({2'b00, sum2[12]}) - $signed({2'b00, c2_d});
 
-  always_ff @(posedge rclk or negedge rst_n) begin
+  always_ff @(posedge lclk or negedge rst_n) begin
     if (!rst_n) begin
       acc1 <= 12'd0;
       acc2 <= 12'd0;

@@ -9,7 +9,7 @@ module alom_monitor #(
   parameter int unsigned TALLY_W    = 1024,  // tally window, decisions
   parameter int unsigned TALLY_TOL  = 64     // tally: flag a late count more than this off TALLY_W/2
 ) (
-  input  logic        rclk,
+  input  logic        lclk,
   input  logic        rst_n,
   input  logic        dv,           // the divided line: the counter's clock
   input  logic        rst_dv_n,     // reset released on dv
@@ -19,7 +19,7 @@ module alom_monitor #(
   input  logic [10:0] s_len,
   input  logic        m_go,         // a monitor reading of MON_LEN reference cycles
   output logic        busy,         // a count runs (request to result)
-  output logic        gate,         // the gate (rclk domain, registered)
+  output logic        gate,         // the gate (lclk domain, registered)
   output logic        done,         // one-cycle pulse: a count's result is in val
   output logic        done_mon,     // the count that is done was a monitor reading
   output logic [11:0] val,          // the count (0 when dead); held until the next result
@@ -65,7 +65,7 @@ module alom_monitor #(
     end
   end
 
-  // rclk domain
+  // lclk domain
   logic [1:0]  rst_st;
   logic        r1, r2, ack;          // req synchroniser, last req value taken
   logic [10:0] len, tcnt;            // gate length; cycles in this phase
@@ -77,7 +77,7 @@ module alom_monitor #(
                    ({1'b0, cnt_dv} >= {1'b0, mon_ref} + 13'(MON_TOL) ||
                     {1'b0, cnt_dv} + 13'(MON_TOL) <= {1'b0, mon_ref});
 
-  always_ff @(posedge rclk or negedge rst_n) begin
+  always_ff @(posedge lclk or negedge rst_n) begin
     if (!rst_n) begin
       rst_st   <= R_IDLE;
       r1       <= 1'b0;
@@ -175,7 +175,7 @@ module alom_monitor #(
   assign late_tot = n_late + {10'd0, dec_late};
   assign t_last   = (n_dec == 11'(TALLY_W - 1));
 
-  always_ff @(posedge rclk or negedge rst_n) begin
+  always_ff @(posedge lclk or negedge rst_n) begin
     if (!rst_n) begin
       n_dec       <= 11'd0;
       n_late      <= 11'd0;

@@ -19,7 +19,7 @@ module alom_regs #(
   parameter logic [2:0]  RST_TRIES     = 3'd3,
   parameter logic [11:0] RST_MON_REF   = 12'd1023
 ) (
-  input  logic        rclk,
+  input  logic        lclk,
   input  logic        rst_n,
   input  logic [4:0]  addr,
   input  logic [15:0] wdata,
@@ -105,7 +105,7 @@ module alom_regs #(
   assign cal_better    = cal_e < cal_emin;
   assign man_new       = cal_better ? cal_k : cal_best;
 
-  always_ff @(posedge rclk or negedge rst_n) begin
+  always_ff @(posedge lclk or negedge rst_n) begin
     if (!rst_n) begin
       start     <= 1'b0;
       measure   <= 1'b0;

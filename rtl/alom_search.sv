@@ -1,7 +1,7 @@
 module alom_search #(
   parameter int unsigned MIN_WAIT = 2            // reference cycles before a count, at least
 ) (
-  input  logic              rclk,
+  input  logic              lclk,
   input  logic              rst_n,
   input  logic              go,          // one-cycle pulse: start (or restart) from the band search
   input  logic              stop,        // one-cycle pulse: abandon the search
@@ -82,7 +82,7 @@ module alom_search #(
   assign c_diff   = (cnt_val > c_first) ? cnt_val - c_first : c_first - cnt_val;
 
 
-  always_ff @(posedge rclk or negedge rst_n) begin
+  always_ff @(posedge lclk or negedge rst_n) begin
     if (!rst_n) begin
       phase       <= PH_IDLE;
       bit_i       <= 3'd0;

@@ -2,7 +2,7 @@ module alom_seq #(
   parameter bit WARM_AT_RESET = 1'b0,  // 1: reset into S_HOLD, the aligned entry of a warm start
   parameter bit COLD_AT_RESET = 1'b0   // 1: a cold start at the first edge after reset
 ) (
-  input  logic       rclk,
+  input  logic       lclk,
   input  logic       rst_n,
   input  logic       start,        // register write of start (one-cycle pulse)
   input  logic [1:0] mode,         // mode written with start: 0 off, 1 warm, 2 cold
@@ -53,7 +53,7 @@ module alom_seq #(
   localparam logic [3:0] S_PWAIT = 4'd10;
   localparam logic [3:0] S_FAIL  = 4'd11;
 
-  localparam logic [5:0] HOLD_CYCLES   = 6'd1;  // ld high for 1 rclk cycle with the ring held
+  localparam logic [5:0] HOLD_CYCLES   = 6'd1;  // ld high for 1 lclk cycle with the ring held
   localparam logic [5:0] IGN_DECISIONS = 6'd4;  // decisions ignored after the restart edge's own
   // the probe reads the first decision that S_IGN would accept (P6's, registered at P7): the earlier
   // ones still carry the restart's own error
@@ -197,7 +197,7 @@ module alom_seq #(
     endcase
   end
 
-  always_ff @(posedge rclk or negedge rst_n) begin
+  always_ff @(posedge lclk or negedge rst_n) begin
     if (!rst_n) begin
       state       <= WARM_AT_RESET ? S_HOLD : S_OFF;
       cnt         <= 6'd0;
@@ -256,8 +256,8 @@ module alom_seq #(
     end
   end
 
-  // osc_en changes only on falling rclk edges, while the reference is low.
-  always_ff @(negedge rclk or negedge rst_n) begin
+  // osc_en changes only on falling lclk edges, while the reference is low.
+  always_ff @(negedge lclk or negedge rst_n) begin
     if (!rst_n)
       osc_en <= 1'b0;
     else

@@ -8,10 +8,10 @@ module alom_cosim (
   output wire [31:0] o1,
   output wire [31:0] o0
 );
-  wire        rclk = in[3];
-  wire        bb   = in[2];
-  wire        dv   = in[1];
-  wire        sel  = in[0];
+  wire        lclk  = in[3];
+  wire        bb    = in[2];
+  wire        dv    = in[1];
+  wire        sel_q = in[0];
 
   reg         rst_n = 1'b1;
   reg         started = 1'b0;
@@ -32,7 +32,7 @@ module alom_cosim (
     #1 rst_n = 1'b0;
     #1 rst_n = 1'b1;
   end
-  always @(posedge rclk) started <= 1'b1;
+  always @(posedge lclk) started <= 1'b1;
 
   alom_logic #(
     .RST_MODE (1)
@@ -58,7 +58,7 @@ module alom_cosim (
     , .RST_KI_MAN (`KI_MAN), .RST_CAL_OVR (1)
 `endif
   ) u_logic (
-    .rclk, .rst_n, .bb, .dv, .sel, .addr, .wdata, .we, .rdata,
+    .lclk, .rst_n, .bb, .dv, .sel_q, .addr, .wdata, .we, .rdata,
     .band, .int_sel, .up_sel, .dn_sel, .nsel, .rep_en, .osc_en, .ld, .pd_en, .lock, .lol
   );
 

@@ -1,6 +1,6 @@
 `timescale 1ps/1ps
 module alom_logic_tb;
-  localparam time T = 64'd3200;  // rclk period, ps (312.5 MHz)
+  localparam time T = 64'd3200;  // lclk period, ps (312.5 MHz)
 
   localparam logic [4:0] A_CTRL = 5'h00, A_NSEL = 5'h01, A_BAND = 5'h02, A_CODE_INT = 5'h03,
                          A_CODE_FRAC = 5'h04, A_GAIN = 5'h05, A_LOCKCFG = 5'h06, A_STATUS = 5'h07,
@@ -14,7 +14,7 @@ module alom_logic_tb;
                          S_PWAIT = 4'd10, S_FAIL = 4'd11;
 
   // top and its stimulus
-  logic        rclk = 1'b0, rst_n = 1'b0, bb = 1'b0, dv = 1'b0, sel = 1'b1, we = 1'b0;
+  logic        lclk = 1'b0, rst_n = 1'b0, bb = 1'b0, dv = 1'b0, sel = 1'b1, sel_q = 1'b1, we = 1'b0;
   logic [4:0]  addr = 5'd0;
   logic [15:0] wdata = 16'd0;
   wire  [15:0] rdata;
@@ -26,7 +26,7 @@ module alom_logic_tb;
 
   alom_logic dut (.*);
 
-  always #(T / 2) rclk = ~rclk;
+  always #(T / 2) lclk = ~lclk;
 
   int failures = 0;
   int checks   = 0;
@@ -45,7 +45,7 @@ module alom_logic_tb;
   int   pat    = 0;
   int   nlate  = 8;
   bit   glitch = 1'b0;     // invert bb after each falling edge (capture must be on the falling edge)
-  int   kedge  = 0;        // rising edges of rclk so far
+  int   kedge  = 0;        // rising edges of lclk so far
   logic [15:0] lfsr = 16'hACE1;
   int   sel_miss_every = 0;  // sel low at every such reference edge (0: never)
   int   sel_miss_at    = -1; // sel low at this one reference edge
@@ -62,18 +62,18 @@ module alom_logic_tb;
   endfunction
 
   bit dec_hist[64];                           // the decision taken at edge k, at k % 64
-  always @(posedge rclk) begin
+  always @(posedge lclk) begin
     kedge++;
     lfsr = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
     #50 if (pat != 5 || pd_en) bb = decide(kedge);   // the sampler resolves about 50 ps after the edge
     dec_hist[kedge % 64] = bb;
   end
 
-  always @(negedge rclk) begin
+  always @(negedge lclk) begin
     #100 if (glitch) bb = ~bb;                // a late change that only a rising-edge capture sees
   end
 
-  always @(negedge rclk) begin                // sel for the next rising edge (kedge + 1)
+  always @(negedge lclk) begin                // sel for the next rising edge (kedge + 1)
     if (sel_miss_at == kedge + 1)
       sel = 1'b0;
     else if (sel_miss_every != 0 && ((kedge + 1) % sel_miss_every) == 0)
@@ -81,6 +81,9 @@ module alom_logic_tb;
     else
       sel = 1'b1;
   end
+
+  localparam time TCQ_SEL = 64'd20;           // the sel flop's clock-to-q, ps
+  always @(posedge lclk) sel_q <= #(TCQ_SEL) sel;   // the analog's sel flop
 
   // behavioural line
   // f = line_s F0 (1 + kc (code - 32)) / (1 + ALPHA band), GHz: a capacitor bank whose load grows
@@ -153,7 +156,7 @@ module alom_logic_tb;
   wire         u2_done, u2_dead, u2_gate, u2_mdead, u2_merr, u2_evdead, u2_everr;
   wire  [11:0] u2_val, u2_mval;
   alom_monitor u_mon2 (
-    .rclk, .rst_n, .dv (dv_u), .rst_dv_n (rst_n), .mon_ref (u2_ref), .s_go (u2_sgo), .s_len (u2_len), .m_go (u2_mgo),
+    .lclk, .rst_n, .dv (dv_u), .rst_dv_n (rst_n), .mon_ref (u2_ref), .s_go (u2_sgo), .s_len (u2_len), .m_go (u2_mgo),
     .busy (), .gate (u2_gate), .done (u2_done), .done_mon (), .val (u2_val), .dead (u2_dead),
     .mon_val (u2_mval), .mon_dead (u2_mdead), .mon_err (u2_merr), .mon_valid (),
     .ev_dead (u2_evdead), .ev_err (u2_everr),
@@ -185,7 +188,7 @@ module alom_logic_tb;
 
   // event records
   time ld_rise_t = 0, ld_fall_t = 0, osc_rise_t = 0, osc_fall_t = 0, lock_rise_t = 0, lol_rise_t = 0;
-  logic osc_rise_rclk = 1'b1, osc_fall_rclk = 1'b1;
+  logic osc_rise_lclk = 1'b1, osc_fall_lclk = 1'b1;
   int   osc_rises = 0, osc_falls = 0, osc_bad_edge = 0;
 
   always @(posedge ld)  ld_rise_t = $time;
@@ -194,20 +197,20 @@ module alom_logic_tb;
   always @(posedge lol)  lol_rise_t = $time;
   always @(posedge osc_en) begin
     osc_rise_t = $time;
-    osc_rise_rclk = rclk;
+    osc_rise_lclk = lclk;
     osc_rises++;
     if (($time % T) != 0) osc_bad_edge++;     // falling edges are at multiples of T
   end
   always @(negedge osc_en) begin
     osc_fall_t = $time;
-    osc_fall_rclk = rclk;
+    osc_fall_lclk = lclk;
     osc_falls++;
     if (($time % T) != 0) osc_bad_edge++;
   end
 
   // every aligned entry
   // each ld pulse of the top: the ring held when ld rises, ld one period, osc_en rising T/2 after ld
-  // falls (rclk low); a first accepted decision only at P0 + 6 T (P6).
+  // falls (lclk low); a first accepted decision only at P0 + 6 T (P6).
   int  n_entries = 0, bad_entry = 0, n_decok = 0, bad_decok = 0;
   time p0_last = 0;
   bit  entry_pend = 1'b0;
@@ -220,7 +223,7 @@ module alom_logic_tb;
     p0_last = $time;
     entry_pend = 1'b1;
   end
-  always @(negedge rclk) begin
+  always @(negedge lclk) begin
     #10;
     if (entry_pend && $time - 10 == p0_last + T / 2) begin
       entry_pend = 1'b0;
@@ -251,11 +254,11 @@ module alom_logic_tb;
     return -1;
   endfunction
 
-  always @(negedge rclk) begin                // registered values, stable mid-cycle
+  always @(negedge lclk) begin                // registered values, stable mid-cycle
     exp_tap = int'(dut.code[17:12]) + 1 + int'(dut.m);
     exp_kp  = dut.kp;
   end
-  always @(posedge rclk) begin
+  always @(posedge lclk) begin
     #10;
     if (rst_n) begin
       n_sel_cyc++;
@@ -267,14 +270,14 @@ module alom_logic_tb;
 
   // register access
   task automatic wr(input logic [4:0] a, input logic [15:0] d);
-    @(negedge rclk);
+    @(negedge lclk);
     addr = a; wdata = d; we = 1'b1;
-    @(negedge rclk);
+    @(negedge lclk);
     we = 1'b0;
   endtask
 
   task automatic rd(input logic [4:0] a, output logic [15:0] d);
-    @(negedge rclk);
+    @(negedge lclk);
     addr = a;
     #10 d = rdata;
   endtask
@@ -292,7 +295,7 @@ module alom_logic_tb;
   endtask
 
   task automatic edges(input int n);
-    repeat (n) @(posedge rclk);
+    repeat (n) @(posedge lclk);
   endtask
 
   // wait until 100 ps after rising edge P0 + n
@@ -331,11 +334,11 @@ module alom_logic_tb;
   task automatic wait_entry(output time p0);
     int i;
     for (i = 0; i < 20 && !ld; i++) begin
-      @(posedge rclk);
+      @(posedge lclk);
       #1;
     end
     for (i = 0; i < 20 && ld; i++) begin
-      @(posedge rclk);
+      @(posedge lclk);
       #1;
     end
     #1 p0 = ld_fall_t;
@@ -360,7 +363,7 @@ module alom_logic_tb;
     .RST_KI_MAN (W_KI_MAN),
     .RST_W_LOG2 (W_W_LOG2), .RST_L_CNT (W_L_CNT)
   ) dut_w (
-    .rclk, .rst_n (rst_w), .bb, .dv, .sel, .addr (addr_w), .wdata (16'd0), .we (1'b0), .rdata (rdata_w),
+    .lclk, .rst_n (rst_w), .bb, .dv, .sel_q, .addr (addr_w), .wdata (16'd0), .we (1'b0), .rdata (rdata_w),
     .band (band_w), .int_sel (int_sel_w), .up_sel (up_sel_w), .dn_sel (dn_sel_w), .nsel (nsel_w),
     .rep_en (rep_en_w), .osc_en (osc_en_w), .ld (ld_w), .pd_en (pd_en_w), .lock (lock_w), .lol (lol_w)
   );
@@ -375,13 +378,13 @@ module alom_logic_tb;
   endfunction
 
   time  w_ld_fall_t = 0, w_osc_rise_t = 0, w_decok_t = 0, w_code_t = 0;
-  logic w_osc_rise_rclk = 1'b1;
+  logic w_osc_rise_lclk = 1'b1;
   logic [17:0] w_code_first = 18'd0;
   bit   w_at_edge1 = 1'b0;
   always @(negedge ld_w) if (w_ld_fall_t == 0) w_ld_fall_t = $time;
   always @(posedge osc_en_w) if (w_osc_rise_t == 0) begin
     w_osc_rise_t = $time;
-    w_osc_rise_rclk = rclk;
+    w_osc_rise_lclk = lclk;
   end
   always @(posedge dut_w.dec_ok) if (w_decok_t == 0) w_decok_t = $time;
   always @(dut_w.code) if (w_code_t == 0 && $time > edge_t(1)) begin
@@ -405,7 +408,7 @@ module alom_logic_tb;
   wire  [15:0] r_rdata;
   wire  [2:0]  r_man;
   alom_regs u_regs2 (
-    .rclk, .rst_n, .addr (r_addr), .wdata (r_wdata), .we (r_we), .rdata (r_rdata),
+    .lclk, .rst_n, .addr (r_addr), .wdata (r_wdata), .we (r_we), .rdata (r_rdata),
     .lock (1'b0), .lol (1'b0), .tracking (1'b0), .running (1'b0), .relock_pend (1'b0), .seq_state (4'd0),
     .cold (1'b0), .srch_phase (2'd0), .code_now (18'd0), .band_now (4'd0), .nsel_now (2'd0),
     .mon_val (12'd0), .mon_dead (1'b0), .mon_err (1'b0), .mon_valid (1'b0), .tally (11'd0),
@@ -417,7 +420,7 @@ module alom_logic_tb;
   );
   logic [11:0]       u_frac = 12'd0;
   logic signed [2:0] u_m;
-  alom_mash11 u_mash (.rclk, .rst_n, .frac (u_frac), .m (u_m));
+  alom_mash11 u_mash (.lclk, .rst_n, .frac (u_frac), .m (u_m));
 
   logic        d_load = 1'b0, d_hold = 1'b0, d_en = 1'b0, d_late = 1'b0;
   logic [17:0] d_lcode = 18'd0;
@@ -425,7 +428,7 @@ module alom_logic_tb;
   logic [2:0]  d_man = 3'd1;
   wire  [17:0] d_code;
   wire         d_trk;
-  alom_dlf u_dlf (.rclk, .rst_n, .load (d_load), .load_code (d_lcode), .hold (d_hold),
+  alom_dlf u_dlf (.lclk, .rst_n, .load (d_load), .load_code (d_lcode), .hold (d_hold),
                   .dec_en (d_en), .dec_late (d_late), .ki_man (d_man), .ki_acq (d_kia), .ki_trk (d_kit),
                   .code (d_code), .tracking (d_trk));
 
@@ -434,15 +437,15 @@ module alom_logic_tb;
   logic [3:0]        x_kp = 4'd0;
   wire  [66:0]       x_int;
   wire  [15:0]       x_up, x_dn;
-  alom_decode u_dec (.rclk, .rst_n, .c (x_c), .m (x_m), .kp (x_kp),
+  alom_decode u_dec (.lclk, .rst_n, .c (x_c), .m (x_m), .kp (x_kp),
                      .int_sel (x_int), .up_sel (x_up), .dn_sel (x_dn));
 
   // one filter cycle: apply inputs after a falling edge, look after the next rising edge
   task automatic dlf_cycle(input bit load, input logic [17:0] lc, input bit hold, input bit en,
                            input bit late);
-    @(negedge rclk);
+    @(negedge lclk);
     d_load = load; d_lcode = lc; d_hold = hold; d_en = en; d_late = late;
-    @(negedge rclk);
+    @(negedge lclk);
     d_load = 1'b0; d_en = 1'b0;
   endtask
 
@@ -515,11 +518,11 @@ module alom_logic_tb;
     end
     foreach (fr[j]) begin
       int sum = 0, lo = 9, hi = -9, x, short_p = 0;
-      @(negedge rclk);
+      @(negedge lclk);
       u_frac = 12'(fr[j]);
-      repeat (3) @(negedge rclk);
+      repeat (3) @(negedge lclk);
       for (int i = 0; i < 4096; i++) begin
-        @(negedge rclk);
+        @(negedge lclk);
         seq[i] = int'(u_m);
         sum += seq[i];
         if (seq[i] < lo) lo = seq[i];
@@ -561,9 +564,9 @@ module alom_logic_tb;
     int bad1 = 0, badt = 0, badk = 0;
     for (int c = 0; c < 64; c++) begin
       for (int m = -1; m <= 2; m++) begin
-        @(negedge rclk);
+        @(negedge lclk);
         x_c = 6'(c); x_m = 3'(m); x_kp = 4'((c + m + 1) % 16);
-        @(negedge rclk);
+        @(negedge lclk);
         if (!$onehot(x_int)) bad1++;
         if (!x_int[c + 1 + m]) badt++;
         if (x_up != (16'd1 << x_kp) || x_dn != (16'd1 << x_kp)) badk++;
@@ -665,7 +668,7 @@ module alom_logic_tb;
     pat = 1; glitch = 1'b1;
     warm_start(5, 20, 2048, 8, 2, 3, 1, 4, 2);
     for (int i = 0; i < 20 && !ld; i++) begin
-      @(posedge rclk);
+      @(posedge lclk);
       #1;                                     // ld (one period) is updated at this edge
     end
     check(ld && !osc_en && rep_en && pd_en, "entry: ld high with the ring held, rep_en and pd_en on");
@@ -673,10 +676,10 @@ module alom_logic_tb;
     check(band == 4'd5 && nsel == 2'd1, "entry: band and nsel from the registers");
     wait_entry(p0);
     check(p0 - ld_rise_t == T, $sformatf("entry: ld high for %0t ps, expected 1 period", p0 - ld_rise_t));
-    check(((p0 - T / 2) % T) == 0, "entry: ld falls on a rising rclk edge");
+    check(((p0 - T / 2) % T) == 0, "entry: ld falls on a rising lclk edge");
     edges(2);
     check(osc_rise_t - p0 == T / 2, $sformatf("entry: osc_en rose %0t ps after ld fell, expected T/2", osc_rise_t - p0));
-    check(osc_rise_rclk == 1'b0, "entry: rclk low when osc_en rose (a falling edge)");
+    check(osc_rise_lclk == 1'b0, "entry: lclk low when osc_en rose (a falling edge)");
     check(up_sel == 16'd1 << 3 && dn_sel == 16'd1 << 3, "entry: kp selects");
     edges(12);
     // code_v[0] is the code at the start; the first accepted decision (edge P6) moves it at P7
@@ -696,7 +699,7 @@ module alom_logic_tb;
     pat = 2;
     t_trk = 0;
     for (int i = 0; i < 40 && t_trk == 0; i++) begin
-      @(posedge rclk);
+      @(posedge lclk);
       #1 if (dut.tracking) t_trk = $time - 1;
     end
     n_up = -1;
@@ -753,7 +756,7 @@ module alom_logic_tb;
     check(lock && lock_rise_t == p0 + 39 * T,
           $sformatf("lock: rose at P0 + %0d T, expected P0 + 39 T (decisions P6..P37)", (lock_rise_t - p0) / T));
     for (int i = 0; i < 16 * 10; i++) begin
-      @(posedge rclk);
+      @(posedge lclk);
       #10 if (!lock) lock_drops++;
     end
     check(lock_drops == 0 && !lol, "lock: holds on a balanced stream for 10 windows, lol low");
@@ -762,7 +765,7 @@ module alom_logic_tb;
     // hysteresis: once locked, 5 late of 16 (within W/4 .. 3W/4, outside 3W/8 .. 5W/8) holds lock
     pat = 3; nlate = 5; lock_drops = 0;
     for (int i = 0; i < 16 * 4; i++) begin
-      @(posedge rclk);
+      @(posedge lclk);
       #10 if (!lock) lock_drops++;
     end
     check(lock_drops == 0 && !lol, "lock: holds with 5 late of 16 (hysteresis, W/4 .. 3W/4)");
@@ -852,7 +855,7 @@ module alom_logic_tb;
     // a start while running: the ring is held before ld rises, then the same aligned entry
     wr(A_CTRL, 16'h0003);
     wait_entry(p0);
-    check(osc_fall_t < ld_rise_t && osc_fall_rclk == 1'b0 && ld_rise_t - osc_fall_t == T / 2,
+    check(osc_fall_t < ld_rise_t && osc_fall_lclk == 1'b0 && ld_rise_t - osc_fall_t == T / 2,
           "restart: osc_en fell on the falling edge before ld rose");
     after_edge(p0, 42);
     check(lock && lock_rise_t == p0 + 39 * T && !lol,
@@ -898,8 +901,8 @@ module alom_logic_tb;
     int k_restart;
     check(w_at_edge1, "warm reset: after edge 1 ld, rep_en, pd_en high, ring held, band, N, int_sel, kp selects and code at the reset values");
     check(w_ld_fall_t == edge_t(2), $sformatf("warm reset: ld fell at %0t ps, expected edge 2 (P0) at %0t ps", w_ld_fall_t, edge_t(2)));
-    check(w_osc_rise_t == edge_t(2) + T / 2 && w_osc_rise_rclk == 1'b0,
-          $sformatf("warm reset: osc_en rose at %0t ps, expected T/2 after edge 2, rclk low", w_osc_rise_t));
+    check(w_osc_rise_t == edge_t(2) + T / 2 && w_osc_rise_lclk == 1'b0,
+          $sformatf("warm reset: osc_en rose at %0t ps, expected T/2 after edge 2, lclk low", w_osc_rise_t));
     k_restart = int'((w_osc_rise_t + T / 2 + T / 2) / T);   // the first rising edge after osc_en rose
     check(w_osc_rise_t > 0 && k_restart == 3, $sformatf("warm reset: the restart edge (P1) is edge %0d, expected 3", k_restart));
     check(w_decok_t == edge_t(8), $sformatf("warm reset: the first accepted decision is taken at edge %0d, expected 8 (P6)",
@@ -908,21 +911,21 @@ module alom_logic_tb;
     check(w_code_t == edge_t(9) && w_code_first == {6'(W_CODE_INT), 12'(W_CODE_FRAC)} - (18'(W_KI_MAN) << W_KI_ACQ),
           $sformatf("warm reset: the code first moved at edge %0d by one early step ki_man x 2^ki_acq, expected edge 9",
                     int'((w_code_t + T / 2) / T)));
-    @(negedge rclk) addr_w = A_CTRL;      #10 d = rdata_w;
+    @(negedge lclk) addr_w = A_CTRL;      #10 d = rdata_w;
     check(d == 16'h0002, $sformatf("warm reset: CTRL reads mode warm (0x%h)", d));
-    @(negedge rclk) addr_w = A_NSEL;      #10 d = rdata_w;
+    @(negedge lclk) addr_w = A_NSEL;      #10 d = rdata_w;
     check(d == 16'(W_NSEL), "warm reset: NSEL reset value");
-    @(negedge rclk) addr_w = A_BAND;      #10 d = rdata_w;
+    @(negedge lclk) addr_w = A_BAND;      #10 d = rdata_w;
     check(d == 16'(W_BAND), "warm reset: BAND reset value");
-    @(negedge rclk) addr_w = A_CODE_INT;  #10 d = rdata_w;
+    @(negedge lclk) addr_w = A_CODE_INT;  #10 d = rdata_w;
     check(d == 16'(W_CODE_INT), "warm reset: CODE_INT reset value");
-    @(negedge rclk) addr_w = A_CODE_FRAC; #10 d = rdata_w;
+    @(negedge lclk) addr_w = A_CODE_FRAC; #10 d = rdata_w;
     check(d == 16'(W_CODE_FRAC), "warm reset: CODE_FRAC reset value");
-    @(negedge rclk) addr_w = A_GAIN;      #10 d = rdata_w;
+    @(negedge lclk) addr_w = A_GAIN;      #10 d = rdata_w;
     check(d == 16'(W_KI_ACQ | (W_KI_TRK << 4) | (W_KP << 8) | (W_KI_MAN << 12)), $sformatf("warm reset: GAIN reset value (0x%h)", d));
-    @(negedge rclk) addr_w = A_LOCKCFG;   #10 d = rdata_w;
+    @(negedge lclk) addr_w = A_LOCKCFG;   #10 d = rdata_w;
     check(d == 16'(W_W_LOG2 | (W_L_CNT << 4)), $sformatf("warm reset: LOCKCFG reset value (0x%h)", d));
-    @(negedge rclk) addr_w = A_FLAGS;     #10 d = rdata_w;
+    @(negedge lclk) addr_w = A_FLAGS;     #10 d = rdata_w;
     check(d == 16'h0000, "warm reset: no clamp flags");
   endtask
 
@@ -931,7 +934,7 @@ module alom_logic_tb;
     wr(A_CTRL, 16'h0001);                     // start, mode off
     edges(2);
     #1 check(!osc_en && !rep_en && !ld && !pd_en && !lock, "off: ring held, counter, sampler off, no lock");
-    check(osc_fall_rclk == 1'b0, "off: osc_en fell on a falling rclk edge");
+    check(osc_fall_lclk == 1'b0, "off: osc_en fell on a falling lclk edge");
     c = dut.code;
     pat = 1;
     edges(20);
@@ -944,7 +947,7 @@ module alom_logic_tb;
   logic [4:0]  addr_c = A_CTRL;
   wire  [15:0] rdata_c;
   alom_logic #(.RST_MODE (2)) dut_c (
-    .rclk, .rst_n (rst_c), .bb, .dv, .sel, .addr (addr_c), .wdata (16'd0), .we (1'b0), .rdata (rdata_c),
+    .lclk, .rst_n (rst_c), .bb, .dv, .sel_q, .addr (addr_c), .wdata (16'd0), .we (1'b0), .rdata (rdata_c),
     .band (), .int_sel (), .up_sel (), .dn_sel (), .nsel (), .rep_en (), .osc_en (), .ld (), .pd_en (),
     .lock (), .lol ()
   );
@@ -969,7 +972,7 @@ module alom_logic_tb;
     check(c_st2 == S_STOP && c_st3 == S_CNT && c_ph3 == 2'd1 && !c_rep3 && c_osc4,
           $sformatf("cold reset: count mode and the band search from the first edge after reset (state %0d, %0d, phase %0d, rep/pd/ld %0b, osc_en %0b)",
                     c_st2, c_st3, c_ph3, c_rep3, c_osc4));
-    @(negedge rclk) addr_c = A_CTRL;
+    @(negedge lclk) addr_c = A_CTRL;
     #10 check(rdata_c == 16'h0004, $sformatf("cold reset: CTRL reads mode cold (0x%h)", rdata_c));
   endtask
 
@@ -1006,7 +1009,7 @@ module alom_logic_tb;
   task automatic set_dvu(input real per, input int ph);
     dvu_on = 1'b0;
     #(longint'(2.0 * dvu_per) + 100);         // the generator idles
-    @(negedge rclk);                          // the next rising edge is T/2 away
+    @(negedge lclk);                          // the next rising edge is T/2 away
     dvu_per = per;
     dvu_t   = real'($time) + real'(T / 2) + real'(ph) - per;
     dvu_on  = (per > 0.0);
@@ -1016,25 +1019,25 @@ module alom_logic_tb;
   task automatic u2_go(input bit mon, input int len, output int v, output bit dd, output int rc,
                        output int wc);
     int i;
-    @(negedge rclk);
+    @(negedge lclk);
     ref2   = 0;
     u2_len = 11'(len);
     if (mon) u2_mgo = 1'b1;
     else     u2_sgo = 1'b1;
-    @(negedge rclk);
+    @(negedge lclk);
     u2_sgo = 1'b0;
     u2_mgo = 1'b0;
     for (i = 0; i < 1100 && !u2_gate; i++) begin
-      @(posedge rclk);
+      @(posedge lclk);
       #1;
     end
     for (i = 0; i < 1100 && u2_gate; i++) begin
-      @(posedge rclk);
+      @(posedge lclk);
       #1;
     end
     wc = 0;
     while (!u2_done && wc < 40) begin
-      @(posedge rclk);
+      @(posedge lclk);
       #1;
       wc++;
     end
@@ -1150,7 +1153,7 @@ module alom_logic_tb;
     mr_t0 = $time;
     wr(A_CTRL, 16'h0008);
     for (i = 0; i < 1400; i++) begin
-      @(negedge rclk);
+      @(negedge lclk);
       #10;
       if (!seen_stop && dut.seq_state == S_STOP) begin
         seen_stop = 1'b1;
@@ -1250,7 +1253,7 @@ module alom_logic_tb;
       wr(A_EVENTS, 16'h003F);
       drops = 0;
       for (int i = 0; i < 2 * 1024 + 8; i++) begin
-        @(posedge rclk);
+        @(posedge lclk);
         #10 if (!lock) drops++;
       end
       rd(A_TALLY, d);
@@ -1305,7 +1308,7 @@ module alom_logic_tb;
     if (trig == 0) wr(A_CTRL, 16'h0005);
     else           wr(A_NSEL, 16'(ns));
     for (cr_cyc = 0; cr_cyc < max_cyc; cr_cyc++) begin
-      @(negedge rclk);
+      @(negedge lclk);
       #10;
       ph = dut.u_srch.phase;
       if (ph != 2'd0) searched = 1'b1;
@@ -1462,7 +1465,7 @@ module alom_logic_tb;
     n_st = 0; bad_st = 0;
     c_prev = dut.code;
     for (int i = 0; i < 200; i++) begin
-      @(negedge rclk);
+      @(negedge lclk);
       if (dut.tracking && dut.code != c_prev) begin
         n_st++;
         if (dut.code != c_prev + (18'(man_use) << 3) && dut.code != c_prev - (18'(man_use) << 3)) bad_st++;
@@ -1488,33 +1491,33 @@ module alom_logic_tb;
     int tg[3] = '{35, 100, 1023};
     int bad = 0, bad_ovr = 0, m_x, m_prev;
     foreach (tg[j]) begin
-      @(negedge rclk);
+      @(negedge lclk);
       r_addr = A_CAL; r_wdata = 16'(tg[j]); r_we = 1'b1;
-      @(negedge rclk);
+      @(negedge lclk);
       r_we = 1'b0; r_addr = A_CALRD;
       for (int dd = 0; dd < 256; dd++) begin
         m_prev = int'(r_man);
-        @(negedge rclk);
+        @(negedge lclk);
         r_dcnt = 8'(dd); r_go = 1'b1;
-        @(negedge rclk);
+        @(negedge lclk);
         r_go = 1'b0;
-        repeat (8) @(negedge rclk);
+        repeat (8) @(negedge lclk);
         #10;
         m_x = man_for(real'(dd), tg[j]);
         if (int'(r_rdata[10:8]) != m_x || r_rdata[7:0] != 8'(dd) || !r_rdata[15] ||
             int'(r_man) != ((dd == 0) ? m_prev : m_x)) bad++;
       end
     end
-    @(negedge rclk);
+    @(negedge lclk);
     r_addr = A_GAIN; r_wdata = 16'hA037; r_we = 1'b1;          // ki_man 2, cal_ovr
-    @(negedge rclk);
+    @(negedge lclk);
     r_we = 1'b0; r_addr = A_CALRD;
     for (int dd = 1; dd < 40; dd++) begin
-      @(negedge rclk);
+      @(negedge lclk);
       r_dcnt = 8'(dd); r_go = 1'b1;
-      @(negedge rclk);
+      @(negedge lclk);
       r_go = 1'b0;
-      repeat (8) @(negedge rclk);
+      repeat (8) @(negedge lclk);
       #10 if (r_man != 3'd2 || int'(r_rdata[10:8]) != man_for(real'(dd), 1023)) bad_ovr++;
     end
     check(bad == 0, $sformatf("calibration's choice: %0d of 768 count differences not the nearest mantissa", bad));
@@ -1543,7 +1546,7 @@ module alom_logic_tb;
     cf_searches = (ph_prev != 2'd0) ? 1 : 0;   // an attempt under way counts
     cf_limits = 0;
     for (cf_cyc = 0; cf_cyc < max_cyc && !dut.cal_fail; cf_cyc++) begin
-      @(negedge rclk);
+      @(negedge lclk);
       if (dut.u_srch.phase == 2'd1 && ph_prev != 2'd1) cf_searches++;
       if (dut.s_limit) cf_limits++;
       ph_prev = dut.u_srch.phase;
@@ -1562,7 +1565,7 @@ module alom_logic_tb;
                     cf_limits, limits_exp));
     held = 1'b1;
     for (int i = 0; i < 300; i++) begin
-      @(negedge rclk);
+      @(negedge lclk);
       #10 if (!(dut.seq_state == S_FAIL && dut.u_srch.phase == 2'd0 && !osc_en && !rep_en && !ld && !pd_en &&
                 !lock && lol && !dut.running)) held = 1'b0;
     end
@@ -1589,7 +1592,7 @@ module alom_logic_tb;
     wr(A_CTRL, 16'h0005);
     edges(2);
     check(!dut.cal_fail, "calibration fails: a start clears cal_fail");
-    for (i = 0; i < 3000 && !lock; i++) @(negedge rclk);
+    for (i = 0; i < 3000 && !lock; i++) @(negedge lclk);
     rd(A_SEQ, d);
     #10 check(lock && d[11:9] == 3'd0 && absr(line_err(int'(band), dut.code, 2)) < 0.005,
               $sformatf("calibration fails: locked again %0d cycles after the start, %.3f %% off, tries %0d", i,
@@ -1628,10 +1631,10 @@ module alom_logic_tb;
     wr(A_EVENTS, 16'h003F);
     wr(A_STATUS, 16'h0002);
     pat = 1;
-    for (i = 0; i < 400 && !dut.relock; i++) @(negedge rclk);
+    for (i = 0; i < 400 && !dut.relock; i++) @(negedge lclk);
     check(dut.relock && lol, $sformatf("relock, one-sided window: relock %0d cycles after an all-late stream began, lol %0b", i, lol));
     pat = 5;
-    for (i = 0; i < 6000 && !lock; i++) @(negedge rclk);
+    for (i = 0; i < 6000 && !lock; i++) @(negedge lclk);
     rd(A_EVENTS, d);
     check(lock && d[4] && !d[3] && !d[5], $sformatf("relock, one-sided window: locked again %0d cycles later (EVENTS 0x%h)", i, d));
   endtask
@@ -1653,7 +1656,7 @@ module alom_logic_tb;
     wr(A_NSEL, 16'd1);
     ok_at_ld = 1'b0;
     for (i = 0; i < 10 && !ld; i++) begin
-      @(posedge rclk);
+      @(posedge lclk);
       #1;
     end
     ok_at_ld = ld && !osc_en && nsel == 2'd1 && band == 4'd6 && dut.code == {6'd25, 12'd0};
@@ -1669,7 +1672,7 @@ module alom_logic_tb;
   initial begin
     $display("alom_logic_tb: start");
     edges(4);
-    @(negedge rclk) rst_n = 1'b1;
+    @(negedge lclk) rst_n = 1'b1;
     edges(2);                                 // the synchroniser's release
     test_regs();
     test_warm_reset();
@@ -1701,7 +1704,7 @@ module alom_logic_tb;
     check(bad_tap == 0, $sformatf("top: int_sel at the registered c + 1 + m (%0d bad of %0d)", bad_tap, n_sel_cyc));
     check(bad_kp == 0, $sformatf("top: up_sel, dn_sel at kp (%0d bad of %0d)", bad_kp, n_sel_cyc));
     check(osc_bad_edge == 0 && osc_rises > 0,
-          $sformatf("top: osc_en changed only on falling rclk edges (%0d of %0d changes off)",
+          $sformatf("top: osc_en changed only on falling lclk edges (%0d of %0d changes off)",
                     osc_bad_edge, osc_rises + osc_falls));
     $display("cal_fail_slow_cycles = %0d", cf_slow);
     $display("cal_fail_fast_cycles = %0d", cf_fast);

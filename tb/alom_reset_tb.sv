@@ -1,9 +1,10 @@
 `timescale 1ps/1ps
 module alom_reset_tb;
   localparam time T = 64'd3200;
-  localparam int  AFTER = 400;                // rclk cycles checked after each release
+  localparam int  AFTER = 400;                // lclk cycles checked after each release
 
-  logic        rclk = 1'b0, dv = 1'b0, bb = 1'b0, sel = 1'b1, rst_n = 1'b1;
+  logic        lclk = 1'b0, dv = 1'b0, bb = 1'b0, sel = 1'b1, rst_n = 1'b1;
+  logic        sel_q;                         // the sel flop: unknown until the first rising edge
   logic [4:0]  addr = 5'd0;
   wire  [15:0] rdata [3];
   wire  [3:0]  band [3];
@@ -15,15 +16,15 @@ module alom_reset_tb;
   // one instance a reset mode: off, warm, cold
   for (genvar g = 0; g < 3; g++) begin : g_dut
     alom_logic #(.RST_MODE (g)) u (
-      .rclk, .rst_n, .bb, .dv, .sel, .addr, .wdata (16'd0), .we (1'b0), .rdata (rdata[g]),
+      .lclk, .rst_n, .bb, .dv, .sel_q, .addr, .wdata (16'd0), .we (1'b0), .rdata (rdata[g]),
       .band (band[g]), .int_sel (int_sel[g]), .up_sel (up_sel[g]), .dn_sel (dn_sel[g]), .nsel (nsel[g]),
       .rep_en (rep_en[g]), .osc_en (osc_en[g]), .ld (ld[g]), .pd_en (pd_en[g]), .lock (lock[g]), .lol (lol[g])
     );
   end
 
-  always #(T / 2) rclk = ~rclk;
+  always #(T / 2) lclk = ~lclk;
 
-  // dv asynchronous to rclk; dv_per 0 stops it
+  // dv asynchronous to lclk; dv_per 0 stops it
   real dv_per = 3217.0;
   initial forever begin
     if (dv_per > 0.0) begin
@@ -34,15 +35,16 @@ module alom_reset_tb;
   end
 
   // sampler and sel: defined, changing
-  always @(posedge rclk) begin
+  always @(posedge lclk) begin
     #50 bb = $urandom_range(0, 1);
     addr = addr + 5'd1;                       // every register's read in turn
   end
-  always @(negedge rclk) sel = $urandom_range(0, 7) != 0;
+  always @(negedge lclk) sel = $urandom_range(0, 7) != 0;
+  always @(posedge lclk) sel_q <= #20 sel;   // held from the rising edge, 20 ps clock-to-q
 
   int  failures = 0;
   int  checks = 0;
-  bit  watch = 1'b0;                          // check at every rclk edge
+  bit  watch = 1'b0;                          // check at every lclk edge
   int  n_bad [3];
   time t_bad [3];
 
@@ -53,7 +55,7 @@ module alom_reset_tb;
     return $isunknown(v);
   endfunction
 
-  always @(rclk) begin
+  always @(lclk) begin
     #1;
     if (watch)
       for (int g = 0; g < 3; g++)
@@ -86,22 +88,22 @@ module alom_reset_tb;
   // dv_rel: dv's period across the release (0: stopped, started 20 cycles later at 3217 ps).
   task automatic run(input string name, input int a_ph, input int hold, input int r_ph, input real dv_rel);
     if (a_ph >= 0) begin
-      @(posedge rclk);
+      @(posedge lclk);
       #(a_ph);
     end
     rst_n = 1'b0;
-    @(rclk);
+    @(lclk);
     foreach (n_bad[g]) n_bad[g] = 0;
     watch = 1'b1;
     dv_per = dv_rel;
-    repeat (hold) @(posedge rclk);
+    repeat (hold) @(posedge lclk);
     #(r_ph);
     rst_n = 1'b1;
     gate_seen = 1'b0;
     hs_ok = 1'b0;
-    repeat (20) @(posedge rclk);
+    repeat (20) @(posedge lclk);
     if (dv_rel == 0.0) dv_per = 3217.0;
-    repeat (AFTER - 20) @(posedge rclk);
+    repeat (AFTER - 20) @(posedge lclk);
     watch = 1'b0;
     for (int g = 0; g < 3; g++)
       check(n_bad[g] == 0, $sformatf("%s, mode %0d: X or Z on an output at %0d edges, the first at %0t ps",

@@ -41,7 +41,7 @@ OUT_BITS = ([f"int_sel{i}" for i in range(67)] + [f"up_sel{i}" for i in range(16
             + [f"code{i}" for i in range(18)] + ["tracking", "running", "boot_done"])
 STATUS = 18 + 3  # the last bits of OUT_BITS: code, tracking, running, boot_done
 NOUT = 160
-IN_BITS = ["rclk", "bb", "dv", "sel"]  # in[3] .. in[0]
+IN_BITS = ["lclk", "bb", "dv", "sel_q"]  # in[3] .. in[0]
 
 
 def build(folder, warm=None):
@@ -81,10 +81,12 @@ def wrap(line, width=100):
     return "\n".join(out)
 
 
-def deck_lines(folder, prefix="", vdd="vdd", status=True):
+def deck_lines(folder, prefix="", vdd="vdd", status=True, delays=None):
     """The .model lines and A-devices that put the logic into a deck. status=False leaves the
     status bits (code, tracking, running, boot_done) digital: each bridge costs about 0.3 s of
-    CPU per simulated microsecond at a 4 ps step (tb/cosim_smoke.sp)."""
+    CPU per simulated microsecond at a 4 ps step (tb/cosim_smoke.sp). delays {output: s} puts a
+    digital buffer of that delay between the logic and an output's bridge (the placed logic's
+    delay from its clock pin, less the wrapper's own 1 ps)."""
     vvp = os.path.join(os.path.abspath(folder), "alom_cosim.vvp")
     p = prefix
     d_in = " ".join(f"{p}d_{n}" for n in IN_BITS)
@@ -92,7 +94,17 @@ def deck_lines(folder, prefix="", vdd="vdd", status=True):
     d_out = " ".join(f"{p}d_{n}" for n in reversed(outs))           # ov[159] first
     a_in = " ".join(f"{p}{n}" for n in IN_BITS)
     names = OUT_BITS if status else OUT_BITS[:-STATUS]
-    bridged = " ".join(f"{p}d_{n}" for n in names)
+    delays = delays or {}
+    unknown = sorted(set(delays) - set(names))
+    if unknown:
+        raise KeyError(f"delays for outputs the deck does not bridge: {', '.join(unknown)}")
+    buffers = []
+    for n in names:
+        if n in delays:
+            dt = max(delays[n] - 1e-12, 1e-15)
+            buffers += [f".model {p}dly_{n} d_buffer rise_delay={dt:.4g} fall_delay={dt:.4g}",
+                        f"a{p}dly_{n} {p}d_{n} {p}d_{n}_dly {p}dly_{n}"]
+    bridged = " ".join(f"{p}d_{n}_dly" if n in delays else f"{p}d_{n}" for n in names)
     a_out = " ".join(f"{p}{n}" for n in names)
     return "\n".join([
         f"* alom_logic through d_cosim (tb/cosim.py, {vvp})",
@@ -101,6 +113,7 @@ def deck_lines(folder, prefix="", vdd="vdd", status=True):
         f".model {p}cosim_out dac_bridge out_low=0 out_high={{{vdd}}} out_undef=0 t_rise=5e-12 t_fall=5e-12",
         wrap(f"a{p}cosim_in [{a_in}] [{d_in}] {p}cosim_in"),
         wrap(f"a{p}cosim [{d_in}] [{d_out}] {p}cosim_vvp"),
+        *buffers,
         wrap(f"a{p}cosim_out [{bridged}] [{a_out}] {p}cosim_out"),
         "",
     ])
@@ -142,7 +155,7 @@ def smoke(folder):
         if line.lower().startswith((".include cosim.inc", ".meas")):
             continue
         base.append(line)
-    base.insert(-1, ".meas tran base_end find v(rclk) at=400n")
+    base.insert(-1, ".meas tran base_end find v(lclk) at=400n")
     with open(os.path.join(folder, "cosim_base.sp"), "w") as f:
         f.write("\n".join(base) + "\n")
     blog, bcpu, brc = _ngspice(folder, "cosim_base.sp")
@@ -154,11 +167,11 @@ def smoke(folder):
     checks = {
         "run reached 400 ns": rc == 0 and "t_end_ok" in v and "base_end" in bv,
         "osc_en rose": "t_osc" in v,
-        "osc_en rose while rclk low (0 to 60 ps after its falling edge)":
+        "osc_en rose while lclk low (0 to 60 ps after its falling edge)":
             "osc_phase" in v and 0.5 * t_ref <= v["osc_phase"] <= 0.5 * t_ref + 60e-12
-            and v.get("rclk_at_osc", 1.0) < 0.35,
+            and v.get("lclk_at_osc", 1.0) < 0.35,
         "osc_en rose T/2 after ld fell": "osc_minus_ld" in v and abs(v["osc_minus_ld"] - 0.5 * t_ref) < 20e-12,
-        "ld fell at rclk's second rising edge (P0)": "t_ld_fall" in v and abs(v["t_ld_fall"] - (1e-9 + t_ref)) < 40e-12,
+        "ld fell at lclk's second rising edge (P0)": "t_ld_fall" in v and abs(v["t_ld_fall"] - (1e-9 + t_ref)) < 40e-12,
         "int_sel moved (two or more taps high, 100 to 400 ns)": len(taps) >= 2,
         "int_sel one-hot (the taps' high time adds to 300 ns)": abs(sum(taps.values()) - 300e-9) < 1e-9,
         "lock rose on the balanced square bb": "t_lock" in v,

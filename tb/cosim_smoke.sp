@@ -1,17 +1,17 @@
 Alom logic co-simulation smoke test (d_cosim, Icarus)
-* bb changes 50 ps after rclk rises, as the sampler's latch does
+* bb changes 50 ps after lclk rises, as the sampler's latch does
 .param vdd=0.7
 .param tref=3.2n
 vvdd vdd 0 {vdd}
-vrclk rclk 0 pulse(0 {vdd} 1n 20p 20p {tref/2-20p} {tref})
+vlclk lclk 0 pulse(0 {vdd} 1n 20p 20p {tref/2-20p} {tref})
 vbb bb 0 pulse(0 {vdd} {1n+50p} 5p 5p {2*tref-5p} {4*tref})
-vsel sel 0 {vdd}
+vsel_q sel_q 0 {vdd}
 vdv dv 0 0
 .include cosim.inc
 .tran 1p 400n 0 4p
 .option method=trap
 .meas tran t_osc when v(osc_en)='vdd/2' rise=1
-.meas tran rclk_at_osc find v(rclk) when v(osc_en)='vdd/2' rise=1
+.meas tran lclk_at_osc find v(lclk) when v(osc_en)='vdd/2' rise=1
 .meas tran osc_phase param='t_osc - 1n - tref*floor((t_osc - 1n)/tref)'
 .meas tran t_ld_fall when v(ld)='vdd/2' fall=1
 .meas tran osc_minus_ld param='t_osc - t_ld_fall'
@@ -56,5 +56,5 @@ vdv dv 0 0
 .meas tran code16_end find v(code16) at=390n
 .meas tran code17_end find v(code17) at=390n
 .meas tran t_lock when v(lock)='vdd/2' rise=1
-.meas tran t_end_ok find v(rclk) at=400n
+.meas tran t_end_ok find v(lclk) at=400n
 .end

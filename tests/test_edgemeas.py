@@ -84,8 +84,6 @@ class ReplacedEdge(unittest.TestCase):
         for rec, tau in zip(recs, self.taus):
             self.assertAlmostEqual(rec["tau"] / PS, tau / PS, places=2)
             self.assertEqual(rec["q"], int(tau > 0.5 * PS))
-            self.assertAlmostEqual(rec["rise_m"] / PS, 40, places=1)
-            self.assertAlmostEqual(rec["fall_m"] / PS, 30, places=1)
             self.assertAlmostEqual(rec["rep_err"] / PS, 1.0 - tau / PS, places=2)
             self.assertAlmostEqual(rec["next_err"] / PS, 0.0, places=2)
 

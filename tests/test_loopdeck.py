@@ -234,46 +234,81 @@ class RunB(unittest.TestCase):
 
 class WarmSearch(unittest.TestCase):
     """The warm estimate's steps (loop.search) on a ring whose 16th edge moves slope a tap, balanced at
-    tap t0 in band 4 (readings rounded to 0.4 ps, the modulator's pattern)."""
+    tap t0 in band 4 (readings rounded to 0.4 ps, the modulator's pattern), with a sampler balanced at
+    tau = balance whose inner differential is 0.56 tanh((tau - balance) / 0.8 ps) V; each reading adds
+    three edges about its own at +-0.3 ps."""
 
-    def ring(self, t0, slope=-17.5e-12, band=4, other=None):
+    SCALE = 0.56
+
+    def ring(self, t0, slope=-17.5e-12, band=4, other=None, balance=-1.0e-12):
         def tau(b, t):
             if b != band and other is None:
                 raise AssertionError(f"read in band {b}")
             centre = t0 if b == band else other
-            value = loop.TAU_BALANCE + slope * (t - centre)
+            value = balance + slope * (t - centre)
             self.found[(b, t)] = round(value / 0.4e-12) * 0.4e-12
+            for x in (value - 0.3e-12, value, value + 0.3e-12):
+                self.pairs.append((x, self.SCALE * math.tanh((x - balance) / 0.8e-12)))
             return self.found[(b, t)]
-        self.found = {}
+        self.found, self.pairs = {}, []
         return tau
 
+    def search(self, tau, band, tap, **kw):
+        return loop.search(tau, band, tap, self.found, self.pairs, self.SCALE, **kw)
+
     def test_balance_and_slope(self):
-        band, tap = loop.search(self.ring(30.53), 4, 30.0, self.found)
+        band, tap = self.search(self.ring(30.53), 4, 30.0)
         self.assertEqual(band, 4)
         self.assertAlmostEqual(tap, 30.53, delta=0.03)
         self.assertLessEqual(len(self.found), 3)
         self.assertAlmostEqual(loop.tau_slope(self.found, 4, tap), -17.5e-12, delta=2e-12)
 
+    def test_own_balance_of_the_deck(self):
+        # the doubled wire's balances: -0.10 ps at tt, +0.9 ps at ss, which no constant aim would meet
+        for balance in (-0.10e-12, 0.9e-12):
+            band, tap = self.search(self.ring(30.53, balance=balance), 4, 29.0)
+            self.assertAlmostEqual(tap, 30.53, delta=0.03)
+            self.assertAlmostEqual(loop.own_balance(self.pairs, self.SCALE), balance, delta=0.05e-12)
+
     def test_start_at_balance_takes_a_second_reading(self):
-        band, tap = loop.search(self.ring(30.0), 4, 30.0, self.found)
+        band, tap = self.search(self.ring(30.0), 4, 30.0)
         self.assertEqual(len(self.found), 2)
         self.assertGreaterEqual(abs(max(t for _, t in self.found) - min(t for _, t in self.found)), 0.149)
         self.assertAlmostEqual(tap, 30.0, delta=0.03)
 
     def test_late_side_and_far_start(self):
-        band, tap = loop.search(self.ring(27.8, slope=-15e-12), 4, 30.0, self.found)
+        band, tap = self.search(self.ring(27.8, slope=-15e-12), 4, 30.0)
         self.assertAlmostEqual(tap, 27.8, delta=0.04)
 
     def test_next_band(self):
         # beyond the band's lowest tap: the next band (slower line) holds it at tap 40
-        band, tap = loop.search(self.ring(-3.0, other=40.0), 4, 2.0, self.found)
+        band, tap = self.search(self.ring(-3.0, other=40.0), 4, 2.0)
         self.assertEqual(band, 5)
         self.assertAlmostEqual(tap, 40.0, delta=0.05)
 
     def test_runs_spent(self):
-        band, tap = loop.search(self.ring(20.0, slope=-4e-12), 4, 30.0, self.found, most_runs=3)
+        band, tap = self.search(self.ring(20.0, slope=-4e-12), 4, 30.0, most_runs=3)
         self.assertIsNone(tap)
         self.assertEqual(len(self.found), 3)
+
+    def test_balance_unknown_on_one_side(self):
+        self.assertIsNone(loop.own_balance([(1e-12, 0.3), (2e-12, 0.5)], self.SCALE))
+        self.assertIsNone(loop.own_balance([], self.SCALE))
+        # unknown while the nearest early and late edges lie more than 3 ps apart
+        far = [(-3e-12, -0.56), (-2e-12, -0.55), (2e-12, 0.55), (4e-12, 0.56)]
+        self.assertIsNone(loop.own_balance(far, self.SCALE))
+        self.assertEqual(loop.bracket(far), (-2e-12, 2e-12))
+        # equal straightened values either side: midway; overlapping sides: midway too
+        near = [(-0.3e-12, -0.3), (0.5e-12, 0.3), (3e-12, 0.5)]
+        self.assertAlmostEqual(loop.own_balance(near, self.SCALE), 0.1e-12, delta=1e-18)
+        self.assertAlmostEqual(loop.own_balance([(0.2e-12, -0.1), (-0.2e-12, 0.1)], self.SCALE), 0.0, delta=1e-18)
+
+    def test_saturated_far_side_does_not_bias(self):
+        # a slow corner's sampler saturates near 0.4 V, under 0.9 of the scale: only the bracket counts
+        pairs = [(6.1e-12, 0.36), (8.1e-12, 0.39), (-3.27e-12, -0.233), (-1.10e-12, -0.032), (-0.34e-12, 0.045)]
+        y_lo, y_hi = math.atanh(-0.032 / 0.532), math.atanh(0.045 / 0.532)
+        want = -1.10e-12 + 0.76e-12 * (0 - y_lo) / (y_hi - y_lo)
+        self.assertAlmostEqual(loop.own_balance(pairs, 0.532), want, delta=1e-18)
 
 
 class Ladder(unittest.TestCase):
@@ -323,3 +358,39 @@ class Ladder(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class OutputDelays(unittest.TestCase):
+    CSV = ("# generated for this test\nport,corner,min_ps,max_ps\nosc_en,slow,150.0,390.5\nint_sel[3],slow,120.0,300.0\n"
+           "osc_en,fast,40.0,138.0\nint_sel[3],fast,30.0,95.0\n")
+
+    def write(self, text):
+        import tempfile
+        folder = pathlib.Path(tempfile.mkdtemp())
+        (folder / "d.csv").write_text(text)
+        return folder / "d.csv"
+
+    def test_corner_and_bits(self):
+        got = loopdeck.output_delays("ss", self.write(self.CSV))
+        self.assertEqual(set(got), {"osc_en", "int_sel3"})
+        self.assertAlmostEqual(got["osc_en"], 390.5e-12)
+        self.assertAlmostEqual(loopdeck.output_delays("ff", self.write(self.CSV))["int_sel3"], 95e-12)
+
+    def test_missing_corner_fails(self):
+        with self.assertRaises(ValueError):
+            loopdeck.output_delays("tt", self.write(self.CSV))
+
+    def test_unread_port_fails(self):
+        with self.assertRaises(ValueError):
+            loopdeck.output_delays("ss", self.write("port,corner,min_ps,max_ps\nOSC-EN,slow,1,2\n"))
+
+    def test_buffers_in_deck(self):
+        import cosim
+        text = cosim.deck_lines("/tmp/nowhere", delays={"osc_en": 391e-12})
+        self.assertIn(".model dly_osc_en d_buffer rise_delay=3.9e-10 fall_delay=3.9e-10", text)
+        self.assertIn("adly_osc_en d_osc_en d_osc_en_dly dly_osc_en", text)
+        bridge = [line for line in text.replace("\n+ ", " ").splitlines() if line.startswith("acosim_out")][0]
+        self.assertIn(" d_osc_en_dly ", bridge)
+        self.assertIn(" d_ld ", bridge)
+        with self.assertRaises(KeyError):
+            cosim.deck_lines("/tmp/nowhere", delays={"rdata0": 1e-10})

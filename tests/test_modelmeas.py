@@ -295,3 +295,44 @@ class StepAgreement(unittest.TestCase):
         t = self.response(80, 50, 0.1, 4.0, 30.0)
         with self.assertRaises(ValueError):
             mm.step_error(t, t, 50)
+
+
+class SettleAgreement(unittest.TestCase):
+    """Run A's figure on codes of a known shape: each loop settles from a preset 0.3 tap above its own
+    balance (the two balances differ) as a first-order response, on a dither of known rms."""
+
+    @staticmethod
+    def settle(n, k0, preset, tau, balance, dither=0.0):
+        k = np.arange(n)
+        left = np.where(k >= k0, preset * np.exp(-(k - k0 + 1) / tau), preset)
+        return balance + left + dither * np.where(k % 2, 1.0, -1.0)
+
+    def test_same_path_from_other_balances(self):
+        t = self.settle(80, 10, 0.3, 4.0, 30.0)
+        m = self.settle(80, 10, 0.3, 4.0, 27.5)
+        found = mm.settle_error(m, t, 5, 80)
+        self.assertAlmostEqual(found["err_pct"], 0.0, places=6)
+        self.assertAlmostEqual(found["change_taps"], 0.3, places=6)
+
+    def test_slower_model(self):
+        # long enough that both have settled to 1e-12 of the preset by the read
+        t = self.settle(200, 10, 0.3, 4.0, 30.0)
+        m = self.settle(200, 10, 0.3, 6.0, 30.0)
+        k = np.arange(10, 184)
+        expect = 100 * np.max(np.abs(np.exp(-(k - 9) / 6.0) - np.exp(-(k - 9) / 4.0)))
+        self.assertAlmostEqual(mm.settle_error(m, t, 5, 200)["err_pct"], expect, places=6)
+
+    def test_dither_and_ratio(self):
+        t = self.settle(200, 10, 0.3, 4.0, 30.0, dither=0.02)
+        found = mm.settle_error(t, t, 6, 200)
+        self.assertAlmostEqual(found["dither_taps"], 0.02, places=9)
+        self.assertAlmostEqual(found["change_taps"], 0.28, places=9)  # the preset and edge 6's dither, -0.02
+        self.assertAlmostEqual(found["change_dither"], 14.0, places=6)
+
+    def test_short_or_still_codes_fail(self):
+        t = self.settle(40, 10, 0.3, 4.0, 30.0)
+        with self.assertRaises(ValueError):
+            mm.settle_error(t, t, 5, 60)
+        flat = np.full(80, 30.0)
+        with self.assertRaises(ValueError):
+            mm.settle_error(flat, flat, 5, 80)

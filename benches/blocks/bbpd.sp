@@ -8,13 +8,15 @@ vdd vdd 0 {vdd}
 vdd_pd vdd_pd 0 {vdd}
 vsrc src 0 pulse(0 {vdd} {tm-tck-10p} 20p 20p {tck/2-20p} {tck})
 rsrc src ref 50
-xrx ref rp rn rclk vdd 0 ref_rx
+xrx ref rp rn rclk lclk vdd 0 ref_rx
 cl_rp rp 0 0.3f
 cl_rn rn 0 0.3f
 cw_rp rp 0 {cwire}
 cw_rn rn 0 {cwire}
 cw_rclk rclk 0 {cwire}
-cl_rclk rclk 0 2f
+* the logic's clock tree root and route, on its own inverter
+cw_lclk lclk 0 {cwire}
+cl_lclk lclk 0 6f
 vdp dp 0 pulse({vlo} {vdd} {tm+toff-tedge/2-800p} {tedge} {tedge} {100p-tedge} 200p)
 vdn dn 0 pulse({vdd} {vlo} {tm+toff-tedge/2-800p} {tedge} {tedge} {100p-tedge} 200p)
 cw_dp dp 0 {cwire}

@@ -3,7 +3,7 @@ set -uo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd); cd "$root"
 out=${CROSS_OUT:-build/crossings}
 cases=${CROSS_CASES:-ss_cold ff_hot_low ss_rcff ff_rcss}
-decks=${CROSS_DECKS:-ref_rx outbuf pmux rdac_prop rdac_int tspc_div bbpd}
+decks=${CROSS_DECKS:-ref_rx sel_ff outbuf pmux rdac_prop rdac_int tspc_div bbpd}
 parts=${*:-blocks edge line}
 mkdir -p "$out"
 

@@ -16,7 +16,7 @@ loss-of-lock flags, a calibration-failed status, registers and a frequency and p
 
 ```
  ref (50 ohm, 20 ps) --> ref_rx --rp/rn-------------------+
-                           |  \--rclk (logic clock, bbpd clock)
+                           |  \--rclk (bbpd clock), lclk (logic and sel_ff clock)
                            v                              v
               +--> bbpd <--+ ring feedback      +---> edge_mux --> stage1 -> stage2 -> stage3 --+--> outbuf --> outp/outn
               |     | bb (SR latch)             |     ^ sel, en    (line_stage x3: band[3:0],   |    (20 fF a side)
@@ -26,7 +26,7 @@ loss-of-lock flags, a calibration-failed status, registers and a frequency and p
               |     +--> vtp (gain K_int/10)              v
               |   lpf_int <-- rdac_int <-- int_sel[66:0] --+      bias (beta multiplier) -> nbias
               |     +--> vti                                |
-              +------ bb, dv, rclk, sel ------------> alom_logic (SystemVerilog: rclk domain + dv counter)
+              +------ bb, dv, lclk, sel_q ----------> alom_logic (SystemVerilog: lclk domain + dv counter)
                                                       sequencer, band and code search, loop-gain
                                                       calibration, PI + MASH 1-1, lock/LOL, registers,
                                                       monitor

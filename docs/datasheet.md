@@ -33,28 +33,40 @@ the closed loop's at tt (4 taps before). Tuning curves at every band and tap: `d
 (generators `docs/gen/tune_sweep.py` and `docs/gen/plot_tuning.py`, design runs on the earlier loads,
 not redrawn for this revision). The integral gain near 5 GHz is about 20 to 23 MHz a tap.
 
-## The replaced edge and the replacement window (edge bench, transistors)
+## The replaced edge (edge bench) and the replacement window (window bench), transistors
 
-The ring with ref_rx, tspc_div, bbpd, outbuf (20 fF a side) and bias at a fixed control near 5.0 GHz,
-replacement on, the reference's period ramped through the sampler's balance (benches/edge.py). Then the
-same at the loop's operating point: the whole integral tap nearest the balance, the real rdac_int,
-lpf_int, rdac_prop, lpf_prop and pmux with the selects held, the nominal devices and 10 seeds of 12 mV,
-each seed's balance read from the sampler's inner differential.
+The ring with ref_rx, sel_ff, tspc_div, bbpd, outbuf (20 fF a side) and bias at a fixed control near
+5.0 GHz, replacement on, the reference's period ramped through the sampler's balance (benches/edge.py);
+every net to the logic (lclk, bb, dv, sel_q) carries cwire and the placed logic's pin and route
+capacitance from the flow bench (4.55, 0.79, 2.11 and 0.76 fF). Then the same at the loop's operating
+point: the whole integral tap nearest the balance, the real rdac_int, lpf_int, rdac_prop, lpf_prop and
+pmux with the selects held, the nominal devices and 10 seeds of 12 mV, each seed's balance read from the
+sampler's inner differential. The window bench (benches/window.py) runs the ring, tspc_div, sel_ff, bbpd
+and outbuf with ideal rp/rn at N = 14, 15 and 16 and reads the handover where it happens, inside the mux:
+the rise margin from seln's fall to the ring's own rising crossing, the fall margin from the latest of
+seln's, xb's and wb's recovery to the ring's next falling crossing.
 
 | figure | tt | ss | ff | limit (project row) |
 |---|---|---|---|---|
-| replaced output period's error at the sampler's balance (ps) | -0.38 | +0.08 | -0.20 | within 1.5 (edge_offset) |
-| the next period's error (ps) | -0.75 | -1.70 | -0.87 | within 1.5 (edge_next): missed at ss |
-| sel's rise before the ring's own rising crossing, least over N = 14, 15, 16 (ps) | 49.7 | 41.2 | 55.4 | >= 20 (sel_rise_margin) |
-| sel's fall before the ring's next falling crossing, same (ps) | 30.8 | 23.6 | 36.4 | >= 20 (sel_fall_margin) |
-| replacement's memory (a reference edge 1 ps late moves the next ring edge by m ps) | 0.176 | 0.174 | 0.181 | |
-| at the loop's operating point: offset, sigma over 10 seeds (ps) | -0.47, 0.96 | +0.29, 1.16 | -0.12, 0.80 | |
-| spur estimate 20 log10(f0 (abs(offset) + 3 sigma)) (dBc) | -35.5 | -34.5 | -38.0 | <= -35 (edge_spur_estimate): missed at ss |
-| cost (core-minutes) | 23.2 | 28.1 | 34.4 | |
+| replaced output period's error at the sampler's balance (ps) | -0.37 | +0.11 | -0.07 | within 1.5 (edge_offset) |
+| the next period's error (ps) | -0.58 | -0.72 | -0.50 | within 1.5 (edge_next) |
+| sampler's balance: the ring's own edge minus rclk (ps) | -1.22 | -0.66 | -1.53 | |
+| replacement's memory (a reference edge 1 ps late moves the next ring edge by m ps) | 0.167 | 0.155 | 0.220 | |
+| at the loop's operating point: offset, sigma over 10 seeds (ps) | -0.47, 1.20 | +0.24, 1.30 | -0.09, 1.23 | |
+| spur estimate 20 log10(f0 (abs(offset) + 3 sigma)) (dBc) | -33.83 | -33.70 | -34.47 | <= -35 (edge_spur_estimate): **missed** |
+| cost (core-minutes) | 25.9 | 24.8 | 27.8 | |
+| the handover opens before the ring's rising crossing, least over N (ps) | 43.28 | 33.23 | 49.93 | >= 20 (sel_rise_margin) |
+| the handover closes before the ring's next falling crossing, same (ps) | 41.29 | 28.29 | 50.06 | >= 20 (sel_fall_margin) |
+| window bench's cost (core-minutes) | 1.87 | 1.97 | 3.16 | |
 
-Run: CI run, bench `edge`. A static offset dt makes a reference spur of 20 log10(f0 dt): 1.5 ps is
--42.5 dBc at 5.0 GHz. The estimate adds three sigma of the seeds' offsets to the nominal one, the budget
-that the closed loop's spur (-48.7 dBc at tt) leaves to mismatch.
+Runs: design runs of this revision (`signoff sim signoff/alom.toml edge --corner CORNER --at cwire=0.15f`,
+folders `/tmp/lead/edge_tt`, `_ss`, `_ff`; the window bench likewise in `/tmp/lead/win_*`). The next
+period's error at ss went from -1.70 ps to -0.72 ps with edge_mux's sel devices at 2 fins and 20 nm and
+sel's early fall in tspc_div (docs/failures.md, "The replacement window at the mux's handover"). The
+spur estimate's sigma rose from 0.80 to 1.16 ps (the last CI run's draws) to 1.20 to 1.30 ps: the cells
+changed, so every seed draws its devices anew; the devices' own sigma is about 1.6 ps, so the row stays
+missed until the mismatch itself is designed down (`signoff/pending`). A static offset dt makes a
+reference spur of 20 log10(f0 dt): 1.5 ps is -42.5 dBc at 5.0 GHz.
 
 ## Closed transistor loop (loop bench, runs A and B)
 
@@ -187,7 +199,7 @@ synthesis-time choice of the integrator; the column gives the defaults.
 | 0x0  | CTRL      | W      | 0     | start       | -     | 1: start over in the mode of bits 2:1                      |
 |      |           | R/W    | 2:1   | mode        | 0     | 0 off, 1 warm start, 2 cold start (searches); 3 -> 0, flagged |
 |      |           | W      | 3     | measure     | -     | 1: a monitor reading (in acquire/track only); a write with measure and no start keeps mode |
-| 0x1  | NSEL      | R/W    | 1:0   | nsel        | 2     | N = 14 + nsel; 3 -> 2, flagged; a change while not off starts over (aligned entry) |
+| 0x1  | NSEL      | R/W    | 1:0   | nsel        | 2     | N = 14 + nsel; 3 -> 2, flagged; a change while not off is no quick retune: the loop starts over in the mode it was started in, after a cold start a full band and code search from a cold start (the model's cold starts at N = 14, 15, 16 from band 0 and 15 take 4.32 to 4.65 us at the worst of each corner, CI run, bench `model`), after a warm start a warm entry at the registers' band and code, which the host sets for the new N first |
 | 0x2  | BAND      | R/W    | 4:0   | band        | 8     | warm-start band 0..15 (larger: slower); >15 -> 15, flagged |
 | 0x3  | CODE_INT  | R/W    | 6:0   | code_int    | 32    | warm-start integer code 0..63; >63 -> 63, flagged          |
 | 0x4  | CODE_FRAC | R/W    | 11:0  | code_frac   | 0     | warm-start fraction, /4096                                 |
@@ -277,7 +289,9 @@ spur estimate at ss, run B's agreement at ff and the crossings' misses: see `sig
 ## Crossings of the ranges
 
 Each block's shortest bench, run once outside CI at the crossings that the specification's ranges
-allow, on the cells of commit 84c9686:
+allow, on the cells of commit 84c9686. ref_rx (lclk), edge_mux (its sel devices), tspc_div (sel's early
+fall) and the new sel_ff have changed since; the crossings were not run again on them (`crossings` on
+`signoff/pending`).
 
 | case | devices | vdd (V) | temp (C) | rscale | cscale |
 |---|---|---|---|---|---|
@@ -296,14 +310,21 @@ others `--corner ff_0v735_m40c --at temp=125 --at vdd=0.665`, `--corner ss_0v665
 `crossings.sh line`); each run's header.spice carries the values asked for. rscale and cscale reach
 only the cells that have ideal R or C (bbpd's input filter, bias, line_stage's band capacitors, the
 RDACs and their filters): ref_rx, outbuf, pmux's ideal-level copy and tspc_div read the same at a
-passives crossing as at the corner of its devices.
+passives crossing as at the corner of its devices. The ref_rx, sel_ff and bbpd rows' tt, ss and ff
+columns are design runs of this revision's cells (`benches/blocks/run.sh benches/blocks/DECK.sp CORNER
+/tmp/h3/final/DECK_CORNER`, sel_ff's in `/tmp/h3/ff_CORNER`): rclk now carries the sampler alone, so the
+sampler's flip moved about 2.4 ps earlier against rp, a load that the edge and loop benches never put on
+rclk; at the crossings those rows are not run on this revision's cells.
 
 Block decks (bbpd: the flip and clock-to-q part of its deck alone, see below):
 
 | block | figure | tt | ss | ff | ss_cold | ff_hot_low | ss_rcff | ff_rcss |
 |---|---|---|---|---|---|---|---|---|
-| ref_rx | rclk minus rp, rising (ps) | -2.18 | -2.96 | -1.73 | -2.36 | -2.18 | -2.96 | -1.73 |
-| ref_rx | ref to rp, rising (ps); 20 seeds: sigma of rclk minus rp (ps) | 13.5; 0.39 | 16.8; 0.49 | 11.1; 0.31 | 15.2; 0.46 | 13.2; 0.39 | 16.8; 0.49 | 11.1; 0.31 |
+| ref_rx | rclk minus rp, rising (ps), rclk loaded by the sampler alone | -4.26 | -5.88 | -3.22 | not run | not run | not run | not run |
+| ref_rx | ref to rp, rising (ps); 20 seeds: sigma of rclk minus rp (ps) | 13.5; 0.35 | 16.8; 0.43 | 11.1; 0.29 | not run | not run | not run | not run |
+| ref_rx | lclk minus rp, rising (ps), 6 fF and the sel flop on lclk; 20 seeds: its sigma (ps) | +4.16; 0.39 | +6.44; 0.54 | +2.65; 0.29 | not run | not run | not run | not run |
+| sel_ff | setup, worse of d's edges; hold, same (ps) | 8.1; 2.5 | 10.4; 4.3 | 6.4; 1.3 | not run | not run | not run | not run |
+| sel_ff | clock-to-q rise, fall (ps); power at 312.5 MHz (uW) | 34.4, 35.9; 0.31 | 47.6, 49.2; 0.30 | 25.5, 26.7; 0.36 | not run | not run | not run | not run |
 | outbuf | duty at the ring's swing (%); 20-80 % rise into 20 fF (ps) | 49.8; 9.1 | 49.6; 13.5 | 49.9; 6.4 | 49.8; 10.7 | 49.9; 8.7 | 49.6; 13.5 | 49.9; 6.4 |
 | outbuf | ip to op (ps); supply power (uW) | 51.2; 176 | 62.2; 155 | 43.3; 205 | 57.9; 148 | 49.6; 172 | 62.2; 155 | 43.3; 205 |
 | pmux | settling to 1 % behind rdac_prop and lpf_prop, worse edge (ns) | 0.145 | 0.166 | 0.137 | 0.157 | 0.175 | 0.192 | 0.117 |
@@ -314,8 +335,8 @@ Block decks (bbpd: the flip and clock-to-q part of its deck alone, see below):
 | rdac_int | lpf_int's poles at tap 32 (MHz) | 14.3, 35.6 | 11.2, 27.8 | 18.9, 47.0 | 11.2, 27.8 | 18.5, 46.2 | 17.8, 44.8 | 11.7, 28.9 |
 | rdac_int | lowest first pole over taps 0, 32, 34, 66 (MHz) | 14.0 | 10.9 | 18.4 | 10.6 | 18.2 | 17.0 | 11.5 |
 | rdac_int | one-tap step to 1 % (ns); select ripple (uVpp) | 57.1; 253 | 73.2; 149 | 43.4; 456 | 73.5; 144 | 44.3; 402 | 46.1; 368 | 69.9; 180 |
-| bbpd | flip from clk's crossing, ring-like ramps (ps) | - | -0.78 | - | -0.48 | -0.54 | **+1.83** | - |
-| bbpd | flip from rp's crossing (ps) | - | -3.74 | - | -2.84 | -2.73 | -1.13 | - |
+| bbpd | flip from clk's crossing, ring-like ramps (ps) | -1.27 | -1.16 | -1.30 | not run | not run | not run | not run |
+| bbpd | flip from rp's crossing (ps) | -5.53 | -7.04 | -4.53 | not run | not run | not run | not run |
 | bbpd | clk to q, 1 ps past the flip; 20 ps past (ps) | - | 58.6; 51.2 | - | 51.2; 43.8 | 40.7; 35.6 | 58.5; 51.1 | - |
 | tspc_div | least window margin, N = 14 to 16, both windows and after a 50 ns hold (ps; 25 required) | - | - | - | 34.1 | 36.5 | not run (= ss) | not run (= ff) |
 | tspc_div | dv period (clock cycles, N = 14 / 15 / 16); top clock (GHz); power at 5 GHz (uW) | - | - | - | 14 / 15 / 16; 9.5; 14.2 | 14 / 15 / 16; 11.25; 18.7 | not run (= ss) | not run (= ff) |

@@ -629,6 +629,39 @@ ten. Any added device draws anew for every seed after it, so the seeds' figures 
    these three attempts. Next: the mux's handover timed by sel's own inverter without moving the b
    path, checked on run B before the edge rows.
 
+## The replacement window at the mux's handover (rows sel_rise_margin, sel_fall_margin) [R26]
+
+- **The window's margins were read at the counter's output, not where the handover happens.** The edge
+  bench timed sel at tspc_div's output (sel_fall_margin 23.6 ps at ss in the CI run of 8542f35), while
+  the mux hands the line back to the ring only once seln has risen and xb, the b side's gated node, has
+  been pulled high by its sel PMOS. With edge_mux's sel inverter and sel PMOS at 1 fin and 40 nm, the
+  window bench (benches/window.py: the ring, tspc_div, bbpd and outbuf, ideal rp/rn, N = 14, 15, 16)
+  reads xb 25.7 / 36.3 ps after sel's fall at tt / ss and a handover margin of 6.6 / -11.2 ps before the
+  ring's falling crossing (32.3 / 25.1 ps at sel; design runs `/tmp/h2/before_tt`, `before_ss`). Fix:
+  the margins are read at the mux's nodes (seln's fall to ap - an's rising crossing; the latest of
+  seln's, xb's and wb's rise to its next falling crossing), on a bench of their own, and the four sel
+  devices (Nselp, Nseln, Nxbs, Nwbs) are 2 fins at 20 nm, the same gate area on sel: xb 10.4 / 13.6 /
+  8.3 ps after sel's fall, the fall margin 21.8 / 10.9 / 29.3 ps at tt / ss / ff (design runs
+  `/tmp/h2/win_tt3`, `win_ss`, `win_ff`). Still missed at ss: sel's own fall (24.4 ps before the ring's
+  falling crossing at ss) leaves the mux less than the 20 ps it needs.
+
+Attempts on the fall margin at ss (window bench, `signoff sim signoff/alom.toml window --corner C`):
+
+1. **sel's fall taken from ckn's rise (tspc_div: a pulse pull-up on selb, kept).** Cause: stage 1's
+   outputs rise fast and fall with a slow tail, and sel fell from ckp's fall: at ss selb rose 18 ps after ckp's
+   mid-point, 27 ps after ckp - ckn crossed (sel 34 ps), while ckb (ckn inverted) fell within 1 ps of
+   that crossing. Fix: Nslpc (ckb) and Nslpd (ckd) in series, 6 fins
+   each, pull selb up while ckb and ckd are both low, ckd being ckb through three 1-fin inverters (a
+   pulse of about 25 ps at ss, 15 at ff, which ckd's fall keeps off the window's opening); ckb carries
+   8 fins more, the clock inputs and the mux are unchanged. sel now falls 41.4 / 51.3 / 58.1 ps before
+   the ring's falling crossing at ss / tt / ff (was 24.4 / 32.2 / 37.6); fall margin 28.27 / 41.30 /
+   50.10 ps, rise margin 33.17 / 43.28 / 49.96 ps (was 33.76 / 43.74 / 50.35), xb still the latest node
+   (13.1 ps after sel's fall at ss); band, tap and ring frequency as before at each corner (design runs
+   `/tmp/h4/win_ss_a1`, `win_tt_a1`, `win_ff_a1`). Set aside in cut-down copies of the bench's deck
+   before it: Nxbs and Nwbs at 6 fins gave 15.2 ps at ss (seln then the latest); ckb as a third input
+   of the NAND delayed sel's rise to a rise margin of 6.4 ps; a pulse ended by clk instead of ckd loaded
+   the flop clock and left selb near vdd / 2 at ff when it ended.
+
 ## Run B at the register reset values (row step_agreement at tt; benches/loop.py)
 
 Design runs of the loop bench at tt (`signoff sim signoff/alom.toml loop --corner tt_0v70_25c --at
@@ -869,6 +902,22 @@ is 87 % of a line point's CPU and every step sits at the largest step.
    takes it on rclk's falling edge beside bb). Drafted with its block deck, the RTL, benches and
    constraint changes; not carried through to the loop, the model or the flow bench in the time it had,
    so none of it is in the product and no figure of it stands. flow_hold stays pending.
+2. **One branch of lclk's clock tree drove 17 leaf buffers** (flow bench on the RTL that takes sel_q on
+   lclk's falling edge: hold met at both libraries, but one fanout violation against the SDC's 16, so
+   flow_violations read 1). Cause: the H-tree's branches are not held to the SDC's fanout limit; with
+   leaf clusters of 12 on this placement one branch kept 17 of the 49 clusters. Fix: clusters of 10
+   (flow config); the tree rebuilt on the same placement has at most 11 loads on any clock net, while
+   clusters of 11 gave a branch of 19; the flow bench with 10 has no violation. Runs: `/tmp/h1/flow`
+   (12), the tree alone in `/tmp/h1/ctsx`, `/tmp/h1/flow2` (10).
+3. **sel_ff on ref_rx's own logic clock lclk.** ref_rx gained lclk, a second 8-fin inverter on its inner
+   node (the first stage 6 to 9 fins, so that node's fanout stays 2.7), and rclk carries the sampler
+   alone: rclk minus rp moves +0.10 / +0.13 / +0.08 ps at tt / ss / ff against the cell before with rclk
+   unloaded, as the edge bench loads it (block deck, design runs `/tmp/h3/final/rx_*`). sel_ff is a static
+   master-slave flop (transmission gates, clocked keepers, a 1-fin input inverter) on lclk; its block deck
+   gives setup 8.1 / 10.4 / 6.4 ps and hold 2.5 / 4.3 / 1.3 ps (the worse of d's two edges), clock-to-q
+   34 to 36 / 48 to 49 / 26 to 27 ps, against sel's +-40 ps about the reference edge (`/tmp/h3/ff_*`).
+   The ref_rx deck at ff first lost its 20th mismatch seed's operating point once the flop hung on lclk
+   (its latches' start); a nodeset on them fixed it.
 
 ## The planted faults
 
@@ -882,5 +931,27 @@ is 87 % of a line point's CPU and every step sits at the largest step.
   485): RTL simulation has no metastability. A listed miss; a structural crossing check would catch it.
 - line_stage's vtp loads without their 1/10 (`line_vtp_unscaled.patch`) moves the model's bandwidth to
   0.90 MHz and peaking to 9.75 dB at tt (design run `/tmp/h_faults/model_vtp_tt`; ss 0.91 MHz, 9.65 dB).
-  It patches the drawn cell, so its `[[fault]]` waits for the benches to read the generated netlists.
+  On the cells of 3b9dc7e it gives 1.20 MHz and 8.10 dB at tt and leaves random_jitter, the model's one
+  row held at tt alone, at 0.769 ps (0.744 clean): so its `[[fault]]` names bandwidth and reruns the
+  model bench at every corner (design run `/tmp/lead/fvtp_model`, 15.3 core-minutes at tt).
+- The four `[[fault]]` entries of signoff/alom.toml, each checked on a patched copy before it went in:
+  edge_mux's sel devices as static controls (`edge_mux_sel_static.patch`): the window bench's fall
+  margin 5.74 ps at ss (design run `/tmp/lead/fmux_ss`; 28.29 clean); the code search's sign
+  (`search_code_sign.patch`): 56 failures of 485 in the logic bench (`/tmp/lead/flog_run`); the clock
+  tree's leaf clusters at 24 (`cts_cluster_fanout.patch`): the flow bench's flow_violations (run
+  `/tmp/lead/fcts_flow`); line_stage's vtp loads (above).
 
+
+## Run A's settling against the model (row step_agreement in R27's form; benches/loop.py)
+
+1. **Preset 0.3 tap, ten times the code's dither** (loop bench at tt, design run `/tmp/lead/loop_tt`,
+   run A alone): the code slews down at the acquisition gear's 0.047 tap an edge, passes the balance by
+   0.26 tap (three edges of latency), turns, overshoots again and settles only after the gear changes at
+   the flag's rise (cycle 40), so the read starts with the edge 2.8 ps off its balance: ref_spur -41.36
+   dBc (-48.74 from 0.15 tap in the rehearsal run of 3cf9516), worst period 1.99 ps. The model from the
+   same start turned two edges later at the first reversal, and the largest difference of the two paths
+   was 56.1 % of the change (limit 20): a slewing bang-bang loop's turns depend on each loop's exact
+   balance, so the paths part at the first turn however close the gains are. Not kept: the preset is 0.15
+   tap again and step_agreement is read on run B as before; run A's comparison is printed
+   (`settle_err_pct`) for the next attempt, which needs a preset inside the tracking gear's reach or a
+   start in the tracking gear.

@@ -50,7 +50,11 @@ every cell keeps. Each block's own file says how it meets them.
   The logic drives tap c + 1 + m for integral code c (0..63) and MASH output m (-1..+2).
 - `rdac_prop`: one-hot `up0..up15` picks upper tap 16 + kp onto `oup`, one-hot `dn0..dn15` picks lower
   tap 15 - kp onto `odn` (`up_k` and `dn_k` both for kp = k); tap voltage rises with the tap number.
-- `ref_rx`: `rp` follows `ref`, `rn` is its complement, `rclk` follows `ref` and is delay-matched to `rp`.
+- `ref_rx`: `rp` follows `ref`, `rn` is its complement, `rclk` follows `ref` and is delay-matched to `rp`
+  (the sampler's clock alone); `lclk` follows `ref` from its own inverter on the same inner node and clocks
+  the logic and `sel_ff`, so their load never reaches `rclk`.
+- `sel_ff`: `q` takes `d` (the counter's `sel`) at `ck`'s (lclk's) rising edge and holds it until the
+  next; `q` is `sel_q` to the logic.
 - `outbuf`: `op/on` follow `ip/in`, into 20 fF a side.
 - `bias`: `nbias` is the gate voltage of an NMOS mirror carrying 20 uA per 2 fins at L = 40 nm
   (the line stages mirror it).
@@ -61,17 +65,17 @@ every cell keeps. Each block's own file says how it meets them.
 
 | port | dir | meaning |
 |---|---|---|
-| `rclk` | in | logic clock, the reference; rising edges except where noted |
+| `lclk` | in | logic clock, the reference from ref_rx's own inverter; rising edges except where noted |
 | `rst_n` | in | reset, asserted asynchronously, released through a synchroniser in each clock domain |
 | `bb` | in | the bbpd's `q`: 1 late (speed up), 0 early |
 | `dv` | in | the divided line: one rising edge every N line cycles; the dv counter's clock |
-| `sel` | in | the counter's window, sampled at rclk's rising edge: a reference edge that finds it low never entered the ring |
-| `addr[4:0]`, `wdata[15:0]`, `we` | in | register port, rclk domain: one write per rising edge with `we` high |
+| `sel_q` | in | the counter's window as sel_ff took it at the reference edge, held for the period: a reference edge that found it low never entered the ring |
+| `addr[4:0]`, `wdata[15:0]`, `we` | in | register port, lclk domain: one write per rising edge with `we` high |
 | `rdata[15:0]` | out | combinational read of `addr` |
 | `band[3:0]`, `nsel[1:0]` | out | the line's capacitor code and N = 14 + nsel |
 | `int_sel[66:0]` | out | one-hot, tap c + 1 + m of `rdac_int` (c the integer code 0..63, m the MASH output -1..+2) |
 | `up_sel[15:0]`, `dn_sel[15:0]` | out | one-hot at kp: upper tap 16 + kp, lower tap 15 - kp of `rdac_prop` |
-| `rep_en`, `osc_en`, `ld`, `pd_en` | out | the counter's en, the mux's en (changes on falling rclk edges only), the counter's load, the sampler's enable |
+| `rep_en`, `osc_en`, `ld`, `pd_en` | out | the counter's en, the mux's en (changes on falling lclk edges only), the counter's load, the sampler's enable |
 | `lock`, `lol` | out | lock; loss of lock, sticky until STATUS bit 1 is written 1 (held high while a calibration has failed) |
 
 Every register reset value is a parameter of `alom_logic` (`RST_*`, defaults in the datasheet's register
@@ -80,17 +84,17 @@ to the same values, so every output agrees with the registers from reset on.
 
 ### Clocks and reset
 
-Two clock domains: rclk, and dv for the counter's own flops. The count crosses to rclk only frozen, after
-a toggle handshake, as a bus that is stable for at least two rclk cycles when it is taken (for the flow:
-a max-delay path of one rclk period). The other crossings are the first flops of the synchronisers
-(the gate into dv, the handshake's request into rclk, and both resets). The decision captured on rclk's
-falling edge reaches the code's adder in half a period, and the rclk reset synchroniser's second flop,
+Two clock domains: lclk, and dv for the counter's own flops. The count crosses to lclk only frozen, after
+a toggle handshake, as a bus that is stable for at least two lclk cycles when it is taken (for the flow:
+a max-delay path of one lclk period). The other crossings are the first flops of the synchronisers
+(the gate into dv, the handshake's request into lclk, and both resets). The decision captured on lclk's
+falling edge reaches the code's adder in half a period, and the lclk reset synchroniser's second flop,
 also on the falling edge, releases the rising-edge flops half a period later (a recovery path of 1.6 ns).
 
-`rst_n` low resets every flop at once. The rclk domain leaves reset at the second rising edge after
+`rst_n` low resets every flop at once. The lclk domain leaves reset at the second rising edge after
 `rst_n` rises (a flop on the rising edge, then one on the falling edge). The dv domain leaves reset
 after two dv edges. Until they come its flops hold their reset state: count 0, no request, which is the
-idle state of the handshake, so a count asked for before dv runs times out on the rclk side as a dead
+idle state of the handshake, so a count asked for before dv runs times out on the lclk side as a dead
 line and no unknown value crosses.
 
 With `RST_MODE` 1 (warm) the first rising edge out of reset is P0 of the aligned entry below. With
@@ -98,10 +102,11 @@ With `RST_MODE` 1 (warm) the first rising edge out of reset is P0 of the aligned
 
 ### Decision path and latency
 
-The sampler decides just after rclk's rising edge k and its latch holds `q` until edge k+1. `bb` is
+The sampler decides just after rclk's rising edge k and its latch holds `q` until edge k+1 (lclk's edge k
+comes a few ps after rclk's). `bb` is
 captured on the falling edge k + T/2, taken by the filter at edge k+1, and by the lock detector, the
-in-lock tally and the refinement's probe in a registered copy at edge k+2. `sel` is sampled at edge k
-and delayed one edge to travel beside that copy.
+in-lock tally and the refinement's probe in a registered copy at edge k+2. `sel` is taken by
+sel_ff at edge k, its `sel_q` captured on the falling edge like `bb` and registered beside that copy.
 
 | path | latency | from decision k |
 |---|---|---|
@@ -174,10 +179,10 @@ cycles is the fraction within 1/4096.
 
 ### Counter and monitor
 
-The rclk side raises the gate for `len` reference cycles, 2 cycles after the request. The dv side
+The lclk side raises the gate for `len` reference cycles, 2 cycles after the request. The dv side
 synchronises it through two flops, counts the dv edges at which the synchronised gate is high (the floor
 or the ceiling of the gate over dv's period), freezes the count when it falls and toggles its request one
-dv edge later. The rclk side synchronises the request and takes the frozen count, or after 16 cycles
+dv edge later. The lclk side synchronises the request and takes the frozen count, or after 16 cycles
 without one reads 0 with dead set.
 
 A monitor reading counts 1024 reference cycles, so a locked line reads 1024 +- 1 less the free ring's
@@ -204,17 +209,18 @@ lock and the arming, and keeps `lol`.
 warm-start values of `warm.vh` (BAND, CODE_INT, CODE_FRAC, NSEL, LOCK_W_LOG2, LOCK_L, and KI_MAN, which
 holds the mantissa with `cal_ovr` set; 0 holds the code). `benches/model_cosim.sv` (the model bench)
 starts cold (`RST_MODE` 2) with NSEL and BAND from `model.vh`, or with WARM the warm start of the loop
-bench's run B. Both pulse `rst_n` low from 1 ps to 2 ps and show every output as 0 until rclk's first
+bench's run B. Both pulse `rst_n` low from 1 ps to 2 ps and show every output as 0 until lclk's first
 rising edge, so that `ld` falls at edge 2 (P0), the restart edge is 3 and the first accepted decision is
-taken at edge 8. Inputs, A-device order: rclk, bb, dv, sel. Unknown values leave as 0.
+taken at edge 8. Inputs, A-device order: lclk, bb, dv, sel_q. Unknown values leave as 0.
 
 `python3 tb/cosim.py BUILD [KEY=VALUE ...]` compiles `alom_cosim` with those defines and writes
 `BUILD/cosim.inc`, the cards that put the logic into a deck (`build(folder, warm)` and
 `deck_lines(folder)` from Python); a key outside the list above is an error, and every gain is
-`alom_logic`'s default. Its nets are rclk, bb, dv, sel (inputs) and band0..3, int_sel0..66, up_sel0..15,
+`alom_logic`'s default. Its nets are lclk, bb, dv, sel_q (inputs) and band0..3, int_sel0..66, up_sel0..15,
 dn_sel0..15, nsel0..1, rep_en, osc_en, ld, pd_en, lock, lol, code0..17, tracking, running, boot_done; the
 deck must define `.param vdd`. Input bridges switch at vdd/2 after 1 ps; outputs leave d_cosim 1 ps after
-the logic's event and ramp 0 to vdd in 5 ps. With `--smoke` it then runs `tb/cosim_smoke.sp` (ideal
+the logic's event and ramp 0 to vdd in 5 ps; `deck_lines(folder, delays=...)` puts a digital buffer of
+each output's placed delay (the loop bench's, from `benches/out_delays.csv`) before its bridge. With `--smoke` it then runs `tb/cosim_smoke.sp` (ideal
 sources, a square `bb`) and checks the boot's edges, one-hot selects and lock.
 
 | wrapper | output bits |
@@ -223,7 +229,7 @@ sources, a square `bb`) and checks the boot's edges, one-hot selects and lock.
 | `alom_model_cosim` (o0[31:0]) | 6:0 index of int_sel's high bit, 10:7 of up_sel's, 14:11 of dn_sel's, 18:15 band, 20:19 nsel, 21 rep_en, 22 osc_en, 23 ld, 24 lock, 25 lol, 26 moff (a monitor count runs), 27 disturb (the imbalance step is on), 28 done, 31:29 zero |
 
 The model wrapper's script prints one line an event, `MODEL <event> cycle=<k> t=<ps> ...`, counting
-rclk rising edges from reset:
+lclk rising edges from reset:
 
 | event | when | fields |
 |---|---|---|

@@ -17,10 +17,15 @@ registers that a previous lock left, and then starts off them so that run A show
    and reads tau, the ring's own 16th edge minus rclk's crossing, in the fourth replaced cycle (the
    restart's error has decayed under 0.2 ps by then). Secant steps over the fractional tap, the first
    from a slope of -16 ps a tap and the second at least 0.15 tap from the first (a reading moves by up to
-   0.4 ps with the modulator's pattern), until a reading lies within 0.5 ps of the sampler's balance,
-   -1.0 ps (the edge bench read -1.36, -0.74 and -1.36 ps at tt, ss and ff), or the next step is under
-   0.03 tap; the estimate is where the straight line through the band's readings meets the balance. At
-   most four runs a band, one move to a neighbouring band where the line leaves the taps; with no
+   0.4 ps with the modulator's pattern). The target is the deck's own balance [R25]: every edge after
+   the restart's gives a pair, tau and the sampler's inner differential 15 ps after rclk, and the balance
+   is the differential's zero, interpolated (straightened by atanh) between the latest early and the
+   earliest late edge once they lie within 3 ps; until then the aim is tau = 0, moved half a picosecond
+   inside the sides seen, with a step of 0.06 tap towards the other sign where the secant's is smaller.
+   The search ends once the balance is known and a reading lies within 0.5 ps of it, the last two
+   readings bracket it or the next step is under 0.03 tap; the estimate is where the straight line
+   through the band's readings meets the balance (`warm_balance_ps`). At most five runs a band, one
+   move to a neighbouring band where the line leaves the taps; with no
    estimate the bench prints `warm_found = 0` and no spur. The readings within a tap of the estimate
    give run B's model its slope (`tau_slope`).
 3. Each rung of the runner's ladder (benches/loopdeck.py, `run`: gear at the first largest step, trap at

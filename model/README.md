@@ -118,10 +118,15 @@ is unused. `dp`'s timer is cleared in 5 ps (the ring's low half period is 100 ps
 low half is 1.6 ns; a 5 ps clear set the behavioural loop's time step at every falling clock edge).
 Leaves out metastability, the StrongARM's offset, noise and kickback.
 
-## ref_rx: `ref rp rn rclk vdd vss`
+## ref_rx: `ref rp rn rclk lclk vdd vss`
 
-Ideal buffers with equal (zero) delays: `rp` = `ref`, `rn` = vdd - `ref`, `rclk` = `ref`; 1 fF input.
-Leaves out delay, edge sharpening, the rp-to-rclk skew and power.
+Ideal buffers with equal (zero) delays: `rp` = `ref`, `rn` = vdd - `ref`, `rclk` = `lclk` = `ref`; 1 fF
+input. Leaves out delay, edge sharpening, the rp-to-rclk and rp-to-lclk skews and power.
+
+## sel_ff: `d ck q vdd vss`
+
+An XSPICE flop on `ck`'s rising edge (threshold vdd/2): clock-to-q 34.4 ps rising and 35.9 ps falling, as
+the transistor cell's at tt. Leaves out setup and hold (8.1 and 2.5 ps at tt), metastability and power.
 
 ## outbuf: `ip in op on vdd vss`
 
