@@ -163,7 +163,7 @@ def main():
                     step=f"{step * 1e12:.3g}p")
         key = (method, used["step"])
         if not standins and key not in plant:
-            plant[key] = pool.submit(step_plant, folder, header, str(cells), vdd, b, t, *key, points, slope)
+            plant[key] = pool.submit(step_plant, folder, header, str(cells), vdd, b, t, *key, points)
         print(f"start_tap = {start:.4f}")
         return text
 
@@ -239,16 +239,20 @@ def frozen():
     return {"KI_MAN": 0}
 
 
-def step_plant(folder, header, cells, vdd, band, target, method, step, points, tau_slope):
+def step_plant(folder, header, cells, vdd, band, target, method, step, points):
     """the model's plant at the warm start, for run A's settling and run B; returns (fit, figures)"""
     import edge
     try:
         ring = edge.replaced_ring(header, cells, vdd, band, target, folder / "memory", method=method, step=step)
     except (edge.Failed, edgemeas.Unreadable) as error:
         raise loopdeck.Failed(f"the replacement's memory: {error}") from None
-    fit, figs = stepmodel.fit_band(header, cells, folder / "step_fit", band, points, target, vdd, tau_slope,
-                                   memory=ring["memory"])
+    # the slope of the replaced ring's own edge on the edge deck at the warm tap, whose tuning sources are
+    # ideal: the warm readings lie near the balance, where the proportional path's dither moves each by
+    # about 1.5 ps (a slope of -22 ps a tap from two readings 0.15 tap apart at ff, against -16.4)
+    fit, figs = stepmodel.fit_band(header, cells, folder / "step_fit", band, points, target, vdd,
+                                   ring["tau_slope_s_per_tap"], memory=ring["memory"])
     figs["step_memory"] = ring["memory"]
+    figs["step_ring_tau_slope_ps_per_tap"] = ring["tau_slope_s_per_tap"] * 1e12
     return fit, figs
 
 

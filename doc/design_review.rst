@@ -7,7 +7,8 @@ a case that fails a binding row or the lock, *medium* for one that costs a row's
 and *low* for one that costs neither. "CI run" is ``.ci/run`` on a clean clone of the revision that the
 README's results name; "logic bench", "edge bench", "line bench", "model bench" and "loop bench" are the
 benches of ``signoff/alom.toml``. A finding stands as *open* until its fix has landed and the named run
-shows it. The CI run of commit 8542f35 gave the figures quoted.
+shows it. The CI run of commit 8542f35 gave the figures quoted up to R23; R24 to R27 quote the rehearsal
+run of 8f714fc (``.ci/run`` on a clean clone of it) and design runs named beside them.
 
 Review of the plan
 ------------------
@@ -259,7 +260,8 @@ Review of the lock at every corner
        each port's placed delay (``benches/out_delays.csv``, 134 to 404 ps).
      - block decks of ref_rx and sel_ff (datasheet, block table); flow bench (row flow_hold, +0.022 ns
        at the fast library); edge bench on the loaded nets (edge_offset -0.37 / +0.11 / -0.07 ps);
-       loop bench with the placed delays. Figures of the design runs in the datasheet; CI run: README.
+       loop bench with the placed delays (ref_spur -44.8 / -43.9 / -46.1 dBc, other tone -51.1 / -49.9 /
+       -46.5 dBc), rehearsal run.
    * - R25
      - With the wire load doubled the loop bench's warm estimate aimed at a fixed balance taken from the
        nominal edge bench (-1.0 ps), so at tt and ss it never started.
@@ -268,7 +270,9 @@ Review of the lock at every corner
        against rclk and the sampler's inner differential 15 ps after rclk; the differential's zero is
        the balance, and the secant on the edge aims there once both signs are seen (first at the edge on
        rclk's crossing). No constant of another bench or load remains.
-     - loop bench (``warm_balance_ps``; at tt -1.22 ps in two warm runs, design run); wire2 loop runs.
+     - loop bench (``warm_balance_ps`` -1.21 / -0.78 / -1.29 ps in two warm runs at tt / ss / ff); with
+       the wire load doubled it now starts and locks at every corner (5, 4 and 2 warm runs; spur -41.6 /
+       -44.2 / -42.8 dBc), rehearsal run.
    * - R26
      - At ss the replacement's handover was timed by the mux's own 1-fin sel inverter and sel-gated
        pull-ups, while the margin row read sel at the counter: edge_next -1.74 ps at ss with the margin
@@ -279,7 +283,8 @@ Review of the lock at every corner
        a short pulse (two 6-fin PMOS in series, three 1-fin delay inverters), as its stage 1's slow fall
        tail set sel's fall before.
      - window bench (rows sel_rise_margin 43.3 / 33.2 / 49.9 ps and sel_fall_margin 41.3 / 28.3 / 50.1 ps
-       at tt / ss / ff); edge bench (edge_next -0.58 / -0.72 / -0.50 ps); one closed loop run at tt.
+       at tt / ss / ff); edge bench (edge_next -0.58 / -0.72 / -0.50 ps, against -0.75 / -1.70 / -0.87
+       before); the closed loop at every corner (rehearsal run: locked, spur -44.8 / -43.9 / -46.1 dBc).
    * - R27
      - The specification's two-run form cannot read the lock rows, and run B (about 23 core-minutes at
        tt) is the other half of each nominal loop run.
@@ -306,14 +311,15 @@ first lines say that it is a deliberate test bug.
      - row it fails
    * - ``edge_mux_sel_static``
      - edge_mux's sel inverter and sel-gated pull-ups sized as static controls (1 fin, 40 nm)
-     - sel_fall_margin (window bench): 5.74 ps at ss, design run
+     - sel_fall_margin (window bench): 5.74 ps at ss, rehearsal run
    * - ``line_vtp_unscaled``
      - line_stage's vtp loads without their 1/10
-     - bandwidth (model bench): 1.20 MHz at tt, design run (peaking 8.10 dB)
+     - bandwidth (model bench): 1.20 MHz at tt, design run (peaking 8.10 dB); in the rehearsal run no
+       catch, as the clean model bench at ff had stopped (mended in the final commit)
    * - ``search_code_sign``
      - the code search keeps a trial bit in the band search's sense
-     - logic_bench: 56 failures of 485, design run
+     - logic_bench: 56 failures of 485, rehearsal run
    * - ``cts_cluster_fanout``
      - the clock tree's leaf clusters at 24 sinks, past the fanout limit of 16
-     - flow_violations (flow bench): 24 fanout violations, design run
+     - flow_violations (flow bench): 24 fanout violations, rehearsal run
 

@@ -45,7 +45,10 @@ RING_NETS = [("k1p", Q_KICK), ("k1n", Q_KICK), ("l_s1_tl", Q_KICK),
 SERIALIZER = "20f"
 REF_PERIOD = 300e-12         # the ref_rx deck's period: each edge is on its own after some 60 ps
 REF_WINDOW = (-15e-12, 35e-12)   # about the source's mid-swing: rp and rclk cross some 15 ps after it at tt
-RCLK_LOAD = "1f"  # the sampler's clock, 18 fins (an estimate)
+# rclk's load, an estimate for the sampler's clock (18 fins) and its wire. With 1 fF the rclk output's
+# sensitivity at ff stays above a tenth of its peak at both ends of the kicks' window (-15 to 45 and
+# -25 to 35 ps tried), so the deck keeps the 3 fF that it was checked with
+RCLK_LOAD = "3f"
 LCLK_LOAD = "5f"  # the logic's clock tree and the sel flop, about as placed
 REF_NETS = [("ref", 0.5e-15), ("ref_xa", 0.03e-15), ("ref_xb", 0.03e-15), ("rp", 0.03e-15),
             ("rn", 0.03e-15), ("rclk", 0.03e-15)]
@@ -1047,8 +1050,8 @@ def ref_rx_deck(header, netlist, subs, vdd):
     nedges = e0 + len(REF_NETS) * P_REF + 1
     src = [f"Vvdd vdd 0 {vdd}", f"Vsrc src 0 pulse(0 {vdd} {t_first * 1e9:.4f}n 20p 20p "
            f"{(REF_PERIOD / 2 - 20e-12) * 1e12:.1f}p {REF_PERIOD * 1e12:.1f}p)", "Rsrc src ref 50 noisy=0"]
-    # the held mux's b inputs on rp and rn; rclk's load an estimate (the sampler's clock): with the sampler
-    # itself on rclk, rclk's sensitivity at ff did not fall off within -15 to 45 ps
+    # the held mux's b inputs on rp and rn; rclk's and lclk's loads estimates: with the sampler itself on
+    # rclk, rclk's sensitivity at ff did not fall off within -15 to 45 ps
     src += ["Xmux hap han rp rn 0 0 hyp hyn vdd 0 edge_mux", f"Vhap hap 0 {vdd}", "Vhan han 0 0",
             f"Cl_rclk rclk 0 {RCLK_LOAD}", f"Cl_lclk lclk 0 {LCLK_LOAD}"]
     src += [f"Cw_{n} {n} 0 {{cwire}}" for n in ("ref", "rp", "rn", "rclk", "lclk")]

@@ -745,6 +745,12 @@ the edge's window did not close. Not resolved in the time: rclk's load is back t
 ps, build/h_model2/noise_ff2) and gives 0.744 ps at tt (build/h_model2/noise_tt_final); the whole ff
 model bench was not run again.
 
+Again with rclk carrying the sampler alone (lclk clocks the logic): a 1 fF estimate for rclk, 5 fF for
+lclk. The rehearsal run of 8f714fc stopped the model bench at ff on the same check (rclk's output at 0.11
+of its peak at an end of -15 to 35 ps), and the window widened to -15 to 45 or -25 to 35 ps gave 0.13
+(design runs `/tmp/lead/nz_a`, `nz_b`, on that run's ff folder): a lighter rclk does not close the
+window either. Back to 3 fF for rclk (lclk's 5 fF kept): rj 0.677 ps at ff (`/tmp/lead/nz_c`).
+
 ## Misses of the CI run of 8542f35
 
 - **edge_next at ss (project row, within 1.5 ps): -1.70 ps.** The ring now drives its real loads, which
@@ -955,3 +961,16 @@ is 87 % of a line point's CPU and every step sits at the largest step.
    tap again and step_agreement is read on run B as before; run A's comparison is printed
    (`settle_err_pct`) for the next attempt, which needs a preset inside the tracking gear's reach or a
    start in the tracking gear.
+
+## Run B's model slope from the warm readings (row step_agreement at ff)
+
+- **The model's gain came from two warm readings inside the proportional path's dither.** With the warm
+  estimate aiming at the deck's own balance [R25], its readings lie near the balance, where the
+  proportional path moves each last edge by about 1.5 ps: at ff two readings 0.15 tap apart gave a slope
+  of -22.0 ps a tap, the replaced ring's own on the edge deck is -16.9, so the model took up the 6 ps step
+  with 0.35 tap against the transistors' 0.46 and step_err_pct read 27.85 % (limit 20; tt 7.37, ss
+  20.00), rehearsal run of 8f714fc. Fix (benches/loop.py, `step_plant`): the model's slope is the
+  replaced ring's own settled slope, which the plant already reads on the edge deck at the warm tap with
+  ideal tuning sources (`step_ring_tau_slope_ps_per_tap`). Its model against the same run's transistor
+  codes (`step_codes.csv`, design runs `/tmp/lead/replay/*`): 7.37, 14.67 and 12.66 % at tt, ss and ff.
+  The loop bench itself was not run again with it.
