@@ -162,12 +162,12 @@ def main():
         used.update(warm=warm, start=start, target=t, saved=saved, meters=meters, tau_slope=slope, method=method,
                     step=f"{step * 1e12:.3g}p")
         key = (method, used["step"])
-        if not standins and key not in plant:
+        if run_b and key not in plant:
             plant[key] = pool.submit(step_plant, folder, header, str(cells), vdd, b, t, *key, points)
         print(f"start_tap = {start:.4f}")
         return text
 
-    # the model's plant for each closed deck, beside it (make submits it)
+    # run B's plant for each closed deck, beside it (make submits it)
     pool = concurrent.futures.ThreadPoolExecutor(1)
     plant = {}
     printed = {}
@@ -187,8 +187,9 @@ def main():
         print(f"{name} = {value:.6g}")
     if "run_a_cpu_s" in printed:
         print(f"run_a_core_minutes = {printed['run_a_cpu_s'] / 60:.3g}")
-    if standins or not rose:
-        why = "stand-ins" if standins else "no lock flag"
+    if not run_b or not rose:
+        # the comparison shares run B's plant, which runs only beside run B
+        why = "no run B" if not run_b else "no lock flag"
         print(f"loop bench: run A's settling not compared with the model ({why})", file=sys.stderr)
     else:
         # run A's settling against the model's: a figure for the review, no row reads it
@@ -240,7 +241,7 @@ def frozen():
 
 
 def step_plant(folder, header, cells, vdd, band, target, method, step, points):
-    """the model's plant at the warm start, for run A's settling and run B; returns (fit, figures)"""
+    """the model's plant at the warm start, for run B and run A's settling beside it; returns (fit, figures)"""
     import edge
     try:
         ring = edge.replaced_ring(header, cells, vdd, band, target, folder / "memory", method=method, step=step)
