@@ -2,13 +2,17 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/alom.toml
 JOBS    ?= 8
 
-.PHONY: setup sim test tests edge window line line-seeds model ripple logic flow lint plots clean netlists
+.PHONY: setup sim loop-step test tests edge window line line-seeds model ripple logic flow lint plots clean netlists
 setup:
 	bash tools/setup.sh
 
-# run A alone: lock, spur and power at tt
+# run A: lock, spur, power and the settling against the model at tt
 sim: setup
-	ALOM_LOOP_ARGS=--no-step $(SIGNOFF) sim $(CONFIG) loop --corner tt_0v70_25c --at cwire=0.15f
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt_0v70_25c --at cwire=0.15f
+
+# run A at the reset gears, then run B (the 6 ps period step), at the three corners; not in CI
+loop-step: setup
+	ALOM_LOOP_ARGS=--run-b $(SIGNOFF) sim $(CONFIG) loop --at cwire=0.15f
 
 tests:
 	python3 tests/run.py

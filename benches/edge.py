@@ -245,7 +245,7 @@ def run(folder, text, name, keep_method=False, printed=None):
     return end, {n: data[:, k] for k, n in enumerate(names[:data.shape[1]])}
 
 
-def replaced_ring(header, netlist, vdd, band, tap, folder, n=16, method="gear", step=STEP):
+def replaced_ring(header, netlist, vdd, band, tap, folder, n=16, method="gear", step=STEP, parallel=1):
     """The ring replaced by the reference at N = n, on this deck, at a band and (fractional) tap: the
     replacement's memory m and the replaced ring's gain a tap. A free run at the tap gives the period T;
     then at tap -+ GAIN_DTAP / 2, the aligned entry and MEMORY_PLAN_PS's reference periods n T + e_k;
@@ -254,7 +254,8 @@ def replaced_ring(header, netlist, vdd, band, tap, folder, n=16, method="gear", 
     taps' mean), memory_lo, memory_hi, memory_resid_ps, tau_slope_s_per_tap (the settled slope of the own
     edge against rclk, s a tap), run_slope_s_per_tap (D0's, s a tap), mhz_per_tap (n / D0 over the tap, a
     cycle's own: the memory left out), mhz_per_tap_settled (through the memory), ring_ghz (free), band,
-    tap}. Raises Failed or edgemeas.Unreadable."""
+    tap}. parallel > 1 runs the two taps side by side, each in its own sub-folder (lo, hi). Raises Failed or
+    edgemeas.Unreadable."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     label = f"b{band:02d}_t{tap:.3f}".replace(".", "p")
@@ -269,14 +270,26 @@ def replaced_ring(header, netlist, vdd, band, tap, folder, n=16, method="gear", 
     for e in MEMORY_PLAN_PS:
         edges.append(edges[-1] + n * period + e * 1e-12)
     tstop = edges[-1] + 0.6e-9
-    found = {}
-    for side, t in (("lo", tap - GAIN_DTAP / 2), ("hi", tap + GAIN_DTAP / 2)):
+
+    def side_run(side, t):
         name = f"ring_{side}_{label}"
-        end, w = run(folder, deck(header, netlist, vdd, band, t, edges, [(0.0, n)], tstop, name=name,
-                                  method=method, step=step), name, keep_method=True)
+        # run() rewrites .spiceinit, so side by side each tap has a folder of its own
+        here = folder / side if parallel > 1 else folder
+        here.mkdir(exist_ok=True)
+        end, w = run(here, deck(header, netlist, vdd, band, t, edges, [(0.0, n)], tstop, name=name,
+                                method=method, step=step), name, keep_method=True)
         if end < tstop * 0.999:
             raise Failed(f"{name} stopped at {end * 1e9:.3f} ns")
-        found[side] = edgemeas.memory(edgemeas.cycles(w, edges[1:], vdd)[1:])
+        return edgemeas.memory(edgemeas.cycles(w, edges[1:], vdd)[1:])
+
+    sides = (("lo", tap - GAIN_DTAP / 2), ("hi", tap + GAIN_DTAP / 2))
+    if parallel > 1:
+        import concurrent.futures
+        with concurrent.futures.ThreadPoolExecutor(2) as pool:
+            jobs = {side: pool.submit(side_run, side, t) for side, t in sides}
+            found = {side: job.result() for side, job in jobs.items()}
+    else:
+        found = {side: side_run(side, t) for side, t in sides}
     m = 0.5 * (found["lo"]["memory"] + found["hi"]["memory"])
     gain = edgemeas.replaced_gain(found["lo"]["run_s"], found["hi"]["run_s"], GAIN_DTAP, m, n)
     return {"memory": m, "memory_lo": found["lo"]["memory"], "memory_hi": found["hi"]["memory"],

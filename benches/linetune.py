@@ -1,3 +1,4 @@
+import concurrent.futures
 import os
 import pathlib
 import subprocess
@@ -154,17 +155,18 @@ def tmax_for(f_ghz):
     return min(TMAX, 1.0 / (50 * f_ghz * 1e9))
 
 
-def run(header, netlist, folder, points, tag, seed=None, keep=False, slow=None, retry=0):
-    """frequencies (GHz) of the points (band, vti, vtp, tstop[, tmax]), run in one ngspice process; slow
-    takes the indices of points too slow for their stop time (frequency None), else those raise"""
-    os.makedirs(folder, exist_ok=True)
-    vdd = header_vdd(header)
-    for n in range(len(points)):
-        p = os.path.join(folder, "%s_%d.dat" % (tag, n))
-        if os.path.exists(p):
-            os.remove(p)
-    with open(os.path.join(folder, tag + ".sp"), "w") as f:
-        f.write(deck(header, netlist, vdd, points, tag, seed))
+def split(count, parts):
+    """indices 0..count-1 dealt to at most parts lists, back and forth (0 1 2 2 1 0 ...), so that each
+    list takes points from the whole sweep"""
+    parts = max(1, min(parts, count))
+    out = [[] for _ in range(parts)]
+    for n in range(count):
+        k, j = divmod(n, parts)
+        out[j if k % 2 == 0 else parts - 1 - j].append(n)
+    return out
+
+
+def _spiceinit(folder):
     init = ("set num_threads=1\nset ng_nomodcheck\n"
             "osdi %s/asap7/models/osdi/bsimcmg.osdi\n" % os.environ.get("PDK_ROOT", "/opt/pdk"))
     path = os.path.join(folder, ".spiceinit")
@@ -172,6 +174,23 @@ def run(header, netlist, folder, points, tag, seed=None, keep=False, slow=None, 
     if not os.path.exists(path) or open(path).read() != init:
         with open(path, "w") as f:
             f.write(init)
+
+
+def run(header, netlist, folder, points, tag, seed=None, keep=False, slow=None, retry=0, parallel=1):
+    """frequencies (GHz) of the points (band, vti, vtp, tstop[, tmax]), run in one ngspice process, or
+    split (split()) over up to parallel processes side by side, tagged tag_s0, tag_s1 ...; slow takes
+    the indices of points too slow for their stop time (frequency None), else those raise"""
+    os.makedirs(folder, exist_ok=True)
+    if parallel > 1 and len(points) > 1:
+        return _run_split(header, netlist, folder, points, tag, seed, keep, slow, parallel)
+    vdd = header_vdd(header)
+    for n in range(len(points)):
+        p = os.path.join(folder, "%s_%d.dat" % (tag, n))
+        if os.path.exists(p):
+            os.remove(p)
+    with open(os.path.join(folder, tag + ".sp"), "w") as f:
+        f.write(deck(header, netlist, vdd, points, tag, seed))
+    _spiceinit(folder)
     with open(os.path.join(folder, tag + ".log"), "w") as log:
         r = subprocess.run(["ngspice", "-b", tag + ".sp"], cwd=folder, stdout=log,
                            stderr=subprocess.STDOUT)
@@ -208,6 +227,24 @@ def run(header, netlist, folder, points, tag, seed=None, keep=False, slow=None, 
                     raise TooSlow("%s: point %d too slow for its stop time" % (tag, n), 0.0)
                 slow.append(n)
             out[n] = f
+    return out
+
+
+def _run_split(header, netlist, folder, points, tag, seed, keep, slow, parallel):
+    """run()'s points over split()'s processes side by side; each point's transient starts alone (uic)"""
+    _spiceinit(folder)
+    parts = split(len(points), parallel)
+    slows = [[] for _ in parts]
+    with concurrent.futures.ThreadPoolExecutor(len(parts)) as pool:
+        jobs = [pool.submit(run, header, netlist, folder, [points[n] for n in part], "%s_s%d" % (tag, j), seed, keep,
+                            None if slow is None else slows[j]) for j, part in enumerate(parts)]
+        found = [job.result() for job in jobs]
+    out = [None] * len(points)
+    for part, f in zip(parts, found):
+        for n, g in zip(part, f):
+            out[n] = g
+    if slow is not None:
+        slow.extend(sorted(part[k] for part, s in zip(parts, slows) for k in s))
     return out
 
 

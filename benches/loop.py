@@ -26,23 +26,30 @@ T_REF = loopdeck.T_REF
 # of 32 in 0.02 %.
 LOCK_W_LOG2 = 5
 READ_CYCLES = 16  # from the flag's rise
-# the flag can first rise at cycles 40 and 72 (restart at edge 3, first decision at edge 8)
+# the flag can first rise at cycles 40, 72 and 104 (restart at edge 3, first decision at edge 8)
 CAP_CYCLES = 76
-# run A's start, ring early at one corner and late at another. 0.3 tap (ten times the code's largest
-# dither) left the code slewing in the acquisition gear at the flag's rise (docs/failures.md, "Run A's
-# settling against the model").
+# run A at the nominal wire load starts off its warm tap by ten times or more the code's dither in the
+# read, early at tt and late at ss and ff, and runs with the tracking step in both gears (KI_ACQ = KI_TRK
+# by register): the acquisition gear's 0.047 tap step turns a preset into a limit cycle whose phase moves
+# with a 1 MHz shift of the balance. Its flag rises at cycle 72. 0.4 tap or more keeps a 0.05 tap hop
+# between dither patterns near a tenth of the change; at ff trap collapses at the ring's restart
+# (9.718 ns) from +0.3 and +0.4 tap.
+SETTLE_PRESET = {"tt": +0.45, "ss": -0.45, "ff": -0.40}
+SETTLE_CAP_CYCLES = 108
+# run A at the doubled wire load keeps the reset gears, from a preset inside the acquisition gear's reach
 PRESET_TAPS = 0.15
 PRESET_SIDE = {"tt": +1, "ss": -1, "ff": +1}
 SETTLE_FIRST = 3  # run A's settling is compared from the restart's edge, the preset still held
-# run B lengthens every reference period by STEP_DT from the first edge after run A's read (those 16
-# edges are the baseline). Before the step the code dithers 0.007 to 0.025 tap, and 6 ps moves it about
-# 0.45 tap at about 0.012 tap an edge, settled by edge 42; 56 edges are read (the slew and 16 more). 6 ps
-# is 3 % of the ring's period, well inside the sampler's +-T/2. The slew leaves a whole lock window
-# one-sided, so lol sets and the flag drops, but a warm start does not relock.
+SETTLE_BALANCE_CYCLES = 64  # the model's own balance: its settled code from the warm tap
+# run B (make loop-step) lengthens every reference period by STEP_DT from the first edge after run A's
+# read (those 16 edges are the baseline). Before the step the code dithers 0.007 to 0.025 tap, and 6 ps
+# moves it about 0.45 tap at about 0.012 tap an edge, settled by edge 42; 56 edges are read (the slew and
+# 16 more). 6 ps is 3 % of the ring's period, well inside the sampler's +-T/2. The slew leaves a whole
+# lock window one-sided, so lol sets and the flag drops, but a warm start does not relock.
 STEP_DT = 6.0e-12
 STEP_GAP = 0
 STEP_CYCLES = 56
-NOMINAL_CWIRE = 0.15e-15  # run B at the nominal wire load only
+NOMINAL_CWIRE = 0.15e-15  # run A's settling is compared at the nominal wire load only
 STEP_S = float(loopdeck.STEP[:-1]) * 1e-12
 
 # warm estimate: the tap where the sampler's decision changes sign on this deck, its balance read from
@@ -67,8 +74,10 @@ def main():
     parser.add_argument("--step", default=loopdeck.STEP, help="largest time step (design work only)")
     parser.add_argument("--keep", action="store_true", help="keep the waveform file (design work only)")
     parser.add_argument("--warm", default="", help="BAND,TAP: the estimate given, no estimate runs (design work only)")
-    parser.add_argument("--cap-cycles", type=int, default=CAP_CYCLES, help="(design work only)")
-    parser.add_argument("--no-step", action="store_true", help="run A alone, no run B (design work only)")
+    parser.add_argument("--cap-cycles", type=int, default=0, help="(design work only)")
+    parser.add_argument("--preset", type=float, default=None, help="run A's preset in taps (design work only)")
+    parser.add_argument("--run-b", action="store_true",
+                        help="run A at the reset gears, then run B, the 6 ps period step (make loop-step)")
     args = parser.parse_args()
     folder = pathlib.Path(args.dir or os.environ.get("SIGNOFF_DIR") or "build/loop")
     folder.mkdir(parents=True, exist_ok=True)
@@ -96,11 +105,18 @@ def main():
     print(f"lock_count_reset = {reset['LOCK_L']}")
     print(f"lock_window_bench = {1 << w_log2}")
     print(f"lock_count_bench = {count}")
-    for name, side in PRESET_SIDE.items():
-        print(f"preset_{name}_taps = {side * PRESET_TAPS:+.3f}")
-    preset = PRESET_SIDE.get(corner, +1) * PRESET_TAPS
+    cwire = mm.header_params(pathlib.Path(header).read_text()).get("cwire")
+    nominal = not standins and cwire is not None and cwire <= 1.01 * NOMINAL_CWIRE
+    run_b = nominal and args.run_b
+    settle = nominal and not args.run_b  # run A's settling against the model
+    preset = SETTLE_PRESET.get(corner, +0.3) if settle else PRESET_SIDE.get(corner, +1) * PRESET_TAPS
+    if args.preset is not None:
+        preset = args.preset
+    gears = dict(KI_ACQ=reset["KI_TRK"]) if settle else {}
+    cap_cycles = args.cap_cycles or (SETTLE_CAP_CYCLES if settle else CAP_CYCLES)
     print(f"preset_taps = {preset:+.3f}")
-    print(f"lock_cap_cycles = {args.cap_cycles}")
+    print(f"ki_acq_bench = {gears.get('KI_ACQ', reset['KI_ACQ'])}")
+    print(f"lock_cap_cycles = {cap_cycles}")
 
     points = {}
     if args.warm:
@@ -136,9 +152,7 @@ def main():
         print("locked = 0")
         return
 
-    cwire = mm.header_params(pathlib.Path(header).read_text()).get("cwire")
-    run_b = not standins and not args.no_step and cwire is not None and cwire <= 1.01 * NOMINAL_CWIRE
-    cap = args.cap_cycles * T_REF
+    cap = cap_cycles * T_REF
     tstop = cap + (READ_CYCLES + (STEP_GAP + STEP_CYCLES + 2 if run_b else 0)) * T_REF
     control = loopdeck.lock_control(vdd, cap, READ_CYCLES * T_REF,
                                     (STEP_DT, STEP_CYCLES, STEP_GAP * T_REF) if run_b else None)
@@ -153,7 +167,7 @@ def main():
             raise loopdeck.Failed(f"no warm start found with method={method}, step {step * 1e12:.3g} ps")
         start = min(65.99, max(1.0, t + preset))
         code, frac = int(start) - 1, int(round((start - int(start)) * 4096)) % 4096
-        warm = registers(b, code, frac) | dict(LOCK_W_LOG2=w_log2)
+        warm = registers(b, code, frac) | dict(LOCK_W_LOG2=w_log2) | gears
         lines = logic_lines(folder, "logic", warm)
         text, saved, meters = loopdeck.deck(header, str(cells), standins, ([lines], nodes),
                                             loopdeck.warm_ics(vdd, start, kp), f"{tstop * 1e9:.4f}n",
@@ -162,12 +176,12 @@ def main():
         used.update(warm=warm, start=start, target=t, saved=saved, meters=meters, tau_slope=slope, method=method,
                     step=f"{step * 1e12:.3g}p")
         key = (method, used["step"])
-        if run_b and key not in plant:
+        if (run_b or settle) and key not in plant:
             plant[key] = pool.submit(step_plant, folder, header, str(cells), vdd, b, t, *key, points)
         print(f"start_tap = {start:.4f}")
         return text
 
-    # run B's plant for each closed deck, beside it (make submits it)
+    # the model's plant for each closed deck, beside it (make submits it)
     pool = concurrent.futures.ThreadPoolExecutor(1)
     plant = {}
     printed = {}
@@ -187,12 +201,8 @@ def main():
         print(f"{name} = {value:.6g}")
     if "run_a_cpu_s" in printed:
         print(f"run_a_core_minutes = {printed['run_a_cpu_s'] / 60:.3g}")
-    if not run_b or not rose:
-        # the comparison shares run B's plant, which runs only beside run B
-        why = "no run B" if not run_b else "no lock flag"
-        print(f"loop bench: run A's settling not compared with the model ({why})", file=sys.stderr)
-    else:
-        # run A's settling against the model's: a figure for the review, no row reads it
+    if settle and rose:
+        # step_agreement: run A's settling against the model's
         edges, codes_t = loopdeck.codes_at_edges({k: v[wave["time"] <= t_a] for k, v in wave.items()}, vdd)
         try:
             for name, value in settle_figures(folder, header, netlist, codes_t, vdd, used, kp,
@@ -200,6 +210,9 @@ def main():
                 print(f"{name} = {value:.6g}")
         except (loopdeck.Failed, stepmodel.Failed) as error:
             print(f"loop bench: run A's settling not compared with the model: {error}", file=sys.stderr)
+    elif not run_b:
+        why = "no lock flag" if settle else "stand-ins" if standins else "not the nominal wire load"
+        print(f"loop bench: run A's settling not compared with the model ({why})", file=sys.stderr)
     if run_b and rose:
         if "step_edge" not in printed:
             raise loopdeck.Failed("run B's step was not placed: the run printed no step_edge")
@@ -208,10 +221,8 @@ def main():
                                         plant[(used["method"], used["step"])].result()).items():
             print(f"{name} = {value:.6g}")
         print("step_run = 1")
-    else:
-        why = ("--no-step" if args.no_step else "stand-ins" if standins
-               else "not the nominal wire load" if not run_b else "no lock flag")
-        print(f"loop bench: run B not run ({why})", file=sys.stderr)
+    elif run_b:
+        print("loop bench: run B not run (no lock flag)", file=sys.stderr)
         print("step_run = 0")
     pool.shutdown(wait=True)  # a plant still running counts in the cost
 
@@ -259,11 +270,23 @@ def step_plant(folder, header, cells, vdd, band, target, method, step, points):
 
 def settle_figures(folder, header, netlist, codes_t, vdd, used, kp, plant):
     """step_agreement on run A: the transistors' integral code settling from the preset against the
-    model's from the same preset error off its own balance (the plant is fitted at the warm tap)"""
+    model's from the same preset error off its own balance, the settled code of a first model run from the
+    warm tap (the plant is fitted there)"""
     fit, figs = plant
     last = len(codes_t)
-    codes_m, cpu = stepmodel.run(folder / "settle_model", header, netlist, fit, vdd, used["warm"], used["start"],
-                                 kp, None, last + 1)
+    if last <= SETTLE_FIRST + READ_CYCLES:
+        raise loopdeck.Failed(f"run A's settling: {last} edges read")
+    offset = codes_t[SETTLE_FIRST] - codes_t[last - READ_CYCLES:last].mean()
+
+    def model(name, tap, cycles):
+        code, frac = int(tap) - 1, int(round((tap - int(tap)) * 4096)) % 4096
+        regs = dict(used["warm"]) | dict(CODE_INT=code, CODE_FRAC=frac)
+        return stepmodel.run(folder / name, header, netlist, fit, vdd, regs, tap, kp, None, cycles)
+
+    own, cpu_a = model("settle_balance", used["target"], SETTLE_BALANCE_CYCLES)
+    balance = float(own[-READ_CYCLES:].mean()) + 1  # a code of c is tap c + 1
+    start_m = min(65.99, max(1.0, balance + offset))
+    codes_m, cpu_b = model("settle_model", start_m, last + 1)
     with open(folder / "settle_codes.csv", "w") as f:  # for the settling plot
         f.write("edge,model_taps,transistor_taps\n")
         for k in range(min(last, len(codes_m))):
@@ -275,10 +298,11 @@ def settle_figures(folder, header, netlist, codes_t, vdd, used, kp, plant):
     out = {f"settle_{k}": v for k, v in figs.items()}
     if used["tau_slope"] is not None:
         out["settle_tau_slope_ps_per_tap"] = used["tau_slope"] * 1e12
-    return out | {"settle_edges": last - SETTLE_FIRST, "settle_change_taps": agree["change_taps"],
+    return out | {"settle_edges": last - SETTLE_FIRST, "settle_model_balance_tap": balance,
+                  "settle_model_start_tap": start_m, "settle_change_taps": agree["change_taps"],
                   "settle_model_change_taps": agree["model_change_taps"], "settle_code_dither_taps": agree["dither_taps"],
-                  "settle_change_over_dither": agree["change_dither"], "settle_model_core_seconds": cpu,
-                  "settle_err_pct": agree["err_pct"]}
+                  "settle_change_over_dither": agree["change_dither"], "settle_model_core_seconds": cpu_a + cpu_b,
+                  "step_err_pct": agree["err_pct"]}
 
 
 def step_figures(folder, header, netlist, wave, vdd, used, kp, k_step, plant):

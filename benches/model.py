@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import concurrent.futures
 import math
+import multiprocessing
 import os
 import pathlib
 import re
@@ -32,7 +33,7 @@ MAX_CYCLES = 1900                 # 6.08 us, past the 6 us limit
 MON_SHIFT = 0.01                  # monitor's line offset
 # (N, band at reset, monitor offset or None)
 CASES = [(14, 0, 0.0), (15, 0, +MON_SHIFT), (16, 0, -MON_SHIFT), (14, 15, None), (15, 15, None), (16, 15, None)]
-PARALLEL = 1                      # one core a signoff worker
+PARALLEL = 3                      # ngspice processes at a time: the fault phase's idle cores
 SLOW_TRIES = 3                    # a slow tuning point runs again, twice as long
 CALFAIL_N = 16
 CALFAIL_MARGIN = 1.1              # N f_ref over band 0's top tap
@@ -62,10 +63,13 @@ def measure_points(header, netlist, folder, wanted, vdd, f_guess):
     result, todo = {}, sorted(pts)
     for attempt in range(SLOW_TRIES + 1):
         slow = []
-        found = linetune.run(header, netlist, str(folder), [pts[k] for k in todo], f"pt{attempt}", slow=slow)
-        retried = sorted(folder.glob(f"pt{attempt}_r*.sp"))
+        found = linetune.run(header, netlist, str(folder), [pts[k] for k in todo], f"pt{attempt}", slow=slow,
+                             parallel=PARALLEL)
+        own = re.compile(rf"pt{attempt}(_s\d+)?_r\d+")
+        retried = sorted(q for q in folder.glob(f"pt{attempt}_*.sp") if own.fullmatch(q.stem))
         if retried:
-            stopped = sum(line.startswith("tran ") for line in retried[0].read_text().splitlines())
+            stopped = sum(line.startswith("tran ") for q in retried if q.stem.endswith("_r1")
+                          for line in q.read_text().splitlines())
             print(f"note: {folder.name}: attempt {attempt}: {stopped} runs stopped on a collapsed time step, run again "
                   f"({', '.join(q.stem for q in retried)})", file=sys.stderr)
         result.update({k: f * 1e9 for n, (k, f) in enumerate(zip(todo, found)) if n not in slow})
@@ -171,7 +175,8 @@ def noise_budget(folder, band, tap, rst, memory):
     without rj_ps and the detector's sources"""
     script = ROOT / "model" / "noise.py"
     cmd = ["python3", str(script), "--dir", str(folder), "--band", str(band), "--tap", f"{tap:.4f}",
-           "--gains", str(rst["RST_KI_MAN"]), str(rst["RST_KI_TRK"]), str(rst["RST_KP"]), "--memory", f"{memory:.4f}"]
+           "--gains", str(rst["RST_KI_MAN"]), str(rst["RST_KI_TRK"]), str(rst["RST_KP"]), "--memory", f"{memory:.4f}",
+           "--parallel", str(PARALLEL)]
     done = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
     (folder / "noise.log").write_text(" ".join(cmd) + "\n" + done.stdout + done.stderr)
     found = {m[1]: float(m[2]) for m in re.finditer(r"(?m)^(\w+)\s*=\s*(\S+)", done.stdout)}
@@ -189,7 +194,7 @@ def replaced(header, netlist, vdd, band, tap, folder):
     if not hasattr(edge, "replaced_ring"):
         raise Failed("benches/edge.py has no replaced_ring: no memory and no replaced gain to fit the model to")
     try:
-        return edge.replaced_ring(header, netlist, vdd, band, tap, folder)
+        return edge.replaced_ring(header, netlist, vdd, band, tap, folder, parallel=PARALLEL)
     except (edge.Failed, edgemeas.Unreadable) as error:
         raise Failed(f"the replaced ring at band {band}, tap {tap:.2f}: {error}") from None
 
@@ -258,11 +263,13 @@ def main():
     f_top = mm.surface(fit["coef"], 0, 67 / 68 * vdd, vdd)
     t_fail = CALFAIL_N / (CALFAIL_MARGIN * f_top)
     results = {}
-    with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
-        jobs = [pool.submit(run_case, folder, header, netlist, str(osdi), fit, vdd, case, 100 + k, sources[case[0]])
-                for k, case in enumerate(CASES)]
+    # worker processes, not threads: a run's cpu seconds (modeldeck.run) are its process's children's
+    with concurrent.futures.ProcessPoolExecutor(PARALLEL, mp_context=multiprocessing.get_context("spawn")) as pool:
+        # the give-up first, the longest run
         fail_job = pool.submit(run_case, folder, header, netlist, str(osdi), fit, vdd, (CALFAIL_N, 0, "calfail"), 99,
                                sources[CALFAIL_N], t_fail, "calfail")
+        jobs = [pool.submit(run_case, folder, header, netlist, str(osdi), fit, vdd, case, 100 + k, sources[case[0]])
+                for k, case in enumerate(CASES)]
         for case, job in zip(CASES, jobs):
             name, evs, data, _ = job.result()
             results[case] = (name, evs, data)

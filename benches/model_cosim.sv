@@ -44,6 +44,9 @@ module alom_model_cosim (
 `ifdef KI_MAN
     .RST_KI_MAN (`KI_MAN), .RST_CAL_OVR (1),
 `endif
+`ifdef KI_ACQ
+    .RST_KI_ACQ (`KI_ACQ),
+`endif
     .RST_NSEL (`NSEL), .RST_BAND (`BAND)
   ) u_logic (
     .lclk, .rst_n, .bb, .dv, .sel_q, .addr, .wdata, .we, .rdata,

@@ -182,7 +182,7 @@ Review of the lock at tt and ss
      - Integral latency 3; lpf_int's poles doubled; an integral gain of a 3-bit mantissa times 2^e,
        the mantissa set after the code search from the line's gain a tap (loop-gain calibration).
      - model bench (rows bandwidth, peaking at every corner and N); logic bench (latency,
-       calibration); docs/loop.md's design table.
+       calibration); the design table in The loop, "Loop design".
    * - R17
      - The bandwidth was linearised at the plan's jitter (0.67 ps), not the loop's own (about 1.45 ps).
      - high

@@ -709,9 +709,10 @@ def fill_static(points, statics):
 
 # the budget
 def budget(header, netlist, folder, vdd, gains, band=BAND_DEFAULT, tap=TAP_DEFAULT, n=N_DEFAULT, memory=0.0,
-           latency=LATENCY, tune=True, cycles=SIM_CYCLES, seed=SEED):
-    """The noise budget at one corner. Returns a dict: figures (name -> number) and curves
-    (f, {source: two-sided S_x}), and writes phase_noise.csv and phase_noise_sim.csv in folder."""
+           latency=LATENCY, tune=True, cycles=SIM_CYCLES, seed=SEED, parallel=1):
+    """The noise budget at one corner, its decks at most `parallel` ngspice processes at a time. Returns a
+    dict: figures (name -> number) and curves (f, {source: two-sided S_x}), and writes phase_noise.csv and
+    phase_noise_sim.csv in folder."""
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     started, cpu0 = time.time(), time.process_time()
@@ -756,7 +757,7 @@ def budget(header, netlist, folder, vdd, gains, band=BAND_DEFAULT, tap=TAP_DEFAU
     pts = [dict(vti=vti0, vtp=vtp0, all=True), dict(vti=tapv(tap + 1), vtp=vtp0),
            dict(vti=vti0, vtp=vtp0 + d_vtp), dict(vti=vti0, vtp=vtp0, inb=inb)]
     refdeck, ref_meta = ref_rx_deck(header, netlist, subs, vdd)
-    run_decks(folder, {"ref": refdeck, "gains": free_deck(header, netlist, els, vdd, band, pts, "gains")})
+    run_decks(folder, {"ref": refdeck, "gains": free_deck(header, netlist, els, vdd, band, pts, "gains")}, parallel)
     res = periods("gains", len(pts))
     t0, nominal, c_nom = res[0]
     k_vti = (res[1][0] - t0) / (vdd / 68)
@@ -778,7 +779,7 @@ def budget(header, netlist, folder, vdd, gains, band=BAND_DEFAULT, tap=TAP_DEFAU
         tstop = times[-1] + 2.5 * period
         decks[f"isf{h}"] = isf_deck(header, netlist, els, vdd, band, vti0, vtp0, nets, schedule, tstop, f"isf{h}")
         sched[h] = (nets, times)
-    run_decks(folder, decks)
+    run_decks(folder, decks, parallel)
     grid = np.arange(P_NOISE) / P_NOISE
     h_ring = {}
     worst_resid = worst_step = 0.0
@@ -815,7 +816,7 @@ def budget(header, netlist, folder, vdd, gains, band=BAND_DEFAULT, tap=TAP_DEFAU
     bufdeck, buf_meta = outbuf_deck(header, subs, vdd, nominal, c_nom, period)
     line_only = [e for e in els if e.name.startswith("Nl_") and e.kind == "N"]
     run_decks(folder, {"buf": bufdeck,
-                       "rep_ring": replica_deck(header, line_only, ring_pts, ["nbias"], "ring")})
+                       "rep_ring": replica_deck(header, line_only, ring_pts, ["nbias"], "ring")}, parallel)
     sw, af, gm = read_replica(folder, "ring", line_only, P_NOISE, ["nbias"])
 
     # ring period noise: white and flicker, device by device
@@ -839,7 +840,7 @@ def budget(header, netlist, folder, vdd, gains, band=BAND_DEFAULT, tap=TAP_DEFAU
     buf_pts = fill_static(buf["points"], {"vdd": vdd})
     dcdecks = dc_noise_decks(header, subs, vdd, tap, gains[2], els, ring_pts)
     run_decks(folder, {"rep_ref": replica_deck(header, ref_meta["els"], ref_pts, [], "ref"),
-                       "rep_buf": replica_deck(header, buf_meta["els"], buf_pts, [], "buf"), **dcdecks})
+                       "rep_buf": replica_deck(header, buf_meta["els"], buf_pts, [], "buf"), **dcdecks}, parallel)
     ref_sw, ref_af, _ = read_replica(folder, "ref", ref_meta["els"], len(ref_pts), [])
     buf_sw, buf_af, _ = read_replica(folder, "buf", buf_meta["els"], len(buf_pts), [])
     cov, flm = driven_noise(ref_meta["els"], ref, ref_sw, ref_af)
@@ -1252,6 +1253,7 @@ def main():
                         help="tracking gains instead of the register reset values: step ki_man 2^ki LSB, kp")
     parser.add_argument("--memory", type=float, default=0.0, help="the replacement's memory (share)")
     parser.add_argument("--measured", default="", help="measured.json of an earlier run: the loop only, no decks")
+    parser.add_argument("--parallel", type=int, default=1, help="ngspice processes at a time")
     args = parser.parse_args()
     try:
         gains = tuple(args.gains) if args.gains else reset_gains()
@@ -1269,7 +1271,7 @@ def main():
     folder = pathlib.Path(args.dir or os.environ.get("SIGNOFF_DIR") or "build/noise") / "noise"
     try:
         out = budget(header, netlist, folder, float(os.environ["SIGNOFF_VDD"]), gains, band=args.band, tap=args.tap,
-                     memory=args.memory, tune=not args.no_tune, cycles=args.cycles)
+                     memory=args.memory, tune=not args.no_tune, cycles=args.cycles, parallel=args.parallel)
     except Failed as error:
         print(f"noise budget failed: {error}", file=sys.stderr)
         sys.exit(1)

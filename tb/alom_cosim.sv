@@ -57,6 +57,9 @@ module alom_cosim (
 `ifdef KI_MAN
     , .RST_KI_MAN (`KI_MAN), .RST_CAL_OVR (1)
 `endif
+`ifdef KI_ACQ
+    , .RST_KI_ACQ (`KI_ACQ)
+`endif
   ) u_logic (
     .lclk, .rst_n, .bb, .dv, .sel_q, .addr, .wdata, .we, .rdata,
     .band, .int_sel, .up_sel, .dn_sel, .nsel, .rep_en, .osc_en, .ld, .pd_en, .lock, .lol

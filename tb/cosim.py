@@ -8,10 +8,10 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-WARM_KEYS = ("BAND", "CODE_INT", "CODE_FRAC", "NSEL", "LOCK_W_LOG2", "LOCK_L", "KI_MAN")
+WARM_KEYS = ("BAND", "CODE_INT", "CODE_FRAC", "NSEL", "LOCK_W_LOG2", "LOCK_L", "KI_MAN", "KI_ACQ")
 
 # alom_logic's parameter defaults under the wrapper's define names, read from the RTL (build takes only
-# WARM_KEYS; the gains are here to be printed, not set)
+# WARM_KEYS; the other gains are here to be printed, not set)
 DEFINE_OF = {"BAND": "RST_BAND", "CODE_INT": "RST_CODE_INT", "CODE_FRAC": "RST_CODE_FRAC", "NSEL": "RST_NSEL",
              "LOCK_W_LOG2": "RST_W_LOG2", "LOCK_L": "RST_L_CNT", "KI_MAN": "RST_KI_MAN", "KI_ACQ": "RST_KI_ACQ",
              "KI_TRK": "RST_KI_TRK", "KP": "RST_KP", "CAL_TGT": "RST_CAL_TGT"}

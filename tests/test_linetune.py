@@ -102,5 +102,28 @@ class StopTime(unittest.TestCase):
         self.assertEqual(linetune.tmax_for(2.0), linetune.TMAX)
 
 
+class Split(unittest.TestCase):
+    def test_every_point_once(self):
+        # each index in one list only, every list in sweep order
+        for count in range(0, 12):
+            for parts in (1, 2, 3, 4):
+                got = linetune.split(count, parts)
+                self.assertEqual(sorted(n for part in got for n in part), list(range(count)))
+                self.assertEqual(len(got), max(1, min(parts, count)))
+                for part in got:
+                    self.assertEqual(part, sorted(part))
+
+    def test_back_and_forth(self):
+        # 0 1 2 2 1 0 0 1 ...: the ends of each pass go to the same list
+        self.assertEqual(linetune.split(8, 3), [[0, 5, 6], [1, 4, 7], [2, 3]])
+        self.assertEqual(linetune.split(2, 3), [[0], [1]])
+        self.assertEqual(linetune.split(5, 1), [[0, 1, 2, 3, 4]])
+
+    def test_sweep_shared(self):
+        # 16 bands of 3 taps: each list holds points of every band
+        for part in linetune.split(48, 3):
+            self.assertEqual({n // 3 for n in part}, set(range(16)))
+
+
 if __name__ == "__main__":
     unittest.main()

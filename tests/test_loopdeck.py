@@ -159,8 +159,8 @@ class RunB(unittest.TestCase):
         expect = [loopdeck.T_EDGE0 + j * loopdeck.T_REF + max(0, j - 13) * 2.5e-12 for j in range(len(rises))]
         np.testing.assert_allclose(rises, expect, atol=1e-15)
 
-    def test_no_step(self):
-        # run A alone (--no-step): the run ends at the read's end, the reference unstepped
+    def test_run_a_alone(self):
+        # run A alone: the run ends at the read's end, the reference unstepped
         found, rises = self.run_control(20e-9, None)
         self.assertAlmostEqual(found["read_end"], 20e-9 + 5 * loopdeck.T_REF, delta=5e-12)
         self.assertAlmostEqual(found["tran_end"], found["read_end"], delta=5e-12)

@@ -44,7 +44,7 @@ design run on that run's folder, tt and ss as before within 0.001 ps; the whole 
 met every row, design run `/tmp/lead/model_ff`, 13.7 core-minutes), which also left the
 line_vtp_unscaled fault nothing to catch; and step_agreement read 27.85 % at ff, its model's slope taken
 from warm readings inside the proportional path's dither (now the replaced ring's own: 7.37 / 14.67 /
-12.66 % at tt / ss / ff against that run's transistor codes, docs/failures.md, "Run B's model slope").
+12.66 % at tt / ss / ff against that run's transistor codes, Design failures, "Run B's model slope").
 Every figure is from transistors unless its run says model or estimate, and only a last line of SIGNOFF
 PASS is signed off.
 
@@ -107,15 +107,16 @@ listed under the project key `wire2`.
 On a fresh machine of this project's kind (Debian with the EDA tools and `$PDK_ROOT/asap7`), from the
 project's root:
 
-    make sim     # set-up, then the main job: run A of the transistor loop at tt (lock, spur, power)
+    make sim     # set-up, then the main job: run A of the transistor loop at tt (lock, spur, power, settling)
     make test    # set-up, then the tests: the measures' tests, the whole sign-off and the pending list
 
 Both run `tools/setup.sh` first, which installs what is missing (ngspice, Icarus Verilog and Verilator
 from Debian's packages; numpy and scipy from PyPI) and stops where a tool can't be had. `make sim` runs
-the loop bench's run A alone at tt with the nominal wire load. `make test` is what CI runs (`.ci/run`).
-`make line`, `make edge`, `make window`, `make model` and `make ripple` run one bench at tt; `make line-seeds` runs the line's
-10-seed mismatch sweep at every corner and load (CI runs 3 seeds); `make logic`, `make lint`
-and `make reset-test` run the logic's checks. The plots' generators (`docs/gen/`) need matplotlib.
+the loop bench's run A at tt with the nominal wire load, as CI does. `make test` is what CI runs
+(`.ci/run`). `make line`, `make edge`, `make window`, `make model` and `make ripple` run one bench at tt;
+`make line-seeds` runs the line's 10-seed mismatch sweep at every corner and load (CI runs 3 seeds);
+`make loop-step` runs run B (the 6 ps period step) at the three corners; `make logic`, `make lint` and
+`make reset-test` run the logic's checks. The plots' generators (`docs/gen/`) need matplotlib.
 
 ## Tools
 

@@ -64,7 +64,7 @@ seln's, xb's and wb's recovery to the ring's next falling crossing.
 Runs: rehearsal run of 8f714fc, benches `edge` and `window` (the same figures as the design runs of
 `signoff sim signoff/alom.toml edge --corner CORNER --at cwire=0.15f`). The next
 period's error at ss went from -1.70 ps to -0.72 ps with edge_mux's sel devices at 2 fins and 20 nm and
-sel's early fall in tspc_div (docs/failures.md, "The replacement window at the mux's handover"). The
+sel's early fall in tspc_div (Design failures, "The replacement window at the mux's handover"). The
 spur estimate's sigma rose from 0.80 to 1.16 ps (the last CI run's draws) to 1.20 to 1.30 ps: the cells
 changed, so every seed draws its devices anew; the devices' own sigma is about 1.6 ps, so the row stays
 missed until the mismatch itself is designed down (`signoff/pending`). A static offset dt makes a
@@ -78,11 +78,11 @@ logic's outputs reaches the analog after its placed delay at the flow's library 
 at tt, slow at ss, fast at ff; `benches/out_delays.csv`, 134 to 404 ps). The warm start stands for the
 registers that a previous lock left: the band from the loaded line's tuning, the integral code estimated
 on the loop deck itself (integral code held, modulator running) with the run's own integration, aimed at
-the deck's own sampler balance read from the sampler's inner differential (docs/loop.md). The bench
+the deck's own sampler balance read from the sampler's inner differential (The loop). The bench
 shortens the lock window to 32 by register (reset value 64) and starts run A with the integral code 0.15
 tap off the estimate (early at tt and ff, late at ss). ngspice stops on the lock flag's rise and reads 16
 cycles from there (cap 76 cycles). Run B then steps the reference period by 6 ps and reads the integral
-code for 56 edges against the fitted model's same step (docs/loop.md).
+code for 56 edges against the fitted model's same step (The loop).
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
@@ -101,7 +101,7 @@ code for 56 edges against the fitted model's same step (docs/loop.md).
 The spur at tt moved from -48.74 dBc (rehearsal run of 3cf9516) to -44.77 with the loaded interface and
 the placed output delays; ss went from -41.39 to -43.87. A preset of 0.3 tap, ten times the largest
 dither, left the code slewing at the flag (spur -41.36 dBc at tt, design run `/tmp/lead/loop_tt`): the
-preset stays 0.15 tap, 6 to 19 times the dither in run A's read (docs/failures.md, "Run A's settling
+preset stays 0.15 tap, 6 to 19 times the dither in run A's read (Design failures, "Run A's settling
 against the model"). At ff the bench starts with trap (gear's step collapsed at the ring's restart there
 in the rehearsal run of a7a8a46), and its warm start is estimated on trap. Run B's step drives a
 32-decision window one-sided 47 edges after the step at every corner, so lol rises there: the step tests
@@ -119,7 +119,7 @@ it, ki_acq 5, ki_trk 3, kp 1, window 64, one good window): cold starts at N = 14
 band 15, a monitor reading in lock, 1 % fast and 1 % slow, an imbalance test, and a cold start whose target
 lies 10 % above band 0's top tap. Bandwidth and peaking are those of
 L(z) = Kbb (P_p z^-1 + P ki F(z) z^-3 / (1 - z^-1)) / (1 - m z^-1) at each run's calibrated mantissa and
-measured detector error (docs/loop.md, "Loop design").
+measured detector error (The loop, "Loop design").
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|

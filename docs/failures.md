@@ -153,7 +153,7 @@ that showed them; "block deck" means `benches/blocks/run.sh benches/blocks/NAME.
   line's measured 14 ps a tap; first transistor runs: a limit cycle of about 75 cycles, worst period
   5.8 ps off). Cause: the integral path's delay (4 cycles of logic and lpf_int's poles at 7.4 and
   18 MHz) times the integral step, and a proportional step too small or too large. Fix: ki_acq 5,
-  ki_trk 4, kp 1 and a warm start within a tenth of a tap (docs/loop.md).
+  ki_trk 4, kp 1 and a warm start within a tenth of a tap (The loop).
 - **vti drifted 25 to 45 mV off its warm-start level before the restart** (loop bench at tt: vti
   0.274 to 0.295 V at the restart against 0.250 V set). Causes: the reset code's tap (33) selected for
   the boot's first cycles, and the power-up from zero (uic) coupling through the stages' vti gates.
@@ -497,7 +497,7 @@ tail's vti device at 3 fins, 300 nm; "ripple run" likewise with bench `ripple`.
 
 ### Attempts at the loop's bandwidth and peaking (rows bandwidth 3 to 8 MHz, peaking at most 1.5 dB)
 
-L(z) = Kbb P C(z) F(z) z^-d of the plan (Alom architecture, "Loop"), with Kbb = sqrt(2/pi)/sigma at the
+L(z) = Kbb P C(z) F(z) z^-d of the loop's design (The loop, "Loop design"), with Kbb = sqrt(2/pi)/sigma at the
 detector error sigma read in the fitted behavioural loop with the budget's ring and reference jitter
 injected [R7], the register reset gains, latency 1 (proportional) and 5 (integral), lpf_int's exact
 response. Worst over N = 14, 15, 16.
@@ -961,6 +961,33 @@ is 87 % of a line point's CPU and every step sits at the largest step.
    tap again and step_agreement is read on run B as before; run A's comparison is printed
    (`settle_err_pct`) for the next attempt, which needs a preset inside the tracking gear's reach or a
    start in the tracking gear.
+2. **Why the acquisition gear cannot carry the comparison** (the behavioural loop against itself at tt,
+   noise off, on the plant of the run above; scripts outside the project, 2 to 4 core-seconds a run): from
+   presets of +-0.3 and 0.5 tap at the reset gears, a shift of the model's own balance by 1 MHz (0.045
+   tap) moves the largest difference to 20 to 66 %, as the acquisition gear's 0.047 tap step turns the
+   preset into a limit cycle of about +-0.4 tap whose phase follows the balance, and the gear leaves it
+   only on a balanced window of 16. With the tracking step in both gears (KI_ACQ = KI_TRK = 3) and the
+   model started at its own balance plus the transistors' measured error, the same shifts (+-1 and +-3
+   MHz), a proportional gain 1.3 times larger or no memory give 3 to 12 %; the flag then rises at cycle 72
+   (the window of decisions 40 to 71), not 40. Kept: run A at the nominal wire load runs with
+   KI_ACQ = KI_TRK by register, the model starts from its own balance (a first model run from the warm
+   tap) plus the transistors' error (the preset less their settled code), and run B leaves CI for
+   `make loop-step`.
+3. **Presets +0.30 / -0.45 / +0.30 tap at tt / ss / ff** (loop bench, design runs `/tmp/r1/loop_tt`,
+   `loop_ss`, `loop_ff`): ss 11.41 % (change -0.437 tap, 45 times the dither; flag at 72, spur -45.80
+   dBc); tt 23.19 % (limit 20): the transistors' own balance sat 0.10 tap above the warm tap, so the
+   change was 0.202 tap, and in the read their code moved 0.05 tap from where it had sat for 30 edges
+   (29.50 to 29.55), a hop between two proportional dither patterns that no settled mean can follow;
+   flag at 72, spur -42.78 dBc. At ff the closed run on trap collapsed at the ring's restart (9.718 ns,
+   the known instant) from 27.34, and the gear warm runs collapsed there too: no figure. Not kept: the
+   presets are +0.45 / -0.45 / +0.40, so that a hop of 0.05 tap stays near a tenth of the change.
+4. **Presets +0.45 at tt, +0.40 and -0.40 at ff** (design runs `/tmp/r2/loop_tt`, `loop_ffp`,
+   `loop_ffm`): tt 14.98 % (change 0.362 tap, 44 times the dither; flag at 72, spur -43.06 dBc, worst
+   period 1.66 ps); ff from +0.40 collapsed on trap at the same 9.718 ns and its gear warm runs at
+   19.3 ns, no figure; ff from -0.40: 11.16 % (change -0.368 tap, 52 times the dither; spur -46.01 dBc).
+   Kept: +0.45 / -0.45 / -0.40 tap, ss's figure from attempt 3 (11.41 %). The ff collapse at the restart
+   from some starts is the ladder's weak point: the gear rung needs its own warm estimate, whose runs
+   collapse there too.
 
 ## Run B's model slope from the warm readings (row step_agreement at ff)
 

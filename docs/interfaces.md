@@ -1,8 +1,7 @@
 # Alom block interfaces
 
-The port order of each leaf is the plan's (Alom architecture, "Blocks and ports"). This page fixes what
-the plan leaves open: polarities, levels, which ring node feeds which block, and the netlist rules that
-every cell keeps. Each block's own file says how it meets them.
+The port order of each leaf is fixed here, with what the ports alone leave open: polarities, levels,
+which ring node feeds which block, and the netlist rules that every cell keeps. Each block's own file says how it meets them.
 
 ## Netlist rules (every cell in `cells/`)
 

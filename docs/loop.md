@@ -1,7 +1,7 @@
 # The loop: its design, and the transistor loop bench's settings
 
 How the loop's gains, filter, calibration target and lock detector are chosen (sections "Loop design" and
-"Lock detector"), and what the `loop` bench (benches/loop.py, runs A and B) sets, and why.
+"Lock detector"), and what the `loop` bench (benches/loop.py: run A in CI, run B in `make loop-step`) sets, and why.
 
 ## Warm start
 
@@ -10,7 +10,7 @@ registers that a previous lock left, and then starts off them so that run A show
 
 1. `benches/linetune.py`, `tune`: the free line loaded by the cells it drives (the line bench's deck,
    ideal tuning sources): a binary search over the bands at mid tap, then over the taps, for 5.0 GHz.
-   It gives the band and a first tap, and its readings of the band feed run B's model.
+   It gives the band and a first tap, and its readings of the band feed the model's plant.
 2. `warm_tap`: on the loop deck itself (the whole analog part and the logic as in the closed run, the
    integral code fixed by a mantissa of 0 with the calibration overridden, the modulator and the
    proportional path running), with the closed run's integration. Each run restarts the ring at edge 3
@@ -26,22 +26,47 @@ registers that a previous lock left, and then starts off them so that run A show
    readings bracket it or the next step is under 0.03 tap; the estimate is where the straight line
    through the band's readings meets the balance (`warm_balance_ps`). At most five runs a band, one
    move to a neighbouring band where the line leaves the taps; with no
-   estimate the bench prints `warm_found = 0` and no spur. The readings within a tap of the estimate
-   give run B's model its slope (`tau_slope`).
+   estimate the bench prints `warm_found = 0` and no spur. The slope of the readings within a tap of the
+   estimate is printed (`tau_slope`); the model takes the replaced ring's own (below).
 3. Each rung of the runner's ladder (benches/loopdeck.py, `run`: gear at the first largest step, trap at
    the same step, trap at a step 10 % shorter; at ff trap first, as gear's step collapsed at the ring's
    restart there in the rehearsal run of a7a8a46) gets its own estimate with its own method and step, from the last estimate in
    at most three runs: at ff trap and gear integrate rings whose 16th edges lie 6.9 ps (0.42 tap) apart
    (Design failures, "Attempts at the transistor lock", 10).
-4. Run A starts with the integral code 0.15 tap (about 2.4 ps of the 16th edge) off the estimate, the
-   ring early (code high) at tt and ff and late at ss (`preset_taps`); the filters start charged to that
-   code (`.ic`), held by ideal switches until after edge 2. The lock window is set by register to 32
-   decisions (the reset's count of good windows kept): the flag can rise at cycles 42 and 74 from time 0,
-   and past 76 cycles the run gives up. Run A reads 16 cycles from the flag's rise.
+4. Run A starts with the integral code off the estimate (`preset_taps`); the filters start charged to that code (`.ic`), held by ideal switches
+   until after edge 2. The lock window is set by register to 32 decisions (the reset's count of good
+   windows kept). At the nominal wire load the preset is +0.45 / -0.45 / -0.40 tap at tt / ss / ff (the
+   ring early, code high, at tt; late at ss and ff), ten times or more the code's dither in the read, and the acquisition gear's exponent is set to the
+   tracking one (KI_ACQ = KI_TRK = 3 by register, `ki_acq_bench`) for the settling below: the flag rises
+   at cycle 72 and past 108 cycles the run gives up. At the doubled wire load the reset gears run from
+   0.15 tap (about 2.4 ps of the 16th edge; early at tt and ff, late at ss), the flag rises at cycle 40 and the cap is 76 cycles. Run A
+   reads 16 cycles from the flag's rise.
 
-## Run B
+## Run A's settling (step_agreement)
 
-After run A's flag and the 16 cycles read from it, the same transient goes on: from the next reference
+The specification compares model and transistors on the loop's response to a phase or frequency step.
+An MDLL's response to a phase step is one decision (the reference edge replaces the ring's own), so the
+step is of frequency: run A's preset is a frequency error of about 7 ps of the 16th edge, and the
+integral code's path from it is compared with the model's from the same error off its own balance.
+
+- With the reset gears the acquisition step (0.047 tap) turns any preset into a limit cycle of about
+  +-0.4 tap, left only on a balanced window of 16, whose phase follows a shift of the balance as small as
+  1 MHz (Design failures, "Run A's settling against the model"); at the tracking step (0.0117 tap an
+  edge) the path is a slew and a settle, set by the RTL's step and the loop's latency.
+- The model (benches/stepmodel.py, the plant of the section below) runs twice: from the warm tap, its
+  settled code over the last 16 of 64 edges is its own balance (`settle_model_balance_tap`); then from
+  that balance plus the transistors' error, their preset code less their mean over the read
+  (`settle_model_start_tap`), for as many edges as run A.
+- `step_err_pct` is the largest difference of the two codes from edge 3 to the read's end, each taken
+  from its own mean over the read, as a share of the transistors' change (benches/modelmeas.py,
+  `settle_error`); beside it the change, the code's rms dither over the read and their ratio.
+- Only the nominal wire load runs it: with doubled wire run A keeps the reset gears, as the flag at cycle
+  72 would add 32 cycles to each of those runs (signoff/pending, wire2).
+
+## Run B (`make loop-step`, not in CI)
+
+`make loop-step` runs run A at the reset gears from 0.15 tap and then run B at the three corners. After
+run A's flag and the 16 cycles read from it, the same transient goes on: from the next reference
 edge every reference period is 6 ps longer, and the integral code is read at each edge for 56 edges. The
 code dithers 0.007 to 0.025 tap before the step and slews about 0.012 tap an edge after it, so 6 ps moves
 it about 0.45 tap (20 to 64 times its dither) and it settles by about edge 42 at every corner (the
@@ -63,16 +88,15 @@ rises 47 edges after the step and the flag drops.
 - The model (benches/stepmodel.py) runs the model bench's behavioural loop (benches/modeldeck.py, the RTL
   through d_cosim) from the same warm start, preset code, registers and cycles, with the same step and no
   injected noise. Its ring is the warm band's polynomial from linetune's readings and two vtp points,
-  moved to 5.0 GHz at the warm tap and its slope scaled to the warm estimate's `tau_slope`, with the
-  replacement's memory read on the edge deck at the loop's band and tap with the closed run's integration
+  moved to 5.0 GHz at the warm tap and its slope scaled to the replaced ring's own on the edge deck
+  (`step_ring_tau_slope_ps_per_tap`), with the replacement's memory read on the edge deck at the loop's band and tap with the closed run's integration
   (benches/edge.py, `replaced_ring`; `step_memory`).
 - `step_err_pct` is the largest model-minus-transistor difference of the code over the 56 edges, each
   taken from its own mean over the 16 edges before the step, as a share of the transistors' change (their
   mean over the last 8 edges) (benches/modelmeas.py, `step_error`). Beside it: the change, the code's
   rms dither over the 16 edges before the step and their ratio (the plan asks for at least ten), the
   memory and the fit's figures; the two codes go to `step_codes.csv`.
-- Run B runs at the nominal wire load only: with doubled wire its cycles would add to each of three runs,
-  past CI's time (signoff/pending, wire2).
+- Run B runs at the nominal wire load only.
 
 ## Loop design
 

@@ -1,8 +1,7 @@
 # Alom behavioural loop: the ideal stand-ins
 
-The plan closes the loop first on behavioural blocks, with the real logic (the RTL through d_cosim)
-driving them, then swaps the blocks for their transistor cells one at a time (Alom architecture,
-"Model"). Each file of `standin/` holds one `.subckt` with exactly the name and ports of the block it
+The loop is closed first on behavioural blocks, with the real logic (the RTL through d_cosim)
+driving them; the blocks are then swapped for their transistor cells one at a time. Each file of `standin/` holds one `.subckt` with exactly the name and ports of the block it
 stands in for, so a bench that `.include`s it ahead of the cells makes ngspice keep it (ngspice keeps a
 subcircuit's first definition and warns "redefinition of .subckt ..., ignored" for the later one):
 `python3 benches/loop.py --standin all` or `--standin line,bbpd`. Polarities are those of
@@ -246,8 +245,11 @@ stops early or prints no event that a figure needs.
 
 Cost and figures: `signoff sim signoff/alom.toml model --corner CORNER --at cwire=0.15f --out
 build/h_model2/model_tt` (and `model_ss`, `model_ff`; this revision's cells and logic, register reset
-values ki_man 6, ki_acq 5, ki_trk 3, kp 1, target 39, W 64, L 1, monitor centre 1023, tol 6), one ngspice
-process:
+values ki_man 6, ki_acq 5, ki_trk 3, kp 1, target 39, W 64, L 1, monitor centre 1023, tol 6), then one
+ngspice process at a time. The bench now runs up to three at a time (`PARALLEL`: the tuning points split
+three ways, the replaced ring's two runs, the noise budget's decks and the seven cases side by side), with
+every figure unchanged to its printed digits at tt, ss and ff and its wall time 6.4 to 7.5 minutes against
+14.7 to 15.5 (design runs `/tmp/h5/base_*` and `/tmp/h5/par_*`):
 
 | figure | tt_0v70_25c | ss_0v665_125c |
 |---|---|---|
@@ -277,7 +279,7 @@ points follows (0.9 MHz rms).
 
 ## The linearised loop
 
-The bench's bandwidth and peaking are those of L(z) (docs/loop.md, "Loop design"; benches/modelmeas.py,
+The bench's bandwidth and peaking are those of L(z) (The loop, "Loop design"; benches/modelmeas.py,
 `loop_gain`) at each run's lock point: the fit's slope there, the mantissa that the run's calibration
 chose (from the run's event, or, where the wrapper does not print it, the calibration's rule on the fit's
 counts, which the bench says), the register reset exponent and kp, d = 3, the memory as a plant pole,
@@ -291,7 +293,7 @@ against the model's own small-step response.
 Not a stand-in: one step a reference cycle of the bang-bang loop as wired (d = 3, lpf_int's cycle mean,
 the memory, the proportional path, alom_dlf's mantissa steps and balanced-window gear, alom_lockdet), with
 the noise budget's detector error, for the lock detector's window and count and the acquisition gain
-(`python3 model/dloop.py --lockdet --acquire --runs 3000`; docs/loop.md, "Lock detector"). It reads the
+(`python3 model/dloop.py --lockdet --acquire --runs 3000`; The loop, "Lock detector"). It reads the
 register reset gains from rtl/alom_logic.sv.
 
 It has no band or code search and no MASH; the fitted model stands for the rows.
@@ -310,7 +312,7 @@ ki_acq and lock window.
 
 ## The gains: `loopdesign.py`
 
-The sweep of L(z) that chose the tracking exponent, kp and the calibration's target (docs/loop.md, "Loop
+The sweep of L(z) that chose the tracking exponent, kp and the calibration's target (The loop, "Loop
 design"): `python3 model/loopdesign.py` over exponents and kp, `--target 37` for one target, `--table`
 for each corner at its own RC.
 
