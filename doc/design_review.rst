@@ -289,12 +289,18 @@ Review of the lock at every corner
      - The specification's two-run form cannot read the lock rows, and run B (about 23 core-minutes at
        tt) is the other half of each nominal loop run.
      - medium
-     - Open. Run A's settling compared with the model's from the same start (``settle_err_pct``) was
-       built and tried with a preset of 0.3 tap (ten times the code's dither): 56 % at tt, the two paths
-       parting at the acquisition gear's first turn, and the read started with the code still slewing
-       (spur -41.4 dBc). The preset is 0.15 tap again and step_agreement stays on run B in CI (docs/
-       failures.md, "Run A's settling against the model").
-     - loop bench (step_agreement from run B; ``settle_err_pct`` printed beside it).
+     - Run A carries step_agreement and run B leaves CI (``make loop-step``). From a preset at the reset
+       gears the acquisition step (0.047 tap) left a limit cycle whose phase follows a 1 MHz shift of the
+       balance (56 % at tt from 0.3 tap), so at the nominal wire load run A runs with the tracking step
+       in both gears (KI_ACQ = KI_TRK by register) from +0.45 / -0.45 / -0.40 tap, 44 to 52 times the
+       code's dither in the read, and the model starts from its own balance plus the transistors' error.
+       The flag rises at cycle 72, so run A is 88 cycles against 56 + 58 with run B. With doubled wire
+       run A keeps the reset gears and is not compared (step_agreement_wire2 pending). Design failures,
+       "Run A's settling against the model".
+     - loop bench: step_err_pct 14.98 / 11.41 / 11.16 % at tt / ss / ff, rehearsal run of ccefe8e (the
+       same as design runs ``/tmp/r2/loop_tt``, ``/tmp/r1/loop_ss``, ``/tmp/r2/loop_ffm``); flag at cycle
+       72, spur -43.1 / -45.8 / -46.0 dBc; CI 68.2 minutes with the four faults. ``make loop-step``: run
+       B 3.86 / 14.67 / 12.66 % (``/tmp/r1/loopstep``).
 
 Planted faults
 --------------
@@ -311,15 +317,15 @@ first lines say that it is a deliberate test bug.
      - row it fails
    * - ``edge_mux_sel_static``
      - edge_mux's sel inverter and sel-gated pull-ups sized as static controls (1 fin, 40 nm)
-     - sel_fall_margin (window bench): 5.74 ps at ss, rehearsal run
+     - sel_fall_margin (window bench): 5.74 ps at ss, rehearsal runs of 8f714fc and ccefe8e
    * - ``line_vtp_unscaled``
      - line_stage's vtp loads without their 1/10
-     - bandwidth (model bench): 1.20 MHz at tt, design run (peaking 8.10 dB); in the rehearsal run no
-       catch, as the clean model bench at ff had stopped (mended in the final commit)
+     - bandwidth (model bench): 1.00 to 1.28 MHz at the three corners, rehearsal run of ccefe8e (1.20 MHz
+       and peaking 8.10 dB at tt in a design run)
    * - ``search_code_sign``
      - the code search keeps a trial bit in the band search's sense
-     - logic_bench: 56 failures of 485, rehearsal run
+     - logic_bench: 56 failures of 485, rehearsal runs of 8f714fc and ccefe8e
    * - ``cts_cluster_fanout``
      - the clock tree's leaf clusters at 24 sinks, past the fanout limit of 16
-     - flow_violations (flow bench): 24 fanout violations, rehearsal run
+     - flow_violations (flow bench): 24 fanout violations, rehearsal runs of 8f714fc and ccefe8e
 

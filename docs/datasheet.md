@@ -12,7 +12,9 @@ figures within 0.001 ps) and the flow bench's. Benches' logs are under `build/si
 final commit runs the line's mismatch in CI with 3 seeds; the 10-seed figures below are the sweep
 (`make line-seeds`, as those runs made them). The rehearsal run of 8f714fc is `.ci/run` on a clean clone of
 that commit (the logic's own clock lclk, sel_ff, the loaded interface, the window bench); the sections that
-quote it say so, and the others are of the earlier cells.
+quote it say so, and the others are of the earlier cells. The rehearsal run of ccefe8e (68.2 minutes, SIGNOFF OPEN) is the
+same on that commit (run A carrying step_agreement, the model bench three processes wide): the closed
+loop's section quotes it, and the README's results table gives every row from it.
 
 ## Frequency range (line bench, transistors, 10 mismatch seeds at 12 mV)
 
@@ -70,42 +72,57 @@ changed, so every seed draws its devices anew; the devices' own sigma is about 1
 missed until the mismatch itself is designed down (`signoff/pending`). A static offset dt makes a
 reference spur of 20 log10(f0 dt): 1.5 ps is -42.5 dBc at 5.0 GHz.
 
-## Closed transistor loop (loop bench, runs A and B)
+## Closed transistor loop (loop bench: run A in CI, run B in `make loop-step`)
 
 Every analog block as transistors (sel_ff included) and the real RTL through d_cosim at its register
-reset values. Every net to the logic carries cwire and the placed logic's pins and route, and each of the
-logic's outputs reaches the analog after its placed delay at the flow's library for the corner (typical
-at tt, slow at ss, fast at ff; `benches/out_delays.csv`, 134 to 404 ps). The warm start stands for the
-registers that a previous lock left: the band from the loaded line's tuning, the integral code estimated
-on the loop deck itself (integral code held, modulator running) with the run's own integration, aimed at
-the deck's own sampler balance read from the sampler's inner differential (The loop). The bench
-shortens the lock window to 32 by register (reset value 64) and starts run A with the integral code 0.15
-tap off the estimate (early at tt and ff, late at ss). ngspice stops on the lock flag's rise and reads 16
-cycles from there (cap 76 cycles). Run B then steps the reference period by 6 ps and reads the integral
-code for 56 edges against the fitted model's same step (The loop).
+reset values but two. Every net to the logic carries cwire and the placed logic's pins and route, and
+each of the logic's outputs reaches the analog after its placed delay at the flow's library for the
+corner (typical at tt, slow at ss, fast at ff; `benches/out_delays.csv`, 134 to 404 ps). The warm start
+stands for the registers that a previous lock left: the band from the loaded line's tuning, the integral
+code estimated on the loop deck itself (integral code held, modulator running) with the run's own
+integration, aimed at the deck's own sampler balance read from the sampler's inner differential (The
+loop, "Warm start"). The bench shortens the lock window to 32 by register (reset value 64). At the
+nominal wire load run A starts +0.45 / -0.45 / -0.40 tap off the estimate at tt / ss / ff and runs with
+the tracking step in both gears (KI_ACQ = KI_TRK = 3 by register): its flag rises at cycle 72, the
+read is the 16 cycles from there, and step_agreement compares the integral code's settling with the
+fitted model's from the same error off its own balance (The loop, "Run A's settling"). With the wire
+load doubled run A keeps the reset gears from 0.15 tap, and its flag rises at cycle 40.
 
-| figure | tt | ss | ff | run |
+| figure (nominal wire load) | tt | ss | ff | run |
 |---|---|---|---|---|
-| warm runs; the deck's own balance (ps) | 2; -1.21 | 2; -0.78 | 2; -1.29 | rehearsal run of 8f714fc, bench `loop` |
-| lock flag from reference cycle | 40 | 40 | 40 | same |
-| worst output period from the mean over the read (ps) | 1.66 | 1.08 | 2.30 | same (limit 3.5) |
+| warm runs; the deck's own balance (ps) | 2; -1.21 | 2; -0.78 | 2; -1.29 | rehearsal run of ccefe8e, bench `loop` (the same figures as design runs `/tmp/r2/loop_tt`, `/tmp/r1/loop_ss`, `/tmp/r2/loop_ffm`) |
+| preset (tap); lock flag from reference cycle | +0.45; 72 | -0.45; 72 | -0.40; 72 | same |
+| worst output period from the mean over the read (ps) | 1.66 | 1.17 | 1.40 | same (limit 3.5) |
 | locked (transistor_lock, transistor_lock_corners) | 1 | 1 | 1 | same |
-| reference spur (dBc) | -44.77 | -43.87 | -46.05 | same (limit -35) |
-| largest other tone (dBc) | -51.10 | -49.94 | -46.48 | same (limit -35) |
-| analog power at 5.0 GHz (mW) | 0.536 | 0.409 | 0.726 | same |
-| code dither before the step (tap); the step's change over it | 0.013; 32.1 | 0.043; 10.1 | 0.008; 59.7 | same |
-| run B: step_err_pct (limit 20) | 7.37 | 20.00 | **27.85** | same |
-| run B with the final commit's model slope, against that run's transistor codes | 7.37 | 14.67 | 12.66 | design runs `/tmp/lead/replay/*` |
-| run A's cost, the whole bench's (core-minutes) | 19.7, 38.9 | 18.5, 37.0 | 17.9, 39.9 | rehearsal run, on a machine shared with the other benches |
+| reference spur (dBc) | -43.06 | -45.80 | -46.01 | same (limit -35) |
+| largest other tone (dBc) | -49.37 | -46.90 | -44.84 | same (limit -35) |
+| analog power at 5.0 GHz (mW) | 0.536 | 0.410 | 0.726 | same |
+| the code's change (tap); its rms dither over the read (tap); ratio | 0.362; 0.0082; 44 | -0.437; 0.0097; 45 | -0.368; 0.0070; 52 | same |
+| step_err_pct, run A's settling against the model (limit 20) | 14.98 | 11.41 | 11.16 | same |
+| run A's cost, the whole bench's (core-minutes) | 32.8, 31.2 | 30.5, 28.2 | 32.4, 32.9 | same run, under CI's load (run A's figure is ngspice's own count) |
+| the same, design runs beside two or three others | 19.5, 25.7 | 21.0, 25.2 | 19.5, 26.1 | design runs above |
 
-The spur at tt moved from -48.74 dBc (rehearsal run of 3cf9516) to -44.77 with the loaded interface and
-the placed output delays; ss went from -41.39 to -43.87. A preset of 0.3 tap, ten times the largest
-dither, left the code slewing at the flag (spur -41.36 dBc at tt, design run `/tmp/lead/loop_tt`): the
-preset stays 0.15 tap, 6 to 19 times the dither in run A's read (Design failures, "Run A's settling
-against the model"). At ff the bench starts with trap (gear's step collapsed at the ring's restart there
-in the rehearsal run of a7a8a46), and its warm start is estimated on trap. Run B's step drives a
-32-decision window one-sided 47 edges after the step at every corner, so lol rises there: the step tests
-the code's path, not a small step. The analog power at tt by block (rehearsal run): line 0.236 mW, output
+Run B (`make loop-step`: run A at the reset gears from 0.15 tap, flag at cycle 40, then every reference
+period 6 ps longer for 56 edges, the code against the fitted model's same step; run of
+`ALOM_LOOP_ARGS=--run-b signoff sim signoff/alom.toml loop --at cwire=0.15f -j 3 --out
+/tmp/r1/loopstep`, the target's command with an output folder, on commit d7c208c's run B path):
+
+| figure (run B) | tt | ss | ff |
+|---|---|---|---|
+| run A at the reset gears: spur (dBc), worst period (ps) | -44.77, 1.66 | -43.87, 1.08 | -46.05, 2.30 |
+| the step's change (tap); dither before it (tap); ratio | -0.417; 0.013; 32 | -0.439; 0.043; 10.1 | -0.463; 0.0078; 60 |
+| step_err_pct, run B against the model (limit 20) | 3.86 | 14.67 | 12.66 |
+| lol rises after the step (edges) | 15 | 47 | 47 |
+| the bench's cost (core-minutes) | 34.6 | 32.0 | 34.7 |
+
+With the reset gears a preset of 0.3 tap or more leaves the code in the acquisition gear's limit cycle
+at the flag (spur -41.36 dBc at tt, design run `/tmp/lead/loop_tt`), whose phase no model follows
+(Design failures, "Run A's settling against the model"); at the tracking step the spur at tt reads
+-43.06 dBc against -44.77 from 0.15 tap at the reset gears. At ff the bench starts with trap (gear's
+step collapsed at the ring's restart there in the rehearsal run of a7a8a46), and its warm start is
+estimated on trap; from +0.3 and +0.4 tap trap collapsed at that restart too, so ff's preset is on the
+late side. Run B's step drives a 32-decision window one-sided after the step, so lol rises: the step
+tests the code's path, not a small step. The analog power at tt by block (rehearsal run): line 0.236 mW, output
 buffer 0.178 mW (into 20 fF a side), RDACs 0.065 mW, bias 0.030 mW, counter 0.023 mW, receiver 0.002 mW,
 sampler 0.001 mW, sel_ff 0.3 uW.
 

@@ -900,6 +900,15 @@ is 87 % of a line point's CPU and every step sits at the largest step.
    transistor run started in lock, which moves R22's settling on transistors out of CI), run B's step
    read on run A's settling instead (a preset of 0.45 tap would settle near edge 46 and move the flag to
    cycle 72), or fewer of the edge's seeds (R19). None is taken without a decision on those reviews.
+7. **Run A carries step_agreement, run B leaves CI, the model bench three processes wide** [R27]: the
+   rehearsal run of 8f714fc took 84 minutes (60 for the benches, 24 for the faults, which run after
+   them: the model bench at three corners for line_vtp_unscaled). Run A at the nominal load now reads
+   88 cycles (its flag at 72, the settling above) against 56 + 58 with run B, and the model bench runs
+   its tuning points, replaced ring, noise decks and cases up to three ngspice processes at a time,
+   every figure unchanged to its printed digits (design runs `/tmp/h5/base_*` against `/tmp/h5/par_*`:
+   6.4 to 7.5 minutes of wall time against 14.7 to 15.5). The rehearsal run of ccefe8e: 68.2 minutes,
+   52.3 for the benches and 15.8 for the faults, SIGNOFF OPEN, the four faults caught. Kept; the aim of
+   30 minutes stays on the pending list.
 
 ## The logic's sel hold (row flow_hold) [R24]
 
