@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """The edge bench: the replaced edge at the sampler's balance, the replacement's memory, the sel window."""
+import concurrent.futures
 import os
 import pathlib
 import re
@@ -284,7 +285,6 @@ def replaced_ring(header, netlist, vdd, band, tap, folder, n=16, method="gear", 
 
     sides = (("lo", tap - GAIN_DTAP / 2), ("hi", tap + GAIN_DTAP / 2))
     if parallel > 1:
-        import concurrent.futures
         with concurrent.futures.ThreadPoolExecutor(2) as pool:
             jobs = {side: pool.submit(side_run, side, t) for side, t in sides}
             found = {side: job.result() for side, job in jobs.items()}
@@ -360,7 +360,6 @@ def operating_point(header, netlist, vdd, folder, band, tap, balance_s, kept, se
     edge sits nearest the sampler's balance with the reference at 3.2 ns, with the real tuning path; the
     nominal devices' search about that tap's estimated period, then each 12 mV seed's about the nominal's
     balance. Prints the nominal offset, the seeds', their sigma and 20 log10(f0 (|offset| + 3 sigma))."""
-    import concurrent.futures
     bracket = linetune.tune.bracket
     if not bracket or None in bracket:
         raise Failed("no tuning slope about the tuned tap (the target lies beyond the band's taps)")

@@ -166,8 +166,7 @@ def main():
         if t is None:
             raise loopdeck.Failed(f"no warm start found with method={method}, step {step * 1e12:.3g} ps")
         start = min(65.99, max(1.0, t + preset))
-        code, frac = int(start) - 1, int(round((start - int(start)) * 4096)) % 4096
-        warm = registers(b, code, frac) | dict(LOCK_W_LOG2=w_log2) | gears
+        warm = registers(b, *tap_code(start)) | dict(LOCK_W_LOG2=w_log2) | gears
         lines = logic_lines(folder, "logic", warm)
         text, saved, meters = loopdeck.deck(header, str(cells), standins, ([lines], nodes),
                                             loopdeck.warm_ics(vdd, start, kp), f"{tstop * 1e9:.4f}n",
@@ -233,6 +232,12 @@ def print_cost():
     print(f"loop_wall_minutes = {(time.time() - STARTED) / 60:.3g}")
 
 
+def tap_code(tap):
+    """(integer code, 12-bit fraction) of a fractional tap: tap = code + 1 + fraction"""
+    n = int(round(tap * 4096))
+    return n // 4096 - 1, n % 4096
+
+
 def registers(band, code, frac):
     """warm-start registers (band, code, fraction, N), everything else at reset"""
     return dict(BAND=band, CODE_INT=code, CODE_FRAC=frac, NSEL=NSEL)
@@ -279,7 +284,7 @@ def settle_figures(folder, header, netlist, codes_t, vdd, used, kp, plant):
     offset = codes_t[SETTLE_FIRST] - codes_t[last - READ_CYCLES:last].mean()
 
     def model(name, tap, cycles):
-        code, frac = int(tap) - 1, int(round((tap - int(tap)) * 4096)) % 4096
+        code, frac = tap_code(tap)
         regs = dict(used["warm"]) | dict(CODE_INT=code, CODE_FRAC=frac)
         return stepmodel.run(folder / name, header, netlist, fit, vdd, regs, tap, kp, None, cycles)
 
@@ -361,8 +366,7 @@ def warm_tap(folder, header, cells, standins, band, tap, vdd, kp, method="gear",
 
     def tau(b, t):
         name = f"warm_{label}b{b:02d}_t{t:.3f}".replace(".", "p")
-        code, frac = int(t) - 1, int(round((t - int(t)) * 4096)) % 4096
-        lines = logic_lines(folder, f"{name}_logic", registers(b, code, frac) | frozen())
+        lines = logic_lines(folder, f"{name}_logic", registers(b, *tap_code(t)) | frozen())
         text, saved, meters = loopdeck.deck(header, cells, standins, ([lines], nodes),
                                             loopdeck.warm_ics(vdd, t, kp), f"{tstop * 1e9:.4f}n",
                                             f"{step * 1e12:.3g}p", title=f"Alom warm estimate {name}",

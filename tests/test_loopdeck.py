@@ -311,6 +311,14 @@ class WarmSearch(unittest.TestCase):
         self.assertAlmostEqual(loop.own_balance(pairs, 0.532), want, delta=1e-18)
 
 
+class TapCode(unittest.TestCase):
+    def test_code_and_fraction(self):
+        self.assertEqual(loop.tap_code(30.75), (29, 3072))
+        self.assertEqual(loop.tap_code(1.0), (0, 0))
+        # a fraction that rounds to a whole tap carries into the code
+        self.assertEqual(loop.tap_code(30.99999), (30, 0))
+
+
 class Ladder(unittest.TestCase):
     """The runner's retries (loopdeck.run) with ngspice replaced by a stub that collapses on cue."""
 

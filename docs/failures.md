@@ -971,7 +971,9 @@ is 87 % of a line point's CPU and every step sits at the largest step.
    (`settle_err_pct`) for the next attempt, which needs a preset inside the tracking gear's reach or a
    start in the tracking gear.
 2. **Why the acquisition gear cannot carry the comparison** (the behavioural loop against itself at tt,
-   noise off, on the plant of the run above; scripts outside the project, 2 to 4 core-seconds a run): from
+   noise off, on the plant of the run above; design runs `/tmp/s1/runs` (reset gears), `/tmp/s1/runs2`
+   and `/tmp/s1/runs3` (tracking step, own balance), scripts outside the project, 2 to 4 core-seconds a
+   run): from
    presets of +-0.3 and 0.5 tap at the reset gears, a shift of the model's own balance by 1 MHz (0.045
    tap) moves the largest difference to 20 to 66 %, as the acquisition gear's 0.047 tap step turns the
    preset into a limit cycle of about +-0.4 tap whose phase follows the balance, and the gear leaves it
