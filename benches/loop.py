@@ -76,6 +76,8 @@ def main():
     parser.add_argument("--warm", default="", help="BAND,TAP: the estimate given, no estimate runs (design work only)")
     parser.add_argument("--cap-cycles", type=int, default=0, help="(design work only)")
     parser.add_argument("--preset", type=float, default=None, help="run A's preset in taps (design work only)")
+    parser.add_argument("--settle", action="store_true",
+                        help="run A's settling against the model at any wire load (design work only)")
     parser.add_argument("--run-b", action="store_true",
                         help="run A at the reset gears, then run B, the 6 ps period step (make loop-step)")
     args = parser.parse_args()
@@ -108,7 +110,7 @@ def main():
     cwire = mm.header_params(pathlib.Path(header).read_text()).get("cwire")
     nominal = not standins and cwire is not None and cwire <= 1.01 * NOMINAL_CWIRE
     run_b = nominal and args.run_b
-    settle = nominal and not args.run_b  # run A's settling against the model
+    settle = (nominal or (args.settle and not standins)) and not args.run_b  # run A's settling against the model
     preset = SETTLE_PRESET.get(corner, +0.3) if settle else PRESET_SIDE.get(corner, +1) * PRESET_TAPS
     if args.preset is not None:
         preset = args.preset
@@ -145,7 +147,14 @@ def main():
     first = FIRST_METHOD.get(corner, "gear")
     if args.warm:
         estimates[(first, first_step)] = (band, guess, None)
-    b, target, _ = estimate(first, first_step)
+    try:
+        b, target, _ = estimate(first, first_step)
+    except loopdeck.Failed as error:
+        # at ff trap collapsed at reference edges (6.5, 9.718, 12.919 ns) on all three rungs of one warm run
+        print(f"note: the warm estimate with method={first} failed ({error}); estimating with the other method",
+              file=sys.stderr)
+        first = "gear" if first == "trap" else "trap"
+        b, target, _ = estimate(first, first_step)
     if target is None:
         # no tap reaches 5.0 GHz, so the row fails here
         print("warm_found = 0")

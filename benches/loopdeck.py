@@ -159,6 +159,9 @@ def deck(header, netlist, standins, cosim, ics, tstop, tstep, title="Alom closed
               "vsup vsupply 0 {vdd}",
               reference(),
               "rref refsrc ref 50",
+              # the reference pin's pad and wire: 1 ps with the 50 ohm. Without it trap and gear collapsed
+              # the time step at reference edges at ff (6.5, 9.718, 12.919, 89.718 ns).
+              "cref ref 0 20f",
               analog_instance(logic), *SERIALIZER, *lines]
     if ics:
         parts.append(".ic " + " ".join(f"v({node})={volts:.6g}" for node, volts in ics.items()))

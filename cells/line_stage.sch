@@ -7,7 +7,7 @@ E {}
 T {line_stage: one delay stage of the ring (inverting: op falls when ip rises)} -400 -420 0 0 0.4 0.4 {}
 T {two inverters (ip->op, in->on) with cross-coupled keepers over a shared tail tl that starves the falling edges lightly} -400 -370 0 0 0.25 0.25 {}
 T {tuning load: a PMOS from each output to a small C, gate at vti: loads the top of the swing, less as vti rises (vtp: 1/10)} -400 -340 0 0 0.25 0.25 {}
-T {band bank: a bit at 1 switches its C in (larger code, slower); binary weights, monotonic; 5.6 fF fixed sets band 0} -400 -310 0 0 0.25 0.25 {}
+T {band bank: a bit at 1 switches its C in (larger code, slower); binary weights, monotonic; 5.0 fF fixed sets band 0} -400 -310 0 0 0.25 0.25 {}
 T {inverters at minimum length for speed; the tail devices, which carry its flicker, are long} -400 -280 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -300 -200 0 0 {name=p1 lab=ip}
 C {devices/ipin.sym} -300 -160 0 0 {name=p2 lab=in}
@@ -125,11 +125,11 @@ C {devices/lab_pin.sym} 320 1460 0 1 {name=l70 lab=vdd}
 C {sym/cap.sym} 420 1560 0 0 {name=Cqpn value=0.045f}
 C {devices/lab_pin.sym} 420 1530 0 1 {name=l71 lab=cpn}
 C {devices/lab_pin.sym} 420 1590 0 1 {name=l72 lab=vss}
-T {fixed load: sets band 0} 0 1660 0 0 0.25 0.25 {}
-C {sym/cap.sym} 20 1760 0 0 {name=Cfp value=5.6f}
+T {fixed load: sets band 0; 5.0 fF, not 5.6, for 5.2 GHz at ss with the wire load doubled (the band bits' off nodes carry it)} 0 1660 0 0 0.25 0.25 {}
+C {sym/cap.sym} 20 1760 0 0 {name=Cfp value=5.0f}
 C {devices/lab_pin.sym} 20 1730 0 1 {name=l73 lab=op}
 C {devices/lab_pin.sym} 20 1790 0 1 {name=l74 lab=vss}
-C {sym/cap.sym} 320 1760 0 0 {name=Cfn value=5.6f}
+C {sym/cap.sym} 320 1760 0 0 {name=Cfn value=5.0f}
 C {devices/lab_pin.sym} 320 1730 0 1 {name=l75 lab=on}
 C {devices/lab_pin.sym} 320 1790 0 1 {name=l76 lab=vss}
 T {band bank: unit 1.7 fF, switches scaled with their C (on-resistance x C constant); p side left, n side right} 1000 -100 0 0 0.25 0.25 {}

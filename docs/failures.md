@@ -1012,3 +1012,34 @@ is 87 % of a line point's CPU and every step sits at the largest step.
   ideal tuning sources (`step_ring_tau_slope_ps_per_tap`). Its model against the same run's transistor
   codes (`step_codes.csv`, design runs `/tmp/lead/replay/*`): 7.37, 14.67 and 12.66 % at tt, ss and ff.
   The loop bench itself was not run again with it.
+
+## The doubled wire load (stretch rows *_wire2)
+
+- **range_high_wire2 at ss: the band bits' off nodes carry the wire load.** 5.1975 GHz over 3 seeds
+  at ss with doubled wire (limit 5.2; the rehearsal run of ccefe8e and design run `/tmp/w7/line_ss2`,
+  where the nominal devices gave the lowest). The line's fastest point has every band bit off, so each
+  stage output sees each bank capacitor in series with its switch's drain and the wire of the node
+  between them (x0p to x3n). With only those eight nodes a stage back at 0.15 fF and every other net at
+  0.30, the top is 5.435 GHz: they cost 4.6 % of it (design run `/tmp/w7/cfp`, band 0 at tap 66, nominal
+  devices). Fix: the fixed load that sets band 0 (Cfp, Cfn) from 5.6 to 5.0 fF, which moves every band up
+  about 5 %: 5.497 GHz with nominal devices and 5.383 over 10 seeds, least band overlap 6.68 %, lowest
+  1.558 GHz (design run `/tmp/w7/line_ss2_c50`, `ALOM_LINE_ARGS="--seeds 10"`).
+- **The ff loop's runs collapsed at reference edges** (after the fixed load above, loop bench at ff,
+  design run `/tmp/w7/loop_ff`): the warm estimate at band 11, tap 34 on trap stopped on a collapsed
+  time step on each of its three rungs (2, 1.8, 1.62 ps: at 9.718, 6.5 and 12.919 ns), and with the
+  estimate taken on gear the closed run stopped at 89.718 ns; every instant is a reference rising edge.
+  On the first warm deck, `itl4=100`, `gmin=1e-10`, `trtol=1`, looser `abstol` and `vntol` and trap with
+  `xmu=0.45` stopped at the same instants (design runs `/tmp/w7/num`); trap at 1.5 ps and gear at 2 ps
+  ran through, by chance of their time points. 20 fF on the reference pin (its pad and wire, 1 ps with
+  the 50 ohm source) ran all four decks that had stopped through to their end: the source's corners
+  were the trouble. Fix (benches/loopdeck.py): the loop deck's reference pin carries 20 fF; and should a
+  method's warm estimate still fail, the bench estimates with the other method (benches/loop.py).
+- **bandwidth_wire2 at tt was the integral gain at the lock point, not the load.** 2.80 MHz (limit 3 to
+  8; rehearsal run of ccefe8e and design run `/tmp/w7/model_tt2`): N = 16 locked at band 4, tap 42.8,
+  where the line gives 15.7 MHz a tap against 21.3 at N = 15's tap 27.2 in the same band, and the
+  calibration's count of 6 left ki_man at 6. With the fixed load above, N = 16 locks at tap 33.5 (23.2
+  MHz a tap, count 5, ki_man 7): 5.43 to 6.87 MHz (design run `/tmp/w7/model_tt2_c50`); ff with doubled
+  wire 4.54 to 5.38 (6.99 before), ss 4.83 to 5.58. The same move took the nominal load at tt from 4.89
+  to 3.50 MHz (3.51 / 3.50 / 3.62 at N = 14 / 15 / 16, bands 6 / 5 / 5, counts 6 / 6 / 5; design run
+  `/tmp/w7/model_tt_c50`), and ss to 4.22: where in its band a lock lands sets the bandwidth within the
+  calibration's count (the pending calibration item).
