@@ -29,12 +29,12 @@ READ_CYCLES = 16  # from the flag's rise
 # the flag can first rise at cycles 40, 72 and 104 (restart at edge 3, first decision at edge 8)
 CAP_CYCLES = 76
 # run A at the nominal wire load starts off its warm tap by ten times or more the code's dither in the
-# read, early at tt and late at ss and ff, and runs with the tracking step in both gears (KI_ACQ = KI_TRK
-# by register): the acquisition gear's 0.047 tap step turns a preset into a limit cycle whose phase moves
-# with a 1 MHz shift of the balance. Its flag rises at cycle 72. 0.4 tap or more keeps a 0.05 tap hop
-# between dither patterns near a tenth of the change; at ff trap collapses at the ring's restart
-# (9.718 ns) from +0.3 and +0.4 tap.
-SETTLE_PRESET = {"tt": +0.45, "ss": -0.45, "ff": -0.40}
+# read, and runs with the tracking step in both gears (KI_ACQ = KI_TRK by register): the acquisition
+# gear's 0.047 tap step turns a preset into a limit cycle whose phase moves with a 1 MHz shift of the
+# balance. The loop's own balance sits 0.32 / 0.20 / 0.09 tap above the warm tap at tt / ss / ff, so
+# the presets leave a change of 0.35 to 0.49 tap: a 0.05 tap hop between dither patterns stays near a
+# tenth of it, and the flag rises at cycle 72 (104 at ff, whose change is the largest).
+SETTLE_PRESET = {"tt": +0.75, "ss": +0.55, "ff": -0.40}
 SETTLE_CAP_CYCLES = 108
 # run A at the doubled wire load keeps the reset gears, from a preset inside the acquisition gear's reach
 PRESET_TAPS = 0.15

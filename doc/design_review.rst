@@ -302,6 +302,55 @@ Review of the lock at every corner
        72, spur -43.1 / -45.8 / -46.0 dBc; CI 68.2 minutes with the four faults. ``make loop-step``: run
        B 3.86 / 14.67 / 12.66 % (``/tmp/r1/loopstep``).
 
+Review of the doubled wire load
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R28
+     - With every local net at 0.30 fF the line's top at ss was 5.1975 GHz (range_high_wire2, limit
+       5.2). The fastest point has every band bit off, and each stage output then sees each bank
+       capacitor in series with its switch's drain and the wire of the node between them: those eight
+       nodes a stage cost 4.6 % of the top.
+     - medium
+     - line_stage's fixed load (Cfp, Cfn), which sets band 0, from 5.6 to 5.0 fF: every band moves up
+       about 5 %. Design failures, "The doubled wire load".
+     - line bench at ss with doubled wire: 5.497 GHz nominal devices, 5.383 GHz over 10 seeds, overlap
+       6.68 % (design run ``/tmp/w7/line_ss2_c50``); CI run.
+   * - R29
+     - After R28 moved the loop's band at ff, ngspice collapsed its time step at reference edges on the
+       loop deck, on trap and on gear (6.5, 9.718, 12.919, 89.718 ns): the loop bench failed at ff
+       before its closed run.
+     - high
+     - The loop deck's reference pin carries 20 fF (its pad and wire; 1 ps with the 50 ohm source),
+       which ran every deck that had stopped to its end; a warm estimate that fails on one method is
+       taken on the other.
+     - loop bench at ff: locked, step_err_pct 12.76 %, spur -42.48 dBc (design run ``/tmp/w7/loop_ff``);
+       CI run.
+   * - R30
+     - The bandwidth follows where in its band each N locks and the calibration's count (1 count is up to
+       25 %): with doubled wire at tt N = 16 locked at tap 42.8 (15.7 MHz a tap, count 6) and gave 2.80
+       MHz (bandwidth_wire2, limit 3 to 8).
+     - medium
+     - None made here: R28 moved the lock points (tt doubled 5.43 to 6.87 MHz, nominal 3.50 to 3.62,
+       against 4.89 before). A calibration over a pair 32 codes apart, or at the lock point, is the
+       pending calibration item.
+     - model bench at both loads (design runs ``/tmp/w7/model_*_c50``); CI run.
+   * - R31
+     - step_agreement_wire2 had no figure: with doubled wire run A kept the reset gears.
+     - medium
+     - Run with the tracking step in both gears (``loop.py --settle``) it is met in design runs (8.14 /
+       5.67 / 11.76 %). It stays out of CI, where its three runs would add about 8 minutes to CI's tail
+       and pass 75 minutes; pending.
+     - design runs ``/tmp/w7/loop_*2_settle``; signoff/pending (wire2).
+
 Planted faults
 --------------
 

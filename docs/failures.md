@@ -1043,3 +1043,25 @@ is 87 % of a line point's CPU and every step sits at the largest step.
   to 3.50 MHz (3.51 / 3.50 / 3.62 at N = 14 / 15 / 16, bands 6 / 5 / 5, counts 6 / 6 / 5; design run
   `/tmp/w7/model_tt_c50`), and ss to 4.22: where in its band a lock lands sets the bandwidth within the
   calibration's count (the pending calibration item).
+- **step_agreement_wire2 is met in design runs and not run in CI.** With doubled wire run A keeps the
+  reset gears, where the acquisition step's limit cycle leaves nothing a model can follow (the
+  behavioural loop against itself read 20 to 66 %: "Run A's settling against the model", item 2). Run
+  with the tracking step in both gears from the nominal load's presets (`ALOM_LOOP_ARGS=--settle`,
+  design runs `/tmp/w7/loop_tt2_settle`, `loop_ss2_settle`, `loop_ff2_settle`, on the 5.0 fF cells
+  before the reference pin's 20 fF): 8.14 / 5.67 / 11.76 % at tt / ss / ff (limit 20), change 35 times
+  the dither and more, flag at cycle 72, spur -41.46 / -47.10 / -42.93 dBc; 47.0 / 31.4 / 33.6
+  core-minutes beside up to twelve other ngspice processes. CI keeps the reset gears there: each of the
+  three runs would be 32 cycles longer (flag at 72 against 40), about 8 minutes more of wall time on
+  the doubled-wire loop runs, which queue after every nominal row and end CI's benches, so CI would
+  pass 75 minutes (68.2 in the rehearsal run of ccefe8e).
+- **Run A's presets after the fixed load moved the warm estimates** (loop bench, nominal load, with the
+  reference pin's 20 fF): the transistors' own balance sat 0.32 tap above the warm estimate at tt, 0.20
+  at ss and 0.09 at ff. tt from +0.45 tap changed by only 0.13 tap (17 times the dither) and read 26.67 %
+  (limit 20; flag at cycle 72, spur -41.85 dBc, design run `/tmp/w7/loop_tt`); ff from -0.40 changed by
+  0.49 tap, slewed past the window of decisions 40 to 71, and its flag rose at cycle 104 (12.76 %, spur
+  -42.48 dBc, 40.3 core-minutes, `/tmp/w7/loop_ff`); ss from -0.45 on the deck before the 20 fF changed
+  by 0.62 tap, flag at 104 (4.23 %, 49.6 core-minutes, `/tmp/w7/loop_ss`), and from +0.55 with it by
+  0.35 tap, flag at 72 (15.25 %, spur -46.40 dBc, `/tmp/w7/loop_ss_p55`).
+  Kept: +0.75 at tt (change 0.44 tap, 38 times the dither, flag at 72: 8.39 %, spur -41.49 dBc,
+  `/tmp/w7/loop_tt_p75`), +0.55 at ss, -0.40 at ff. ss from -0.30 read 7.23 % with its flag at 104
+  (`/tmp/w7/loop_ss_m30`), not kept for the 32 cycles it adds.
