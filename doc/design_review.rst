@@ -8,7 +8,8 @@ and *low* for one that costs neither. "CI run" is ``.ci/run`` on a clean clone o
 README's results name; "logic bench", "edge bench", "line bench", "model bench" and "loop bench" are the
 benches of ``signoff/alom.toml``. A finding stands as *open* until its fix has landed and the named run
 shows it. The CI run of commit 8542f35 gave the figures quoted up to R23; R24 to R27 quote the rehearsal
-run of 8f714fc (``.ci/run`` on a clean clone of it) and design runs named beside them.
+run of 8f714fc (``.ci/run`` on a clean clone of it) and design runs named beside them; R28 to R31
+quote the rehearsal run of 1c9685c and design runs.
 
 Review of the plan
 ------------------
@@ -332,8 +333,10 @@ Review of the doubled wire load
      - The loop deck's reference pin carries 20 fF (its pad and wire; 1 ps with the 50 ohm source),
        which ran every deck that had stopped to its end; a warm estimate that fails on one method is
        taken on the other.
-     - loop bench at ff: locked, step_err_pct 12.76 %, spur -42.48 dBc (design run ``/tmp/w7/loop_ff``);
-       CI run.
+     - loop bench at ff: locked, step_err_pct 12.76 %, spur -42.48 dBc (design run ``/tmp/w7/loop_ff``
+       and rehearsal run of 1c9685c). The edge deck stopped the same way at ff in that rehearsal and
+       carries the same pin since (edge bench at ff: offset -0.20 ps, design run
+       ``/tmp/w7/edge_ff_cref``).
    * - R30
      - The bandwidth follows where in its band each N locks and the calibration's count (1 count is up to
        25 %): with doubled wire at tt N = 16 locked at tap 42.8 (15.7 MHz a tap, count 6) and gave 2.80

@@ -34,72 +34,66 @@ loss-of-lock flags, a calibration-failed status, registers and a frequency and p
 
 ## Results
 
-Figures of the rehearsal run: `.ci/run` on a clean clone of commit ccefe8e with an empty HOME, which set
-up the tools, wrote the leaf netlists from the schematics, ran the measures' tests (153 passed) and
+Figures of the rehearsal run: `.ci/run` on a clean clone of commit 1c9685c with an empty HOME, which set
+up the tools, wrote the leaf netlists from the schematics, ran the measures' tests (155 passed) and
 `signoff run signoff/alom.toml -j 8`; bench logs under `build/signoff/alom/spec/BENCH/CORNER/`. It took
-68.2 minutes on this machine's 8 cores (52.3 for the benches, 15.8 for the four planted faults, which run
-after them) and ended SIGNOFF OPEN: everything that failed is on the pending list. The commit after it
-changes only documents and the pending list's own notes. Every figure is from transistors unless its run
-says model or estimate, and only a last line of SIGNOFF PASS is signed off.
+78.7 minutes on this machine's 8 cores (61.4 for the benches, then 17.2 for the four planted faults, which run after them) and
+ended SIGNOFF FAIL on one run: the edge bench at ff stopped on a collapsed time step at a reference edge,
+so edge_offset and edge_next had no value there. The commit after it gives the edge deck's reference pin
+the loop deck's 20 fF, and its edge bench runs at ff (design runs `/tmp/w7/edge_*_cref` of that commit,
+in the edge rows below); the whole of `.ci/run` was not run again on it. Every figure is from transistors
+unless its run says model or estimate, and only a last line of SIGNOFF PASS is signed off.
 
 | row | limit | tt | ss | ff | run | status |
 |---|---|---|---|---|---|---|
-| range_low (GHz) | <= 4.3 | 2.36 | 1.56 | 3.70 | line bench, loaded ring, 3 seeds at 12 mV (the 10-seed sweep: `make line-seeds`) | met |
-| range_high (GHz) | >= 5.2 | 8.55 | 5.66 | 12.65 | line bench | met |
-| band_overlap (%) | >= 3 | 10.9 | 7.9 | 15.7 | line bench | met |
-| lock_time (us) | <= 6 | 4.34 | 4.65 | 4.53 | model bench: cold starts, N = 14, 15, 16, band 0 and 15 | met |
-| bandwidth (MHz) | 3 to 8 | 4.89 | 5.08 | 4.30 | model bench: L(z) at each run's calibrated gain and measured sigma | met |
+| range_low (GHz) | <= 4.3 | 2.40 | 1.59 | 3.76 | line bench, loaded ring, 3 seeds at 12 mV (the 10-seed sweep: `make line-seeds`) | met |
+| range_high (GHz) | >= 5.2 | 9.03 | 6.01 | 13.24 | line bench | met |
+| band_overlap (%) | >= 3 | 11.0 | 7.9 | 15.8 | line bench | met |
+| lock_time (us) | <= 6 | 4.33 | 4.65 | 4.32 | model bench: cold starts, N = 14, 15, 16, band 0 and 15 | met |
+| bandwidth (MHz) | 3 to 8 | 3.50 | 4.22 | 5.03 | model bench: L(z) at each run's calibrated gain and measured sigma (least margin over N) | met |
 | peaking (dB) | <= 1.5 | 0.00 | 0.00 | 0.00 | model bench | met |
-| random_jitter (ps) | <= 3.0, tt | 0.718 | - | - | model bench's noise budget (an estimate) | met |
+| random_jitter (ps) | <= 3.0, tt | 0.775 | - | - | model bench's noise budget (an estimate) | met |
 | monitor_count, _flag, _inlock | 2, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | model bench with the real logic | met |
-| ripple_jitter (ps) | <= 0.5 | 0.113 | 0.082 | 0.160 | ripple bench | met |
-| transistor_lock (flag) | 1, tt | 1 | - | - | loop bench run A: flag from cycle 72, worst period 1.66 ps from the mean | met |
-| transistor_lock_corners (flag) | 1 | 1 | 1 | 1 | loop bench run A (flag from cycle 72; worst period 1.66, 1.17, 1.40 ps) | met |
-| ref_spur (dBc) | <= -35 | -43.06 | -45.80 | -46.01 | loop bench run A on the loaded interface, read from the flag's rise | met |
-| power_analog (mW) | <= 12, tt | 0.536 | - | - | loop bench at 5.0 GHz, 20 fF a side | met |
-| step_agreement (%) | <= 20 | 14.98 | 11.41 | 11.16 | loop bench run A: the integral code settling from +0.45 / -0.45 / -0.40 tap against the model's from the same error off its own balance | met |
+| ripple_jitter (ps) | <= 0.5 | 0.082 | 0.063 | 0.168 | ripple bench | met |
+| transistor_lock (flag) | 1, tt | 1 | - | - | loop bench run A: flag at cycle 72, worst period 1.60 ps from the mean | met |
+| transistor_lock_corners (flag) | 1 | 1 | 1 | 1 | loop bench run A (flag at cycle 72 / 72 / 104; worst period 1.60, 0.83, 1.90 ps) | met |
+| ref_spur (dBc) | <= -35 | -41.49 | -46.40 | -42.48 | loop bench run A on the loaded interface, read from the flag's rise | met |
+| power_analog (mW) | <= 12, tt | 0.548 | - | - | loop bench at 5.0 GHz, 20 fF a side | met |
+| step_agreement (%) | <= 20 | 8.39 | 15.25 | 12.76 | loop bench run A: the integral code settling from +0.75 / +0.55 / -0.40 tap against the model's from the same error off its own balance | met |
 | logic_bench (failures) | 0 | 0 of 485 | - | - | logic bench (Verilator and the Icarus reset test) | met |
-| other_tone (dBc, project) | <= -35 | -49.37 | -46.90 | -44.84 | loop bench run A | met |
-| edge_offset (ps, project) | within 1.5 | -0.37 | +0.11 | -0.07 | edge bench at the sampler's balance, the logic's loads on its nets | met |
-| edge_next (ps, project) | within 1.5 | -0.58 | -0.72 | -0.50 | edge bench | met |
-| sel_rise_margin, sel_fall_margin (ps, project) | >= 20 | 43.3, 41.3 | 33.2, 28.3 | 49.9, 50.1 | window bench, at the mux's handover, least over N = 14, 15, 16 | met |
-| edge_spur_estimate (dBc, project) | <= -35 | -33.83 | -33.70 | -34.47 | edge bench at the loop's operating point, 10 seeds | **missed** (pending) |
+| other_tone (dBc, project) | <= -35 | -47.57 | -47.29 | -45.46 | loop bench run A | met |
+| edge_offset (ps, project) | within 1.5 | -0.56 | -0.24 | -0.20 | edge bench at the sampler's balance, the logic's loads on its nets: the next commit's design runs (rehearsal: -0.59 / -0.24 / no value at ff) | met in design runs |
+| edge_next (ps, project) | within 1.5 | -0.69 | -0.83 | -0.60 | edge bench, the same runs (rehearsal: -0.68 / -0.83 / no value) | met in design runs |
+| sel_rise_margin, sel_fall_margin (ps, project) | >= 20 | 43.6, 41.5 | 33.4, 28.4 | 50.0, 50.1 | window bench, at the mux's handover, least over N = 14, 15, 16 | met |
+| edge_spur_estimate (dBc, project) | <= -35 | -33.64 | -34.00 | -35.36 | edge bench at the loop's operating point, 10 seeds, the same runs (rehearsal: -34.11 / -34.01 / no value) | **missed** (pending) |
 | monitor_margin (counts, project) | >= 3 | 3 | 3 | 3 | model bench | met |
 | cal_fail (cases, project) | 0 | 0 | 0 | 0 | model bench | met |
 | power_logic (mW) | <= 12, tt | 1.03 | - | - | flow bench: ORFS on asap7, typical library at 312.5 MHz | met |
-| flow_setup (ns) | >= 0 | +0.396 | - | - | flow bench, slow and fast libraries, 5 % derate | met |
-| flow_hold (ns) | >= 0 | +0.022 | - | - | flow bench: sel_q held in the analog, the logic clocked by lclk | met |
+| flow_setup, flow_hold (ns) | >= 0 | +0.396, +0.022 | - | - | flow bench, slow and fast libraries | met |
 | flow_violations (count) | 0 | 0 | - | - | flow bench: routing DRC, slew, capacitance, fanout | met |
-| planted faults | caught | 4 of 4 | | | mux_sel_static (window, sel_fall_margin 5.74 ps at ss), line_vtp_unscaled (model, bandwidth 1.00 to 1.28 MHz), search_code_sign (logic, 56 failures), cts_cluster_fanout (flow, 24 fanout violations) | caught |
-| goals | | power 1.57 mW, rj^2 P 0.807 ps2 mW | | | signoff's goals from the rows above | computed |
+| stretch rows, wire load doubled | as their rows | | | | every row at both loads: Alom datasheet, "Nominal against doubled wire load" | met but step_agreement_wire2 (not run in CI, pending) |
+| planted faults | caught | 4 of 4 | | | mux_sel_static (window, sel_fall_margin 5.88 ps at ss), line_vtp_unscaled (model, bandwidth 1.02 to 1.39 MHz), search_code_sign (logic, 56 failures), cts_cluster_fanout (flow, 24 fanout violations) | caught |
+| goals | | power 1.58 mW, rj^2 P 0.947 ps2 mW | | | signoff's goals from the rows above | computed |
 
 Each bench's printed core-minutes in that run, under CI's load (tt / ss / ff, then with the wire load
-doubled): line 7.5 / 10.4 / 8.0, 8.1 / 10.3 / 6.9; ripple 3.2 / 3.0 / 3.5, 3.3 / 3.0 / 2.9; model 15.6 /
-16.9 / 16.7, 14.9 / 15.6 / 15.3 (up to three ngspice processes at a time, 9.6 to 12.7 minutes of wall
-time); loop 31.2 / 28.2 / 32.9 (run A with the model's comparison, 35.8 to 38.7 minutes of wall time),
-23.4 / 19.6 / 19.2; edge 17.1 / 16.2 / 17.1; window 1.8 / 1.4 / 1.8; flow 20.2 (16.8 minutes of wall
-time); the logic bench a few seconds of Verilator build and run. The same loop runs alone print 25.2 to
-26.1 core-minutes (design runs in Alom datasheet, "Closed transistor loop"). CI's aim of 30 minutes is
-not met (`ci_time` on the pending list). The interface: the logic's clock lclk and sel_q come from
-ref_rx's own inverter and sel_ff, every net to the logic carries the placed logic's pins and route (lclk
-4.55, bb 0.79, dv 2.11, sel_q 0.76 fF, from the flow bench's report), and in the loop bench the logic's
-outputs reach the analog after each port's placed delay (134 to 404 ps, `benches/out_delays.csv`,
-generated by `tools/out_delays.py` from a flow run). At the nominal wire load run A starts +0.45 / -0.45
-/ -0.40 tap off the warm estimate with the tracking step in both gears (KI_ACQ = KI_TRK by register),
-the change 44 to 52 times the code's dither in the read; the estimate aims at the loop deck's own
-sampler balance (-1.21, -0.78, -1.29 ps in two warm runs at each corner). Run B, the 6 ps period step,
-is `make loop-step` and not in CI: its last figures, 3.86 / 14.67 / 12.66 % (Alom datasheet, "Closed
-transistor loop"). The lock plot `docs/lock_tt.png` is of an earlier revision's tt run (generator
-`docs/gen/plot_lock.py`).
+doubled): line 8.3 / 10.9 / 8.7, 9.5 / 12.7 / 8.6; ripple 3.1 / 3.2 / 3.5, 2.8 / 2.7 / 3.0; model 17.9 / 19.3 / 19.4, 20.8 / 20.8 / 19.7 (up to three ngspice processes at a time); loop 37.7 / 33.5 / 42.4 (run A with the model's comparison, 47.8 / 43.4 / 49.9 minutes of wall time; ff's flag at cycle 104), 28.7 / 16.9 / 18.3; edge 17.7 / 15.0 (ff stopped at 4.2); window 1.6 / 1.5 / 1.6; flow 22.2 (19.3 minutes of wall time); the logic bench a few seconds. CI took 78.7 minutes, past the 75 it must keep: ff's run A, whose flag rises at cycle 104, and the edge and window benches, which queue after every doubled-wire row, end its benches. CI's aim of 30 minutes is not met (`ci_time` on the pending list). The interface:
+the logic's clock lclk and sel_q come from ref_rx's own inverter and sel_ff, every net to the logic
+carries the placed logic's pins and route (lclk 4.55, bb 0.79, dv 2.11, sel_q 0.76 fF, from the flow
+bench's report), and in the loop bench the logic's outputs reach the analog after each port's placed
+delay (134 to 404 ps, `benches/out_delays.csv`, generated by `tools/out_delays.py` from a flow run). At
+the nominal wire load run A starts +0.75 / +0.55 / -0.40 tap off the warm estimate with the tracking
+step in both gears (KI_ACQ = KI_TRK by register), the change 38 / 59 / 61 times the code's dither in the
+read. Run B, the 6 ps period step, is `make loop-step` and not in CI; its last figures (3.86 / 14.67 /
+12.66 %) are of the cells before the 5.0 fF fixed load. The lock plot `docs/lock_tt.png` is of an
+earlier revision's tt run (generator `docs/gen/plot_lock.py`).
 
-Stretch rows (wire load doubled, same run): the line reaches 2.31 to 7.87 GHz at tt, 1.53 to 5.20 GHz at
-ss (range_high_wire2 missed by 2.5 MHz) and 3.63 to 11.70 GHz at ff; the model's rows met at every
-corner but bandwidth_wire2 at tt (2.80 MHz, under its 3; 3.62 at ss, 6.99 at ff; lock within 4.65 us;
-random jitter 0.913 ps at tt); ripple 0.080, 0.052 and 0.171 ps; the loop bench finds its warm start
-with doubled wire at every corner (in 5, 4 and 2 warm runs) and locks there at the reset gears: worst
-period 1.73, 1.01 and 1.88 ps, spur -41.55, -44.17 and -42.76 dBc, other tone -47.66, -50.66 and -48.03
-dBc, analog power 0.559 mW at tt; step_agreement_wire2 has no figure, as run A's settling is compared
-at the nominal load only. These are listed under the project key `wire2`.
+Stretch rows (wire load doubled, same run): the line reaches 2.35 to 8.28 GHz at tt, 1.56 to 5.50 GHz at
+ss (5.38 over 10 seeds, design run `/tmp/w7/line_ss2_c50`) and 3.69 to 12.21 GHz at ff; the model's rows
+are met at every corner (bandwidth 6.87 / 4.83 / 4.54 MHz, the least margin over N; lock within 4.65 us;
+random jitter 0.692 ps at tt); ripple 0.109, 0.078 and 0.169 ps; the loop bench locks at every corner
+at the reset gears (spur -41.30 / -45.75 / -41.59 dBc, analog power 0.552 mW at tt). step_agreement_wire2 is
+met in design runs with the tracking step in both gears (8.14 / 5.67 / 11.76 %) but not run in CI, for
+CI's time: the project key `wire2` on the pending list.
 
 ## Two commands
 

@@ -14,28 +14,35 @@ final commit runs the line's mismatch in CI with 3 seeds; the 10-seed figures be
 that commit (the logic's own clock lclk, sel_ff, the loaded interface, the window bench); the sections that
 quote it say so, and the others are of the earlier cells. The rehearsal run of ccefe8e (68.2 minutes, SIGNOFF OPEN) is the
 same on that commit (run A carrying step_agreement, the model bench three processes wide): the closed
-loop's section quotes it, and the README's results table gives every row from it.
+loop's section quoted it. The rehearsal run of 1c9685c is the same on that commit, the cells with
+the line stage's fixed load at 5.0 fF: the frequency range, the closed loop, the fitted model, the ripple,
+the window and the doubled-wire sections quote it, and the README's results table gives every row from
+it; its edge bench stopped at ff, and the edge rows are design runs of the commit after it (the edge
+deck's reference pin at 20 fF). Sections that quote earlier runs are of the cells before and say so.
 
-## Frequency range (line bench, transistors, 10 mismatch seeds at 12 mV)
+## Frequency range (line bench, transistors, mismatch seeds at 12 mV)
 
 The free line loaded by the cells it drives (ref_rx with its 312.5 MHz reference, tspc_div at N = 16,
 bbpd clocked by rclk, outbuf into 20 fF a side, the mux's feedback), nbias from the bias cell, every band at
-tap 0 (vtp at proportional tap 15) and tap 66 (vtp at tap 16), nominal devices and 10 seeds.
+tap 0 (vtp at proportional tap 15) and tap 66 (vtp at tap 16), nominal devices and 3 seeds in CI.
 
 | corner | lowest (GHz) | highest (GHz) | least band overlap (%) | limits |
 |---|---|---|---|---|
-| tt_0v70_25c | 2.36 | 8.34 | 10.3 | <= 4.3, >= 5.2, >= 3 |
-| ss_0v665_125c | 1.56 | 5.54 | 7.5 | |
-| ff_0v735_m40c | 3.77 | 12.45 | 14.3 | |
-| tt, wire load doubled | 2.32 | 7.67 | 9.3 | (stretch) |
-| ss, wire load doubled | 1.53 | 5.09 | 6.7 | (stretch: the highest misses 5.2) |
-| ff, wire load doubled | 3.70 | 11.49 | 13.5 | (stretch) |
+| tt_0v70_25c | 2.40 | 9.03 | 11.0 | <= 4.3, >= 5.2, >= 3 |
+| ss_0v665_125c | 1.59 | 6.01 | 7.9 | |
+| ff_0v735_m40c | 3.76 | 13.24 | 15.8 | |
+| tt, wire load doubled | 2.35 | 8.28 | 9.9 | (stretch) |
+| ss, wire load doubled | 1.56 | 5.50 | 7.0 | (stretch) |
+| ff, wire load doubled | 3.69 | 12.21 | 15.1 | (stretch) |
+| ss, wire load doubled, 10 seeds | 1.56 | 5.38 | 6.7 | (stretch) |
 
-Run: CI run, bench `line`. The real loads are lighter than the capacitor estimates the line bench used
-before: the loaded line runs 1.5 to 3 % faster, and the tap at which it makes 5.0 GHz lies 0.6 tap from
-the closed loop's at tt (4 taps before). Tuning curves at every band and tap: `docs/tuning_corners.png`
-(generators `docs/gen/tune_sweep.py` and `docs/gen/plot_tuning.py`, design runs on the earlier loads,
-not redrawn for this revision). The integral gain near 5 GHz is about 20 to 23 MHz a tap.
+Runs: rehearsal run of 1c9685c, bench `line` (3 seeds); the last line is the 10-seed sweep at that
+corner and load (`ALOM_LINE_ARGS="--seeds 10" signoff sim signoff/alom.toml line --corner ss_0v665_125c
+--at cwire=0.30f`, design run `/tmp/w7/line_ss2_c50`, on the same cells). Band 0 is set by the stage's
+fixed 5.0 fF: with 5.6 fF the highest at ss with doubled wire was 5.1975 GHz, as the band bits' off
+nodes carry the wire (Design failures, "The doubled wire load"). Tuning curves at every band and every
+6th tap, nominal devices, at tt, ss, ss with doubled wire and ff: `docs/tuning_corners.png` (generators
+`docs/gen/tune_sweep.py` and `docs/gen/plot_tuning.py`, design runs `/tmp/w7/sweep/*` on the same cells).
 
 ## The replaced edge (edge bench) and the replacement window (window bench), transistors
 
@@ -52,25 +59,25 @@ seln's, xb's and wb's recovery to the ring's next falling crossing.
 
 | figure | tt | ss | ff | limit (project row) |
 |---|---|---|---|---|
-| replaced output period's error at the sampler's balance (ps) | -0.37 | +0.11 | -0.07 | within 1.5 (edge_offset) |
-| the next period's error (ps) | -0.58 | -0.72 | -0.50 | within 1.5 (edge_next) |
-| sampler's balance: the ring's own edge minus rclk (ps) | -1.22 | -0.66 | -1.53 | |
-| replacement's memory (a reference edge 1 ps late moves the next ring edge by m ps) | 0.167 | 0.155 | 0.220 | |
-| at the loop's operating point: offset, sigma over 10 seeds (ps) | -0.47, 1.20 | +0.24, 1.30 | -0.09, 1.23 | |
-| spur estimate 20 log10(f0 (abs(offset) + 3 sigma)) (dBc) | -33.83 | -33.70 | -34.47 | <= -35 (edge_spur_estimate): **missed** |
-| cost (core-minutes) | 17.5 | 17.2 | 18.9 | |
-| the handover opens before the ring's rising crossing, least over N (ps) | 43.28 | 33.23 | 49.93 | >= 20 (sel_rise_margin) |
-| the handover closes before the ring's next falling crossing, same (ps) | 41.29 | 28.29 | 50.06 | >= 20 (sel_fall_margin) |
-| window bench's cost (core-minutes) | 1.64 | 1.37 | 1.89 | |
+| replaced output period's error at the sampler's balance (ps) | -0.56 | -0.24 | -0.20 | within 1.5 (edge_offset) |
+| the next period's error (ps) | -0.69 | -0.83 | -0.60 | within 1.5 (edge_next) |
+| sampler's balance: the ring's own edge minus rclk (ps) | -0.92 | -0.40 | -1.38 | |
+| replacement's memory (a reference edge 1 ps late moves the next ring edge by m ps) | 0.150 | 0.138 | 0.155 | |
+| at the loop's operating point: offset, sigma over 10 seeds (ps) | -0.69, 1.16 | +0.14, 1.28 | -0.15, 1.09 | |
+| spur estimate 20 log10(f0 (abs(offset) + 3 sigma)) (dBc) | -33.64 | -34.00 | -35.36 | <= -35 (edge_spur_estimate): **missed** at tt and ss |
+| cost (core-minutes) | 17.2 | 15.6 | 17.0 | |
+| the handover opens before the ring's rising crossing, least over N (ps) | 43.57 | 33.43 | 50.03 | >= 20 (sel_rise_margin) |
+| the handover closes before the ring's next falling crossing, same (ps) | 41.45 | 28.44 | 50.08 | >= 20 (sel_fall_margin) |
+| window bench's cost (core-minutes) | 1.56 | 1.45 | 1.58 | |
 
-Runs: rehearsal run of 8f714fc, benches `edge` and `window` (the same figures as the design runs of
-`signoff sim signoff/alom.toml edge --corner CORNER --at cwire=0.15f`). The next
-period's error at ss went from -1.70 ps to -0.72 ps with edge_mux's sel devices at 2 fins and 20 nm and
-sel's early fall in tspc_div (Design failures, "The replacement window at the mux's handover"). The
-spur estimate's sigma rose from 0.80 to 1.16 ps (the last CI run's draws) to 1.20 to 1.30 ps: the cells
-changed, so every seed draws its devices anew; the devices' own sigma is about 1.6 ps, so the row stays
-missed until the mismatch itself is designed down (`signoff/pending`). A static offset dt makes a
-reference spur of 20 log10(f0 dt): 1.5 ps is -42.5 dBc at 5.0 GHz.
+Runs: the edge rows are design runs of the commit after 1c9685c, whose edge deck gives the reference
+pin 20 fF as the loop deck does (`signoff sim signoff/alom.toml edge --corner CORNER --at cwire=0.15f`,
+`/tmp/w7/edge_*_cref`): in the rehearsal run of 1c9685c the edge bench at ff stopped on a collapsed time
+step at a reference edge, and at tt and ss it gave offsets of -0.59 and -0.24 ps and spur estimates of
+-34.11 and -34.01 dBc. The window rows are that rehearsal run's, bench `window`. The spur estimate
+stays missed at tt and ss: the devices' own sigma is about 1.6 ps, so the row waits for the mismatch
+itself to be designed down (`signoff/pending`). A static offset dt makes a reference spur of
+20 log10(f0 dt): 1.5 ps is -42.5 dBc at 5.0 GHz.
 
 ## Closed transistor loop (loop bench: run A in CI, run B in `make loop-step`)
 
@@ -82,27 +89,33 @@ stands for the registers that a previous lock left: the band from the loaded lin
 code estimated on the loop deck itself (integral code held, modulator running) with the run's own
 integration, aimed at the deck's own sampler balance read from the sampler's inner differential (The
 loop, "Warm start"). The bench shortens the lock window to 32 by register (reset value 64). At the
-nominal wire load run A starts +0.45 / -0.45 / -0.40 tap off the estimate at tt / ss / ff and runs with
-the tracking step in both gears (KI_ACQ = KI_TRK = 3 by register): its flag rises at cycle 72, the
+nominal wire load run A starts +0.75 / +0.55 / -0.40 tap off the estimate at tt / ss / ff and runs with
+the tracking step in both gears (KI_ACQ = KI_TRK = 3 by register): its flag rises at cycle 72 (104 at ff), the
 read is the 16 cycles from there, and step_agreement compares the integral code's settling with the
 fitted model's from the same error off its own balance (The loop, "Run A's settling"). With the wire
-load doubled run A keeps the reset gears from 0.15 tap, and its flag rises at cycle 40.
+load doubled run A keeps the reset gears from 0.15 tap, and its flag rises at cycle 40 (72 at tt in the
+rehearsal run of 1c9685c).
 
 | figure (nominal wire load) | tt | ss | ff | run |
 |---|---|---|---|---|
-| warm runs; the deck's own balance (ps) | 2; -1.21 | 2; -0.78 | 2; -1.29 | rehearsal run of ccefe8e, bench `loop` (the same figures as design runs `/tmp/r2/loop_tt`, `/tmp/r1/loop_ss`, `/tmp/r2/loop_ffm`) |
-| preset (tap); lock flag from reference cycle | +0.45; 72 | -0.45; 72 | -0.40; 72 | same |
-| worst output period from the mean over the read (ps) | 1.66 | 1.17 | 1.40 | same (limit 3.5) |
+| warm runs; the deck's own balance (ps) | 4; -0.86 | 4; -0.82 | 2; -1.30 | rehearsal run of 1c9685c, bench `loop` (the same figures as design runs `/tmp/w7/loop_tt_p75`, `/tmp/w7/loop_ss_p55`, `/tmp/w7/loop_ff`) |
+| preset (tap); lock flag from reference cycle | +0.75; 72 | +0.55; 72 | -0.40; 104 | same |
+| worst output period from the mean over the read (ps) | 1.60 | 0.83 | 1.90 | same (limit 3.5) |
 | locked (transistor_lock, transistor_lock_corners) | 1 | 1 | 1 | same |
-| reference spur (dBc) | -43.06 | -45.80 | -46.01 | same (limit -35) |
-| largest other tone (dBc) | -49.37 | -46.90 | -44.84 | same (limit -35) |
-| analog power at 5.0 GHz (mW) | 0.536 | 0.410 | 0.726 | same |
-| the code's change (tap); its rms dither over the read (tap); ratio | 0.362; 0.0082; 44 | -0.437; 0.0097; 45 | -0.368; 0.0070; 52 | same |
-| step_err_pct, run A's settling against the model (limit 20) | 14.98 | 11.41 | 11.16 | same |
-| run A's cost, the whole bench's (core-minutes) | 32.8, 31.2 | 30.5, 28.2 | 32.4, 32.9 | same run, under CI's load (run A's figure is ngspice's own count) |
-| the same, design runs beside two or three others | 19.5, 25.7 | 21.0, 25.2 | 19.5, 26.1 | design runs above |
+| reference spur (dBc) | -41.49 | -46.40 | -42.48 | same (limit -35) |
+| largest other tone (dBc) | -47.57 | -47.29 | -45.46 | same (limit -35) |
+| analog power at 5.0 GHz (mW) | 0.548 | 0.417 | 0.736 | same |
+| the code's change (tap); its rms dither over the read (tap); ratio | 0.437; 0.0113; 38 | 0.346; 0.0059; 59 | -0.494; 0.0082; 61 | same |
+| step_err_pct, run A's settling against the model (limit 20) | 8.39 | 15.25 | 12.76 | same |
+| run A's cost, the whole bench's (core-minutes) | 35.6, 37.7 | 33.2, 33.5 | 43.1, 42.4 | same run, under CI's load (run A's figure is ngspice's own count) |
 
-Run B (`make loop-step`: run A at the reset gears from 0.15 tap, flag at cycle 40, then every reference
+The loop's own balance sits 0.32 / 0.20 / 0.09 tap above the warm estimate at tt / ss / ff on these
+cells, so the presets are chosen for a change of 0.35 to 0.49 tap; ff's, the largest, slews past the
+window of decisions 40 to 71 and its flag rises at cycle 104 (Design failures, "The doubled wire load").
+The loop deck's reference pin carries 20 fF (1 ps with the 50 ohm source): without it ngspice collapsed
+its time step at reference edges at ff.
+
+Run B, of the cells before the 5.0 fF fixed load (`make loop-step`: run A at the reset gears from 0.15 tap, flag at cycle 40, then every reference
 period 6 ps longer for 56 edges, the code against the fitted model's same step; run of
 `ALOM_LOOP_ARGS=--run-b signoff sim signoff/alom.toml loop --at cwire=0.15f -j 3 --out
 /tmp/r1/loopstep`, the target's command with an output folder, on commit d7c208c's run B path):
@@ -140,25 +153,28 @@ measured detector error (The loop, "Loop design").
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
-| lock from cold start, worst of N = 14, 15, 16 from band 0 and 15 (us) | 4.33 | 4.65 | 4.32 | <= 6 (lock_time) | CI run, bench `model` |
-| bandwidth, N = 14 / 15 / 16 (MHz) | 5.35 / 4.86 / 5.00 | 5.04 / 4.63 / 5.28 | 6.21 / 4.85 / 4.92 | 3 to 8 (bandwidth) | same |
+| lock from cold start, worst of N = 14, 15, 16 from band 0 and 15 (us) | 4.33 | 4.65 | 4.32 | <= 6 (lock_time) | rehearsal run of 1c9685c, bench `model` |
+| bandwidth, N = 14 / 15 / 16 (MHz) | 3.51 / 3.50 / 3.62 | 4.22 / 4.59 / 4.90 | 5.03 / 5.31 / 5.27 | 3 to 8 (bandwidth) | same |
 | peaking, worst of N (dB) | 0.00 | 0.00 | 0.00 | <= 1.5 (peaking) | same |
-| detector error sigma, N = 14 / 15 / 16 (ps) | 1.56 / 1.69 / 1.62 | 1.67 / 1.76 / 1.67 | 1.50 / 1.48 / 1.56 | | same |
-| Kbb, N = 14 / 15 / 16 (1/ps) | 0.51 / 0.47 / 0.49 | 0.48 / 0.45 / 0.48 | 0.53 / 0.54 / 0.51 | | same |
-| replacement's memory m | 0.167 | 0.189 | 0.228 | | same (edge deck at the loop's tap) |
-| gain a tap near 5.0 GHz, replaced ring / model (MHz) | 22.5 / 22.4 | 23.2 / 23.8 | 19.6 / 21.5 | within 10 % of each other | same: 10.1 % apart at ff |
+| detector error sigma, N = 14 / 15 / 16 (ps) | 1.84 / 1.97 / 1.74 | 1.62 / 1.71 / 1.62 | 1.44 / 1.54 / 1.58 | | same |
+| Kbb, N = 14 / 15 / 16 (1/ps) | 0.43 / 0.41 / 0.46 | 0.49 / 0.47 / 0.49 | 0.55 / 0.52 / 0.51 | | same |
+| replacement's memory m | 0.158 | 0.155 | 0.162 | | same (edge deck at the loop's tap, before the reference pin's 20 fF) |
+| gain a tap near 5.0 GHz, replaced ring / model (MHz) | 15.5 / 16.3 | 18.8 / 19.4 | 23.4 / 23.9 | within 10 % of each other | same |
 | monitor: count error locked, flag misses, in-lock misses | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | <= 2, 0, 0 | same |
 | monitor flag's least margin (counts) | 3 | 3 | 3 | >= 3 (monitor_margin) | same |
-| calibration can't succeed: status after (us), wrong outcomes | 6.26, 0 | 9.46, 0 | 4.22, 0 | 0 (cal_fail) | same |
-| cost (core-minutes, noise budget included) | 21.2 | 22.3 | 22.0 | | same |
+| calibration can't succeed: status after (us), wrong outcomes | 5.93, 0 | 8.89, 0 | 3.95, 0 | 0 (cal_fail) | same |
+| cost (core-minutes, noise budget included) | 17.9 | 19.3 | 19.4 | | same |
 
-The calibration chose ki_man 7 at N = 14 (count differences 4 and 5) and 6 at N = 15 and 16 (6 and 7) at
-tt. The monitor read 1024 with the line locked and flagged the line 1 % fast and 1 % slow; the least margin
-is the -1 % case, 3 counts past the flag's tolerance. With doubled wire load (stretch) the rows are met at tt and ss: bandwidth 3.44 to 4.87 MHz, no peaking, lock 4.33 and 4.65 us.
+With the fixed load at 5.0 fF the lock points moved within their bands: at tt the bandwidth fell from
+4.89 to 3.50 MHz and with doubled wire rose from 2.80 to 6.87 MHz (Design failures, "The doubled wire
+load"); where in its band a lock lands sets the bandwidth within the calibration's count (the pending
+calibration item). The model bench was not run again on the next commit's edge deck, whose reference pin
+moves the replaced ring's memory (0.166 to 0.150 at tt on the edge bench). The doubled-wire rows are in
+"Nominal against doubled wire load".
 
 ## Random jitter (noise budget, model/noise.py)
 
-10 kHz to 100 MHz at 5.0 GHz, tt: **0.744 ps** (limit 3.0), an estimate from simulated sensitivities and
+10 kHz to 100 MHz at 5.0 GHz, tt: **0.775 ps** (limit 3.0; rehearsal run of 1c9685c; the breakdown below is of the CI run of 8542f35), an estimate from simulated sensitivities and
 device noise (ngspice's devices are silent in transient), from the budget's time-domain loop at the
 register reset values with the replacement's memory (the linear sum of sources: 0.741 ps). By source
 (rms): bias (nbias) 0.508, ring devices 0.433, bang-bang dither 0.182, rdac_int and lpf_int 0.183, MASH 1-1
@@ -176,9 +192,70 @@ a direct run of the line on the filter's output. Every period's rms deviation, r
 
 | corner | pj_rms (ps) | limit | run |
 |---|---|---|---|
-| tt_0v70_25c | 0.113 | <= 0.5 (ripple_jitter) | CI run, bench `ripple` |
-| ss_0v665_125c | 0.082 | | same |
-| ff_0v735_m40c | 0.161 | | same |
+| tt_0v70_25c | 0.082 | <= 0.5 (ripple_jitter) | rehearsal run of 1c9685c, bench `ripple` |
+| ss_0v665_125c | 0.063 | | same |
+| ff_0v735_m40c | 0.168 | | same |
+
+## Nominal against doubled wire load (stretch rows)
+
+Every local net carries 0.15 fF of wire at the three corners and 0.30 fF in the stretch rows (`*_wire2`,
+`at = { cwire = "0.30f" }`). The table gives every row at every corner at both loads, each figure
+with its run: [R] the rehearsal run of 1c9685c (CI's `signoff run`, whose doubled-wire runs judge the
+`*_wire2` rows and whose corner runs judge the others); [C] the edge bench at the nominal load on the
+next commit's edge deck (`/tmp/w7/edge_*_cref`); and design runs at the doubled load on the cells of the
+rehearsal, of rows that CI runs at the nominal load only: [W] the window bench (`/tmp/w7/window_*2`),
+[E] the edge bench (`/tmp/w7/edge_*2`, before the reference pin's 20 fF), [S] the loop bench with run
+A's settling compared (`ALOM_LOOP_ARGS=--settle`, `/tmp/w7/loop_*2_settle`, before the pin's 20 fF) and
+[M] the model bench (`/tmp/w7/model_*2_c50`, the rehearsal's figures where both judge a row). Generated by `docs/gen/wire_table.py` from the runs' `spec/values.csv` (the rehearsal's
+`build/signoff/alom/spec/values.csv` first); "-" where no run judged the row there (a row held at tt
+alone, the flow and logic benches, which no corner or wire load bears on, and the edge rows below).
+
+| row | limit | tt nominal | tt doubled | ss nominal | ss doubled | ff nominal | ff doubled |
+|---|---|---|---|---|---|---|---|
+| range_low | <= 4.3 GHz | 2.398 [R] | 2.354 [R] | 1.588 [R] | 1.558 [R] | 3.757 [R] | 3.688 [R] |
+| range_high | >= 5.2 GHz | 9.029 [R] | 8.277 [R] | 6.014 [R] | 5.497 [R] | 13.24 [R] | 12.21 [R] |
+| band_overlap | >= 3 % | 11.02 [R] | 9.926 [R] | 7.898 [R] | 7.002 [R] | 15.79 [R] | 15.11 [R] |
+| lock_time | <= 6 us | 4.329 [R] | 4.326 [R] | 4.649 [R] | 4.653 [R] | 4.323 [R] | 4.32 [R] |
+| bandwidth | >= 3, <= 8 MHz | 3.495 [R] | 6.869 [R] | 4.217 [R] | 4.831 [R] | 5.033 [R] | 4.543 [R] |
+| peaking | <= 1.5 dB | 0 [R] | 0.04414 [R] | 0 [R] | 0.02193 [R] | 0 [R] | 0 [R] |
+| random_jitter | <= 3 ps | 0.7748 [R] | 0.6924 [R] | - | 0.7971 [M] | - | 0.6774 [M] |
+| ref_spur | <= -35 dBc | -41.49 [R] | -41.3 [R] | -46.4 [R] | -45.75 [R] | -42.48 [R] | -41.59 [R] |
+| ripple_jitter | <= 0.5 ps | 0.08234 [R] | 0.1092 [R] | 0.06256 [R] | 0.07843 [R] | 0.1681 [R] | 0.1695 [R] |
+| power_analog | <= 12 mW | 0.5477 [R] | 0.5524 [R] | - | 0.4205 [S] | - | 0.7394 [S] |
+| power_logic | <= 12 mW | 1.03 [R] | - | - | - | - | - |
+| monitor_count | <= 2 counts | 0 [R] | 0 [R] | 0 [R] | 0 [R] | 0 [R] | 0 [R] |
+| monitor_flag | <= 0 cases | 0 [R] | 0 [R] | 0 [R] | 0 [R] | 0 [R] | 0 [R] |
+| monitor_inlock | <= 0 cases | 0 [R] | 0 [R] | 0 [R] | 0 [R] | 0 [R] | 0 [R] |
+| step_agreement | <= 20 % | 8.389 [R] | 8.145 [S] | 15.25 [R] | 5.667 [S] | 12.76 [R] | 11.76 [S] |
+| transistor_lock | >= 1 flag | 1 [R] | 1 [R] | - | 1 [S] | - | 1 [S] |
+| transistor_lock_corners | >= 1 flag | 1 [R] | 1 [S] | 1 [R] | 1 [S] | 1 [R] | 1 [S] |
+| logic_bench | <= 0 failures | 0 [R] | - | - | - | - | - |
+| flow_setup | >= 0 ns | 0.3963 [R] | - | - | - | - | - |
+| flow_hold | >= 0 ns | 0.022 [R] | - | - | - | - | - |
+| flow_violations | <= 0 count | 0 [R] | - | - | - | - | - |
+| edge_offset | <= 1.5 ps | 0.5581 [C] | - | 0.2447 [C] | - | 0.1989 [C] | 0.5267 [E] |
+| edge_next | <= 1.5 ps | 0.687 [C] | - | 0.8327 [C] | - | 0.5975 [C] | 0.4778 [E] |
+| sel_rise_margin | >= 20 ps | 43.57 [R] | 39.2 [W] | 33.43 [R] | 25.53 [W] | 50.03 [R] | 47.05 [W] |
+| sel_fall_margin | >= 20 ps | 41.45 [R] | 36.14 [W] | 28.44 [R] | 21.72 [W] | 50.08 [R] | 46.38 [W] |
+| other_tone | <= -35 dBc | -47.57 [R] | -47.4 [S] | -47.29 [R] | -52.51 [S] | -45.46 [R] | -47.32 [S] |
+| edge_spur_estimate | <= -35 dBc | -33.64 [C] | - | -34 [C] | - | -35.36 [C] | -34.45 [E] |
+| cal_fail | <= 0 cases | 0 [R] | 0 [M] | 0 [R] | 0 [M] | 0 [R] | 0 [M] |
+| monitor_margin | >= 3 counts | 3 [R] | 3 [M] | 3 [R] | 3 [M] | 3 [R] | 3 [M] |
+
+Command: `python3 docs/gen/wire_table.py R=build/signoff/alom/spec/values.csv C=... W=... E=... S=...
+M=...` with the runs' `spec/values.csv` in the order of the labels above. With doubled wire the edge
+bench at tt and ss printed its replaced edge at the sampler's balance (offset -1.22 and +0.10 ps, next
+period -0.54 and -0.82 ps, both within 1.5) and then stopped in the seeds at the loop's operating point:
+a seed's ramp read the sampler's inner differential on both sides of zero 15 ps after rclk while every
+latch decision was early, so the bench could not place that seed's balance (edgemeas: "the records miss
+the balance"); those rows have no figure there. step_agreement_wire2 is met in the design runs [S] and
+not run in CI, for CI's time (`signoff/pending`, `wire2`).
+
+Wire-sensitive nets, read through the rows at both loads: the band bank's off nodes in line_stage set
+the line's top at ss (R28, the one change: the fixed load 5.6 to 5.0 fF); the mux's internal nodes and
+the counter's first stage take the window's fall margin at ss from 28.4 to 21.7 ps (met); the sampler's
+nodes take the edge offset at tt from -0.59 to -1.22 ps (met); the buffer's and the ring's nodes move
+the analog power at tt by under 1 %. No other size was changed.
 
 ## Blocks at tt (block decks)
 
@@ -315,7 +392,7 @@ N and on a restart from off.
 
 ## Not yet characterised
 
-The replaced edge's spur estimate at every corner, the doubled-wire rows, CI's time and the crossings'
+The replaced edge's spur estimate at tt and ss, step_agreement_wire2 in CI, CI's time and the crossings'
 misses: see `signoff/pending`.
 
 ## Crossings of the ranges

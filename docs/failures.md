@@ -1065,3 +1065,15 @@ is 87 % of a line point's CPU and every step sits at the largest step.
   Kept: +0.75 at tt (change 0.44 tap, 38 times the dither, flag at 72: 8.39 %, spur -41.49 dBc,
   `/tmp/w7/loop_tt_p75`), +0.55 at ss, -0.40 at ff. ss from -0.30 read 7.23 % with its flag at 104
   (`/tmp/w7/loop_ss_m30`), not kept for the 32 cycles it adds.
+- **The edge bench at ff stopped at a reference edge too** (rehearsal run of 1c9685c: 'timestep too
+  small' at 23.46 ns, trouble with node ref, band 11, tap 34; so edge_offset and edge_next had no value
+  at ff and the run ended SIGNOFF FAIL). Fix (benches/edge.py): the edge deck's reference pin carries the
+  same 20 fF as the loop deck's. The edge bench at ff then runs through: offset -0.20 ps, next -0.60 ps,
+  spur estimate -35.36 dBc (design run `/tmp/w7/edge_ff_cref`); at tt and ss the offsets move by
+  +0.03 and -0.01 ps against the rehearsal's (`/tmp/w7/edge_tt_cref`, `edge_ss_cref`). The same pin
+  moves the replaced ring's memory the model bench reads (0.166 to 0.150 at tt on the edge bench); the
+  model bench was not run again on it.
+- **CI's time after these changes** (rehearsal run of 1c9685c): 78.7 minutes, past the 75 CI must keep
+  (68.2 for ccefe8e): ff's run A slews 0.49 tap and its flag rises at cycle 104 (49.9 minutes of wall
+  time), and the edge and window benches queue after the doubled-wire rows and end the benches (61.4
+  minutes); the faults took 17.2. Not mended here; on the pending list (ci_time).
