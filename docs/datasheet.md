@@ -168,8 +168,9 @@ measured detector error (The loop, "Loop design").
 With the fixed load at 5.0 fF the lock points moved within their bands: at tt the bandwidth fell from
 4.89 to 3.50 MHz and with doubled wire rose from 2.80 to 6.87 MHz (Design failures, "The doubled wire
 load"); where in its band a lock lands sets the bandwidth within the calibration's count (the pending
-calibration item). The model bench was not run again on the next commit's edge deck, whose reference pin
-moves the replaced ring's memory (0.166 to 0.150 at tt on the edge bench). The doubled-wire rows are in
+calibration item). On the next commit's edge deck, whose reference pin moves the replaced ring's memory, the
+model bench at tt gives memory 0.155, bandwidth 3.50 / 3.58 / 3.61 MHz, lock 4.33 us, random jitter 0.773
+ps and monitor margin 3 (design run `/tmp/w7/model_tt_final`); ss and ff were not run again. The doubled-wire rows are in
 "Nominal against doubled wire load".
 
 ## Random jitter (noise budget, model/noise.py)
