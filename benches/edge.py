@@ -90,10 +90,7 @@ def deck(header, netlist, vdd, band, tap, edges, nsel, tstop, rep_en=True, name=
         lines.append(".param vt_sigma=12m")
     lines += [
              "vsup vdd 0 {vdd}",
-             f"vref refsrc 0 pwl({ref})", "rref refsrc ref 50",
-             # the reference pin's pad and wire, as on the loop deck: without it the time step collapsed
-             # at a reference edge at ff (23.46 ns, trouble with node ref)
-             "cref ref 0 20f",
+             f"vref refsrc 0 pwl({ref})", "rref refsrc ref 50", loopdeck.REF_PIN,
              # the analog part of parents/alom_analog.sp that the replaced edge crosses
              "xrx ref rp rn rclk lclk vdd 0 ref_rx",
              "xsf sel lclk sel_q vdd 0 sel_ff",

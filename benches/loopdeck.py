@@ -101,6 +101,9 @@ def analog_instance(logic):
 # reference pulse: edge j crosses vdd/2 at T_EDGE0 + j T_REF
 T_DELAY, T_EDGE, T_HIGH = 100e-12, 20e-12, 1.58e-9
 T_EDGE0 = T_DELAY + T_EDGE / 2
+# the reference pin's pad and wire: 1 ps with the 50 ohm. Without it trap and gear collapsed the time
+# step at reference edges at ff (loop deck 6.5, 9.718, 12.919, 89.718 ns; edge deck 23.46 ns).
+REF_PIN = "cref ref 0 20f"
 
 
 def reference():
@@ -159,9 +162,7 @@ def deck(header, netlist, standins, cosim, ics, tstop, tstep, title="Alom closed
               "vsup vsupply 0 {vdd}",
               reference(),
               "rref refsrc ref 50",
-              # the reference pin's pad and wire: 1 ps with the 50 ohm. Without it trap and gear collapsed
-              # the time step at reference edges at ff (6.5, 9.718, 12.919, 89.718 ns).
-              "cref ref 0 20f",
+              REF_PIN,
               analog_instance(logic), *SERIALIZER, *lines]
     if ics:
         parts.append(".ic " + " ".join(f"v({node})={volts:.6g}" for node, volts in ics.items()))

@@ -37,7 +37,7 @@ registers that a previous lock left, and then starts off them so that run A show
    until after edge 2. The lock window is set by register to 32 decisions (the reset's count of good
    windows kept). At the nominal wire load the preset is +0.75 / +0.55 / -0.40 tap at tt / ss / ff (the
    ring early, code high, at tt and ss; late at ff): the loop's own balance sits 0.32 / 0.20 / 0.09 tap
-   above the estimate, so the change is 0.35 to 0.49 tap, 38 times the code's dither in the read or more.
+   above the estimate (rehearsal run of 1c9685c), so the change is 0.35 to 0.49 tap, 38 times the code's dither in the read or more.
    The acquisition gear's exponent is set to the
    tracking one (KI_ACQ = KI_TRK = 3 by register, `ki_acq_bench`) for the settling below: the flag rises
    at cycle 72 (104 at ff, whose change is the largest) and past 108 cycles the run gives up. At the doubled wire load the reset gears run from
