@@ -354,6 +354,25 @@ Review of the doubled wire load
        and pass 75 minutes; pending.
      - design runs ``/tmp/w7/loop_*2_settle``; signoff/pending (wire2).
 
+Review of the documents for an integrator
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R32
+     - Documents silent that drift after lock can rail the code, and that a supply net named like a
+       parameter leaves alom_analog unpowered in ngspice 45.
+     - low
+     - A sentence in each.
+     - datasheet, "Lock and loss of lock"; README, "Files".
+
 Planted faults
 --------------
 

@@ -385,6 +385,9 @@ N and on a restart from off.
   rail, by a reference edge that finds sel low, and, once the loop has settled (a good window ended
   while tracking) or locked, by a one-sided window [R12]. A cold-started loop starts over on such a fault
   (EVENTS relock); a warm-started one raises lol and waits for the host's start.
+- The band (the search's in a cold start, the BAND register's in a warm one) is held while the loop
+  runs, and only the integral code follows a later change of temperature or supply; a drift over much
+  of the stated ranges can take the code to a rail, which is a fault as above.
 - Defaults W = 64, l_cnt = 1: a settled loop's false drop is under 1e-5 a window (none in 252,900
   settled windows at the noise budget's detector error and at 1.5 times it), and from warm starts up to
   2.5 taps off the flag rises within 134 to 198 cycles (99th percentile) and holds
