@@ -78,7 +78,7 @@ unless its run says model or estimate, and only a last line of SIGNOFF PASS is s
 | goals | | power 1.58 mW, rj^2 P 0.947 ps2 mW | | | signoff's goals from the rows above | computed |
 
 Each bench's printed core-minutes in that run, under CI's load (tt / ss / ff, then with the wire load
-doubled): line 8.3 / 10.9 / 8.7, 9.5 / 12.7 / 8.6; ripple 3.1 / 3.2 / 3.5, 2.8 / 2.7 / 3.0; model 17.9 / 19.3 / 19.4, 20.8 / 20.8 / 19.7 (up to three ngspice processes at a time); loop 37.7 / 33.5 / 42.4 (run A with the model's comparison, 47.8 / 43.4 / 49.9 minutes of wall time; ff's flag at cycle 104), 28.7 / 16.9 / 18.3; edge 17.7 / 15.0 (ff stopped at 4.2); window 1.6 / 1.5 / 1.6; flow 22.2 (19.3 minutes of wall time); the logic bench a few seconds. CI took 78.7 minutes (93.1 in the rehearsal run of 9d67b81, where ff's run A took 57.3 minutes of wall time), past the 75 it must keep: ff's run A, whose flag rises at cycle 104, and the edge and window benches, which queue after every doubled-wire row, end its benches. CI's aim of 30 minutes is not met (`ci_time` on the pending list). The interface:
+doubled): line 8.3 / 10.9 / 8.7, 9.5 / 12.7 / 8.6; ripple 3.1 / 3.2 / 3.5, 2.8 / 2.7 / 3.0; model 17.9 / 19.3 / 19.4, 20.8 / 20.8 / 19.7 (up to three ngspice processes at a time); loop 37.7 / 33.5 / 42.4 (run A with the model's comparison, 47.8 / 43.4 / 49.9 minutes of wall time; ff's flag at cycle 104), 28.7 / 16.9 / 18.3; edge 17.7 / 15.0 (ff stopped at 4.2); window 1.6 / 1.5 / 1.6; flow 22.2 (19.3 minutes of wall time); the logic bench a few seconds. CI took 78.7 minutes (and the run of 9d67b81 above longer, ff's run A alone 57.3 minutes of wall time), past the 75 it must keep: ff's run A, whose flag rises at cycle 104, and the edge and window benches, which queue after every doubled-wire row, end its benches. CI's aim of 30 minutes is not met (`ci_time` on the pending list). The interface:
 the logic's clock lclk and sel_q come from ref_rx's own inverter and sel_ff, every net to the logic
 carries the placed logic's pins and route (lclk 4.55, bb 0.79, dv 2.11, sel_q 0.76 fF, from the flow
 bench's report), and in the loop bench the logic's outputs reach the analog after each port's placed
